@@ -1,0 +1,1 @@
+"""NEQUA: Node-Event Qcrit Uncertainty Analysis of ASAP7 standard cells."""

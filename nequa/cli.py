@@ -1,0 +1,187 @@
+"""nequa qcrit | liberty: thin job control over the characterisation (architecture sections 3 and 5)."""
+from __future__ import annotations
+
+import argparse
+import json
+import multiprocessing as mp
+import os
+import sys
+from pathlib import Path
+
+from nequa import kit, liberty, nldm, qcrit, spice
+from nequa.cells import kind_of, static_states
+
+_WORKER = {}
+
+
+def _init_worker(ids, run_root: str) -> None:
+    _WORKER["folder"] = Path(run_root) / f"w{ids.get()}"
+
+
+def _task(args):
+    what, cell, corner, item, opts = args
+    folder = _WORKER["folder"]
+    netlist = Path(opts["netlists"]) / kit.split_cell_name(cell)[1] / f"{cell}.sp"
+    header = Path(opts["headers"]) / f"header_{corner}.sp"
+    cache = Path(opts["cache"]) if opts["cache"] else None
+    if what == "state":
+        state = next(s for s in static_states(kind_of(cell).inputs) if s.name == item)
+        return what, cell, corner, item, qcrit.characterise_state(
+            cell, corner, state, opts["loads_ff"], folder, netlist, header, opts["tau_rise_ps"],
+            opts["tau_fall_ps"], cache)
+    try:
+        res = nldm.pin_capacitance(cell, kind_of(cell), item, header, netlist, folder,
+                                   kit.CORNERS[corner]["vdd"], cache)
+    except spice.SpiceError as err:
+        res = {"failure": f"pin capacitance of {item}: {err}"}
+    return what, cell, corner, item, res
+
+
+def _floats(text: str) -> list[float]:
+    return [float(v) for v in text.split(",") if v.strip()]
+
+
+def _cells(text: str) -> list[str]:
+    cells = [c.strip() for c in text.split(",") if c.strip()]
+    for c in cells:
+        kind_of(c)   # raises KitError naming an unknown cell or flavour
+    return cells
+
+
+def cmd_qcrit(a) -> int:
+    kit.check_kit(a.kit)
+    cells = _cells(a.cells)
+    corners = [c.strip() for c in a.corners.split(",")]
+    for c in corners:
+        kit.check_corner(c)
+    loads = _floats(a.loads)
+    if not loads or any(x <= 0 for x in loads) or sorted(loads) != loads:
+        raise SystemExit(f"nequa qcrit: --loads must be positive and increasing, got {a.loads}")
+    if not 0 < a.tau_rise < a.tau_fall:
+        raise SystemExit(f"nequa qcrit: need 0 < --tau-rise < --tau-fall, got {a.tau_rise} and {a.tau_fall} ps")
+    out = Path(a.out).resolve()
+    netlists, headers = out / "netlists", out / "headers"
+    for cell in cells:
+        kit.write_netlist(cell, netlists)
+    for corner in corners:
+        qcrit.write_header(corner, headers)
+    opts = {"netlists": str(netlists), "headers": str(headers), "loads_ff": loads, "tau_rise_ps": a.tau_rise,
+            "tau_fall_ps": a.tau_fall, "cache": None if a.no_cache else str(Path(a.cache).resolve())}
+    tasks = []
+    for corner in corners:
+        for cell in cells:
+            kind = kind_of(cell)
+            tasks += [("state", cell, corner, s.name, opts) for s in static_states(kind.inputs)]
+            tasks += [("pin", cell, corner, p, opts) for p in kind.inputs]
+    n_states = sum(1 for t in tasks if t[0] == "state")
+    workers = max(1, min(os.cpu_count() or 1, a.jobs))
+    ids = mp.Manager().Queue()
+    for i in range(workers):
+        ids.put(i)
+    results: dict = {}
+    done = failed = 0
+    with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(out / "runs" / "qcrit"))) as pool:
+        for what, cell, corner, item, res in pool.imap_unordered(_task, tasks):
+            entry = results.setdefault((cell, corner), {"states": [], "pins": {}, "failures": []})
+            if what == "state":
+                entry["states"].append(res)
+                done += 1
+                if res["failure"]:
+                    failed += 1
+                    entry["failures"].append(f"state {item} ({res['when']}): {res['failure']}")
+                print(f"nequa qcrit: {done}/{n_states} states done, {failed} failed", file=sys.stderr, flush=True)
+            else:
+                if "failure" in res:
+                    entry["failures"].append(res["failure"])
+                else:
+                    entry["pins"][item] = res
+    lines = []
+    for (cell, corner), entry in sorted(results.items()):
+        entry["states"].sort(key=lambda s: s["state"])
+        entry.update(cell=cell, corner=corner, kit=kit.KIT)
+        path = out / "qcrit" / corner / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(".json.tmp")
+        tmp.write_text(json.dumps(entry, indent=1) + "\n")
+        tmp.rename(path)
+        lines += [f"{cell}/{corner} {f}" for f in entry["failures"]]
+    fail_file = out / "qcrit" / "failures.txt"
+    fail_file.write_text("".join(f"{line}\n" for line in lines))
+    transients = sum(s["transients"] for e in results.values() for s in e["states"])
+    print(f"nequa qcrit: {len(results)} cell-corners, {n_states} states, {transients} strike transients, "
+          f"{len(lines)} failures (listed in {fail_file})")
+    for line in lines:
+        print(f"  FAILED {line}")
+    return 0
+
+
+def cmd_liberty(a) -> int:
+    out = Path(a.out)
+    root = out / "qcrit"
+    if not root.is_dir():
+        raise SystemExit(f"nequa liberty: no results in {root}; run nequa qcrit first")
+    written = 0
+    for corner_dir in sorted(p for p in root.iterdir() if p.is_dir()):
+        corner = corner_dir.name
+        kit.check_corner(corner)
+        by_flavour: dict[str, list] = {}
+        for path in sorted(corner_dir.glob("*.json")):
+            res = json.loads(path.read_text())
+            cell = res["cell"]
+            _, flavour = kit.split_cell_name(cell)
+            pins_missing = [p for p in kind_of(cell).inputs if p not in res["pins"]]
+            if pins_missing or any(s.get("failure") and "leakage_pw" not in s for s in res["states"]):
+                print(f"nequa liberty: {cell}/{corner} left out: {'; '.join(res['failures'])}")
+                continue
+            with_qcrit = not res["failures"]
+            if not with_qcrit:
+                print(f"nequa liberty: {cell}/{corner} written without Qcrit: {'; '.join(res['failures'])}")
+            by_flavour.setdefault(flavour, []).append((cell, res, with_qcrit))
+        for flavour, cells in by_flavour.items():
+            name = f"nequa_asap7sc7p5t_{kit.FLAVOURS[flavour]}_{corner}"
+            hdr = kit.header("INVx1", flavour, corner)
+            path = liberty.write_library(out / "lib" / corner / f"{name}.lib", name, corner, hdr, cells,
+                                         "nequa liberty")
+            written += 1
+            print(f"nequa liberty: wrote {path} ({len(cells)} cells)")
+    if not written:
+        raise SystemExit(f"nequa liberty: nothing to write from {root}")
+    return 0
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="nequa", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+    q = sub.add_parser("qcrit", help="Qcrit per cell, static input state and strike, against output load",
+                       description="Qcrit of the output node Y for every static input state, with the strike that "
+                                   "can upset it (n discharges a high node, p charges a low one), by bracket and "
+                                   "bisection to 0.5 %, each value confirmed at 0.98 x and 1.02 x.")
+    q.add_argument("--cells", required=True, help="comma list of kit cell names, e.g. INVx1_ASAP7_75t_R")
+    q.add_argument("--corners", default="tt,ss,ff", help="comma list of corners (tt, ss, ff); default all three")
+    q.add_argument("--kit", default=kit.KIT, help=f"process kit (only '{kit.KIT}')")
+    q.add_argument("--tau-rise", type=float, default=qcrit.TAU_RISE_PS,
+                   help="rise time constant of the double-exponential strike current, ps (default 2)")
+    q.add_argument("--tau-fall", type=float, default=qcrit.TAU_FALL_PS,
+                   help="fall time constant of the strike current, ps (default 20)")
+    q.add_argument("--loads", default=",".join(f"{x:g}" for x in qcrit.LOADS_FF),
+                   help="output loads, fF, comma list (default 0.72,2.88,11.52)")
+    q.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                   help="worker processes, each with its own run folder and one ngspice thread "
+                        "(default: the core count; at most the core count)")
+    q.add_argument("--out", default="build/ci", help="output folder (default build/ci)")
+    q.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
+    q.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+    q.set_defaults(func=cmd_qcrit)
+    lib = sub.add_parser("liberty", help="write one Liberty per corner and flavour from the results in --out")
+    lib.add_argument("--out", default="build/ci", help="results folder (default build/ci)")
+    lib.set_defaults(func=cmd_liberty)
+    a = p.parse_args(argv)
+    try:
+        return a.func(a)
+    except (kit.KitError, liberty.LibertyError, spice.SpiceError) as err:
+        print(f"nequa {a.cmd}: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,245 @@
+"""Bench `qcrit` for `signoff run` (architecture section 9): confirm the written Qcrit in ngspice.
+
+Runs once per corner under signoff, with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER (the kit card, temperature
+and supply) and SIGNOFF_NETLIST (the kit's own cells), never with NEQUA's prepared netlists.
+
+- The cells that must carry Qcrit come from --cells (the configuration), less those listed in the pending file
+  as `qcrit:CELL/CORNER` for this corner (left out of that corner, with what was seen).
+- For each such cell, every static state of the Liberty function's inputs is enumerated, the level of the
+  output is found by its own DC run, and a state with no entry, or whose entry's `strike` cannot upset that
+  level (n for a high node, p for a low one), counts in `unlisted`.
+- Every nequa_qcrit entry in the corner's libraries (of any cell) is struck with its written `strike` at
+  0.98 x and 1.02 x its written value at each written load: a flip at 0.98 x or none at 1.02 x counts in
+  `misses`; so does an entry whose `when` is not one static state, or a 0.98 x run whose node has not come
+  back within 10 % of its rail after the window was doubled 3 times.
+
+Prints `misses = N`, `unlisted = N`, `judged = N` (states enumerated plus entries confirmed) and exits
+non-zero when it judged nothing or any simulation failed.
+"""
+from __future__ import annotations
+
+import argparse
+import glob
+import itertools
+import os
+import re
+import sys
+from pathlib import Path
+
+from nequa import kit, spice
+from nequa.cells import evaluate
+from nequa.liberty import LibertyError, read_library, read_qcrit
+
+SETTLE_PS = 20.0
+MAX_WINDOW_DOUBLINGS = 3
+RECOVERED_FRAC = 0.10
+
+
+class BenchError(RuntimeError):
+    """The bench cannot judge: a missing input or a failed simulation."""
+
+
+def subckt_ports(netlist_text: str) -> dict[str, list[str]]:
+    out = {}
+    for line in netlist_text.splitlines():
+        parts = line.split()
+        if len(parts) > 2 and parts[0].lower() == ".subckt" and not parts[1].startswith("PM_"):
+            out[parts[1]] = parts[2:]
+    return out
+
+
+def left_out(pending: Path, corner: str) -> set[str]:
+    """Cells listed as `qcrit:CELL/CORNER  reason` for this corner."""
+    if not pending.is_file():
+        raise BenchError(f"missing pending file {pending}")
+    cells = set()
+    for line in pending.read_text().splitlines():
+        m = re.match(r"^qcrit:([\w]+)/(\w+)\s+\S", line)
+        if m and m.group(2) == corner:
+            cells.add(m.group(1))
+    return cells
+
+
+def lib_cells(paths: list[str]):
+    """Per cell in the libraries: (input pins, output pin, function) and its nequa_qcrit entries."""
+    pins, entries = {}, {}
+    for path in paths:
+        lib = read_library(Path(path))
+        for cell in lib.get_groups("cell"):
+            name = str(cell.args[0]).strip('"')
+            ins, outs = [], []
+            for pin in cell.get_groups("pin"):
+                pname = str(pin.args[0]).strip('"')
+                direction = str(pin.get("direction", "")).strip('"')
+                if direction == "input":
+                    ins.append(pname)
+                elif direction == "output":
+                    outs.append((pname, str(pin.get("function", "")).strip('"')))
+            if len(outs) != 1 or not outs[0][1]:
+                raise BenchError(f"{path}: cell {name} must have one output pin with a function")
+            pins[name] = (ins, outs[0][0], outs[0][1])
+        for name, found in read_qcrit(Path(path)).items():
+            entries.setdefault(name, []).extend(found)
+    return pins, entries
+
+
+class Sim:
+    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float, ports: dict[str, list[str]]):
+        self.header, self.netlist, self.folder, self.vdd, self.ports = header, netlist, folder, vdd, ports
+        self.osdi = kit.osdi_file()
+        self.transients = 0
+
+    def _cell_ports(self, cell: str) -> list[str]:
+        if cell not in self.ports:
+            raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST {self.netlist}")
+        return self.ports[cell]
+
+    def level_high(self, cell: str, out_pin: str, state: dict[str, bool]) -> bool:
+        name = "s" + "".join(str(int(v)) for v in state.values())
+        deck = spice.render("level.sp", cell=cell, state=name, when=_when(state), pin=out_pin, header=self.header,
+                            netlist=self.netlist, input_sources=spice.input_sources(state),
+                            ports=" ".join(self._cell_ports(cell)))
+        v = spice.run(deck, self.folder, "level", [f"v({out_pin.lower()})"], self.osdi)[f"v({out_pin.lower()})"]
+        if 0.1 * self.vdd < v < 0.9 * self.vdd:
+            raise BenchError(f"{cell} {name}: output at {v:.3f} V is not at a rail")
+        return v > self.vdd / 2
+
+    def confirm(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, strike: str, load_ff: float,
+                q_fc: float, tau_rise_ps: float, tau_fall_ps: float) -> str | None:
+        """None when 0.98 x does not flip and 1.02 x does; otherwise what was seen."""
+        ports = self._cell_ports(cell)
+        window = max(400.0, 20.0 * tau_fall_ps)
+        for attempt in range(MAX_WINDOW_DOUBLINGS + 1):
+            tstop = SETTLE_PS + window
+            deck = spice.render(
+                "confirm.sp", cell=cell, state="s" + "".join(str(int(v)) for v in state.values()), when=_when(state),
+                strike=strike, pin=out_pin, load_ff=load_ff, q_fc=f"{q_fc:.6g}", header=self.header,
+                netlist=self.netlist, q_c=f"{q_fc * 1e-15:.9e}", tau_rise_s=spice.ps(tau_rise_ps),
+                tau_fall_s=spice.ps(tau_fall_ps), n_strike=1 if strike == "n" else 0,
+                input_sources=spice.input_sources(state),
+                ports_lo=" ".join(f"{p}_LO" if p == out_pin else p for p in ports),
+                ports_hi=" ".join(f"{p}_HI" if p == out_pin else p for p in ports),
+                load_f=f"{load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop),
+                tstep_s=spice.ps(tau_rise_ps / 5), tmax_s=spice.ps(tau_rise_ps / 5))
+            self.transients += 1
+            v = spice.run(deck, self.folder, "confirm", ["lo_vmin", "lo_vmax", "lo_vend", "hi_vmin", "hi_vmax"],
+                          self.osdi)
+            half = self.vdd / 2
+            lo_flip = v["lo_vmin"] < half if high else v["lo_vmax"] > half
+            hi_flip = v["hi_vmin"] < half if high else v["hi_vmax"] > half
+            rail = self.vdd if high else 0.0
+            if lo_flip or abs(v["lo_vend"] - rail) <= RECOVERED_FRAC * self.vdd:
+                break
+            window *= 2
+        else:
+            return f"0.98 x not back at its rail after a {window:g} ps window"
+        if lo_flip and hi_flip:
+            return "0.98 x flips"
+        if not hi_flip:
+            return "1.02 x does not flip" + (" and 0.98 x flips" if lo_flip else "")
+        return None
+
+
+def _when(state: dict[str, bool]) -> str:
+    return " & ".join(p if v else f"!{p}" for p, v in state.items()) or "1"
+
+
+def states_of(inputs: list[str]):
+    for bits in itertools.product((False, True), repeat=len(inputs)):
+        yield dict(zip(inputs, bits))
+
+
+def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: Path, netlist: Path, folder: Path,
+          vdd: float, log) -> dict:
+    paths = sorted(glob.glob(lib_glob))
+    if not paths:
+        raise BenchError(f"no Liberty matches {lib_glob}")
+    if not netlist.is_file() or not header.is_file():
+        raise BenchError(f"missing $SIGNOFF_NETLIST or $SIGNOFF_HEADER ({netlist}, {header})")
+    pins, entries = lib_cells(paths)
+    sim = Sim(header, netlist, folder, vdd, subckt_ports(netlist.read_text()))
+    expected = [c for c in cells if c not in left_out(pending, corner)]
+    misses = unlisted = judged = 0
+    levels: dict[tuple, bool] = {}
+
+    def level(cell, out_pin, state):
+        key = (cell, tuple(state.items()))
+        if key not in levels:
+            levels[key] = sim.level_high(cell, out_pin, state)
+        return levels[key]
+
+    for cell in expected:
+        if cell not in pins:
+            n_inputs = len([p for p in sim._cell_ports(cell) if p not in ("VDD", "VSS")]) - 1
+            unlisted += 2 ** n_inputs
+            judged += 2 ** n_inputs
+            log(f"{cell}: not in the Liberty; its {2 ** n_inputs} states are unlisted")
+            continue
+        ins, out_pin, _ = pins[cell]
+        for state in states_of(ins):
+            judged += 1
+            high = level(cell, out_pin, state)
+            want = "n" if high else "p"
+            match = [e for e in entries.get(cell, []) if e.pin == out_pin and evaluate(e.when, state)]
+            if len(match) != 1 or match[0].strike != want:
+                unlisted += 1
+                got = ", ".join(f"{e.name}:{e.strike}" for e in match) or "none"
+                log(f"{cell} {_when(state)}: level {'high' if high else 'low'} needs a {want}-strike entry; "
+                    f"found {got}")
+    for cell, found in sorted(entries.items()):
+        if cell not in pins:
+            raise BenchError(f"cell {cell} has entries but no pins")
+        ins, out_pin, _ = pins[cell]
+        for e in found:
+            judged += 1
+            states = [s for s in states_of(ins) if evaluate(e.when, s)]
+            if len(states) != 1 or e.pin != out_pin:
+                misses += 1
+                log(f"{cell} {e.name}: when \"{e.when}\" pin {e.pin} is not one static state of {out_pin}")
+                continue
+            high = level(cell, out_pin, states[0])
+            for load, q in zip(e.loads_ff, e.qcrit_fc):
+                why = sim.confirm(cell, out_pin, states[0], high, e.strike, load, q, e.tau_rise_ps, e.tau_fall_ps)
+                log(f"{cell} {e.name} {e.strike} {load:g} fF {q:g} fC: {why or 'confirmed'}")
+                if why:
+                    misses += 1
+    return {"misses": misses, "unlisted": unlisted, "judged": judged, "transients": sim.transients}
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python3 -m nequa.confirm.qcrit", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--lib", required=True, help="Liberty glob; {corner} is replaced by $SIGNOFF_CORNER")
+    p.add_argument("--cells", required=True, help="comma list of the cells that must carry Qcrit")
+    p.add_argument("--pending", default="signoff/pending", help="the pending list (qcrit:CELL/CORNER rows)")
+    a = p.parse_args(argv)
+    try:
+        env = {k: os.environ[k] for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                          "SIGNOFF_DIR")}
+    except KeyError as err:
+        print(f"qcrit bench: {err} is not set; run it under signoff", file=sys.stderr)
+        return 2
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(env["SIGNOFF_DIR"])
+    detail = folder / "qcrit_bench.txt"
+    lines: list[str] = []
+    try:
+        res = judge(corner, a.lib.replace("{corner}", corner), [c for c in a.cells.split(",") if c],
+                    Path(a.pending), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), folder / "runs",
+                    float(env["SIGNOFF_VDD"]), lines.append)
+    except (BenchError, LibertyError, spice.SpiceError, kit.KitError, ValueError) as err:
+        detail.write_text("\n".join(lines + [f"ERROR {err}"]) + "\n")
+        print(f"qcrit bench: {err}", file=sys.stderr)
+        return 1
+    detail.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(f"# {line}")
+    print(f"misses = {res['misses']}")
+    print(f"unlisted = {res['unlisted']}")
+    print(f"judged = {res['judged']}")
+    (folder / "transients.txt").write_text(f"{res['transients']}\n")
+    return 0 if res["judged"] > 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

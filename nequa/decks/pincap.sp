@@ -1,0 +1,16 @@
+* NEQUA pin capacitance: ${cell} pin ${rel_pin}, side state ${side} (${when}); charge over swing
+* A straight ramp of ${ramp_ps} ps (0-100 %) on ${rel_pin}, rising then falling, output loaded with ${load_ff} fF.
+* The charge the driving source delivers over each edge, over the swing vdd, is the rise and fall capacitance.
+.include ${header}
+.include ${netlist}
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+${input_sources}
+VIN ${rel_pin} 0 PWL(0 0 ${t1_s} 0 ${t2_s} {vdd} ${t3_s} {vdd} ${t4_s} 0 ${t5_s} 0)
+XDUT ${ports} ${cell}
+CLOAD ${pin} 0 ${load_f}
+.options reltol=1e-4
+.tran ${tstep_s} ${t5_s} 0 ${tmax_s}
+.meas tran q_rise INTEG i(VIN) from=${t1_s} to=${t3_s}
+.meas tran q_fall INTEG i(VIN) from=${t3_s} to=${t5_s}
+.end

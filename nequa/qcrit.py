@@ -1,0 +1,229 @@
+"""Qcrit of a cell node: bracket and bisection on a flip test, then a 0.98 x / 1.02 x confirmation.
+
+Architecture section 5. The search works on any flip oracle `flips(q_fc) -> bool`, which raises SpiceError
+(or Unrecovered) when it cannot decide; the ngspice oracle is `StrikeBench.flips`.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from nequa import kit, spice
+from nequa.cells import State, kind_of, output_high, strike_for
+
+MAX_DOUBLINGS = 6          # bracket: at most 64 x the first estimate
+REL_TOL = 0.005            # bisection stops when hi - lo <= 0.5 % of hi
+MAX_HALVINGS = 30
+MAX_WINDOW_DOUBLINGS = 3   # a sub-critical run that has not recovered is run again with the window doubled
+RECOVERED_FRAC = 0.10      # recovered: within 10 % of VDD of its rail at the window's end
+SETTLE_PS = 20.0           # settled state before the strike
+TAU_FALL_REF_PS = 20.0     # the default tau_fall; a longer pulse scales the first estimate
+LOADS_FF = (0.72, 2.88, 11.52)
+TAU_RISE_PS = 2.0
+TAU_FALL_PS = 20.0
+
+
+class SearchFailure(RuntimeError):
+    """A state whose Qcrit could not be found; recorded and listed, never defaulted."""
+
+
+class Unrecovered(RuntimeError):
+    """A sub-critical run whose node did not return to its rail within the longest window."""
+
+
+@dataclass
+class Search:
+    qcrit_fc: float
+    lo_fc: float
+    flips_run: int
+    doublings: int
+    halvings: int
+
+
+def first_estimate_fc(load_ff: float, vdd_v: float, tau_fall_ps: float = TAU_FALL_PS) -> float:
+    """(Cload + 1 fF) * VDD / 2, scaled by max(1, tau_fall / 20 ps) for a longer pulse (fC)."""
+    return (load_ff + 1.0) * vdd_v / 2.0 * max(1.0, tau_fall_ps / TAU_FALL_REF_PS)
+
+
+def search(flips, hi_fc: float, rel_tol: float = REL_TOL, max_doublings: int = MAX_DOUBLINGS,
+           max_halvings: int = MAX_HALVINGS) -> Search:
+    """Least charge seen to flip, to within rel_tol of the bracket's upper end.
+
+    Bracket: lo = 0, hi = the estimate, doubled (lo moved up) until the node flips, at most max_doublings
+    times. Bisection until hi - lo <= rel_tol * hi. Returns Qcrit = hi; the threshold lies in (lo, hi].
+    """
+    if hi_fc <= 0:
+        raise ValueError(f"first estimate must be positive, got {hi_fc} fC")
+    lo = 0.0
+    hi = hi_fc
+    runs = 0
+    doublings = 0
+    try:
+        while True:
+            runs += 1
+            if flips(hi):
+                break
+            if doublings == max_doublings:
+                raise SearchFailure(f"no flip up to {hi:.4g} fC")
+            lo = hi
+            hi *= 2.0
+            doublings += 1
+        halvings = 0
+        while hi - lo > rel_tol * hi:
+            if halvings == max_halvings:
+                raise SearchFailure(f"bisection did not close in {max_halvings} halvings: ({lo:.6g}, {hi:.6g}] fC")
+            mid = 0.5 * (lo + hi)
+            runs += 1
+            if flips(mid):
+                hi = mid
+            else:
+                lo = mid
+            halvings += 1
+    except (spice.SpiceError, Unrecovered) as err:
+        raise SearchFailure(f"at {hi:.4g} fC bracket: {err}") from err
+    return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs, doublings=doublings, halvings=halvings)
+
+
+def confirm(flips, qcrit_fc: float) -> str | None:
+    """One run at 0.98 x (must not flip) and one at 1.02 x (must flip); None when both hold, else why."""
+    below = flips(0.98 * qcrit_fc)
+    above = flips(1.02 * qcrit_fc)
+    if not below and above:
+        return None
+    if below and above:
+        return f"0.98 x {qcrit_fc:.4g} fC flips"
+    if not below and not above:
+        return f"1.02 x {qcrit_fc:.4g} fC does not flip"
+    return f"0.98 x {qcrit_fc:.4g} fC flips and 1.02 x does not"
+
+
+def window_ps(tau_fall_ps: float) -> float:
+    return max(400.0, 20.0 * tau_fall_ps)
+
+
+def decide(vext: float, vend: float, vdd: float, strike: str) -> bool | None:
+    """Flip test on one run: True flipped, False recovered and not flipped, None not recovered yet."""
+    if strike == "n":
+        if vext < vdd / 2:
+            return True
+        return False if vend >= (1 - RECOVERED_FRAC) * vdd else None
+    if strike == "p":
+        if vext > vdd / 2:
+            return True
+        return False if vend <= RECOVERED_FRAC * vdd else None
+    raise ValueError(f"strike must be 'n' or 'p', got {strike!r}")
+
+
+def with_window(run_once, tau_fall_ps: float, max_doublings: int = MAX_WINDOW_DOUBLINGS) -> bool:
+    """Flip decision with the window extended by count: run_once(window_ps) -> True, False or None."""
+    window = window_ps(tau_fall_ps)
+    for attempt in range(max_doublings + 1):
+        verdict = run_once(window)
+        if verdict is not None:
+            return verdict
+        if attempt < max_doublings:
+            window *= 2
+    raise Unrecovered(f"node not back within {RECOVERED_FRAC:.0%} of its rail after a {window:g} ps window "
+                      f"({max_doublings} doublings)")
+
+
+def write_header(corner: str, folder: Path) -> Path:
+    spec = kit.CORNERS[corner]
+    path = folder / f"header_{corner}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spice.render("header.sp", corner=corner, model_card=kit.model_card(corner),
+                                 temp_c=spec["temp"], vdd_v=spec["vdd"]))
+    return path
+
+
+@dataclass
+class StrikeBench:
+    """ngspice flip oracle for one cell, state, strike and load, in one worker's run folder."""
+    cell: str
+    ports: list[str]
+    state: State
+    strike: str
+    load_ff: float
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    osdi: Path
+    tau_rise_ps: float = TAU_RISE_PS
+    tau_fall_ps: float = TAU_FALL_PS
+    cache: Path | None = None
+    pin: str = "Y"
+    runs: int = field(default=0)
+
+    def _run(self, q_fc: float, window: float):
+        tstop = SETTLE_PS + window
+        deck = spice.render(
+            "strike.sp", cell=self.cell, state=self.state.name, when=self.state.when, strike=self.strike,
+            pin=self.pin, load_ff=self.load_ff, q_fc=f"{q_fc:.6g}", header=self.header, netlist=self.netlist,
+            q_c=f"{q_fc * 1e-15:.9e}", tau_rise_s=spice.ps(self.tau_rise_ps), tau_fall_s=spice.ps(self.tau_fall_ps),
+            n_strike=1 if self.strike == "n" else 0,
+            input_sources=spice.input_sources(self.state.as_dict()), ports=" ".join(self.ports),
+            load_f=f"{self.load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstep_s=spice.ps(self.tau_rise_ps / 5),
+            tstop_s=spice.ps(tstop), tmax_s=spice.ps(self.tau_rise_ps / 5))
+        self.runs += 1
+        v = spice.run(deck, self.folder, "strike", ["vmin", "vmax", "vend"], self.osdi, self.cache)
+        vext = v["vmin"] if self.strike == "n" else v["vmax"]
+        return decide(vext, v["vend"], self.vdd, self.strike)
+
+    def flips(self, q_fc: float) -> bool:
+        return with_window(lambda w: self._run(q_fc, w), self.tau_fall_ps)
+
+
+def level(cell: str, ports: list[str], state: State, header: Path, netlist: Path, folder: Path, osdi: Path,
+          vdd: float, cache: Path | None = None, pin: str = "Y") -> tuple[bool, float]:
+    """DC level of PIN in STATE (True for high) and the supply current drawn from VDD (A)."""
+    deck = spice.render("level.sp", cell=cell, state=state.name, when=state.when, pin=pin, header=header,
+                        netlist=netlist, input_sources=spice.input_sources(state.as_dict()), ports=" ".join(ports))
+    v = spice.run(deck, folder, "level", [f"v({pin.lower()})", "i(vvdd)"], osdi, cache)
+    vout = v[f"v({pin.lower()})"]
+    if 0.1 * vdd < vout < 0.9 * vdd:
+        raise SearchFailure(f"{cell} {state.name}: output {vout:.3f} V is not at a rail")
+    return vout > vdd / 2, -v["i(vvdd)"]
+
+
+def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: Path, netlist: Path,
+                       header: Path, tau_rise_ps: float = TAU_RISE_PS, tau_fall_ps: float = TAU_FALL_PS,
+                       cache: Path | None = None) -> dict:
+    """Level, strike, Qcrit per load and confirmation of one static state. Failures are returned, not raised."""
+    kind = kind_of(cell)
+    ports = kit.cell_ports(cell)
+    vdd = kit.CORNERS[corner]["vdd"]
+    osdi = kit.osdi_file()
+    out = {"cell": cell, "corner": corner, "state": state.name, "when": state.when, "pin": kind.output,
+           "tau_rise_ps": tau_rise_ps, "tau_fall_ps": tau_fall_ps, "loads_ff": list(loads_ff),
+           "qcrit_c": [], "lo_c": [], "transients": 0, "failure": None}
+    try:
+        high, supply_a = level(cell, ports, state, header, netlist, folder, osdi, vdd, cache, kind.output)
+    except (spice.SpiceError, SearchFailure) as err:
+        out["failure"] = f"DC level: {err}"
+        return out
+    if high != output_high(kind, state):
+        out["failure"] = f"DC level {'high' if high else 'low'} disagrees with the function {kind.function}"
+        return out
+    out["level"] = "high" if high else "low"
+    out["strike"] = strike_for(high)
+    out["leakage_pw"] = supply_a * vdd * 1e12
+    for load in loads_ff:
+        bench = StrikeBench(cell, ports, state, out["strike"], load, vdd, header, netlist, folder, osdi,
+                            tau_rise_ps, tau_fall_ps, cache, kind.output)
+        try:
+            found = search(bench.flips, first_estimate_fc(load, vdd, tau_fall_ps))
+            why = confirm(bench.flips, found.qcrit_fc)
+        except SearchFailure as err:
+            out["failure"] = f"{load} fF: {err}"
+        except (spice.SpiceError, Unrecovered) as err:
+            out["failure"] = f"{load} fF confirmation: {err}"
+        else:
+            if why is not None:
+                out["failure"] = f"{load} fF confirmation: {why}"
+        out["transients"] += bench.runs
+        if out["failure"]:
+            return out
+        out["qcrit_c"].append(found.qcrit_fc * 1e-15)   # records keep SI charge, as the decks take it
+        out["lo_c"].append(found.lo_fc * 1e-15)
+    return out

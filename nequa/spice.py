@@ -1,0 +1,144 @@
+"""Render a deck template, run `ngspice -b` in the worker's own folder, read its measurements.
+
+Any error line, failed measure or missing value raises SpiceError: there is no default. Results are cached
+under a key made of the full text of the rendered deck and of every file it includes, so that a changed
+deck, netlist or model card is never served from an earlier run.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+DECKS = Path(__file__).parent / "decks"
+
+# ngspice prints these for the kit cards' HSPICE-only keys; they are not errors of the run.
+_BENIGN = (
+    re.compile(r"^Warning: Model issue on line \d+"),
+    re.compile(r"^unrecognized parameter \((version|coremod|capmod|nseg)\) - ignored"),
+)
+_ERROR = re.compile(r"(error|fatal|failed|abort|singular|too small|no such|not found|cannot|can't|unknown)",
+                    re.IGNORECASE)
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w()\.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not give every value it was asked for."""
+
+
+def render(template: str, **values) -> str:
+    """Fill the deck template DECKS/TEMPLATE; a placeholder left without a value is an error."""
+    path = DECKS / template
+    if not path.is_file():
+        raise SpiceError(f"no deck template {path}")
+    try:
+        return Template(path.read_text()).substitute(**{k: str(v) for k, v in values.items()})
+    except (KeyError, ValueError) as err:
+        raise SpiceError(f"deck template {template}: no value for {err}") from err
+
+
+def spiceinit(osdi: Path) -> str:
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+
+
+def parse_output(text: str, wanted: list[str], where: str) -> dict[str, float]:
+    """Values of the names WANTED from ngspice's output; raise on an error line or a missing value."""
+    values: dict[str, float] = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if any(p.match(stripped) for p in _BENIGN):
+            continue
+        m = _VALUE.match(stripped)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+            continue
+        if _ERROR.search(stripped):
+            raise SpiceError(f"{where}: ngspice says: {stripped}")
+    missing = [w for w in wanted if w.lower() not in values]
+    if missing:
+        raise SpiceError(f"{where}: ngspice gave no value for {', '.join(missing)}")
+    return {w: values[w.lower()] for w in wanted}
+
+
+def _included(deck: str, folder: Path) -> list[Path]:
+    out = []
+    for m in re.finditer(r"^\.include\s+(\S+)", deck, re.M | re.I):
+        p = Path(m.group(1).strip('"'))
+        out.append(p if p.is_absolute() else folder / p)
+    return out
+
+
+def cache_key(deck: str, folder: Path) -> str:
+    h = hashlib.sha256(deck.encode())
+    seen = set()
+    todo = _included(deck, folder)
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise SpiceError(f"deck includes a missing file: {path}")
+        text = path.read_text()
+        h.update(str(path).encode())
+        h.update(text.encode())
+        todo.extend(_included(text, path.parent))
+    return h.hexdigest()
+
+
+def _record(stats_file: str | None, kind: str, cpu_s: float) -> None:
+    if stats_file:
+        with open(stats_file, "a") as fh:   # one short line per run: O_APPEND keeps workers' lines whole
+            fh.write(f"{kind} {cpu_s:.4f}\n")
+
+
+def run(deck: str, folder: Path, name: str, wanted: list[str], osdi: Path,
+        cache: Path | None = None) -> dict[str, float]:
+    """Run DECK in FOLDER (the worker's own run folder) and return the values WANTED."""
+    folder.mkdir(parents=True, exist_ok=True)
+    key = None
+    if cache is not None:
+        key = cache_key(deck, folder)
+        hit = cache / key[:2] / f"{key}.json"
+        if hit.is_file():
+            return json.loads(hit.read_text())
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    before = os.times()
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+    except FileNotFoundError as err:
+        raise SpiceError("ngspice is not on PATH") from err
+    after = os.times()
+    cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    kind = "tran" if re.search(r"^\.tran\b", deck, re.M | re.I) else "op"
+    _record(os.environ.get("NEQUA_STATS"), kind, cpu_s)
+    output = proc.stdout + "\n" + proc.stderr
+    (folder / f"{name}.log").write_text(output)
+    where = f"{folder / name}.sp"
+    if proc.returncode != 0:
+        tail = " | ".join(output.strip().splitlines()[-3:])
+        raise SpiceError(f"{where}: ngspice exited {proc.returncode}: {tail}")
+    values = parse_output(output, wanted, where)
+    if key is not None:
+        target = cache / key[:2] / f"{key}.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        tmp = target.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(json.dumps(values))
+        tmp.rename(target)
+    return values
+
+
+def ps(value_ps: float) -> str:
+    return f"{value_ps:.6g}p"
+
+
+def input_sources(values: dict[str, bool]) -> str:
+    """One DC source per input pin, at 0 or vdd."""
+    return "\n".join(f"V{p} {p} 0 {{vdd}}" if v else f"V{p} {p} 0 0" for p, v in values.items())
