@@ -5,7 +5,7 @@ CI_CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
 CI_OUT := build/ci
 CORNERS := tt ss ff
 
-.PHONY: all setup ci reads signoff pending-check pytest test clean
+.PHONY: all setup ci reads map signoff pending-check pytest test clean
 
 all: ci signoff
 
@@ -15,9 +15,10 @@ setup:
 # The fixed CI sample, characterised afresh (no result cache), then its Liberty per corner.
 ci:
 	rm -rf $(CI_OUT)
-	nequa qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
-	nequa liberty --out $(CI_OUT)
+	$(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 	$(MAKE) reads
+	$(MAKE) map
 
 # OpenSTA and Yosys read every written Liberty; any warning or error fails.
 reads:
@@ -29,6 +30,29 @@ reads:
 	  if [ -n "$$out" ]; then echo "Yosys on $$lib:"; echo "$$out"; exit 1; fi; \
 	  echo "OpenSTA and Yosys read $$lib with no warning"; \
 	done
+
+# Map tests/cases/adder8.v onto each corner's Liberty (Yosys + ABC, synth/map_adder.tcl) and link it in
+# OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
+# warning or error fails (OpenSTA exits 0 on a warning, hence the grep). TMPDIR=/tmp: Yosys's abc hangs with
+# a long TMPDIR.
+MAP_OUT := $(CI_OUT)/map
+
+map:
+	@n=0; for lib in $(CI_OUT)/lib/*/*.lib; do \
+	  [ -f "$$lib" ] || { echo "map: no Liberty under $(CI_OUT)/lib (make ci first)"; exit 1; }; \
+	  corner=$$(basename $$(dirname $$lib)); dir=$(MAP_OUT)/$$corner; \
+	  rm -rf $$dir; mkdir -p $$dir; \
+	  out=$$(NEQUA_LIB=$$lib NEQUA_OUT=$$dir/adder8.v TMPDIR=/tmp \
+	         yosys -q -l $$dir/yosys.log -c synth/map_adder.tcl 2>&1); rc=$$?; \
+	  if [ $$rc -ne 0 ] || [ -n "$$out" ] || [ ! -s $$dir/adder8.v ]; then \
+	    echo "Yosys on $$lib (exit $$rc, log $$dir/yosys.log):"; echo "$$out"; exit 1; fi; \
+	  out=$$(NEQUA_LIB=$$lib NEQUA_NETLIST=$$dir/adder8.v \
+	         sta -no_init -no_splash -exit sta/link_adder.tcl 2>&1); rc=$$?; \
+	  echo "$$out" > $$dir/sta.txt; \
+	  if [ $$rc -ne 0 ] || echo "$$out" | grep -qiE '^[[:space:]]*(warning|error)'; then \
+	    echo "OpenSTA on $$dir/adder8.v (exit $$rc):"; echo "$$out"; exit 1; fi; \
+	  echo "$$corner: $$dir/adder8.v, $$(head -n 1 $$dir/sta.txt)"; n=$$((n+1)); \
+	done; echo "map: adder8 mapped and linked at $$n corners with no warning"
 
 signoff:
 	signoff run signoff/nequa.toml

@@ -28,7 +28,7 @@ def _task(args):
         state = next(s for s in static_states(kind_of(cell).inputs) if s.name == item)
         return what, cell, corner, item, qcrit.characterise_state(
             cell, corner, state, opts["loads_ff"], folder, netlist, header, opts["tau_rise_ps"],
-            opts["tau_fall_ps"], cache)
+            opts["tau_fall_ps"], cache, opts["bracket"])
     try:
         res = nldm.pin_capacitance(cell, kind_of(cell), item, header, netlist, folder,
                                    kit.CORNERS[corner]["vdd"], cache)
@@ -66,7 +66,7 @@ def cmd_qcrit(a) -> int:
     for corner in corners:
         qcrit.write_header(corner, headers)
     opts = {"netlists": str(netlists), "headers": str(headers), "loads_ff": loads, "tau_rise_ps": a.tau_rise,
-            "tau_fall_ps": a.tau_fall, "cache": None if a.no_cache else str(Path(a.cache).resolve())}
+            "tau_fall_ps": a.tau_fall, "bracket": a.bracket, "cache": None if a.no_cache else str(Path(a.cache).resolve())}
     tasks = []
     for corner in corners:
         for cell in cells:
@@ -108,6 +108,10 @@ def cmd_qcrit(a) -> int:
     fail_file = out / "qcrit" / "failures.txt"
     fail_file.write_text("".join(f"{line}\n" for line in lines))
     transients = sum(s["transients"] for e in results.values() for s in e["states"])
+    per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
+    if per_q:
+        print(f"nequa qcrit: transients per Qcrit (search and confirmation): mean {sum(per_q) / len(per_q):.2f}, "
+              f"worst {max(per_q)}, over {len(per_q)} values")
     print(f"nequa qcrit: {len(results)} cell-corners, {n_states} states, {transients} strike transients, "
           f"{len(lines)} failures (listed in {fail_file})")
     for line in lines:
@@ -165,6 +169,9 @@ def main(argv=None) -> int:
                    help="fall time constant of the strike current, ps (default 20)")
     q.add_argument("--loads", default=",".join(f"{x:g}" for x in qcrit.LOADS_FF),
                    help="output loads, fF, comma list (default 0.72,2.88,11.52)")
+    q.add_argument("--bracket", choices=qcrit.BRACKETS, default="estimate",
+                   help="first bracket of each load: 'estimate' (Cload + 1 fF) * VDD / 2, scaled by tau_fall / 20 ps "
+                        "when longer (default); 'previous' the last load's Qcrit plus the added load's charge")
     q.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                    help="worker processes, each with its own run folder and one ngspice thread "
                         "(default: the core count; at most the core count)")

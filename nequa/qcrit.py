@@ -46,11 +46,12 @@ def first_estimate_fc(load_ff: float, vdd_v: float, tau_fall_ps: float = TAU_FAL
 
 
 def search(flips, hi_fc: float, rel_tol: float = REL_TOL, max_doublings: int = MAX_DOUBLINGS,
-           max_halvings: int = MAX_HALVINGS) -> Search:
+           max_halvings: int = MAX_HALVINGS, lo_guess_fc: float | None = None) -> Search:
     """Least charge seen to flip, to within rel_tol of the bracket's upper end.
 
     Bracket: lo = 0, hi = the estimate, doubled (lo moved up) until the node flips, at most max_doublings
-    times. Bisection until hi - lo <= rel_tol * hi. Returns Qcrit = hi; the threshold lies in (lo, hi].
+    times. With lo_guess_fc inside the bracket, one run there narrows it (hi if it flips, lo if not).
+    Bisection until hi - lo <= rel_tol * hi. Returns Qcrit = hi; the threshold lies in (lo, hi].
     """
     if hi_fc <= 0:
         raise ValueError(f"first estimate must be positive, got {hi_fc} fC")
@@ -68,6 +69,12 @@ def search(flips, hi_fc: float, rel_tol: float = REL_TOL, max_doublings: int = M
             lo = hi
             hi *= 2.0
             doublings += 1
+        if lo_guess_fc is not None and lo < lo_guess_fc < hi:
+            runs += 1
+            if flips(lo_guess_fc):
+                hi = lo_guess_fc
+            else:
+                lo = lo_guess_fc
         halvings = 0
         while hi - lo > rel_tol * hi:
             if halvings == max_halvings:
@@ -186,17 +193,32 @@ def level(cell: str, ports: list[str], state: State, header: Path, netlist: Path
     return vout > vdd / 2, -v["i(vvdd)"]
 
 
+BRACKETS = ("estimate", "previous")
+PREVIOUS_SPAN = 0.15   # bracket "previous": first runs at 1.15 x and 0.85 x the carried-over estimate
+
+
+def carried_estimate_fc(prev_qcrit_fc: float, prev_load_ff: float, load_ff: float, vdd_v: float) -> float:
+    """Qcrit at the previous load plus the charge that takes the added load to VDD/2."""
+    return prev_qcrit_fc + (load_ff - prev_load_ff) * vdd_v / 2.0
+
+
 def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: Path, netlist: Path,
                        header: Path, tau_rise_ps: float = TAU_RISE_PS, tau_fall_ps: float = TAU_FALL_PS,
-                       cache: Path | None = None) -> dict:
-    """Level, strike, Qcrit per load and confirmation of one static state. Failures are returned, not raised."""
+                       cache: Path | None = None, bracket: str = "estimate") -> dict:
+    """Level, strike, Qcrit per load and confirmation of one static state. Failures are returned, not raised.
+
+    bracket "estimate" starts every load from first_estimate_fc (architecture section 5); "previous" starts
+    loads after the first from carried_estimate_fc, bracketed by one run either side (PREVIOUS_SPAN).
+    """
+    if bracket not in BRACKETS:
+        raise ValueError(f"bracket must be one of {BRACKETS}, got {bracket!r}")
     kind = kind_of(cell)
     ports = kit.cell_ports(cell)
     vdd = kit.CORNERS[corner]["vdd"]
     osdi = kit.osdi_file()
     out = {"cell": cell, "corner": corner, "state": state.name, "when": state.when, "pin": kind.output,
            "tau_rise_ps": tau_rise_ps, "tau_fall_ps": tau_fall_ps, "loads_ff": list(loads_ff),
-           "qcrit_c": [], "lo_c": [], "transients": 0, "failure": None}
+           "qcrit_c": [], "lo_c": [], "transients": 0, "runs_per_load": [], "bracket": bracket, "failure": None}
     try:
         high, supply_a = level(cell, ports, state, header, netlist, folder, osdi, vdd, cache, kind.output)
     except (spice.SpiceError, SearchFailure) as err:
@@ -211,8 +233,12 @@ def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: P
     for load in loads_ff:
         bench = StrikeBench(cell, ports, state, out["strike"], load, vdd, header, netlist, folder, osdi,
                             tau_rise_ps, tau_fall_ps, cache, kind.output)
+        hi, lo_guess = first_estimate_fc(load, vdd, tau_fall_ps), None
+        if bracket == "previous" and out["qcrit_c"]:
+            est = carried_estimate_fc(out["qcrit_c"][-1] * 1e15, loads_ff[len(out["qcrit_c"]) - 1], load, vdd)
+            hi, lo_guess = (1 + PREVIOUS_SPAN) * est, (1 - PREVIOUS_SPAN) * est
         try:
-            found = search(bench.flips, first_estimate_fc(load, vdd, tau_fall_ps))
+            found = search(bench.flips, hi, lo_guess_fc=lo_guess)
             why = confirm(bench.flips, found.qcrit_fc)
         except SearchFailure as err:
             out["failure"] = f"{load} fF: {err}"
@@ -222,6 +248,7 @@ def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: P
             if why is not None:
                 out["failure"] = f"{load} fF confirmation: {why}"
         out["transients"] += bench.runs
+        out["runs_per_load"].append(bench.runs)
         if out["failure"]:
             return out
         out["qcrit_c"].append(found.qcrit_fc * 1e-15)   # records keep SI charge, as the decks take it
