@@ -84,31 +84,32 @@ class _Parser:
             self.fail(f"unexpected '{self.peek()}'")
         return node
 
+    # Liberty's precedence, highest first: ! and ', then ^, then * & and juxtaposition, then + |.
     def or_(self):
-        node = self.xor_()
+        node = self.and_()
         while self.peek() in ("+", "|"):
             self.take()
-            node = ("or", node, self.xor_())
-        return node
-
-    def xor_(self):
-        node = self.and_()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.and_())
+            node = ("or", node, self.and_())
         return node
 
     def and_(self):
-        node = self.unary()
+        node = self.xor_()
         while True:
             tok = self.peek()
             if tok in ("*", "&"):
                 self.take()
-                node = ("and", node, self.unary())
+                node = ("and", node, self.xor_())
             elif tok is not None and (tok in ("!", "(") or re.match(r"[A-Za-z_01]", tok)):
-                node = ("and", node, self.unary())   # juxtaposition is AND in Liberty
+                node = ("and", node, self.xor_())   # juxtaposition is AND in Liberty
             else:
                 return node
+
+    def xor_(self):
+        node = self.unary()
+        while self.peek() == "^":
+            self.take()
+            node = ("xor", node, self.unary())
+        return node
 
     def unary(self):
         tok = self.take()

@@ -12,7 +12,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from nequa import kit
-from nequa.cells import kind_of
+from nequa.cells import kind_of, parse_function
 
 FC_PER_C = 1e15
 
@@ -159,11 +159,16 @@ def read_qcrit(path: Path) -> dict[str, list[QcritEntry]]:
         entries = []
         for g in cell.get_groups("nequa_qcrit"):
             where = f"{path}: cell {name} nequa_qcrit ({g.args[0] if g.args else ''})"
+            missing = [k for k in ("when", "pin", "strike", "tau_rise_ps", "tau_fall_ps", "load_ff", "qcrit_fc")
+                       if g.get(k) is None]
+            if missing:
+                raise LibertyError(f"{where}: no {', '.join(missing)}")
+            when, pin, strike = (str(g[k]).strip('"') for k in ("when", "pin", "strike"))
             try:
-                when, pin, strike = (str(g[k]).strip('"') for k in ("when", "pin", "strike"))
+                parse_function(when)
                 tr, tf = float(g["tau_rise_ps"]), float(g["tau_fall_ps"])
-            except (KeyError, TypeError, ValueError) as err:
-                raise LibertyError(f"{where}: missing or garbled attribute ({err})") from err
+            except (TypeError, ValueError) as err:
+                raise LibertyError(f"{where}: garbled attribute ({err})") from err
             loads = _floats(g["load_ff"], "load_ff", where)
             qs = _floats(g["qcrit_fc"], "qcrit_fc", where)
             if len(loads) != len(qs) or len(loads) < 1:

@@ -40,6 +40,17 @@ def test_bisection_goes_on_at_0p51_percent_of_hi():
     assert found.flips_run == 10 == len(flips.calls)
 
 
+@pytest.mark.parametrize("lo_guess_fc, runs", [(192.0, 8), (256.0, 9), (0.0, 9)])
+def test_lo_guess_narrows_only_from_inside_the_bracket(lo_guess_fc, runs):
+    """A guess inside (0, 256] costs one run and leaves (192, 256]: 6 halvings to (199, 200]. At either end
+    of the bracket it is not run."""
+    flips = Oracle(199.5)
+    found = qcrit.search(flips, 256.0, lo_guess_fc=lo_guess_fc)
+    assert (found.lo_fc, found.qcrit_fc) == (199.0, 200.0)
+    assert found.flips_run == runs == len(flips.calls)
+    assert (flips.calls[1] == lo_guess_fc) is (lo_guess_fc == 192.0)   # the run after the bracket
+
+
 def test_flip_first_seen_at_the_sixth_doubling_is_found():
     flips = Oracle(40.0)
     found = qcrit.search(flips, 1.0)

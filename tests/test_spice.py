@@ -1,7 +1,7 @@
 """nequa.spice: reading ngspice batch output, filling deck templates, the cache key.
 
-The logs in tests/cases/ are genuine ngspice 45 output of the small decks beside them (each log's first line
-names its deck and command)."""
+The logs in tests/cases/ngspice_*.out are genuine ngspice 45 output of the small decks beside them (each log's
+first line names its deck and command). They are .out, not .log, because the repository's .gitignore drops *.log."""
 from pathlib import Path
 
 import pytest
@@ -16,12 +16,12 @@ def _log(name):
 
 
 def test_clean_log_gives_the_values():
-    v = spice.parse_output(_log("ngspice_clean_kit.log"), ["id_a", "vend"], "clean")
+    v = spice.parse_output(_log("ngspice_clean_kit.out"), ["id_a", "vend"], "clean")
     assert v == {"id_a": -1.075951e-04, "vend": 0.7}
 
 
 def test_kit_card_warnings_do_not_raise():
-    text = _log("ngspice_clean_kit.log")
+    text = _log("ngspice_clean_kit.out")
     assert "Warning: Model issue on line 99 :" in text
     assert "unrecognized parameter (version) - ignored" in text
     spice.parse_output(text, ["vend"], "clean")
@@ -29,12 +29,12 @@ def test_kit_card_warnings_do_not_raise():
 
 def test_missing_wanted_value_raises():
     with pytest.raises(spice.SpiceError, match="no value for vmax"):
-        spice.parse_output(_log("ngspice_clean_kit.log"), ["vend", "vmax"], "clean")
+        spice.parse_output(_log("ngspice_clean_kit.out"), ["vend", "vmax"], "clean")
 
 
 @pytest.mark.parametrize("log, present, said", [
-    ("ngspice_meas_failed.log", "vmin", "measure  vend  find(AT) : out of interval"),
-    ("ngspice_meas_when_failed.log", "vmax", "measure  tcross  when(WHEN) : out of interval"),
+    ("ngspice_meas_failed.out", "vmin", "measure  vend  find(AT) : out of interval"),
+    ("ngspice_meas_when_failed.out", "vmax", "measure  tcross  when(WHEN) : out of interval"),
 ])
 def test_failed_meas_raises_even_with_the_wanted_value_present(log, present, said):
     text = _log(log)
@@ -46,7 +46,7 @@ def test_failed_meas_raises_even_with_the_wanted_value_present(log, present, sai
 
 def test_error_line_raises():
     with pytest.raises(spice.SpiceError, match="ngspice says: .*can't find model 'nosuchmodel'"):
-        spice.parse_output(_log("ngspice_error.log"), ["vmax"], "error")
+        spice.parse_output(_log("ngspice_error.out"), ["vmax"], "error")
 
 
 def test_render_with_a_missing_placeholder_raises():

@@ -1,0 +1,85 @@
+"""The qcrit bench (nequa/confirm/qcrit.py): its inputs, and judge() on ngspice at tt with signoff-like inputs
+built here (kit card header, the kit's own INVx1 netlist) against small INVx1 libraries, one load per entry."""
+import os
+from pathlib import Path
+
+import pytest
+
+from nequa import kit, liberty
+from nequa.confirm import qcrit as bench
+
+CELL = "INVx1_ASAP7_75t_R"
+# Measured at tt, tau 2 / 20 ps, 0.72 fF (nequa qcrit): s0 (A=0, Y high) n-strike, s1 (A=1, Y low) p-strike.
+GOOD = {"s0": ("!A", "n", 2.549e-15), "s1": ("A", "p", 3.104e-15)}
+
+
+def test_left_out_reads_only_qcrit_rows_of_this_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("qcrit:INVx1_ASAP7_75t_R/tt  no flip up to 38.5 fC at 11.52 fF\n"
+                    "qcrit:NAND2xp5_ASAP7_75t_R/ss  0.98 x flips\n"
+                    "nequa:spec:paths  not built yet\n"
+                    "brief:cells:XOR2xp5  not built yet\n")
+    assert bench.left_out(path, "tt") == {"INVx1_ASAP7_75t_R"}
+    assert bench.left_out(path, "ss") == {"NAND2xp5_ASAP7_75t_R"}
+    assert bench.left_out(path, "ff") == set()
+
+
+def test_left_out_missing_pending_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="absent"):
+        bench.left_out(tmp_path / "absent", "tt")
+
+
+@pytest.fixture
+def signoff_inputs(tmp_path):
+    header = tmp_path / "header_tt.sp"
+    header.write_text(f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(kit.cell_subckt(CELL))
+    pending = tmp_path / "pending"
+    pending.write_text("nequa:spec:paths  not built yet\n")
+    return header, netlist, pending
+
+
+def test_judge_with_no_liberty_raises(tmp_path, signoff_inputs):
+    header, netlist, pending = signoff_inputs
+    with pytest.raises(bench.BenchError, match="no Liberty matches"):
+        bench.judge("tt", str(tmp_path / "lib" / "*.lib"), [CELL], pending, header, netlist, tmp_path / "runs",
+                    0.7, print)
+
+
+def _judge(tmp_path, signoff_inputs, entries, name):
+    """Write an INVx1 library holding ENTRIES {state: (when, strike, qcrit_c)} and judge it at tt."""
+    header, netlist, pending = signoff_inputs
+    states = [{"state": s, "when": when, "pin": "Y", "strike": strike, "tau_rise_ps": 2.0, "tau_fall_ps": 20.0,
+               "loads_ff": [0.72], "qcrit_c": [q_c], "leakage_pw": 35.0} for s, (when, strike, q_c) in entries.items()]
+    result = {"states": states, "pins": {"A": {"rise_capacitance_ff": 0.615, "fall_capacitance_ff": 0.614}}}
+    lib = liberty.write_library(tmp_path / name / "inv.lib", "nequa_test_tt", "tt", kit.header("INVx1", "R", "tt"),
+                                [(CELL, result, True)], "pytest")
+    lines = []
+    res = bench.judge("tt", str(lib), [CELL], pending, header, netlist, tmp_path / name / "runs", 0.7, lines.append)
+    return res, lines
+
+
+def test_judge_correct_values(tmp_path, signoff_inputs):
+    res, lines = _judge(tmp_path, signoff_inputs, GOOD, "good")
+    assert (res["misses"], res["unlisted"]) == (0, 0), lines
+    assert res["judged"] == 4   # two states enumerated, two entries confirmed
+
+
+def test_judge_swapped_strike_label(tmp_path, signoff_inputs):
+    entries = dict(GOOD, s0=("!A", "p", 2.549e-15))
+    res, lines = _judge(tmp_path, signoff_inputs, entries, "swapped")
+    assert res["unlisted"] >= 1 and res["misses"] >= 1, lines
+
+
+def test_judge_value_1000x_too_small(tmp_path, signoff_inputs):
+    entries = dict(GOOD, s0=("!A", "n", 2.549e-18))
+    res, lines = _judge(tmp_path, signoff_inputs, entries, "small")
+    assert res["misses"] >= 1, lines
+    assert res["unlisted"] == 0
+
+
+def test_judge_entry_removed(tmp_path, signoff_inputs):
+    res, lines = _judge(tmp_path, signoff_inputs, {"s1": GOOD["s1"]}, "removed")
+    assert res["unlisted"] == 1, lines
+    assert res["misses"] == 0

@@ -1,0 +1,100 @@
+"""nequa.liberty: the one unit step, a written library read back, garbled and missing files, Qcrit against load."""
+from pathlib import Path
+
+import pytest
+
+from nequa import kit, liberty
+from nequa.liberty import LibertyError, QcritEntry, qcrit_at
+
+CASES = Path(__file__).parent / "cases"
+CELL = "INVx1_ASAP7_75t_R"
+LOADS_FF = [0.72, 2.88, 11.52]
+QCRIT_C = {"s0": [2.549e-15, 3.756e-15, 7.669e-15], "s1": [3.104e-15, 4.371e-15, 8.422e-15]}
+
+
+def test_coulomb_to_fc():
+    assert liberty.coulomb_to_fc(3.2e-15) == pytest.approx(3.2, rel=1e-12)
+
+
+def inv_result(qcrit_c=QCRIT_C, strikes=("n", "p")):
+    """A characterisation result of INVx1 as nequa.cli keeps it (charges in coulombs)."""
+    states = []
+    for (name, when), strike in zip((("s0", "!A"), ("s1", "A")), strikes):
+        states.append({"state": name, "when": when, "pin": "Y", "strike": strike, "tau_rise_ps": 2.0,
+                       "tau_fall_ps": 20.0, "loads_ff": LOADS_FF[:len(qcrit_c[name])], "qcrit_c": qcrit_c[name],
+                       "leakage_pw": 35.0})
+    return {"states": states, "pins": {"A": {"rise_capacitance_ff": 0.615, "fall_capacitance_ff": 0.614}}}
+
+
+def write_inv(path, result=None):
+    hdr = kit.header("INVx1", "R", "tt")
+    return liberty.write_library(path, "nequa_test_tt", "tt", hdr, [(CELL, result or inv_result(), True)], "pytest")
+
+
+def test_written_library_reads_back_in_fc(tmp_path):
+    entries = liberty.read_qcrit(write_inv(tmp_path / "inv.lib"))[CELL]
+    assert [(e.name, e.when, e.pin, e.strike) for e in entries] == [("s0", "!A", "Y", "n"), ("s1", "A", "Y", "p")]
+    for e in entries:
+        assert e.loads_ff == pytest.approx(LOADS_FF, rel=1e-12)
+        assert e.qcrit_fc == pytest.approx([q * 1e15 for q in QCRIT_C[e.name]], rel=1e-9)
+        assert (e.tau_rise_ps, e.tau_fall_ps) == (2.0, 20.0)
+
+
+def test_header_of_another_corner_is_refused(tmp_path):
+    """The kit tt header (0.7 V, 25 C) under corner ss (0.63 V, 100 C) must not be written."""
+    hdr = kit.header("INVx1", "R", "tt")
+    with pytest.raises(LibertyError, match="corner ss"):
+        liberty.write_library(tmp_path / "x.lib", "x", "ss", hdr, [(CELL, inv_result(), True)], "pytest")
+
+
+def test_truncated_liberty_raises_naming_the_file():
+    path = CASES / "nequa_tt_truncated.lib"
+    for reader in (liberty.read_library, liberty.read_qcrit):
+        with pytest.raises(LibertyError, match="garbled") as info:
+            reader(path)
+        assert str(path) in str(info.value)
+
+
+def test_missing_liberty_raises_naming_the_file(tmp_path):
+    path = tmp_path / "absent.lib"
+    for reader in (liberty.read_library, liberty.read_qcrit):
+        with pytest.raises(LibertyError, match="missing") as info:
+            reader(path)
+        assert str(path) in str(info.value)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('      when : "!A";\n      pin', "      pin"),
+    ('      when : "!A";\n      pin', '      when : "!A &";\n      pin'),
+    ('      pin : "Y";\n      strike : "n";', '      strike : "n";'),
+    ('strike : "n";', 'strike : "x";'),
+    ('qcrit_fc : "2.549, 3.756, 7.669";', 'qcrit_fc : "2.549, 3.7.56, 7.669";'),
+    ('qcrit_fc : "2.549, 3.756, 7.669";', 'qcrit_fc : "2.549, 3.756";'),
+], ids=["no-when", "garbled-when", "no-pin", "strike-x", "garbled-number", "two-values-three-loads"])
+def test_bad_entry_raises(tmp_path, old, new):
+    path = write_inv(tmp_path / "inv.lib")
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match="nequa_qcrit \\(s0\\)"):
+        liberty.read_qcrit(path)
+
+
+# --- Qcrit against load: linear between the written loads, nothing outside them ---------------------
+
+ENTRY = QcritEntry(CELL, "s0", "!A", "Y", "n", 2.0, 20.0, (0.72, 2.88, 11.52), (2.0, 3.5, 8.0))
+
+
+@pytest.mark.parametrize("load_ff, qcrit_fc", [
+    (1.80, 2.75),     # first interval, 1.5 fC over 2.16 fF: 2.0 + 1.5 * 1.08 / 2.16
+    (7.20, 5.75),     # last interval, 4.5 fC over 8.64 fF: 3.5 + 4.5 * 4.32 / 8.64
+    (0.72, 2.0), (2.88, 3.5), (11.52, 8.0),
+])
+def test_qcrit_at(load_ff, qcrit_fc):
+    assert qcrit_at(ENTRY, load_ff) == pytest.approx(qcrit_fc, rel=1e-12)
+
+
+@pytest.mark.parametrize("load_ff", [0.72 - 1e-9, 11.52 + 1e-9, 0.0, 20.0])
+def test_qcrit_at_outside_the_loads_raises(load_ff):
+    with pytest.raises(ValueError, match="outside"):
+        qcrit_at(ENTRY, load_ff)

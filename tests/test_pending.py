@@ -1,0 +1,96 @@
+"""nequa.pending: the pending list checked against the configuration and the build's failure list."""
+import pytest
+
+from nequa import pending
+
+LIMITS = """
+[[spec]]
+name = "qcrit_confirm"
+figure = "qcrit.misses"
+max = 0
+
+[[spec]]
+name = "paths"
+figure = "paths.worst_err_pct"
+max = 10
+"""
+
+BENCH = """
+include = "limits.toml"
+name = "test"
+
+[[bench]]
+name = "qcrit"
+command = "true"
+"""
+
+FAILED = "INVx1_ASAP7_75t_R/ss state s0 (!A): 11.52 fF: no flip up to 64 fC\n"
+
+
+@pytest.fixture
+def check(tmp_path, monkeypatch, capsys):
+    """check(rows, failures="", bench=True) -> (exit code, stderr); files in tmp_path, include relative to it.
+    rows or failures None: that file is not written."""
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+
+    def run(rows, failures="", bench=True):
+        (tmp_path / "conf.toml").write_text(BENCH if bench else 'include = "limits.toml"\n')
+        if rows is not None:
+            (tmp_path / "pending").write_text("".join(f"{r}\n" for r in rows))
+        if failures is not None:
+            (tmp_path / "failures.txt").write_text(failures)
+        rc = pending.main(["conf.toml", "--pending", "pending", "--failures", "failures.txt"])
+        return rc, capsys.readouterr().err
+    return run
+
+
+def test_unbuilt_spec_row_passes(check):
+    assert check(["nequa:spec:paths  not built yet: use case 4"]) == (0, "")
+
+
+@pytest.mark.parametrize("row", ["nequa:arcs  not built yet", "nequa:reference  not built yet",
+                                 "nequa:spec:qcrit_confirm  not built yet"])
+def test_built_check_row_fails(check, row):
+    rc, err = check([row])
+    assert rc == 1
+    assert row.split()[0] in err
+
+
+def test_spec_row_without_its_bench_passes(check):
+    assert check(["nequa:spec:qcrit_confirm  bench not configured"], bench=False)[0] == 0
+
+
+@pytest.mark.parametrize("row", ["nequa:spec:paths", "nequa:spec:paths   ", "no-colon  a reason"])
+def test_garbled_row_fails(check, row):
+    rc, err = check([row])
+    assert rc == 1
+    assert "not 'KEY  reason'" in err
+
+
+def test_missing_pending_file_fails(check):
+    rc, err = check(None)
+    assert rc == 1
+    assert "missing pending list pending" in err
+
+
+def test_missing_failure_list_fails(check):
+    rc, err = check(["nequa:spec:paths  not built yet"], None)
+    assert rc == 1
+    assert "missing build failure list failures.txt" in err
+
+
+def test_build_failure_with_its_row_passes(check):
+    assert check(["qcrit:INVx1_ASAP7_75t_R/ss  no flip up to 64 fC at 11.52 fF"], FAILED)[0] == 0
+
+
+def test_build_failure_without_a_row_fails(check):
+    rc, err = check(["qcrit:INVx1_ASAP7_75t_R/ff  no flip up to 64 fC"], FAILED)
+    assert rc == 1
+    assert "INVx1_ASAP7_75t_R/ss: failed in the build and not listed" in err
+
+
+def test_stale_row_fails(check):
+    rc, err = check(["qcrit:INVx1_ASAP7_75t_R/ss  no flip up to 64 fC"], "")
+    assert rc == 1
+    assert "qcrit:INVx1_ASAP7_75t_R/ss: listed, but the build has no failure" in err
