@@ -32,7 +32,7 @@ def _task(args):
     try:
         res = nldm.pin_capacitance(cell, kind_of(cell), item, header, netlist, folder,
                                    kit.CORNERS[corner]["vdd"], cache)
-    except spice.SpiceError as err:
+    except (spice.SpiceError, qcrit.SearchFailure) as err:
         res = {"failure": f"pin capacitance of {item}: {err}"}
     return what, cell, corner, item, res
 

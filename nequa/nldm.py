@@ -5,7 +5,8 @@ import itertools
 from pathlib import Path
 
 from nequa import kit, spice
-from nequa.cells import CellKind, evaluate
+from nequa.cells import CellKind, State, evaluate
+from nequa.qcrit import level
 
 PINCAP_RAMP_PS = 25.0     # 0-100 % ramp: 20 ps 10-90 %, the kit's second slew index point
 PINCAP_LOAD_FF = 0.72     # the kit header's first load index point
@@ -26,6 +27,9 @@ def pin_capacitance(cell: str, kind: CellKind, pin: str, header: Path, netlist: 
                     vdd: float, cache: Path | None = None) -> dict:
     """Rise and fall capacitance of PIN (fF): charge delivered by the driving ramp over each edge / VDD."""
     side = sensitising_side(kind, pin)
+    start = State("pincap", tuple((p, int(side.get(p, False))) for p in kind.inputs))
+    _, _, nodes = level(cell, kit.cell_ports(cell), start, header, netlist, folder, kit.osdi_file(), vdd, cache,
+                        kind.output)
     t1, t2 = 20.0, 20.0 + PINCAP_RAMP_PS
     t3 = t2 + PINCAP_SETTLE_PS
     t4 = t3 + PINCAP_RAMP_PS
@@ -36,7 +40,8 @@ def pin_capacitance(cell: str, kind: CellKind, pin: str, header: Path, netlist: 
         load_ff=PINCAP_LOAD_FF, header=header, netlist=netlist, input_sources=spice.input_sources(side),
         ports=" ".join(kit.cell_ports(cell)), pin=kind.output, load_f=f"{PINCAP_LOAD_FF}f",
         t1_s=spice.ps(t1), t2_s=spice.ps(t2), t3_s=spice.ps(t3), t4_s=spice.ps(t4), t5_s=spice.ps(t5),
-        tstep_s=spice.ps(0.5), tmax_s=spice.ps(1.0))
+        tstep_s=spice.ps(0.5), tmax_s=spice.ps(1.0),
+        ic=spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output}))
     v = spice.run(deck, folder, f"pincap_{pin}", ["q_rise", "q_fall"], kit.osdi_file(), cache)
     # i(VIN) is positive into the source's + terminal: a rising input draws charge out of it.
     rise = -v["q_rise"] / vdd * 1e15

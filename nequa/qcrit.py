@@ -160,6 +160,7 @@ class StrikeBench:
     tau_fall_ps: float = TAU_FALL_PS
     cache: Path | None = None
     pin: str = "Y"
+    ic: str = ""              # .ic body: the state's DC operating point (level)
     runs: int = field(default=0)
 
     def _run(self, q_fc: float, window: float):
@@ -171,7 +172,7 @@ class StrikeBench:
             n_strike=1 if self.strike == "n" else 0,
             input_sources=spice.input_sources(self.state.as_dict()), ports=" ".join(self.ports),
             load_f=f"{self.load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstep_s=spice.ps(self.tau_rise_ps / 5),
-            tstop_s=spice.ps(tstop), tmax_s=spice.ps(self.tau_rise_ps / 5))
+            tstop_s=spice.ps(tstop), tmax_s=spice.ps(self.tau_rise_ps / 5), ic=self.ic)
         self.runs += 1
         v = spice.run(deck, self.folder, "strike", ["vmin", "vmax", "vend"], self.osdi, self.cache)
         vext = v["vmin"] if self.strike == "n" else v["vmax"]
@@ -182,15 +183,20 @@ class StrikeBench:
 
 
 def level(cell: str, ports: list[str], state: State, header: Path, netlist: Path, folder: Path, osdi: Path,
-          vdd: float, cache: Path | None = None, pin: str = "Y") -> tuple[bool, float]:
-    """DC level of PIN in STATE (True for high) and the supply current drawn from VDD (A)."""
-    deck = spice.render("level.sp", cell=cell, state=state.name, when=state.when, pin=pin, header=header,
-                        netlist=netlist, input_sources=spice.input_sources(state.as_dict()), ports=" ".join(ports))
-    v = spice.run(deck, folder, "level", [f"v({pin.lower()})", "i(vvdd)"], osdi, cache)
-    vout = v[f"v({pin.lower()})"]
+          vdd: float, cache: Path | None = None, pin: str = "Y") -> tuple[bool, float, dict[str, float]]:
+    """DC level of PIN in STATE (True for high), the supply current drawn from VDD (A) and every node voltage."""
+    def deck(optran):
+        return spice.render("level.sp", cell=cell, state=state.name, when=state.when, pin=pin, header=header,
+                            netlist=netlist, input_sources=spice.input_sources(state.as_dict()),
+                            ports=" ".join(ports), optran=optran)
+    nodes = spice.operating_point(deck, folder, osdi, cache)
+    try:
+        vout, supply = nodes[pin.lower()], -nodes["vvdd#branch"]
+    except KeyError as err:
+        raise SearchFailure(f"{cell} {state.name}: the operating point has no {err}") from err
     if 0.1 * vdd < vout < 0.9 * vdd:
         raise SearchFailure(f"{cell} {state.name}: output {vout:.3f} V is not at a rail")
-    return vout > vdd / 2, -v["i(vvdd)"]
+    return vout > vdd / 2, supply, nodes
 
 
 BRACKETS = ("estimate", "previous")
@@ -220,7 +226,8 @@ def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: P
            "tau_rise_ps": tau_rise_ps, "tau_fall_ps": tau_fall_ps, "loads_ff": list(loads_ff),
            "qcrit_c": [], "lo_c": [], "transients": 0, "runs_per_load": [], "bracket": bracket, "failure": None}
     try:
-        high, supply_a = level(cell, ports, state, header, netlist, folder, osdi, vdd, cache, kind.output)
+        high, supply_a, nodes = level(cell, ports, state, header, netlist, folder, osdi, vdd, cache, kind.output)
+        ic = spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output})
     except (spice.SpiceError, SearchFailure) as err:
         out["failure"] = f"DC level: {err}"
         return out
@@ -232,7 +239,7 @@ def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: P
     out["leakage_pw"] = supply_a * vdd * 1e12
     for load in loads_ff:
         bench = StrikeBench(cell, ports, state, out["strike"], load, vdd, header, netlist, folder, osdi,
-                            tau_rise_ps, tau_fall_ps, cache, kind.output)
+                            tau_rise_ps, tau_fall_ps, cache, kind.output, ic)
         hi, lo_guess = first_estimate_fc(load, vdd, tau_fall_ps), None
         if bracket == "previous" and out["qcrit_c"]:
             est = carried_estimate_fc(out["qcrit_c"][-1] * 1e15, loads_ff[len(out["qcrit_c"]) - 1], load, vdd)

@@ -42,11 +42,15 @@ def render(template: str, **values) -> str:
 
 
 def spiceinit(osdi: Path) -> str:
-    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+    # optran: ngspice's last resort for an operating point is a transient of 10 us; here it is cut to 10 ps so
+    # that a run which needs it ends at once, and the reader refuses its result (it is not a DC solution).
+    return f"set num_threads=1\nset ng_nomodcheck\noptran 1 1 1 1p 10p 0\nosdi {osdi}\n"
 
 
 def parse_output(text: str, wanted: list[str], where: str) -> dict[str, float]:
     """Values of the names WANTED from ngspice's output; raise on an error line or a missing value."""
+    if re.search(r"transient op", text, re.I):
+        raise SpiceError(f"{where}: the operating point fell back on a transient, which is not a DC solution")
     values: dict[str, float] = {}
     for line in text.splitlines():
         stripped = line.strip()
@@ -96,16 +100,15 @@ def _record(stats_file: str | None, kind: str, cpu_s: float) -> None:
             fh.write(f"{kind} {cpu_s:.4f}\n")
 
 
-def run(deck: str, folder: Path, name: str, wanted: list[str], osdi: Path,
-        cache: Path | None = None) -> dict[str, float]:
-    """Run DECK in FOLDER (the worker's own run folder) and return the values WANTED."""
+def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None = None) -> str:
+    """Run DECK in FOLDER (the worker's own run folder) and return ngspice's whole output."""
     folder.mkdir(parents=True, exist_ok=True)
     key = None
     if cache is not None:
         key = cache_key(deck, folder)
-        hit = cache / key[:2] / f"{key}.json"
+        hit = cache / key[:2] / f"{key}.out"
         if hit.is_file():
-            return json.loads(hit.read_text())
+            return hit.read_text()
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
@@ -121,18 +124,77 @@ def run(deck: str, folder: Path, name: str, wanted: list[str], osdi: Path,
     _record(os.environ.get("NEQUA_STATS"), kind, cpu_s)
     output = proc.stdout + "\n" + proc.stderr
     (folder / f"{name}.log").write_text(output)
-    where = f"{folder / name}.sp"
     if proc.returncode != 0:
         tail = " | ".join(output.strip().splitlines()[-3:])
-        raise SpiceError(f"{where}: ngspice exited {proc.returncode}: {tail}")
-    values = parse_output(output, wanted, where)
+        raise SpiceError(f"{folder / name}.sp: ngspice exited {proc.returncode}: {tail}")
     if key is not None:
-        target = cache / key[:2] / f"{key}.json"
+        target = cache / key[:2] / f"{key}.out"
         target.parent.mkdir(parents=True, exist_ok=True)
         tmp = target.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(json.dumps(values))
+        tmp.write_text(output)
         tmp.rename(target)
+    return output
+
+
+def run(deck: str, folder: Path, name: str, wanted: list[str], osdi: Path,
+        cache: Path | None = None) -> dict[str, float]:
+    """Run DECK in FOLDER and return the values WANTED (.meas or print results)."""
+    return parse_output(run_text(deck, folder, name, osdi, cache), wanted, f"{folder / name}.sp")
+
+
+# --- DC operating point ----------------------------------------------------------------------------
+# optran flags: first (direct) iteration, gmin stepping, source stepping. The kit's BSIM-CMG cards can send the
+# direct iteration to NaN from the all-zero start on some cells and corners (BUFx4); the next attempt skips it.
+OPTRAN_LADDER = ("1 1 1", "0 1 1", "1 0 1", "0 0 1")
+_NODE = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def parse_op(text: str, where: str) -> dict[str, float]:
+    """Every 'name = value' of a `print all` after `op`; a NaN, an error line or the transient fallback raises."""
+    if re.search(r"transient op", text, re.I):
+        raise SpiceError(f"{where}: fell back on the transient operating point, which is not a DC solution")
+    values: dict[str, float] = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if re.search(r"(?<![\w.])-?nan\b", stripped, re.I):
+            raise SpiceError(f"{where}: NaN in the operating point: {stripped}")
+        if re.match(r"^(error|fatal)", stripped, re.I) or "no such" in stripped.lower():
+            raise SpiceError(f"{where}: ngspice says: {stripped}")
+        m = _NODE.match(stripped)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    if not values:
+        raise SpiceError(f"{where}: no operating point printed")
     return values
+
+
+def operating_point(render_deck, folder: Path, osdi: Path, cache: Path | None = None,
+                    ladder=OPTRAN_LADDER) -> dict[str, float]:
+    """DC operating point: RENDER_DECK(optran_flags) is run for each entry of the ladder until one converges."""
+    seen = []
+    for flags in ladder:
+        try:
+            return parse_op(run_text(render_deck(flags), folder, "level", osdi, cache), f"{folder}/level.sp")
+        except SpiceError as err:
+            seen.append(f"optran {flags}: {err}")
+    raise SpiceError(f"no DC operating point in {len(ladder)} attempts: " + " | ".join(seen))
+
+
+def ic_lines(nodes: dict[str, float], renames: dict[str, str], per_line: int = 8) -> str:
+    """`.ic` body for the nodes of one cell instance: RENAMES maps a printed prefix ('xdut.', 'y') to the deck's
+    (instance nodes and the output net). Device-internal nodes (#) are left to settle from uic."""
+    pairs = []
+    for name, value in sorted(nodes.items()):
+        if "#" in name:
+            continue
+        for old, new in renames.items():
+            if name == old or (old.endswith(".") and name.startswith(old)):
+                pairs.append(f"v({new}{name[len(old):]})={value:.7g}")
+                break
+    if not pairs:
+        raise SpiceError("no node of the cell in the operating point")
+    chunks = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    return "\n+ ".join(chunks)
 
 
 def ps(value_ps: float) -> str:

@@ -96,7 +96,7 @@ def _state_s0():
 
 def test_characterise_state_records_a_search_failure(monkeypatch, tmp_path):
     """No flip up to 64 x: the state comes back with its failure, the build goes on."""
-    monkeypatch.setattr(qcrit, "level", lambda *a, **k: (True, 50e-12))
+    monkeypatch.setattr(qcrit, "level", lambda *a, **k: (True, 50e-12, {"y": 0.7, "xdut.n1": 0.7}))
     monkeypatch.setattr(qcrit.StrikeBench, "flips", lambda self, q_fc: False)
     out = qcrit.characterise_state("INVx1_ASAP7_75t_R", "tt", _state_s0(), [0.72, 2.88], tmp_path,
                                    tmp_path / "net.sp", tmp_path / "hdr.sp")
@@ -109,7 +109,7 @@ def test_characterise_state_records_an_unrecovered_confirmation(monkeypatch, tmp
     def flips(self, q_fc):
         raise qcrit.Unrecovered("node not back")
 
-    monkeypatch.setattr(qcrit, "level", lambda *a, **k: (True, 50e-12))
+    monkeypatch.setattr(qcrit, "level", lambda *a, **k: (True, 50e-12, {"y": 0.7, "xdut.n1": 0.7}))
     monkeypatch.setattr(qcrit, "search", lambda flips_fn, hi_fc, **kw: qcrit.Search(3.0, 2.99, 9, 0, 8))
     monkeypatch.setattr(qcrit.StrikeBench, "flips", flips)
     out = qcrit.characterise_state("INVx1_ASAP7_75t_R", "tt", _state_s0(), [0.72], tmp_path,

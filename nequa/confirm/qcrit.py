@@ -94,20 +94,29 @@ class Sim:
             raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST {self.netlist}")
         return self.ports[cell]
 
-    def level_high(self, cell: str, out_pin: str, state: dict[str, bool]) -> bool:
+    def level(self, cell: str, out_pin: str, state: dict[str, bool]) -> tuple[bool, dict[str, float]]:
+        """Level of the output (True for high) and every node of the DC operating point, by its own DC run."""
         name = "s" + "".join(str(int(v)) for v in state.values())
-        deck = spice.render("level.sp", cell=cell, state=name, when=_when(state), pin=out_pin, header=self.header,
-                            netlist=self.netlist, input_sources=spice.input_sources(state),
-                            ports=" ".join(self._cell_ports(cell)))
-        v = spice.run(deck, self.folder, "level", [f"v({out_pin.lower()})"], self.osdi)[f"v({out_pin.lower()})"]
+        ports = self._cell_ports(cell)
+
+        def deck(optran):
+            return spice.render("level.sp", cell=cell, state=name, when=_when(state), pin=out_pin,
+                                header=self.header, netlist=self.netlist, input_sources=spice.input_sources(state),
+                                ports=" ".join(ports), optran=optran)
+        nodes = spice.operating_point(deck, self.folder, self.osdi)
+        if out_pin.lower() not in nodes:
+            raise BenchError(f"{cell} {name}: the operating point has no node {out_pin}")
+        v = nodes[out_pin.lower()]
         if 0.1 * self.vdd < v < 0.9 * self.vdd:
             raise BenchError(f"{cell} {name}: output at {v:.3f} V is not at a rail")
-        return v > self.vdd / 2
+        return v > self.vdd / 2, nodes
 
-    def confirm(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, strike: str, load_ff: float,
-                q_fc: float, tau_rise_ps: float, tau_fall_ps: float) -> str | None:
+    def confirm(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, nodes: dict[str, float],
+                strike: str, load_ff: float, q_fc: float, tau_rise_ps: float, tau_fall_ps: float) -> str | None:
         """None when 0.98 x does not flip and 1.02 x does; otherwise what was seen."""
         ports = self._cell_ports(cell)
+        ic = spice.ic_lines(nodes, {"xdut.": "xlo.", out_pin.lower(): f"{out_pin}_LO"}) + "\n+ " + \
+            spice.ic_lines(nodes, {"xdut.": "xhi.", out_pin.lower(): f"{out_pin}_HI"})
         window = max(400.0, 20.0 * tau_fall_ps)
         for attempt in range(MAX_WINDOW_DOUBLINGS + 1):
             tstop = SETTLE_PS + window
@@ -120,7 +129,7 @@ class Sim:
                 ports_lo=" ".join(f"{p}_LO" if p == out_pin else p for p in ports),
                 ports_hi=" ".join(f"{p}_HI" if p == out_pin else p for p in ports),
                 load_f=f"{load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop),
-                tstep_s=spice.ps(tau_rise_ps / 5), tmax_s=spice.ps(tau_rise_ps / 5))
+                tstep_s=spice.ps(tau_rise_ps / 5), tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)
             self.transients += 1
             v = spice.run(deck, self.folder, "confirm", ["lo_vmin", "lo_vmax", "lo_vend", "hi_vmin", "hi_vmax"],
                           self.osdi)
@@ -160,12 +169,12 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
     sim = Sim(header, netlist, folder, vdd, subckt_ports(netlist.read_text()))
     expected = [c for c in cells if c not in left_out(pending, corner)]
     misses = unlisted = judged = 0
-    levels: dict[tuple, bool] = {}
+    levels: dict[tuple, tuple[bool, dict]] = {}
 
     def level(cell, out_pin, state):
         key = (cell, tuple(state.items()))
         if key not in levels:
-            levels[key] = sim.level_high(cell, out_pin, state)
+            levels[key] = sim.level(cell, out_pin, state)
         return levels[key]
 
     for cell in expected:
@@ -178,7 +187,7 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
         ins, out_pin, _ = pins[cell]
         for state in states_of(ins):
             judged += 1
-            high = level(cell, out_pin, state)
+            high, _ = level(cell, out_pin, state)
             want = "n" if high else "p"
             match = [e for e in entries.get(cell, []) if e.pin == out_pin and evaluate(e.when, state)]
             if len(match) != 1 or match[0].strike != want:
@@ -197,9 +206,10 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
                 misses += 1
                 log(f"{cell} {e.name}: when \"{e.when}\" pin {e.pin} is not one static state of {out_pin}")
                 continue
-            high = level(cell, out_pin, states[0])
+            high, nodes = level(cell, out_pin, states[0])
             for load, q in zip(e.loads_ff, e.qcrit_fc):
-                why = sim.confirm(cell, out_pin, states[0], high, e.strike, load, q, e.tau_rise_ps, e.tau_fall_ps)
+                why = sim.confirm(cell, out_pin, states[0], high, nodes, e.strike, load, q, e.tau_rise_ps,
+                                  e.tau_fall_ps)
                 log(f"{cell} {e.name} {e.strike} {load:g} fF {q:g} fC: {why or 'confirmed'}")
                 if why:
                     misses += 1

@@ -2,6 +2,7 @@
 * Double-exponential current I(t) = Q/(tf-tr) * (exp(-t/tf) - exp(-t/tr)): ngspice EXP with equal delays,
 * so that its integral is exactly Q. An n-strike draws current out of the struck node (discharges a high
 * node); a p-strike drives current into it (charges a low node). n_strike selects one of the two sources.
+* The transient starts from the state's DC operating point (level.sp), given as .ic: the operating point is solved with those nodes held, then they are released.
 .include ${header}
 .include ${netlist}
 .param q=${q_c} tr=${tau_rise_s} tf=${tau_fall_s} n_strike=${n_strike}
@@ -12,6 +13,7 @@ XDUT ${ports} ${cell}
 CLOAD ${pin} 0 ${load_f}
 ISTRIKE_N ${pin} 0 EXP(0 {n_strike*q/(tf-tr)} ${t_strike_s} {tr} ${t_strike_s} {tf})
 ISTRIKE_P 0 ${pin} EXP(0 {(1-n_strike)*q/(tf-tr)} ${t_strike_s} {tr} ${t_strike_s} {tf})
+.ic ${ic}
 .options reltol=1e-4
 .tran ${tstep_s} ${tstop_s} 0 ${tmax_s}
 .meas tran vmin MIN v(${pin}) from=${t_strike_s} to=${tstop_s}
