@@ -4,7 +4,7 @@ Fails (exit 1) when
 - a row is garbled (no key, or no reason);
 - a row names a built accuracy check: `arcs` or `reference`, or a `spec:ROW` whose bench is configured;
 - a state failure of the build (failures.txt, `CELL/CORNER ...`) has no `qcrit:CELL/CORNER` row, or such a row
-  stands with no failure behind it.
+  of a cell of this configuration's [library] cells stands with no failure behind it.
 """
 from __future__ import annotations
 
@@ -70,7 +70,8 @@ def built_accuracy_rows(conf: dict, rows: list[tuple[str, str]]) -> list[str]:
     return bad
 
 
-def failure_rows(failures: Path, rows: list[tuple[str, str]]) -> list[str]:
+def failure_rows(failures: Path, rows: list[tuple[str, str]], cells: list[str] | None = None) -> list[str]:
+    """Build failures against `qcrit:CELL/CORNER` rows; with CELLS, only rows of those cells are this build's."""
     if not failures.is_file():
         raise PendingError(f"missing build failure list {failures}")
     failed = set()
@@ -81,6 +82,8 @@ def failure_rows(failures: Path, rows: list[tuple[str, str]]) -> list[str]:
                 raise PendingError(f"{failures}: unparsed line {line!r}")
             failed.add(m.group(1))
     listed = {key.split(":", 1)[1] for key, _ in rows if key.startswith("qcrit:")}
+    if cells is not None:
+        listed = {cf for cf in listed if cf.split("/")[0] in cells}
     bad = [f"{cf}: failed in the build and not listed as qcrit:{cf}" for cf in sorted(failed - listed)]
     bad += [f"qcrit:{cf}: listed, but the build has no failure for it" for cf in sorted(listed - failed)]
     return bad
@@ -95,7 +98,9 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     try:
         rows = read_rows(Path(a.pending))
-        bad = built_accuracy_rows(load_config(Path(a.config)), rows) + failure_rows(Path(a.failures), rows)
+        conf = load_config(Path(a.config))
+        cells = conf.get("library", {}).get("cells")
+        bad = built_accuracy_rows(conf, rows) + failure_rows(Path(a.failures), rows, cells)
     except PendingError as err:
         print(f"pending check: {err}", file=sys.stderr)
         return 1

@@ -94,3 +94,18 @@ def test_stale_row_fails(check):
     rc, err = check(["qcrit:INVx1_ASAP7_75t_R/ss  no flip up to 64 fC"], "")
     assert rc == 1
     assert "qcrit:INVx1_ASAP7_75t_R/ss: listed, but the build has no failure" in err
+
+
+def test_stale_row_of_another_configurations_cell_is_not_this_builds(check, tmp_path):
+    """With [library] cells, a qcrit: row of a cell outside them belongs to another build (e.g. the full
+    library) and is not stale here; a row of one of its own cells still is."""
+    conf = BENCH + '\n[library]\ncells = ["INVx1_ASAP7_75t_R"]\n'
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "conf.toml").write_text(conf)
+    (tmp_path / "failures.txt").write_text("")
+    (tmp_path / "pending").write_text("qcrit:BUFx4_ASAP7_75t_SL/ff  no operating point\n")
+    assert pending.main([str(tmp_path / "conf.toml"), "--pending", str(tmp_path / "pending"),
+                         "--failures", str(tmp_path / "failures.txt")]) == 0
+    (tmp_path / "pending").write_text("qcrit:INVx1_ASAP7_75t_R/ff  no flip\n")
+    assert pending.main([str(tmp_path / "conf.toml"), "--pending", str(tmp_path / "pending"),
+                         "--failures", str(tmp_path / "failures.txt")]) == 1
