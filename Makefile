@@ -4,8 +4,11 @@ JOBS ?= $(shell nproc)
 CI_CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
 CI_OUT := build/ci
 CORNERS := tt ss ff
+LIB_OUT := build/library
+LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
+               printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
 
-.PHONY: all setup ci reads map signoff pending-check pytest test clean
+.PHONY: all setup ci reads map signoff pending-check library pytest test clean
 
 all: ci signoff
 
@@ -60,6 +63,16 @@ signoff:
 
 pending-check:
 	$(PYTHON) -m nequa.pending signoff/nequa.toml --pending signoff/pending --failures $(CI_OUT)/qcrit/failures.txt
+
+# The full library: six cells x three flavours x three corners, its reads, its sign-off and reports/qcrit.md.
+library:
+	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib
+	$(PYTHON) -m nequa.cli qcrit --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli liberty --out $(LIB_OUT)
+	$(MAKE) reads CI_OUT=$(LIB_OUT)
+	$(PYTHON) -m nequa.cli report --out $(LIB_OUT) --write reports/qcrit.md --png reports/qcrit_load_tt.png
+	signoff run signoff/library.toml
+	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --failures $(LIB_OUT)/qcrit/failures.txt
 
 pytest:
 	$(PYTHON) -m pytest -q

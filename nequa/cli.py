@@ -5,7 +5,9 @@ import argparse
 import json
 import multiprocessing as mp
 import os
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 from nequa import kit, liberty, nldm, qcrit, spice
@@ -35,6 +37,19 @@ def _task(args):
     except (spice.SpiceError, qcrit.SearchFailure) as err:
         res = {"failure": f"pin capacitance of {item}: {err}"}
     return what, cell, corner, item, res
+
+
+def _commit() -> str:
+    """The commit the run was made at, with '+changes' when the tree differs from it."""
+    root = Path(__file__).resolve().parents[1]
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    return head + ("+changes" if dirty else "")
 
 
 def _floats(text: str) -> list[float]:
@@ -80,6 +95,7 @@ def cmd_qcrit(a) -> int:
         ids.put(i)
     results: dict = {}
     done = failed = 0
+    t0 = time.time()
     with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(out / "runs" / "qcrit"))) as pool:
         for what, cell, corner, item, res in pool.imap_unordered(_task, tasks):
             entry = results.setdefault((cell, corner), {"states": [], "pins": {}, "failures": []})
@@ -107,6 +123,10 @@ def cmd_qcrit(a) -> int:
         lines += [f"{cell}/{corner} {f}" for f in entry["failures"]]
     fail_file = out / "qcrit" / "failures.txt"
     fail_file.write_text("".join(f"{line}\n" for line in lines))
+    (out / "qcrit" / "run.json").write_text(json.dumps({
+        "command": " ".join(["nequa"] + sys.argv[1:]), "commit": _commit(), "jobs": workers,
+        "wall_s": round(time.time() - t0, 1), "states": n_states, "failures": len(lines),
+        "strike_transients": sum(s["transients"] for e in results.values() for s in e["states"])}, indent=1) + "\n")
     transients = sum(s["transients"] for e in results.values() for s in e["states"])
     per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
     if per_q:
@@ -153,6 +173,15 @@ def cmd_liberty(a) -> int:
     return 0
 
 
+def cmd_report(a) -> int:
+    from nequa import report
+    path = report.write_markdown(Path(a.out), Path(a.write), "nequa report " + " ".join(sys.argv[2:]))
+    print(f"nequa report: wrote {path}")
+    if a.png:
+        print(f"nequa report: wrote {report.write_png(Path(a.out), Path(a.png))}")
+    return 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="nequa", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -182,10 +211,15 @@ def main(argv=None) -> int:
     lib = sub.add_parser("liberty", help="write one Liberty per corner and flavour from the results in --out")
     lib.add_argument("--out", default="build/ci", help="results folder (default build/ci)")
     lib.set_defaults(func=cmd_liberty)
+    rep = sub.add_parser("report", help="Markdown summary of a characterisation folder (reports/qcrit.md)")
+    rep.add_argument("--out", default="build/library", help="results folder (default build/library)")
+    rep.add_argument("--write", default="reports/qcrit.md", help="Markdown file to write")
+    rep.add_argument("--png", help="also a PNG of the least Qcrit against load per cell kind at tt")
+    rep.set_defaults(func=cmd_report)
     a = p.parse_args(argv)
     try:
         return a.func(a)
-    except (kit.KitError, liberty.LibertyError, spice.SpiceError) as err:
+    except (kit.KitError, liberty.LibertyError, spice.SpiceError, RuntimeError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2
 

@@ -21,6 +21,7 @@ from __future__ import annotations
 import argparse
 import glob
 import itertools
+import multiprocessing as mp
 import os
 import re
 import sys
@@ -159,7 +160,7 @@ def states_of(inputs: list[str]):
 
 
 def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: Path, netlist: Path, folder: Path,
-          vdd: float, log) -> dict:
+          vdd: float, log, workers: int = 1) -> dict:
     paths = sorted(glob.glob(lib_glob))
     if not paths:
         raise BenchError(f"no Liberty matches {lib_glob}")
@@ -169,6 +170,7 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
     sim = Sim(header, netlist, folder, vdd, subckt_ports(netlist.read_text()))
     expected = [c for c in cells if c not in left_out(pending, corner)]
     misses = unlisted = judged = 0
+    jobs: list[tuple[str, tuple]] = []
     levels: dict[tuple, tuple[bool, dict]] = {}
 
     def level(cell, out_pin, state):
@@ -208,12 +210,41 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
                 continue
             high, nodes = level(cell, out_pin, states[0])
             for load, q in zip(e.loads_ff, e.qcrit_fc):
-                why = sim.confirm(cell, out_pin, states[0], high, nodes, e.strike, load, q, e.tau_rise_ps,
-                                  e.tau_fall_ps)
-                log(f"{cell} {e.name} {e.strike} {load:g} fF {q:g} fC: {why or 'confirmed'}")
-                if why:
-                    misses += 1
-    return {"misses": misses, "unlisted": unlisted, "judged": judged, "transients": sim.transients}
+                jobs.append((f"{cell} {e.name} {e.strike} {load:g} fF {q:g} fC",
+                             (cell, out_pin, states[0], high, nodes, e.strike, load, q, e.tau_rise_ps, e.tau_fall_ps)))
+    transients = sim.transients
+    with mp.Pool(max(1, min(workers, len(jobs) or 1)), initializer=_init_worker,
+                 initargs=(sim, ids(workers))) as pool:
+        for (label, _), (why, runs) in zip(jobs, pool.imap(_confirm_job, [a for _, a in jobs])):
+            transients += runs
+            log(f"{label}: {why or 'confirmed'}")
+            if why:
+                misses += 1
+    return {"misses": misses, "unlisted": unlisted, "judged": judged, "transients": transients}
+
+
+_SIM: dict = {}
+
+
+def ids(n: int):
+    q = mp.Manager().Queue()
+    for i in range(n):
+        q.put(i)
+    return q
+
+
+def _init_worker(sim: Sim, queue) -> None:
+    """Each worker strikes in its own run folder."""
+    sim.folder = sim.folder / f"w{queue.get()}"
+    sim.transients = 0
+    _SIM["sim"] = sim
+
+
+def _confirm_job(args):
+    sim = _SIM["sim"]
+    before = sim.transients
+    why = sim.confirm(*args)
+    return why, sim.transients - before
 
 
 def main(argv=None) -> int:
@@ -222,6 +253,9 @@ def main(argv=None) -> int:
     p.add_argument("--lib", required=True, help="Liberty glob; {corner} is replaced by $SIGNOFF_CORNER")
     p.add_argument("--cells", required=True, help="comma list of the cells that must carry Qcrit")
     p.add_argument("--pending", default="signoff/pending", help="the pending list (qcrit:CELL/CORNER rows)")
+    p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
+                   help="worker processes for the confirmation runs, one ngspice thread each (default: a third "
+                        "of the cores, as signoff runs the three corners side by side)")
     a = p.parse_args(argv)
     try:
         env = {k: os.environ[k] for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
@@ -236,7 +270,7 @@ def main(argv=None) -> int:
     try:
         res = judge(corner, a.lib.replace("{corner}", corner), [c for c in a.cells.split(",") if c],
                     Path(a.pending), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), folder / "runs",
-                    float(env["SIGNOFF_VDD"]), lines.append)
+                    float(env["SIGNOFF_VDD"]), lines.append, a.jobs)
     except (BenchError, LibertyError, spice.SpiceError, kit.KitError, ValueError) as err:
         detail.write_text("\n".join(lines + [f"ERROR {err}"]) + "\n")
         print(f"qcrit bench: {err}", file=sys.stderr)
