@@ -1,7 +1,7 @@
 # NEQUA job control: thin. `make` builds the CI sample and signs it off; `make test` is the test command.
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-CI_CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
+CI_CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R,AOI22xp33_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R,MAJIxp5_ASAP7_75t_R
 CI_OUT := build/ci
 CORNERS := tt ss ff
 LIB_OUT := build/library

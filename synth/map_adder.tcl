@@ -5,12 +5,11 @@
 #   TMPDIR=/tmp yosys -q -c synth/map_adder.tcl
 #
 # NEQUA_SRC (optional) is the RTL, default tests/cases/adder8.v. Run from the repository root.
-# Set TMPDIR=/tmp: Yosys's abc hangs with a long TMPDIR.
+# Set TMPDIR=/tmp: Yosys's abc hangs with a long TMPDIR. ABC needs at least 3 cell classes in the
+# Liberty; the CI sample has five. ABC's default script ends in the delay mapper (&nf), which fails on a
+# library with no timing tables and no buffer (these libraries have neither yet), so the mapping is by area:
+# strash, dch -f, map -a.
 # Any Yosys error, or any cell left that is not one of the Liberty's, ends Yosys with a non-zero status.
-#
-# ABC is given NEQUA_OUT's directory/abc_in.lib: the Liberty plus synth/nequa_abc_aid.cell, because
-# ABC refuses a library of fewer than 3 cell classes (see that file). The aid is not in the
-# blackboxes read below, so hierarchy -check fails if ABC ever uses it.
 yosys -import
 
 foreach var {NEQUA_LIB NEQUA_OUT} {
@@ -22,31 +21,34 @@ set lib $::env(NEQUA_LIB)
 set out $::env(NEQUA_OUT)
 set src tests/cases/adder8.v
 if {[info exists ::env(NEQUA_SRC)] && $::env(NEQUA_SRC) ne ""} { set src $::env(NEQUA_SRC) }
-set aid_cell [file join [file dirname [info script]] nequa_abc_aid.cell]
-
-# Scratch library for ABC: the Liberty text, with the aid cell before the library group's last brace.
 file mkdir [file dirname $out]
-set abc_lib [file join [file dirname $out] abc_in.lib]
-set fh [open $lib r];      set lib_text [read $fh]; close $fh
-set fh [open $aid_cell r]; set aid_text [read $fh]; close $fh
-set close_at [string last "\}" $lib_text]
-if {$close_at < 0} { error "map_adder.tcl: no closing brace in $lib" }
-set fh [open $abc_lib w]
-puts -nonewline $fh "[string range $lib_text 0 [expr {$close_at - 1}]]$aid_text[string range $lib_text $close_at end]"
-close $fh
 
 # The Liberty's cells as blackboxes: after mapping, hierarchy -check knows these and nothing else.
 read_liberty -lib $lib
 read_verilog $src
 synth -flatten -top adder8
-abc -liberty $abc_lib
+abc -liberty $lib -script {+strash;dch,-f;map,-a;topo}
 opt_clean -purge
 hierarchy -check -top adder8
 
 # No internal cell ($_NAND_, $_XOR_, $add, ...) may be left: every cell must be a Liberty cell.
 select -assert-none t:\$*
-# The aid buffer is not a blackbox here, so hierarchy -check above already fails on it; say so plainly.
-select -assert-none t:NEQUA_ABC_AID_BUF
 stat -liberty $lib
 
 write_verilog -noattr $out
+
+# The mapped netlist does what the RTL does: a SAT proof over the miter of the two, with each Liberty cell
+# read with its function (read_liberty without -lib). A wrong cell function or a mis-mapping fails here.
+design -reset
+read_verilog $src
+synth -flatten -top adder8
+yosys rename adder8 gold
+design -stash gold
+read_liberty $lib
+read_verilog $out
+hierarchy -top adder8
+flatten
+yosys rename adder8 gate
+design -copy-from gold -as gold gold
+miter -equiv -flatten -make_assert gold gate miter
+sat -verify -prove-asserts miter

@@ -86,29 +86,32 @@ def test_judge_entry_removed(tmp_path, signoff_inputs):
     assert res["misses"] == 0
 
 
-def test_bench_window_doubles_until_the_lower_copy_recovers(monkeypatch, tmp_path):
-    """The bench's own window loop (same rule as finding R3): 0.98 x not back at its rail is run again with the
-    window doubled, at most 3 times, and is then a miss; a recovered run is decided."""
-    from nequa.confirm import qcrit as bench
+def test_bench_window_doubles_until_the_node_recovers(monkeypatch, tmp_path):
+    """The bench's own window loop (same rule as finding R3): a 0.98 x run not back at its rail is run again
+    with the window doubled, at most 3 times, and is then a miss; a recovered run is decided."""
     from nequa import spice as sp
 
     windows = []
+    state = {"k": 0}
 
     def fake_run(deck, folder, name, wanted, osdi, cache=None):
+        factor = float(re.search(r"factor=(\S+)", deck).group(1))
+        if factor > 1:      # 1.02 x: high node, n-strike, crosses VDD/2
+            return {"vmin": 0.1, "vmax": 0.7, "vend": 0.1}
         windows.append(float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1)))
-        recovered = len(windows) > k
-        # high node, n-strike: 1.02 x flips (hi_vmin low); 0.98 x dips but does not cross VDD/2
-        return {"lo_vmin": 0.5, "lo_vmax": 0.7, "lo_vend": 0.69 if recovered else 0.55, "hi_vmin": 0.1,
-                "hi_vmax": 0.7}
+        recovered = len(windows) > state["k"]
+        return {"vmin": 0.5, "vmax": 0.7, "vend": 0.69 if recovered else 0.55}
 
     monkeypatch.setattr(sp, "run", fake_run)
     sim = bench.Sim(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.7, {"INVx1_ASAP7_75t_R": ["VSS", "VDD", "A", "Y"]})
     nodes = {"y": 0.7, "xdut.n1": 0.7}
+    args = ("INVx1_ASAP7_75t_R", "Y", {"A": False}, True, nodes, "n", 0.72, 2.5, 2.0, 20.0)
     for k, expect in ((0, [420.0]), (3, [420.0, 820.0, 1620.0, 3220.0])):
         windows.clear()
-        assert sim.confirm("INVx1_ASAP7_75t_R", "Y", {"A": False}, True, nodes, "n", 0.72, 2.5, 2.0, 20.0) is None
+        state["k"] = k
+        assert sim.confirm(*args) is None
         assert windows == expect
-    k = 4
     windows.clear()
-    why = sim.confirm("INVx1_ASAP7_75t_R", "Y", {"A": False}, True, nodes, "n", 0.72, 2.5, 2.0, 20.0)
-    assert why is not None and "not back at its rail" in why and len(windows) == 4
+    state["k"] = 4
+    why = sim.confirm(*args)
+    assert why is not None and "0.98 x not back at its rail" in why and len(windows) == 4

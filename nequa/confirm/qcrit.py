@@ -112,41 +112,46 @@ class Sim:
             raise BenchError(f"{cell} {name}: output at {v:.3f} V is not at a rail")
         return v > self.vdd / 2, nodes
 
-    def confirm(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, nodes: dict[str, float],
-                strike: str, load_ff: float, q_fc: float, tau_rise_ps: float, tau_fall_ps: float) -> str | None:
-        """None when 0.98 x does not flip and 1.02 x does; otherwise what was seen."""
+    def strike(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, nodes: dict[str, float],
+               strike: str, load_ff: float, q_fc: float, factor: float, tau_rise_ps: float,
+               tau_fall_ps: float) -> bool | None:
+        """Does FACTOR x the written charge flip the node? None: not back at its rail after the last window."""
         ports = self._cell_ports(cell)
-        ic = spice.ic_lines(nodes, {"xdut.": "xlo.", out_pin.lower(): f"{out_pin}_LO"}) + "\n+ " + \
-            spice.ic_lines(nodes, {"xdut.": "xhi.", out_pin.lower(): f"{out_pin}_HI"})
+        ic = spice.ic_lines(nodes, {"xdut.": "xdut.", out_pin.lower(): out_pin})
         window = max(400.0, 20.0 * tau_fall_ps)
+        half, rail = self.vdd / 2, (self.vdd if high else 0.0)
         for attempt in range(MAX_WINDOW_DOUBLINGS + 1):
             tstop = SETTLE_PS + window
             deck = spice.render(
                 "confirm.sp", cell=cell, state="s" + "".join(str(int(v)) for v in state.values()), when=_when(state),
-                strike=strike, pin=out_pin, load_ff=load_ff, q_fc=f"{q_fc:.6g}", header=self.header,
+                strike=strike, pin=out_pin, load_ff=load_ff, q_fc=f"{q_fc:.6g}", factor=factor, header=self.header,
                 netlist=self.netlist, q_c=f"{q_fc * 1e-15:.9e}", tau_rise_s=spice.ps(tau_rise_ps),
                 tau_fall_s=spice.ps(tau_fall_ps), n_strike=1 if strike == "n" else 0,
-                input_sources=spice.input_sources(state),
-                ports_lo=" ".join(f"{p}_LO" if p == out_pin else p for p in ports),
-                ports_hi=" ".join(f"{p}_HI" if p == out_pin else p for p in ports),
-                load_f=f"{load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop),
-                tstep_s=spice.ps(tau_rise_ps / 5), tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)
+                input_sources=spice.input_sources(state), ports=" ".join(ports), load_f=f"{load_ff}f",
+                t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop), tstep_s=spice.ps(tau_rise_ps / 5),
+                tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)
             self.transients += 1
-            v = spice.run(deck, self.folder, "confirm", ["lo_vmin", "lo_vmax", "lo_vend", "hi_vmin", "hi_vmax"],
-                          self.osdi)
-            half = self.vdd / 2
-            lo_flip = v["lo_vmin"] < half if high else v["lo_vmax"] > half
-            hi_flip = v["hi_vmin"] < half if high else v["hi_vmax"] > half
-            rail = self.vdd if high else 0.0
-            if lo_flip or abs(v["lo_vend"] - rail) <= RECOVERED_FRAC * self.vdd:
-                break
+            v = spice.run(deck, self.folder, "confirm", ["vmin", "vmax", "vend"], self.osdi)
+            if (v["vmin"] < half) if high else (v["vmax"] > half):
+                return True
+            if abs(v["vend"] - rail) <= RECOVERED_FRAC * self.vdd:
+                return False
             window *= 2
-        else:
-            return f"0.98 x not back at its rail after a {window:g} ps window"
-        if lo_flip and hi_flip:
+        return None
+
+    def confirm(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, nodes: dict[str, float],
+                strike: str, load_ff: float, q_fc: float, tau_rise_ps: float, tau_fall_ps: float) -> str | None:
+        """None when 0.98 x does not flip and 1.02 x does; otherwise what was seen."""
+        args = (cell, out_pin, state, high, nodes, strike, load_ff, q_fc)
+        lo = self.strike(*args, 0.98, tau_rise_ps, tau_fall_ps)
+        hi = self.strike(*args, 1.02, tau_rise_ps, tau_fall_ps)
+        if lo is None or hi is None:
+            which = "0.98 x" if lo is None else "1.02 x"
+            return f"{which} not back at its rail after {MAX_WINDOW_DOUBLINGS} window doublings"
+        if lo and hi:
             return "0.98 x flips"
-        if not hi_flip:
-            return "1.02 x does not flip" + (" and 0.98 x flips" if lo_flip else "")
+        if not hi:
+            return "1.02 x does not flip" + (" and 0.98 x flips" if lo else "")
         return None
 
 
