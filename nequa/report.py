@@ -112,7 +112,7 @@ def write_png(out: Path, target: Path, corner: str = "tt") -> Path:
                     continue
                 least = min(ok, key=lambda s: s["qcrit_c"][0])
                 ax.plot(least["loads_ff"], [c * 1e15 for c in least["qcrit_c"]], style, marker="o",
-                        label=f"_{flavour} {sense} ({least['state']})")
+                        label=f"{flavour} {sense}-strike ({least['state']})")
         ax.set_title(f"{kind}, {corner}")
         ax.set_xlabel("load (fF)")
         ax.set_ylabel("least Qcrit (fC)")
@@ -120,6 +120,6 @@ def write_png(out: Path, target: Path, corner: str = "tt") -> Path:
         ax.legend(fontsize=7)
     fig.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(target, dpi=80)
+    fig.savefig(target, dpi=70)
     plt.close(fig)
     return target

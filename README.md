@@ -5,9 +5,10 @@ on the kit's BSIM-CMG cards (bsimcmg.osdi with 7nm_TT, 7nm_SS and 7nm_FF), and w
 static input state and strike, beside the pin capacitance and leakage of the same cells. Nothing is copied from
 a shipped table: only the kit Liberty's header (units, thresholds, nominal conditions) is read.
 
-This release builds use case 1 (Qcrit of a cell node) for INVx1 and NAND2xp5 in flavour _R at the kit's three
-corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C). What the brief asks for and is not built yet stands in
-`signoff/pending`, each row with its reason.
+This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22xp33, XOR2xp5, MAJIxp5 and
+BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
+and maps an 8-bit ripple adder onto its Liberty with Yosys. What the brief asks for and is not built yet stands
+in `signoff/pending`, each row with its reason.
 
 ## Set-up (a fresh machine of this project's kind)
 
@@ -23,8 +24,17 @@ ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, 
 
     make
 
-characterises the CI sample afresh into `build/ci/` (`nequa qcrit`, then `nequa liberty`), checks that OpenSTA
-and Yosys read each Liberty with no warning, and runs `signoff run signoff/nequa.toml`.
+characterises the CI sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the
+library by cost) afresh into `build/ci/` (`nequa qcrit`, then `nequa liberty`), checks that OpenSTA and Yosys
+read each Liberty with no warning, maps `tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`:
+every cell a library cell, and a SAT proof that the mapped netlist equals the RTL), links it in OpenSTA
+(`sta/link_adder.tcl`), and runs `signoff run signoff/nequa.toml`, whose faults check plants the patches of
+`tests/faults/` in a copy and must see each one caught.
+
+    make library
+
+builds the full library (18 cells at three corners) into `build/library/`, writes `reports/qcrit.md` and
+`reports/qcrit_load_tt.png`, and runs `signoff run signoff/library.toml`.
 
 ## Tests
 
@@ -39,6 +49,7 @@ ngspice transient count and CPU time.
     nequa qcrit --cells INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R --corners tt,ss,ff \
                 --tau-rise 2 --tau-fall 20 --loads 0.72,2.88,11.52 -j 8 --out build/ci
     nequa liberty --out build/ci
+    nequa report --out build/library --write reports/qcrit.md --png reports/qcrit_load_tt.png
 
 `nequa qcrit --help` documents every option. A state whose search fails is recorded in
 `build/ci/qcrit/failures.txt`; its cell is written at that corner without Qcrit groups and must stand in
@@ -46,7 +57,8 @@ ngspice transient count and CPU time.
 
 ## Output
 
-`build/ci/lib/CORNER/nequa_asap7sc7p5t_RVT_CORNER.lib`, with the kit header's units and thresholds, area from
+`build/ci/lib/CORNER/nequa_asap7sc7p5t_RVT_CORNER.lib` (and, from `make library`, the _LVT and _SLVT libraries
+under `build/library/lib/CORNER/`), with the kit header's units and thresholds, area from
 the kit LEF, pins with direction, function and measured capacitance, `leakage_power` per state, and
 
     nequa_qcrit (s01) { when : "!A & B"; pin : "Y"; strike : "n"; tau_rise_ps : 2; tau_fall_ps : 20;
@@ -57,6 +69,19 @@ libraries of the CI sample as committed samples; signoff's `[[rebuilt]]` compare
 
 ## Layout
 
-`nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `cli`,
-`pending`, and `confirm/qcrit.py`, the bench that `signoff run` calls); `signoff/` the configuration, the locked
-limits and the pending list; `tests/` pytest; `docs/review.md` the project's review table.
+`nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`,
+`cli`, `pending`, and `confirm/qcrit.py`, the bench that `signoff run` calls); `signoff/` the configurations
+(`nequa.toml` the CI sample, `library.toml` the full library), the locked limits and the pending list; `synth/`
+and `sta/` the Yosys and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/faults/`
+the deliberate test bugs; `reports/` short reports; `docs/review.md` and `doc/design_review.rst` the project's
+review tables.
+
+## How a Qcrit is found
+
+For each static input state a DC operating point (`decks/level.sp`, searched by a counted ladder of ngspice
+`optran` settings, since the kit's BSIM-CMG cards can send the direct Newton iteration to NaN on BUFx4) gives the
+output level and every node voltage; each strike transient (`decks/strike.sp`) starts from that solution (`.ic`).
+The charge is bracketed from (Cload + 1 fF)·VDD/2, scaled by max(1, τf/20 ps), doubled at most six times, then
+bisected until the bracket is within 0.5 % of its upper end; Qcrit is the least charge seen to flip the node
+(cross VDD/2). A run whose node has not come back within 10 % of its rail is run again with the window doubled,
+at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip).
