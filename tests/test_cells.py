@@ -1,4 +1,4 @@
-"""nequa.cells: the Liberty Boolean evaluator on each kit function against its truth table written out by hand,
+"""nequa.cells: the Liberty Boolean evaluator on each kit function against its truth table written out in this file,
 the operators, garbled strings, static states and the strike for a level."""
 import itertools
 
