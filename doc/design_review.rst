@@ -61,3 +61,6 @@ Kept by
    ``tests/test_ngspice_cases.py::test_long_pulse_bufx4_tt`` (passed at ``42d8ebf``:
    ``python3 -m pytest -q tests/test_ngspice_cases.py``, 3 passed, 43 s);
    ``tests/test_search.py::test_first_estimate_fc``.
+   And a row of the project's configuration: the ``[[fault]]`` ``unscaled_first_estimate`` in
+   ``signoff/nequa.toml`` plants ``tests/faults/unscaled_first_estimate.patch`` (the scaling dropped) in a
+   copy and must see ``tests/test_ngspice_cases.py::test_long_pulse_bufx4_tt`` fail there.

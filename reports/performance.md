@@ -30,5 +30,19 @@ time is the whole command; parallel efficiency is ngspice CPU over (wall x J).
 - The full library (`make library`: 18 cells, 324 states, 972 values) is in `reports/qcrit.md` with its own
   run: 12.46 transients per Qcrit, worst 16. BUFx4's transients cost 10 to 40 times the others' on the kit's
   cards; this is why the CI sample leaves it to the library.
-- The whole CI run (`bash .ci/run`, with signoff's bench and fault builds) is measured in the closing note of
-  the issue that changed it, from the transient count and ngspice CPU that `.ci/run` prints.
+
+## The whole CI run
+
+`env HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone of commit `754f595`, on this 8-core
+machine (NEQUA's own runs with -j 2; signoff runs its checks and corners side by side as it chooses):
+
+| figure | value |
+|---|---|
+| ngspice transients (NEQUA, the qcrit bench, the fault builds; pytest's ngspice cases included) | 7939 |
+| ngspice operating points | 919 |
+| ngspice CPU | 1105.5 s (18.4 CPU-minutes; the budget is 90, architecture section 10) |
+| wall time | 443 s |
+| verdict | SIGNOFF OPEN nequa: lock, rebuilt, liberty, logic, arcs, faults (6 of 6) passed; spec open on the three unbuilt rows only |
+
+signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
+runs and `$NEQUA_STATS` does not see them (those checks took 5 s of the run).
