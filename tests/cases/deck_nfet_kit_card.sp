@@ -1,5 +1,6 @@
-* one kit nfet (BSIM-CMG through OSDI) on the kit TT card, for tests/test_spice.py; PDK_ROOT=/opt/pdk
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* one kit nfet (BSIM-CMG through OSDI) on the kit TT card, for tests/test_spice.py
+* A template: ${model_card} is the kit TT card, asap7/models/ngspice/7nm_TT.pm under PDK_ROOT, when the log beside it is made.
+.include ${model_card}
 .temp 25
 VD d 0 0.7
 VG g 0 0.7
