@@ -182,7 +182,8 @@ def operating_point(render_deck, folder: Path, osdi: Path, cache: Path | None = 
 
 def ic_lines(nodes: dict[str, float], renames: dict[str, str], per_line: int = 8) -> str:
     """`.ic` body for the nodes of one cell instance: RENAMES maps a printed prefix ('xdut.', 'y') to the deck's
-    (instance nodes and the output net). Device-internal nodes (#) are left to settle from uic."""
+    (instance nodes and the output net). Device-internal nodes (#) are left out: the operating point the transient
+    starts from is solved with the listed nodes held, so they take their DC values again."""
     pairs = []
     for name, value in sorted(nodes.items()):
         if "#" in name:
