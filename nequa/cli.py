@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from nequa import kit, liberty, nldm, qcrit, spice
+from nequa import kit, liberty, nldm, qcrit, report, spice
 from nequa.cells import kind_of, static_states
 
 _WORKER = {}
@@ -123,11 +123,11 @@ def cmd_qcrit(a) -> int:
         lines += [f"{cell}/{corner} {f}" for f in entry["failures"]]
     fail_file = out / "qcrit" / "failures.txt"
     fail_file.write_text("".join(f"{line}\n" for line in lines))
+    transients = sum(s["transients"] for e in results.values() for s in e["states"])
     (out / "qcrit" / "run.json").write_text(json.dumps({
         "command": " ".join(["nequa"] + sys.argv[1:]), "commit": _commit(), "jobs": workers,
         "wall_s": round(time.time() - t0, 1), "states": n_states, "failures": len(lines),
-        "strike_transients": sum(s["transients"] for e in results.values() for s in e["states"])}, indent=1) + "\n")
-    transients = sum(s["transients"] for e in results.values() for s in e["states"])
+        "strike_transients": transients}, indent=1) + "\n")
     per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
     if per_q:
         print(f"nequa qcrit: transients per Qcrit (search and confirmation): mean {sum(per_q) / len(per_q):.2f}, "
@@ -174,7 +174,6 @@ def cmd_liberty(a) -> int:
 
 
 def cmd_report(a) -> int:
-    from nequa import report
     path = report.write_markdown(Path(a.out), Path(a.write), "nequa report " + " ".join(sys.argv[2:]))
     print(f"nequa report: wrote {path}")
     if a.png:
@@ -219,7 +218,7 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     try:
         return a.func(a)
-    except (kit.KitError, liberty.LibertyError, spice.SpiceError, RuntimeError) as err:
+    except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2
 

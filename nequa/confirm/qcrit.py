@@ -27,8 +27,8 @@ import re
 import sys
 from pathlib import Path
 
-from nequa import kit, spice
-from nequa.cells import evaluate
+from nequa import kit, qcrit, spice
+from nequa.cells import State, evaluate
 from nequa.liberty import LibertyError, read_library, read_qcrit
 
 SETTLE_PS = 20.0
@@ -96,21 +96,16 @@ class Sim:
         return self.ports[cell]
 
     def level(self, cell: str, out_pin: str, state: dict[str, bool]) -> tuple[bool, dict[str, float]]:
-        """Level of the output (True for high) and every node of the DC operating point, by its own DC run."""
+        """Level of the output (True for high) and every node of the DC operating point, by its own DC run on
+        signoff's header and netlist (the same operating-point search as NEQUA's, nequa.qcrit.level)."""
         name = "s" + "".join(str(int(v)) for v in state.values())
-        ports = self._cell_ports(cell)
-
-        def deck(optran):
-            return spice.render("level.sp", cell=cell, state=name, when=_when(state), pin=out_pin,
-                                header=self.header, netlist=self.netlist, input_sources=spice.input_sources(state),
-                                ports=" ".join(ports), optran=optran)
-        nodes = spice.operating_point(deck, self.folder, self.osdi)
-        if out_pin.lower() not in nodes:
-            raise BenchError(f"{cell} {name}: the operating point has no node {out_pin}")
-        v = nodes[out_pin.lower()]
-        if 0.1 * self.vdd < v < 0.9 * self.vdd:
-            raise BenchError(f"{cell} {name}: output at {v:.3f} V is not at a rail")
-        return v > self.vdd / 2, nodes
+        try:
+            high, _, nodes = qcrit.level(cell, self._cell_ports(cell), State(name, tuple(
+                (p, int(v)) for p, v in state.items())), self.header, self.netlist, self.folder, self.osdi, self.vdd,
+                pin=out_pin)
+        except qcrit.SearchFailure as err:
+            raise BenchError(str(err)) from err
+        return high, nodes
 
     def strike(self, cell: str, out_pin: str, state: dict[str, bool], high: bool, nodes: dict[str, float],
                strike: str, load_ff: float, q_fc: float, factor: float, tau_rise_ps: float,
