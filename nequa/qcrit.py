@@ -104,6 +104,10 @@ def confirm(flips, qcrit_fc: float) -> str | None:
     return f"0.98 x {qcrit_fc:.4g} fC flips and 1.02 x does not"
 
 
+def step_ceiling_ps(tau_rise_ps: float, tau_fall_ps: float) -> float:
+    return tau_rise_ps / 5
+
+
 def window_ps(tau_fall_ps: float) -> float:
     return max(400.0, 20.0 * tau_fall_ps)
 
@@ -161,18 +165,20 @@ class StrikeBench:
     cache: Path | None = None
     pin: str = "Y"
     ic: str = ""              # .ic body: the state's DC operating point (level)
+    tmax_ps: float | None = None   # .tran step ceiling; None: step_ceiling_ps(tau_rise_ps, tau_fall_ps)
     runs: int = field(default=0)
 
     def _run(self, q_fc: float, window: float):
         tstop = SETTLE_PS + window
+        tmax = self.tmax_ps if self.tmax_ps is not None else step_ceiling_ps(self.tau_rise_ps, self.tau_fall_ps)
         deck = spice.render(
             "strike.sp", cell=self.cell, state=self.state.name, when=self.state.when, strike=self.strike,
             pin=self.pin, load_ff=self.load_ff, q_fc=f"{q_fc:.6g}", header=self.header, netlist=self.netlist,
             q_c=f"{q_fc * 1e-15:.9e}", tau_rise_s=spice.ps(self.tau_rise_ps), tau_fall_s=spice.ps(self.tau_fall_ps),
             n_strike=1 if self.strike == "n" else 0,
             input_sources=spice.input_sources(self.state.as_dict()), ports=" ".join(self.ports),
-            load_f=f"{self.load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstep_s=spice.ps(self.tau_rise_ps / 5),
-            tstop_s=spice.ps(tstop), tmax_s=spice.ps(self.tau_rise_ps / 5), ic=self.ic)
+            load_f=f"{self.load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstep_s=spice.ps(tmax),
+            tstop_s=spice.ps(tstop), tmax_s=spice.ps(tmax), ic=self.ic)
         self.runs += 1
         v = spice.run(deck, self.folder, "strike", ["vmin", "vmax", "vend"], self.osdi, self.cache)
         vext = v["vmin"] if self.strike == "n" else v["vmax"]
