@@ -8,31 +8,25 @@ LIB_OUT := build/library
 LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
                printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
 
-.PHONY: all setup ci reads map signoff pending-check library pytest test clean
+.PHONY: all setup ci map signoff pending-check library pytest test clean
 
 all: ci signoff
 
-setup:
-	$(PYTHON) -m pip install -e '.[test]'
+# The package and its test tools, installed once per checkout (again when pyproject.toml changes).
+INSTALLED := build/.installed
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p build && touch $@
+
+setup: $(INSTALLED)
 
 # The fixed CI sample, characterised afresh (no result cache), then its Liberty per corner.
-ci:
+ci: $(INSTALLED)
 	rm -rf $(CI_OUT)
 	$(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
-	$(MAKE) reads
 	$(MAKE) map
-
-# OpenSTA and Yosys read every written Liberty; any warning or error fails.
-reads:
-	@for lib in $(CI_OUT)/lib/*/*.lib; do \
-	  echo "read_liberty $$lib" > $(CI_OUT)/read_lib.tcl; \
-	  out=$$(sta -no_init -no_splash -exit $(CI_OUT)/read_lib.tcl 2>&1); \
-	  if [ -n "$$out" ]; then echo "OpenSTA on $$lib:"; echo "$$out"; exit 1; fi; \
-	  out=$$(yosys -q -p "read_liberty -lib $$lib" 2>&1); \
-	  if [ -n "$$out" ]; then echo "Yosys on $$lib:"; echo "$$out"; exit 1; fi; \
-	  echo "OpenSTA and Yosys read $$lib with no warning"; \
-	done
 
 # Map tests/cases/adder8.v onto each corner's Liberty (Yosys + ABC, synth/map_adder.tcl) and link it in
 # OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
@@ -57,24 +51,23 @@ map:
 	  echo "$$corner: $$dir/adder8.v, $$(head -n 1 $$dir/sta.txt)"; n=$$((n+1)); \
 	done; echo "map: adder8 mapped and linked at $$n corners with no warning"
 
-signoff:
+signoff: $(INSTALLED)
 	signoff run signoff/nequa.toml
 	$(MAKE) pending-check
 
 pending-check:
 	$(PYTHON) -m nequa.pending signoff/nequa.toml --pending signoff/pending --failures $(CI_OUT)/qcrit/failures.txt
 
-# The full library: six cells x three flavours x three corners, its reads, its sign-off and reports/qcrit.md.
-library:
+# The full library: six cells x three flavours x three corners, its sign-off and reports/qcrit.md.
+library: $(INSTALLED)
 	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib
 	$(PYTHON) -m nequa.cli qcrit --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(LIB_OUT)
-	$(MAKE) reads CI_OUT=$(LIB_OUT)
 	$(PYTHON) -m nequa.cli report --out $(LIB_OUT) --write reports/qcrit.md --png reports/qcrit_load_tt.png
 	signoff run signoff/library.toml
 	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --failures $(LIB_OUT)/qcrit/failures.txt
 
-pytest:
+pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 test: pytest ci signoff

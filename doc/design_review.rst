@@ -1,66 +1,204 @@
-========================================
-NEQUA — second review of the plan: cases
-========================================
+===============================
+Design review findings of NEQUA
+===============================
 
-The cases from a second review of the plan that held, each with the shortest simulation that showed it, the
-fix in NEQUA and the test or configuration row that keeps it; runs at commit ``42d8ebf``.
+This table holds the findings of the design reviews of the plan and of readings of the built code. Each
+finding has its failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. R1 to R8 come from the design review of the plan, first round. Cases 1 and 2 come from the second review
+of the plan. F1 to F4 and A1 come from the design review of the plan, second round. B1 comes from a reading
+of the built code. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
+status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
+for a part not built yet names that part.
 
-Case 1: a cell that fails at one corner goes unchecked at the corners where it is still written
-===============================================================================================
+Runs cited
+==========
 
-Case
-   In the plan a cell left out and listed, by name only, was taken out of the qcrit bench's list of cells
-   altogether; a cell whose search failed at one corner was then struck at no corner, though its entries at
-   the other corners are still written.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
 
-Held
-   Yes.
+   * - run
+     - command
+     - commit
+     - result
+   * - A
+     - ``env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone (pytest, ``make ci``,
+       ``signoff run signoff/nequa.toml``, pending check)
+     - ``754f595``
+     - 178 passed. SIGNOFF OPEN nequa with lock, rebuilt, liberty, logic, arcs and faults (6 of 6) passed
+       and only surface_unseen, mc_fraction and paths open. 7939 transients and 18.4 ngspice CPU-minutes.
+   * - B
+     - ``make library JOBS=8`` (ends with ``signoff run signoff/library.toml``)
+     - ``36defdc``
+     - 324 states and 0 failures. SIGNOFF OPEN library with lock, liberty, logic, arcs, qcrit_confirm and
+       qcrit_complete passed and the same three rows open.
+   * - C
+     - ``signoff run signoff/nequa.toml`` on INVx1 and NAND2xp5 in flavour _R
+     - ``42d8ebf``
+     - The faults strike_swap_physics (spec:qcrit_complete, 6 states at tt), strike_swap_record
+       (spec:qcrit_confirm, 18 states at tt) and listed_corner_judged (spec:qcrit_confirm, 3 states at tt)
+       were caught.
+   * - D
+     - ``python3 -m pytest -q tests/test_ngspice_cases.py``
+     - ``42d8ebf``
+     - 3 passed in 43 s.
 
-Shortest simulation
-   The fault ``listed_corner_judged`` under ``signoff run signoff/nequa.toml``: ``tests/faults/listed_corner_judged.sh``
-   lists INVx1_ASAP7_75t_R as left out at ss and lowers its tt Qcrit of state s0 by 10 %. Report item:
-   "caught by spec:qcrit_confirm: 3 states (at most 0) at tt; 3 values from 0 to 3, 1 outside". The bench
-   log at tt gives "INVx1_ASAP7_75t_R s0 n 0.72 fF 2.29418 fC: 1.02 x does not flip", the same at 2.88 and
-   11.52 fF; at ss the six INVx1 entries are still struck and confirmed.
+Findings
+========
 
-Fix
-   The qcrit bench confirms every ``nequa_qcrit`` entry found in each corner's libraries, whatever cell it
-   belongs to. The cells that must carry Qcrit are keyed by corner as well as cell: a cell left out at one
-   corner stands in ``signoff/pending`` as ``qcrit:CELL/CORNER`` with what was seen, and only that corner's
-   completeness expectation drops it (``nequa/confirm/qcrit.py`` ``left_out()`` and ``judge()``). The
-   pending-list check (``nequa/pending.py``) fails the build when a build failure has no ``qcrit:`` row, or a
-   ``qcrit:`` row has no failure behind it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 30 28
 
-Kept by
-   The ``[[fault]]`` ``listed_corner_judged`` in ``signoff/nequa.toml`` (must fail ``spec:qcrit_confirm``);
-   ``tests/test_bench.py::test_left_out_reads_only_qcrit_rows_of_this_corner``;
-   ``tests/test_pending.py::test_build_failure_without_a_row_fails``, ``::test_stale_row_fails``,
-   ``::test_build_failure_with_its_row_passes``.
-
-Case 2: the charge search stops below the real Qcrit when a longer pulse is set
-===============================================================================
-
-Case
-   The first estimate (Cload + 1 fF)·VDD/2 does not grow with τf, and six doublings of it stop short of the
-   Qcrit of a long pulse, so the state is recorded as "no flip".
-
-Held
-   Yes.
-
-Shortest simulation
-   BUFx4_R at tt, state s1 (A = 1, Y high, n-strike), 0.72 fF, τr 2 ps, τf 200 ps. From the unscaled
-   estimate (1.72 fF × 0.35 V = 0.602 fC) the search reports "no flip up to 38.53 fC" after 7 transients;
-   from the scaled estimate (6.02 fC) it finds Qcrit 67.35 fC, confirmed at 0.98 x and 1.02 x, in 15
-   transients. Measured with ``nequa.qcrit`` from a copy of commit ``42d8ebf``.
-
-Fix
-   The first estimate is (Cload + 1 fF)·VDD/2 scaled by max(1, τf / 20 ps) (``nequa/qcrit.py``
-   ``first_estimate_fc()``); the bracket keeps its six doublings.
-
-Kept by
-   ``tests/test_ngspice_cases.py::test_long_pulse_bufx4_tt`` (passed at ``42d8ebf``:
-   ``python3 -m pytest -q tests/test_ngspice_cases.py``, 3 passed, 43 s);
-   ``tests/test_search.py::test_first_estimate_fc``.
-   And a row of the project's configuration: the ``[[fault]]`` ``unscaled_first_estimate`` in
-   ``signoff/nequa.toml`` plants ``tests/faults/unscaled_first_estimate.patch`` (the scaling dropped) in a
-   copy and must see ``tests/test_ngspice_cases.py::test_long_pulse_bufx4_tt`` fail there.
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The strike-swap fault could not fail. A swapped strike never flips, so nothing was written or
+       confirmed, listed states were excused and an ngspice error aborted the build.
+     - High. A fault planted in the strike physics would pass sign-off unseen.
+     - Fixed. The qcrit bench takes its cells from ``--cells`` and counts every state without a matching
+       entry as unlisted (``judge()``). The search stops after ``MAX_DOUBLINGS = 6``, and
+       ``characterise_state()`` records a no-flip, an ngspice error or an unrecovered window as the state's
+       failure instead of aborting.
+     - ``[[fault]]`` strike_swap_physics (must fail spec:qcrit_complete, 34 states at tt in run A) and
+       strike_swap_record (must fail spec:qcrit_confirm, caught in run C).
+       ``tests/test_search.py::test_no_flip_by_the_sixth_doubling_fails``,
+       ``::test_oracle_that_cannot_decide_becomes_search_failure``,
+       ``::test_characterise_state_records_a_search_failure``,
+       ``tests/test_bench.py::test_judge_entry_removed``, ``::test_judge_swapped_strike_label``.
+   * - R2
+     - Surface and MC rows would be judged at ss and ff against tt surfaces. A model card included after
+       signoff's header is silently ignored, so a bench rewriting the card would apply no shift.
+     - High. A bench that shifts nothing would pass a wrong surface unseen.
+     - Partly fixed. The locked limits judge the surface and MC rows at tt only, with their reason. The
+       benches that shift the header's models wait for the surfaces of use case 2 and the distributions of
+       use case 3.
+     - Run A, where the lock item passed and surface_unseen and mc_fraction stood open with their tt
+       reasons. No test of the benches yet.
+   * - R3
+     - A fixed 400 ps strike window turns correct sub-critical runs into errors (AOI22xp33_R at ss,
+       11.52 fF, A1 = B1 = 1).
+     - Medium. The state is left without Qcrit and listed, which is seen, but a good cell is lost.
+     - Fixed. The window is max(400 ps, 20·τf) and is doubled up to three times until the node is back
+       within 10 % of VDD of its rail (``window_ps()``, ``with_window()`` and the bench's ``Sim.strike``).
+       After that the state is a listed failure.
+     - ``tests/test_qcrit.py::test_window_doubles_until_decided``,
+       ``::test_window_undecided_four_times_is_unrecovered``, ``::test_first_window``,
+       ``tests/test_search.py::test_characterise_state_records_an_unrecovered_confirmation``,
+       ``tests/test_bench.py::test_bench_window_doubles_until_the_node_recovers``,
+       ``tests/test_ngspice_cases.py::test_r3_window_extension_on_aoi22_ss`` (passed in run D).
+   * - R4
+     - With noise only in the 5 centre runs, pure error is arbitrary and F2 follows the assumed 1 % alone.
+     - Medium. The lack-of-fit test of a surface would mean nothing.
+     - Not built yet. The non-critical draws in all 105 runs wait for the surfaces of use case 2.
+     - None yet.
+   * - R5
+     - A CI budget in wall minutes on 8 cores cannot hold on 2 cores.
+     - Low. It costs time, not a Qcrit value.
+     - Fixed for use case 1. The budget is counted in ngspice CPU time, every deck runs with
+       ``reltol=1e-4``, and the CI run prints its transient count and CPU-minutes. The surface and
+       distribution parts of the budget wait for use cases 2 and 3.
+     - Run A, with 18.4 ngspice CPU-minutes against the bound of 90. The ``reltol`` option is checked only
+       by reading the deck templates, since no test covers it.
+   * - R6
+     - The full library was never signed off, so a miss in a cell outside the CI sample would be written
+       unseen.
+     - High. Most of the library's cells would ship unchecked.
+     - Fixed. ``make library`` characterises 18 cells at three corners and ends with ``signoff run
+       signoff/library.toml`` under the same locked limits, followed by the pending check.
+     - Run B.
+   * - R7
+     - The 5 % surface gate can hide a bias larger than the process spread, the default threshold left the
+       fraction test blind, and 0.5 % bisection alone moves the fraction by up to 2 points.
+     - High. A biased distribution would pass unseen.
+     - Not built yet. It waits for the distributions of use case 3. ``search()`` already takes
+       ``rel_tol``, so the 0.1 % bisection needs no new search code.
+     - None yet.
+   * - R8
+     - Four of six cells seemed about twice off the kit's median, because the comparison was made at the
+       header's loads and not at each cell's own index.
+     - Low. It was not a fault of the plan.
+     - Not built yet. The fix kept, each cell's grid as the kit cell's own index plus added points, waits
+       for the NLDM tables of use case 4.
+     - None yet.
+   * - Case 1
+     - A cell left out at one corner was taken out of the qcrit bench altogether, so its entries written at
+       the other corners were never struck.
+     - High. A wrong Qcrit at those corners would pass unseen.
+     - Fixed. The bench confirms every ``nequa_qcrit`` entry of each corner's libraries, and a cell listed
+       as ``qcrit:CELL/CORNER`` is set apart only at that corner (``left_out()``, ``judge()``). The pending
+       check fails on a build failure without its row or a row without its failure.
+     - ``[[fault]]`` listed_corner_judged (must fail spec:qcrit_confirm, caught in run C).
+       ``tests/test_bench.py::test_left_out_reads_only_qcrit_rows_of_this_corner``,
+       ``tests/test_pending.py::test_build_failure_without_a_row_fails``, ``::test_stale_row_fails``,
+       ``::test_build_failure_with_its_rows_passes``.
+   * - Case 2
+     - The first estimate did not grow with τf, so six doublings stopped short of a long pulse's Qcrit
+       (BUFx4_R at tt, state s1, 0.72 fF, τf 200 ps gave "no flip up to 38.53 fC" against 67.35 fC).
+     - Medium. The state is left out and listed, not written wrong.
+     - Fixed. The first estimate (Cload + 1 fF)·VDD/2 is scaled by max(1, τf / 20 ps) in
+       ``first_estimate_fc()``, and the bracket keeps its six doublings.
+     - ``tests/test_ngspice_cases.py::test_long_pulse_bufx4_tt`` (passed in run D),
+       ``tests/test_search.py::test_first_estimate_fc``, and ``[[fault]]`` unscaled_first_estimate, which
+       drops the scaling and must make that test fail (caught in run A).
+   * - F1
+     - The benches could not apply fin thickness, since ``altermod`` rejects ``tfin``, and the x4 check
+       still passed (INVx1_R Qcrit moved −0.09 % against +0.56 % and −0.84 % by the card rewrite).
+     - High. The process spread of Qcrit would be understated unseen.
+     - Not built yet. Applying x2 by ``alter`` on every device and reading back every changed value wait
+       for the surfaces of use case 2 and the distributions of use case 3.
+     - None yet.
+   * - F2
+     - A correct build misses the 5-point fraction bound in 6.5 % of seeds (INVx1_R, n-strike), and the
+       0.2 σ gate passes every one of them.
+     - Medium. Correct distributions would be refused at random, and the gate would not tell a biased
+       surface from a good one.
+     - Not built yet. Fit values at bracket midpoints and a distribution written only when NEQUA's own
+       simulated gap is within 5 points wait for the surfaces of use case 2 and the distributions of use
+       case 3.
+     - None yet.
+   * - F3
+     - Two centre replicates with different non-critical draws render the same deck, since the card is
+       included, so the cache served one replicate's result to the other.
+     - High. A stale result served for a changed card, netlist or simulator would give a wrong Qcrit unseen.
+     - Partly fixed. For use case 1's decks, ``cache_key()`` in ``nequa/spice.py`` covers the deck, the
+       contents of every included file, the ``.spiceinit`` text, the OSDI bytes and the ngspice version. The
+       two-replicate case waits for the surfaces of use case 2.
+     - ``tests/test_spice.py::test_cache_key_follows_included_files``,
+       ``::test_cache_key_of_decks_differing_only_in_an_included_card``,
+       ``::test_cache_key_follows_spiceinit_osdi_and_version``, ``::test_cache_key_of_a_missing_include_raises``,
+       ``::test_cache_key_of_a_missing_osdi_raises``, ``::test_cached_run_follows_the_included_file``,
+       ``::test_ngspice_version_is_the_banner``, ``::test_ngspice_version_failure_raises``. No test of two
+       replicates yet.
+   * - F4
+     - A bracket opened at a predicted Qcrit had no count limit, and widening it drives the lower end below
+       zero, where the charge becomes the other strike.
+     - Medium. A search could run without end or give a surface a point of the wrong strike.
+     - Not built yet. The bounded widening (at most 4 doublings, lower end at or above zero) waits for the
+       surfaces of use case 2. The search of use case 1 starts at zero and stops after six doublings.
+     - None yet for the prediction bracket. The cap of use case 1 is covered by
+       ``tests/test_search.py::test_no_flip_by_the_sixth_doubling_fails``.
+   * - A1
+     - A left-out cell was invisible to sign-off. With ``qcrit:INVx1_ASAP7_75t_R/ss`` listed and INVx1
+       written without Qcrit at ss, the verdict was SIGNOFF PASS.
+     - High. A library with missing Qcrit could be released as signed off.
+     - Fixed. The qcrit bench counts every static state of a listed cell in ``left_out`` (locked row
+       qcrit_left_out, max 0), and ``python3 -m nequa.pending`` requires each such cell, with each failed
+       state, to be named in the reason of ``NAME:spec:qcrit_left_out``.
+     - ``tests/test_bench.py::test_judge_listed_cell_counts_its_states_as_left_out``,
+       ``::test_judge_cell_listed_at_another_corner_is_not_left_out_here``, ``::test_judge_correct_values``,
+       ``tests/test_pending.py::test_left_out_cell_not_named_by_the_spec_row_fails``,
+       ``::test_left_out_row_without_the_failed_state_fails``,
+       ``::test_left_out_row_of_another_configuration_does_not_name_it``, and ``[[fault]]``
+       listed_cell_left_out (must fail spec:qcrit_left_out).
+   * - B1
+     - The qcrit bench's "0.98 x flips" branch was never exercised. Changing it to return no miss left every
+       test and fault passing.
+     - High. A Qcrit written too high promises more margin than the cell has, and it would pass unseen.
+     - Fixed. The branch is now exercised on a faked ngspice, on ngspice and by a planted fault.
+     - ``tests/test_bench.py::test_bench_confirm_outcomes`` (the four outcomes of ``Sim.confirm`` on a faked
+       ngspice), ``::test_judge_value_5_percent_high`` (INVx1 at tt on ngspice), and ``[[fault]]``
+       raised_qcrit, which raises one written Qcrit by 5 % and must fail spec:qcrit_confirm.

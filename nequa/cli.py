@@ -1,4 +1,4 @@
-"""nequa qcrit | liberty: thin job control over the characterisation (architecture sections 3 and 5)."""
+"""nequa qcrit | liberty | report: thin job control over the characterisation."""
 from __future__ import annotations
 
 import argparse
@@ -123,15 +123,23 @@ def cmd_qcrit(a) -> int:
         lines += [f"{cell}/{corner} {f}" for f in entry["failures"]]
     fail_file = out / "qcrit" / "failures.txt"
     fail_file.write_text("".join(f"{line}\n" for line in lines))
+    wall_s = time.time() - t0
     transients = sum(s["transients"] for e in results.values() for s in e["states"])
+    cpu_s = sum(s["ngspice_cpu_s"] for e in results.values() for s in e["states"])
+    per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
     (out / "qcrit" / "run.json").write_text(json.dumps({
         "command": " ".join(["nequa"] + sys.argv[1:]), "commit": _commit(), "jobs": workers,
-        "wall_s": round(time.time() - t0, 1), "states": n_states, "failures": len(lines),
-        "strike_transients": transients}, indent=1) + "\n")
-    per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
+        "wall_s": round(wall_s, 1), "states": n_states, "failures": len(lines),
+        "strike_transients": transients, "qcrit_values": len(per_q),
+        "transients_per_qcrit_mean": round(sum(per_q) / len(per_q), 2) if per_q else None,
+        "transients_per_qcrit_worst": max(per_q) if per_q else None,
+        "state_ngspice_cpu_s": round(cpu_s, 1), "efficiency": round(cpu_s / (wall_s * workers), 2)},
+        indent=1) + "\n")
     if per_q:
         print(f"nequa qcrit: transients per Qcrit (search and confirmation): mean {sum(per_q) / len(per_q):.2f}, "
               f"worst {max(per_q)}, over {len(per_q)} values")
+    print(f"nequa qcrit: ngspice CPU of the states {cpu_s:.1f} s, wall {wall_s:.1f} s on {workers} workers, "
+          f"efficiency {cpu_s / (wall_s * workers):.2f}")
     print(f"nequa qcrit: {len(results)} cell-corners, {n_states} states, {transients} strike transients, "
           f"{len(lines)} failures (listed in {fail_file})")
     for line in lines:
@@ -150,7 +158,7 @@ def cmd_liberty(a) -> int:
         kit.check_corner(corner)
         by_flavour: dict[str, list] = {}
         for path in sorted(corner_dir.glob("*.json")):
-            res = json.loads(path.read_text())
+            res = liberty.read_result(path)
             cell = res["cell"]
             _, flavour = kit.split_cell_name(cell)
             pins_missing = [p for p in kind_of(cell).inputs if p not in res["pins"]]

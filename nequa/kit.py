@@ -246,7 +246,7 @@ def area_um2(name: str) -> float:
     m = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
     if not m:
         raise KitError(f"cell {name} is not in {path}")
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+    size = re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", m.group(1), re.M)
     if not size:
-        raise KitError(f"cell {name} has no SIZE in {path}")
+        raise KitError(f"cell {name} has no SIZE W BY H ; in {path}")
     return round(float(size.group(1)) * float(size.group(2)), 6)

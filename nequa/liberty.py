@@ -5,6 +5,8 @@ step, and every Liberty attribute carries its unit in its name (qcrit_fc, load_f
 """
 from __future__ import annotations
 
+import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -98,6 +100,58 @@ def cell_lines(cell: str, result: dict, with_qcrit: bool) -> list[str]:
     return lines
 
 
+STATE_KEYS = ("state", "when", "pin", "strike", "tau_rise_ps", "tau_fall_ps", "loads_ff", "qcrit_c",
+              "leakage_pw")
+PIN_KEYS = ("rise_capacitance_ff", "fall_capacitance_ff")
+
+
+def _is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_result(path: Path) -> dict:
+    """A per-cell result qcrit/CORNER/CELL.json as nequa qcrit writes it. A garbled file, one of another cell or
+    corner than its name, or one short of a key the writer reads raises LibertyError naming it. A failed state
+    needs only its name and condition, since it is left out or written without Qcrit."""
+    try:
+        result = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise LibertyError(f"garbled result {path}: {err}") from err
+    if not isinstance(result, dict):
+        raise LibertyError(f"garbled result {path}: not a JSON object")
+    missing = [k for k in ("cell", "corner", "states", "pins", "failures") if k not in result]
+    if missing:
+        raise LibertyError(f"result {path} has no {', '.join(missing)}")
+    if (result["cell"], result["corner"]) != (Path(path).stem, Path(path).parent.name):
+        raise LibertyError(f"result {path} holds {result['cell']} at {result['corner']}, not the cell and "
+                           "corner of its name and folder")
+    try:
+        kind = kind_of(result["cell"])
+    except kit.KitError as err:
+        raise LibertyError(f"result {path}: {err}") from err
+    states, pins = result["states"], result["pins"]
+    if not (isinstance(states, list) and states and all(isinstance(s, dict) for s in states)
+            and isinstance(pins, dict) and isinstance(result["failures"], list)):
+        raise LibertyError(f"garbled result {path}: states, pins or failures of the wrong type")
+    for s in states:
+        needed = ("state", "when") if s.get("failure") else STATE_KEYS
+        missing = [k for k in needed if k not in s]
+        if missing:
+            raise LibertyError(f"result {path}: state {s.get('state', '?')} has no {', '.join(missing)}")
+        scalars = ("leakage_pw",) if s.get("failure") else ("tau_rise_ps", "tau_fall_ps", "leakage_pw")
+        series = [] if s.get("failure") else [s["loads_ff"], s["qcrit_c"]]
+        scalars_ok = all(_is_number(s[k]) for k in scalars if k in s)
+        series_ok = all(isinstance(v, list) and v and all(map(_is_number, v)) for v in series)
+        if not (scalars_ok and series_ok and len({len(v) for v in series}) <= 1):
+            raise LibertyError(f"garbled result {path}: state {s['state']} has a value that is not a number, "
+                               "or not one Qcrit per load")
+    for pin in kind.inputs:
+        if pin in pins and not (isinstance(pins[pin], dict)
+                                and all(_is_number(pins[pin].get(k)) for k in PIN_KEYS)):
+            raise LibertyError(f"garbled result {path}: pin {pin} has no numeric {' and '.join(PIN_KEYS)}")
+    return result
+
+
 def write_library(path: Path, name: str, corner: str, hdr: kit.Header, cells: list[tuple[str, dict, bool]],
                   generator: str) -> Path:
     """Write a whole library: CELLS is (cell, result, with_qcrit) in order. Written to a temporary name first."""
@@ -137,6 +191,8 @@ def _floats(text: str, what: str, where: str) -> tuple[float, ...]:
         vals = tuple(float(v) for v in str(text).strip('"').split(","))
     except ValueError as err:
         raise LibertyError(f"{where}: {what} \"{text}\" is not a list of numbers") from err
+    if not all(math.isfinite(v) for v in vals):
+        raise LibertyError(f"{where}: {what} \"{text}\" holds a value that is not finite")
     return vals
 
 

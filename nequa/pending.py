@@ -1,10 +1,13 @@
-"""Check the pending list against the configuration and the build (architecture section 10).
+"""Check the pending list against the configuration and the build.
 
 Fails (exit 1) when
-- a row is garbled (no key, or no reason);
-- a row names a built accuracy check: `arcs` or `reference`, or a `spec:ROW` whose bench is configured;
+- a row is garbled (no key, or no reason), or a `qcrit:` row is not `qcrit:CELL/CORNER  reason`;
+- a `spec:ROW` row stands whose bench is configured, other than `spec:qcrit_left_out`, which lists the cells
+  the build left out;
 - a state failure of the build (failures.txt, `CELL/CORNER ...`) has no `qcrit:CELL/CORNER` row, or such a row
-  of a cell of this configuration's [library] cells stands with no failure behind it.
+  of a cell of this configuration's [library] cells stands with no failure behind it;
+- a `qcrit:CELL/CORNER` row of this configuration's cells is not named, with its state and what was seen, by
+  the configuration's `NAME:spec:qcrit_left_out` row.
 """
 from __future__ import annotations
 
@@ -52,40 +55,73 @@ def load_config(path: Path) -> dict:
     return merged
 
 
+LEFT_OUT_ROWS = ("qcrit_left_out",)
+
+
 def built_accuracy_rows(conf: dict, rows: list[tuple[str, str]]) -> list[str]:
     benches = {b["name"] for b in conf.get("bench", [])}
     spec_bench = {s["name"]: s["figure"].split(".")[0] for s in conf.get("spec", [])}
     bad = []
     for key, reason in rows:
         parts = key.split(":")
-        if len(parts) < 2:
-            continue
-        check = parts[1]
-        if check in ("arcs", "reference"):
-            bad.append(f"{key}: the {check} check is built; a miss leaves the part out and lists it by name")
-        elif check == "spec" and len(parts) > 2:
+        if len(parts) > 2 and parts[1] == "spec" and parts[2] not in LEFT_OUT_ROWS:
             row = parts[2]
             if row in spec_bench and spec_bench[row] in benches:
                 bad.append(f"{key}: bench '{spec_bench[row]}' is configured; its row cannot stand pending")
     return bad
 
 
-def failure_rows(failures: Path, rows: list[tuple[str, str]], cells: list[str] | None = None) -> list[str]:
-    """Build failures against `qcrit:CELL/CORNER` rows; with CELLS, only rows of those cells are this build's."""
+def qcrit_rows(rows: list[tuple[str, str]], where: Path) -> dict[str, str]:
+    """`qcrit:CELL/CORNER  reason` rows as {CELL/CORNER: reason}; a garbled key fails."""
+    out = {}
+    for key, reason in rows:
+        if not key.startswith("qcrit:"):
+            continue
+        m = re.fullmatch(r"qcrit:(\w+/\w+)", key)
+        if not m:
+            raise PendingError(f"{where}: not 'qcrit:CELL/CORNER  reason': {key} {reason}")
+        out[m.group(1)] = reason
+    return out
+
+
+def left_out_named(conf: dict, rows: list[tuple[str, str]], listed: dict[str, str],
+                   failed: dict[str, list[str]]) -> list[str]:
+    """Each listed cell of this configuration is named, with each failed state, in NAME:spec:qcrit_left_out."""
+    key = f"{conf['name']}:spec:qcrit_left_out"
+    reasons = " ".join(reason for k, reason in rows if k == key)
+    bad = []
+    for cf in sorted(listed):
+        if cf not in reasons:
+            bad.append(f"qcrit:{cf}: left out, and not named by the row {key}")
+            continue
+        for state in failed.get(cf, []):
+            if f"{cf} {state}" not in reasons:
+                bad.append(f"{key}: names {cf} but not its failed {state}")
+    return bad
+
+
+def read_failures(failures: Path) -> dict[str, list[str]]:
+    """The build's failures.txt as {CELL/CORNER: ['state S (WHEN)', ...]}; an unparsed line fails."""
     if not failures.is_file():
         raise PendingError(f"missing build failure list {failures}")
-    failed = set()
-    for line in failures.read_text().splitlines():
-        if line.strip():
-            m = re.match(r"^(\w+/\w+)\s+\S", line)
-            if not m:
-                raise PendingError(f"{failures}: unparsed line {line!r}")
-            failed.add(m.group(1))
-    listed = {key.split(":", 1)[1] for key, _ in rows if key.startswith("qcrit:")}
+    failed: dict[str, list[str]] = {}
+    for n, line in enumerate(failures.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        m = re.match(r"^(\w+/\w+)\s+(state \w+ \([^)]*\)|pin capacitance of \w+):\s+\S", line)
+        if not m:
+            raise PendingError(f"{failures}:{n}: unparsed line {line!r}")
+        failed.setdefault(m.group(1), []).append(m.group(2))
+    return failed
+
+
+def failure_rows(failed: dict[str, list[str]], listed: dict[str, str], cells: list[str] | None = None) -> list[str]:
+    """Build failures against `qcrit:CELL/CORNER` rows; with CELLS, only rows of those cells are this build's."""
+    names = set(listed)
     if cells is not None:
-        listed = {cf for cf in listed if cf.split("/")[0] in cells}
-    bad = [f"{cf}: failed in the build and not listed as qcrit:{cf}" for cf in sorted(failed - listed)]
-    bad += [f"qcrit:{cf}: listed, but the build has no failure for it" for cf in sorted(listed - failed)]
+        names = {cf for cf in names if cf.split("/")[0] in cells}
+    bad = [f"{cf}: failed in the build and not listed as qcrit:{cf}" for cf in sorted(set(failed) - names)]
+    bad += [f"qcrit:{cf}: listed, but the build has no failure for it" for cf in sorted(names - set(failed))]
     return bad
 
 
@@ -100,7 +136,11 @@ def main(argv=None) -> int:
         rows = read_rows(Path(a.pending))
         conf = load_config(Path(a.config))
         cells = conf.get("library", {}).get("cells")
-        bad = built_accuracy_rows(conf, rows) + failure_rows(Path(a.failures), rows, cells)
+        listed = qcrit_rows(rows, Path(a.pending))
+        failed = read_failures(Path(a.failures))
+        ours = {cf: r for cf, r in listed.items() if cells is None or cf.split("/")[0] in cells}
+        bad = (built_accuracy_rows(conf, rows) + failure_rows(failed, listed, cells)
+               + left_out_named(conf, rows, ours, failed))
     except PendingError as err:
         print(f"pending check: {err}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ Architecture section 5. The search works on any flip oracle `flips(q_fc) -> bool
 """
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -219,18 +220,33 @@ def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: P
                        cache: Path | None = None, bracket: str = "estimate") -> dict:
     """Level, strike, Qcrit per load and confirmation of one static state. Failures are returned, not raised.
 
-    bracket "estimate" starts every load from first_estimate_fc (architecture section 5); "previous" starts
-    loads after the first from carried_estimate_fc, bracketed by one run either side (PREVIOUS_SPAN).
+    bracket "estimate" starts every load from first_estimate_fc; "previous" starts loads after the first from
+    carried_estimate_fc, bracketed by one run either side (PREVIOUS_SPAN). ngspice_cpu_s is the CPU time of
+    the state's ngspice runs.
     """
     if bracket not in BRACKETS:
         raise ValueError(f"bracket must be one of {BRACKETS}, got {bracket!r}")
     kind = kind_of(cell)
+    out = {"cell": cell, "corner": corner, "state": state.name, "when": state.when, "pin": kind.output,
+           "tau_rise_ps": tau_rise_ps, "tau_fall_ps": tau_fall_ps, "loads_ff": list(loads_ff),
+           "qcrit_c": [], "lo_c": [], "transients": 0, "runs_per_load": [], "bracket": bracket, "failure": None,
+           "ngspice_cpu_s": 0.0}
+    before = os.times()
+    try:
+        return _characterise(out, cell, corner, state, loads_ff, folder, netlist, header, tau_rise_ps,
+                             tau_fall_ps, cache, bracket)
+    finally:
+        after = os.times()
+        out["ngspice_cpu_s"] = round(after.children_user - before.children_user
+                                     + after.children_system - before.children_system, 3)
+
+
+def _characterise(out: dict, cell: str, corner: str, state: State, loads_ff, folder: Path, netlist: Path,
+                  header: Path, tau_rise_ps: float, tau_fall_ps: float, cache: Path | None, bracket: str) -> dict:
+    kind = kind_of(cell)
     ports = kit.cell_ports(cell)
     vdd = kit.CORNERS[corner]["vdd"]
     osdi = kit.osdi_file()
-    out = {"cell": cell, "corner": corner, "state": state.name, "when": state.when, "pin": kind.output,
-           "tau_rise_ps": tau_rise_ps, "tau_fall_ps": tau_fall_ps, "loads_ff": list(loads_ff),
-           "qcrit_c": [], "lo_c": [], "transients": 0, "runs_per_load": [], "bracket": bracket, "failure": None}
     try:
         high, supply_a, nodes = level(cell, ports, state, header, netlist, folder, osdi, vdd, cache, kind.output)
         ic = spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output})

@@ -18,15 +18,68 @@ class ReportError(RuntimeError):
     pass
 
 
+RUN_KEYS = {"command": str, "commit": str, "jobs": int, "wall_s": (int, float), "states": int,
+            "strike_transients": int, "failures": int}
+
+
+def _read_json(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise ReportError(f"garbled {path}: {err}") from err
+    if not isinstance(data, dict):
+        raise ReportError(f"garbled {path}: not a JSON object")
+    return data
+
+
+def _numbers(value) -> bool:
+    return isinstance(value, list) and all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in value)
+
+
+def _check_result(res: dict, path: Path) -> None:
+    """Every key of a per-cell result that the summary, the table and the plot read."""
+    missing = [k for k in ("cell", "corner", "states", "failures") if k not in res]
+    if missing:
+        raise ReportError(f"{path} has no {', '.join(missing)}")
+    try:
+        kind, _ = kit.split_cell_name(res["cell"])
+    except (kit.KitError, TypeError) as err:
+        raise ReportError(f"{path}: {err}") from err
+    if kind not in KINDS or res["corner"] not in kit.CORNERS:
+        raise ReportError(f"{path}: {res['cell']} at {res['corner']} is not a NEQUA cell and corner")
+    if not isinstance(res["states"], list) or not isinstance(res["failures"], list):
+        raise ReportError(f"{path}: states and failures must be lists")
+    for s in res["states"]:
+        if not isinstance(s, dict) or "state" not in s or "failure" not in s:
+            raise ReportError(f"{path}: a state without its name or its failure record")
+        if s["failure"]:
+            continue
+        missing = [k for k in ("strike", "qcrit_c", "loads_ff") if k not in s]
+        if missing:
+            raise ReportError(f"{path}: state {s['state']} has no {', '.join(missing)}")
+        if not (_numbers(s["qcrit_c"]) and _numbers(s["loads_ff"]) and s["qcrit_c"]
+                and len(s["qcrit_c"]) == len(s["loads_ff"])):
+            raise ReportError(f"{path}: state {s['state']} needs as many Qcrit values as loads, all numbers")
+
+
 def load_results(out: Path) -> tuple[dict, list[dict]]:
+    """run.json and every per-cell result under OUT/qcrit; a garbled file, or one short of a key, raises naming it."""
     root = out / "qcrit"
     run_file = root / "run.json"
     if not run_file.is_file():
         raise ReportError(f"missing {run_file}: run nequa qcrit first")
-    results = [json.loads(p.read_text()) for p in sorted(root.glob("*/*.json"))]
+    results = []
+    for path in sorted(root.glob("*/*.json")):
+        res = _read_json(path)
+        _check_result(res, path)
+        results.append(res)
     if not results:
         raise ReportError(f"no results under {root}")
-    return json.loads(run_file.read_text()), results
+    run = _read_json(run_file)
+    wrong = [k for k, kind in RUN_KEYS.items() if not isinstance(run.get(k), kind)]
+    if wrong:
+        raise ReportError(f"{run_file} has no readable {', '.join(wrong)}")
+    return run, results
 
 
 def slope_fc_per_ff(loads_ff, qcrit_fc) -> float:

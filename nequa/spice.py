@@ -1,11 +1,13 @@
 """Render a deck template, run `ngspice -b` in the worker's own folder, read its measurements.
 
 Any error line, failed measure or missing value raises SpiceError: there is no default. Results are cached
-under a key made of the full text of the rendered deck and of every file it includes, so that a changed
-deck, netlist or model card is never served from an earlier run.
+under a key made of the full text of the rendered deck and of every file it includes, the .spiceinit text, the
+OSDI model's bytes and the ngspice version, so that a changed deck, netlist, model card, model build or
+simulator is never served from an earlier run.
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 import os
@@ -70,27 +72,59 @@ def parse_output(text: str, wanted: list[str], where: str) -> dict[str, float]:
 
 def _included(deck: str, folder: Path) -> list[Path]:
     out = []
-    for m in re.finditer(r"^\.include\s+(\S+)", deck, re.M | re.I):
+    for m in re.finditer(r"^\.inc(?:lude)?\s+(\S+)", deck, re.M | re.I):
         p = Path(m.group(1).strip('"'))
         out.append(p if p.is_absolute() else folder / p)
     return out
 
 
-def cache_key(deck: str, folder: Path) -> str:
-    h = hashlib.sha256(deck.encode())
+@functools.cache
+def ngspice_version() -> str:
+    """The whole `ngspice -v` banner, run once per process; no ngspice or no version line raises."""
+    try:
+        proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                              timeout=60)
+    except FileNotFoundError as err:
+        raise SpiceError("ngspice is not on PATH") from err
+    except (OSError, subprocess.TimeoutExpired) as err:
+        raise SpiceError(f"ngspice -v did not run: {err}") from err
+    banner = proc.stdout.strip()
+    if proc.returncode != 0 or not re.search(r"\bngspice-\S+", banner):
+        said = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[-3:])
+        raise SpiceError(f"ngspice -v exited {proc.returncode} without a version line: {said}")
+    return banner
+
+
+def _field(h, label: str, data: bytes) -> None:
+    # Each field goes in with its label and length, so that no two different sets of inputs hash alike.
+    h.update(f"{label} {len(data)}\n".encode())
+    h.update(data)
+
+
+def cache_key(deck: str, folder: Path, spiceinit_text: str, osdi: Path, version: str) -> str:
+    """Hash of the deck, every file it includes (recursively), the .spiceinit text, the OSDI bytes and VERSION.
+
+    An included file enters by its contents, not its resolved path, so that one deck run in two worker folders
+    shares its key; the deck text already names what it includes."""
+    h = hashlib.sha256()
+    _field(h, "deck", deck.encode())
+    _field(h, "spiceinit", spiceinit_text.encode())
+    _field(h, "version", version.encode())
+    if not Path(osdi).is_file():
+        raise SpiceError(f"missing OSDI model file: {osdi}")
+    _field(h, "osdi", Path(osdi).read_bytes())
     seen = set()
     todo = _included(deck, folder)
     while todo:
-        path = todo.pop()
+        path = todo.pop(0)
         if path in seen:
             continue
         seen.add(path)
         if not path.is_file():
             raise SpiceError(f"deck includes a missing file: {path}")
-        text = path.read_text()
-        h.update(str(path).encode())
-        h.update(text.encode())
-        todo.extend(_included(text, path.parent))
+        data = path.read_bytes()
+        _field(h, "include", data)
+        todo.extend(_included(data.decode("latin-1"), path.parent))
     return h.hexdigest()
 
 
@@ -103,13 +137,14 @@ def _record(stats_file: str | None, kind: str, cpu_s: float) -> None:
 def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None = None) -> str:
     """Run DECK in FOLDER (the worker's own run folder) and return ngspice's whole output."""
     folder.mkdir(parents=True, exist_ok=True)
+    init_text = spiceinit(osdi)
     key = None
     if cache is not None:
-        key = cache_key(deck, folder)
+        key = cache_key(deck, folder, init_text, osdi, ngspice_version())
         hit = cache / key[:2] / f"{key}.out"
         if hit.is_file():
             return hit.read_text()
-    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    (folder / ".spiceinit").write_text(init_text)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     before = os.times()

@@ -25,6 +25,15 @@ def test_left_out_reads_only_qcrit_rows_of_this_corner(tmp_path):
     assert bench.left_out(path, "ff") == set()
 
 
+@pytest.mark.parametrize("row", ["qcrit:INVx1_ASAP7_75t_R  no flip", "qcrit:INVx1_ASAP7_75t_R/tt",
+                                 "qcrit:INVx1_ASAP7_75t_R/tt/ss  no flip"])
+def test_left_out_garbled_qcrit_row_fails_naming_the_file(tmp_path, row):
+    path = tmp_path / "pending"
+    path.write_text("nequa:spec:paths  not built yet\n" + row + "\n")
+    with pytest.raises(bench.BenchError, match=f"{path}:2: not 'qcrit:CELL/CORNER  reason'"):
+        bench.left_out(path, "tt")
+
+
 def test_left_out_missing_pending_file_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="absent"):
         bench.left_out(tmp_path / "absent", "tt")
@@ -48,14 +57,16 @@ def test_judge_with_no_liberty_raises(tmp_path, signoff_inputs):
                     0.7, print)
 
 
-def _judge(tmp_path, signoff_inputs, entries, name):
-    """Write an INVx1 library holding ENTRIES {state: (when, strike, qcrit_c)} and judge it at tt."""
+def _judge(tmp_path, signoff_inputs, entries, name, rows=(), with_qcrit=True):
+    """Write an INVx1 library holding ENTRIES {state: (when, strike, qcrit_c)} and judge it at tt, with ROWS
+    added to the pending list."""
     header, netlist, pending = signoff_inputs
+    pending.write_text(pending.read_text() + "".join(f"{r}\n" for r in rows))
     states = [{"state": s, "when": when, "pin": "Y", "strike": strike, "tau_rise_ps": 2.0, "tau_fall_ps": 20.0,
                "loads_ff": [0.72], "qcrit_c": [q_c], "leakage_pw": 35.0} for s, (when, strike, q_c) in entries.items()]
     result = {"states": states, "pins": {"A": {"rise_capacitance_ff": 0.615, "fall_capacitance_ff": 0.614}}}
     lib = liberty.write_library(tmp_path / name / "inv.lib", "nequa_test_tt", "tt", kit.header("INVx1", "R", "tt"),
-                                [(CELL, result, True)], "pytest")
+                                [(CELL, result, with_qcrit)], "pytest")
     lines = []
     res = bench.judge("tt", str(lib), [CELL], pending, header, netlist, tmp_path / name / "runs", 0.7, lines.append)
     return res, lines
@@ -63,8 +74,30 @@ def _judge(tmp_path, signoff_inputs, entries, name):
 
 def test_judge_correct_values(tmp_path, signoff_inputs):
     res, lines = _judge(tmp_path, signoff_inputs, GOOD, "good")
-    assert (res["misses"], res["unlisted"]) == (0, 0), lines
+    assert (res["misses"], res["unlisted"], res["left_out"]) == (0, 0, 0), lines
     assert res["judged"] == 4   # two states enumerated, two entries confirmed
+
+
+def test_judge_listed_cell_counts_its_states_as_left_out(tmp_path, signoff_inputs):
+    rows = ["qcrit:INVx1_ASAP7_75t_R/tt  state s0 (!A): 11.52 fF: no flip up to 64 fC"]
+    res, lines = _judge(tmp_path, signoff_inputs, GOOD, "listed", rows, with_qcrit=False)
+    assert (res["left_out"], res["unlisted"], res["misses"]) == (2, 0, 0), lines
+    assert res["judged"] == 2
+    assert "INVx1_ASAP7_75t_R: listed as qcrit:INVx1_ASAP7_75t_R/tt; its 2 states are left out" in lines
+
+
+def test_judge_cell_listed_at_another_corner_is_not_left_out_here(tmp_path, signoff_inputs):
+    rows = ["qcrit:INVx1_ASAP7_75t_R/ss  state s0 (!A): 11.52 fF: no flip up to 64 fC"]
+    res, lines = _judge(tmp_path, signoff_inputs, GOOD, "other", rows)
+    assert (res["left_out"], res["unlisted"], res["misses"]) == (0, 0, 0), lines
+
+
+def test_judge_value_5_percent_high(tmp_path, signoff_inputs):
+    entries = dict(GOOD, s0=("!A", "n", 1.05 * GOOD["s0"][2]))
+    res, lines = _judge(tmp_path, signoff_inputs, entries, "high")
+    assert (res["misses"], res["unlisted"]) == (1, 0), lines
+    assert any(line.startswith("INVx1_ASAP7_75t_R s0 n 0.72 fF") and line.endswith(": 0.98 x flips")
+               for line in lines), lines
 
 
 def test_judge_swapped_strike_label(tmp_path, signoff_inputs):
@@ -84,6 +117,25 @@ def test_judge_entry_removed(tmp_path, signoff_inputs):
     res, lines = _judge(tmp_path, signoff_inputs, {"s1": GOOD["s1"]}, "removed")
     assert res["unlisted"] == 1, lines
     assert res["misses"] == 0
+
+
+@pytest.mark.parametrize("flips_at, why", [((True, True), "0.98 x flips"),
+                                           ((False, False), "1.02 x does not flip"),
+                                           ((True, False), "1.02 x does not flip and 0.98 x flips"),
+                                           ((False, True), None)])
+def test_bench_confirm_outcomes(monkeypatch, tmp_path, flips_at, why):
+    """A high node, n-strike: vmin below VDD/2 is a flip; the recovered end decides the rest."""
+    from nequa import spice as sp
+
+    def fake_run(deck, folder, name, wanted, osdi, cache=None):
+        factor = float(re.search(r"factor=(\S+)", deck).group(1))
+        flipped = flips_at[0] if factor < 1 else flips_at[1]
+        return {"vmin": 0.1 if flipped else 0.5, "vmax": 0.7, "vend": 0.69}
+
+    monkeypatch.setattr(sp, "run", fake_run)
+    sim = bench.Sim(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.7, {CELL: ["VSS", "VDD", "A", "Y"]})
+    args = (CELL, "Y", {"A": False}, True, {"y": 0.7, "xdut.n1": 0.7}, "n", 0.72, 2.5, 2.0, 20.0)
+    assert sim.confirm(*args) == why
 
 
 def test_bench_window_doubles_until_the_node_recovers(monkeypatch, tmp_path):

@@ -1,5 +1,7 @@
-"""nequa qcrit: a wrong name stops the command before any run, with a message naming it; --help."""
+"""nequa qcrit: a wrong name stops the command before any run, with a message naming it; --help.
+nequa liberty and nequa report: a garbled result stops the command with a message naming the file."""
 import pytest
+from test_liberty import cli_result, write_result
 
 from nequa import cli
 
@@ -26,3 +28,32 @@ def test_qcrit_help_names_the_options(capsys):
     text = capsys.readouterr().out
     for option in ("--tau-rise", "--tau-fall", "--loads", "-j"):
         assert option in text
+
+
+def test_liberty_writes_a_result(tmp_path, capsys):
+    write_result(tmp_path, cli_result())
+    assert cli.main(["liberty", "--out", str(tmp_path)]) == 0
+    lib = tmp_path / "lib" / "tt" / "nequa_asap7sc7p5t_RVT_tt.lib"
+    assert "nequa_qcrit (s0)" in lib.read_text()
+
+
+@pytest.mark.parametrize("result", ['{"cell": "INVx1_ASAP7_75t_R", "states": [',
+                                    {k: v for k, v in cli_result().items() if k != "states"}],
+                         ids=["not-json", "no-states"])
+def test_liberty_of_a_garbled_result_exits_naming_it(tmp_path, capsys, result):
+    path = write_result(tmp_path, result)
+    assert cli.main(["liberty", "--out", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("nequa liberty: ") and str(path) in err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_report_of_a_garbled_run_record_exits_naming_it(tmp_path, capsys):
+    write_result(tmp_path, cli_result())
+    run_file = tmp_path / "qcrit" / "run.json"
+    run_file.write_text('{"command": "nequa qcrit",')
+    target = tmp_path / "qcrit.md"
+    assert cli.main(["report", "--out", str(tmp_path), "--write", str(target)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("nequa report: ") and str(run_file) in err
+    assert not target.exists()

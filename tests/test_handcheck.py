@@ -1,4 +1,4 @@
-"""Hand check of architecture section 5 on ngspice at tt, INVx1_ASAP7_75t_R state s0 (A=0, Y high, n-strike).
+"""Hand check of the charge search on ngspice at tt, INVx1_ASAP7_75t_R state s0 (A=0, Y high, n-strike).
 
 With a 0.2 / 1 ps pulse no restoring current can move charge while the pulse lasts, so 20 fF more load needs
 20 fF x VDD/2 = 7.0 fC more charge to reach VDD/2. Within 10 % it catches a factor of two, a unit slip and a
@@ -28,7 +28,6 @@ def test_added_load_needs_its_charge_to_half_vdd(tmp_path, prepared):
         bench = qcrit.StrikeBench(CELL, kit.cell_ports(CELL), s0, "n", load_ff, VDD, header, netlist,
                                   tmp_path / f"w{load_ff:g}", kit.osdi_file(), tau_rise_ps=0.2, tau_fall_ps=1.0)
         qcrit_fc[load_ff] = qcrit.search(bench.flips, qcrit.first_estimate_fc(load_ff, VDD, 1.0)).qcrit_fc
-    assert 20.0 * VDD / 2 == pytest.approx(7.0)
     assert qcrit_fc[40.0] - qcrit_fc[20.0] == pytest.approx(7.0, rel=0.10)
 
 

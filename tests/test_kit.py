@@ -94,3 +94,17 @@ def test_unknown_kit_raises():
     kit.check_kit("asap7")
     with pytest.raises(kit.KitError, match="'nokit'"):
         kit.check_kit("nokit")
+
+
+@pytest.mark.parametrize("size", ["", "  SIZE 0.162 BY ;\n", "  SIZE 0.1.62 BY 0.27 ;\n"],
+                         ids=["no-size", "no-height", "garbled-width"])
+def test_lef_macro_without_a_size_is_named(tmp_path, monkeypatch, size):
+    folder = tmp_path / "platforms" / "asap7" / "lef"
+    folder.mkdir(parents=True)
+    path = folder / "asap7sc7p5t_28_R_1x_test.lef"
+    path.write_text("VERSION 5.8 ;\nMACRO INVx1_ASAP7_75t_R\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n" + size
+                    + "  SITE asap7sc7p5t ;\nEND INVx1_ASAP7_75t_R\nEND LIBRARY\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no SIZE") as info:
+        kit.area_um2("INVx1_ASAP7_75t_R")
+    assert str(path) in str(info.value)

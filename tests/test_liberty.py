@@ -1,4 +1,5 @@
 """nequa.liberty: the one unit step, a written library read back, garbled and missing files, Qcrit against load."""
+import json
 from pathlib import Path
 
 import pytest
@@ -98,3 +99,86 @@ def test_qcrit_at(load_ff, qcrit_fc):
 def test_qcrit_at_outside_the_loads_raises(load_ff):
     with pytest.raises(ValueError, match="outside"):
         qcrit_at(ENTRY, load_ff)
+
+
+@pytest.mark.parametrize("loads", ["0.72, 0.72, 11.52", "0.72, 11.52, 2.88", "11.52, 2.88, 0.72"],
+                         ids=["equal", "decreasing", "reversed"])
+def test_load_ff_not_increasing_raises_naming_the_file(tmp_path, loads):
+    path = write_inv(tmp_path / "inv.lib")
+    text = path.read_text()
+    old = 'load_ff : "0.72, 2.88, 11.52";'
+    assert text.count(old) == 2
+    path.write_text(text.replace(old, f'load_ff : "{loads}";', 1))
+    with pytest.raises(LibertyError, match="load_ff not strictly increasing") as info:
+        liberty.read_qcrit(path)
+    assert str(path) in str(info.value)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('load_ff : "0.72, 2.88, 11.52";', 'load_ff : "nan, 2.88, 11.52";'),
+    ('qcrit_fc : "2.549, 3.756, 7.669";', 'qcrit_fc : "2.549, inf, 7.669";'),
+], ids=["load-nan", "qcrit-inf"])
+def test_value_that_is_not_finite_raises_naming_the_file(tmp_path, old, new):
+    path = write_inv(tmp_path / "inv.lib")
+    text = path.read_text()
+    assert text.count(old) >= 1
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match="not finite") as info:
+        liberty.read_qcrit(path)
+    assert str(path) in str(info.value)
+
+
+# --- per-cell results as nequa qcrit writes them -----------------------------------------------------
+
+def cli_result():
+    """inv_result with the keys nequa qcrit adds to the record of each state and of the cell."""
+    res = inv_result()
+    for s in res["states"]:
+        s.update(cell=CELL, corner="tt", lo_c=s["qcrit_c"], transients=20, runs_per_load=[7, 7, 6],
+                 bracket="estimate", failure=None, level="high" if s["strike"] == "n" else "low")
+    res.update(cell=CELL, corner="tt", kit="asap7", failures=[])
+    return res
+
+
+def write_result(folder, result):
+    path = folder / "qcrit" / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(result if isinstance(result, str) else json.dumps(result))
+    return path
+
+
+def test_result_reads_back(tmp_path):
+    assert liberty.read_result(write_result(tmp_path, cli_result())) == cli_result()
+
+
+def test_failed_state_needs_no_qcrit(tmp_path):
+    res = cli_result()
+    res["states"][1] = {"state": "s1", "when": "A", "failure": "DC level: no DC operating point"}
+    res["failures"] = ["state s1 (A): DC level: no DC operating point"]
+    assert liberty.read_result(write_result(tmp_path, res))["states"][1]["failure"]
+
+
+def _garble(change):
+    res = cli_result()
+    change(res)
+    return res
+
+
+@pytest.mark.parametrize("result, said", [
+    ('{"cell": "INVx1_ASAP7_75t_R", "states": [{"state": "s0",', "garbled result"),
+    ("[]", "not a JSON object"),
+    (_garble(lambda r: r.pop("pins")), "has no pins"),
+    (_garble(lambda r: r.update(cell="NAND2xp5_ASAP7_75t_R")), "not the cell and corner"),
+    (_garble(lambda r: r.update(corner="ss")), "not the cell and corner"),
+    (_garble(lambda r: r.update(states=[])), "wrong type"),
+    (_garble(lambda r: r["states"][0].pop("qcrit_c")), "state s0 has no qcrit_c"),
+    (_garble(lambda r: r["states"][0].update(leakage_pw=None)), "not a number"),
+    (_garble(lambda r: r["states"][0].update(qcrit_c=[2.5e-15])), "one Qcrit per load"),
+    (_garble(lambda r: r["pins"]["A"].pop("fall_capacitance_ff")), "pin A"),
+], ids=["not-json", "not-an-object", "no-pins", "other-cell", "other-corner", "no-states", "no-qcrit",
+        "leakage-null", "one-qcrit-three-loads", "pin-no-fall"])
+def test_garbled_result_raises_naming_the_file(tmp_path, result, said):
+    path = write_result(tmp_path, result)
+    with pytest.raises(LibertyError, match=said) as info:
+        liberty.read_result(path)
+    assert str(path) in str(info.value)

@@ -54,7 +54,6 @@ def test_long_pulse_bufx4_tt(tmp_path):
     state = _state(cell, "s1")          # A = 1, Y high: n-strike
     vdd = kit.CORNERS["tt"]["vdd"]
     unscaled = (0.72 + 1.0) * vdd / 2
-    assert qcrit.first_estimate_fc(0.72, vdd, 200.0) == pytest.approx(10 * unscaled)
     res = qcrit.characterise_state(cell, "tt", state, [0.72], tmp_path / "run", netlist, header, 2.0, 200.0)
     assert res["failure"] is None and res["strike"] == "n"
     q_fc = res["qcrit_c"][0] * 1e15

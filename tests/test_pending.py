@@ -10,6 +10,11 @@ figure = "qcrit.misses"
 max = 0
 
 [[spec]]
+name = "qcrit_left_out"
+figure = "qcrit.left_out"
+max = 0
+
+[[spec]]
 name = "paths"
 figure = "paths.worst_err_pct"
 max = 10
@@ -49,12 +54,10 @@ def test_unbuilt_spec_row_passes(check):
     assert check(["nequa:spec:paths  not built yet: use case 4"]) == (0, "")
 
 
-@pytest.mark.parametrize("row", ["nequa:arcs  not built yet", "nequa:reference  not built yet",
-                                 "nequa:spec:qcrit_confirm  not built yet"])
-def test_built_check_row_fails(check, row):
-    rc, err = check([row])
+def test_built_spec_row_fails(check):
+    rc, err = check(["nequa:spec:qcrit_confirm  not built yet"])
     assert rc == 1
-    assert row.split()[0] in err
+    assert "nequa:spec:qcrit_confirm" in err
 
 
 def test_spec_row_without_its_bench_passes(check):
@@ -80,12 +83,57 @@ def test_missing_failure_list_fails(check):
     assert "missing build failure list failures.txt" in err
 
 
-def test_build_failure_with_its_row_passes(check):
-    assert check(["qcrit:INVx1_ASAP7_75t_R/ss  no flip up to 64 fC at 11.52 fF"], FAILED)[0] == 0
+LEFT_OUT = "test:spec:qcrit_left_out  INVx1_ASAP7_75t_R/ss state s0 (!A): 11.52 fF: no flip up to 64 fC"
+
+
+def test_build_failure_with_its_rows_passes(check):
+    assert check(["qcrit:INVx1_ASAP7_75t_R/ss  no flip up to 64 fC at 11.52 fF", LEFT_OUT], FAILED) == (0, "")
+
+
+def test_left_out_cell_not_named_by_the_spec_row_fails(check):
+    rc, err = check(["qcrit:INVx1_ASAP7_75t_R/ss  no flip up to 64 fC at 11.52 fF"], FAILED)
+    assert rc == 1
+    assert "qcrit:INVx1_ASAP7_75t_R/ss: left out, and not named by the row test:spec:qcrit_left_out" in err
+
+
+def test_left_out_row_without_the_failed_state_fails(check):
+    rows = ["qcrit:INVx1_ASAP7_75t_R/ss  no flip", "test:spec:qcrit_left_out  INVx1_ASAP7_75t_R/ss: no flip"]
+    rc, err = check(rows, FAILED)
+    assert rc == 1
+    assert "names INVx1_ASAP7_75t_R/ss but not its failed state s0 (!A)" in err
+
+
+def test_left_out_row_of_another_configuration_does_not_name_it(check):
+    rows = ["qcrit:INVx1_ASAP7_75t_R/ss  no flip", LEFT_OUT.replace("test:", "library:", 1)]
+    rc, err = check(rows, FAILED)
+    assert rc == 1
+    assert "not named by the row test:spec:qcrit_left_out" in err
+
+
+@pytest.mark.parametrize("key", ["qcrit:INVx1_ASAP7_75t_R", "qcrit:INVx1_ASAP7_75t_R/ss/tt", "qcrit:/ss"])
+def test_garbled_qcrit_row_fails_naming_the_file(check, key):
+    rc, err = check([f"{key}  no flip"], FAILED)
+    assert rc == 1
+    assert "pending: not 'qcrit:CELL/CORNER  reason'" in err
+
+
+@pytest.mark.parametrize("line", ["INVx1_ASAP7_75t_R state s0: no flip", "INVx1_ASAP7_75t_R/ss",
+                                  "INVx1_ASAP7_75t_R/ss no flip up to 64 fC"])
+def test_garbled_failure_list_fails_naming_the_file(check, line):
+    rc, err = check(["nequa:spec:paths  not built yet"], line + "\n")
+    assert rc == 1
+    assert "failures.txt:1: unparsed line" in err
+
+
+def test_garbled_configuration_fails_naming_the_file(check, tmp_path):
+    (tmp_path / "limits.toml").write_text("[[spec]\nname = 'x'\n")
+    rc, err = check(["nequa:spec:paths  not built yet"])
+    assert rc == 1
+    assert "garbled configuration limits.toml" in err
 
 
 def test_build_failure_without_a_row_fails(check):
-    rc, err = check(["qcrit:INVx1_ASAP7_75t_R/ff  no flip up to 64 fC"], FAILED)
+    rc, err = check(["qcrit:INVx1_ASAP7_75t_R/ff  no flip up to 64 fC", LEFT_OUT.replace("/ss", "/ff")], FAILED)
     assert rc == 1
     assert "INVx1_ASAP7_75t_R/ss: failed in the build and not listed" in err
 
@@ -106,6 +154,7 @@ def test_stale_row_of_another_configurations_cell_is_not_this_builds(check, tmp_
     (tmp_path / "pending").write_text("qcrit:BUFx4_ASAP7_75t_SL/ff  no operating point\n")
     assert pending.main([str(tmp_path / "conf.toml"), "--pending", str(tmp_path / "pending"),
                          "--failures", str(tmp_path / "failures.txt")]) == 0
-    (tmp_path / "pending").write_text("qcrit:INVx1_ASAP7_75t_R/ff  no flip\n")
+    (tmp_path / "pending").write_text("qcrit:INVx1_ASAP7_75t_R/ff  no flip\n"
+                                      "test:spec:qcrit_left_out  INVx1_ASAP7_75t_R/ff: no flip\n")
     assert pending.main([str(tmp_path / "conf.toml"), "--pending", str(tmp_path / "pending"),
                          "--failures", str(tmp_path / "failures.txt")]) == 1

@@ -1,5 +1,5 @@
 """The 0.98 x / 1.02 x confirmation, the flip test on one run (`decide`) and the window extended by count
-(`with_window`), architecture section 5. Fake oracles, no ngspice."""
+(`with_window`). Fake oracles, no ngspice."""
 import pytest
 
 from nequa import qcrit

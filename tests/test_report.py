@@ -54,3 +54,58 @@ def test_no_results_fails(tmp_path):
     (tmp_path / "qcrit" / "run.json").write_text("{}")
     with pytest.raises(report.ReportError, match="no results"):
         report.load_results(tmp_path)
+
+
+RUN = {"command": "nequa qcrit --cells NAND2xp5_ASAP7_75t_R", "commit": "f645831", "jobs": 2, "wall_s": 12.5,
+       "states": 3, "strike_transients": 60, "failures": 0}
+
+
+def _folder(tmp_path, run=RUN, result=RESULT):
+    root = tmp_path / "qcrit"
+    (root / "tt").mkdir(parents=True)
+    run_file, result_file = root / "run.json", root / "tt" / "NAND2xp5_ASAP7_75t_R.json"
+    run_file.write_text(run if isinstance(run, str) else json.dumps(run))
+    result_file.write_text(result if isinstance(result, str) else json.dumps(result))
+    return run_file, result_file
+
+
+def test_whole_folder_is_written(tmp_path):
+    _folder(tmp_path)
+    text = report.write_markdown(tmp_path, tmp_path / "qcrit.md", "pytest").read_text()
+    assert "| NAND2xp5_ASAP7_75t_R | tt | 2.000, 3.100, 6.700 | s01 | n | 0.430 |" in text
+
+
+@pytest.mark.parametrize("run", ['{"command": "nequa qcrit", "commit":', "[1, 2]",
+                                 json.dumps({k: v for k, v in RUN.items() if k != "wall_s"}),
+                                 json.dumps(dict(RUN, wall_s="long"))],
+                         ids=["not-json", "not-an-object", "no-wall-time", "wall-time-text"])
+def test_garbled_run_record_is_named(tmp_path, run):
+    run_file, _ = _folder(tmp_path, run=run)
+    for reader in (report.load_results, lambda out: report.write_markdown(out, tmp_path / "qcrit.md", "pytest")):
+        with pytest.raises(report.ReportError) as info:
+            reader(tmp_path)
+        assert str(run_file) in str(info.value)
+    assert not (tmp_path / "qcrit.md").exists()
+
+
+def _without(mapping, key):
+    return {k: v for k, v in mapping.items() if k != key}
+
+
+@pytest.mark.parametrize("result", [
+    '{"cell": "NAND2xp5_ASAP7_75t_R", "states": [',
+    json.dumps(_without(RESULT, "failures")),
+    json.dumps(dict(RESULT, cell="NOR9xp33_ASAP7_75t_R")),
+    json.dumps(dict(RESULT, corner="xx")),
+    json.dumps(dict(RESULT, states=[_without(RESULT["states"][0], "strike")])),
+    json.dumps(dict(RESULT, states=[_without(RESULT["states"][0], "failure")])),
+    json.dumps(dict(RESULT, states=[dict(RESULT["states"][0], qcrit_c=[])])),
+    json.dumps(dict(RESULT, states=[dict(RESULT["states"][0], qcrit_c=["2e-15", 3e-15, 4e-15])])),
+], ids=["not-json", "no-failures", "unknown-cell", "unknown-corner", "state-no-strike", "state-no-failure",
+        "no-qcrit", "qcrit-text"])
+def test_garbled_cell_result_is_named(tmp_path, result):
+    _, result_file = _folder(tmp_path, result=result)
+    for reader in (report.load_results, lambda out: report.write_markdown(out, tmp_path / "qcrit.md", "pytest")):
+        with pytest.raises(report.ReportError) as info:
+            reader(tmp_path)
+        assert str(result_file) in str(info.value)

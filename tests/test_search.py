@@ -1,4 +1,4 @@
-"""Bracket and bisection of nequa.qcrit.search on a fake flip oracle (architecture section 5), and the first
+"""Bracket and bisection of nequa.qcrit.search on a fake flip oracle, and the first
 estimate. No ngspice: characterise_state's failure handling is run with its two ngspice calls replaced."""
 import pytest
 
@@ -34,7 +34,6 @@ def test_bisection_stops_at_half_a_percent_of_hi():
 def test_bisection_goes_on_at_0p51_percent_of_hi():
     flips = Oracle(195.5)
     found = qcrit.search(flips, 256.0)
-    assert (1.0 / 196.0) == pytest.approx(0.0051, rel=0.01)   # the bracket (195, 196] it does not stop at
     assert found.halvings == 9
     assert (found.lo_fc, found.qcrit_fc) == (195.0, 195.5)
     assert found.flips_run == 10 == len(flips.calls)

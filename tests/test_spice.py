@@ -59,19 +59,120 @@ def test_render_of_a_missing_template_raises():
         spice.render("no_such_deck.sp")
 
 
+def _osdi(folder, data=b"OSDI model build one"):
+    path = folder / "model.osdi"
+    path.write_bytes(data)
+    return path
+
+
+def _key(deck, folder, spiceinit_text="set num_threads=1\n", osdi=None, version="** ngspice-45 : test"):
+    return spice.cache_key(deck, folder, spiceinit_text, osdi or _osdi(folder), version)
+
+
 def test_cache_key_follows_included_files(tmp_path):
     (tmp_path / "inner.sp").write_text(".param vdd=0.7\n")
     (tmp_path / "header.sp").write_text(".include inner.sp\n.temp 25\n")
     deck = f".include {tmp_path / 'header.sp'}\nR1 a 0 1k\n.end\n"
-    first = spice.cache_key(deck, tmp_path)
-    assert spice.cache_key(deck, tmp_path) == first
+    first = _key(deck, tmp_path)
+    assert _key(deck, tmp_path) == first
     (tmp_path / "header.sp").write_text(".include inner.sp\n.temp 100\n")
-    second = spice.cache_key(deck, tmp_path)
+    second = _key(deck, tmp_path)
     assert second != first
     (tmp_path / "inner.sp").write_text(".param vdd=0.63\n")
-    assert spice.cache_key(deck, tmp_path) not in (first, second)
+    assert _key(deck, tmp_path) not in (first, second)
+
+
+def test_cache_key_of_decks_differing_only_in_an_included_card(tmp_path):
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "card.pm").write_text(".model nch nmos level=1 vto=0.3\n")
+    deck = ".inc card.pm\nR1 a 0 1k\n.end\n"
+    osdi = _osdi(tmp_path)
+    assert _key(deck, tmp_path / "a", osdi=osdi) == _key(deck, tmp_path / "b", osdi=osdi)
+    (tmp_path / "b" / "card.pm").write_text(".model nch nmos level=1 vto=0.35\n")
+    assert _key(deck, tmp_path / "a", osdi=osdi) != _key(deck, tmp_path / "b", osdi=osdi)
+
+
+def test_cache_key_follows_spiceinit_osdi_and_version(tmp_path):
+    deck = "R1 a 0 1k\n.end\n"
+    osdi = _osdi(tmp_path)
+    first = _key(deck, tmp_path, osdi=osdi)
+    assert _key(deck, tmp_path, osdi=osdi) == first
+    assert _key(deck, tmp_path, spiceinit_text="set num_threads=2\n", osdi=osdi) != first
+    assert _key(deck, tmp_path, osdi=osdi, version="** ngspice-44 : test") != first
+    osdi.write_bytes(b"OSDI model build two")
+    assert _key(deck, tmp_path, osdi=osdi) != first
 
 
 def test_cache_key_of_a_missing_include_raises(tmp_path):
     with pytest.raises(spice.SpiceError, match="absent.sp"):
-        spice.cache_key(".include absent.sp\n.end\n", tmp_path)
+        _key(".include absent.sp\n.end\n", tmp_path)
+
+
+def test_cache_key_of_a_missing_osdi_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match=str(tmp_path / "absent.osdi")):
+        _key("R1 a 0 1k\n.end\n", tmp_path, osdi=tmp_path / "absent.osdi")
+
+
+def test_ngspice_version_is_the_banner():
+    assert "ngspice-45" in spice.ngspice_version()
+
+
+@pytest.mark.parametrize("script", [None, "#!/bin/sh\necho 'no such option' >&2\nexit 1\n",
+                                    "#!/bin/sh\necho 'a simulator'\n"],
+                         ids=["absent", "exit-1", "no-version-line"])
+def test_ngspice_version_failure_raises(tmp_path, monkeypatch, script):
+    if script is not None:
+        (tmp_path / "ngspice").write_text(script)
+        (tmp_path / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    spice.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(spice.SpiceError, match="ngspice"):
+            spice.ngspice_version()
+    finally:
+        spice.ngspice_version.cache_clear()
+
+
+# --- the cache against a real ngspice run ----------------------------------------------------------
+
+DIVIDER = """* resistor divider, its upper resistor from the included file
+.include {param}
+V1 in 0 1
+R1 in out {{rtop}}
+R2 out 0 1k
+.control
+op
+print v(out)
+.endc
+.end
+"""
+
+
+def test_cached_run_follows_the_included_file(tmp_path, monkeypatch):
+    from nequa import kit
+
+    runs_file = tmp_path / "runs.txt"
+    monkeypatch.setenv("NEQUA_STATS", str(runs_file))
+    param = tmp_path / "param.sp"
+    deck = DIVIDER.format(param=param)
+    folder, cache, osdi = tmp_path / "run", tmp_path / "cache", kit.osdi_file()
+
+    def vout():
+        return spice.run(deck, folder, "divider", ["v(out)"], osdi, cache)["v(out)"]
+
+    def runs():
+        return len(runs_file.read_text().splitlines()) if runs_file.exists() else 0
+
+    param.write_text(".param rtop=1k\n")
+    assert vout() == pytest.approx(0.5, rel=1e-6)
+    assert runs() == 1
+    param.write_text(".param rtop=3k\n")
+    assert vout() == pytest.approx(0.25, rel=1e-6)
+    assert runs() == 2
+    (folder / "divider.log").unlink()
+    assert vout() == pytest.approx(0.25, rel=1e-6)
+    assert runs() == 2 and not (folder / "divider.log").exists()
+    param.write_text(".param rtop=1k\n")
+    assert vout() == pytest.approx(0.5, rel=1e-6)
+    assert runs() == 2

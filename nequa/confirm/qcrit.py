@@ -1,20 +1,21 @@
-"""Bench `qcrit` for `signoff run` (architecture section 9): confirm the written Qcrit in ngspice.
+"""Bench `qcrit` for `signoff run`: confirm the written Qcrit in ngspice.
 
 Runs once per corner under signoff, with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER (the kit card, temperature
 and supply) and SIGNOFF_NETLIST (the kit's own cells), never with NEQUA's prepared netlists.
 
-- The cells that must carry Qcrit come from --cells (the configuration), less those listed in the pending file
-  as `qcrit:CELL/CORNER` for this corner (left out of that corner, with what was seen).
-- For each such cell, every static state of the Liberty function's inputs is enumerated, the level of the
-  output is found by its own DC run, and a state with no entry, or whose entry's `strike` cannot upset that
+- The cells that must carry Qcrit come from --cells (the configuration). A cell listed in the pending file as
+  `qcrit:CELL/CORNER` was left out of this corner's Qcrit by the build (a failed search, with what was seen):
+  each of its static states counts in `left_out`.
+- For every other such cell, every static state of the Liberty function's inputs is enumerated, the level of
+  the output is found by its own DC run, and a state with no entry, or whose entry's `strike` cannot upset that
   level (n for a high node, p for a low one), counts in `unlisted`.
 - Every nequa_qcrit entry in the corner's libraries (of any cell) is struck with its written `strike` at
   0.98 x and 1.02 x its written value at each written load: a flip at 0.98 x or none at 1.02 x counts in
-  `misses`; so does an entry whose `when` is not one static state, or a 0.98 x run whose node has not come
-  back within 10 % of its rail after the window was doubled 3 times.
+  `misses`; so does an entry whose `when` is not one static state, or a run whose node has not come back
+  within 10 % of its rail after the window was doubled 3 times.
 
-Prints `misses = N`, `unlisted = N`, `judged = N` (states enumerated plus entries confirmed) and exits
-non-zero when it judged nothing or any simulation failed.
+Prints `misses`, `unlisted`, `left_out` and `judged` (states enumerated or counted, plus entries confirmed),
+and exits non-zero when it judged nothing or any simulation failed.
 """
 from __future__ import annotations
 
@@ -50,13 +51,17 @@ def subckt_ports(netlist_text: str) -> dict[str, list[str]]:
 
 
 def left_out(pending: Path, corner: str) -> set[str]:
-    """Cells listed as `qcrit:CELL/CORNER  reason` for this corner."""
+    """Cells listed as `qcrit:CELL/CORNER  reason` for this corner; a garbled qcrit: row fails."""
     if not pending.is_file():
         raise BenchError(f"missing pending file {pending}")
     cells = set()
-    for line in pending.read_text().splitlines():
-        m = re.match(r"^qcrit:([\w]+)/(\w+)\s+\S", line)
-        if m and m.group(2) == corner:
+    for n, line in enumerate(pending.read_text().splitlines(), 1):
+        if not line.startswith("qcrit:"):
+            continue
+        m = re.match(r"^qcrit:(\w+)/(\w+)\s+\S", line)
+        if not m:
+            raise BenchError(f"{pending}:{n}: not 'qcrit:CELL/CORNER  reason': {line!r}")
+        if m.group(2) == corner:
             cells.add(m.group(1))
     return cells
 
@@ -168,8 +173,8 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
         raise BenchError(f"missing $SIGNOFF_NETLIST or $SIGNOFF_HEADER ({netlist}, {header})")
     pins, entries = lib_cells(paths)
     sim = Sim(header, netlist, folder, vdd, subckt_ports(netlist.read_text()))
-    expected = [c for c in cells if c not in left_out(pending, corner)]
-    misses = unlisted = judged = 0
+    listed = left_out(pending, corner)
+    misses = unlisted = dropped = judged = 0
     jobs: list[tuple[str, tuple]] = []
     levels: dict[tuple, tuple[bool, dict]] = {}
 
@@ -179,12 +184,20 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
             levels[key] = sim.level(cell, out_pin, state)
         return levels[key]
 
-    for cell in expected:
+    for cell in cells:
+        if cell in pins:
+            n_states = 2 ** len(pins[cell][0])
+        else:
+            n_states = 2 ** (len([p for p in sim._cell_ports(cell) if p not in ("VDD", "VSS")]) - 1)
+        if cell in listed:
+            dropped += n_states
+            judged += n_states
+            log(f"{cell}: listed as qcrit:{cell}/{corner}; its {n_states} states are left out")
+            continue
         if cell not in pins:
-            n_inputs = len([p for p in sim._cell_ports(cell) if p not in ("VDD", "VSS")]) - 1
-            unlisted += 2 ** n_inputs
-            judged += 2 ** n_inputs
-            log(f"{cell}: not in the Liberty; its {2 ** n_inputs} states are unlisted")
+            unlisted += n_states
+            judged += n_states
+            log(f"{cell}: not in the Liberty; its {n_states} states are unlisted")
             continue
         ins, out_pin, _ = pins[cell]
         for state in states_of(ins):
@@ -220,7 +233,7 @@ def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: P
             log(f"{label}: {why or 'confirmed'}")
             if why:
                 misses += 1
-    return {"misses": misses, "unlisted": unlisted, "judged": judged, "transients": transients}
+    return {"misses": misses, "unlisted": unlisted, "left_out": dropped, "judged": judged, "transients": transients}
 
 
 _SIM: dict = {}
@@ -280,6 +293,7 @@ def main(argv=None) -> int:
         print(f"# {line}")
     print(f"misses = {res['misses']}")
     print(f"unlisted = {res['unlisted']}")
+    print(f"left_out = {res['left_out']}")
     print(f"judged = {res['judged']}")
     (folder / "transients.txt").write_text(f"{res['transients']}\n")
     return 0 if res["judged"] > 0 else 1

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Deliberate test bug, planted by signoff's faults check in a copy of the project: never run it on the product.
 # It lists INVx1_ASAP7_75t_R as left out at ss (a qcrit: row in the copy's pending list) and lowers INVx1's
-# written Qcrit of state s0 at tt by 10 %. The tt entry must still be judged (issue: a cell left out at one
-# corner is checked at the corners where it is written), so spec:qcrit_confirm must fail at tt.
+# written Qcrit of state s0 at tt by 10 %. A cell left out at one corner is still judged at the corners where
+# it is written, so spec:qcrit_confirm must fail at tt.
 set -euo pipefail
 echo "qcrit:INVx1_ASAP7_75t_R/ss  deliberate test bug: listed so that only tt and ff carry its entries" >> signoff/pending
 python3 - <<'PY'

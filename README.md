@@ -10,26 +10,21 @@ BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 
 and maps an 8-bit ripple adder onto its Liberty with Yosys. What the brief asks for and is not built yet stands
 in `signoff/pending`, each row with its reason.
 
-## Set-up (a fresh machine of this project's kind)
-
-    apt-get update && apt-get install -y make
-    python3 -m pip install -e '.[test]'
-
-The machine brings ngspice 45, OpenSTA (`sta`), Yosys, the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's
-ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, the machine's sign-off command:
-`make` and `make test` end with `signoff run signoff/nequa.toml`, and only its last line decides. Only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
-
-## Main job
+## Set-up and main job
 
     make
 
-characterises the CI sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the
-library by cost) afresh into `build/ci/` (`nequa qcrit`, then `nequa liberty`), checks that OpenSTA and Yosys
-read each Liberty with no warning, maps `tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`:
-every cell a library cell, and a SAT proof that the mapped netlist equals the RTL), links it in OpenSTA
-(`sta/link_adder.tcl`), and runs `signoff run signoff/nequa.toml`, whose faults check plants the patches of
-`tests/faults/` in a copy and must see each one caught.
+installs the package and pytest when they are missing (a stamp file, `build/.installed`), characterises the CI
+sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
+into `build/ci/` (`nequa qcrit`, then `nequa liberty`), maps `tests/cases/adder8.v` onto each corner's Liberty
+(`synth/map_adder.tcl`: every cell a library cell, and a SAT proof that the mapped netlist equals the RTL),
+links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff run signoff/nequa.toml`, whose faults check
+plants the patches and scripts of `tests/faults/` in a copy and must see each one caught.
+
+The machine brings make, ngspice 45, OpenSTA (`sta`), Yosys, the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's
+ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, the machine's sign-off command:
+`make` and `make test` end with `signoff run signoff/nequa.toml`, and only its last line decides. Only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
     make library
 
@@ -40,9 +35,9 @@ builds the full library (18 cells at three corners) into `build/library/`, write
 
     make test
 
-runs pytest (including short ngspice runs at tt), then the main job, then the pending-list check
-(`python3 -m nequa.pending`). `.ci/run` does the set-up, runs `make test`, prints `signoff/pending` and the
-ngspice transient count and CPU time.
+installs what is missing as `make` does, runs pytest (including short ngspice runs at tt), then the main job,
+then the pending-list check (`python3 -m nequa.pending`). `.ci/run` installs make if it is missing, runs
+`make test`, prints `signoff/pending` and the ngspice transient count and CPU time.
 
 ## Commands
 
@@ -53,7 +48,14 @@ ngspice transient count and CPU time.
 
 `nequa qcrit --help` documents every option. A state whose search fails is recorded in
 `build/ci/qcrit/failures.txt`; its cell is written at that corner without Qcrit groups and must stand in
-`signoff/pending` as `qcrit:CELL/CORNER` with what was seen.
+`signoff/pending` twice: as `qcrit:CELL/CORNER` (the qcrit bench counts each of that cell's states in
+`qcrit.left_out` at that corner), and by name, with each failed state and what was seen, in the reason of
+`nequa:spec:qcrit_left_out` (or `library:spec:qcrit_left_out`), so that the verdict is SIGNOFF OPEN:
+
+    qcrit:INVx1_ASAP7_75t_R/ss  no flip at 11.52 fF
+    nequa:spec:qcrit_left_out  INVx1_ASAP7_75t_R/ss state s0 (!A): 11.52 fF: no flip up to 64 fC
+
+`python3 -m nequa.pending` checks both rows against the build's failures.txt.
 
 ## Output
 
@@ -73,8 +75,7 @@ libraries of the CI sample as committed samples; signoff's `[[rebuilt]]` compare
 `cli`, `pending`, and `confirm/qcrit.py`, the bench that `signoff run` calls); `signoff/` the configurations
 (`nequa.toml` the CI sample, `library.toml` the full library), the locked limits and the pending list; `synth/`
 and `sta/` the Yosys and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/faults/`
-the deliberate test bugs; `reports/` short reports; `docs/review.md` and `doc/design_review.rst` the project's
-review tables.
+the deliberate test bugs; `reports/` short reports; `doc/design_review.rst` the project's review table.
 
 ## How a Qcrit is found
 
