@@ -19,6 +19,10 @@ MAX_WINDOW_DOUBLINGS = 3   # a sub-critical run that has not recovered is run ag
 RECOVERED_FRAC = 0.10      # recovered: within 10 % of VDD of its rail at the window's end
 SETTLE_PS = 20.0           # settled state before the strike
 TAU_FALL_REF_PS = 20.0     # the default tau_fall; a longer pulse scales the first estimate
+# Strike step ceiling: the largest that kept every state of the step-ceiling study within 0.2 % of its Qcrit
+# at a 0.1 ps ceiling.
+STEP_PER_TAU_RISE = 0.5
+STEP_PER_TAU_FALL = 0.02
 LOADS_FF = (0.72, 2.88, 11.52)
 TAU_RISE_PS = 2.0
 TAU_FALL_PS = 20.0
@@ -106,7 +110,8 @@ def confirm(flips, qcrit_fc: float) -> str | None:
 
 
 def step_ceiling_ps(tau_rise_ps: float, tau_fall_ps: float) -> float:
-    return tau_rise_ps / 5
+    """.tran step ceiling of the strike deck, the larger of tau_rise / 2 and tau_fall / 50."""
+    return max(STEP_PER_TAU_RISE * tau_rise_ps, STEP_PER_TAU_FALL * tau_fall_ps)
 
 
 def window_ps(tau_fall_ps: float) -> float:

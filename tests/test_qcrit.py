@@ -111,3 +111,29 @@ def test_decide_reads_the_extreme_for_the_flip_and_the_end_for_recovery():
 def test_decide_bad_strike_letter_raises(strike):
     with pytest.raises(ValueError, match="strike"):
         qcrit.decide(0.2, 0.7, VDD, strike)
+
+
+# --- strike step ceiling ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau_rise_ps, tau_fall_ps, tmax_ps", [
+    (2.0, 20.0, 1.0), (0.2, 1.0, 0.1), (2.0, 200.0, 4.0), (2.0, 50.0, 1.0), (2.0, 51.0, 1.02), (4.0, 20.0, 2.0)])
+def test_step_ceiling(tau_rise_ps, tau_fall_ps, tmax_ps):
+    assert qcrit.step_ceiling_ps(tau_rise_ps, tau_fall_ps) == pytest.approx(tmax_ps, rel=1e-12)
+
+
+def test_strike_deck_takes_the_step_ceiling(monkeypatch, tmp_path):
+    from nequa import spice
+    from nequa.cells import KINDS, static_states
+
+    decks = []
+
+    def fake_run(deck, folder, name, wanted, osdi, cache=None):
+        decks.append(deck)
+        return {"vmin": 0.1, "vmax": 0.7, "vend": 0.1}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    state = static_states(KINDS["INVx1"].inputs)[0]
+    bench = qcrit.StrikeBench("INVx1_ASAP7_75t_R", ["VSS", "VDD", "A", "Y"], state, "n", 2.88, 0.7,
+                              tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, tmp_path / "x.osdi", 2.0, 200.0)
+    assert bench.flips(5.0) is True
+    assert "\n.tran 4p 4020p 0 4p\n" in decks[0]

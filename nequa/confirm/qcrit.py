@@ -121,6 +121,7 @@ class Sim:
         window = max(400.0, 20.0 * tau_fall_ps)
         half, rail = self.vdd / 2, (self.vdd if high else 0.0)
         for attempt in range(MAX_WINDOW_DOUBLINGS + 1):
+            # tau_rise / 5: a finer step ceiling than the characterisation's
             tstop = SETTLE_PS + window
             deck = spice.render(
                 "confirm.sp", cell=cell, state="s" + "".join(str(int(v)) for v in state.values()), when=_when(state),

@@ -85,4 +85,7 @@ output level and every node voltage; each strike transient (`decks/strike.sp`) s
 The charge is bracketed from (Cload + 1 fF)·VDD/2, scaled by max(1, τf/20 ps), doubled at most six times, then
 bisected until the bracket is within 0.5 % of its upper end; Qcrit is the least charge seen to flip the node
 (cross VDD/2). A run whose node has not come back within 10 % of its rail is run again with the window doubled,
-at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip).
+at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip). The transient's step
+ceiling is the larger of τr/2 and τf/50 (1 ps at the default pulse): in the step-ceiling study
+(`reports/step_ceiling.md`) it kept the Qcrit of every studied state within 0.2 % of its value at a 0.1 ps
+ceiling. The qcrit bench strikes with the finer ceiling τr/5.
