@@ -63,6 +63,18 @@ def _cells(text: str) -> list[str]:
     return cells
 
 
+# Mean ngspice CPU of one state (operating point, search and confirmation at three loads), measured at the
+# default pulse on the CI sample and BUFx4; the pool is handed the dearest states first so that no long state
+# starts last.
+STATE_CPU_S = {"INVx1": 2.1, "NAND2xp5": 3.2, "AOI22xp33": 5.0, "XOR2xp5": 6.4, "MAJIxp5": 7.0, "BUFx4": 13.0}
+PIN_CPU_S = 0.5
+
+
+def task_cost_s(task) -> float:
+    what, cell = task[0], task[1]
+    return STATE_CPU_S[kind_of(cell).kind] if what == "state" else PIN_CPU_S
+
+
 def cmd_qcrit(a) -> int:
     kit.check_kit(a.kit)
     cells = _cells(a.cells)
@@ -88,6 +100,7 @@ def cmd_qcrit(a) -> int:
             kind = kind_of(cell)
             tasks += [("state", cell, corner, s.name, opts) for s in static_states(kind.inputs)]
             tasks += [("pin", cell, corner, p, opts) for p in kind.inputs]
+    tasks.sort(key=task_cost_s, reverse=True)
     n_states = sum(1 for t in tasks if t[0] == "state")
     workers = max(1, min(os.cpu_count() or 1, a.jobs))
     ids = mp.Manager().Queue()

@@ -57,3 +57,17 @@ def test_report_of_a_garbled_run_record_exits_naming_it(tmp_path, capsys):
     err = capsys.readouterr().err
     assert err.startswith("nequa report: ") and str(run_file) in err
     assert not target.exists()
+
+
+def test_dearest_states_go_first_and_pins_last():
+    tasks = [("pin", "BUFx4_ASAP7_75t_R", "tt", "A", {}),
+             ("state", "INVx1_ASAP7_75t_R", "tt", "s0", {}),
+             ("state", "BUFx4_ASAP7_75t_L", "ss", "s1", {}),
+             ("state", "MAJIxp5_ASAP7_75t_R", "tt", "s000", {}),
+             ("state", "INVx1_ASAP7_75t_R", "ff", "s1", {})]
+    for order in (tasks, list(reversed(tasks))):
+        ranked = sorted(order, key=cli.task_cost_s, reverse=True)
+        assert [t[1].split("_")[0] for t in ranked] == ["BUFx4", "MAJIxp5", "INVx1", "INVx1", "BUFx4"]
+        assert ranked[-1][0] == "pin"
+    assert cli.task_cost_s(("state", "NAND2xp5_ASAP7_75t_SL", "ff", "s00", {})) > \
+        cli.task_cost_s(("state", "INVx1_ASAP7_75t_SL", "ff", "s0", {}))
