@@ -16,7 +16,7 @@ from liberty.parser import parse_liberty
 KIT = "asap7"
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 
-# The kit Liberty's own operating conditions (architecture section 1, locked limits).
+# The kit Liberty's own operating conditions, as the locked corners give them
 CORNERS = {
     "tt": {"card": "7nm_TT.pm", "lib": "TT", "vdd": 0.70, "temp": 25.0},
     "ss": {"card": "7nm_SS.pm", "lib": "SS", "vdd": 0.63, "temp": 100.0},
@@ -160,7 +160,7 @@ def kit_liberty(kind: str, flavour: str, corner: str) -> Path:
 
 @dataclass(frozen=True)
 class Header:
-    """The kit Liberty header values NEQUA writes again (architecture section 4)."""
+    """The kit Liberty header values NEQUA writes again."""
     source: str
     attrs: dict
     templates: dict  # template name -> (variable_1, index_1, variable_2, index_2)

@@ -1,6 +1,6 @@
 """Qcrit of a cell node: bracket and bisection on a flip test, then a 0.98 x / 1.02 x confirmation.
 
-Architecture section 5. The search works on any flip oracle `flips(q_fc) -> bool`, which raises SpiceError
+The search works on any flip oracle `flips(q_fc) -> bool`, which raises SpiceError
 (or Unrecovered) when it cannot decide; the ngspice oracle is `StrikeBench.flips`.
 """
 from __future__ import annotations

@@ -247,6 +247,7 @@ def run_study(out: Path, jobs: int, folders=RESULTS) -> dict:
     ids = mp.Manager().Queue()
     for i in range(workers):
         ids.put(i)
+    commit = _commit()
     digest_before = _template_digest()
     start = time.time()
     with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(out / "runs"))) as pool:
@@ -284,14 +285,16 @@ def run_study(out: Path, jobs: int, folders=RESULTS) -> dict:
 
     return {
         "command": "python3 -m nequa.stepstudy " + " ".join(sys.argv[1:]),
-        "commit": _commit(),
+        "commit": commit,
+        "commit_end": _commit(),
         "jobs": workers,
         "wall_s": time.time() - start,
         "load_ff": LOAD_FF,
         "rel_tol": REL_TOL,
         "limit_pct": LIMIT_PCT,
         "templates_changed": sorted(k for k, v in _template_digest().items() if digest_before[k] != v),
-        "pulses": [asdict(p) for p in PULSES],
+        "pulses": [dict(asdict(p), bench_ceiling_ps=qcrit.step_ceiling_ps(p.tau_rise_ps, p.tau_fall_ps))
+                   for p in PULSES],
         "levels": [{k: v for k, v in lev.items() if k != "ic"} for lev in levels.values()],
         "cases": [asdict(c) for c in cases],
     }
@@ -337,7 +340,7 @@ def _pulse_title(pulse: dict) -> str:
 def _pulse_section(study: dict, pulse: dict, summary: dict) -> list[str]:
     ceilings = pulse["ceilings_ps"]
     reference = ceiling_key(ceilings[0])
-    today = qcrit.step_ceiling_ps(pulse["tau_rise_ps"], pulse["tau_fall_ps"])
+    bench = pulse["bench_ceiling_ps"]
     lines = [f"## {_pulse_title(pulse)}", "",
              f"Corners {', '.join(pulse['corners'])}; reference ceiling {_fmt_ps(ceilings[0])} ps; "
              f"transients and CPU are listed per ceiling in the order {', '.join(_fmt_ps(c) for c in ceilings)} ps.",
@@ -368,10 +371,10 @@ def _pulse_section(study: dict, pulse: dict, summary: dict) -> list[str]:
         lines.append("| " + " | ".join(cells) + " |")
 
     ref_cpu = summary["rows"][0]["cpu_s"]
-    today_cpu = next((r["cpu_s"] for r in summary["rows"] if math.isclose(r["ceiling_ps"], today)), None)
+    bench_cpu = next((r["cpu_s"] for r in summary["rows"] if math.isclose(r["ceiling_ps"], bench)), None)
     lines += ["", "| ceiling (ps) | x tau_rise | x tau_fall | largest abs. dev. (%) | states within "
               f"{study['limit_pct']:g} % | failed searches | transients | ngspice CPU (s) | CPU against reference "
-              f"| CPU against {_fmt_ps(today)} ps |", "|" + "---|" * 10]
+              f"| CPU against {_fmt_ps(bench)} ps |", "|" + "---|" * 10]
     for row in summary["rows"]:
         is_reference = math.isclose(row["ceiling_ps"], ceilings[0])
         lines.append("| " + " | ".join([
@@ -380,8 +383,8 @@ def _pulse_section(study: dict, pulse: dict, summary: dict) -> list[str]:
             "" if is_reference else ("none" if row["worst_pct"] is None else f"{row['worst_pct']:.3f}"),
             "" if is_reference else f"{row['within']} of {len(summary['cases'])}",
             str(row["failed"]), str(row["transients"]), f"{row['cpu_s']:.1f}",
-            f"{row['cpu_s'] / ref_cpu:.2f}" if ref_cpu else "",
-            f"{row['cpu_s'] / today_cpu:.2f}" if today_cpu else ""]) + " |")
+            f"{row['cpu_s'] / ref_cpu:.3g}" if ref_cpu else "",
+            f"{row['cpu_s'] / bench_cpu:.3g}" if bench_cpu else ""]) + " |")
     lines.append("")
     chosen = summary["chosen_ps"]
     if chosen is None:
@@ -391,7 +394,33 @@ def _pulse_section(study: dict, pulse: dict, summary: dict) -> list[str]:
         lines.append(f"The largest ceiling that keeps every state of this pulse within {study['limit_pct']:g} % "
                      f"(it and every finer ceiling) is {_fmt_ps(chosen)} ps, "
                      f"{chosen / pulse['tau_rise_ps']:g} x tau_rise and {chosen / pulse['tau_fall_ps']:g} x tau_fall.")
+    close = _close_misses(study, pulse, summary)
+    if close:
+        lines += ["", f"At the next ceiling, {_fmt_ps(close[0])} ps, the misses lie within "
+                  f"{100 * study['rel_tol']:g} % of the limit, which is the resolution of the search, so that "
+                  f"verdict could go either way: {', '.join(close[1])}."]
     return lines + [""]
+
+
+def _close_misses(study: dict, pulse: dict, summary: dict):
+    # A miss by less than the search's own resolution is reported, since it alone may decide the choice.
+    ceilings = pulse["ceilings_ps"][1:]
+    chosen = summary["chosen_ps"]
+    following = [c for c in ceilings if chosen is None or c > chosen]
+    if not following:
+        return None
+    ceiling = following[0]
+    limit = study["limit_pct"]
+    misses, close = [], []
+    for case, dev in zip(summary["cases"], summary["deviations"][ceiling]):
+        if _within(dev, limit):
+            continue
+        misses.append(dev)
+        if math.isfinite(dev) and abs(dev) - limit <= 100 * study["rel_tol"]:
+            close.append(f"{case['cell'].split('_')[0]} {case['corner']} {case['state']} {dev:+.3f} %")
+    if misses and len(close) == len(misses):
+        return ceiling, close
+    return None
 
 
 def write_report(study: dict, path: Path) -> Path:
@@ -410,7 +439,8 @@ def write_report(study: dict, path: Path) -> Path:
         "# Step ceiling of the strike transient", "",
         f"Generated by `{study['command']}` (nequa.stepstudy) at commit `{study['commit']}`; do not edit.", "",
         "The strike deck sets the `.tran` step ceiling and print step to `step_ceiling_ps(tau_rise, tau_fall)`, "
-        "today tau_rise / 5. This study finds Qcrit of a set of states at several ceilings and compares each "
+        f"which gave {_fmt_ps(study['pulses'][0]['bench_ceiling_ps'])} ps at the default pulse when the study "
+        "ran. This study finds Qcrit of a set of states at several ceilings and compares each "
         "value with the value at a fine reference ceiling of the same pulse. The rule for the ceiling is the "
         f"largest ceiling whose Qcrit stays within {study['limit_pct']:g} % of the reference on every studied "
         "state of the pulse, where a ceiling counts only if every finer ceiling holds as well.", "",
@@ -438,6 +468,9 @@ def write_report(study: dict, path: Path) -> Path:
               f"| ngspice CPU, operating points | {level_cpu:.1f} s |",
               f"| wall time | {study['wall_s']:.0f} s ({study['wall_s'] / 60:.1f} min) |",
               f"| failed searches or states | {len(failures)} |", ""]
+    if study["commit_end"] != study["commit"]:
+        lines += [f"HEAD moved from `{study['commit']}` to `{study['commit_end']}` while the study ran. The "
+                  "workers had imported the package at the start, and the deck templates are checked below.", ""]
     if study["templates_changed"]:
         lines += [f"The deck templates {', '.join(study['templates_changed'])} changed on disk during the run; "
                   "the values may mix two versions of the deck.", ""]
@@ -445,17 +478,20 @@ def write_report(study: dict, path: Path) -> Path:
         lines += _pulse_section(study, pulse, summaries[pulse["name"]])
 
     lines += ["## Largest ceiling per pulse", "",
-              "| pulse | tau_rise (ps) | tau_fall (ps) | states | today's ceiling (ps) | largest ceiling (ps) "
-              "| x tau_rise | x tau_fall |", "|" + "---|" * 8]
+              "| pulse | tau_rise (ps) | tau_fall (ps) | states | bench ceiling when run (ps) | largest ceiling (ps) "
+              "| x tau_rise | x tau_fall | rule now (ps) | rule within the largest |", "|" + "---|" * 10]
     for pulse in study["pulses"]:
         summary = summaries[pulse["name"]]
         chosen = summary["chosen_ps"]
-        today = qcrit.step_ceiling_ps(pulse["tau_rise_ps"], pulse["tau_fall_ps"])
+        rule = qcrit.step_ceiling_ps(pulse["tau_rise_ps"], pulse["tau_fall_ps"])
         lines.append("| " + " | ".join([
             pulse["name"], _fmt_ps(pulse["tau_rise_ps"]), _fmt_ps(pulse["tau_fall_ps"]), str(len(summary["cases"])),
-            _fmt_ps(today), "none above the reference" if chosen is None else _fmt_ps(chosen),
+            _fmt_ps(pulse["bench_ceiling_ps"]), "none above the reference" if chosen is None else _fmt_ps(chosen),
             "" if chosen is None else f"{chosen / pulse['tau_rise_ps']:g}",
-            "" if chosen is None else f"{chosen / pulse['tau_fall_ps']:g}"]) + " |")
+            "" if chosen is None else f"{chosen / pulse['tau_fall_ps']:g}",
+            _fmt_ps(rule), "yes" if chosen is not None and rule <= chosen * (1 + 1e-9) else "no"]) + " |")
+    lines += ["", "The rule now is `nequa.qcrit.step_ceiling_ps`, the larger of tau_rise / 2 and tau_fall / 50, "
+              "taken from the largest ceilings above. Between the pulses studied it is not measured."]
     lines += ["", "## Failures", ""]
     if failures:
         lines.append("A failed search counts as a miss for its ceiling.")
@@ -463,6 +499,8 @@ def write_report(study: dict, path: Path) -> Path:
         lines += [f"- {line}" for line in failures]
     else:
         lines.append("No search and no operating point failed.")
+    if not study["templates_changed"]:
+        lines += ["", f"The deck templates {', '.join(TEMPLATES)} were the same at the end of the run as at its start."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -476,16 +514,20 @@ def main(argv=None) -> int:
     parser.add_argument("--results", default=",".join(RESULTS),
                         help="characterisation folders whose results rank the states of a level "
                              f"(default {','.join(RESULTS)}); without any, the first state of each level is taken")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report again from OUT/results.json without running ngspice")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     folders = [f.strip() for f in args.results.split(",") if f.strip()]
-    try:
-        study = run_study(out, args.jobs, folders)
-    except (kit.KitError, spice.SpiceError) as err:
-        print(f"nequa stepstudy: {err}", file=sys.stderr)
-        return 2
-
-    (out / "results.json").write_text(json.dumps(study, indent=1) + "\n")
+    if args.report_only:
+        study = json.loads((out / "results.json").read_text())
+    else:
+        try:
+            study = run_study(out, args.jobs, folders)
+        except (kit.KitError, spice.SpiceError) as err:
+            print(f"nequa stepstudy: {err}", file=sys.stderr)
+            return 2
+        (out / "results.json").write_text(json.dumps(study, indent=1) + "\n")
     path = write_report(study, Path(args.write))
     print(f"nequa stepstudy: wrote {out / 'results.json'} and {path}")
     for pulse in study["pulses"]:

@@ -7,7 +7,7 @@ a shipped table: only the kit Liberty's header (units, thresholds, nominal condi
 
 This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22xp33, XOR2xp5, MAJIxp5 and
 BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
-and maps an 8-bit ripple adder onto its Liberty with Yosys. What the brief asks for and is not built yet stands
+and maps an 8-bit ripple adder onto its Liberty with Yosys. What is specified and not built yet stands
 in `signoff/pending`, each row with its reason.
 
 ## Set-up and main job
