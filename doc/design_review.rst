@@ -42,6 +42,13 @@ Runs cited
      - ``python3 -m pytest -q tests/test_ngspice_cases.py``
      - ``42d8ebf``
      - 3 passed in 43 s.
+   * - E
+     - ``signoff run signoff/nequa.toml`` on a copy of the tree with INVx1_ASAP7_75t_R listed as left out at
+       ss: its Qcrit groups taken out of the ss Liberty and of the committed sample, a ``qcrit:`` row, and
+       the rows ``nequa:spec:qcrit_left_out`` and ``nequa:faults:listed_cell_left_out`` in the pending list
+     - ``b5360b4``
+     - SIGNOFF OPEN. qcrit_left_out failed with 2 states at ss and stood open under its row. The fault
+       listed_cell_left_out could catch nothing there, since its row failed already, and stood open too.
 
 Findings
 ========
@@ -192,8 +199,8 @@ Findings
        ``::test_judge_cell_listed_at_another_corner_is_not_left_out_here``, ``::test_judge_correct_values``,
        ``tests/test_pending.py::test_left_out_cell_not_named_by_the_spec_row_fails``,
        ``::test_left_out_row_without_the_failed_state_fails``,
-       ``::test_left_out_row_of_another_configuration_does_not_name_it``, and ``[[fault]]``
-       listed_cell_left_out (must fail spec:qcrit_left_out).
+       ``::test_left_out_row_of_another_configuration_does_not_name_it``, ``[[fault]]``
+       listed_cell_left_out (must fail spec:qcrit_left_out), and run E.
    * - B1
      - The qcrit bench's "0.98 x flips" branch was never exercised. Changing it to return no miss left every
        test and fault passing.
