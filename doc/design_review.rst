@@ -49,6 +49,12 @@ Runs cited
      - ``b5360b4``
      - SIGNOFF OPEN. qcrit_left_out failed with 2 states at ss and stood open under its row. The fault
        listed_cell_left_out could catch nothing there, since its row failed already, and stood open too.
+   * - F
+     - ``env HOME=<empty folder> CI=true bash .ci/run`` on a clean clone
+     - ``8dfba6e``
+     - 268 passed. SIGNOFF OPEN nequa with lock, rebuilt, liberty, logic, arcs and faults (8 of 8) passed,
+       qcrit_confirm, qcrit_complete and qcrit_left_out passed at the three corners, and only the unbuilt
+       surface, mc and paths rows open. 9172 transients and 30.9 ngspice CPU-minutes.
 
 Findings
 ========
@@ -108,7 +114,8 @@ Findings
      - Fixed for use case 1. The budget is counted in ngspice CPU time, every deck runs with
        ``reltol=1e-4``, and the CI run prints its transient count and CPU-minutes. The surface and
        distribution parts of the budget wait for use cases 2 and 3.
-     - Run A, with 18.4 ngspice CPU-minutes against the bound of 90. The ``reltol`` option is checked only
+     - Runs A and F, with 18.4 and 30.9 ngspice CPU-minutes against the bound of 90 (run A on another
+       session's machine). The ``reltol`` option is checked only
        by reading the deck templates, since no test covers it.
    * - R6
      - The full library was never signed off, so a miss in a cell outside the CI sample would be written
@@ -200,7 +207,7 @@ Findings
        ``tests/test_pending.py::test_left_out_cell_not_named_by_the_spec_row_fails``,
        ``::test_left_out_row_without_the_failed_state_fails``,
        ``::test_left_out_row_of_another_configuration_does_not_name_it``, ``[[fault]]``
-       listed_cell_left_out (must fail spec:qcrit_left_out), and run E.
+       listed_cell_left_out (must fail spec:qcrit_left_out, caught in run F with 2 states at ss), and run E.
    * - B1
      - The qcrit bench's "0.98 x flips" branch was never exercised. Changing it to return no miss left every
        test and fault passing.
@@ -208,4 +215,5 @@ Findings
      - Fixed. The branch is now exercised on a faked ngspice, on ngspice and by a planted fault.
      - ``tests/test_bench.py::test_bench_confirm_outcomes`` (the four outcomes of ``Sim.confirm`` on a faked
        ngspice), ``::test_judge_value_5_percent_high`` (INVx1 at tt on ngspice), and ``[[fault]]``
-       raised_qcrit, which raises one written Qcrit by 5 % and must fail spec:qcrit_confirm.
+       raised_qcrit, which raises one written Qcrit by 5 % and must fail spec:qcrit_confirm (caught in run
+       F, 3 states at tt).

@@ -36,13 +36,20 @@ search and the confirmation. Parallel efficiency is the states' ngspice CPU over
 
 ## The whole CI run
 
-`env HOME=<empty folder> CI=true bash .ci/run` on a clean clone, on this 8-core machine at the default -j 8.
-The figures are what `.ci/run` prints: every ngspice run of NEQUA, of the qcrit bench under signoff and of the
-fault builds, with pytest's ngspice cases, from `$NEQUA_STATS`.
+`env HOME=<empty folder> CI=true bash .ci/run` on a clean clone beside the locked files, on this 8-core
+machine at the default -j 8. The figures are what `.ci/run` prints: every ngspice run of NEQUA, of the qcrit
+bench under signoff and of the fault builds, with pytest's ngspice cases, from `$NEQUA_STATS`.
 
-| commit | what it holds | ngspice transients | operating points | ngspice CPU | wall |
-|---|---|---|---|---|---|
-| `f642023` | 0.4 ps ceiling, 6 faults | 7939 | 919 | 17.8 CPU-minutes | 229 s |
+| commit | step ceiling | faults | transients per Qcrit (`nequa qcrit`) | ngspice transients | operating points | ngspice CPU | wall |
+|---|---|---|---|---|---|---|---|
+| `f642023` | 0.4 ps | 6 | 12.24 | 7939 | 919 | 2306.7 s (38.4 CPU-minutes) | about 460 s |
+| `8dfba6e` | 1 ps | 8 | 12.23 | 9172 | 1128 | 1856.1 s (30.9 CPU-minutes) | 325 s |
+
+The run at `f642023` ended in SIGNOFF FAIL on the lock check alone, as the locked limits have gained rows
+since that commit; every other check ran in full, so its cost is whole. The two faults added since
+(`raised_qcrit`, `listed_cell_left_out`) each run the qcrit bench again, which is most of the added
+transients. An earlier record of `f642023` (17.8 CPU-minutes, 229 s) was made on another session's machine.
+The budget is 90 CPU-minutes.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
