@@ -121,7 +121,6 @@ class Sim:
         window = max(400.0, 20.0 * tau_fall_ps)
         half, rail = self.vdd / 2, (self.vdd if high else 0.0)
         for attempt in range(MAX_WINDOW_DOUBLINGS + 1):
-            # tau_rise / 5: a finer step ceiling than the characterisation's
             tstop = SETTLE_PS + window
             deck = spice.render(
                 "confirm.sp", cell=cell, state="s" + "".join(str(int(v)) for v in state.values()), when=_when(state),
@@ -130,7 +129,7 @@ class Sim:
                 tau_fall_s=spice.ps(tau_fall_ps), n_strike=1 if strike == "n" else 0,
                 input_sources=spice.input_sources(state), ports=" ".join(ports), load_f=f"{load_ff}f",
                 t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop), tstep_s=spice.ps(tau_rise_ps / 5),
-                tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)
+                tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)   # finer than the characterisation's ceiling
             self.transients += 1
             v = spice.run(deck, self.folder, "confirm", ["vmin", "vmax", "vend"], self.osdi)
             if (v["vmin"] < half) if high else (v["vmax"] > half):
