@@ -5,7 +5,6 @@ import argparse
 import json
 import multiprocessing as mp
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -37,19 +36,6 @@ def _task(args):
     except (spice.SpiceError, qcrit.SearchFailure) as err:
         res = {"failure": f"pin capacitance of {item}: {err}"}
     return what, cell, corner, item, res
-
-
-def _commit() -> str:
-    """The commit the run was made at, with '+changes' when the tree differs from it."""
-    root = Path(__file__).resolve().parents[1]
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "not a git checkout"
-    return head + ("+changes" if dirty else "")
 
 
 def _floats(text: str) -> list[float]:
@@ -141,7 +127,7 @@ def cmd_qcrit(a) -> int:
     cpu_s = sum(s["ngspice_cpu_s"] for e in results.values() for s in e["states"])
     per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
     (out / "qcrit" / "run.json").write_text(json.dumps({
-        "command": " ".join(["nequa"] + sys.argv[1:]), "commit": _commit(), "jobs": workers,
+        "command": " ".join(["nequa"] + sys.argv[1:]), "commit": report.commit_of_tree(), "jobs": workers,
         "wall_s": round(wall_s, 1), "states": n_states, "failures": len(lines),
         "strike_transients": transients, "qcrit_values": len(per_q),
         "transients_per_qcrit_mean": round(sum(per_q) / len(per_q), 2) if per_q else None,

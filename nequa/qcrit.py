@@ -220,6 +220,22 @@ def carried_estimate_fc(prev_qcrit_fc: float, prev_load_ff: float, load_ff: floa
     return prev_qcrit_fc + (load_ff - prev_load_ff) * vdd_v / 2.0
 
 
+def start_point(cell: str, corner: str, state: State, folder: Path, netlist: Path, header: Path,
+                cache: Path | None = None) -> tuple[bool, float, str]:
+    """Output level (True for high), supply current (A) and `.ic` body of STATE's DC operating point; a failed
+    operating point, or a level the function does not give, raises SearchFailure."""
+    kind = kind_of(cell)
+    try:
+        high, supply_a, nodes = level(cell, kit.cell_ports(cell), state, header, netlist, folder, kit.osdi_file(),
+                                      kit.CORNERS[corner]["vdd"], cache, kind.output)
+        ic = spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output})
+    except (spice.SpiceError, SearchFailure) as err:
+        raise SearchFailure(f"DC level: {err}") from err
+    if high != output_high(kind, state):
+        raise SearchFailure(f"DC level {'high' if high else 'low'} disagrees with the function {kind.function}")
+    return high, supply_a, ic
+
+
 def characterise_state(cell: str, corner: str, state: State, loads_ff, folder: Path, netlist: Path,
                        header: Path, tau_rise_ps: float = TAU_RISE_PS, tau_fall_ps: float = TAU_FALL_PS,
                        cache: Path | None = None, bracket: str = "estimate") -> dict:
@@ -253,13 +269,9 @@ def _characterise(out: dict, cell: str, corner: str, state: State, loads_ff, fol
     vdd = kit.CORNERS[corner]["vdd"]
     osdi = kit.osdi_file()
     try:
-        high, supply_a, nodes = level(cell, ports, state, header, netlist, folder, osdi, vdd, cache, kind.output)
-        ic = spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output})
-    except (spice.SpiceError, SearchFailure) as err:
-        out["failure"] = f"DC level: {err}"
-        return out
-    if high != output_high(kind, state):
-        out["failure"] = f"DC level {'high' if high else 'low'} disagrees with the function {kind.function}"
+        high, supply_a, ic = start_point(cell, corner, state, folder, netlist, header, cache)
+    except SearchFailure as err:
+        out["failure"] = str(err)
         return out
     out["level"] = "high" if high else "low"
     out["strike"] = strike_for(high)

@@ -6,6 +6,7 @@ load per cell kind (least state of each strike sense, tt).
 from __future__ import annotations
 
 import json
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,19 @@ from nequa.cells import KINDS
 
 class ReportError(RuntimeError):
     pass
+
+
+def commit_of_tree() -> str:
+    """The commit a run was made at, with '+changes' when tracked files differ from it."""
+    root = Path(__file__).resolve().parents[1]
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    return head + ("+changes" if dirty else "")
 
 
 RUN_KEYS = {"command": str, "commit": str, "jobs": int, "wall_s": (int, float), "states": int,

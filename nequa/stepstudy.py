@@ -7,13 +7,12 @@ import json
 import math
 import multiprocessing as mp
 import os
-import subprocess
 import sys
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from nequa import kit, qcrit, spice
+from nequa import kit, qcrit, report, spice
 from nequa.cells import kind_of, output_high, static_states, strike_for
 
 LOAD_FF = 2.88
@@ -161,23 +160,16 @@ def _state(cell: str, name: str):
 
 def _level_task(args) -> dict:
     cell, corner, name, paths = args
-    folder = _WORKER["folder"]
-    kind = kind_of(cell)
     state = _state(cell, name)
     netlist, header = _cell_files(cell, corner, paths)
     out = {"cell": cell, "corner": corner, "state": name, "when": state.when, "failure": None}
     before = os.times()
     try:
-        high, _, nodes = qcrit.level(cell, kit.cell_ports(cell), state, header, netlist, folder, kit.osdi_file(),
-                                     kit.CORNERS[corner]["vdd"], None, kind.output)
-        ic = spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output})
-    except (spice.SpiceError, qcrit.SearchFailure) as err:
-        out["failure"] = f"DC level: {err}"
+        high, _, ic = qcrit.start_point(cell, corner, state, _WORKER["folder"], netlist, header)
+    except qcrit.SearchFailure as err:
+        out["failure"] = str(err)
     else:
-        if high != output_high(kind, state):
-            out["failure"] = f"DC level {'high' if high else 'low'} disagrees with the function {kind.function}"
-        else:
-            out.update(level="high" if high else "low", strike=strike_for(high), ic=ic)
+        out.update(level="high" if high else "low", strike=strike_for(high), ic=ic)
     out["cpu_s"] = _children_cpu_s(before, os.times())
     return out
 
@@ -212,18 +204,6 @@ def _expected_cost(cell: str, tau_fall_ps: float, ceiling_ps: float) -> float:
 
 # Study
 
-def _commit() -> str:
-    root = Path(__file__).resolve().parents[1]
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "not a git checkout"
-    return head + ("+changes" if dirty else "")
-
-
 def _template_digest() -> dict[str, str]:
     return {name: hashlib.sha256((spice.DECKS / name).read_bytes()).hexdigest()[:12] for name in TEMPLATES}
 
@@ -247,7 +227,7 @@ def run_study(out: Path, jobs: int, folders=RESULTS) -> dict:
     ids = mp.Manager().Queue()
     for i in range(workers):
         ids.put(i)
-    commit = _commit()
+    commit = report.commit_of_tree()
     digest_before = _template_digest()
     start = time.time()
     with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(out / "runs"))) as pool:
@@ -286,7 +266,7 @@ def run_study(out: Path, jobs: int, folders=RESULTS) -> dict:
     return {
         "command": "python3 -m nequa.stepstudy " + " ".join(sys.argv[1:]),
         "commit": commit,
-        "commit_end": _commit(),
+        "commit_end": report.commit_of_tree(),
         "jobs": workers,
         "wall_s": time.time() - start,
         "load_ff": LOAD_FF,
