@@ -1,4 +1,4 @@
-"""nequa qcrit | liberty | report: thin job control over the characterisation."""
+"""nequa qcrit | liberty | report | surface | predict | surface-report: thin job control over the characterisation."""
 from __future__ import annotations
 
 import argparse
@@ -9,7 +9,9 @@ import sys
 import time
 from pathlib import Path
 
-from nequa import kit, liberty, nldm, qcrit, report, spice
+import numpy as np
+
+from nequa import experiment, kit, liberty, nldm, params, qcrit, report, spice, surface
 from nequa.cells import kind_of, static_states
 
 _WORKER = {}
@@ -188,6 +190,57 @@ def cmd_report(a) -> int:
     return 0
 
 
+def cmd_surface(a) -> int:
+    cells = _cells(a.cells)
+    strikes = [s.strip() for s in a.strikes.split(",") if s.strip()]
+    if not strikes or any(s not in ("n", "p") for s in strikes):
+        raise SystemExit(f"nequa surface: --strikes is a comma list of n and p, got {a.strikes}")
+    kit.check_corner(a.corner)
+    out = Path(a.out).resolve()
+    targets = experiment.targets_of(out, cells, strikes, a.corner, a.tau_rise, a.tau_fall)
+    workers = max(1, min(os.cpu_count() or 1, a.jobs))
+    summary = experiment.build(targets, out, workers, None if a.no_cache else Path(a.cache).resolve(),
+                               " ".join(["nequa"] + sys.argv[1:]), experiment.log_stderr)
+    for entry in summary["surfaces"]:
+        print(f"nequa surface: {entry['surface']}: R2 {entry['r2']:.5f}, R2_PRESS {entry['r2_press']:.5f}, "
+              f"case {entry['case']}, worst fresh ratio {entry['worst_unseen_ratio']:.3f}, "
+              f"{entry['transients']} transients ({entry['transients_per_run']} per run), "
+              f"{entry['ngspice_cpu_s']} s ngspice CPU, {'written' if entry['accepted'] else 'rejected'}")
+    for entry in summary["left_out"]:
+        print(f"  LEFT OUT {entry['surface']}: {entry['reason']}")
+    print(f"nequa surface: {len(summary['surfaces'])} fitted, {len(summary['left_out'])} left out, "
+          f"wall {summary['wall_s']} s on {workers} workers")
+    return 0
+
+
+def cmd_predict(a) -> int:
+    record = experiment.read_surface(Path(a.surface))
+    if (a.x is None) == (a.physical is None):
+        raise SystemExit("nequa predict: give exactly one of --x and --physical")
+    if a.x is not None:
+        x = np.array(_floats(a.x))
+    else:
+        values = {}
+        for item in a.physical.split(","):
+            name, _, value = item.partition("=")
+            values[name.strip()] = float(value)
+        x = params.normalised(values, record["corner"])
+    if x.shape != (len(params.INPUTS),) or np.any(np.abs(x) > 1 + 1e-9):
+        raise SystemExit(f"nequa predict: the point {x.tolist()} is not inside [-1, +1]^{len(params.INPUTS)}")
+    q = float(surface.predict(record["terms"], record["coef_fc"], x)[0])
+    phys = params.physical(x, record["corner"])
+    print(f"{record['cell']} {record['state']} ({record['when']}) {record['strike']}-strike at "
+          + ", ".join(f"{k} {v:.4g}" for k, v in phys.items()) + f": qcrit_fc = {q:.5g}")
+    return 0
+
+
+def cmd_surface_report(a) -> int:
+    path = report.write_surface_markdown(Path(a.out), Path(a.write), "nequa surface-report " + " ".join(sys.argv[2:]),
+                                         Path(a.png) if a.png else None)
+    print(f"nequa surface-report: wrote {path}")
+    return 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="nequa", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -222,10 +275,37 @@ def main(argv=None) -> int:
     rep.add_argument("--write", default="reports/qcrit.md", help="Markdown file to write")
     rep.add_argument("--png", help="also a PNG of the least Qcrit against load per cell kind at tt")
     rep.set_defaults(func=cmd_report)
+    sf = sub.add_parser("surface", help="quadratic Qcrit surfaces over process, supply and load (use case 2)",
+                        description="For each cell and strike, the least-Qcrit state at 2.88 fF from the use-case-1 "
+                                    "results in --out; a 105-run Latin hypercube with centre replicates, each a Qcrit "
+                                    "search to 0.5 %, a 28-term quadratic, ANOVA, and 30 fresh points that decide "
+                                    "whether the surface is written or rejected.")
+    sf.add_argument("--cells", required=True, help="comma list of kit cell names")
+    sf.add_argument("--strikes", default="n,p", help="comma list of strikes, n and p (default both)")
+    sf.add_argument("--corner", default="tt", help="model card corner (default tt)")
+    sf.add_argument("--tau-rise", type=float, default=qcrit.TAU_RISE_PS, help="strike rise time constant, ps")
+    sf.add_argument("--tau-fall", type=float, default=qcrit.TAU_FALL_PS, help="strike fall time constant, ps")
+    sf.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    sf.add_argument("--out", default="build/ci", help="output folder, holding the use-case-1 results")
+    sf.add_argument("--cache", default="build/cache", help="result cache")
+    sf.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+    sf.set_defaults(func=cmd_surface)
+    pr = sub.add_parser("predict", help="Qcrit of a written surface at one point")
+    pr.add_argument("surface", help="surface JSON (OUT/surface/CELL/STATE_STRIKE.json)")
+    pr.add_argument("--x", help="normalised point x1..x6, comma list")
+    pr.add_argument("--physical", help="physical point, e.g. dl_nm=1,tfin_pct=-5,tox_pct=0,dphig_mv=20,"
+                                       "vdd_v=0.72,load_ff=2.88 (a missing input is nominal)")
+    pr.set_defaults(func=cmd_predict)
+    sr = sub.add_parser("surface-report", help="Markdown summary of the surfaces in --out (reports/surface.md)")
+    sr.add_argument("--out", default="build/ci", help="results folder")
+    sr.add_argument("--write", default="reports/surface.md", help="Markdown file to write")
+    sr.add_argument("--png", help="also a PNG histogram of the fresh-point errors")
+    sr.set_defaults(func=cmd_surface_report)
     a = p.parse_args(argv)
     try:
         return a.func(a)
-    except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError) as err:
+    except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError, experiment.ExperimentError,
+            surface.FitError, params.CardError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2
 

@@ -7,7 +7,10 @@ Fails (exit 1) when
 - a state failure of the build (failures.txt, `CELL/CORNER ...`) has no `qcrit:CELL/CORNER` row, or such a row
   of a cell of this configuration's [library] cells stands with no failure behind it;
 - a `qcrit:CELL/CORNER` row of this configuration's cells is not named, with its state and what was seen, by
-  the configuration's `NAME:spec:qcrit_left_out` row.
+  the configuration's `NAME:spec:qcrit_left_out` row;
+- with --surfaces, a surface the build left out (left_out.txt, `CELL/STATE_STRIKE (...): reason`) is not named,
+  with its reason, by the configuration's `NAME:spec:surface_left_out` row, or that row stands while the build
+  left no surface out.
 """
 from __future__ import annotations
 
@@ -55,7 +58,7 @@ def load_config(path: Path) -> dict:
     return merged
 
 
-LEFT_OUT_ROWS = ("qcrit_left_out",)
+LEFT_OUT_ROWS = ("qcrit_left_out", "surface_left_out")
 
 
 def built_accuracy_rows(conf: dict, rows: list[tuple[str, str]]) -> list[str]:
@@ -125,12 +128,40 @@ def failure_rows(failed: dict[str, list[str]], listed: dict[str, str], cells: li
     return bad
 
 
+def read_surface_left_out(path: Path) -> dict[str, str]:
+    """The build's surface/left_out.txt as {CELL/STATE_STRIKE: reason}; an unparsed line fails."""
+    if not path.is_file():
+        raise PendingError(f"missing surface left-out list {path}")
+    out = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        m = re.match(r"^(\w+/\w+_[np])\s+\([^)]*\):\s+(\S.*)$", line)
+        if not m:
+            raise PendingError(f"{path}:{n}: unparsed line {line!r}")
+        out[m.group(1)] = m.group(2).strip()
+    return out
+
+
+def surfaces_named(conf: dict, rows: list[tuple[str, str]], left: dict[str, str]) -> list[str]:
+    """Each surface left out is named with its reason in NAME:spec:surface_left_out, which stands only then."""
+    key = f"{conf['name']}:spec:surface_left_out"
+    reasons = [reason for k, reason in rows if k == key]
+    text = " ".join(reasons)
+    bad = [f"{key}: does not name the left-out surface {name} with '{why}'"
+           for name, why in sorted(left.items()) if name not in text or why not in text]
+    if reasons and not left:
+        bad.append(f"{key}: stands, but the build left no surface out")
+    return bad
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m nequa.pending", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("config", help="signoff configuration, e.g. signoff/nequa.toml")
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--failures", required=True, help="the build's failures.txt")
+    p.add_argument("--surfaces", help="the build's surface folder, holding left_out.txt")
     a = p.parse_args(argv)
     try:
         rows = read_rows(Path(a.pending))
@@ -141,6 +172,8 @@ def main(argv=None) -> int:
         ours = {cf: r for cf, r in listed.items() if cells is None or cf.split("/")[0] in cells}
         bad = (built_accuracy_rows(conf, rows) + failure_rows(failed, listed, cells)
                + left_out_named(conf, rows, ours, failed))
+        if a.surfaces:
+            bad += surfaces_named(conf, rows, read_surface_left_out(Path(a.surfaces) / "left_out.txt"))
     except PendingError as err:
         print(f"pending check: {err}", file=sys.stderr)
         return 1

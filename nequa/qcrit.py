@@ -96,6 +96,63 @@ def search(flips, hi_fc: float, rel_tol: float = REL_TOL, max_doublings: int = M
     return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs, doublings=doublings, halvings=halvings)
 
 
+PREDICTED_SPAN = 0.03     # bracket opened at a prediction: +-3 %
+MAX_WIDENINGS = 4         # its half-width doubles at most 4 times (+-48 %)
+
+
+def search_predicted(flips, predicted_fc: float, estimate_fc: float, rel_tol: float = REL_TOL,
+                     max_halvings: int = MAX_HALVINGS) -> tuple[Search, str]:
+    """Qcrit bracket opened at PREDICTED_FC, widened on the side that fails; past MAX_WIDENINGS, or with no
+    positive prediction, the bracket of search() from ESTIMATE_FC. Returns the search and which bracket held
+    ("predicted" or "estimate"); the transients of both count in flips_run."""
+    runs = 0
+    lo = hi = None
+    if predicted_fc > 0:
+        try:
+            for widening in range(MAX_WIDENINGS + 1):
+                half = PREDICTED_SPAN * 2 ** widening
+                if hi is None:
+                    q = predicted_fc * (1 + half)
+                    runs += 1
+                    if flips(q):
+                        hi = q
+                    else:
+                        lo = q
+                if lo is None:
+                    q = max(0.0, predicted_fc * (1 - half))
+                    if q == 0.0:
+                        lo = q
+                    else:
+                        runs += 1
+                        if flips(q):
+                            hi = q
+                        else:
+                            lo = q
+                if lo is not None and hi is not None:
+                    break
+        except (spice.SpiceError, Unrecovered) as err:
+            raise SearchFailure(f"bracket at the predicted {predicted_fc:.4g} fC: {err}") from err
+    if lo is None or hi is None:
+        found = search(flips, estimate_fc, rel_tol, max_halvings=max_halvings)
+        found.flips_run += runs
+        return found, "estimate"
+    halvings = 0
+    try:
+        while hi - lo > rel_tol * hi:
+            if halvings == max_halvings:
+                raise SearchFailure(f"bisection did not close in {max_halvings} halvings: ({lo:.6g}, {hi:.6g}] fC")
+            mid = 0.5 * (lo + hi)
+            runs += 1
+            if flips(mid):
+                hi = mid
+            else:
+                lo = mid
+            halvings += 1
+    except (spice.SpiceError, Unrecovered) as err:
+        raise SearchFailure(f"at {hi:.4g} fC bracket: {err}") from err
+    return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs, doublings=0, halvings=halvings), "predicted"
+
+
 def confirm(flips, qcrit_fc: float) -> str | None:
     """One run at 0.98 x (must not flip) and one at 1.02 x (must flip); None when both hold, else why."""
     below = flips(0.98 * qcrit_fc)

@@ -158,3 +158,80 @@ def test_stale_row_of_another_configurations_cell_is_not_this_builds(check, tmp_
                                       "test:spec:qcrit_left_out  INVx1_ASAP7_75t_R/ff: no flip\n")
     assert pending.main([str(tmp_path / "conf.toml"), "--pending", str(tmp_path / "pending"),
                          "--failures", str(tmp_path / "failures.txt")]) == 1
+
+
+SURFACE_LIMITS = """
+[[spec]]
+name = "surface_unseen"
+figure = "surface.worst_unseen_ratio"
+max = 1.0
+
+[[spec]]
+name = "surface_left_out"
+figure = "surface.left_out"
+max = 0
+"""
+
+SURFACE_BENCH = """
+include = "limits.toml"
+name = "test"
+
+[[bench]]
+name = "surface"
+command = "true"
+"""
+
+REJECTED = ("INVx1_ASAP7_75t_R/s0_n (!A, n-strike): worst fresh-point error +0.2100 fC at 3.9000 fC, "
+            "1.08 of the bound\n")
+
+
+@pytest.fixture
+def surface_check(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(SURFACE_LIMITS)
+    (tmp_path / "conf.toml").write_text(SURFACE_BENCH)
+    (tmp_path / "failures.txt").write_text("")
+    (tmp_path / "surface").mkdir()
+
+    def run(rows, left_out=""):
+        (tmp_path / "pending").write_text("".join(f"{r}\n" for r in rows))
+        if left_out is not None:
+            (tmp_path / "surface" / "left_out.txt").write_text(left_out)
+        rc = pending.main(["conf.toml", "--pending", "pending", "--failures", "failures.txt",
+                           "--surfaces", "surface"])
+        return rc, capsys.readouterr().err
+    return run
+
+
+def test_surface_unseen_cannot_stand_once_its_bench_is_configured(surface_check):
+    rc, err = surface_check(["test:spec:surface_unseen  not built yet"])
+    assert rc == 1 and "bench 'surface' is configured" in err
+
+
+def test_rejected_surface_named_with_its_error_passes(surface_check):
+    row = ("test:spec:surface_left_out  INVx1_ASAP7_75t_R/s0_n: worst fresh-point error +0.2100 fC at "
+           "3.9000 fC, 1.08 of the bound")
+    assert surface_check([row], REJECTED) == (0, "")
+
+
+def test_rejected_surface_not_named_fails(surface_check):
+    rc, err = surface_check(["test:spec:surface_left_out  INVx1_ASAP7_75t_R/s1_p: 1.08 of the bound"], REJECTED)
+    assert rc == 1 and "does not name the left-out surface INVx1_ASAP7_75t_R/s0_n" in err
+    rc, err = surface_check([], REJECTED)
+    assert rc == 1 and "INVx1_ASAP7_75t_R/s0_n" in err
+
+
+def test_rejected_surface_named_without_its_error_fails(surface_check):
+    rc, err = surface_check(["test:spec:surface_left_out  INVx1_ASAP7_75t_R/s0_n: missed"], REJECTED)
+    assert rc == 1 and "1.08 of the bound" in err
+
+
+def test_surface_left_out_row_with_nothing_left_out_fails(surface_check):
+    rc, err = surface_check(["test:spec:surface_left_out  INVx1_ASAP7_75t_R/s0_n: missed"], "")
+    assert rc == 1 and "left no surface out" in err
+
+
+@pytest.mark.parametrize("left_out", [None, "INVx1_ASAP7_75t_R s0_n: worse\n"])
+def test_missing_or_garbled_surface_left_out_list_fails(surface_check, left_out):
+    rc, err = surface_check([], left_out)
+    assert rc == 1 and "left_out.txt" in err

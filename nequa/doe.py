@@ -1,0 +1,38 @@
+"""Latin hypercube designs on [-1, +1] (thesis Appendix A.5), with centre replicates."""
+from __future__ import annotations
+
+import numpy as np
+
+DESIGN_RUNS = 100
+CENTRE_RUNS = 5
+FRESH_POINTS = 30
+DESIGN_SEED = 20261
+FRESH_SEED = 20262
+NONCRITICAL_SEED = 20263
+
+
+def levels(runs: int) -> np.ndarray:
+    """(2i - 1)/N - 1 for i = 1..N: the centres of N equal cells of [-1, +1]."""
+    if runs < 1:
+        raise ValueError(f"a hypercube needs at least one run, got {runs}")
+    return (2.0 * np.arange(1, runs + 1) - 1.0) / runs - 1.0
+
+
+def latin_hypercube(runs: int, inputs: int, seed: int) -> np.ndarray:
+    """RUNS x INPUTS design, each column its own random permutation of the levels."""
+    if inputs < 1:
+        raise ValueError(f"a hypercube needs at least one input, got {inputs}")
+    rng = np.random.default_rng(seed)
+    grid = levels(runs)
+    return np.column_stack([rng.permutation(grid) for _ in range(inputs)])
+
+
+def design(inputs: int, runs: int = DESIGN_RUNS, centre: int = CENTRE_RUNS, seed: int = DESIGN_SEED) -> np.ndarray:
+    """The hypercube followed by CENTRE runs at the origin (they estimate pure error)."""
+    return np.vstack([latin_hypercube(runs, inputs, seed), np.zeros((centre, inputs))])
+
+
+def fresh(inputs: int, points: int = FRESH_POINTS, seed: int = FRESH_SEED) -> np.ndarray:
+    if seed == DESIGN_SEED:
+        raise ValueError("fresh points need a seed other than the design's")
+    return latin_hypercube(points, inputs, seed)

@@ -1,0 +1,358 @@
+"""The designed experiment of a Qcrit surface: its runs in ngspice, the fit, the fresh points, the JSON."""
+from __future__ import annotations
+
+import json
+import multiprocessing as mp
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nequa import doe, kit, params, qcrit, report, spice, surface
+from nequa.cells import kind_of, static_states
+
+STATE_LOAD_FF = 2.88     # the load at which the least-Qcrit state of each strike is chosen
+PREDICTOR_RUNS = 30      # design runs opened at the scaled centre value before the quadratic takes over
+
+
+class ExperimentError(RuntimeError):
+    """A surface that cannot be built: no use-case-1 result to choose its state, or a failed run."""
+
+
+@dataclass(frozen=True)
+class Target:
+    cell: str
+    corner: str
+    state: str
+    when: str
+    strike: str
+    pin: str
+    tau_rise_ps: float
+    tau_fall_ps: float
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell}/{self.state}_{self.strike}"
+
+
+def choose_state(results: Path, cell: str, corner: str, strike: str) -> tuple[str, str]:
+    """The state of least Qcrit at 2.88 fF among the states of STRIKE in the use-case-1 result RESULTS."""
+    try:
+        res = json.loads(results.read_text())
+    except (OSError, ValueError) as err:
+        raise ExperimentError(f"{cell}: no readable use-case-1 result {results}: {err}") from err
+    best = None
+    for s in res.get("states", []):
+        if s.get("strike") != strike or s.get("failure"):
+            continue
+        loads = s.get("loads_ff", [])
+        if STATE_LOAD_FF not in loads or len(s.get("qcrit_c", [])) != len(loads):
+            raise ExperimentError(f"{results}: state {s.get('state')} has no Qcrit at {STATE_LOAD_FF} fF")
+        q = s["qcrit_c"][loads.index(STATE_LOAD_FF)]
+        if best is None or q < best[0]:
+            best = (q, s["state"], s["when"])
+    if best is None:
+        raise ExperimentError(f"{results}: no {strike}-strike state with a Qcrit")
+    return best[1], best[2]
+
+
+def physical_summary() -> list[dict]:
+    return [{"name": i.name, "input": i.what, "parameter": i.parameter, "low": i.low, "high": i.high,
+             "unit": i.unit, "applied": i.applied} for i in params.INPUTS]
+
+
+# RUNS
+
+_WORKER: dict = {}
+
+
+def _init_worker(ids, run_root: str) -> None:
+    _WORKER["folder"] = Path(run_root) / f"w{ids.get()}"
+
+
+def run_point(target: Target, x, deviations, predicted_fc: float | None, folder: Path, netlist: Path,
+              cache: Path | None = None) -> dict:
+    """One Qcrit search at point X: card and header for the point, DC operating point, search opened at
+    PREDICTED_FC (None: the use-case-1 bracket). Failures are returned, not raised."""
+    x = np.asarray(x, dtype=float)
+    vdd = params.vdd_v(x, target.corner)
+    load = params.load_ff(x)
+    out = {"x": [round(float(v), 6) for v in x], "vdd_v": round(vdd, 6), "load_ff": round(load, 6),
+           "predicted_start_fc": predicted_fc, "transients": 0, "failure": None}
+    before = os.times()
+    try:
+        header = params.write_header(target.corner, kit.split_cell_name(target.cell)[1], x, deviations, folder)
+        state = next(s for s in static_states(kind_of(target.cell).inputs) if s.name == target.state)
+        ports = kit.cell_ports(target.cell)
+        osdi = kit.osdi_file()
+        high, _, nodes = qcrit.level(target.cell, ports, state, header, netlist, folder, osdi, vdd, cache,
+                                     target.pin)
+        if qcrit.strike_for(high) != target.strike:
+            raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
+        ic = spice.ic_lines(nodes, {"xdut.": "xdut.", target.pin.lower(): target.pin})
+        bench = qcrit.StrikeBench(target.cell, ports, state, target.strike, load, vdd, header, netlist, folder,
+                                  osdi, target.tau_rise_ps, target.tau_fall_ps, cache, target.pin, ic)
+        estimate = qcrit.first_estimate_fc(load, vdd, target.tau_fall_ps)
+        try:
+            if predicted_fc is None:
+                found, bracket = qcrit.search(bench.flips, estimate), "estimate"
+            else:
+                found, bracket = qcrit.search_predicted(bench.flips, predicted_fc, estimate)
+        finally:
+            out["transients"] = bench.runs
+        out.update(lo_fc=found.lo_fc, hi_fc=found.qcrit_fc, qcrit_fc=0.5 * (found.lo_fc + found.qcrit_fc),
+                   bracket=bracket)
+    except (qcrit.SearchFailure, spice.SpiceError, params.CardError) as err:
+        out["failure"] = str(err)
+    after = os.times()
+    out["ngspice_cpu_s"] = round(after.children_user - before.children_user
+                                 + after.children_system - before.children_system, 3)
+    return out
+
+
+def _job(args):
+    key, target, x, deviations, predicted_fc, netlist, cache = args
+    res = run_point(target, x, deviations, predicted_fc, _WORKER["folder"], Path(netlist),
+                    Path(cache) if cache else None)
+    return key, res
+
+
+class Plan:
+    """Runs, fresh points and their predictions of one surface, filled stage by stage."""
+
+    def __init__(self, target: Target, inputs: int = len(params.INPUTS)):
+        self.target = target
+        self.design = doe.design(inputs)
+        self.fresh_x = doe.fresh(inputs)
+        self.deviations = params.noncritical_draws(len(self.design), doe.NONCRITICAL_SEED)
+        self.centre_index = doe.DESIGN_RUNS
+        self.runs: dict[int, dict] = {}
+        self.fresh: dict[int, dict] = {}
+        self.predictor = "load estimate"
+
+    def scaled(self, x) -> float:
+        centre = self.runs[self.centre_index]
+        q0, c0, v0 = centre["qcrit_fc"], centre["load_ff"], centre["vdd_v"]
+        return q0 * (params.load_ff(x) + 1.0) * params.vdd_v(x, self.target.corner) / ((c0 + 1.0) * v0)
+
+    def stage(self, number: int) -> list[tuple]:
+        """Jobs of stage NUMBER: 1 the first centre run, 2 the first design runs at the scaled centre value,
+        3 the rest of the design and the fresh points at the quadratic of the runs so far."""
+        if number == 1:
+            return [(("run", self.centre_index), self.design[self.centre_index], self.deviations[self.centre_index],
+                     None)]
+        if number == 2:
+            self.predictor = "centre value scaled by (Cload + 1 fF) * VDD"
+            return [(("run", i), self.design[i], self.deviations[i], self.scaled(self.design[i]))
+                    for i in range(PREDICTOR_RUNS)]
+        done = sorted(self.runs)
+        terms = surface.quadratic_terms(self.design.shape[1])
+        try:
+            early = surface.fit(self.design[done], np.array([self.runs[i]["qcrit_fc"] for i in done]), terms)
+            predict = lambda x: float(surface.predict(terms, early.coef, x)[0])  # noqa: E731
+            self.predictor = f"quadratic of the first {len(done)} runs"
+        except surface.FitError:
+            predict = self.scaled
+            self.predictor = "centre value scaled by (Cload + 1 fF) * VDD"
+        jobs = [(("run", i), self.design[i], self.deviations[i], predict(self.design[i]))
+                for i in range(len(self.design)) if i not in self.runs]
+        jobs += [(("fresh", i), self.fresh_x[i], None, predict(self.fresh_x[i])) for i in range(len(self.fresh_x))]
+        return jobs
+
+    def take(self, key, res: dict) -> None:
+        (self.runs if key[0] == "run" else self.fresh)[key[1]] = res
+
+    def failures(self) -> list[str]:
+        return [f"{kind} {i}: {r['failure']}" for kind, store in (("run", self.runs), ("fresh", self.fresh))
+                for i, r in sorted(store.items()) if r["failure"]]
+
+
+def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cache: Path | None, log) -> None:
+    """The three stages of every plan, the plans side by side in one pool; a plan with a failed run stops."""
+    ids = mp.Manager().Queue()
+    for i in range(workers):
+        ids.put(i)
+    with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(folder))) as pool:
+        for number in (1, 2, 3):
+            jobs = []
+            for n, plan in enumerate(plans):
+                if plan.failures():
+                    continue
+                netlist = netlists / kit.split_cell_name(plan.target.cell)[1] / f"{plan.target.cell}.sp"
+                jobs += [((n, key), plan.target, x, dev, pred, str(netlist), str(cache) if cache else None)
+                         for key, x, dev, pred in plan.stage(number)]
+            jobs.sort(key=lambda j: j[0][1][0] == "fresh")
+            for (n, key), res in pool.imap_unordered(_job, jobs):
+                plans[n].take(key, res)
+            for plan in plans:
+                log(f"{plan.target.name}: stage {number}, {len(plan.runs)} runs and {len(plan.fresh)} fresh points "
+                    f"done, {len(plan.failures())} failed")
+
+
+# FIT AND ACCEPTANCE
+
+def finish(plan: Plan) -> dict:
+    """The surface record: fit on the design runs, ANOVA, fresh points against the fit, acceptance."""
+    t = plan.target
+    design_y = np.array([plan.runs[i]["qcrit_fc"] for i in range(len(plan.design))])
+    terms = surface.quadratic_terms(plan.design.shape[1])
+    fitted = surface.fit(plan.design, design_y, terms)
+    table = surface.anova(plan.design, design_y, fitted)
+    simulated = np.array([plan.fresh[i]["qcrit_fc"] for i in range(len(plan.fresh_x))])
+    predicted = surface.predict(terms, fitted.coef, plan.fresh_x)
+    ratios = surface.unseen_ratio(simulated, predicted)
+    worst, worst_ratio = surface.worst_unseen(simulated, predicted)
+    runs = [dict(plan.runs[i], noncritical={f"{pol}_{p}": round(float(plan.deviations[i][r][c]), 6)
+                                            for r, pol in enumerate("np")
+                                            for c, p in enumerate(params.NONCRITICAL)})
+            for i in range(len(plan.design))]
+    fresh = [dict(plan.fresh[i], simulated_fc=float(simulated[i]), predicted_fc=float(predicted[i]),
+                  error_fc=float(predicted[i] - simulated[i]), ratio=float(ratios[i]))
+             for i in range(len(plan.fresh_x))]
+    transients = sum(r["transients"] for r in runs + fresh)
+    return {
+        "cell": t.cell, "corner": t.corner, "state": t.state, "when": t.when, "strike": t.strike, "pin": t.pin,
+        "tau_rise_ps": t.tau_rise_ps, "tau_fall_ps": t.tau_fall_ps, "state_load_ff": STATE_LOAD_FF,
+        "inputs": physical_summary(),
+        "seeds": {"design": doe.DESIGN_SEED, "fresh": doe.FRESH_SEED, "noncritical": doe.NONCRITICAL_SEED},
+        "noncritical": {"parameters": list(params.NONCRITICAL), "sigma_rel": params.NONCRITICAL_SIGMA,
+                        "fresh_points": "nominal"},
+        "search": {"rel_tol": qcrit.REL_TOL, "value": "bracket midpoint (lo + hi) / 2",
+                   "predictor_after_stage_2": plan.predictor},
+        "terms": terms, "coef_fc": [float(c) for c in fitted.coef],
+        "r2": fitted.r2, "r2_press": fitted.r2_press, "press": fitted.press, "anova": table,
+        "worst_unseen": {"index": int(worst), "ratio": float(worst_ratio),
+                         "error_fc": float(predicted[worst] - simulated[worst]),
+                         "simulated_fc": float(simulated[worst])},
+        "accepted": bool(surface.accepted(simulated, predicted)),
+        "transients": transients,
+        "transients_per_run": round(transients / (len(runs) + len(fresh)), 2),
+        "ngspice_cpu_s": round(sum(r["ngspice_cpu_s"] for r in runs + fresh), 1),
+        "runs": runs, "fresh": fresh,
+    }
+
+
+def _json_safe(value):
+    if isinstance(value, dict):
+        return {k: _json_safe(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_json_safe(v) for v in value]
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    return value
+
+
+def write(record: dict, out: Path) -> Path:
+    """OUT/surface/CELL/STATE_STRIKE.json when accepted, else the same name ending .rejected.json (the other
+    one removed, so that a rejected rebuild never leaves an earlier accepted surface behind)."""
+    folder = out / "surface" / record["cell"]
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"{record['state']}_{record['strike']}"
+    accepted, rejected = folder / f"{stem}.json", folder / f"{stem}.rejected.json"
+    target, other = (accepted, rejected) if record["accepted"] else (rejected, accepted)
+    tmp = target.with_suffix(".tmp")
+    tmp.write_text(json.dumps(_json_safe(record), indent=1) + "\n")
+    tmp.rename(target)
+    other.unlink(missing_ok=True)
+    return target
+
+
+def build(targets: list[Target], out: Path, workers: int, cache: Path | None, command: str, log=print) -> dict:
+    """Every target's experiment, fit and file; returns the run summary written to OUT/surface/run.json."""
+    netlists = out / "netlists"
+    for cell in sorted({t.cell for t in targets}):
+        kit.write_netlist(cell, netlists)
+    plans = [Plan(t) for t in targets]
+    t0 = time.time()
+    run_plans(plans, out / "runs" / "surface", netlists, workers, cache, log)
+    wall_s = time.time() - t0
+    summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers, "wall_s": round(wall_s, 1),
+               "surfaces": [], "left_out": []}
+    lines = []
+    for plan in plans:
+        t = plan.target
+        failed = plan.failures()
+        if failed:
+            why = f"{len(failed)} failed runs, first {failed[0]}"
+            summary["left_out"].append({"surface": t.name, "reason": why})
+            lines.append(f"{t.name} ({t.when}, {t.strike}-strike): {why}")
+            log(f"{t.name}: left out, {why}")
+            continue
+        try:
+            record = finish(plan)
+        except surface.FitError as err:
+            summary["left_out"].append({"surface": t.name, "reason": f"fit: {err}"})
+            lines.append(f"{t.name} ({t.when}, {t.strike}-strike): fit: {err}")
+            continue
+        record["generated_by"] = command
+        record["commit"] = summary["commit"]
+        path = write(record, out)
+        worst = record["worst_unseen"]
+        entry = {"surface": t.name, "file": str(path), "accepted": record["accepted"], "r2": record["r2"],
+                 "r2_press": record["r2_press"], "f1": record["anova"]["f1"], "f2": record["anova"]["f2"],
+                 "case": record["anova"]["case"], "worst_unseen_ratio": worst["ratio"],
+                 "transients": record["transients"], "transients_per_run": record["transients_per_run"],
+                 "ngspice_cpu_s": record["ngspice_cpu_s"]}
+        summary["surfaces"].append(entry)
+        if not record["accepted"]:
+            why = (f"worst fresh-point error {worst['error_fc']:+.4f} fC at {worst['simulated_fc']:.4f} fC, "
+                   f"{worst['ratio']:.2f} of the bound")
+            summary["left_out"].append({"surface": t.name, "reason": why})
+            lines.append(f"{t.name} ({t.when}, {t.strike}-strike): {why}")
+        log(f"{t.name}: R2 {record['r2']:.5f}, R2_PRESS {record['r2_press']:.5f}, F1 {record['anova']['f1']:.3g}, "
+            f"F2 {record['anova']['f2']:.3g}, case {record['anova']['case']}, worst fresh ratio "
+            f"{worst['ratio']:.3f}, {'written' if record['accepted'] else 'REJECTED'} {path}")
+    folder = out / "surface"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "left_out.txt").write_text("".join(f"{line}\n" for line in lines))
+    (folder / "run.json").write_text(json.dumps(_json_safe(summary), indent=1) + "\n")
+    return summary
+
+
+def targets_of(out: Path, cells: list[str], strikes: list[str], corner: str, tau_rise_ps: float,
+               tau_fall_ps: float) -> list[Target]:
+    targets = []
+    for cell in cells:
+        for strike in strikes:
+            state, when = choose_state(out / "qcrit" / corner / f"{cell}.json", cell, corner, strike)
+            targets.append(Target(cell, corner, state, when, strike, kind_of(cell).output, tau_rise_ps,
+                                  tau_fall_ps))
+    return targets
+
+
+def log_stderr(line: str) -> None:
+    print(f"nequa surface: {line}", file=sys.stderr, flush=True)
+
+
+SURFACE_KEYS = {"cell": str, "corner": str, "state": str, "when": str, "strike": str, "terms": list, "coef_fc": list,
+                "r2": float, "r2_press": float, "anova": dict, "worst_unseen": dict, "accepted": bool,
+                "runs": list, "fresh": list}
+
+
+def read_surface(path: Path) -> dict:
+    """A written surface JSON, checked field by field; a rejected surface is never read."""
+    if path.name.endswith(".rejected.json"):
+        raise ExperimentError(f"{path}: a rejected surface is not read")
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as err:
+        raise ExperimentError(f"unreadable surface {path}: {err}") from err
+    if not isinstance(record, dict):
+        raise ExperimentError(f"{path}: not a surface record")
+    for key, kind in SURFACE_KEYS.items():
+        value = record.get(key)
+        if kind is float:
+            ok = isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
+        else:
+            ok = isinstance(value, kind)
+        if not ok:
+            raise ExperimentError(f"{path}: field '{key}' missing or not {kind.__name__}")
+    if len(record["terms"]) != len(record["coef_fc"]) or not all(
+            isinstance(c, (int, float)) and np.isfinite(c) for c in record["coef_fc"]):
+        raise ExperimentError(f"{path}: terms and coef_fc differ in length or hold a non-number")
+    if not record["accepted"]:
+        raise ExperimentError(f"{path}: the surface is marked rejected")
+    return record

@@ -1,0 +1,197 @@
+"""The designed experiment of a surface (nequa.experiment): stages, acceptance and files on a fake search, then
+ngspice at tt on INVx1_ASAP7_75t_R: centre replicates with different non-critical draws, and the hand check of
+the fitted load slope against two direct searches."""
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nequa import doe, experiment, kit, params, surface
+from nequa.cli import main as nequa
+
+CELL = "INVx1_ASAP7_75t_R"
+TARGET = experiment.Target(CELL, "tt", "s0", "!A", "n", "Y", 2.0, 20.0)
+
+# A quadratic Qcrit in fC, near INVx1's n-strike surface
+TRUE = {"1": 3.9, "x1": -0.09, "x4": -0.28, "x5": 0.68, "x6": 1.28, "x6^2": 0.05, "x5*x6": 0.12}
+
+
+def true_fc(x) -> float:
+    x = np.asarray(x, dtype=float)
+    terms = list(TRUE)
+    return float(surface.predict(terms, [TRUE[t] for t in terms], x)[0])
+
+
+def fake_run(fresh_bias_fc=0.0, fail_index=None):
+    """run_point stand-in: the true quadratic plus the sum of the non-critical draws in fC (0.028 fC sigma), a bias on fresh points."""
+    def run(target, x, deviations, predicted_fc, folder, netlist, cache=None):
+        q = true_fc(x)
+        if deviations is not None:
+            q += float(np.sum(deviations))
+        else:
+            q += fresh_bias_fc
+        out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
+               "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
+               "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted"}
+        if fail_index is not None and deviations is not None and np.allclose(x, doe.design(6)[fail_index]):
+            out["failure"] = "no flip up to 64 fC"
+        return out
+    return run
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
+
+    def build(**kw):
+        monkeypatch.setattr(experiment, "run_point", fake_run(**kw))
+        return experiment.build([TARGET], tmp_path, 2, None, "nequa surface (test)", lambda line: None)
+    return build
+
+
+def test_fake_quadratic_is_recovered_and_written(fake, tmp_path):
+    summary = fake()
+    path = tmp_path / "surface" / CELL / "s0_n.json"
+    assert path.is_file() and not (tmp_path / "surface" / CELL / "s0_n.rejected.json").exists()
+    record = experiment.read_surface(path)
+    coef = dict(zip(record["terms"], record["coef_fc"]))
+    for term, value in TRUE.items():
+        assert coef[term] == pytest.approx(value, abs=0.02)   # about 4 standard errors
+    assert record["accepted"] and record["worst_unseen"]["ratio"] < 1
+    assert len(record["runs"]) == 105 and len(record["fresh"]) == 30
+    assert record["transients"] == 135 * 7
+    assert summary["left_out"] == []
+    assert (tmp_path / "surface" / "left_out.txt").read_text() == ""
+
+
+def test_stage_predictions(fake, tmp_path):
+    fake()
+    record = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
+    runs = record["runs"]
+    assert runs[100]["predicted_start_fc"] is None
+    centre = runs[100]
+    for run in runs[:experiment.PREDICTOR_RUNS]:
+        scaled = centre["qcrit_fc"] * (run["load_ff"] + 1) * run["vdd_v"] / ((centre["load_ff"] + 1) * centre["vdd_v"])
+        assert run["predicted_start_fc"] == pytest.approx(scaled)
+    # from stage 3 on, the quadratic of the first 31 runs
+    first = list(range(experiment.PREDICTOR_RUNS)) + [100]
+    terms = surface.quadratic_terms(6)
+    early = surface.fit(np.array([runs[i]["x"] for i in first]), np.array([runs[i]["qcrit_fc"] for i in first]), terms)
+    later = runs[experiment.PREDICTOR_RUNS:100] + runs[101:] + record["fresh"]
+    for r in later:
+        assert r["predicted_start_fc"] == pytest.approx(float(surface.predict(terms, early.coef, r["x"])[0]))
+    assert record["search"]["predictor_after_stage_2"] == "quadratic of the first 31 runs"
+
+
+def test_biased_fresh_points_reject_the_surface(fake, tmp_path):
+    accepted = tmp_path / "surface" / CELL / "s0_n.json"
+    fake()
+    assert accepted.is_file()
+    # 0.3 fC at Qcrit 2.3 to 5.9 fC is 5 to 13 %: worse than 5 % on the low points
+    summary = fake(fresh_bias_fc=0.3)
+    assert not accepted.exists()
+    rejected = tmp_path / "surface" / CELL / "s0_n.rejected.json"
+    assert json.loads(rejected.read_text())["accepted"] is False
+    line = (tmp_path / "surface" / "left_out.txt").read_text()
+    assert line.startswith(f"{CELL}/s0_n (!A, n-strike): worst fresh-point error -0.3")
+    assert summary["left_out"][0]["surface"] == f"{CELL}/s0_n"
+    with pytest.raises(experiment.ExperimentError, match="rejected surface is not read"):
+        experiment.read_surface(rejected)
+
+
+def test_a_failed_run_leaves_the_surface_out(fake, tmp_path):
+    summary = fake(fail_index=3)
+    assert not list((tmp_path / "surface" / CELL).glob("*.json"))
+    assert "no flip up to 64 fC" in summary["left_out"][0]["reason"]
+    assert "no flip up to 64 fC" in (tmp_path / "surface" / "left_out.txt").read_text()
+
+
+def test_choose_state_takes_the_least_at_2p88(tmp_path):
+    path = tmp_path / "NAND2xp5_ASAP7_75t_R.json"
+    states = [{"state": "s00", "when": "!A & !B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [1e-15, 5e-15]},
+              {"state": "s01", "when": "!A & B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [2e-15, 4e-15]},
+              {"state": "s11", "when": "A & B", "strike": "p", "loads_ff": [0.72, 2.88], "qcrit_c": [1e-15, 3e-15]}]
+    path.write_text(json.dumps({"states": states}))
+    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n") == ("s01", "!A & B")
+    path.write_text(json.dumps({"states": [states[1], states[0], states[2]]}))
+    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n") == ("s01", "!A & B")
+    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "p") == ("s11", "A & B")
+
+
+def test_choose_state_without_results_fails(tmp_path):
+    with pytest.raises(experiment.ExperimentError, match="absent.json"):
+        experiment.choose_state(tmp_path / "absent.json", CELL, "tt", "n")
+    (tmp_path / "r.json").write_text('{"states": [{"state": "s0", "strike": "n", "loads_ff": [0.72], "qcrit_c": [1]}]}')
+    with pytest.raises(experiment.ExperimentError, match="no Qcrit at 2.88 fF"):
+        experiment.choose_state(tmp_path / "r.json", CELL, "tt", "n")
+    with pytest.raises(experiment.ExperimentError, match="no p-strike state"):
+        experiment.choose_state(tmp_path / "r.json", CELL, "tt", "p")
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda r: r.pop("coef_fc"), "coef_fc"),
+    (lambda r: r.update(coef_fc=r["coef_fc"][:-1]), "differ in length"),
+    (lambda r: r.update(r2="high"), "r2"),
+    (lambda r: r.update(accepted=False), "marked rejected"),
+])
+def test_garbled_surface_fails(fake, tmp_path, edit, match):
+    fake()
+    path = tmp_path / "surface" / CELL / "s0_n.json"
+    record = json.loads(path.read_text())
+    edit(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(experiment.ExperimentError, match=match):
+        experiment.read_surface(path)
+    path.write_text("{ not json")
+    with pytest.raises(experiment.ExperimentError, match="unreadable surface"):
+        experiment.read_surface(path)
+
+
+def test_predict_normalised_and_physical(fake, tmp_path, capsys):
+    fake()
+    path = str(tmp_path / "surface" / CELL / "s0_n.json")
+    assert nequa(["predict", path, "--x", "0,0,0,0,0,0"]) == 0
+    centre = float(capsys.readouterr().out.split("qcrit_fc = ")[1])
+    assert centre == pytest.approx(3.9, abs=0.01)
+    assert nequa(["predict", path, "--physical", "load_ff=5.76,vdd_v=0.7"]) == 0
+    high = float(capsys.readouterr().out.split("qcrit_fc = ")[1])
+    assert high == pytest.approx(true_fc([0, 0, 0, 0, 0, 1]), abs=0.02)
+    with pytest.raises(SystemExit, match="not inside"):
+        nequa(["predict", path, "--physical", "load_ff=8"])
+
+
+# NGSPICE AT TT
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return kit.write_netlist(CELL, tmp_path_factory.mktemp("netlists"))
+
+
+def test_centre_replicates_with_other_draws_differ_even_through_the_cache(tmp_path, netlist):
+    # Second review of the plan, F3: one centre point, two non-critical draws, one result cache
+    draws = params.noncritical_draws(2, doe.NONCRITICAL_SEED)
+    cache = tmp_path / "cache"
+    a = experiment.run_point(TARGET, np.zeros(6), draws[0], 3.9, tmp_path / "w0", netlist, cache)
+    b = experiment.run_point(TARGET, np.zeros(6), draws[1], 3.9, tmp_path / "w1", netlist, cache)
+    again = experiment.run_point(TARGET, np.zeros(6), draws[0], 3.9, tmp_path / "w2", netlist, cache)
+    assert a["failure"] is None and b["failure"] is None
+    assert a["qcrit_fc"] != b["qcrit_fc"]
+    assert again["qcrit_fc"] == a["qcrit_fc"]
+    assert a["transients"] > 0
+
+
+def test_surface_load_slope_against_two_direct_searches(tmp_path, netlist):
+    """The fitted x6 slope at the centre, beta_6, against (Q(5.76 fF) - Q(0.72 fF)) / 2 from two searches with
+    the use-case-1 bracket at nominal cards; within 10 % it catches a factor of two or a swapped load."""
+    summary = experiment.build([TARGET], tmp_path, min(8, len(__import__("os").sched_getaffinity(0))), None,
+                               "nequa surface (test)", lambda line: None)
+    assert summary["left_out"] == [], summary["left_out"]
+    record = experiment.read_surface(tmp_path / "surface" / CELL / "s0_n.json")
+    beta6 = dict(zip(record["terms"], record["coef_fc"]))["x6"]
+    ends = [experiment.run_point(TARGET, np.array([0, 0, 0, 0, 0, s], float), None, None, tmp_path / f"d{s}",
+                                 tmp_path / "netlists" / "R" / f"{CELL}.sp") for s in (-1, 1)]
+    assert all(e["failure"] is None and e["bracket"] == "estimate" for e in ends)
+    assert beta6 == pytest.approx((ends[1]["qcrit_fc"] - ends[0]["qcrit_fc"]) / 2, rel=0.10)
+    centre = [r["qcrit_fc"] for r in record["runs"][doe.DESIGN_RUNS:]]
+    assert len(set(centre)) > 1

@@ -1,0 +1,218 @@
+"""Linear fits of the thesis's three examples (Tables 3.2 to 3.7) against their printed ANOVA and equations."""
+import json
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nequa import surface
+
+FIXTURE = Path(__file__).parent / "fixtures" / "thesis" / "tables_3_2_to_3_7.json"
+ROWS = ("model", "error", "lack_of_fit", "pure_error")
+RATIOS = {"f1": ("model", "error"), "f2": ("lack_of_fit", "pure_error")}
+
+
+def _load(path: Path) -> dict:
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as err:
+        raise RuntimeError(f"{path}: thesis fixture unreadable ({err}); run generate.py on the thesis text") from err
+
+
+THESIS = _load(FIXTURE)
+TABLES = {THESIS["examples"][example][response]["table"]: (example, response)
+          for example in THESIS["examples"] for response in ("y1", "y2")}
+
+
+# LISTED MISSES
+
+F1_CR = ("printed F1,cr 29.8 (F 0.05;4,4,4); the noncentral F of noncentrality M * gamma0^2 = 16 gives 29.69 "
+         "(scipy.stats.ncf, Patnaik's approximation 29.66), outside 29.8 +- 0.05. With M = 5 the same rule gives the "
+         "printed 23.2 of Table 3.7.")
+MISSES = {
+    ("critical", "3.3 (a)", "f1_cr"): F1_CR,
+    ("critical", "3.3 (b)", "f1_cr"): F1_CR,
+    ("critical", "3.5 (a)", "f1_cr"): F1_CR,
+    ("critical", "3.5 (b)", "f1_cr"): F1_CR,
+    ("ms", "3.7 (b)", "error"): "printed MS_error 8.9, but its SS 42.4 / df 5 = 8.48; the fit gives 8.49 (8.26 to "
+                                "8.73 over the rounding of y)",
+    ("printed ms", "3.3 (a)", "lack_of_fit"): "printed MS_LOF 0.0065, but its SS 0.0126 / df 2 = 0.0063 "
+                                              "(the fit gives 0.0062)",
+    ("printed ms", "3.7 (b)", "error"): "printed MS_error 8.9, but its SS 42.4 / df 5 = 8.48",
+    ("printed f", "3.3 (a)", "f2"): "printed F2 1.125, but its MS 0.0065 / 0.0042 give 1.52 to 1.58 and the text "
+                                    "says F2 = 1.5; the fit gives 1.34",
+    ("printed f", "3.7 (b)", "f1"): "printed F1 46.7, but its MS 395.6 / 8.9 give 44.2 to 44.7; 46.7 follows from "
+                                    "MS_error 42.4 / 5 = 8.48, and the fit gives 46.68",
+}
+
+
+USED = set()
+
+
+def _params(kind: str, items) -> list:
+    params = []
+    for table, quantity in items:
+        USED.add((kind, table, quantity))
+        reason = MISSES.get((kind, table, quantity))
+        marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+        params.append(pytest.param(table, quantity, id=f"{table.replace(' ', '')}-{quantity}", marks=marks))
+    return params
+
+
+# ROUNDING OF THE PRINTED DATA
+
+def half_unit(printed: str) -> float:
+    """Half a unit of the last printed digit ('0.0126' -> 0.00005, '19.0' -> 0.05, '4' -> 0.5)."""
+    return 0.5 * 10.0 ** -len(printed.partition(".")[2])
+
+
+def ss_bounds(projection: np.ndarray, y: np.ndarray, h: np.ndarray, value: float) -> tuple[float, float]:
+    """Range of the sum of squares y'Py over every y' within h of the printed y (P a projection).
+
+    y'Py at y + d is value + 2 (Py).d + d'Pd, with d'Pd between 0 and sum |P_ij| h_i h_j. An F ratio is then
+    bounded by bounding its two sums of squares apart, which can only widen its range.
+    """
+    linear = 2.0 * np.abs(projection @ y) @ h
+    return max(0.0, value - linear), value + linear + h @ np.abs(projection) @ h
+
+
+def _overlaps(printed: str, low: float, high: float) -> bool:
+    return low - half_unit(printed) <= float(printed) <= high + half_unit(printed)
+
+
+@lru_cache(maxsize=None)
+def _table(table: str) -> dict:
+    example, response = TABLES[table]
+    design = THESIS["examples"][example]["design"]
+    x = np.array(design["u"], dtype=float)
+    y = np.array(design[response], dtype=float)
+    h = np.array([half_unit(value) for value in design[response]])
+    terms = surface.linear_terms(x.shape[1])
+    fitted = surface.fit(x, y, terms)
+    result = surface.anova(x, y, fitted)
+
+    # projections of the four sums of squares
+    n = len(y)
+    matrix = surface.design_matrix(x, terms)
+    hat = matrix @ np.linalg.pinv(matrix)
+    _, group = np.unique(x, axis=0, return_inverse=True)
+    group = group.reshape(-1)
+    same = group[:, None] == group[None, :]
+    pure = np.eye(n) - same / same.sum(axis=1, keepdims=True)
+    projections = {"model": hat - 1.0 / n, "error": np.eye(n) - hat, "pure_error": pure,
+                   "lack_of_fit": np.eye(n) - hat - pure}
+    bounds = {row: ss_bounds(projections[row], y, h, result[row]["ss"]) for row in ROWS}
+    return {"printed": THESIS["examples"][example][response], "x": x, "y": y, "h": h, "terms": terms,
+            "matrix": matrix, "fit": fitted, "anova": result, "ss_bounds": bounds}
+
+
+# FIXTURE
+
+def test_fixture_says_it_is_generated_and_lists_its_corrections():
+    first = FIXTURE.read_text().split("\n", 1)[0]
+    assert "generated by tests/fixtures/thesis/generate.py" in first
+    assert THESIS["document"] == "Statistical Design of MOS VLSI Circuits with Designed Experiments"
+    assert THESIS["corrections"]
+    assert all(c["original"] != c["corrected"] and c["reason"] for c in THESIS["corrections"])
+
+
+def test_fixture_holds_the_three_examples():
+    shapes = {name: np.array(example["design"]["u"]).shape for name, example in THESIS["examples"].items()}
+    assert shapes == {"inverter_chain_4": (9, 4), "alu_4": (9, 4), "alu_5": (11, 5)}
+    assert sorted(TABLES) == ["3.3 (a)", "3.3 (b)", "3.5 (a)", "3.5 (b)", "3.7 (a)", "3.7 (b)"]
+
+
+# FIT AGAINST THE PRINTED TABLES
+
+COEFFICIENTS = [(table, term) for table, (example, response) in TABLES.items()
+                for term in THESIS["examples"][example][response]["coef"]]
+
+
+@pytest.mark.parametrize("table, term", _params("coef", COEFFICIENTS))
+def test_coefficient(table, term):
+    """Printed coefficient within half its last digit of the fit, widened by what the rounding of y can move it:
+    the coefficient is a row A of pinv(X) times y, so by at most sum |A_j| h_j."""
+    case = _table(table)
+    index = case["terms"].index("1" if term == "1" else "x" + term[1:])
+    rounding = np.abs(np.linalg.pinv(case["matrix"])[index]) @ case["h"]
+    printed = case["printed"]["coef"][term]
+    assert abs(case["fit"].coef[index] - float(printed)) <= half_unit(printed) + rounding
+
+
+ANOVA_ROWS = [(table, row) for table in TABLES for row in ROWS]
+
+
+@pytest.mark.parametrize("table, row", _params("df", ANOVA_ROWS))
+def test_degrees_of_freedom(table, row):
+    case = _table(table)
+    assert case["anova"][row]["df"] == case["printed"][row]["df"]
+
+
+@pytest.mark.parametrize("table, row", _params("ss", ANOVA_ROWS))
+def test_sum_of_squares(table, row):
+    case = _table(table)
+    assert _overlaps(case["printed"][row]["ss"], *case["ss_bounds"][row])
+
+
+@pytest.mark.parametrize("table, row", _params("ms", ANOVA_ROWS))
+def test_mean_square(table, row):
+    case = _table(table)
+    df = case["anova"][row]["df"]
+    low, high = case["ss_bounds"][row]
+    assert _overlaps(case["printed"][row]["ms"], low / df, high / df)
+
+
+@pytest.mark.parametrize("table, statistic", _params("f", [(t, f) for t in TABLES for f in RATIOS]))
+def test_f_statistic(table, statistic):
+    case = _table(table)
+    top, bottom = RATIOS[statistic]
+    (top_low, top_high), (bottom_low, bottom_high) = case["ss_bounds"][top], case["ss_bounds"][bottom]
+    top_df, bottom_df = case["anova"][top]["df"], case["anova"][bottom]["df"]
+    low = (top_low / top_df) / (bottom_high / bottom_df)
+    high = (top_high / top_df) / (bottom_low / bottom_df) if bottom_low > 0 else np.inf
+    assert low <= case["anova"][statistic] <= high
+    assert _overlaps(case["printed"][statistic], low, high)
+
+
+@pytest.mark.parametrize("table, critical", _params("critical", [(t, c) for t in TABLES for c in ("f1_cr", "f2_cr")]))
+def test_critical_value(table, critical):
+    """Critical values depend on the degrees of freedom alone, so only their own printed digits count."""
+    case = _table(table)
+    computed = case["anova"][critical.replace("_cr", "_crit")]
+    assert _overlaps(case["printed"][critical], computed, computed)
+
+
+@pytest.mark.parametrize("table", list(TABLES))
+def test_case_follows_the_printed_f_values(table):
+    case = _table(table)
+    printed = {key: float(case["printed"][key]) for key in ("f1", "f1_cr", "f2", "f2_cr")}
+    assert case["anova"]["case"] == surface.adequacy_case(printed["f1"], printed["f1_cr"], printed["f2"],
+                                                          printed["f2_cr"])
+
+
+def test_the_alu_delay_needs_its_fifth_parameter():
+    assert _table("3.5 (b)")["anova"]["case"] == 2
+    assert _table("3.7 (b)")["anova"]["case"] == 1
+
+
+# PRINTED TABLES AGAINST THEMSELVES
+
+@pytest.mark.parametrize("table, row", _params("printed ms", ANOVA_ROWS))
+def test_printed_mean_square_is_ss_over_df(table, row):
+    printed = _table(table)["printed"][row]
+    ss, df = printed["ss"], printed["df"]
+    assert _overlaps(printed["ms"], (float(ss) - half_unit(ss)) / df, (float(ss) + half_unit(ss)) / df)
+
+
+@pytest.mark.parametrize("table, statistic", _params("printed f", [(t, f) for t in TABLES for f in RATIOS]))
+def test_printed_f_is_the_ratio_of_printed_mean_squares(table, statistic):
+    printed = _table(table)["printed"]
+    top, bottom = (printed[row]["ms"] for row in RATIOS[statistic])
+    low = (float(top) - half_unit(top)) / (float(bottom) + half_unit(bottom))
+    high = (float(top) + half_unit(top)) / (float(bottom) - half_unit(bottom))
+    assert _overlaps(printed[statistic], low, high)
+
+
+def test_every_listed_miss_names_a_case():
+    assert set(MISSES) <= USED
