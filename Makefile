@@ -3,12 +3,14 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CI_CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R,AOI22xp33_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R,MAJIxp5_ASAP7_75t_R
 CI_OUT := build/ci
+# Qcrit surfaces of the CI sample at tt (use case 2), each cell with both strikes
+CI_SURFACE_CELLS := INVx1_ASAP7_75t_R
 CORNERS := tt ss ff
 LIB_OUT := build/library
 LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
                printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
 
-.PHONY: all setup ci map signoff pending-check library pytest test clean
+.PHONY: all setup ci ci-qcrit surface surface-report map signoff pending-check library pytest test clean
 
 all: ci signoff
 
@@ -21,12 +23,25 @@ $(INSTALLED): pyproject.toml
 
 setup: $(INSTALLED)
 
-# The fixed CI sample, characterised afresh (no result cache), then its Liberty per corner.
+# The fixed CI sample, characterised afresh (no result cache): Qcrit and its Liberty per corner, then the
+# surfaces at tt, whose states are chosen from the Qcrit results.
 ci: $(INSTALLED)
+	$(MAKE) ci-qcrit
+	$(MAKE) surface
+	$(MAKE) map
+
+ci-qcrit:
 	rm -rf $(CI_OUT)
 	$(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
-	$(MAKE) map
+
+surface:
+	rm -rf $(CI_OUT)/surface
+	$(PYTHON) -m nequa.cli surface --cells $(CI_SURFACE_CELLS) --strikes n,p --out $(CI_OUT) -j $(JOBS) --no-cache
+
+# reports/surface.md and its histogram from the surfaces of the last `make ci`
+surface-report: $(INSTALLED)
+	$(PYTHON) -m nequa.cli surface-report --out $(CI_OUT) --write reports/surface.md --png reports/surface_errors.png
 
 # Map tests/cases/adder8.v onto each corner's Liberty (Yosys + ABC, synth/map_adder.tcl) and link it in
 # OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
@@ -56,7 +71,8 @@ signoff: $(INSTALLED)
 	$(MAKE) pending-check
 
 pending-check:
-	$(PYTHON) -m nequa.pending signoff/nequa.toml --pending signoff/pending --failures $(CI_OUT)/qcrit/failures.txt
+	$(PYTHON) -m nequa.pending signoff/nequa.toml --pending signoff/pending --failures $(CI_OUT)/qcrit/failures.txt \
+	  --surfaces $(CI_OUT)/surface
 
 # The full library: six cells x three flavours x three corners, its sign-off and reports/qcrit.md.
 library: $(INSTALLED)

@@ -177,6 +177,9 @@ def test_centre_replicates_with_other_draws_differ_even_through_the_cache(tmp_pa
     again = experiment.run_point(TARGET, np.zeros(6), draws[0], 3.9, tmp_path / "w2", netlist, cache)
     assert a["failure"] is None and b["failure"] is None
     assert a["qcrit_fc"] != b["qcrit_fc"]
+    # second review, F2: the fitted value is the bracket's midpoint, not its upper end
+    assert a["qcrit_fc"] == pytest.approx((a["lo_fc"] + a["hi_fc"]) / 2, rel=1e-12)
+    assert a["hi_fc"] - a["lo_fc"] <= 0.005 * a["hi_fc"]
     assert again["qcrit_fc"] == a["qcrit_fc"]
     assert a["transients"] > 0
 

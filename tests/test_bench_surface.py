@@ -1,0 +1,574 @@
+"""The surface bench (nequa/confirm/surface.py): its design, surface reading, card and netlist reading, search and
+flip test on fake runs, and on ngspice at tt with signoff-like inputs built here (kit card header, the kit's own
+INVx1 netlist in signoff's form)."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nequa import kit, spice
+from nequa.confirm import surface as bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "INVx1_ASAP7_75t_R"
+PATCH = ROOT / "tests" / "cases" / "bench_tfin_altermod.patch"
+
+# INVx1_R s0 (!A, Y high), n-strike, tau 2 / 20 ps, at tt: Qcrit at x = 0 and one input at a time at +-2/3,
+# simulated by this bench's own search (3.937 fC at 3.24 fF), as central-difference slopes.
+LINEAR = {"1": 3.937, "x1": -0.088, "x2": 0.033, "x3": -0.055, "x4": -0.285, "x5": 0.669, "x6": 1.272}
+
+
+def _surface(folder, coef=LINEAR, state="s0", when="!A", strike="n", name=None, **changes):
+    data = {"cell": CELL, "state": state, "when": when, "strike": strike, "pin": "Y", "tau_rise_ps": 2.0,
+            "tau_fall_ps": 20.0, "terms": list(coef), "coef_fc": list(coef.values())}
+    data.update(changes)
+    path = folder / CELL / (name or f"{state}_{strike}.json")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+# LATIN HYPERCUBE
+
+def test_hypercube_columns_are_permutations_of_the_levels():
+    design = bench.hypercube(30, 20261)
+    levels = (2 * np.arange(1, 31) - 1) / 30 - 1
+    assert design.shape == (30, 6)
+    for column in design.T:
+        assert np.array_equal(np.sort(column), levels)
+
+
+def test_hypercube_same_seed_same_design_other_seed_other():
+    assert np.array_equal(bench.hypercube(30, 20261), bench.hypercube(30, 20261))
+    assert not np.array_equal(bench.hypercube(30, 20261), bench.hypercube(30, 20262))
+
+
+def test_hypercube_permutations_come_from_default_rng():
+    rng = np.random.default_rng(7)
+    levels = np.array([-2 / 3, 0.0, 2 / 3])
+    expected = np.column_stack([rng.permutation(levels) for _ in range(6)])
+    assert np.allclose(bench.hypercube(3, 7), expected)
+
+
+def test_hypercube_one_point_is_the_centre_and_none_fails():
+    assert np.array_equal(bench.hypercube(1, 1), np.zeros((1, 6)))
+    with pytest.raises(ValueError, match="at least one point"):
+        bench.hypercube(0, 1)
+
+
+# SURFACES
+
+def test_polynomial_against_a_hand_value(tmp_path):
+    coef = {"1": 3.0, "x1": 0.1, "x6": 1.2, "x1^2": -0.05, "x2*x5": 0.02}
+    s = bench.read_surface(_surface(tmp_path, coef))
+    x = [0.5, -1.0, 0.0, 0.0, 0.25, -0.5]
+    # 3 + 0.1*0.5 + 1.2*(-0.5) - 0.05*0.25 + 0.02*(-1)*0.25
+    assert s.predict_fc(x) == pytest.approx(2.4325, rel=1e-12)
+
+
+@pytest.mark.parametrize("term", ["x7", "x0", "x2*x1", "x1*x1", "x1^3", "X1", "x1 * x2", "", "2"])
+def test_unknown_term_name(term):
+    with pytest.raises(ValueError, match="unknown term"):
+        bench.term_value(term, np.zeros(6))
+
+
+def test_garbled_json_fails_naming_the_file(tmp_path):
+    path = _surface(tmp_path)
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(bench.BenchError, match=re.escape(str(path))):
+        bench.read_surface(path)
+
+
+def test_missing_coef_fc_fails_naming_the_file(tmp_path):
+    path = _surface(tmp_path)
+    data = json.loads(path.read_text())
+    del data["coef_fc"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: no coef_fc")):
+        bench.read_surface(path)
+
+
+def test_unknown_term_fails_naming_the_file(tmp_path):
+    path = _surface(tmp_path, {"1": 3.9, "x7": 0.1})
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: unknown term 'x7'")):
+        bench.read_surface(path)
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({"coef_fc": [3.9]}, "coef_fc is not a list of 7 numbers"),
+    ({"coef_fc": [3.9, "0.1", 0, 0, 0, 0, 0]}, "not a finite number"),
+    ({"terms": ["1", "1", "x2", "x3", "x4", "x5", "x6"]}, "given twice"),
+    ({"strike": "x"}, "strike must be"),
+    ({"tau_rise_ps": 20.0, "tau_fall_ps": 2.0}, "0 < tau_rise_ps < tau_fall_ps"),
+    ({"pin": 3}, "pin is not a name"),
+])
+def test_incomplete_surface_fails_naming_the_file(tmp_path, changes, says):
+    path = _surface(tmp_path, name="s0_n.json", **changes)
+    with pytest.raises(bench.BenchError, match=re.escape(str(path)) + ".*" + re.escape(says)):
+        bench.read_surface(path)
+
+
+def test_file_name_must_agree_with_its_contents(tmp_path):
+    path = _surface(tmp_path, name="s1_n.json")
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: holds {CELL} s0 n-strike")):
+        bench.read_surface(path)
+
+
+def test_left_out_counts_absent_and_rejected_names(tmp_path):
+    _surface(tmp_path, strike="n")
+    _surface(tmp_path, state="s1", when="A", strike="p", name="s1_p.rejected.json")
+    paths = bench.written_surfaces(tmp_path)
+    assert paths == [tmp_path / CELL / "s0_n.json"]
+    surfaces = [bench.read_surface(p) for p in paths]
+    assert bench.left_out(surfaces, [(CELL, "n")]) == []
+    assert bench.left_out(surfaces, [(CELL, "p")]) == [f"{CELL}:p"]
+    assert bench.left_out(surfaces, [(CELL, "n"), (CELL, "p"), ("NAND2xp5_ASAP7_75t_R", "n")]) == [
+        f"{CELL}:p", "NAND2xp5_ASAP7_75t_R:n"]
+
+
+def test_rejected_surface_is_never_read(tmp_path):
+    path = tmp_path / CELL / "s0_n.rejected.json"
+    path.parent.mkdir(parents=True)
+    path.write_text("{ garbled")
+    assert bench.written_surfaces(tmp_path) == []
+
+
+def test_missing_surfaces_folder_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match=re.escape(f"no surfaces folder {tmp_path / 'absent'}")):
+        bench.written_surfaces(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("text", [f"{CELL}", f"{CELL}:q", f"{CELL}:n:p", f"{CELL} n"])
+def test_garbled_name_fails(text):
+    with pytest.raises(bench.BenchError, match="is not CELL:n or CELL:p"):
+        bench.parse_names(text)
+
+
+def test_names_and_when():
+    assert bench.parse_names(f"{CELL}:n, {CELL}:p,") == [(CELL, "n"), (CELL, "p")]
+    assert bench.parse_when("!A & B") == {"A": False, "B": True}
+    for bad in ("!A & A", "A + B", "", "!"):
+        with pytest.raises(ValueError, match="not one static state"):
+            bench.parse_when(bad)
+
+
+# CARD AND NETLIST
+
+def _signoff_netlist(text: str) -> str:
+    """The kit subcircuit in signoff's form: a title line, lower-case instance keys."""
+    lines = [f"* {CELL}"]
+    for line in text.splitlines():
+        if line.startswith("N"):
+            line = re.sub(r" L=", " l=", line).replace("$X=", "$x=").replace("$Y=", "$y=")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def signoff_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_TT.pm\n"
+                      ".option seed=1 reltol=1e-4\n.temp 25\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(_signoff_netlist(kit.cell_subckt(CELL)))
+    return header, netlist
+
+
+def test_netlist_fixture_is_in_signoff_form(signoff_inputs):
+    _, netlist = signoff_inputs
+    devices = [line for line in netlist.read_text().splitlines() if line.startswith("NM")]
+    assert devices == ["NM0 N_M0_d N_M0_g VSS VSS nmos_rvt l=2e-08 nfin=3 $x=0.071 $y=0.027",
+                       "NM1 N_M1_d N_M1_g VDD VDD pmos_rvt l=2e-08 nfin=3 $x=0.071 $y=0.162"]
+
+
+def test_models_and_devices_of_the_kit_cell(signoff_inputs):
+    header, netlist = signoff_inputs
+    subs = bench.subckts(netlist.read_text())
+    assert subs[CELL][0] == ["VSS", "VDD", "A", "Y"]
+    assert bench.cell_devices(subs, CELL, netlist) == [("NM0", "nmos_rvt", None), ("NM1", "pmos_rvt", None)]
+    models = bench.read_models(bench.header_cards(header), {"nmos_rvt", "pmos_rvt"})
+    assert models["nmos_rvt"].kind == "n" and models["pmos_rvt"].kind == "p"
+    assert models["nmos_rvt"].nominal == {"xl": 1e-9, "eot": 1e-9, "toxp": 2.1e-9, "phig": 4.372, "tfin": 6.5e-9}
+    assert models["pmos_rvt"].nominal["phig"] == 4.8108
+
+
+def test_card_model_kind_by_name_and_missing_parts(tmp_path):
+    card = tmp_path / "card.pm"
+    card.write_text(".model nfet_a bsimcmg_va\n+xl = 1e-9 eot = 1e-9\n* note\n+toxp = 2e-9 phig = 4.3\n"
+                    ".model odd_a bsimcmg_va\n+xl = 1e-9 eot = 1e-9 toxp = 2e-9 phig = 4.3\n"
+                    ".model pfet_b bsimcmg_va type = -1\n+xl = 1e-9 eot = 1e-9 toxp = 2e-9\n")
+    assert bench.read_models([card], {"nfet_a"})["nfet_a"].kind == "n"
+    (tmp_path / "paren.pm").write_text(".model pch_c bsimcmg_va (xl=1e-9 eot=1e-9 toxp=2e-9 phig=4.8)\n")
+    paren = bench.read_models([tmp_path / "paren.pm"], {"pch_c"})["pch_c"]
+    assert paren.kind == "p" and paren.nominal == {"xl": 1e-9, "eot": 1e-9, "toxp": 2e-9, "phig": 4.8}
+    with pytest.raises(bench.BenchError, match=re.escape(f"{card}: model odd_a has no type")):
+        bench.read_models([card], {"odd_a"})
+    with pytest.raises(bench.BenchError, match=re.escape(f"{card}: model pfet_b gives no phig")):
+        bench.read_models([card], {"pfet_b"})
+    with pytest.raises(bench.BenchError, match=re.escape(f"model nmos_rvt is not in {card}")):
+        bench.read_models([card], {"nmos_rvt"})
+
+
+def test_header_without_or_with_a_missing_card_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n")
+    with pytest.raises(bench.BenchError, match=re.escape(f"{header}: includes no model card")):
+        bench.header_cards(header)
+    header.write_text(".include absent.pm\n")
+    with pytest.raises(bench.BenchError, match=re.escape(f"{header}: includes a missing file")):
+        bench.header_cards(header)
+
+
+def test_transistors_in_a_nested_subcircuit_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt INNER a b\nNM0 a b a a nmos_rvt l=2e-08 nfin=3\n.ends INNER\n"
+                       ".subckt TOP VSS VDD A Y\nX1 A Y INNER\nNM1 Y A VSS VSS nmos_rvt l=2e-08 nfin=3\n.ends TOP\n")
+    subs = bench.subckts(netlist.read_text())
+    with pytest.raises(bench.BenchError, match="transistors inside subcircuit INNER"):
+        bench.cell_devices(subs, "TOP", netlist)
+    assert bench.cell_devices(subs, "INNER", netlist) == [("NM0", "nmos_rvt", None)]
+
+
+def _case(tmp_path, signoff_inputs, **surface):
+    header, netlist = signoff_inputs
+    s = bench.read_surface(_surface(tmp_path / "surfaces", **surface))
+    return bench.prepare(s, bench.subckts(netlist.read_text()), bench.header_cards(header), header, netlist, 0.7)
+
+
+def test_when_that_does_not_set_the_inputs_fails_naming_the_file(tmp_path, signoff_inputs):
+    with pytest.raises(bench.BenchError, match=r"s0_n\.json: when \"!B\" does not set exactly the inputs A"):
+        _case(tmp_path, signoff_inputs, when="!B")
+
+
+HAND_X = [0.5, -0.5, 1.0, -1.0, 0.2, 0.4]
+HAND = {"@nmos_rvt[xl]": 2e-9, "@pmos_rvt[xl]": 2e-9, "@nmos_rvt[eot]": 1.05e-9, "@pmos_rvt[eot]": 1.05e-9,
+        "@nmos_rvt[toxp]": 2.205e-9, "@pmos_rvt[toxp]": 2.205e-9, "@nmos_rvt[phig]": 4.322,
+        "@pmos_rvt[phig]": 4.8608, "@n.xdut.nm0[tfin]": 6.175e-9, "@n.xdut.nm1[tfin]": 6.175e-9,
+        "@vvdd[dc]": 0.714, "@cload[capacitance]": 4.248e-15}
+
+
+def test_apply_point_hand_values(tmp_path, signoff_inputs):
+    applied = bench.apply_point(_case(tmp_path, signoff_inputs), HAND_X)
+    assert applied.vdd_v == pytest.approx(0.714) and applied.load_ff == pytest.approx(4.248)
+    assert sorted(applied.expect) == sorted(HAND)
+    for name, value in HAND.items():
+        assert applied.expect[name] == pytest.approx(value, rel=1e-12), name
+    assert "alter @n.xdut.nm0[tfin] = 6.175e-09" in applied.alter
+    assert "altermod pmos_rvt phig = 4.8608" in applied.alter
+    assert not any(line.startswith("altermod") and "tfin" in line for line in applied.alter)
+
+
+@pytest.mark.parametrize("read, fails", [(1.0 + 0.9e-6, False), (1.0 - 0.9e-6, False),
+                                         (1.0 + 1.1e-6, True), (1.0 - 1.1e-6, True)])
+def test_readback_limit(read, fails):
+    expect = {"@nmos_rvt[phig]": 1.0}
+    if fails:
+        with pytest.raises(bench.BenchError, match=r"@nmos_rvt\[phig\] reads"):
+            bench.check_readback({"@nmos_rvt[phig]": read}, expect, "here")
+    else:
+        bench.check_readback({"@nmos_rvt[phig]": read}, expect, "here")
+
+
+def test_readback_missing_fails():
+    with pytest.raises(bench.BenchError, match=r"here: no read-back of @n.xdut.nm0\[tfin\]"):
+        bench.check_readback({}, {"@n.xdut.nm0[tfin]": 6.5e-9}, "here")
+
+
+# JUDGEMENT
+
+@pytest.mark.parametrize("predicted, simulated, expected", [
+    (1.05, 1.0, 1.0), (0.95, 1.0, 1.0),        # 5 % of 1 fC
+    (0.22, 0.2, 1.0), (0.18, 0.2, 1.0),        # 0.02 fC floor (5 % of 0.2 fC is 0.01)
+    (0.42, 0.4, 1.0), (0.41, 0.4, 0.5),        # floor and 5 % meet at 0.4 fC
+])
+def test_ratio(predicted, simulated, expected):
+    assert bench.ratio(predicted, simulated) == pytest.approx(expected)
+
+
+def _result(ratio, error=None):
+    out = {"surface": Path("a.json"), "x": np.zeros(6), "predicted_fc": 1.0, "transients": 5, "ngspice_cpu_s": 0.5}
+    if error:
+        out["error"] = error
+    else:
+        out.update(simulated_fc=1.0, ratio=ratio)
+    return out
+
+
+def test_summarise_takes_the_worst_in_either_order():
+    for ratios in ([0.2, 0.9], [0.9, 0.2]):
+        res = bench.summarise([_result(r) for r in ratios])
+        assert res["worst_unseen_ratio"] == 0.9
+        assert (res["judged"], res["transients"], res["failed"]) == (2, 10, [])
+
+
+def test_summarise_keeps_failures_apart():
+    res = bench.summarise([_result(0.3), _result(None, "no flip")])
+    assert res["judged"] == 1 and res["worst_unseen_ratio"] == 0.3 and len(res["failed"]) == 1
+    assert bench.summarise([])["worst_unseen_ratio"] is None
+
+
+# SEARCH ON A FAKE ORACLE
+
+def _threshold(q_crit):
+    calls = []
+
+    def flips(q):
+        calls.append(q)
+        return q >= q_crit
+    return flips, calls
+
+
+def test_search_near_the_prediction_runs_the_two_ends_then_bisects():
+    flips, calls = _threshold(4.0)
+    q = bench.search_fc(flips, 4.0 * 1.01, 2.0)
+    assert calls[:2] == [pytest.approx(4.04 * 1.03), pytest.approx(4.04 * 0.97)]
+    assert abs(q - 4.0) <= 0.005 * 4.04 and len(calls) == 2 + 4   # 24 % of 4 fC halved to 0.5 %
+
+
+@pytest.mark.parametrize("factor, widenings", [(1.47, 4), (1.49, None)])
+def test_search_widens_the_upper_side_at_most_four_times(factor, widenings):
+    flips, calls = _threshold(factor)
+    q = bench.search_fc(flips, 1.0, 10.0)
+    assert calls[:5] == [pytest.approx(1 + 0.03 * 2 ** k) for k in range(5)]
+    if widenings is None:
+        assert calls[5] == 10.0   # the fallback bracket from the estimate
+    else:
+        assert calls[5] != 10.0
+    assert abs(q - factor) <= 0.005 * 2 * factor
+
+
+@pytest.mark.parametrize("factor, fallback", [(0.53, False), (0.51, True)])
+def test_search_widens_the_lower_side_at_most_four_times(factor, fallback):
+    flips, calls = _threshold(factor)
+    q = bench.search_fc(flips, 1.0, 10.0)
+    assert calls[:6] == [pytest.approx(1.03)] + [pytest.approx(1 - 0.03 * 2 ** k) for k in range(5)]
+    assert (10.0 in calls) == fallback
+    assert abs(q - factor) <= 0.005 * 2 * factor
+
+
+@pytest.mark.parametrize("predicted", [0.0, -1.0])
+def test_search_without_a_positive_prediction_starts_from_the_estimate(predicted):
+    flips, calls = _threshold(3.0)
+    q = bench.search_fc(flips, predicted, 2.0)
+    assert calls[:2] == [2.0, 4.0]
+    assert abs(q - 3.0) <= 0.005 * 4.0
+
+
+@pytest.mark.parametrize("q_crit, fails", [(64.0, False), (64.5, True)])
+def test_search_fallback_doubles_at_most_six_times(q_crit, fails):
+    flips, calls = _threshold(q_crit)
+    if fails:
+        with pytest.raises(bench.BenchError, match="no flip up to 64 fC"):
+            bench.search_fc(flips, -1.0, 1.0)
+        assert calls == [2.0 ** k for k in range(7)]
+    else:
+        assert bench.search_fc(flips, -1.0, 1.0) == pytest.approx(64.0, rel=0.005)
+
+
+def test_search_bisection_stops_at_its_count():
+    flips, _ = _threshold(4.0)
+    with pytest.raises(bench.BenchError, match="did not close in 3 halvings"):
+        bench.search_fc(flips, 4.0, 2.0, max_halvings=3, rel_tol=1e-9)
+    assert bench.search_fc(flips, 4.0, 2.0, max_halvings=30, rel_tol=1e-9) == pytest.approx(4.0, rel=1e-8)
+
+
+# FLIP TEST ON FAKE RUNS
+
+def _fake_runs(monkeypatch, outcomes, extra=""):
+    """spice.run_text answers with OUTCOMES in turn (vmin, vmax, vend) and the right read-backs."""
+    windows = []
+
+    def fake(deck, folder, name, osdi, cache=None):
+        windows.append(float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1)))
+        vmin, vmax, vend = outcomes[len(windows) - 1]
+        lines = [f"{m.group(1)} = {m.group(2)}" for m in
+                 re.finditer(r"^alter(?:mod)? (@\S+|\S+ \S+) = (\S+)$", deck, re.M)]
+        lines = [re.sub(r"^(\w+) (\w+) =", r"@\1[\2] =", line) for line in lines]
+        vdd = re.search(r"^VVDD VDD 0 (\S+)", deck, re.M).group(1)
+        load_ff = float(re.search(r"^CLOAD \S+ 0 (\S+)f", deck, re.M).group(1))
+        lines += [f"@vvdd[dc] = {vdd}", f"@cload[capacitance] = {load_ff * 1e-15}"]
+        return "\n".join(lines + [f"vmin = {vmin}", f"vmax = {vmax}", f"vend = {vend}", extra])
+
+    monkeypatch.setattr(spice, "run_text", fake)
+    return windows
+
+
+@pytest.mark.parametrize("strike, outcome, flipped", [
+    ("n", (0.30, 0.70, 0.10), True), ("n", (0.40, 0.70, 0.69), False),
+    ("p", (0.00, 0.40, 0.60), True), ("p", (0.00, 0.30, 0.01), False),
+])
+def test_flip_decision(monkeypatch, tmp_path, signoff_inputs, strike, outcome, flipped):
+    state, when = ("s0", "!A") if strike == "n" else ("s1", "A")
+    run = bench.PointRun(_case(tmp_path, signoff_inputs, state=state, when=when, strike=strike),
+                         np.zeros(6), tmp_path / "runs", tmp_path / "x.osdi")
+    run.ic = "v(Y)=0.7"
+    _fake_runs(monkeypatch, [outcome])
+    assert run.flips(3.0) is flipped
+
+
+@pytest.mark.parametrize("undecided, decided", [(0, True), (3, True), (4, False)])
+def test_window_doubles_at_most_three_times(monkeypatch, tmp_path, signoff_inputs, undecided, decided):
+    run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", tmp_path / "x.osdi")
+    run.ic = "v(Y)=0.7"
+    windows = _fake_runs(monkeypatch, [(0.5, 0.7, 0.5)] * undecided + [(0.5, 0.7, 0.69)])
+    if decided:
+        assert run.flips(3.0) is False
+        assert windows == [420.0, 820.0, 1620.0, 3220.0][:undecided + 1]
+    else:
+        with pytest.raises(bench.BenchError, match="after 3 window doublings"):
+            run.flips(3.0)
+        assert windows == [420.0, 820.0, 1620.0, 3220.0]
+    assert run.transients == len(windows)
+
+
+def test_no_such_parameter_in_a_strike_run_fails(monkeypatch, tmp_path, signoff_inputs):
+    run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", tmp_path / "x.osdi")
+    run.ic = "v(Y)=0.7"
+    _fake_runs(monkeypatch, [(0.3, 0.7, 0.1)], extra="Error: no such parameter tfin.")
+    with pytest.raises(spice.SpiceError, match="no such parameter tfin"):
+        run.flips(3.0)
+
+
+def test_changed_value_in_a_strike_run_fails(monkeypatch, tmp_path, signoff_inputs):
+    run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", tmp_path / "x.osdi")
+    run.ic = "v(Y)=0.7"
+    _fake_runs(monkeypatch, [(0.3, 0.7, 0.1)], extra="@n.xdut.nm1[tfin] = 6.4e-09")
+    with pytest.raises(bench.BenchError, match=r"@n.xdut.nm1\[tfin\] reads 6.4e-09, set 6.5e-09"):
+        run.flips(3.0)
+
+
+# ON NGSPICE
+
+def test_point_is_applied_and_read_back_in_ngspice(tmp_path, signoff_inputs):
+    run = bench.PointRun(_case(tmp_path, signoff_inputs), HAND_X, tmp_path / "runs", kit.osdi_file())
+    nodes = run.level()
+    for name, value in HAND.items():
+        assert nodes[name] == pytest.approx(value, rel=1e-9), name
+    assert nodes["y"] == pytest.approx(0.714, abs=1e-3)
+    log = (tmp_path / "runs" / "level.log").read_text()
+    assert "Error" not in log and "no such" not in log
+
+
+def test_each_process_input_moves_the_operating_point(tmp_path, signoff_inputs):
+    """Leakage of s0 (the n device off) at x = 0 and at +1 on x1..x4 alone: each applied value reaches the
+    simulation, not only the read-back."""
+    case = _case(tmp_path, signoff_inputs)
+    leak = []
+    for k in range(5):
+        x = np.zeros(6)
+        if k:
+            x[k - 1] = 1.0
+        leak.append(bench.PointRun(case, x, tmp_path / f"runs{k}", kit.osdi_file()).level()["vvdd#branch"])
+    for k in range(1, 5):
+        assert abs(leak[k] / leak[0] - 1) > 0.01, (k, leak)
+
+
+def test_n_strike_on_a_low_node_fails(tmp_path, signoff_inputs):
+    run = bench.PointRun(_case(tmp_path, signoff_inputs, state="s1", when="A", strike="n"), np.zeros(6),
+                         tmp_path / "runs", kit.osdi_file())
+    with pytest.raises(bench.BenchError, match="where a n-strike cannot upset it"):
+        run.level()
+
+
+def _env(monkeypatch, signoff_inputs, folder):
+    header, netlist = signoff_inputs
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
+    for key, value in values.items():
+        monkeypatch.setenv(key, value)
+    return values
+
+
+def _figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def _main(surfaces, points=3, jobs=3):
+    return bench.main(["--surfaces", str(surfaces), "--names", f"{CELL}:n,{CELL}:p", "--seed", "20261",
+                       "--points", str(points), "-j", str(jobs)])
+
+
+def test_bench_on_a_linear_inverter_surface(tmp_path, signoff_inputs, monkeypatch, capsys):
+    _surface(tmp_path / "surfaces")
+    folder = tmp_path / "signoff"
+    _env(monkeypatch, signoff_inputs, folder)
+    assert _main(tmp_path / "surfaces") == 0
+    figures = _figures(capsys.readouterr().out)
+    assert sorted(figures) == ["judged", "left_out", "worst_unseen_ratio"]
+    assert figures["judged"] == 3 and figures["left_out"] == 1
+    assert 0 < figures["worst_unseen_ratio"] <= 1.0
+    detail = (folder / "surface_bench.txt").read_text().splitlines()
+    assert detail[0].startswith("# generated by python3 -m nequa.confirm.surface")
+    points = [line for line in detail if line.startswith(f"{CELL}/s0_n.json x = ")]
+    assert len(points) == 3 and all("simulated_fc" in line and "ratio" in line for line in points)
+    transients = int((folder / "transients.txt").read_text())
+    assert transients == sum(int(re.search(r"transients (\d+)", line).group(1)) for line in points)
+
+
+def test_bench_on_doubled_coefficients(tmp_path, signoff_inputs, monkeypatch, capsys):
+    _surface(tmp_path / "surfaces", {k: 2 * v for k, v in LINEAR.items()})
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    assert _main(tmp_path / "surfaces") == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["judged"] == 3 and figures["worst_unseen_ratio"] > 1.0
+
+
+def test_bench_on_an_empty_folder_judges_nothing_and_fails(tmp_path, signoff_inputs, monkeypatch, capsys):
+    (tmp_path / "surfaces").mkdir()
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    assert _main(tmp_path / "surfaces") != 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures == {"left_out": 2, "judged": 0}
+
+
+def test_bench_with_a_garbled_surface_fails_naming_it(tmp_path, signoff_inputs, monkeypatch, capsys):
+    path = _surface(tmp_path / "surfaces")
+    path.write_text("{")
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    assert _main(tmp_path / "surfaces") == 1
+    assert str(path) in capsys.readouterr().err
+
+
+def test_bench_outside_signoff_or_at_another_corner(tmp_path, signoff_inputs, monkeypatch, capsys):
+    (tmp_path / "surfaces").mkdir()
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert _main(tmp_path / "surfaces") == 2
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert _main(tmp_path / "surfaces") == 1
+    assert "fitted at tt" in capsys.readouterr().err
+
+
+def _copy_run(copy, signoff_inputs, surfaces, folder):
+    header, netlist = signoff_inputs
+    folder.mkdir(parents=True)
+    env = dict(os.environ, PYTHONPATH=str(copy), SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25",
+               SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "nequa.confirm.surface", "--surfaces", str(surfaces), "--names",
+                           f"{CELL}:n", "--seed", "20261", "--points", "1", "-j", "1"], cwd=copy, env=env,
+                          capture_output=True, text=True)
+
+
+def test_tfin_by_altermod_fails_the_bench(tmp_path, signoff_inputs):
+    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "nequa", copy / "nequa", ignore=shutil.ignore_patterns("__pycache__"))
+    _surface(tmp_path / "surfaces")
+    clean = _copy_run(copy, signoff_inputs, tmp_path / "surfaces", tmp_path / "clean")
+    assert clean.returncode == 0, clean.stderr
+    assert "judged = 1" in clean.stdout
+    applied = subprocess.run(["git", "apply", str(PATCH)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert "altermod {device.model} tfin" in (copy / "nequa" / "confirm" / "surface.py").read_text()
+    planted = _copy_run(copy, signoff_inputs, tmp_path / "surfaces", tmp_path / "planted")
+    assert planted.returncode != 0
+    assert "no such parameter tfin" in planted.stderr
+    assert "judged" not in planted.stdout

@@ -7,7 +7,8 @@ a shipped table: only the kit Liberty's header (units, thresholds, nominal condi
 
 This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22xp33, XOR2xp5, MAJIxp5 and
 BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
-and maps an 8-bit ripple adder onto its Liberty with Yosys. What is specified and not built yet stands
+and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds the first Qcrit surfaces of use case
+2 (how Qcrit moves with process, supply and load), those of INVx1_ASAP7_75t_R at tt for both strikes. What is specified and not built yet stands
 in `signoff/pending`, each row with its reason.
 
 ## Set-up and main job
@@ -16,7 +17,7 @@ in `signoff/pending`, each row with its reason.
 
 installs the package and pytest when they are missing (a stamp file, `build/.installed`), characterises the CI
 sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
-into `build/ci/` (`nequa qcrit`, then `nequa liberty`), maps `tests/cases/adder8.v` onto each corner's Liberty
+into `build/ci/` (`nequa qcrit`, then `nequa liberty`), fits the INVx1 surfaces at tt (`nequa surface`), maps `tests/cases/adder8.v` onto each corner's Liberty
 (`synth/map_adder.tcl`: every cell a library cell, and a SAT proof that the mapped netlist equals the RTL),
 links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff run signoff/nequa.toml`, whose faults check
 plants the patches and scripts of `tests/faults/` in a copy and must see each one caught.
@@ -45,6 +46,10 @@ then the pending-list check (`python3 -m nequa.pending`). `.ci/run` installs mak
                 --tau-rise 2 --tau-fall 20 --loads 0.72,2.88,11.52 -j 8 --out build/ci
     nequa liberty --out build/ci
     nequa report --out build/library --write reports/qcrit.md --png reports/qcrit_load_tt.png
+
+    nequa surface --cells INVx1_ASAP7_75t_R --strikes n,p --out build/ci -j 8
+    nequa predict build/ci/surface/INVx1_ASAP7_75t_R/s0_n.json --physical dl_nm=1,vdd_v=0.66,load_ff=2.0
+    nequa surface-report --out build/ci --write reports/surface.md --png reports/surface_errors.png
 
 `nequa qcrit --help` documents every option. A state whose search fails is recorded in
 `build/ci/qcrit/failures.txt`; its cell is written at that corner without Qcrit groups and must stand in
@@ -89,3 +94,39 @@ at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (fli
 ceiling is the larger of τr/2 and τf/50 (1 ps at the default pulse): in the step-ceiling study
 (`reports/step_ceiling.md`) it kept the Qcrit of every studied state within 0.2 % of its value at a 0.1 ps
 ceiling. The qcrit bench strikes with the finer ceiling τr/5.
+
+## Qcrit surfaces
+
+A surface is a quadratic in six inputs normalised to [−1, +1] (28 terms), fitted at tt for the state of least
+Qcrit of one strike at 2.88 fF (from the use-case-1 results in the same folder), by the method of *Statistical
+Design of MOS VLSI Circuits with Designed Experiments* (Chapter 3, Appendices A.5 and B). The process inputs
+go into a copy of the kit card per run (every n and p model of the cell's flavour).
+
+| x | input | range | applied |
+|---|---|---|---|
+| x1 | gate length | ΔL ±2 nm | card `xl` |
+| x2 | fin thickness | ±10 % | card `tfin` |
+| x3 | oxide thickness | ±5 % | card `eot` and `toxp` |
+| x4 | gate work function | ±50 mV | card `phig`, n +Δ and p −Δ, so both \|Vt\| rise with x4 |
+| x5 | supply | ±10 % of the corner's VDD | supply source |
+| x6 | output load | 0.72 to 5.76 fF | load capacitor |
+
+The design is a 100-run Latin hypercube (levels (2i − 1)/N − 1, seed 20261) and 5 centre runs. In all 105 runs
+the card's `hfin`, `nbody`, `u0` and `rdsw` are drawn with 1 % spread (seed 20263), so that the centre runs
+estimate pure error for the lack-of-fit test. Each run is a Qcrit search to 0.5 % whose value is the bracket's
+midpoint. The first centre run uses the use-case-1 bracket; the next 30 runs open a ±3 % bracket at the centre
+value scaled by (Cload + 1 fF)·VDD, the rest at the quadratic of those 31 runs. A bracket widens at most four
+times (to ±48 %, never below zero), then falls back on the use-case-1 bracket.
+
+The record holds R², R²_PRESS (leave-one-out), the ANOVA with F1 against the noncentral F (λ = 4M) and F2
+against the central F, and the case of Appendix B.1. Then 30 fresh points from a second hypercube (seed 20262,
+non-critical parameters nominal) decide: the surface is written as `OUT/surface/CELL/STATE_STRIKE.json` only
+when every fresh point is within max(5 % of simulated, 0.02 fC). Otherwise it is written as
+`STATE_STRIKE.rejected.json`, which nothing reads, and is listed in `OUT/surface/left_out.txt`. A rejected
+surface must stand in `signoff/pending` by name with its worst error under `nequa:spec:surface_left_out`, and
+`python3 -m nequa.pending ... --surfaces build/ci/surface` checks that it does.
+
+The `surface` bench of `signoff/nequa.toml` (`nequa/confirm/surface.py`) judges every written surface on 30
+points of its own. It applies x1, x3 and x4 with `altermod` on signoff's own models and x2 with `alter` on
+every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
+
