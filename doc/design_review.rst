@@ -6,7 +6,7 @@ This table holds the findings of the design reviews of the plan and of readings 
 finding has its failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. R1 to R8 come from the design review of the plan, first round. Cases 1 and 2 come from the second review
 of the plan. F1 to F4 and A1 come from the design review of the plan, second round. B1 comes from a reading
-of the built code. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
+of the built code, and case 3 from a sign-off run. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
 
@@ -55,6 +55,19 @@ Runs cited
      - 268 passed. SIGNOFF OPEN nequa with lock, rebuilt, liberty, logic, arcs and faults (8 of 8) passed,
        qcrit_confirm, qcrit_complete and qcrit_left_out passed at the three corners, and only the unbuilt
        surface, mc and paths rows open. 9172 transients and 30.9 ngspice CPU-minutes.
+   * - G
+     - ``signoff run signoff/nequa.toml --only faults -v`` on the tree committed as ``9105423``, after
+       ``make surface``
+     - ``9105423``
+     - Faults 9 of 9 caught. work_function_left_out was caught by spec:surface_unseen at 1.754 of the
+       bound, and strike_swap_physics by spec:qcrit_complete with 34 states at tt.
+   * - H
+     - ``signoff run signoff/nequa.toml`` on the same tree while strike_swap_physics was still built by
+       ``make ci``
+     - ``5107b29`` and the bench
+     - SIGNOFF FAIL on the faults check: "the fault's build failed, which is no catch" for
+       strike_swap_physics (``make surface``, Error 2). surface_unseen passed at 0.343 of the bound and
+       surface_left_out at 0.
 
 Findings
 ========
@@ -86,11 +99,11 @@ Findings
      - Surface and MC rows would be judged at ss and ff against tt surfaces. A model card included after
        signoff's header is silently ignored, so a bench rewriting the card would apply no shift.
      - High. A bench that shifts nothing would pass a wrong surface unseen.
-     - Partly fixed. The locked limits judge the surface and MC rows at tt only, with their reason. The
-       benches that shift the header's models wait for the surfaces of use case 2 and the distributions of
-       use case 3.
-     - Run A, where the lock item passed and surface_unseen and mc_fraction stood open with their tt
-       reasons. No test of the benches yet.
+     - Fixed for surfaces. The locked limits judge the surface and MC rows at tt only, with their reason.
+       The surface bench applies x1, x3 and x4 with ``altermod`` on the header's own models and x2 with
+       ``alter`` on each device, and reads every value back. The MC bench waits for use case 3.
+     - ``tests/test_bench_surface.py::test_point_is_applied_and_read_back_in_ngspice``,
+       ``::test_each_process_input_moves_the_operating_point``, and runs G and H.
    * - R3
      - A fixed 400 ps strike window turns correct sub-critical runs into errors (AOI22xp33_R at ss,
        11.52 fF, A1 = B1 = 1).
@@ -106,8 +119,11 @@ Findings
    * - R4
      - With noise only in the 5 centre runs, pure error is arbitrary and F2 follows the assumed 1 % alone.
      - Medium. The lack-of-fit test of a surface would mean nothing.
-     - Not built yet. The non-critical draws in all 105 runs wait for the surfaces of use case 2.
-     - None yet.
+     - Fixed. ``hfin``, ``nbody``, ``u0`` and ``rdsw`` are drawn with 1 % spread in all 105 design runs
+       (``params.noncritical_draws()``, ``experiment.Plan``), and the fresh points take them at nominal.
+     - ``tests/test_params.py::test_noncritical_draws_scale_only_their_parameter``,
+       ``tests/test_experiment.py::test_surface_load_slope_against_two_direct_searches`` (its centre
+       replicates differ). ``reports/surface.md`` gives F2 of 0.84 and 3.22 against 5.68.
    * - R5
      - A CI budget in wall minutes on 8 cores cannot hold on 2 cores.
      - Low. It costs time, not a Qcrit value.
@@ -162,38 +178,48 @@ Findings
      - The benches could not apply fin thickness, since ``altermod`` rejects ``tfin``, and the x4 check
        still passed (INVx1_R Qcrit moved −0.09 % against +0.56 % and −0.84 % by the card rewrite).
      - High. The process spread of Qcrit would be understated unseen.
-     - Not built yet. Applying x2 by ``alter`` on every device and reading back every changed value wait
-       for the surfaces of use case 2 and the distributions of use case 3.
-     - None yet.
+     - Fixed for surfaces. The surface bench applies x2 by ``alter @n.xdut.DEVICE[tfin]`` on every device
+       of the cell, reads every changed value back (``print @MODEL[...]``, ``print @DEVICE[tfin]``) and
+       fails on a difference or any ``Error:`` line. The x4 check is dropped. The MC bench waits for use
+       case 3.
+     - ``tests/test_bench_surface.py::test_tfin_by_altermod_fails_the_bench`` (applies
+       ``tests/cases/bench_tfin_altermod.patch`` to a copy), ``::test_readback_limit``,
+       ``::test_no_such_parameter_in_a_strike_run_fails``, ``::test_changed_value_in_a_strike_run_fails``.
    * - F2
      - A correct build misses the 5-point fraction bound in 6.5 % of seeds (INVx1_R, n-strike), and the
        0.2 σ gate passes every one of them.
      - Medium. Correct distributions would be refused at random, and the gate would not tell a biased
        surface from a good one.
-     - Not built yet. Fit values at bracket midpoints and a distribution written only when NEQUA's own
-       simulated gap is within 5 points wait for the surfaces of use case 2 and the distributions of use
-       case 3.
-     - None yet.
+     - Partly fixed. Every fitted value and fresh-point value is the midpoint of its final bracket
+       (``experiment.run_point()``), and the surface bench takes midpoints too. The distribution written only
+       when NEQUA's own simulated gap is within 5 points waits for use case 3.
+     - ``tests/test_experiment.py::test_centre_replicates_with_other_draws_differ_even_through_the_cache``
+       (value equals (lo + hi)/2).
    * - F3
      - Two centre replicates with different non-critical draws render the same deck, since the card is
        included, so the cache served one replicate's result to the other.
      - High. A stale result served for a changed card, netlist or simulator would give a wrong Qcrit unseen.
-     - Partly fixed. For use case 1's decks, ``cache_key()`` in ``nequa/spice.py`` covers the deck, the
-       contents of every included file, the ``.spiceinit`` text, the OSDI bytes and the ngspice version. The
-       two-replicate case waits for the surfaces of use case 2.
+     - Fixed. ``cache_key()`` in ``nequa/spice.py`` covers the deck, the contents of every included file
+       (the run's rewritten card among them), the ``.spiceinit`` text, the OSDI bytes and the ngspice
+       version.
      - ``tests/test_spice.py::test_cache_key_follows_included_files``,
        ``::test_cache_key_of_decks_differing_only_in_an_included_card``,
        ``::test_cache_key_follows_spiceinit_osdi_and_version``, ``::test_cache_key_of_a_missing_include_raises``,
        ``::test_cache_key_of_a_missing_osdi_raises``, ``::test_cached_run_follows_the_included_file``,
-       ``::test_ngspice_version_is_the_banner``, ``::test_ngspice_version_failure_raises``. No test of two
-       replicates yet.
+       ``::test_ngspice_version_is_the_banner``, ``::test_ngspice_version_failure_raises``, and
+       ``tests/test_experiment.py::test_centre_replicates_with_other_draws_differ_even_through_the_cache``
+       (two replicates through one cache).
    * - F4
      - A bracket opened at a predicted Qcrit had no count limit, and widening it drives the lower end below
        zero, where the charge becomes the other strike.
      - Medium. A search could run without end or give a surface a point of the wrong strike.
-     - Not built yet. The bounded widening (at most 4 doublings, lower end at or above zero) waits for the
-       surfaces of use case 2. The search of use case 1 starts at zero and stops after six doublings.
-     - None yet for the prediction bracket. The cap of use case 1 is covered by
+     - Fixed. ``qcrit.search_predicted()`` widens the half-width at most 4 times (to ±48 %, lower end never
+       below zero), then falls back on the use-case-1 bracket with its six doublings. The surface bench has
+       its own copy of the rule.
+     - ``tests/test_search_predicted.py::test_fourth_widening_is_the_last``,
+       ``::test_lower_end_never_below_zero``, ``::test_no_positive_prediction_takes_the_estimate``,
+       ``tests/test_bench_surface.py::test_search_widens_the_upper_side_at_most_four_times``,
+       ``::test_search_widens_the_lower_side_at_most_four_times``, and
        ``tests/test_search.py::test_no_flip_by_the_sixth_doubling_fails``.
    * - A1
      - A left-out cell was invisible to sign-off. With ``qcrit:INVx1_ASAP7_75t_R/ss`` listed and INVx1
@@ -217,3 +243,11 @@ Findings
        ngspice), ``::test_judge_value_5_percent_high`` (INVx1 at tt on ngspice), and ``[[fault]]``
        raised_qcrit, which raises one written Qcrit by 5 % and must fail spec:qcrit_confirm (caught in run
        F, 3 states at tt).
+   * - Case 3
+     - Once the surfaces joined ``make ci``, the fault strike_swap_physics, built by ``make ci``, left no
+       strike state for ``nequa surface`` to fit, so the build stopped and signoff counted the fault as not
+       caught (run H).
+     - Low. Sign-off failed loudly. No wrong Qcrit could pass.
+     - Fixed. The fault is built by ``make ci-qcrit`` (Qcrit and Liberty only), which is what the patch
+       touches. ``make ci`` runs ``ci-qcrit``, ``surface`` and ``map``.
+     - Run G, strike_swap_physics caught by spec:qcrit_complete.

@@ -252,6 +252,18 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
     if per_qcrit is not None:
         lines += ["", f"A use-case-1 Qcrit of the same build took {per_qcrit} transients on average (search and "
                       "0.98/1.02 confirmation)."]
+    lines += ["", "## Opening brackets", "",
+              "Each search opens a ±3 % bracket at a predicted Qcrit. The error of the prediction is |predicted − "
+              "found| over found; a search whose bracket did not hold after four widenings fell back on the "
+              "use-case-1 bracket.", "",
+              "| cell | state | strike | predictor | searches | median error | within 3 % | fell back |",
+              "|---|---|---|---|---|---|---|---|"]
+    for rec in written + rejected:
+        for label, group in opening_groups(rec):
+            errors = [abs(r["predicted_start_fc"] / r["qcrit_fc"] - 1) for r in group]
+            back = sum(1 for r in group if r.get("bracket") == "estimate")
+            lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {label} | {len(group)} | "
+                         f"{100 * float(np.median(errors)):.1f} % | {sum(e <= 0.03 for e in errors)} | {back} |")
     lines += ["", "## Left out", ""]
     lines += [f"- {e['surface']}: {e['reason']}" for e in run["left_out"]] or ["None."]
     if png is not None:
@@ -260,6 +272,15 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
     return target
+
+
+def opening_groups(rec: dict) -> list[tuple[str, list[dict]]]:
+    """Searches by the predictor that opened them: the scaled centre value, then the early quadratic."""
+    opened = [r for r in rec["runs"] + rec["fresh"] if r.get("predicted_start_fc") is not None]
+    scaled = [r for r in rec["runs"][:30] if r.get("predicted_start_fc") is not None]
+    later = [r for r in opened if not any(r is s for s in scaled)]
+    return [("centre value scaled by (Cload + 1 fF)·VDD", scaled),
+            (rec.get("search", {}).get("predictor_after_stage_2", "quadratic of the early runs"), later)]
 
 
 def write_surface_png(records: list[dict], target: Path) -> Path:

@@ -198,3 +198,31 @@ def test_surface_load_slope_against_two_direct_searches(tmp_path, netlist):
     assert beta6 == pytest.approx((ends[1]["qcrit_fc"] - ends[0]["qcrit_fc"]) / 2, rel=0.10)
     centre = [r["qcrit_fc"] for r in record["runs"][doe.DESIGN_RUNS:]]
     assert len(set(centre)) > 1
+
+
+def test_surface_report_from_a_build(fake, tmp_path):
+    from nequa import report
+    fake()
+    target = report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test", tmp_path / "errors.png")
+    text = target.read_text()
+    record = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
+    assert f"| {CELL} | s0 (!A) | n | {record['r2']:.5f} | {record['r2_press']:.5f} |" in text
+    assert f"| {record['worst_unseen']['ratio']:.3f} | yes |" in text
+    assert f"| {CELL} | s0 | n | 945 | 7.00 |" in text
+    assert (tmp_path / "errors.png").stat().st_size > 0
+
+
+def test_surface_report_with_missing_or_garbled_input_fails(fake, tmp_path):
+    from nequa import report
+    with pytest.raises(report.ReportError, match="run.json"):
+        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    fake()
+    path = tmp_path / "surface" / CELL / "s0_n.json"
+    record = json.loads(path.read_text())
+    record.pop("anova")
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match="s0_n.json has no anova"):
+        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    path.write_text("[")
+    with pytest.raises(report.ReportError, match="garbled"):
+        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
