@@ -70,9 +70,11 @@ signoff: $(INSTALLED)
 	signoff run signoff/nequa.toml
 	$(MAKE) pending-check
 
+# The CI sample's rows against its build; the library's spec rows against its configuration.
 pending-check:
 	$(PYTHON) -m nequa.pending signoff/nequa.toml --pending signoff/pending --failures $(CI_OUT)/qcrit/failures.txt \
 	  --surfaces $(CI_OUT)/surface
+	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --rows-only
 
 # The full library: six cells x three flavours x three corners, its sign-off and reports/qcrit.md.
 library: $(INSTALLED)

@@ -6,7 +6,7 @@ This table holds the findings of the design reviews of the plan and of readings 
 finding has its failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. R1 to R8 come from the design review of the plan, first round. Cases 1 and 2 come from the second review
 of the plan. F1 to F4 and A1 come from the design review of the plan, second round. B1 comes from a reading
-of the built code, and case 3 from a sign-off run. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
+of the built code, and cases 3 and 4 from runs. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
 
@@ -68,6 +68,13 @@ Runs cited
      - SIGNOFF FAIL on the faults check: "the fault's build failed, which is no catch" for
        strike_swap_physics (``make surface``, Error 2). surface_unseen passed at 0.343 of the bound and
        surface_left_out at 0.
+   * - I
+     - ``env HOME=<empty folder> CI=true bash .ci/run`` on a clean clone
+     - ``674307f``
+     - 610 passed and 9 listed misses. SIGNOFF OPEN nequa with faults 9 of 9, surface_unseen at 0.343 of
+       the bound and surface_left_out at 0, then the pending check failed on the row
+       ``library:spec:surface_unseen``. 13643 transients, 1811 operating points and 36.1 ngspice
+       CPU-minutes.
 
 Findings
 ========
@@ -251,3 +258,15 @@ Findings
      - Fixed. The fault is built by ``make ci-qcrit`` (Qcrit and Liberty only), which is what the patch
        touches. ``make ci`` runs ``ci-qcrit``, ``surface`` and ``map``.
      - Run G, strike_swap_physics caught by spec:qcrit_complete.
+   * - Case 4
+     - The pending check judged every configuration's spec rows against the benches of the one it was given,
+       so the row ``library:spec:surface_unseen`` failed CI although ``signoff/library.toml`` has no surface
+       bench yet (run I).
+     - Low. CI failed loudly, and no row was let stand wrongly.
+     - Fixed. ``built_accuracy_rows()`` takes only the rows whose name or pattern matches the
+       configuration, and ``make pending-check`` also checks the library's rows against
+       ``signoff/library.toml`` (``--rows-only``), so a built bench's row of either configuration still
+       fails CI.
+     - ``tests/test_pending.py::test_spec_row_of_another_configuration_is_its_own``,
+       ``::test_built_spec_row_under_a_pattern_of_the_name_fails``,
+       ``::test_rows_only_checks_the_spec_rows_without_a_build``, and the final CI run.

@@ -2,8 +2,8 @@
 
 Fails (exit 1) when
 - a row is garbled (no key, or no reason), or a `qcrit:` row is not `qcrit:CELL/CORNER  reason`;
-- a `spec:ROW` row stands whose bench is configured, other than `spec:qcrit_left_out`, which lists the cells
-  the build left out;
+- a `spec:ROW` row of this configuration stands whose bench it configures, other than the left-out rows
+  `spec:qcrit_left_out` and `spec:surface_left_out`, which list what the build left out;
 - a state failure of the build (failures.txt, `CELL/CORNER ...`) has no `qcrit:CELL/CORNER` row, or such a row
   of a cell of this configuration's [library] cells stands with no failure behind it;
 - a `qcrit:CELL/CORNER` row of this configuration's cells is not named, with its state and what was seen, by
@@ -15,6 +15,7 @@ Fails (exit 1) when
 from __future__ import annotations
 
 import argparse
+import fnmatch
 import re
 import sys
 import tomllib
@@ -62,12 +63,14 @@ LEFT_OUT_ROWS = ("qcrit_left_out", "surface_left_out")
 
 
 def built_accuracy_rows(conf: dict, rows: list[tuple[str, str]]) -> list[str]:
+    """Spec rows of this configuration (NAME or a pattern that matches it) whose bench it configures."""
     benches = {b["name"] for b in conf.get("bench", [])}
     spec_bench = {s["name"]: s["figure"].split(".")[0] for s in conf.get("spec", [])}
     bad = []
     for key, reason in rows:
         parts = key.split(":")
-        if len(parts) > 2 and parts[1] == "spec" and parts[2] not in LEFT_OUT_ROWS:
+        if len(parts) > 2 and parts[1] == "spec" and parts[2] not in LEFT_OUT_ROWS \
+                and fnmatch.fnmatchcase(conf["name"], parts[0]):
             row = parts[2]
             if row in spec_bench and spec_bench[row] in benches:
                 bad.append(f"{key}: bench '{spec_bench[row]}' is configured; its row cannot stand pending")
@@ -160,19 +163,25 @@ def main(argv=None) -> int:
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("config", help="signoff configuration, e.g. signoff/nequa.toml")
     p.add_argument("--pending", default="signoff/pending")
-    p.add_argument("--failures", required=True, help="the build's failures.txt")
+    p.add_argument("--failures", help="the build's failures.txt (required unless --rows-only)")
     p.add_argument("--surfaces", help="the build's surface folder, holding left_out.txt")
+    p.add_argument("--rows-only", action="store_true",
+                   help="only the spec rows of the configuration against its benches, for a configuration whose "
+                        "build is not at hand")
     a = p.parse_args(argv)
+    if not a.rows_only and not a.failures:
+        p.error("--failures is required unless --rows-only")
     try:
         rows = read_rows(Path(a.pending))
         conf = load_config(Path(a.config))
         cells = conf.get("library", {}).get("cells")
         listed = qcrit_rows(rows, Path(a.pending))
-        failed = read_failures(Path(a.failures))
-        ours = {cf: r for cf, r in listed.items() if cells is None or cf.split("/")[0] in cells}
-        bad = (built_accuracy_rows(conf, rows) + failure_rows(failed, listed, cells)
-               + left_out_named(conf, rows, ours, failed))
-        if a.surfaces:
+        bad = built_accuracy_rows(conf, rows)
+        if not a.rows_only:
+            failed = read_failures(Path(a.failures))
+            ours = {cf: r for cf, r in listed.items() if cells is None or cf.split("/")[0] in cells}
+            bad += failure_rows(failed, listed, cells) + left_out_named(conf, rows, ours, failed)
+        if a.surfaces and not a.rows_only:
             bad += surfaces_named(conf, rows, read_surface_left_out(Path(a.surfaces) / "left_out.txt"))
     except PendingError as err:
         print(f"pending check: {err}", file=sys.stderr)

@@ -80,12 +80,21 @@ def search(flips, hi_fc: float, rel_tol: float = REL_TOL, max_doublings: int = M
                 hi = lo_guess_fc
             else:
                 lo = lo_guess_fc
-        halvings = 0
+    except (spice.SpiceError, Unrecovered) as err:
+        raise SearchFailure(f"at {hi:.4g} fC bracket: {err}") from err
+    lo, hi, halvings = bisect(flips, lo, hi, rel_tol, max_halvings)
+    return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs + halvings, doublings=doublings, halvings=halvings)
+
+
+def bisect(flips, lo: float, hi: float, rel_tol: float = REL_TOL,
+           max_halvings: int = MAX_HALVINGS) -> tuple[float, float, int]:
+    """Halve (lo, hi] until hi - lo <= rel_tol * hi; returns lo, hi and the halvings (one run each)."""
+    halvings = 0
+    try:
         while hi - lo > rel_tol * hi:
             if halvings == max_halvings:
                 raise SearchFailure(f"bisection did not close in {max_halvings} halvings: ({lo:.6g}, {hi:.6g}] fC")
             mid = 0.5 * (lo + hi)
-            runs += 1
             if flips(mid):
                 hi = mid
             else:
@@ -93,7 +102,7 @@ def search(flips, hi_fc: float, rel_tol: float = REL_TOL, max_doublings: int = M
             halvings += 1
     except (spice.SpiceError, Unrecovered) as err:
         raise SearchFailure(f"at {hi:.4g} fC bracket: {err}") from err
-    return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs, doublings=doublings, halvings=halvings)
+    return lo, hi, halvings
 
 
 PREDICTED_SPAN = 0.03     # bracket opened at a prediction: +-3 %
@@ -136,21 +145,8 @@ def search_predicted(flips, predicted_fc: float, estimate_fc: float, rel_tol: fl
         found = search(flips, estimate_fc, rel_tol, max_halvings=max_halvings)
         found.flips_run += runs
         return found, "estimate"
-    halvings = 0
-    try:
-        while hi - lo > rel_tol * hi:
-            if halvings == max_halvings:
-                raise SearchFailure(f"bisection did not close in {max_halvings} halvings: ({lo:.6g}, {hi:.6g}] fC")
-            mid = 0.5 * (lo + hi)
-            runs += 1
-            if flips(mid):
-                hi = mid
-            else:
-                lo = mid
-            halvings += 1
-    except (spice.SpiceError, Unrecovered) as err:
-        raise SearchFailure(f"at {hi:.4g} fC bracket: {err}") from err
-    return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs, doublings=0, halvings=halvings), "predicted"
+    lo, hi, halvings = bisect(flips, lo, hi, rel_tol, max_halvings)
+    return Search(qcrit_fc=hi, lo_fc=lo, flips_run=runs + halvings, doublings=0, halvings=halvings), "predicted"
 
 
 def confirm(flips, qcrit_fc: float) -> str | None:

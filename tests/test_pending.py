@@ -55,13 +55,37 @@ def test_unbuilt_spec_row_passes(check):
 
 
 def test_built_spec_row_fails(check):
-    rc, err = check(["nequa:spec:qcrit_confirm  not built yet"])
+    rc, err = check(["test:spec:qcrit_confirm  not built yet"])
     assert rc == 1
-    assert "nequa:spec:qcrit_confirm" in err
+    assert "test:spec:qcrit_confirm" in err
+
+
+@pytest.mark.parametrize("key", ["*:spec:qcrit_confirm", "t*:spec:qcrit_confirm"])
+def test_built_spec_row_under_a_pattern_of_the_name_fails(check, key):
+    rc, err = check([f"{key}  not built yet"])
+    assert rc == 1 and key in err
+
+
+def test_spec_row_of_another_configuration_is_its_own(check):
+    # judged by the other configuration's own check, where that bench may not be configured yet
+    assert check(["library:spec:qcrit_confirm  not built yet: the library has no qcrit bench yet"]) == (0, "")
+
+
+def test_rows_only_checks_the_spec_rows_without_a_build(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "conf.toml").write_text(BENCH)
+    (tmp_path / "pending").write_text("test:spec:paths  not built yet\n")
+    assert pending.main(["conf.toml", "--pending", "pending", "--rows-only"]) == 0
+    (tmp_path / "pending").write_text("test:spec:qcrit_confirm  not built yet\n")
+    assert pending.main(["conf.toml", "--pending", "pending", "--rows-only"]) == 1
+    assert "test:spec:qcrit_confirm" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        pending.main(["conf.toml", "--pending", "pending"])
 
 
 def test_spec_row_without_its_bench_passes(check):
-    assert check(["nequa:spec:qcrit_confirm  bench not configured"], bench=False)[0] == 0
+    assert check(["test:spec:qcrit_confirm  bench not configured"], bench=False)[0] == 0
 
 
 @pytest.mark.parametrize("row", ["nequa:spec:paths", "nequa:spec:paths   ", "no-colon  a reason"])

@@ -17,10 +17,11 @@ in `signoff/pending`, each row with its reason.
 
 installs the package and pytest when they are missing (a stamp file, `build/.installed`), characterises the CI
 sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
-into `build/ci/` (`nequa qcrit`, then `nequa liberty`), fits the INVx1 surfaces at tt (`nequa surface`), maps `tests/cases/adder8.v` onto each corner's Liberty
-(`synth/map_adder.tcl`: every cell a library cell, and a SAT proof that the mapped netlist equals the RTL),
-links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff run signoff/nequa.toml`, whose faults check
-plants the patches and scripts of `tests/faults/` in a copy and must see each one caught.
+into `build/ci/` (`nequa qcrit`, then `nequa liberty`), fits the INVx1 surfaces at tt (`nequa surface`), maps
+`tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`: every cell a library cell, and a SAT
+proof that the mapped netlist equals the RTL), links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff
+run signoff/nequa.toml`, whose faults check plants the patches and scripts of `tests/faults/` in a copy and must
+see each one caught.
 
 The machine brings make, ngspice 45, OpenSTA (`sta`), Yosys, the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's
 ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, the machine's sign-off command:
@@ -77,10 +78,13 @@ libraries of the CI sample as committed samples; signoff's `[[rebuilt]]` compare
 ## Layout
 
 `nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`,
-`cli`, `pending`, and `confirm/qcrit.py`, the bench that `signoff run` calls); `signoff/` the configurations
-(`nequa.toml` the CI sample, `library.toml` the full library), the locked limits and the pending list; `synth/`
-and `sta/` the Yosys and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/faults/`
-the deliberate test bugs; `reports/` short reports; `doc/design_review.rst` the project's review table.
+`cli`, `pending`, the surface parts `params`, `doe`, `surface` and `experiment`, and `confirm/qcrit.py` and
+`confirm/surface.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
+sample, `library.toml` the full library), the locked limits and the pending list; `synth/` and `sta/` the Yosys
+and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
+Tables 3.2 to 3.7 with their generator, `tests/faults/` the deliberate test bugs; `reports/` short reports
+(`qcrit.md`, `surface.md`, `performance.md`, `step_ceiling.md`); `doc/design_review.rst` the project's review
+table.
 
 ## How a Qcrit is found
 
