@@ -134,11 +134,11 @@ Findings
    * - R5
      - A CI budget in wall minutes on 8 cores cannot hold on 2 cores.
      - Low. It costs time, not a Qcrit value.
-     - Fixed for use case 1. The budget is counted in ngspice CPU time, every deck runs with
-       ``reltol=1e-4``, and the CI run prints its transient count and CPU-minutes. The surface and
-       distribution parts of the budget wait for use cases 2 and 3.
-     - Runs A and F, with 18.4 and 30.9 ngspice CPU-minutes against the bound of 90 (run A on another
-       session's machine). The ``reltol`` option is checked only
+     - Fixed for use cases 1 and 2. The budget is counted in ngspice CPU time, every deck runs with
+       ``reltol=1e-4``, and the CI run prints its transient count and CPU-minutes. The distribution part
+       of the budget waits for use case 3.
+     - Runs A, F and I, with 18.4, 30.9 and 36.1 ngspice CPU-minutes against the bound of 90 (run A on
+       another session's machine, run I with the INVx1 surfaces, their bench and fault). The ``reltol`` option is checked only
        by reading the deck templates, since no test covers it.
    * - R6
      - The full library was never signed off, so a miss in a cell outside the CI sample would be written

@@ -49,7 +49,36 @@ The run at `f642023` ended in SIGNOFF FAIL on the lock check alone, as the locke
 since that commit; every other check ran in full, so its cost is whole. The two faults added since
 (`raised_qcrit`, `listed_cell_left_out`) each run the qcrit bench again, which is most of the added
 transients. An earlier record of `f642023` (17.8 CPU-minutes, 229 s) was made on another session's machine.
-The budget is 90 CPU-minutes.
+The budget is 90 CPU-minutes; the CI with surfaces is below.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
+
+## Qcrit surfaces
+
+The two INVx1_ASAP7_75t_R surfaces at tt (n-strike on `!A`, p-strike on `A`), from `make surface JOBS=8`
+(`nequa surface --cells INVx1_ASAP7_75t_R --strikes n,p --out build/ci -j 8 --no-cache`) at `9105423`. Each
+surface takes 135 searches: 105 design runs and 30 fresh points, every one a search to 0.5 % without the
+0.98/1.02 confirmation.
+
+| surface | transients | per search | ngspice CPU (s) |
+|---|---|---|---|
+| s0_n (`!A`, n-strike) | 911 | 6.75 | 49.4 |
+| s1_p (`A`, p-strike) | 913 | 6.76 | 49.5 |
+
+Against 12.23 transients per use-case-1 Qcrit (search and confirmation, `nequa qcrit` in the same CI), a
+design run costs 6.75. The saving comes from the bracket opened at a prediction. The centre value scaled by
+(Cload + 1 fF)·VDD misses by 14 to 16 % (median) and holds a ±3 % bracket for at most 1 of its 30 runs, while
+the quadratic of the first 31 runs predicts to 0.9 to 1.7 % and holds it for 86 and 97 of 104 searches
+(`reports/surface.md`). The build used 23.5 s of wall time on 8 workers.
+
+The surface bench under signoff judged 60 points (30 a surface) in 360 transients and 40.6 s of ngspice CPU
+(`signoff run signoff/nequa.toml --only spec` at `5107b29` with the bench). The fault work_function_left_out
+builds one surface again and runs the bench once more.
+
+The whole CI at `674307f` (run I of `doc/design_review.rst`, which ended on a pending-check fault fixed since)
+ran 13643 transients and 1811 operating points for 36.1 ngspice CPU-minutes in 7 min 21 s of wall time,
+against 30.9 CPU-minutes before the surfaces (`8dfba6e`). The added 5.2 CPU-minutes are the two surfaces, the
+surface tests of pytest (one surface built again with two direct searches, and the bench's own tests), the
+surface bench and the new fault. These are also counted as transients by `$NEQUA_STATS`, since the bench's
+strike decks carry a `.tran` line.
