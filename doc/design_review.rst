@@ -75,6 +75,13 @@ Runs cited
        the bound and surface_left_out at 0, then the pending check failed on the row
        ``library:spec:surface_unseen``. 13643 transients, 1811 operating points and 36.1 ngspice
        CPU-minutes.
+   * - J
+     - ``env HOME=<empty folder> CI=true bash .ci/run`` on a clean clone
+     - ``a2c67e3``
+     - Green. 614 passed and 9 listed misses. SIGNOFF OPEN nequa with faults 9 of 9, surface_unseen at
+       0.343 of the bound and surface_left_out at 0, and only the mc and paths rows open. Pending check 13
+       rows and 0 problems for both configurations. 13643 transients, 1811 operating points and 39.9
+       ngspice CPU-minutes.
 
 Findings
 ========
@@ -269,4 +276,4 @@ Findings
        fails CI.
      - ``tests/test_pending.py::test_spec_row_of_another_configuration_is_its_own``,
        ``::test_built_spec_row_under_a_pattern_of_the_name_fails``,
-       ``::test_rows_only_checks_the_spec_rows_without_a_build``, and the final CI run.
+       ``::test_rows_only_checks_the_spec_rows_without_a_build``, and run J.

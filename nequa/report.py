@@ -234,8 +234,8 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
         "the central F, both at 0.95. The worst fresh ratio is the largest |predicted − simulated| over "
         "max(5 % of simulated, 0.02 fC) on 30 fresh points with nominal non-critical parameters; above 1.0 the "
         "surface is rejected.", "",
-        "| cell | state | strike | R² | R²_PRESS | F1 (critical) | F2 (critical) | case | worst fresh ratio | "
-        "written |",
+        "| cell | state | strike | R² | R²_PRESS | F1 (critical) | F2 at 1 % non-critical spread (critical) | case | "
+        "worst fresh ratio | written |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for rec in written + rejected:

@@ -81,4 +81,6 @@ ran 13643 transients and 1811 operating points for 36.1 ngspice CPU-minutes in 7
 against 30.9 CPU-minutes before the surfaces (`8dfba6e`). The added 5.2 CPU-minutes are the two surfaces, the
 surface tests of pytest (one surface built again with two direct searches, and the bench's own tests), the
 surface bench and the new fault. These are also counted as transients by `$NEQUA_STATS`, since the bench's
-strike decks carry a `.tran` line.
+strike decks carry a `.tran` line. The next clean-clone CI, at `a2c67e3` (green), ran the same 13643
+transients and 1811 operating points for 39.9 ngspice CPU-minutes in 9 min 6 s of wall time. The same work
+took 10 % more CPU than at `674307f`, which is the spread between two runs on this machine.
