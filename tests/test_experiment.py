@@ -2,7 +2,7 @@
 ngspice at tt on INVx1_ASAP7_75t_R: centre replicates with different non-critical draws, and the hand check of
 the fitted load slope against two direct searches."""
 import json
-from pathlib import Path
+import os
 
 import numpy as np
 import pytest
@@ -187,7 +187,7 @@ def test_centre_replicates_with_other_draws_differ_even_through_the_cache(tmp_pa
 def test_surface_load_slope_against_two_direct_searches(tmp_path, netlist):
     """The fitted x6 slope at the centre, beta_6, against (Q(5.76 fF) - Q(0.72 fF)) / 2 from two searches with
     the use-case-1 bracket at nominal cards; within 10 % it catches a factor of two or a swapped load."""
-    summary = experiment.build([TARGET], tmp_path, min(8, len(__import__("os").sched_getaffinity(0))), None,
+    summary = experiment.build([TARGET], tmp_path, min(8, len(os.sched_getaffinity(0))), None,
                                "nequa surface (test)", lambda line: None)
     assert summary["left_out"] == [], summary["left_out"]
     record = experiment.read_surface(tmp_path / "surface" / CELL / "s0_n.json")
