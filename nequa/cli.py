@@ -203,9 +203,10 @@ def cmd_surface(a) -> int:
                                " ".join(["nequa"] + sys.argv[1:]), experiment.log_stderr)
     for entry in summary["surfaces"]:
         print(f"nequa surface: {entry['surface']}: R2 {entry['r2']:.5f}, R2_PRESS {entry['r2_press']:.5f}, "
-              f"case {entry['case']}, worst fresh ratio {entry['worst_unseen_ratio']:.3f}, "
-              f"{entry['transients']} transients ({entry['transients_per_run']} per run), "
-              f"{entry['ngspice_cpu_s']} s ngspice CPU, {'written' if entry['accepted'] else 'rejected'}")
+              f"F1 {entry['f1']:.4g}, F2 {entry['f2']:.4g}, case {entry['case']}, worst fresh ratio "
+              f"{entry['worst_unseen_ratio']:.3f}, {entry['transients']} transients ({entry['transients_per_run']} "
+              f"per run), {entry['ngspice_cpu_s']} s ngspice CPU, "
+              f"{'written' if entry['accepted'] else 'rejected'} {entry['file']}")
     for entry in summary["left_out"]:
         print(f"  LEFT OUT {entry['surface']}: {entry['reason']}")
     print(f"nequa surface: {len(summary['surfaces'])} fitted, {len(summary['left_out'])} left out, "

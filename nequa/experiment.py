@@ -302,9 +302,6 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
                    f"{worst['ratio']:.2f} of the bound")
             summary["left_out"].append({"surface": t.name, "reason": why})
             lines.append(f"{t.name} ({t.when}, {t.strike}-strike): {why}")
-        log(f"{t.name}: R2 {record['r2']:.5f}, R2_PRESS {record['r2_press']:.5f}, F1 {record['anova']['f1']:.3g}, "
-            f"F2 {record['anova']['f2']:.3g}, case {record['anova']['case']}, worst fresh ratio "
-            f"{worst['ratio']:.3f}, {'written' if record['accepted'] else 'REJECTED'} {path}")
     folder = out / "surface"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "left_out.txt").write_text("".join(f"{line}\n" for line in lines))
