@@ -3,14 +3,14 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CI_CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R,AOI22xp33_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R,MAJIxp5_ASAP7_75t_R
 CI_OUT := build/ci
-# Qcrit surfaces of the CI sample at tt (use case 2), each cell with both strikes
-CI_SURFACE_CELLS := INVx1_ASAP7_75t_R
+# Qcrit surfaces of the CI sample at tt (use case 2)
+CI_SURFACES := INVx1_ASAP7_75t_R:n,INVx1_ASAP7_75t_R:p,NAND2xp5_ASAP7_75t_R:n
 CORNERS := tt ss ff
 LIB_OUT := build/library
 LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
                printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
 
-.PHONY: all setup ci ci-qcrit surface surface-report map signoff pending-check library pytest test clean
+.PHONY: all setup ci ci-qcrit surface map signoff pending-check library cost pytest test clean
 
 all: ci signoff
 
@@ -35,13 +35,11 @@ ci-qcrit:
 	$(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
+# The surfaces, then the Liberty again so that the tt libraries carry them
 surface:
 	rm -rf $(CI_OUT)/surface
-	$(PYTHON) -m nequa.cli surface --cells $(CI_SURFACE_CELLS) --strikes n,p --out $(CI_OUT) -j $(JOBS) --no-cache
-
-# reports/surface.md and its histogram from the surfaces of the last `make ci`
-surface-report: $(INSTALLED)
-	$(PYTHON) -m nequa.cli surface-report --out $(CI_OUT) --write reports/surface.md --png reports/surface_errors.png
+	$(PYTHON) -m nequa.cli surface --names $(CI_SURFACES) --out $(CI_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
 # Map tests/cases/adder8.v onto each corner's Liberty (Yosys + ABC, synth/map_adder.tcl) and link it in
 # OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
@@ -76,14 +74,26 @@ pending-check:
 	  --surfaces $(CI_OUT)/surface
 	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --rows-only
 
-# The full library: six cells x three flavours x three corners, its sign-off and reports/qcrit.md.
+# The full library: six cells x three flavours x three corners, both surfaces of each cell at tt, the
+# sign-off and the reports. The work-function main effect of INVx1_R's n-strike surface is checked against
+# two direct searches.
+LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png
+
 library: $(INSTALLED)
-	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib
+	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface
 	$(PYTHON) -m nequa.cli qcrit --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli surface --cells $(LIB_CELLS) --strikes n,p --out $(LIB_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli main-effect $(LIB_OUT)/surface/INVx1_ASAP7_75t_R/s0_n.json --input x4
 	$(PYTHON) -m nequa.cli liberty --out $(LIB_OUT)
 	$(PYTHON) -m nequa.cli report --out $(LIB_OUT) --write reports/qcrit.md --png reports/qcrit_load_tt.png
+	$(PYTHON) -m nequa.cli surface-report --out $(LIB_OUT) $(LIB_SURFACE_REPORT)
 	signoff run signoff/library.toml
-	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --failures $(LIB_OUT)/qcrit/failures.txt
+	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --failures $(LIB_OUT)/qcrit/failures.txt \
+	  --surfaces $(LIB_OUT)/surface
+
+# Surface against brute-force Monte Carlo, INVx1_R n-strike, after `make library` (reports/performance.md)
+cost: $(INSTALLED)
+	$(PYTHON) -m nequa.cli cost --name INVx1_ASAP7_75t_R:n --qcrit $(LIB_OUT) --out build/cost -j $(JOBS)
 
 pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -153,7 +153,12 @@ def cmd_liberty(a) -> int:
     root = out / "qcrit"
     if not root.is_dir():
         raise SystemExit(f"nequa liberty: no results in {root}; run nequa qcrit first")
-    written = 0
+    surfaces: dict[tuple[str, str], list] = {}
+    for path, record in liberty.read_surface_records(out / "surface"):
+        surfaces.setdefault((record["cell"], record["corner"]), []).append((path, record))
+
+    # every library checked before the first is written
+    libraries, placed = [], set()
     for corner_dir in sorted(p for p in root.iterdir() if p.is_dir()):
         corner = corner_dir.name
         kit.check_corner(corner)
@@ -169,15 +174,25 @@ def cmd_liberty(a) -> int:
             with_qcrit = not res["failures"]
             if not with_qcrit:
                 print(f"nequa liberty: {cell}/{corner} written without Qcrit: {'; '.join(res['failures'])}")
+            for surface_path, record in surfaces.get((cell, corner), []):
+                liberty.check_surface_state(record, surface_path, res, path)
+                placed.add(surface_path)
             by_flavour.setdefault(flavour, []).append((cell, res, with_qcrit))
         for flavour, cells in by_flavour.items():
             name = f"nequa_asap7sc7p5t_{kit.FLAVOURS[flavour]}_{corner}"
             hdr = kit.header("INVx1", flavour, corner)
-            path = liberty.write_library(out / "lib" / corner / f"{name}.lib", name, corner, hdr, cells,
-                                         "nequa liberty")
-            written += 1
-            print(f"nequa liberty: wrote {path} ({len(cells)} cells)")
-    if not written:
+            groups = {cell: [r for _, r in surfaces.get((cell, corner), [])] for cell, _, _ in cells}
+            libraries.append((out / "lib" / corner / f"{name}.lib", name, corner, hdr, cells, groups))
+    for key, found in sorted(surfaces.items()):
+        for surface_path, _ in found:
+            if surface_path not in placed:
+                print(f"nequa liberty: surface {surface_path} not written: {key[0]} is in no library at {key[1]}")
+
+    for path, name, corner, hdr, cells, groups in libraries:
+        liberty.write_library(path, name, corner, hdr, cells, "nequa liberty", groups)
+        print(f"nequa liberty: wrote {path} ({len(cells)} cells, "
+              f"{sum(map(len, groups.values()))} nequa_qcrit_surface groups)")
+    if not libraries:
         raise SystemExit(f"nequa liberty: nothing to write from {root}")
     return 0
 
@@ -190,14 +205,32 @@ def cmd_report(a) -> int:
     return 0
 
 
-def cmd_surface(a) -> int:
-    cells = _cells(a.cells)
+def _surface_names(a) -> list[tuple[str, str]]:
+    """(cell, strike) pairs from --names CELL:STRIKE,... or from --cells crossed with --strikes."""
+    if (a.names is None) == (a.cells is None):
+        raise SystemExit("nequa surface: give either --names or --cells")
+    if a.names is not None:
+        pairs = []
+        for item in (i.strip() for i in a.names.split(",") if i.strip()):
+            cell, _, strike = item.partition(":")
+            if strike not in ("n", "p"):
+                raise SystemExit(f"nequa surface: --names takes CELL:n or CELL:p, got {item}")
+            pairs.append((_cells(cell)[0], strike))
+        if not pairs:
+            raise SystemExit("nequa surface: --names is empty")
+        if len(set(pairs)) != len(pairs):
+            raise SystemExit(f"nequa surface: --names repeats a surface: {a.names}")
+        return pairs
     strikes = [s.strip() for s in a.strikes.split(",") if s.strip()]
     if not strikes or any(s not in ("n", "p") for s in strikes):
         raise SystemExit(f"nequa surface: --strikes is a comma list of n and p, got {a.strikes}")
+    return [(cell, strike) for cell in _cells(a.cells) for strike in strikes]
+
+
+def cmd_surface(a) -> int:
     kit.check_corner(a.corner)
     out = Path(a.out).resolve()
-    targets = experiment.targets_of(out, cells, strikes, a.corner, a.tau_rise, a.tau_fall)
+    targets = experiment.targets_of(out, _surface_names(a), a.corner, a.tau_rise, a.tau_fall)
     workers = max(1, min(os.cpu_count() or 1, a.jobs))
     summary = experiment.build(targets, out, workers, None if a.no_cache else Path(a.cache).resolve(),
                                " ".join(["nequa"] + sys.argv[1:]), experiment.log_stderr)
@@ -211,6 +244,42 @@ def cmd_surface(a) -> int:
         print(f"  LEFT OUT {entry['surface']}: {entry['reason']}")
     print(f"nequa surface: {len(summary['surfaces'])} fitted, {len(summary['left_out'])} left out, "
           f"wall {summary['wall_s']} s on {workers} workers")
+    return 0
+
+
+def cmd_main_effect(a) -> int:
+    path = Path(a.surface)
+    out = path.resolve().parent.parent
+    res = experiment.direct_main_effect(path, a.input, out.parent / "runs" / "main_effect",
+                                        " ".join(["nequa"] + sys.argv[1:]))
+    target = out / "main_effect.json"
+    target.write_text(json.dumps(res, indent=1) + "\n")
+    low, high = res["direct"]
+    print(f"nequa main-effect: {res['surface']} {a.input}: fitted {res['fit_fc']:+.4f} fC, direct "
+          f"{high['qcrit_fc']:.4f} - {low['qcrit_fc']:.4f} = {res['direct_fc']:+.4f} fC, ratio {res['ratio']:.3f} "
+          f"({'within' if res['agrees'] else 'OUTSIDE'} {100 * res['within']:.0f} %), written {target}")
+    return 0 if res["agrees"] else 1
+
+
+def cmd_cost(a) -> int:
+    from nequa import cost
+    names = _surface_names(argparse.Namespace(names=a.name, cells=None, strikes=None))
+    if len(names) != 1:
+        raise SystemExit("nequa cost: --name takes one CELL:STRIKE")
+    (cell, strike), = names
+    out = Path(a.out).resolve()
+    workers = max(1, min(os.cpu_count() or 1, a.jobs))
+    res = cost.compare(Path(a.qcrit).resolve(), cell, strike, out, workers, " ".join(["nequa"] + sys.argv[1:]),
+                       experiment.log_stderr)
+    target = cost.write(res, out / "cost.json")
+    brute, confirm = res["brute_force"], res["confirming"]
+    print(f"nequa cost: {res['surface']}: surface {res['surface_runs']['transients']} transients "
+          f"({res['surface_runs']['searches']} searches) + {confirm['transients']} for {confirm['searches']} "
+          f"confirming draws = {res['method_transients']}; brute force {brute['transients']} for "
+          f"{brute['searches']} draws; ratio {res['ratio']:.3f}")
+    print(f"nequa cost: fraction below {res['threshold_fc']:.4f} fC: predicted {res['predicted_fraction_200']:.3f} "
+          f"(200 draws), confirmed {confirm['fraction']:.3f} (100), brute force {brute['fraction']:.3f} "
+          f"({brute['searches']}); wall {res['wall_s']} s on {workers} workers; written {target}")
     return 0
 
 
@@ -237,7 +306,8 @@ def cmd_predict(a) -> int:
 
 def cmd_surface_report(a) -> int:
     path = report.write_surface_markdown(Path(a.out), Path(a.write), "nequa surface-report " + " ".join(sys.argv[2:]),
-                                         Path(a.png) if a.png else None)
+                                         Path(a.png) if a.png else None,
+                                         Path(a.effects_png) if a.effects_png else None)
     print(f"nequa surface-report: wrote {path}")
     return 0
 
@@ -281,7 +351,8 @@ def main(argv=None) -> int:
                                     "results in --out; a 105-run Latin hypercube with centre replicates, each a Qcrit "
                                     "search to 0.5 %, a 28-term quadratic, ANOVA, and 30 fresh points that decide "
                                     "whether the surface is written or rejected.")
-    sf.add_argument("--cells", required=True, help="comma list of kit cell names")
+    sf.add_argument("--cells", help="comma list of kit cell names, each with every strike of --strikes")
+    sf.add_argument("--names", help="comma list of CELL:STRIKE, in place of --cells and --strikes")
     sf.add_argument("--strikes", default="n,p", help="comma list of strikes, n and p (default both)")
     sf.add_argument("--corner", default="tt", help="model card corner (default tt)")
     sf.add_argument("--tau-rise", type=float, default=qcrit.TAU_RISE_PS, help="strike rise time constant, ps")
@@ -291,6 +362,23 @@ def main(argv=None) -> int:
     sf.add_argument("--cache", default="build/cache", help="result cache")
     sf.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
     sf.set_defaults(func=cmd_surface)
+    me = sub.add_parser("main-effect", help="a surface's fitted main effect against two direct searches",
+                        description="Searches Qcrit at x_i = -1 and +1 (other inputs 0, non-critical parameters "
+                                    "nominal) to 0.1 %, compares the difference with the fitted main effect, "
+                                    "writes OUT/surface/main_effect.json and exits 1 beyond 10 %.")
+    me.add_argument("surface", help="a written surface, OUT/surface/CELL/STATE_STRIKE.json")
+    me.add_argument("--input", default="x4", help="input x1 to x6 (default x4, the work function)")
+    me.set_defaults(func=cmd_main_effect)
+    co = sub.add_parser("cost", help="transients of a surface against a brute-force Monte Carlo, in one run",
+                        description="Builds the surface of --name afresh (105 runs, 30 fresh points), searches its "
+                                    "100 confirming draws and the draws a brute-force Monte Carlo needs for a 25 % "
+                                    "fraction to 5 points at 95 %, each to 0.1 % with a run at the threshold, "
+                                    "and writes OUT/cost.json.")
+    co.add_argument("--name", required=True, help="CELL:STRIKE")
+    co.add_argument("--qcrit", default="build/library", help="folder of the use-case-1 results that choose the state")
+    co.add_argument("--out", default="build/cost", help="output folder")
+    co.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    co.set_defaults(func=cmd_cost)
     pr = sub.add_parser("predict", help="Qcrit of a written surface at one point")
     pr.add_argument("surface", help="surface JSON (OUT/surface/CELL/STATE_STRIKE.json)")
     pr.add_argument("--x", help="normalised point x1..x6, comma list")
@@ -300,7 +388,8 @@ def main(argv=None) -> int:
     sr = sub.add_parser("surface-report", help="Markdown summary of the surfaces in --out (reports/surface.md)")
     sr.add_argument("--out", default="build/ci", help="results folder")
     sr.add_argument("--write", default="reports/surface.md", help="Markdown file to write")
-    sr.add_argument("--png", help="also a PNG histogram of the fresh-point errors")
+    sr.add_argument("--png", help="also a PNG histogram of the fresh-point errors, one panel per cell kind")
+    sr.add_argument("--effects-png", help="also a PNG bar chart of the main effects, one panel per cell kind")
     sr.set_defaults(func=cmd_surface_report)
     a = p.parse_args(argv)
     try:

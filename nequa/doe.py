@@ -36,3 +36,26 @@ def fresh(inputs: int, points: int = FRESH_POINTS, seed: int = FRESH_SEED) -> np
     if seed == DESIGN_SEED:
         raise ValueError("fresh points need a seed other than the design's")
     return latin_hypercube(points, inputs, seed)
+
+
+# PROCESS DRAWS
+
+PROCESS_INPUTS = 4           # x1 to x4; supply and load stay at their nominal
+PROCESS_SIGMA = 1.0 / 3.0    # +-1 is +-3 sigma
+MC_SEED = 20265
+BRUTE_FORCE_SEED = 20266
+
+
+def process_draws(count: int, seed: int, inputs: int = PROCESS_INPUTS) -> np.ndarray:
+    """COUNT x INPUTS independent Gaussians of sigma 1/3, truncated to the design region [-1, +1] by drawing
+    again outside it."""
+    if count < 1:
+        raise ValueError(f"at least one draw is needed, got {count}")
+    rng = np.random.default_rng(seed)
+    out = np.empty((count, inputs))
+    for row in range(count):
+        draw = rng.normal(0.0, PROCESS_SIGMA, inputs)
+        while np.any(np.abs(draw) > 1.0):
+            draw = rng.normal(0.0, PROCESS_SIGMA, inputs)
+        out[row] = draw
+    return out

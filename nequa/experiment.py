@@ -73,10 +73,61 @@ def _init_worker(ids, run_root: str) -> None:
     _WORKER["folder"] = Path(run_root) / f"w{ids.get()}"
 
 
+# A static state draws leakage only, at most 0.3 uA here (BUFx4_SL at ss); a false DC solution of the
+# BSIM-CMG cards draws near 100 uA.
+FALSE_SOLUTION_A = 10e-6
+_NOMINAL: dict = {}
+
+
+def nominal_nodes(target: Target, netlist: Path, folder: Path, cache: Path | None) -> dict[str, float]:
+    """Nodes of TARGET's state on the nominal card at the corner VDD, once per process."""
+    key = (target.cell, target.corner, target.state, str(netlist))
+    if key not in _NOMINAL:
+        x = np.zeros(len(params.INPUTS))
+        x[5] = params.normalised({"load_ff": STATE_LOAD_FF}, target.corner)[5]
+        header = params.write_header(target.corner, kit.split_cell_name(target.cell)[1], x, None, folder)
+        state = next(s for s in static_states(kind_of(target.cell).inputs) if s.name == target.state)
+        high, supply_a, nodes = qcrit.level(target.cell, kit.cell_ports(target.cell), state, header, netlist,
+                                            folder, kit.osdi_file(), kit.CORNERS[target.corner]["vdd"], cache,
+                                            target.pin)
+        if supply_a > FALSE_SOLUTION_A or qcrit.strike_for(high) != target.strike:
+            raise qcrit.SearchFailure(f"the nominal operating point draws {supply_a:.3g} A from the supply with "
+                                      f"the output {'high' if high else 'low'}")
+        _NOMINAL[key] = nodes
+    return _NOMINAL[key]
+
+
+def point_level(target: Target, state, header: Path, netlist: Path, folder: Path, vdd: float,
+                cache: Path | None) -> tuple[dict[str, float], str]:
+    """Nodes of the state at the point and how they were found: the DC operating point, or where it fails,
+    draws far more than leakage or puts the struck node on the wrong rail, a transient settled from the
+    nominal operating point."""
+    ports, osdi = kit.cell_ports(target.cell), kit.osdi_file()
+    try:
+        high, supply_a, nodes = qcrit.level(target.cell, ports, state, header, netlist, folder, osdi, vdd, cache,
+                                            target.pin)
+        if supply_a > FALSE_SOLUTION_A:
+            raise qcrit.SearchFailure(f"the operating point draws {supply_a:.3g} A from the supply")
+        if qcrit.strike_for(high) != target.strike:
+            raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
+        return nodes, "operating point"
+    except (qcrit.SearchFailure, spice.SpiceError) as err:
+        reason = str(err)
+    scale = vdd / kit.CORNERS[target.corner]["vdd"]
+    guess = {k: v * scale for k, v in nominal_nodes(target, netlist, folder / "nominal", cache).items()}
+    nodes = qcrit.settle(target.cell, ports, state, header, netlist, folder, osdi, vdd, guess, target.pin)
+    high = nodes[target.pin.lower()] > vdd / 2
+    if qcrit.strike_for(high) != target.strike:
+        raise qcrit.SearchFailure(f"settled level {'high' if high else 'low'} cannot take a {target.strike}-strike")
+    return nodes, f"settled ({reason[:160]})"
+
+
 def run_point(target: Target, x, deviations, predicted_fc: float | None, folder: Path, netlist: Path,
-              cache: Path | None = None) -> dict:
+              cache: Path | None = None, rel_tol: float = qcrit.REL_TOL, threshold_fc: float | None = None) -> dict:
     """One Qcrit search at point X: card and header for the point, DC operating point, search opened at
-    PREDICTED_FC (None: the use-case-1 bracket). Failures are returned, not raised."""
+    PREDICTED_FC (None: the use-case-1 bracket) and bisected to REL_TOL. With THRESHOLD_FC, whether a strike
+    of that charge flips the node: one more transient where it lies inside the final bracket. Failures are
+    returned, not raised."""
     x = np.asarray(x, dtype=float)
     vdd = params.vdd_v(x, target.corner)
     load = params.load_ff(x)
@@ -88,29 +139,44 @@ def run_point(target: Target, x, deviations, predicted_fc: float | None, folder:
         state = next(s for s in static_states(kind_of(target.cell).inputs) if s.name == target.state)
         ports = kit.cell_ports(target.cell)
         osdi = kit.osdi_file()
-        high, _, nodes = qcrit.level(target.cell, ports, state, header, netlist, folder, osdi, vdd, cache,
-                                     target.pin)
-        if qcrit.strike_for(high) != target.strike:
-            raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
+        nodes, out["level"] = point_level(target, state, header, netlist, folder, vdd, cache)
+        if out["level"] != "operating point":
+            out["settle_transients"] = 1
         ic = spice.ic_lines(nodes, {"xdut.": "xdut.", target.pin.lower(): target.pin})
         bench = qcrit.StrikeBench(target.cell, ports, state, target.strike, load, vdd, header, netlist, folder,
                                   osdi, target.tau_rise_ps, target.tau_fall_ps, cache, target.pin, ic)
         estimate = qcrit.first_estimate_fc(load, vdd, target.tau_fall_ps)
         try:
             if predicted_fc is None:
-                found, bracket = qcrit.search(bench.flips, estimate), "estimate"
+                found, bracket = qcrit.search(bench.flips, estimate, rel_tol), "estimate"
             else:
-                found, bracket = qcrit.search_predicted(bench.flips, predicted_fc, estimate)
+                found, bracket = qcrit.search_predicted(bench.flips, predicted_fc, estimate, rel_tol)
+            out.update(lo_fc=found.lo_fc, hi_fc=found.qcrit_fc, qcrit_fc=0.5 * (found.lo_fc + found.qcrit_fc),
+                       bracket=bracket)
+            if threshold_fc is not None:
+                out["threshold_fc"] = threshold_fc
+                out["below_threshold"] = flips_at(bench.flips, found.lo_fc, found.qcrit_fc, threshold_fc)
         finally:
-            out["transients"] = bench.runs
-        out.update(lo_fc=found.lo_fc, hi_fc=found.qcrit_fc, qcrit_fc=0.5 * (found.lo_fc + found.qcrit_fc),
-                   bracket=bracket)
+            out["transients"] = bench.runs + out.get("settle_transients", 0)
     except (qcrit.SearchFailure, spice.SpiceError, params.CardError) as err:
         out["failure"] = str(err)
     after = os.times()
     out["ngspice_cpu_s"] = round(after.children_user - before.children_user
                                  + after.children_system - before.children_system, 3)
     return out
+
+
+def flips_at(flips, lo_fc: float, hi_fc: float, threshold_fc: float) -> bool:
+    """Whether a strike of THRESHOLD_FC flips the node, given that LO_FC does not and HI_FC does: decided by
+    the bracket outside it, by one more run inside it."""
+    if threshold_fc >= hi_fc:
+        return True
+    if threshold_fc <= lo_fc:
+        return False
+    try:
+        return bool(flips(threshold_fc))
+    except (spice.SpiceError, qcrit.Unrecovered) as err:
+        raise qcrit.SearchFailure(f"at the threshold {threshold_fc:.4g} fC: {err}") from err
 
 
 def _job(args):
@@ -309,15 +375,67 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
     return summary
 
 
-def targets_of(out: Path, cells: list[str], strikes: list[str], corner: str, tau_rise_ps: float,
+def targets_of(out: Path, names: list[tuple[str, str]], corner: str, tau_rise_ps: float,
                tau_fall_ps: float) -> list[Target]:
+    """One target per (cell, strike) in NAMES, at the least-Qcrit state of that strike in OUT's results."""
     targets = []
-    for cell in cells:
-        for strike in strikes:
-            state, when = choose_state(out / "qcrit" / corner / f"{cell}.json", cell, corner, strike)
-            targets.append(Target(cell, corner, state, when, strike, kind_of(cell).output, tau_rise_ps,
-                                  tau_fall_ps))
+    for cell, strike in names:
+        state, when = choose_state(out / "qcrit" / corner / f"{cell}.json", cell, corner, strike)
+        targets.append(Target(cell, corner, state, when, strike, kind_of(cell).output, tau_rise_ps, tau_fall_ps))
     return targets
+
+
+# SECOND SIMULATION
+
+MAIN_EFFECT_TOL = 0.10       # fitted against direct main effect
+DIRECT_REL_TOL = 0.001       # the direct searches resolve 0.1 %, so that 0.5 % brackets do not blur the effect
+
+
+def target_of(record: dict) -> Target:
+    return Target(record["cell"], record["corner"], record["state"], record["when"], record["strike"],
+                  record["pin"], float(record["tau_rise_ps"]), float(record["tau_fall_ps"]))
+
+
+def main_effect(record: dict, input_name: str) -> float:
+    """Fitted change of Qcrit (fC) from x_i = -1 to x_i = +1, every other input at 0."""
+    index = _input_index(input_name)
+    ends = np.zeros((2, len(params.INPUTS)))
+    ends[0, index], ends[1, index] = -1.0, 1.0
+    low, high = surface.predict(record["terms"], record["coef_fc"], ends)
+    return float(high - low)
+
+
+def _input_index(input_name: str) -> int:
+    if input_name not in params.NAMES:
+        raise ExperimentError(f"unknown input {input_name}: one of {', '.join(params.NAMES)}")
+    return params.NAMES.index(input_name)
+
+
+def direct_main_effect(path: Path, input_name: str, folder: Path, command: str) -> dict:
+    """The fitted main effect of INPUT_NAME on the surface at PATH against two direct searches at x_i = -1
+    and +1 (other inputs 0, non-critical parameters nominal), each from the use-case-1 bracket."""
+    record = read_surface(path)
+    target = target_of(record)
+    index = _input_index(input_name)
+    netlist = kit.write_netlist(target.cell, folder / "netlists")
+    direct = []
+    for side in (-1.0, 1.0):
+        x = np.zeros(len(params.INPUTS))
+        x[index] = side
+        res = run_point(target, x, None, None, folder / f"direct_{input_name}_{side:+.0f}", netlist,
+                        rel_tol=DIRECT_REL_TOL)
+        if res["failure"]:
+            raise ExperimentError(f"{target.name}: direct search at {input_name} = {side:+.0f}: {res['failure']}")
+        direct.append({k: res[k] for k in ("x", "qcrit_fc", "lo_fc", "hi_fc", "transients", "ngspice_cpu_s")})
+    fit_fc = main_effect(record, input_name)
+    direct_fc = direct[1]["qcrit_fc"] - direct[0]["qcrit_fc"]
+    if direct_fc == 0:
+        raise ExperimentError(f"{target.name}: the direct searches at {input_name} = -1 and +1 gave one value")
+    ratio = fit_fc / direct_fc
+    return {"surface": target.name, "file": str(path), "input": input_name, "fit_fc": fit_fc,
+            "direct": direct, "direct_fc": direct_fc, "ratio": ratio, "within": MAIN_EFFECT_TOL,
+            "rel_tol": DIRECT_REL_TOL, "agrees": bool(abs(ratio - 1) <= MAIN_EFFECT_TOL),
+            "command": command, "commit": report.commit_of_tree()}
 
 
 def log_stderr(line: str) -> None:

@@ -1,4 +1,5 @@
-"""Liberty writer (kit header, pins, leakage, nequa_qcrit groups) and reader of its own output.
+"""Liberty writer (kit header, pins, leakage, nequa_qcrit and nequa_qcrit_surface groups) and reader of its own
+output.
 
 Charges arrive from the characterisation in coulombs (what the decks take); `coulomb_to_fc` is the one unit
 step, and every Liberty attribute carries its unit in its name (qcrit_fc, load_ff, tau_fall_ps).
@@ -13,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from nequa import kit
+from nequa import experiment, kit, surface
 from nequa.cells import kind_of, parse_function
 
 FC_PER_C = 1e15
@@ -66,9 +67,20 @@ QCRIT_DEFINES = """  define_group (nequa_qcrit, cell);
   define (load_ff, nequa_qcrit, string);
   define (qcrit_fc, nequa_qcrit, string);"""
 
+SURFACE_ATTRIBUTES = (("when", "string"), ("pin", "string"), ("strike", "string"), ("tau_rise_ps", "float"),
+                      ("tau_fall_ps", "float"), ("input_names", "string"), ("input_parameters", "string"),
+                      ("input_units", "string"), ("input_low", "string"), ("input_high", "string"),
+                      ("normalisation", "string"), ("terms", "string"), ("coef_fc", "string"), ("r2", "float"),
+                      ("r2_press", "float"), ("worst_unseen_ratio", "float"), ("fresh_points", "integer"))
+SURFACE_DEFINES = "\n".join(["  define_group (nequa_qcrit_surface, cell);"]
+                            + [f"  define ({attr}, nequa_qcrit_surface, {kind});"
+                               for attr, kind in SURFACE_ATTRIBUTES])
+NORMALISATION = "x = 2 * (value - input_low) / (input_high - input_low) - 1"
 
-def cell_lines(cell: str, result: dict, with_qcrit: bool) -> list[str]:
-    """One cell group from a characterisation result (see nequa.cli: states, pins)."""
+
+def cell_lines(cell: str, result: dict, with_qcrit: bool, surfaces: list[dict] = ()) -> list[str]:
+    """One cell group from a characterisation result (see nequa.cli: states, pins) and the surface records
+    SURFACES of the cell."""
     kind = kind_of(cell)
     states = result["states"]
     lines = [f"  cell ({cell}) {{", f"    area : {_fmt(kit.area_um2(cell))};"]
@@ -96,8 +108,111 @@ def cell_lines(cell: str, result: dict, with_qcrit: bool) -> list[str]:
                       f'      strike : "{s["strike"]}";', f"      tau_rise_ps : {_fmt(s['tau_rise_ps'])};",
                       f"      tau_fall_ps : {_fmt(s['tau_fall_ps'])};", f'      load_ff : "{loads}";',
                       f'      qcrit_fc : "{qs}";', "    }"]
+    for record in surfaces:
+        lines += surface_lines(record)
     lines.append("  }")
     return lines
+
+
+# SURFACE GROUPS
+
+def _exact(x: float) -> str:
+    return repr(float(x))
+
+
+def surface_lines(record: dict) -> list[str]:
+    """The nequa_qcrit_surface group of a surface record checked by read_surface_records. Coefficients and
+    limits are written in the shortest form that reads back to the same double."""
+    inputs = record["inputs"]
+    listed = ", ".join
+    return [f"    nequa_qcrit_surface ({record['state']}_{record['strike']}) {{",
+            f'      when : "{record["when"]}";', f'      pin : "{record["pin"]}";',
+            f'      strike : "{record["strike"]}";', f"      tau_rise_ps : {_exact(record['tau_rise_ps'])};",
+            f"      tau_fall_ps : {_exact(record['tau_fall_ps'])};",
+            f'      input_names : "{listed(i["name"] for i in inputs)}";',
+            f'      input_parameters : "{listed(i["parameter"] for i in inputs)}";',
+            f'      input_units : "{listed(i["unit"] for i in inputs)}";',
+            f'      input_low : "{listed(_exact(i["low"]) for i in inputs)}";',
+            f'      input_high : "{listed(_exact(i["high"]) for i in inputs)}";',
+            f'      normalisation : "{NORMALISATION}";',
+            f'      terms : "{listed(record["terms"])}";',
+            f'      coef_fc : "{listed(_exact(c) for c in record["coef_fc"])}";',
+            f"      r2 : {_exact(record['r2'])};", f"      r2_press : {_exact(record['r2_press'])};",
+            f"      worst_unseen_ratio : {_exact(record['worst_unseen']['ratio'])};",
+            f"      fresh_points : {len(record['fresh'])};", "    }"]
+
+
+def _check_surface_record(record: dict, path: Path) -> None:
+    """What the group needs beyond experiment.read_surface: pin, pulse, inputs, worst ratio, fresh points."""
+    def fail(why: str):
+        raise LibertyError(f"garbled surface {path}: {why}")
+
+    if record["strike"] not in ("n", "p"):
+        fail(f"strike \"{record['strike']}\" is neither n nor p")
+    if (record["cell"], f"{record['state']}_{record['strike']}") != (path.parent.name, path.stem):
+        fail(f"holds {record['cell']} {record['state']}_{record['strike']}, not the cell and surface of its "
+             "folder and name")
+    if record["corner"] not in kit.CORNERS:
+        fail(f"unknown corner '{record['corner']}'")
+    try:
+        kind = kind_of(record["cell"])
+        parse_function(record["when"])
+    except (kit.KitError, ValueError) as err:
+        fail(str(err))
+    if record.get("pin") != kind.output:
+        fail(f"pin {record.get('pin')!r} is not the output {kind.output} of {record['cell']}")
+    for key in ("tau_rise_ps", "tau_fall_ps"):
+        if not _is_number(record.get(key)):
+            fail(f"field '{key}' missing or not a number")
+    if not _is_number(record["worst_unseen"].get("ratio")):
+        fail("worst_unseen has no numeric ratio")
+    if not record["fresh"]:
+        fail("no fresh points")
+
+    # inputs x1..xk in order, one term column each
+    inputs = record.get("inputs")
+    if not (isinstance(inputs, list) and inputs and all(isinstance(i, dict) for i in inputs)):
+        fail("field 'inputs' missing or not a list of inputs")
+    for n, item in enumerate(inputs, 1):
+        texts = [item.get(k) for k in ("name", "parameter", "unit")]
+        if not all(isinstance(v, str) and v.strip() and not set(v) & set(',"') for v in texts):
+            fail(f"input {n} needs a name, parameter and unit without commas or double quotes")
+        if item["name"] != f"x{n}":
+            fail(f"input {n} is named {item['name']}, not x{n}")
+        if not (_is_number(item.get("low")) and _is_number(item.get("high")) and item["low"] < item["high"]):
+            fail(f"input {item['name']} needs numeric low < high, got {item.get('low')} and {item.get('high')}")
+    if not all(isinstance(term, str) for term in record["terms"]):
+        fail("a term is not a string")
+    try:
+        surface.design_matrix(np.zeros((1, len(inputs))), record["terms"])
+    except surface.FitError as err:
+        fail(str(err))
+
+
+def read_surface_records(folder: Path) -> list[tuple[Path, dict]]:
+    """The accepted surfaces FOLDER/CELL/STATE_STRIKE.json, each read by experiment.read_surface and checked
+    for what its Liberty group needs; rejected ones are passed over. No folder means no surfaces."""
+    if not folder.is_dir():
+        return []
+    records = []
+    for path in sorted(folder.glob("*/*.json")):
+        if path.name.endswith(".rejected.json"):
+            continue
+        try:
+            record = experiment.read_surface(path)
+        except experiment.ExperimentError as err:
+            raise LibertyError(str(err)) from err
+        _check_surface_record(record, path)
+        records.append((path, record))
+    return records
+
+
+def check_surface_state(record: dict, path: Path, result: dict, result_path: Path) -> None:
+    """The surface's state and condition must be a state of the cell's Qcrit result."""
+    states = {s["state"]: s["when"] for s in result["states"]}
+    if states.get(record["state"]) != record["when"]:
+        raise LibertyError(f"surface {path}: state {record['state']} ({record['when']}) is not a state of "
+                           f"{record['cell']} in {result_path}")
 
 
 STATE_KEYS = ("state", "when", "pin", "strike", "tau_rise_ps", "tau_fall_ps", "loads_ff", "qcrit_c",
@@ -153,16 +268,26 @@ def read_result(path: Path) -> dict:
 
 
 def write_library(path: Path, name: str, corner: str, hdr: kit.Header, cells: list[tuple[str, dict, bool]],
-                  generator: str) -> Path:
-    """Write a whole library: CELLS is (cell, result, with_qcrit) in order. Written to a temporary name first."""
+                  generator: str, surfaces: dict[str, list[dict]] | None = None) -> Path:
+    """Write a whole library: CELLS is (cell, result, with_qcrit) in order, SURFACES the surface records per cell
+    (all of this corner). Written to a temporary name first."""
+    surfaces = surfaces or {}
+    listed = {cell for cell, _, _ in cells}
+    for cell, records in surfaces.items():
+        for r in records:
+            if (r["cell"], r["corner"]) != (cell, corner) or cell not in listed:
+                raise LibertyError(f"library {path}: surface {r['cell']} {r['state']}_{r['strike']} at "
+                                   f"{r['corner']} does not belong to a cell of this library at {corner}")
     out = [f"/* Generated by NEQUA ({generator}) from its own ngspice runs at corner {corner}.",
            f"   Header units and thresholds from the kit Liberty {hdr.source}; no table is copied. */",
            f"library ({name}) {{", f'  comment : "NEQUA Qcrit and pin data, {kit.KIT} corner {corner}";',
            '  revision : "1.0";']
     out += _header_lines(hdr, corner)
     out.append(QCRIT_DEFINES)
+    if any(surfaces.values()):
+        out.append(SURFACE_DEFINES)
     for cell, result, with_qcrit in cells:
-        out += cell_lines(cell, result, with_qcrit)
+        out += cell_lines(cell, result, with_qcrit, surfaces.get(cell, []))
     out.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".lib.tmp")
@@ -245,3 +370,132 @@ def qcrit_at(entry: QcritEntry, load_ff: float) -> float:
         raise ValueError(f"{entry.cell} {entry.name}: load {load_ff} fF is outside the written "
                          f"{loads[0]:g} to {loads[-1]:g} fF")
     return float(np.interp(load_ff, loads, np.asarray(entry.qcrit_fc)))
+
+
+@dataclass(frozen=True)
+class SurfaceEntry:
+    cell: str
+    name: str
+    when: str
+    pin: str
+    strike: str
+    tau_rise_ps: float
+    tau_fall_ps: float
+    input_names: tuple[str, ...]
+    input_parameters: tuple[str, ...]
+    input_units: tuple[str, ...]
+    input_low: tuple[float, ...]
+    input_high: tuple[float, ...]
+    terms: tuple[str, ...]
+    coef_fc: tuple[float, ...]
+    r2: float
+    r2_press: float
+    worst_unseen_ratio: float
+    fresh_points: int
+
+
+def _texts(value, what: str, where: str) -> tuple[str, ...]:
+    items = tuple(v.strip() for v in str(value).strip('"').split(","))
+    if not all(items):
+        raise LibertyError(f"{where}: {what} \"{value}\" has an empty item")
+    return items
+
+
+def _surface_entry(cell: str, g, where: str) -> SurfaceEntry:
+    missing = [attr for attr, _ in SURFACE_ATTRIBUTES if g.get(attr) is None]
+    if missing:
+        raise LibertyError(f"{where}: no {', '.join(missing)}")
+    when, pin, strike, normalisation = (str(g[k]).strip('"') for k in ("when", "pin", "strike", "normalisation"))
+    try:
+        parse_function(when)
+    except ValueError as err:
+        raise LibertyError(f"{where}: garbled attribute ({err})") from err
+    if strike not in ("n", "p"):
+        raise LibertyError(f"{where}: strike \"{strike}\" is neither n nor p")
+    if normalisation != NORMALISATION:
+        raise LibertyError(f"{where}: normalisation \"{normalisation}\" is not \"{NORMALISATION}\"")
+    scalars = {}
+    for attr in ("tau_rise_ps", "tau_fall_ps", "r2", "r2_press", "worst_unseen_ratio"):
+        if not _is_number(g[attr]):
+            raise LibertyError(f"{where}: {attr} {g[attr]} is not a number")
+        scalars[attr] = float(g[attr])
+    fresh = g["fresh_points"]
+    if not (isinstance(fresh, int) and not isinstance(fresh, bool) and fresh > 0):
+        raise LibertyError(f"{where}: fresh_points {fresh} is not a positive whole number")
+
+    # inputs and their normalisation
+    names = _texts(g["input_names"], "input_names", where)
+    parameters = _texts(g["input_parameters"], "input_parameters", where)
+    units = _texts(g["input_units"], "input_units", where)
+    low = _floats(g["input_low"], "input_low", where)
+    high = _floats(g["input_high"], "input_high", where)
+    if names != tuple(f"x{n}" for n in range(1, len(names) + 1)):
+        raise LibertyError(f"{where}: input_names \"{', '.join(names)}\" are not x1 to x{len(names)} in order")
+    counts = {len(v) for v in (names, parameters, units, low, high)}
+    if counts != {len(names)}:
+        raise LibertyError(f"{where}: {len(names)} input_names but {len(parameters)} parameters, {len(units)} "
+                           f"units, {len(low)} low and {len(high)} high values")
+    for name, lo, hi in zip(names, low, high):
+        if lo >= hi:
+            raise LibertyError(f"{where}: input {name} has input_low {lo:g} not below input_high {hi:g}")
+
+    # terms and coefficients
+    terms = _texts(g["terms"], "terms", where)
+    coef = _floats(g["coef_fc"], "coef_fc", where)
+    if len(terms) != len(coef):
+        raise LibertyError(f"{where}: {len(terms)} terms and {len(coef)} coef_fc values")
+    try:
+        surface.design_matrix(np.zeros((1, len(names))), list(terms))
+    except surface.FitError as err:
+        raise LibertyError(f"{where}: {err}") from err
+    return SurfaceEntry(cell, str(g.args[0]), when, pin, strike, scalars["tau_rise_ps"], scalars["tau_fall_ps"],
+                        names, parameters, units, low, high, terms, coef, scalars["r2"], scalars["r2_press"],
+                        scalars["worst_unseen_ratio"], fresh)
+
+
+def read_surfaces(path: Path) -> dict[str, list[SurfaceEntry]]:
+    """The nequa_qcrit_surface entries of every cell in a Liberty file."""
+    lib = read_library(path)
+    out: dict[str, list[SurfaceEntry]] = {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        out[name] = [_surface_entry(name, g, f"{path}: cell {name} nequa_qcrit_surface "
+                                             f"({g.args[0] if g.args else ''})")
+                     for g in cell.get_groups("nequa_qcrit_surface")]
+    return out
+
+
+def surface_at_normalised(entry: SurfaceEntry, x) -> float:
+    """Qcrit (fC) of the surface at the normalised point X; a point outside [-1, +1] is an error."""
+    x = np.asarray(x, dtype=float)
+    if x.shape != (len(entry.input_names),) or not np.all(np.isfinite(x)):
+        raise ValueError(f"{entry.cell} {entry.name}: a point has {len(entry.input_names)} finite inputs, "
+                         f"got {x.tolist()}")
+    outside = [f"{n} = {v:.12g}" for n, v in zip(entry.input_names, x) if not -1.0 <= v <= 1.0]
+    if outside:
+        raise ValueError(f"{entry.cell} {entry.name}: {', '.join(outside)} is outside [-1, +1]; the surface is "
+                         "not extrapolated")
+    return float(surface.predict(list(entry.terms), entry.coef_fc, x)[0])
+
+
+def surface_x(entry: SurfaceEntry, values: dict[str, float]) -> np.ndarray:
+    """The normalised point of VALUES, keyed by input name and in the units of the group; every input is needed
+    and a value outside input_low to input_high is an error."""
+    unknown = sorted(set(values) - set(entry.input_names))
+    missing = [n for n in entry.input_names if n not in values]
+    if unknown or missing:
+        raise ValueError(f"{entry.cell} {entry.name}: inputs are {', '.join(entry.input_names)}; missing "
+                         f"{missing or 'none'}, unknown {unknown or 'none'}")
+    x = []
+    for name, unit, lo, hi in zip(entry.input_names, entry.input_units, entry.input_low, entry.input_high):
+        value = float(values[name])
+        if not lo <= value <= hi:
+            raise ValueError(f"{entry.cell} {entry.name}: {name} = {value:.12g} {unit} is outside the fitted "
+                             f"{lo:g} to {hi:g} {unit}; the surface is not extrapolated")
+        x.append(2.0 * (value - lo) / (hi - lo) - 1.0)
+    return np.array(x)
+
+
+def surface_at(entry: SurfaceEntry, values: dict[str, float]) -> float:
+    """Qcrit (fC) of the surface at physical VALUES (see surface_x)."""
+    return surface_at_normalised(entry, surface_x(entry, values))

@@ -264,6 +264,40 @@ def level(cell: str, ports: list[str], state: State, header: Path, netlist: Path
     return vout > vdd / 2, supply, nodes
 
 
+SETTLE_STOP_PS = 500.0
+SETTLE_EARLY_PS = 400.0
+SETTLED_V = 1e-4         # largest change of any node between the two samples
+
+
+def settle(cell: str, ports: list[str], state: State, header: Path, netlist: Path, folder: Path, osdi: Path,
+           vdd: float, guess: dict[str, float], pin: str = "Y") -> dict[str, float]:
+    """Node voltages of the cell in STATE after a transient from GUESS (the nodes of an operating point of the
+    same cell and state), where the DC operating point fails. A node that still moves fails the state."""
+    names = sorted(n for n in guess if "#" not in n and (n.startswith("xdut.") or n == pin.lower()))
+    if not names:
+        raise SearchFailure(f"{cell} {state.name}: the guess holds no node of the cell")
+    ic = spice.ic_lines({n: guess[n] for n in names}, {"xdut.": "xdut.", pin.lower(): pin})
+    measures = "\n".join(f"meas tran n{i}_{t} find v({n}) at={time:g}p"
+                          for i, n in enumerate(names)
+                          for t, time in (("early", SETTLE_EARLY_PS), ("stop", SETTLE_STOP_PS)))
+    deck = spice.render("settle.sp", cell=cell, state=state.name, when=state.when, header=header, netlist=netlist,
+                        input_sources=spice.input_sources(state.as_dict()), ports=" ".join(ports), ic=ic,
+                        measures=measures, step_ps=1, stop_ps=f"{SETTLE_STOP_PS:g}", early_ps=f"{SETTLE_EARLY_PS:g}")
+    wanted = [f"n{i}_{t}" for i in range(len(names)) for t in ("early", "stop")]
+    values = spice.run(deck, folder, "settle", wanted, osdi)
+    moving = [(n, values[f"n{i}_stop"] - values[f"n{i}_early"]) for i, n in enumerate(names)
+              if abs(values[f"n{i}_stop"] - values[f"n{i}_early"]) > SETTLED_V]
+    if moving:
+        name, delta = max(moving, key=lambda m: abs(m[1]))
+        raise SearchFailure(f"{cell} {state.name}: {len(moving)} nodes still move after {SETTLE_STOP_PS:g} ps, "
+                            f"{name} by {delta:+.3g} V")
+    nodes = {n: values[f"n{i}_stop"] for i, n in enumerate(names)}
+    v = nodes.get(pin.lower())
+    if v is None or 0.1 * vdd < v < 0.9 * vdd:
+        raise SearchFailure(f"{cell} {state.name}: output {v} V is not at a rail after settling")
+    return nodes
+
+
 BRACKETS = ("estimate", "previous")
 PREVIOUS_SPAN = 0.15   # bracket "previous": first runs at 1.15 x and 0.85 x the carried-over estimate
 

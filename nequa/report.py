@@ -6,12 +6,15 @@ load per cell kind (least state of each strike sense, tt).
 from __future__ import annotations
 
 import json
+import math
+import os
 import subprocess
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
-from nequa import kit
+from nequa import kit, params, surface
 from nequa.cells import KINDS
 
 
@@ -194,24 +197,97 @@ def write_png(out: Path, target: Path, corner: str = "tt") -> Path:
 
 # SURFACES
 
+SURFACE_KEYS = ("cell", "state", "when", "strike", "terms", "coef_fc", "r2", "r2_press", "anova", "worst_unseen",
+                "fresh", "runs", "transients", "ngspice_cpu_s")
+STRIKES = ("n", "p")
+FRESH_BOUND_PCT = 5.0
+FLAVOUR_COLOURS = {"R": "tab:blue", "L": "tab:orange", "SL": "tab:green"}
+
+
+def _number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and bool(np.isfinite(value))
+
+
+def _check_surface(rec: dict, path: Path) -> None:
+    """Every field of a surface record that the tables and figures read."""
+    for key in SURFACE_KEYS:
+        if key not in rec:
+            raise ReportError(f"{path} has no {key}")
+    try:
+        kind, _ = kit.split_cell_name(rec["cell"])
+    except (kit.KitError, TypeError) as err:
+        raise ReportError(f"{path}: {err}") from err
+    if kind not in KINDS or rec["strike"] not in STRIKES:
+        raise ReportError(f"{path}: {rec['cell']} with a {rec['strike']}-strike is not a NEQUA cell and strike")
+    anova = rec["anova"]
+    worst = rec["worst_unseen"]
+    numbers = {"r2": rec["r2"], "r2_press": rec["r2_press"], "ngspice_cpu_s": rec["ngspice_cpu_s"]}
+    if isinstance(anova, dict):
+        numbers.update({f"anova {k}": anova.get(k) for k in ("f1", "f1_crit", "f2", "f2_crit")})
+    if isinstance(worst, dict):
+        numbers["worst_unseen ratio"] = worst.get("ratio")
+    wrong = [k for k, v in numbers.items() if not _number(v)]
+    if not isinstance(anova, dict) or not isinstance(anova.get("case"), int):
+        wrong.append("anova case")
+    if not isinstance(worst, dict):
+        wrong.append("worst_unseen")
+    if not isinstance(rec["transients"], int) or not isinstance(rec["runs"], list):
+        wrong.append("transients or runs")
+    if wrong:
+        raise ReportError(f"{path}: {', '.join(wrong)} missing or not a number")
+
+    # coefficients
+    terms, coef = rec["terms"], rec["coef_fc"]
+    if not (isinstance(terms, list) and all(isinstance(t, str) for t in terms) and _numbers(coef)
+            and len(terms) == len(coef) and all(np.isfinite(coef))):
+        raise ReportError(f"{path}: terms and coef_fc must be equally long lists of names and finite numbers")
+    try:
+        centre_fc = float(surface.predict(terms, coef, np.zeros(len(params.INPUTS)))[0])
+    except surface.FitError as err:
+        raise ReportError(f"{path}: {err}") from err
+    if centre_fc <= 0:
+        raise ReportError(f"{path}: the fitted Qcrit at the centre is {centre_fc:.4g} fC, not positive")
+
+    # fresh points
+    fresh = rec["fresh"]
+    if not isinstance(fresh, list) or not fresh or not all(
+            isinstance(f, dict) and _number(f.get("simulated_fc")) and f["simulated_fc"] > 0
+            and _number(f.get("error_fc")) for f in fresh):
+        raise ReportError(f"{path}: every fresh point needs a positive simulated_fc and an error_fc")
+
+
 def load_surfaces(out: Path) -> tuple[dict, list[dict], list[dict]]:
-    """surface/run.json, the written surfaces and the rejected ones of a build folder."""
+    """surface/run.json, the written surfaces and the rejected ones of a build folder, each in report order."""
     folder = out / "surface"
+    if not (folder / "run.json").is_file():
+        raise ReportError(f"missing {folder / 'run.json'}: run nequa surface first")
     run = _read_json(folder / "run.json")
     for key in ("command", "commit", "jobs", "wall_s", "surfaces", "left_out"):
         if key not in run:
             raise ReportError(f"{folder / 'run.json'} has no {key}")
     written, rejected = [], []
     for path in sorted(folder.glob("*/*.json")):
-        record = _read_json(path)
-        for key in ("cell", "state", "when", "strike", "r2", "r2_press", "anova", "worst_unseen", "fresh", "runs",
-                    "transients", "ngspice_cpu_s"):
-            if key not in record:
-                raise ReportError(f"{path} has no {key}")
-        (rejected if path.name.endswith(".rejected.json") else written).append(record)
+        rec = _read_json(path)
+        _check_surface(rec, path)
+        (rejected if path.name.endswith(".rejected.json") else written).append(rec)
     if not written and not rejected:
         raise ReportError(f"no surface in {folder}")
-    return run, written, rejected
+    return run, sorted(written, key=surface_order), sorted(rejected, key=surface_order)
+
+
+def surface_order(rec: dict) -> tuple:
+    """Cell kind, flavour (R, L, SL), strike, state."""
+    kind, flavour = kit.split_cell_name(rec["cell"])
+    return list(KINDS).index(kind), list(kit.FLAVOURS).index(flavour), STRIKES.index(rec["strike"]), rec["state"]
+
+
+def _left_out_order(entry: dict) -> tuple:
+    cell, _, stem = str(entry.get("surface", "")).partition("/")
+    state, _, strike = stem.rpartition("_")
+    try:
+        return (0,) + surface_order({"cell": cell, "state": state, "strike": strike})
+    except (kit.KitError, ValueError):
+        return 1, str(entry.get("surface", ""))
 
 
 def use_case_1_transients(out: Path) -> float | None:
@@ -219,56 +295,284 @@ def use_case_1_transients(out: Path) -> float | None:
     return _read_json(path).get("transients_per_qcrit_mean") if path.is_file() else None
 
 
-def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | None = None) -> Path:
+def fresh_error(rec: dict) -> tuple[float, float]:
+    """Mean of predicted − simulated over the fresh points, in fC and in % of the mean simulated Qcrit."""
+    mean_fc = float(np.mean([f["error_fc"] for f in rec["fresh"]]))
+    return mean_fc, 100 * mean_fc / float(np.mean([f["simulated_fc"] for f in rec["fresh"]]))
+
+
+# SENSITIVITIES
+
+def main_effect_fc(terms, coef, index: int) -> float:
+    """Change of the fitted Qcrit from x_i = -1 to x_i = +1 with the other inputs at 0 (i = INDEX + 1)."""
+    ends = np.zeros((2, len(params.INPUTS)))
+    ends[:, index] = (-1.0, 1.0)
+    low, high = surface.predict(terms, coef, ends)
+    return float(high - low)
+
+
+def interaction_fc(terms, coef, i: int, j: int) -> float:
+    """Half the change of the main effect of input I from input J at -1 to J at +1, the others at 0."""
+    corners = np.zeros((4, len(params.INPUTS)))
+    corners[:, i] = (-1.0, 1.0, -1.0, 1.0)
+    corners[:, j] = (-1.0, -1.0, 1.0, 1.0)
+    q = surface.predict(terms, coef, corners)
+    return float(((q[3] - q[2]) - (q[1] - q[0])) / 2)
+
+
+def largest_interaction(terms, coef) -> tuple[str, float]:
+    """The pair of inputs of largest |interaction effect| (the first of equal ones), as term name and effect."""
+    best = None
+    count = len(params.INPUTS)
+    for i in range(count):
+        for j in range(i + 1, count):
+            effect = interaction_fc(terms, coef, i, j)
+            if best is None or abs(effect) > abs(best[1]):
+                best = (f"x{i + 1}*x{j + 1}", effect)
+    return best
+
+
+def sensitivities(rec: dict) -> dict:
+    """Centre value, main effects and the largest interaction of one surface, in fC and in % of the centre."""
+    terms, coef = rec["terms"], rec["coef_fc"]
+    centre_fc = float(surface.predict(terms, coef, np.zeros(len(params.INPUTS)))[0])
+    main_fc = [main_effect_fc(terms, coef, i) for i in range(len(params.INPUTS))]
+    term, effect_fc = largest_interaction(terms, coef)
+    kind, flavour = kit.split_cell_name(rec["cell"])
+    return {"cell": rec["cell"], "state": rec["state"], "strike": rec["strike"], "kind": kind, "flavour": flavour,
+            "centre_fc": centre_fc, "main_fc": main_fc, "main_pct": [100 * m / centre_fc for m in main_fc],
+            "interaction": term, "interaction_fc": effect_fc, "interaction_pct": 100 * effect_fc / centre_fc}
+
+
+def strongest_inputs(rows: list[dict]) -> dict[str, list[tuple[int, float, dict]]]:
+    """Per cell kind, the inputs ranked by their largest |main effect| in % over the kind's surfaces, each with
+    that effect and its surface. Equal effects keep surface order, then input order."""
+    ranked = {}
+    for kind in KINDS:
+        mine = sorted((r for r in rows if r["kind"] == kind), key=surface_order)
+        if not mine:
+            continue
+        peaks = []
+        for index in range(len(params.INPUTS)):
+            top = max(mine, key=lambda r: abs(r["main_pct"][index]))
+            peaks.append((index, top["main_pct"][index], top))
+        ranked[kind] = sorted(peaks, key=lambda p: -abs(p[1]))
+    return ranked
+
+
+def _input_range(item) -> str:
+    low = f"{item.low:g}"
+    high = f"+{item.high:g}" if item.low < 0 else f"{item.high:g}"
+    return f"{low} to {high} {item.unit}"
+
+
+def _effect(value_fc: float, value_pct: float) -> str:
+    return f"{value_fc:+.3f} ({value_pct:+.1f} %)"
+
+
+# SECOND SIMULATION
+
+def load_main_effect(out: Path, written: list[dict]) -> dict | None:
+    """OUT/surface/main_effect.json checked against itself and this build's surface, or None when absent."""
+    path = out / "surface" / "main_effect.json"
+    if not path.exists():
+        return None
+    data = _read_json(path)
+    texts = [k for k in ("surface", "input", "command", "commit") if not isinstance(data.get(k), str)]
+    numbers = [k for k in ("fit_fc", "direct_fc", "ratio", "within") if not _number(data.get(k))]
+    if texts or numbers:
+        raise ReportError(f"garbled {path}: {', '.join(texts + numbers)} missing or of the wrong type")
+    if data["input"] not in params.NAMES:
+        raise ReportError(f"garbled {path}: input {data['input']} is not one of {', '.join(params.NAMES)}")
+    index = params.NAMES.index(data["input"])
+    direct = data.get("direct")
+    if not (isinstance(direct, list) and len(direct) == 2 and all(isinstance(d, dict) for d in direct)):
+        raise ReportError(f"garbled {path}: direct must hold two searches")
+    for side, search in zip((-1.0, 1.0), direct):
+        point = np.zeros(len(params.INPUTS))
+        point[index] = side
+        if not (_numbers(search.get("x")) and len(search["x"]) == len(point) and np.allclose(search["x"], point)):
+            raise ReportError(f"garbled {path}: the searches must sit at {data['input']} = -1 and +1, the other "
+                              f"inputs at 0")
+        if not (all(_number(search.get(k)) for k in ("qcrit_fc", "lo_fc", "hi_fc"))
+                and isinstance(search.get("transients"), int)
+                and search["lo_fc"] <= search["qcrit_fc"] <= search["hi_fc"]):
+            raise ReportError(f"garbled {path}: a search without its Qcrit inside its bracket or its transients")
+
+    # the stored figures against each other
+    direct_fc = direct[1]["qcrit_fc"] - direct[0]["qcrit_fc"]
+    if direct_fc == 0 or not math.isclose(data["direct_fc"], direct_fc, rel_tol=1e-6, abs_tol=1e-9):
+        raise ReportError(f"garbled {path}: direct_fc {data['direct_fc']:.6g} is not the second search less the "
+                          f"first, {direct_fc:.6g} fC")
+    ratio = data["fit_fc"] / direct_fc
+    if not math.isclose(data["ratio"], ratio, rel_tol=1e-6):
+        raise ReportError(f"garbled {path}: ratio {data['ratio']:.6g} is not fit_fc / direct_fc = {ratio:.6g}")
+    agrees = abs(ratio - 1) <= data["within"]
+    if "agrees" in data and data["agrees"] is not agrees:
+        raise ReportError(f"garbled {path}: agrees is {data['agrees']}, but the ratio {ratio:.4f} is "
+                          f"{'inside' if agrees else 'outside'} 1 ± {data['within']:g}")
+
+    # the same surface in this build
+    named = {f"{r['cell']}/{r['state']}_{r['strike']}": r for r in written}
+    if data["surface"] not in named:
+        raise ReportError(f"{path} compares {data['surface']}, which this build did not write")
+    rec = named[data["surface"]]
+    fit_fc = main_effect_fc(rec["terms"], rec["coef_fc"], index)
+    if not math.isclose(data["fit_fc"], fit_fc, rel_tol=1e-6, abs_tol=1e-9):
+        raise ReportError(f"{path}: fitted main effect {data['fit_fc']:.6g} fC, but {data['surface']} of this "
+                          f"build gives {fit_fc:.6g} fC")
+    return dict(data, direct_fc=direct_fc, ratio=ratio, agrees=agrees)
+
+
+def _second_simulation(out: Path, written: list[dict], surface_commit: str) -> list[str]:
+    lines = ["", "## Second simulation", ""]
+    check = load_main_effect(out, written)
+    if check is None:
+        return lines + [f"The direct comparison was not run for this build, as there is no "
+                        f"{out / 'surface' / 'main_effect.json'}. No main effect in this report has been checked "
+                        "against direct searches."]
+    item = params.INPUTS[params.NAMES.index(check["input"])]
+    low, high = check["direct"]
+    resolution = f" to {100 * check['rel_tol']:g} %" if _number(check.get("rel_tol")) else ""
+    lines += [f"The fitted main effect of {item.name} ({item.what}) on {check['surface']} is compared with two "
+              f"direct Qcrit searches{resolution} at {item.name} = −1 and +1, the other inputs at 0 and the "
+              f"non-critical parameters nominal. The comparison passes when fit over direct lies within "
+              f"1 ± {check['within']:g}.", "",
+              "| search | x1..x6 | Qcrit (fC) | bracket (fC) | transients |", "|---|---|---|---|---|"]
+    for label, search in (("first", low), ("second", high)):
+        point = ", ".join(f"{v:g}" for v in search["x"])
+        lines.append(f"| {label} | ({point}) | {search['qcrit_fc']:.4f} | {search['lo_fc']:.4f}–"
+                     f"{search['hi_fc']:.4f} | {search['transients']} |")
+    lines += ["", "| comparison | value |", "|---|---|",
+              f"| surface | {check['surface']} |", f"| input | {item.name}, {item.what} |",
+              f"| fitted main effect | {check['fit_fc']:+.4f} fC |",
+              f"| direct main effect (second − first) | {check['direct_fc']:+.4f} fC |",
+              f"| fit / direct | {check['ratio']:.4f} |",
+              f"| result | {'pass' if check['agrees'] else 'miss'} against ±{100 * check['within']:g} % |",
+              f"| command | `{check['command']}` |", f"| commit | `{check['commit']}` |"]
+    if check["commit"] != surface_commit:
+        lines += ["", f"The direct searches were made at commit `{check['commit']}`, the surfaces at "
+                      f"`{surface_commit}`."]
+    return lines
+
+
+# MARKDOWN
+
+def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | None = None,
+                           effects_png: Path | None = None) -> Path:
     run, written, rejected = load_surfaces(out)
+    if effects_png is not None and not written:
+        raise ReportError(f"no written surface in {out / 'surface'}, so there is no main-effect chart for "
+                          f"{effects_png}")
     per_qcrit = use_case_1_transients(out)
+    records = sorted(written + rejected, key=surface_order)
+    accepted = {id(r) for r in written}
+    rejected_names = {f"{r['cell']}/{r['state']}_{r['strike']}" for r in rejected}
+    unfitted = [e for e in run["left_out"] if e.get("surface") not in rejected_names]
     lines = [
         "# Qcrit surfaces", "",
         f"Generated by `{generator}` from `{out}`; do not edit. Every figure comes from the run below.", "",
         "| run | value |", "|---|---|",
         f"| command | `{run['command']}` |", f"| commit | `{run['commit']}` |",
-        f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |", "",
+        f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |",
+        f"| surfaces written | {len(written)} |", f"| surfaces rejected | {len(rejected)} |",
+        f"| surfaces without a fit | {len(unfitted)} |", "",
         "Each surface is a 28-term quadratic in x1 to x6 fitted to 105 runs (100 Latin-hypercube runs and 5 centre "
         "replicates, non-critical card parameters drawn with 1 % spread), each run a Qcrit search to 0.5 % whose "
         "bracket midpoint is the fitted value. F1 is judged against the noncentral F with λ = M·4 and F2 against "
         "the central F, both at 0.95. The worst fresh ratio is the largest |predicted − simulated| over "
         "max(5 % of simulated, 0.02 fC) on 30 fresh points with nominal non-critical parameters; above 1.0 the "
-        "surface is rejected.", "",
+        "surface is rejected. The mean fresh error is the mean of predicted − simulated over the same points, in "
+        "fC and in % of the mean simulated Qcrit. A mean well away from zero shows a bias that the worst ratio "
+        "alone would hide.", "",
         "| cell | state | strike | R² | R²_PRESS | F1 (critical) | F2 at 1 % non-critical spread (critical) | case | "
-        "worst fresh ratio | written |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "worst fresh ratio | mean fresh error (fC) | mean fresh error (%) | written |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for rec in written + rejected:
+    for rec in records:
         a = rec["anova"]
+        mean_fc, mean_pct = fresh_error(rec)
         lines.append(f"| {rec['cell']} | {rec['state']} ({rec['when']}) | {rec['strike']} | {rec['r2']:.5f} | "
                      f"{rec['r2_press']:.5f} | {a['f1']:.4g} ({a['f1_crit']:.4g}) | {a['f2']:.4g} ({a['f2_crit']:.4g}) "
-                     f"| {a['case']} | {rec['worst_unseen']['ratio']:.3f} | {'yes' if rec in written else 'rejected'} |")
+                     f"| {a['case']} | {rec['worst_unseen']['ratio']:.3f} | {mean_fc:+.4f} | {mean_pct:+.2f} | "
+                     f"{'yes' if id(rec) in accepted else 'rejected'} |")
+    if png is not None:
+        write_surface_png(records, png, run["commit"])
+        lines += ["", f"![fresh-point errors]({os.path.relpath(png, target.parent)})", "",
+                  f"Fresh-point errors in % of simulated Qcrit per cell kind, every surface of the kind stacked, "
+                  f"with the ±5 % bound marked. Surfaces of commit `{run['commit']}`."]
+
+    # sensitivities
+    rows = [sensitivities(rec) for rec in written]
+    lines += ["", "## Sensitivities", "",
+              "The six inputs span these physical ranges, each normalised to −1 to +1.", "",
+              "| input | quantity | card parameter | range | applied as |", "|---|---|---|---|---|"]
+    lines += [f"| {i.name} | {i.what} | {i.parameter} | {_input_range(i)} | {i.applied} |" for i in params.INPUTS]
+    lines += ["", "The main effect of an input is the change of the fitted Qcrit from −1 to +1 of that input with "
+                  "the others at 0. On the quadratic it equals 2·βi, since the pure quadratic term is the same at "
+                  "both ends. The interaction effect of two inputs is half the change of the main effect of the "
+                  "first from −1 to +1 of the second, which is 2·βij. Both are given in fC and in % of the centre "
+                  "value β0. Rejected surfaces are left out.", ""]
+    if not rows:
+        lines.append("No surface was written, so there are no sensitivities.")
+    else:
+        lines.append("The input that moves Qcrit most in each cell kind, over its surfaces:")
+        lines.append("")
+        for kind, peaks in strongest_inputs(rows).items():
+            (first, pct, top), (second, pct2, _) = peaks[0], peaks[1]
+            lines.append(f"- {kind}: {params.INPUTS[first].what} ({params.INPUTS[first].name}), {pct:+.1f} % on "
+                         f"{top['cell']} ({top['strike']}-strike), then {params.INPUTS[second].what} "
+                         f"({params.INPUTS[second].name}) with up to {pct2:+.1f} %.")
+        heads = " | ".join(f"{i.name} {i.what}" for i in params.INPUTS)
+        lines += ["", "Each main effect is given in fC and, in brackets, in % of β0.", "",
+                  f"| cell | state | strike | β0 (fC) | {heads} | largest interaction | interaction effect |",
+                  "|---|---|---|---|" + "---|" * len(params.INPUTS) + "---|---|"]
+        for r in rows:
+            effects = " | ".join(_effect(fc, pct) for fc, pct in zip(r["main_fc"], r["main_pct"]))
+            lines.append(f"| {r['cell']} | {r['state']} | {r['strike']} | {r['centre_fc']:.3f} | {effects} | "
+                         f"{r['interaction']} | {_effect(r['interaction_fc'], r['interaction_pct'])} |")
+        if effects_png is not None:
+            write_effects_png(rows, effects_png, run["commit"])
+            lines += ["", f"![main effects]({os.path.relpath(effects_png, target.parent)})", "",
+                      f"Main effects in % of β0 per cell kind, one bar per flavour and strike. Surfaces of commit "
+                      f"`{run['commit']}`."]
+
+    lines += _second_simulation(out, written, run["commit"])
+
+    # cost
     lines += ["", "## Cost", "",
               "| cell | state | strike | transients | per run | ngspice CPU (s) |", "|---|---|---|---|---|---|"]
-    for rec in written + rejected:
+    for rec in records:
         searches = len(rec["runs"]) + len(rec["fresh"])
         lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {rec['transients']} | "
                      f"{rec['transients'] / searches:.2f} | {rec['ngspice_cpu_s']:.0f} |")
+    if len(records) > 1:
+        transients = sum(r["transients"] for r in records)
+        searches = sum(len(r["runs"]) + len(r["fresh"]) for r in records)
+        lines.append(f"| all {len(records)} surfaces | | | {transients} | {transients / searches:.2f} | "
+                     f"{sum(r['ngspice_cpu_s'] for r in records):.0f} |")
     if per_qcrit is not None:
         lines += ["", f"A use-case-1 Qcrit of the same build took {per_qcrit} transients on average (search and "
                       "0.98/1.02 confirmation)."]
+
+    # opening brackets
     lines += ["", "## Opening brackets", "",
               "Each search opens a ±3 % bracket at a predicted Qcrit. The error of the prediction is |predicted − "
               "found| over found; a search whose bracket did not hold after four widenings fell back on the "
               "use-case-1 bracket.", "",
               "| cell | state | strike | predictor | searches | median error | within 3 % | fell back |",
               "|---|---|---|---|---|---|---|---|"]
-    for rec in written + rejected:
+    for rec in records:
         for label, group in opening_groups(rec):
+            if not group:
+                continue
             errors = [abs(r["predicted_start_fc"] / r["qcrit_fc"] - 1) for r in group]
             back = sum(1 for r in group if r.get("bracket") == "estimate")
             lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {label} | {len(group)} | "
                          f"{100 * float(np.median(errors)):.1f} % | {sum(e <= 0.03 for e in errors)} | {back} |")
+
     lines += ["", "## Left out", ""]
-    lines += [f"- {e['surface']}: {e['reason']}" for e in run["left_out"]] or ["None."]
-    if png is not None:
-        write_surface_png(written + rejected, png)
-        lines += ["", f"![fresh-point errors]({png.name})"]
+    lines += [f"- {e['surface']}: {e['reason']}" for e in sorted(run["left_out"], key=_left_out_order)] or ["None."]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
     return target
@@ -283,24 +587,74 @@ def opening_groups(rec: dict) -> list[tuple[str, list[dict]]]:
             (rec.get("search", {}).get("predictor_after_stage_2", "quadratic of the early runs"), later)]
 
 
-def write_surface_png(records: list[dict], target: Path) -> Path:
+# FIGURES
+
+def _kind_axes(kinds: list[str], width_in: float, height_in: float):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(7, 4))
-    for rec in records:
-        errors = [100 * f["error_fc"] / f["simulated_fc"] for f in rec["fresh"]]
-        ax.hist(errors, bins=np.linspace(-5, 5, 41), alpha=0.5,
-                label=f"{rec['cell']} {rec['state']} {rec['strike']}-strike")
-    ax.axvline(-5, color="k", lw=0.8)
-    ax.axvline(5, color="k", lw=0.8)
-    ax.set_xlabel("predicted − simulated on fresh points (% of simulated)")
-    ax.set_ylabel("points")
-    ax.legend(fontsize=7)
-    ax.grid(True, alpha=0.3)
+    columns = min(3, len(kinds))
+    rows = -(-len(kinds) // columns)
+    fig, axes = plt.subplots(rows, columns, figsize=(width_in * columns, height_in * rows), squeeze=False)
+    for ax in axes.flat[len(kinds):]:
+        ax.set_visible(False)
+    return plt, fig, dict(zip(kinds, axes.flat))
+
+
+def _kinds_of(cells) -> list[str]:
+    present = {kit.split_cell_name(c)[0] for c in cells}
+    return [k for k in KINDS if k in present]
+
+
+def _save(plt, fig, target: Path, title: str) -> Path:
+    fig.suptitle(title, fontsize=10)
     fig.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(target, dpi=70)
     plt.close(fig)
     return target
+
+
+def write_surface_png(records: list[dict], target: Path, commit: str) -> Path:
+    """Histogram of the fresh-point errors in % of simulated Qcrit, one panel per cell kind."""
+    kinds = _kinds_of(r["cell"] for r in records)
+    plt, fig, axes = _kind_axes(kinds, 4.5, 3.2)
+    for kind, ax in axes.items():
+        mine = sorted((r for r in records if kit.split_cell_name(r["cell"])[0] == kind), key=surface_order)
+        errors = [[100 * f["error_fc"] / f["simulated_fc"] for f in r["fresh"]] for r in mine]
+        reach = max(FRESH_BOUND_PCT * 1.2, 1.05 * max(abs(e) for group in errors for e in group))
+        labels = [f"{kit.split_cell_name(r['cell'])[1]} {r['strike']}-strike" for r in mine]
+        ax.hist(errors, bins=np.linspace(-reach, reach, 41), stacked=True, label=labels)
+        for bound in (-FRESH_BOUND_PCT, FRESH_BOUND_PCT):
+            ax.axvline(bound, color="k", lw=0.8)
+        ax.set_title(kind)
+        ax.set_xlabel("predicted − simulated (% of simulated)")
+        ax.set_ylabel("fresh points")
+        ax.legend(fontsize=7)
+        ax.grid(True, alpha=0.3)
+    return _save(plt, fig, target, f"Fresh-point errors, surfaces of commit {commit}")
+
+
+def write_effects_png(rows: list[dict], target: Path, commit: str) -> Path:
+    """Main effects in % of the centre value, one panel per cell kind, bars grouped by input."""
+    if not rows:
+        raise ReportError(f"no main effects to chart in {target}")
+    kinds = _kinds_of(r["cell"] for r in rows)
+    plt, fig, axes = _kind_axes(kinds, 5.5, 3.8)
+    positions = np.arange(len(params.INPUTS))
+    for kind, ax in axes.items():
+        mine = sorted((r for r in rows if r["kind"] == kind), key=surface_order)
+        width = 0.8 / len(mine)
+        for n, r in enumerate(mine):
+            ax.bar(positions - 0.4 + (n + 0.5) * width, r["main_pct"], width, color=FLAVOUR_COLOURS[r["flavour"]],
+                   hatch="//" if r["strike"] == "p" else None, edgecolor="k", linewidth=0.3,
+                   label=f"{r['flavour']} {r['strike']}-strike")
+        ax.axhline(0, color="k", lw=0.6)
+        ax.set_xticks(positions)
+        ax.set_xticklabels([f"{i.name}\n{textwrap.fill(i.what, 10)}" for i in params.INPUTS], fontsize=7)
+        ax.set_title(kind)
+        ax.set_ylabel("main effect (% of β0)")
+        ax.legend(fontsize=6)
+        ax.grid(True, axis="y", alpha=0.3)
+    return _save(plt, fig, target, f"Main effects of x1 to x6, surfaces of commit {commit}")

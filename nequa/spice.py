@@ -155,7 +155,7 @@ def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None 
         raise SpiceError("ngspice is not on PATH") from err
     after = os.times()
     cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    kind = "tran" if re.search(r"^\.tran\b", deck, re.M | re.I) else "op"
+    kind = "tran" if re.search(r"^\.?tran\b", deck, re.M | re.I) else "op"
     _record(os.environ.get("NEQUA_STATS"), kind, cpu_s)
     output = proc.stdout + "\n" + proc.stderr
     (folder / f"{name}.log").write_text(output)

@@ -207,8 +207,12 @@ def test_surface_report_from_a_build(fake, tmp_path):
     text = target.read_text()
     record = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
     assert f"| {CELL} | s0 (!A) | n | {record['r2']:.5f} | {record['r2_press']:.5f} |" in text
-    assert f"| {record['worst_unseen']['ratio']:.3f} | yes |" in text
+    mean_fc = float(np.mean([f["error_fc"] for f in record["fresh"]]))
+    mean_pct = 100 * mean_fc / float(np.mean([f["simulated_fc"] for f in record["fresh"]]))
+    assert f"| {record['worst_unseen']['ratio']:.3f} | {mean_fc:+.4f} | {mean_pct:+.2f} | yes |" in text
     assert f"| {CELL} | s0 | n | 945 | 7.00 |" in text
+    assert "| surfaces written | 1 |" in text and "## Sensitivities" in text
+    assert "The direct comparison was not run for this build" in text
     assert (tmp_path / "errors.png").stat().st_size > 0
 
 
@@ -223,6 +227,11 @@ def test_surface_report_with_missing_or_garbled_input_fails(fake, tmp_path):
     path.write_text(json.dumps(record))
     with pytest.raises(report.ReportError, match="s0_n.json has no anova"):
         report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    record["anova"] = {}
+    record.pop("coef_fc")
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match="s0_n.json has no coef_fc"):
+        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
     path.write_text("[")
-    with pytest.raises(report.ReportError, match="garbled"):
+    with pytest.raises(report.ReportError, match="garbled .*s0_n.json"):
         report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")

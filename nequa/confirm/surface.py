@@ -40,6 +40,10 @@ WINDOW_PS = 400.0
 MAX_WINDOW_DOUBLINGS = 3
 RECOVERED_FRAC = 0.10
 LEVEL_FRAC = 0.10        # the struck node's DC level lies within 10 % of VDD of its rail
+LEAKAGE_MAX_A = 10e-6    # a static state draws leakage only; a false DC solution draws near 100 uA
+SETTLE_STOP_PS = 500.0   # transient start where the DC operating point fails
+SETTLE_EARLY_PS = 400.0
+SETTLED_V = 1e-4
 STEP_PER_TAU_RISE = 0.2
 
 # JUDGEMENT
@@ -472,6 +476,14 @@ def point_label(x) -> str:
     return "(" + " ".join(f"{v:+.4f}" for v in x) + ")"
 
 
+class FalseSolution(BenchError):
+    """A DC operating point that draws far more than leakage."""
+
+
+class WrongRail(BenchError):
+    """A struck node that sits where its strike cannot upset it."""
+
+
 class PointRun:
     """The ngspice runs of one surface at one point, in the worker's own folder."""
 
@@ -480,6 +492,7 @@ class PointRun:
         self.applied = apply_point(case, self.x)
         self.transients = 0
         self.ic: str | None = None
+        self.fallback: str | None = None
         self.where = f"{case.surface.path} at x = {point_label(self.x)}"
 
     def _values(self) -> dict[str, str]:
@@ -491,21 +504,59 @@ class PointRun:
                     input_sources=sources, ports=" ".join(self.case.ports), load_f=f"{a.load_ff:.12g}f",
                     alter="\n".join(a.alter), readback="\n".join(f"print {name}" for name in a.expect))
 
-    def level(self) -> dict[str, float]:
-        """DC operating point of the state at the point, with the read-backs; the struck node must be at the
-        rail that its strike can upset."""
+    def operating_point(self) -> dict[str, float]:
         nodes = spice.operating_point(lambda optran: spice.render("bench_surface_level.sp", optran=optran,
                                                                   **self._values()), self.folder, self.osdi)
         check_readback(nodes, self.applied.expect, f"{self.where}, DC run")
+        supply_a = -nodes.get("vvdd#branch", float("nan"))
+        if not supply_a <= LEAKAGE_MAX_A:
+            raise FalseSolution(f"{self.where}: the operating point draws {supply_a:.3g} A from the supply")
+        return nodes
+
+    def settled(self) -> dict[str, float]:
+        """Node voltages after a transient from the nominal point's operating point, scaled to this VDD."""
+        nominal = PointRun(self.case, np.zeros(N_INPUTS), self.folder / "nominal", self.osdi).operating_point()
+        scale = self.applied.vdd_v / self.case.vdd
+        pin = self.case.surface.pin.lower()
+        names = sorted(n for n in nominal if "#" not in n and (n.startswith("xdut.") or n == pin))
+        ic = spice.ic_lines({n: nominal[n] * scale for n in names}, {"xdut.": "xdut.", pin: self.case.surface.pin})
+        samples = (("early", SETTLE_EARLY_PS), ("stop", SETTLE_STOP_PS))
+        measures = "\n".join(f"meas tran n{i}_{tag} find v({n}) at={t:g}p"
+                              for i, n in enumerate(names) for tag, t in samples)
+        deck = spice.render("bench_surface_settle.sp", ic=ic, measures=measures, stop_ps=f"{SETTLE_STOP_PS:g}",
+                            **self._values())
+        self.transients += 1
+        text = spice.run_text(deck, self.folder, "settle", self.osdi)
+        values = spice.parse_output(text, [f"n{i}_{tag}" for i in range(len(names)) for tag, _ in samples],
+                                    f"{self.where}, settling")
+        check_readback(readback_values(text), self.applied.expect, f"{self.where}, settling")
+        for i, n in enumerate(names):
+            if abs(values[f"n{i}_stop"] - values[f"n{i}_early"]) > SETTLED_V:
+                raise BenchError(f"{self.where}: {n} still moves after {SETTLE_STOP_PS:g} ps of settling")
+        return {n: values[f"n{i}_stop"] for i, n in enumerate(names)}
+
+    def level(self) -> dict[str, float]:
+        """DC operating point of the state at the point, with the read-backs, or the settled nodes where it
+        fails, draws far more than leakage or puts the struck node on the wrong rail; the struck node must be
+        at the rail that its strike can upset."""
+        try:
+            nodes = self.operating_point()
+            self.check_rail(nodes)
+        except (spice.SpiceError, FalseSolution, WrongRail) as err:
+            self.fallback = str(err)
+            nodes = self.settled()
+            self.check_rail(nodes)
+        self.ic = spice.ic_lines(nodes, {"xdut.": "xdut.", self.case.surface.pin.lower(): self.case.surface.pin})
+        return nodes
+
+    def check_rail(self, nodes: dict[str, float]) -> None:
         s, vdd = self.case.surface, self.applied.vdd_v
         v = nodes.get(s.pin.lower())
         if v is None:
             raise BenchError(f"{self.where}: the operating point has no {s.pin}")
         rail = vdd if s.strike == "n" else 0.0
         if abs(v - rail) > LEVEL_FRAC * vdd:
-            raise BenchError(f"{self.where}: {s.pin} sits at {v:.4g} V, where a {s.strike}-strike cannot upset it")
-        self.ic = spice.ic_lines(nodes, {"xdut.": "xdut.", s.pin.lower(): s.pin})
-        return nodes
+            raise WrongRail(f"{self.where}: {s.pin} sits at {v:.4g} V, where a {s.strike}-strike cannot upset it")
 
     def flips(self, q_fc: float) -> bool:
         """Does Q_FC flip the node? The window is doubled while the node is neither flipped nor back at its rail."""
@@ -565,6 +616,7 @@ def _point_job(job) -> dict:
         out["error"] = str(err)
     after = os.times()
     out["transients"] = run.transients if run else 0
+    out["settled"] = bool(run and run.fallback)
     out["ngspice_cpu_s"] = (after.children_user - before.children_user) + (after.children_system -
                                                                            before.children_system)
     return out
@@ -595,6 +647,8 @@ def detail_line(result: dict, root: Path) -> str:
     name = result["surface"].relative_to(root) if result["surface"].is_relative_to(root) else result["surface"]
     head = f"{name} x = {point_label(result['x'])} predicted_fc {result['predicted_fc']:.5g}"
     tail = f"transients {result['transients']} ngspice_cpu_s {result['ngspice_cpu_s']:.2f}"
+    if result.get("settled"):
+        tail += " level settled"
     if "error" in result:
         return f"{head} FAILED {tail}: {result['error']}"
     return f"{head} simulated_fc {result['simulated_fc']:.5g} ratio {result['ratio']:.4g} {tail}"

@@ -1,0 +1,20 @@
+* NEQUA surface bench: ${cell} state ${state} (${when}) at point ${point}, node voltages after a transient from the nominal point
+* Stands in where the DC operating point fails or draws far more than leakage (the BSIM-CMG thermal nodes float
+* in DC). The point is applied and read back before the transient; every node is sampled twice near its end.
+.include ${header}
+.include ${netlist}
+VVDD VDD 0 ${vdd_v}
+VVSS VSS 0 0
+${input_sources}
+XDUT ${ports} ${cell}
+CLOAD ${pin} 0 ${load_f}
+.ic ${ic}
+.options reltol=1e-4
+.control
+set numdgt=12
+${alter}
+${readback}
+tran 1p ${stop_ps}p uic
+${measures}
+.endc
+.end

@@ -1,0 +1,306 @@
+"""nequa.report, surface part: sensitivities by hand, the second-simulation section and the figures, on hand
+coefficients and on a fake build of four surfaces without ngspice."""
+import json
+import shutil
+
+import numpy as np
+import pytest
+
+from nequa import experiment, kit, params, report, surface
+from nequa.cli import main as nequa
+
+TERMS = surface.quadratic_terms(6)
+CELL = "INVx1_ASAP7_75t_R"
+
+# A quadratic Qcrit in fC for the fake build
+TRUE = {"1": 3.9, "x1": -0.09, "x4": -0.28, "x5": 0.68, "x6": 1.28, "x6^2": 0.05, "x5*x6": 0.12}
+SCALE = {"INVx1_ASAP7_75t_R": 1.0, "INVx1_ASAP7_75t_SL": 0.8, "NAND2xp5_ASAP7_75t_R": 1.3}
+FRESH_BIAS_FC = {("INVx1_ASAP7_75t_R", "n"): 0.05, ("NAND2xp5_ASAP7_75t_R", "p"): 0.5}
+TARGETS = [experiment.Target("NAND2xp5_ASAP7_75t_R", "tt", "s11", "A & B", "p", "Y", 2.0, 20.0),
+           experiment.Target("INVx1_ASAP7_75t_SL", "tt", "s0", "!A", "n", "Y", 2.0, 20.0),
+           experiment.Target(CELL, "tt", "s1", "A", "p", "Y", 2.0, 20.0),
+           experiment.Target(CELL, "tt", "s0", "!A", "n", "Y", 2.0, 20.0)]
+
+
+def coefficients(**values) -> list[float]:
+    """Coefficients in TERMS order from keywords such as b1=3.9, x4=-0.3, x4_2=0.2, x4_x6=0.1."""
+    named = {k.replace("b1", "1").replace("_2", "^2").replace("_x", "*x"): v for k, v in values.items()}
+    unknown = set(named) - set(TERMS)
+    assert not unknown, unknown
+    return [named.get(t, 0.0) for t in TERMS]
+
+
+def fake_run(target, x, deviations, predicted_fc, folder, netlist, cache=None, **options):
+    """run_point stand-in: the scaled quadratic plus the sum of the non-critical draws, a bias on fresh points."""
+    q = SCALE[target.cell] * float(surface.predict(list(TRUE), list(TRUE.values()), np.asarray(x, float))[0])
+    q += float(np.sum(deviations)) if deviations is not None else FRESH_BIAS_FC.get((target.cell, target.strike), 0)
+    return {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
+            "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
+            "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted"}
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(kit, "write_netlist", lambda cell, where: where / "R" / f"{cell}.sp")
+        patch.setattr(experiment, "run_point", fake_run)
+        experiment.build(TARGETS, folder, 2, None, "nequa surface (test)", lambda line: None)
+    return folder
+
+
+@pytest.fixture
+def out(build, tmp_path):
+    return shutil.copytree(build, tmp_path / "build")
+
+
+def record(out, cell=CELL, stem="s0_n"):
+    return json.loads((out / "surface" / cell / f"{stem}.json").read_text())
+
+
+def write_check(out, ratio=1.0, fit_scale=1.0, **changes):
+    """A consistent main_effect.json of x4 on INVx1_ASAP7_75t_R/s0_n with the ratio RATIO, then CHANGES."""
+    rec = record(out)
+    fit_fc = fit_scale * report.main_effect_fc(rec["terms"], rec["coef_fc"], 3)
+    low_fc = 4.0
+    high_fc = low_fc + fit_fc / ratio
+    direct = [{"x": [0, 0, 0, side, 0, 0], "qcrit_fc": q, "lo_fc": q - 0.002, "hi_fc": q + 0.002, "transients": 11,
+               "ngspice_cpu_s": 0.4} for side, q in ((-1.0, low_fc), (1.0, high_fc))]
+    direct_fc = high_fc - low_fc
+    data = {"surface": f"{CELL}/s0_n", "input": "x4", "fit_fc": fit_fc, "direct": direct, "direct_fc": direct_fc,
+            "ratio": fit_fc / direct_fc, "within": 0.10, "rel_tol": 0.001,
+            "agrees": abs(fit_fc / direct_fc - 1) <= 0.10, "command": "nequa main-effect (test)", "commit": "abc1234"}
+    data.update(changes)
+    path = out / "surface" / "main_effect.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def markdown(out, **figures) -> str:
+    return report.write_surface_markdown(out, out / "surface.md", "test", **figures).read_text()
+
+
+def section(text: str, title: str) -> str:
+    return text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
+
+
+# MAIN EFFECTS AND INTERACTIONS BY HAND
+
+def test_main_effect_is_twice_the_linear_coefficient_and_the_square_cancels():
+    coef = coefficients(b1=3.9, x4=-0.3, x4_2=0.2, x6=1.2, x6_2=0.5, x4_x6=0.1)
+    # x4: (3.9 - 0.3 + 0.2) - (3.9 + 0.3 + 0.2) = -0.6
+    assert report.main_effect_fc(TERMS, coef, 3) == pytest.approx(-0.6, abs=1e-12)
+    assert report.main_effect_fc(TERMS, coef, 5) == pytest.approx(2.4, abs=1e-12)
+    assert report.main_effect_fc(TERMS, coef, 0) == 0
+
+
+def test_main_effect_follows_the_term_list():
+    # a cubic does not cancel: (0.3 + 0.05) - (-0.3 - 0.05) = 0.7
+    assert report.main_effect_fc(["1", "x2", "x2^3"], [3.0, 0.3, 0.05], 1) == pytest.approx(0.7, abs=1e-12)
+    assert report.main_effect_fc(["x2^2"], [0.4], 1) == 0
+
+
+def test_interaction_by_hand():
+    coef = coefficients(b1=3.9, x4=-0.3, x4_2=0.2, x6=1.2, x6_2=0.5, x4_x6=0.1)
+    # Q(+,+) 5.7, Q(-,+) 6.1, Q(+,-) 3.1, Q(-,-) 3.9: ((5.7 - 6.1) - (3.1 - 3.9)) / 2 = 0.2
+    assert report.interaction_fc(TERMS, coef, 3, 5) == pytest.approx(0.2, abs=1e-12)
+    assert report.interaction_fc(TERMS, coef, 5, 3) == pytest.approx(0.2, abs=1e-12)
+    assert report.interaction_fc(TERMS, coef, 0, 1) == 0
+
+
+@pytest.mark.parametrize("first,second,term,effect", [
+    (0.05, -0.08, "x5*x6", -0.16),
+    (-0.08, 0.05, "x1*x2", -0.16),
+    (0.08, -0.05, "x1*x2", 0.16),
+])
+def test_largest_interaction_in_both_orders(first, second, term, effect):
+    coef = coefficients(b1=3.9, x1_x2=first, x5_x6=second, x3_x4=0.01, x5_2=0.3)
+    name, value = report.largest_interaction(TERMS, coef)
+    assert name == term and value == pytest.approx(effect, abs=1e-12)
+
+
+def test_sensitivities_of_a_record():
+    rec = {"cell": "NAND2xp5_ASAP7_75t_SL", "state": "s11", "strike": "p", "terms": TERMS,
+           "coef_fc": coefficients(b1=4.0, x4=-0.3, x4_2=0.2, x6=1.2, x4_x6=0.1)}
+    row = report.sensitivities(rec)
+    # the centre value is 4.0 fC, and the squares vanish there
+    assert row["centre_fc"] == pytest.approx(4.0)
+    assert row["main_fc"] == pytest.approx([0, 0, 0, -0.6, 0, 2.4], abs=1e-12)
+    assert row["main_pct"] == pytest.approx([0, 0, 0, -15.0, 0, 60.0], abs=1e-10)
+    assert (row["interaction"], row["interaction_fc"]) == ("x4*x6", pytest.approx(0.2))
+    assert row["interaction_pct"] == pytest.approx(5.0)
+    assert (row["kind"], row["flavour"]) == ("NAND2xp5", "SL")
+
+
+def _row(cell, strike, main_pct):
+    kind, flavour = kit.split_cell_name(cell)
+    return {"cell": cell, "state": "s0", "strike": strike, "kind": kind, "flavour": flavour, "main_pct": main_pct}
+
+
+@pytest.mark.parametrize("load_x6,work_x4,first", [(50.0, -40.0, 5), (30.0, -60.0, 3)])
+def test_strongest_input_per_kind_in_both_orders(load_x6, work_x4, first):
+    rows = [_row("INVx1_ASAP7_75t_R", "n", [1, 2, 3, work_x4, 5, 20]),
+            _row("INVx1_ASAP7_75t_L", "p", [0, 0, 0, 10, -8, load_x6]),
+            _row("NAND2xp5_ASAP7_75t_R", "n", [-9, 0, 0, 0, 0, 0])]
+    for order in (rows, rows[::-1]):
+        ranked = report.strongest_inputs(order)
+        assert list(ranked) == ["INVx1", "NAND2xp5"]
+        index, pct, top = ranked["INVx1"][0]
+        assert index == first
+        assert pct == (load_x6 if first == 5 else work_x4)
+        assert top["cell"] == ("INVx1_ASAP7_75t_L" if first == 5 else "INVx1_ASAP7_75t_R")
+        assert ranked["INVx1"][1][0] == (3 if first == 5 else 5)
+        assert ranked["NAND2xp5"][0][:2] == (0, -9)
+
+
+# REPORT OF THE FAKE BUILD
+
+def test_rows_in_kind_flavour_strike_order_with_the_mean_fresh_error(out):
+    text = markdown(out)
+    table = text.split("| written |\n", 1)[1].split("\n\n", 1)[0].splitlines()[1:]
+    assert [line.split(" | ")[0] + " " + line.split(" | ")[2] for line in table] == [
+        f"| {CELL} n", f"| {CELL} p", "| INVx1_ASAP7_75t_SL n", "| NAND2xp5_ASAP7_75t_R p"]
+    rec = record(out)
+    errors = [f["predicted_fc"] - f["simulated_fc"] for f in rec["fresh"]]
+    mean_fc = sum(errors) / len(errors)
+    mean_pct = 100 * mean_fc / (sum(f["simulated_fc"] for f in rec["fresh"]) / len(rec["fresh"]))
+    # the fresh points lie 0.05 fC above the quadratic the runs were fitted to
+    assert mean_fc == pytest.approx(-0.05, abs=0.01)
+    assert f"| {rec['worst_unseen']['ratio']:.3f} | {mean_fc:+.4f} | {mean_pct:+.2f} | yes |" in table[0]
+    assert table[3].endswith("| rejected |")
+    assert "| surfaces written | 3 |\n| surfaces rejected | 1 |\n| surfaces without a fit | 0 |" in text
+
+
+def test_sensitivities_section(out):
+    text = section(markdown(out), "Sensitivities")
+    assert "| x4 | gate work function | phig | -50 to +50 mV |" in text
+    assert "| x6 | output load | load_ff | 0.72 to 5.76 fF |" in text
+    row = report.sensitivities(record(out))
+    assert row["main_fc"][5] == pytest.approx(2 * 1.28, abs=0.04)
+    effects = " | ".join(f"{fc:+.3f} ({pct:+.1f} %)" for fc, pct in zip(row["main_fc"], row["main_pct"]))
+    assert f"| {CELL} | s0 | n | {row['centre_fc']:.3f} | {effects} | x5*x6 |" in text
+    assert "- INVx1: output load (x6), +" in text and "then supply (x5) with up to +" in text
+    # the rejected NAND2xp5 surface has no sensitivities
+    assert "NAND2xp5" not in text
+
+
+def test_second_simulation_missing_says_not_run(out):
+    text = section(markdown(out), "Second simulation")
+    assert "was not run for this build" in text and "main_effect.json" in text
+    assert "pass" not in text
+
+
+@pytest.mark.parametrize("ratio,result", [(1.0999, "pass"), (1.1001, "miss"), (0.9001, "pass"), (0.8999, "miss")])
+def test_second_simulation_just_inside_and_past_ten_percent(out, ratio, result):
+    write_check(out, ratio)
+    text = section(markdown(out), "Second simulation")
+    assert f"| fit / direct | {ratio:.4f} |" in text
+    assert f"| result | {result} against ±10 % |" in text
+    assert "| first | (0, 0, 0, -1, 0, 0) | 4.0000 | 3.9980–4.0020 | 11 |" in text
+    assert "| command | `nequa main-effect (test)` |" in text and "| commit | `abc1234` |" in text
+    assert "made at commit `abc1234`" in text
+
+
+def _swap_direct(data):
+    data["direct"] = data["direct"][::-1]
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda d: d.pop("direct"), "direct must hold two searches"),
+    (lambda d: d.update(input="x7"), "input x7"),
+    (lambda d: d.update(fit_fc="large"), "fit_fc"),
+    (lambda d: d.update(ratio=d["ratio"] * 1.5), "ratio"),
+    (lambda d: d.update(agrees=not d["agrees"]), "agrees"),
+    (lambda d: d.update(direct_fc=d["direct_fc"] + 0.01), "second search less the first"),
+    (lambda d: d.update(surface="INVx1_ASAP7_75t_L/s0_n"), "did not write"),
+    (lambda d: d["direct"][0].update(lo_fc=4.1), "bracket"),
+    (_swap_direct, "must sit at x4 = -1 and \\+1"),
+])
+def test_second_simulation_garbled_fails_naming_the_file(out, edit, match):
+    path = write_check(out)
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(report.ReportError, match=rf"main_effect\.json.*{match}"):
+        markdown(out)
+    path.write_text("{ not json")
+    with pytest.raises(report.ReportError, match=r"garbled .*main_effect\.json"):
+        markdown(out)
+
+
+def test_second_simulation_of_another_fit_fails(out):
+    write_check(out, fit_scale=1.01)
+    with pytest.raises(report.ReportError, match=r"main_effect\.json: fitted main effect"):
+        markdown(out)
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda r: r.pop("coef_fc"), "s0_n.json has no coef_fc"),
+    (lambda r: r.update(coef_fc=r["coef_fc"][:-1]), "s0_n.json: terms and coef_fc"),
+    (lambda r: r["coef_fc"].__setitem__(3, "x"), "s0_n.json: terms and coef_fc"),
+    (lambda r: r["terms"].__setitem__(3, "x9"), "s0_n.json: unknown term"),
+    (lambda r: r["coef_fc"].__setitem__(0, -9.0), "s0_n.json: the fitted Qcrit at the centre"),
+    (lambda r: r["fresh"][4].pop("error_fc"), "s0_n.json: every fresh point"),
+    (lambda r: r.update(r2="high"), "s0_n.json: r2 missing"),
+    (lambda r: r["anova"].pop("f2_crit"), "s0_n.json: anova f2_crit missing"),
+    (lambda r: r.update(strike="x"), "s0_n.json: .* x-strike"),
+])
+def test_garbled_surface_fails_naming_the_file(out, edit, match):
+    path = out / "surface" / CELL / "s0_n.json"
+    rec = json.loads(path.read_text())
+    edit(rec)
+    path.write_text(json.dumps(rec))
+    with pytest.raises(report.ReportError, match=match):
+        markdown(out)
+
+
+def test_both_figures_written_with_their_commit(out):
+    text = markdown(out, png=out / "figures" / "errors.png", effects_png=out / "figures" / "effects.png")
+    commit = json.loads((out / "surface" / "run.json").read_text())["commit"]
+    for name in ("errors.png", "effects.png"):
+        data = (out / "figures" / name).read_bytes()
+        assert data.startswith(b"\x89PNG") and len(data) > 10_000
+    assert "![fresh-point errors](figures/errors.png)" in text
+    assert "![main effects](figures/effects.png)" in text
+    assert text.count(f"Surfaces of commit `{commit}`.") == 2
+
+
+def test_main_effect_chart_without_a_written_surface_fails(out):
+    for path in (out / "surface").glob("*/*.json"):
+        if not path.name.endswith(".rejected.json"):
+            path.rename(path.with_name(path.name.replace(".json", ".rejected.json")))
+    text = markdown(out)
+    assert "No surface was written, so there are no sensitivities." in text
+    with pytest.raises(report.ReportError, match="no written surface"):
+        markdown(out, effects_png=out / "effects.png")
+    assert not (out / "effects.png").exists()
+
+
+def test_left_out_in_kind_flavour_strike_order(out):
+    run_file = out / "surface" / "run.json"
+    run = json.loads(run_file.read_text())
+    run["left_out"] = [{"surface": "NAND2xp5_ASAP7_75t_R/s11_p", "reason": "worst ratio 1.2"},
+                       {"surface": "garbled name", "reason": "fit: rank-deficient"},
+                       {"surface": "INVx1_ASAP7_75t_SL/s1_p", "reason": "no flip up to 64 fC"},
+                       {"surface": "INVx1_ASAP7_75t_L/s0_n", "reason": "no flip up to 64 fC"}]
+    run_file.write_text(json.dumps(run))
+    text = markdown(out)
+    listed = [line.split(":")[0] for line in section(text, "Left out").splitlines() if line.startswith("- ")]
+    assert listed == ["- INVx1_ASAP7_75t_L/s0_n", "- INVx1_ASAP7_75t_SL/s1_p", "- NAND2xp5_ASAP7_75t_R/s11_p",
+                      "- garbled name"]
+    assert "| surfaces rejected | 1 |\n| surfaces without a fit | 3 |" in text
+
+
+def test_cost_has_a_total_over_the_surfaces(out):
+    text = section(markdown(out), "Cost")
+    assert "| all 4 surfaces | | | 3780 | 7.00 |" in text
+
+
+def test_command_line(out, capsys):
+    args = ["surface-report", "--out", str(out), "--write", str(out / "surface.md"), "--png", str(out / "e.png"),
+            "--effects-png", str(out / "m.png")]
+    assert nequa(args) == 0
+    assert (out / "e.png").stat().st_size > 0 and (out / "m.png").stat().st_size > 0
+    write_check(out).write_text("[1, 2")
+    assert nequa(args) == 2
+    assert "main_effect.json" in capsys.readouterr().err
