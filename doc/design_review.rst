@@ -6,7 +6,7 @@ This table holds the findings of the design reviews of the plan and of readings 
 finding has its failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. R1 to R8 come from the design review of the plan, first round. Cases 1 and 2 come from the second review
 of the plan. F1 to F4 and A1 come from the design review of the plan, second round. B1 comes from a reading
-of the built code, and cases 3 and 4 from runs. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
+of the built code, and cases 3 to 5 from runs. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
 
@@ -82,6 +82,26 @@ Runs cited
        0.343 of the bound and surface_left_out at 0, and only the mc and paths rows open. Pending check 13
        rows and 0 problems for both configurations. 13643 transients, 1811 operating points and 39.9
        ngspice CPU-minutes.
+
+   * - K
+     - ``nequa surface`` on the 18 library cells, both strikes, at tt (``build/library``)
+     - ``9ec7ec6`` with the library targets
+     - 32 surfaces accepted and 4 left out: BUFx4 s0 p-strike in R, L and SL with 15, 6 and 4 runs whose
+       DC operating point failed in all four optran attempts, and INVx1_SL s1 p-strike with one run whose
+       operating point put Y high under A high. 322 s wall on 8 workers.
+   * - L
+     - ``make library JOBS=8`` (Qcrit, 36 surfaces, ``nequa main-effect``, Liberty, reports, ``signoff run
+       signoff/library.toml``, pending check)
+     - ``bcbfbf2``
+     - 36 surfaces accepted, 0 left out, 102 runs with a settled start. Work-function main effect of
+       INVx1_R n-strike 1.016 of the direct value. SIGNOFF OPEN library with liberty, logic, arcs and the
+       qcrit rows passed, surface_unseen at 0.500 of the bound over 1080 bench points (18 with a settled
+       start) and surface_left_out at 0, only the mc and paths rows open. 13 min 51 s wall.
+   * - M
+     - ``make ci`` then ``signoff run signoff/nequa.toml``
+     - ``bcbfbf2``
+     - SIGNOFF OPEN nequa with rebuilt, liberty, logic, arcs and faults (9 of 9) passed, surface_unseen at
+       0.500 of the bound over 90 points of three surfaces, only the mc and paths rows open.
 
 Findings
 ========
@@ -277,3 +297,20 @@ Findings
      - ``tests/test_pending.py::test_spec_row_of_another_configuration_is_its_own``,
        ``::test_built_spec_row_under_a_pattern_of_the_name_fails``,
        ``::test_rows_only_checks_the_spec_rows_without_a_build``, and run J.
+   * - Case 5
+     - The DC operating point of a shifted card fails or is false. On BUFx4 with A low, all four optran
+       attempts failed for 25 of the first 93 runs of the p-strike surfaces (run K), so the surfaces were
+       left out. A converged false solution puts the first stage at 0.45 V and Y at 0.06 V, within 10 % of
+       VDD of its rail, and draws about 140 µA, so the level check alone accepts it (INVx1_SL gave Y high
+       under A high). The BSIM-CMG thermal nodes float in DC, and a change of VDD by 0.1 % turns a
+       converging point into a failing one.
+     - High. A strike started from a false solution gives a wrong Qcrit, and good surfaces were lost.
+     - Fixed. A run whose operating point fails, draws more than 10 µA (leakage is at most 0.3 µA in this
+       library) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps transient
+       from the nominal operating point scaled to its VDD, and every node must move by less than 0.1 mV
+       between 400 and 500 ps (``experiment.point_level()``, ``qcrit.settle()``, ``decks/settle.sp``). The
+       surface bench has its own rule in ``PointRun.level()`` with ``bench_surface_settle.sp``. Use case
+       1 keeps its operating point, since its leakage needs a DC solution.
+     - ``tests/test_settle.py`` (the 10 µA limit on both sides, the 0.1 mV limit, a settled output off
+       the rails, the INVx1 Qcrit from a settled start against the one from the operating point within
+       0.5 % for NEQUA and for the bench, BUFx4 at the first design run on ngspice), and run L.

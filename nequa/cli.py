@@ -276,7 +276,8 @@ def cmd_cost(a) -> int:
     print(f"nequa cost: {res['surface']}: surface {res['surface_runs']['transients']} transients "
           f"({res['surface_runs']['searches']} searches) + {confirm['transients']} for {confirm['searches']} "
           f"confirming draws = {res['method_transients']}; brute force {brute['transients']} for "
-          f"{brute['searches']} draws; ratio {res['ratio']:.3f}")
+          f"{brute['searches']} draws; ratio {res['ratio']:.3f} against the goal of at most {res['goal_ratio']}, "
+          f"{'met' if res['goal_met'] else 'missed'}")
     print(f"nequa cost: fraction below {res['threshold_fc']:.4f} fC: predicted {res['predicted_fraction_200']:.3f} "
           f"(200 draws), confirmed {confirm['fraction']:.3f} (100), brute force {brute['fraction']:.3f} "
           f"({brute['searches']}); wall {res['wall_s']} s on {workers} workers; written {target}")

@@ -15,6 +15,7 @@ FRACTION = 0.25          # the fraction below the threshold that both estimate
 HALF_WIDTH = 0.05        # its 95 % confidence half-width for the brute force
 Z_95 = 1.959964
 MC_DRAWS = 200           # surface draws, of which every second in order of prediction is simulated
+GOAL_RATIO = 0.2         # the surface's transients against the brute force's
 STATE_LOAD_FF = experiment.STATE_LOAD_FF
 
 
@@ -27,6 +28,10 @@ def brute_force_draws(fraction: float = FRACTION, half_width: float = HALF_WIDTH
     if not 0 < fraction < 1 or half_width <= 0:
         raise ValueError(f"fraction {fraction} must lie in (0, 1) and half-width {half_width} be positive")
     return math.ceil(Z_95 ** 2 * fraction * (1 - fraction) / half_width ** 2)
+
+
+def goal_met(ratio: float) -> bool:
+    return ratio <= GOAL_RATIO
 
 
 def nominal_points(draws: np.ndarray, corner: str) -> np.ndarray:
@@ -109,7 +114,8 @@ def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, co
         "predicted_fraction_200": float(np.mean(predicted < threshold_fc)),
         "predicted_fraction_100": float(np.mean(predicted[chosen] < threshold_fc)),
         "confirming": confirm, "brute_force": brute,
-        "method_transients": method, "ratio": method / brute["transients"],
+        "method_transients": method, "ratio": method / brute["transients"], "goal_ratio": GOAL_RATIO,
+        "goal_met": goal_met(method / brute["transients"]),
     }
 
 

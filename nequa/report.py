@@ -201,6 +201,7 @@ SURFACE_KEYS = ("cell", "state", "when", "strike", "terms", "coef_fc", "r2", "r2
                 "fresh", "runs", "transients", "ngspice_cpu_s")
 STRIKES = ("n", "p")
 FRESH_BOUND_PCT = 5.0
+PROCESS_INPUTS = 4       # x1 to x4; x5 and x6 are supply and load
 FLAVOUR_COLOURS = {"R": "tab:blue", "L": "tab:orange", "SL": "tab:green"}
 
 
@@ -293,6 +294,16 @@ def _left_out_order(entry: dict) -> tuple:
 def use_case_1_transients(out: Path) -> float | None:
     path = out / "qcrit" / "run.json"
     return _read_json(path).get("transients_per_qcrit_mean") if path.is_file() else None
+
+
+def strongest_process_input(peaks: list[tuple[int, float, dict]]) -> tuple[int, float, dict]:
+    """The first of PEAKS (ranked by strongest_inputs) that is a process input, x1 to x4."""
+    return next(peak for peak in peaks if peak[0] < PROCESS_INPUTS)
+
+
+def settled_starts(rec: dict) -> int:
+    """Runs and fresh points whose strikes started from settled nodes instead of the DC operating point."""
+    return sum(1 for r in rec["runs"] + rec["fresh"] if str(r.get("level", "")).startswith("settled"))
 
 
 def fresh_error(rec: dict) -> tuple[float, float]:
@@ -520,9 +531,12 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
         lines.append("")
         for kind, peaks in strongest_inputs(rows).items():
             (first, pct, top), (second, pct2, _) = peaks[0], peaks[1]
+            process, pct3, top3 = strongest_process_input(peaks)
             lines.append(f"- {kind}: {params.INPUTS[first].what} ({params.INPUTS[first].name}), {pct:+.1f} % on "
                          f"{top['cell']} ({top['strike']}-strike), then {params.INPUTS[second].what} "
-                         f"({params.INPUTS[second].name}) with up to {pct2:+.1f} %.")
+                         f"({params.INPUTS[second].name}) with up to {pct2:+.1f} %. Of the process inputs, "
+                         f"{params.INPUTS[process].what} ({params.INPUTS[process].name}) moves it most, "
+                         f"{pct3:+.1f} % on {top3['cell']} ({top3['strike']}-strike).")
         heads = " | ".join(f"{i.name} {i.what}" for i in params.INPUTS)
         lines += ["", "Each main effect is given in fC and, in brackets, in % of β0.", "",
                   f"| cell | state | strike | β0 (fC) | {heads} | largest interaction | interaction effect |",
@@ -541,16 +555,20 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
 
     # cost
     lines += ["", "## Cost", "",
-              "| cell | state | strike | transients | per run | ngspice CPU (s) |", "|---|---|---|---|---|---|"]
+              "| cell | state | strike | transients | per run | settled starts | ngspice CPU (s) |",
+              "|---|---|---|---|---|---|---|"]
     for rec in records:
         searches = len(rec["runs"]) + len(rec["fresh"])
         lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {rec['transients']} | "
-                     f"{rec['transients'] / searches:.2f} | {rec['ngspice_cpu_s']:.0f} |")
+                     f"{rec['transients'] / searches:.2f} | {settled_starts(rec)} | {rec['ngspice_cpu_s']:.0f} |")
     if len(records) > 1:
         transients = sum(r["transients"] for r in records)
         searches = sum(len(r["runs"]) + len(r["fresh"]) for r in records)
         lines.append(f"| all {len(records)} surfaces | | | {transients} | {transients / searches:.2f} | "
-                     f"{sum(r['ngspice_cpu_s'] for r in records):.0f} |")
+                     f"{sum(settled_starts(r) for r in records)} | {sum(r['ngspice_cpu_s'] for r in records):.0f} |")
+    lines += ["", "A settled start is a run whose DC operating point failed, drew more than 10 µA or sat on the "
+                  "wrong rail, so that its strikes started from nodes settled by a 500 ps transient from the nominal "
+                  "operating point; that transient is counted with the run's."]
     if per_qcrit is not None:
         lines += ["", f"A use-case-1 Qcrit of the same build took {per_qcrit} transients on average (search and "
                       "0.98/1.02 confirmation)."]

@@ -56,6 +56,11 @@ def test_confirming_subset_takes_every_second_in_predicted_order(predicted):
     assert sorted(np.array(predicted)[chosen].tolist()) == [1.0, 3.0, 5.0]
 
 
+@pytest.mark.parametrize("ratio, met", [(0.1999, True), (0.2, True), (0.2001, False)])
+def test_cost_goal(ratio, met):
+    assert cost.goal_met(ratio) is met
+
+
 # THRESHOLD TEST
 
 class Oracle:
@@ -149,6 +154,7 @@ def test_cost_counts_every_search_and_forms_the_ratio(qcrit_out, tmp_path):
     assert res["surface_runs"]["searches"] == 135
     assert res["method_transients"] == res["surface_runs"]["transients"] + 800
     assert res["ratio"] == pytest.approx(res["method_transients"] / (289 * 12))
+    assert res["goal_met"] is (res["ratio"] <= 0.2)
     # the fake is the surface, so all three fractions sit near 25 %
     assert res["predicted_fraction_200"] == pytest.approx(0.25, abs=0.01)
     assert res["confirming"]["fraction"] == pytest.approx(0.25, abs=0.02)

@@ -153,6 +153,22 @@ def test_strongest_input_per_kind_in_both_orders(load_x6, work_x4, first):
         assert ranked["NAND2xp5"][0][:2] == (0, -9)
 
 
+@pytest.mark.parametrize("length_x1,work_x4,process", [(-12.0, 10.0, 0), (-10.0, 12.0, 3)])
+def test_strongest_process_input_in_both_orders(length_x1, work_x4, process):
+    rows = [_row("INVx1_ASAP7_75t_R", "n", [length_x1, 0, 0, 0, 30, 60]),
+            _row("INVx1_ASAP7_75t_L", "p", [0, 0, 0, work_x4, -40, 20])]
+    for order in (rows, rows[::-1]):
+        index, pct, top = report.strongest_process_input(report.strongest_inputs(order)["INVx1"])
+        assert index == process
+        assert pct == (length_x1 if process == 0 else work_x4)
+
+
+def test_settled_starts_count_only_settled_levels():
+    rec = {"runs": [{"level": "operating point"}, {"level": "settled (no DC operating point)"}, {}],
+           "fresh": [{"level": "settled (DC level high cannot take a p-strike)"}]}
+    assert report.settled_starts(rec) == 2
+
+
 # REPORT OF THE FAKE BUILD
 
 def test_rows_in_kind_flavour_strike_order_with_the_mean_fresh_error(out):
@@ -180,6 +196,7 @@ def test_sensitivities_section(out):
     effects = " | ".join(f"{fc:+.3f} ({pct:+.1f} %)" for fc, pct in zip(row["main_fc"], row["main_pct"]))
     assert f"| {CELL} | s0 | n | {row['centre_fc']:.3f} | {effects} | x5*x6 |" in text
     assert "- INVx1: output load (x6), +" in text and "then supply (x5) with up to +" in text
+    assert "Of the process inputs, gate work function (x4) moves it most, -" in text
     # the rejected NAND2xp5 surface has no sensitivities
     assert "NAND2xp5" not in text
 

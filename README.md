@@ -7,9 +7,10 @@ a shipped table: only the kit Liberty's header (units, thresholds, nominal condi
 
 This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22xp33, XOR2xp5, MAJIxp5 and
 BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
-and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds the first Qcrit surfaces of use case
-2 (how Qcrit moves with process, supply and load), those of INVx1_ASAP7_75t_R at tt for both strikes. What is specified and not built yet stands
-in `signoff/pending`, each row with its reason.
+and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds use case 2, the Qcrit surfaces that
+tell how Qcrit moves with process, supply and load: both strikes of every cell at tt, 36 surfaces, written into
+the tt libraries beside the Qcrit tables. What is specified and not built yet stands in `signoff/pending`, each
+row with its reason.
 
 ## Set-up and main job
 
@@ -17,7 +18,8 @@ in `signoff/pending`, each row with its reason.
 
 installs the package and pytest when they are missing (a stamp file, `build/.installed`), characterises the CI
 sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
-into `build/ci/` (`nequa qcrit`, then `nequa liberty`), fits the INVx1 surfaces at tt (`nequa surface`), maps
+into `build/ci/` (`nequa qcrit`, then `nequa liberty`), fits three surfaces at tt (INVx1_R n- and p-strike,
+NAND2xp5_R n-strike, `nequa surface`) and writes the Liberty again with them, maps
 `tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`: every cell a library cell, and a SAT
 proof that the mapped netlist equals the RTL), links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff
 run signoff/nequa.toml`, whose faults check plants the patches and scripts of `tests/faults/` in a copy and must
@@ -30,8 +32,16 @@ ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, 
 
     make library
 
-builds the full library (18 cells at three corners) into `build/library/`, writes `reports/qcrit.md` and
-`reports/qcrit_load_tt.png`, and runs `signoff run signoff/library.toml`.
+builds the full library (18 cells at three corners) into `build/library/`: Qcrit, then both surfaces of every
+cell at tt, the work-function main effect of INVx1_R's n-strike surface against two direct searches (`nequa
+main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md` with its figures,
+then `signoff run signoff/library.toml` and the pending check.
+
+    make cost
+
+after `make library`, builds the INVx1_R n-strike surface again and measures in the same run what a
+brute-force Monte Carlo of a 25 % fraction costs against it (`nequa cost`, `build/cost/cost.json`; the figures
+are in `reports/performance.md`).
 
 ## Tests
 
@@ -49,8 +59,12 @@ then the pending-list check (`python3 -m nequa.pending`). `.ci/run` installs mak
     nequa report --out build/library --write reports/qcrit.md --png reports/qcrit_load_tt.png
 
     nequa surface --cells INVx1_ASAP7_75t_R --strikes n,p --out build/ci -j 8
+    nequa surface --names INVx1_ASAP7_75t_R:n,NAND2xp5_ASAP7_75t_R:n --out build/ci -j 8
     nequa predict build/ci/surface/INVx1_ASAP7_75t_R/s0_n.json --physical dl_nm=1,vdd_v=0.66,load_ff=2.0
-    nequa surface-report --out build/ci --write reports/surface.md --png reports/surface_errors.png
+    nequa main-effect build/library/surface/INVx1_ASAP7_75t_R/s0_n.json --input x4
+    nequa surface-report --out build/library --write reports/surface.md --png reports/surface_errors.png \
+                         --effects-png reports/surface_effects.png
+    nequa cost --name INVx1_ASAP7_75t_R:n --qcrit build/library --out build/cost -j 8
 
 `nequa qcrit --help` documents every option. A state whose search fails is recorded in
 `build/ci/qcrit/failures.txt`; its cell is written at that corner without Qcrit groups and must stand in
@@ -72,8 +86,34 @@ the kit LEF, pins with direction, function and measured capacitance, `leakage_po
     nequa_qcrit (s01) { when : "!A & B"; pin : "Y"; strike : "n"; tau_rise_ps : 2; tau_fall_ps : 20;
                         load_ff : "0.72, 2.88, 11.52"; qcrit_fc : "1.97531, 3.08733, 6.74417"; }
 
-An n-strike draws charge out of a high node, a p-strike drives it into a low one. `liberty/` holds the
-libraries of the CI sample as committed samples; signoff's `[[rebuilt]]` compares them with each fresh build.
+An n-strike draws charge out of a high node, a p-strike drives it into a low one. In the tt libraries each
+accepted surface of a cell follows as one group, so that a tool reading the library has the model and its
+measured error together:
+
+    nequa_qcrit_surface (s0_n) {
+      when : "!A";
+      pin : "Y";
+      strike : "n";
+      tau_rise_ps : 2.0;
+      tau_fall_ps : 20.0;
+      input_names : "x1, x2, x3, x4, x5, x6";
+      input_parameters : "xl, tfin, eot toxp, phig, vdd, load_ff";
+      input_units : "nm, %, %, mV, %, fF";
+      input_low : "-2.0, -10.0, -5.0, -50.0, -10.0, 0.72";
+      input_high : "2.0, 10.0, 5.0, 50.0, 10.0, 5.76";
+      normalisation : "x = 2 * (value - input_low) / (input_high - input_low) - 1";
+      terms : "1, x1, x2, x3, x4, x5, x6, x1^2, ..., x5*x6";
+      coef_fc : "3.926207382687307, -0.08575162648589951, ...";
+      r2 : 0.9995301864564222;
+      r2_press : 0.9989878001851298;
+      worst_unseen_ratio : 0.2704925962243716;
+      fresh_points : 30;
+    }
+
+This is INVx1_ASAP7_75t_R in the committed sample `liberty/nequa_asap7sc7p5t_RVT_tt.lib`, shortened at the
+dots. The coefficients are written in the shortest form that reads back to the same double. `liberty/` holds
+the libraries of the CI sample as committed samples; signoff's `[[rebuilt]]` compares them with each fresh
+build.
 
 ## Layout
 
@@ -134,3 +174,14 @@ The `surface` bench of `signoff/nequa.toml` (`nequa/confirm/surface.py`) judges 
 points of its own. It applies x1, x3 and x4 with `altermod` on signoff's own models and x2 with `alter` on
 every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
 
+Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws
+leakage only, at most 0.3 µA in this library) or puts the struck node on the wrong rail, the run starts from
+node voltages settled by a 500 ps transient from the nominal operating point instead (`decks/settle.sp`): every
+node must move by less than 0.1 mV between 400 and 500 ps. The BSIM-CMG cards' thermal nodes float in DC, and
+on BUFx4 with A low the Newton iteration fails or lands on a false solution that draws about 100 µA. The bench
+has its own settled start by the same rule.
+
+`nequa main-effect` compares a surface's fitted main effect of one input (the change from x = −1 to +1 with
+the others at 0, which is 2β_i) with two direct searches to 0.1 % at x_i = ±1 and nominal non-critical
+parameters. `nequa surface-report` gives per surface the fit, the ANOVA, the fresh-point errors and the main
+effect of each input in fC and %, with the largest interaction, and the histograms and bar chart in PNG.
