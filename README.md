@@ -118,12 +118,12 @@ build.
 ## Layout
 
 `nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`,
-`cli`, `pending`, the surface parts `params`, `doe`, `surface` and `experiment`, and `confirm/qcrit.py` and
+`cli`, `pending`, the surface parts `params`, `doe`, `surface`, `experiment` and `cost`, and `confirm/qcrit.py` and
 `confirm/surface.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
 sample, `library.toml` the full library), the locked limits and the pending list; `synth/` and `sta/` the Yosys
 and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
 Tables 3.2 to 3.7 with their generator, `tests/faults/` the deliberate test bugs; `reports/` short reports
-(`qcrit.md`, `surface.md`, `performance.md`, `step_ceiling.md`); `doc/design_review.rst` the project's review
+(`qcrit.md`, `surface.md` with its PNGs, `performance.md`, `step_ceiling.md`); `doc/design_review.rst` the project's review
 table.
 
 ## How a Qcrit is found

@@ -44,43 +44,101 @@ bench under signoff and of the fault builds, with pytest's ngspice cases, from `
 |---|---|---|---|---|---|---|---|
 | `f642023` | 0.4 ps | 6 | 12.24 | 7939 | 919 | 2306.7 s (38.4 CPU-minutes) | about 460 s |
 | `8dfba6e` | 1 ps | 8 | 12.23 | 9172 | 1128 | 1856.1 s (30.9 CPU-minutes) | 325 s |
+| `674307f` | 1 ps | 9 | 12.23 | 13643 | 1811 | 36.1 CPU-minutes | 441 s |
+| `a2c67e3` | 1 ps | 9 | 12.23 | 13643 | 1811 | 39.9 CPU-minutes | 546 s |
+| `9ec7ec6` | 1 ps | 9 | 12.23 | 13643 | 1811 | 37.6 CPU-minutes | 451 s |
 
 The run at `f642023` ended in SIGNOFF FAIL on the lock check alone, as the locked limits have gained rows
 since that commit; every other check ran in full, so its cost is whole. The two faults added since
 (`raised_qcrit`, `listed_cell_left_out`) each run the qcrit bench again, which is most of the added
 transients. An earlier record of `f642023` (17.8 CPU-minutes, 229 s) was made on another session's machine.
-The budget is 90 CPU-minutes; the CI with surfaces is below.
+The budget is 90 CPU-minutes.
+
+From `674307f` on, CI builds the two INVx1_R surfaces, runs their bench and the fault work_function_left_out
+(one surface built again and the bench run once more), and pytest builds one surface again with two direct
+searches. The run at `674307f` ended on a pending-check fault fixed since; `a2c67e3` ran the same work with
+10 % more CPU, which is the spread between two runs on this machine.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
 
 ## Qcrit surfaces
 
-The two INVx1_ASAP7_75t_R surfaces at tt (n-strike on `!A`, p-strike on `A`), from `make surface JOBS=8`
-(`nequa surface --cells INVx1_ASAP7_75t_R --strikes n,p --out build/ci -j 8 --no-cache`) at `9105423`. Each
-surface takes 135 searches: 105 design runs and 30 fresh points, every one a search to 0.5 % without the
-0.98/1.02 confirmation.
+Each surface takes 135 searches: 105 design runs and 30 fresh points, every one a search to 0.5 % without the
+0.98/1.02 confirmation. The table gives every surface of the library from `make library JOBS=8` at
+`5e60a5a` (`nequa surface --cells ... --strikes n,p --out build/library -j 8 --no-cache`, 424 s of wall
+time on 8 workers). A settled start is a run whose DC operating point failed or was false, so that it started
+from nodes settled by a 500 ps transient; that transient is counted with the run's.
 
-| surface | transients | per search | ngspice CPU (s) |
-|---|---|---|---|
-| s0_n (`!A`, n-strike) | 911 | 6.75 | 49.4 |
-| s1_p (`A`, p-strike) | 913 | 6.76 | 49.5 |
+| cell | n-strike transients | n-strike ngspice CPU (s) | p-strike transients | p-strike ngspice CPU (s) | settled starts |
+|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_R | 911 | 22 | 913 | 22 | 0 |
+| INVx1_ASAP7_75t_L | 910 | 23 | 908 | 23 | 0 |
+| INVx1_ASAP7_75t_SL | 914 | 20 | 919 | 20 | 1 |
+| BUFx4_ASAP7_75t_R | 969 | 77 | 1019 | 336 | 53 |
+| BUFx4_ASAP7_75t_L | 967 | 66 | 1017 | 292 | 40 |
+| BUFx4_ASAP7_75t_SL | 980 | 62 | 993 | 163 | 8 |
+| NAND2xp5_ASAP7_75t_R | 877 | 34 | 882 | 35 | 0 |
+| NAND2xp5_ASAP7_75t_L | 888 | 34 | 890 | 34 | 0 |
+| NAND2xp5_ASAP7_75t_SL | 891 | 30 | 905 | 32 | 0 |
+| AOI22xp33_ASAP7_75t_R | 851 | 53 | 864 | 55 | 0 |
+| AOI22xp33_ASAP7_75t_L | 854 | 50 | 874 | 50 | 0 |
+| AOI22xp33_ASAP7_75t_SL | 865 | 47 | 880 | 47 | 0 |
+| XOR2xp5_ASAP7_75t_R | 873 | 79 | 892 | 83 | 0 |
+| XOR2xp5_ASAP7_75t_L | 889 | 69 | 903 | 69 | 0 |
+| XOR2xp5_ASAP7_75t_SL | 889 | 64 | 908 | 65 | 0 |
+| MAJIxp5_ASAP7_75t_R | 881 | 86 | 894 | 84 | 0 |
+| MAJIxp5_ASAP7_75t_L | 891 | 75 | 899 | 73 | 0 |
+| MAJIxp5_ASAP7_75t_SL | 890 | 66 | 910 | 67 | 0 |
 
-Against 12.23 transients per use-case-1 Qcrit (search and confirmation, `nequa qcrit` in the same CI), a
-design run costs 6.75. The saving comes from the bracket opened at a prediction. The centre value scaled by
-(Cload + 1 fF)·VDD misses by 14 to 16 % (median) and holds a ±3 % bracket for at most 1 of its 30 runs, while
-the quadratic of the first 31 runs predicts to 0.9 to 1.7 % and holds it for 86 and 97 of 104 searches
-(`reports/surface.md`). The build used 23.5 s of wall time on 8 workers.
+The 36 surfaces took 32660 transients (907 a surface, 6.72 a search) and 2507 s of ngspice CPU. Against
+12.46 transients per use-case-1 Qcrit of the same build (search and confirmation), a design run costs about
+6.7. The saving comes from the bracket opened at a prediction: the centre value scaled by (Cload + 1 fF)·VDD
+misses by a median of about 14 % and seldom holds a ±3 % bracket, while the quadratic of the first 31 runs
+predicts to within 1 or 2 % (`reports/surface.md`, opening brackets). The p-strike surfaces of BUFx4 cost up
+to four times the CPU of their n-strike ones because their settled starts run 500 ps of BUFx4 each, and each
+worker first solves the nominal operating point.
 
-The surface bench under signoff judged 60 points (30 a surface) in 360 transients and 40.6 s of ngspice CPU
-(`signoff run signoff/nequa.toml --only spec` at `5107b29` with the bench). The fault work_function_left_out
-builds one surface again and runs the bench once more.
+## The whole library
 
-The whole CI at `674307f` (run I of `doc/design_review.rst`, which ended on a pending-check fault fixed since)
-ran 13643 transients and 1811 operating points for 36.1 ngspice CPU-minutes in 7 min 21 s of wall time,
-against 30.9 CPU-minutes before the surfaces (`8dfba6e`). The added 5.2 CPU-minutes are the two surfaces, the
-surface tests of pytest (one surface built again with two direct searches, and the bench's own tests), the
-surface bench and the new fault. These are also counted as transients by `$NEQUA_STATS`, since the bench's
-strike decks carry a `.tran` line. The next clean-clone CI, at `a2c67e3` (green), ran the same 13643
-transients and 1811 operating points for 39.9 ngspice CPU-minutes in 9 min 6 s of wall time. The same work
-took 10 % more CPU than at `674307f`, which is the spread between two runs on this machine.
+`make library JOBS=8` at `5e60a5a` with `NEQUA_STATS` set, on this 8-core machine. A design review's probes
+(at most two ngspice processes) ran beside it, so the wall times are somewhat long.
+
+| step | wall | figures |
+|---|---|---|
+| `nequa qcrit`, 18 cells at three corners | 148 s | 324 states, 12110 strike transients, 1009 s of ngspice CPU |
+| `nequa surface`, 36 surfaces at tt | 424 s | 32660 transients, 2507 s of ngspice CPU |
+| `nequa main-effect` | a few s | 26 transients |
+| `signoff run signoff/library.toml` | about 5 min | the surface bench judged 1080 points in 6498 transients and 1668 s of ngspice CPU (18 settled starts) |
+| whole `make library` | 14 min 37 s | 53355 transients, 7231 operating points, 93.3 ngspice CPU-minutes |
+
+The same steps at `bcbfbf2` (run L of `doc/design_review.rst`, no stats file) took 13 min 51 s, and the
+surface bench 1171 s of ngspice CPU for the same 6498 transients.
+
+## Surface against brute force
+
+`make cost JOBS=8` (`nequa cost --name INVx1_ASAP7_75t_R:n --qcrit build/library --out build/cost -j 8`) at
+`5e60a5a`, with only the regenerated reports changed in the tree, measures in one run what it costs to
+estimate the fraction of INVx1_R n-strike draws below a threshold T, both ways. The process draws are x1 to x4
+from Gaussians of σ = 1/3 truncated to [−1, +1], with the supply at 0.70 V and the load at 2.88 fF. T is the
+25 % quantile of the surface's predictions of 200 draws (3.678 fC).
+
+- **Surface.** The surface is built afresh (105 runs and 30 fresh points). Then 100 confirming draws are
+  simulated, every second one of the 200 in order of prediction. Each is a search to 0.1 % opened at its
+  predicted Qcrit, with one more transient at T when T falls inside the final bracket.
+- **Brute force.** A 25 % fraction to ±5 points at 95 % takes 1.96² · 0.25 · 0.75 / 0.05² = 288.1, so 289
+  draws (seed 20266). Each is a full search from the use-case-1 bracket to 0.1 %, with the same run at T.
+
+| part | searches | transients | ngspice CPU (s) | fraction below T |
+|---|---|---|---|---|
+| surface (design runs and fresh points) | 135 | 911 | 24.4 | |
+| confirming draws | 100 | 800 | 21.1 | 0.250 (predicted 0.250) |
+| surface and confirming draws | 235 | 1711 | 45.5 | |
+| brute force | 289 | 3759 | 93.2 | 0.208 |
+
+The surface with its confirming draws costs 0.455 of the brute force's transients. The goal was at most a
+fifth, so it is missed and stands in `signoff/pending` with its figures. The surface alone costs 0.24 of it. A
+brute-force search takes 13.0 transients and a search opened at the surface's prediction 6.7 to 8.0, so the
+ratio cannot reach a fifth while the method needs 235 searches against 289. The surface predicts the fraction
+for another process spread without new searches, while the brute force must draw again. The brute force's fraction, 0.208
+on its own draws, lies within its ±5 points of 0.25.
