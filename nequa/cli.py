@@ -272,15 +272,17 @@ def cmd_cost(a) -> int:
     res = cost.compare(Path(a.qcrit).resolve(), cell, strike, out, workers, " ".join(["nequa"] + sys.argv[1:]),
                        experiment.log_stderr)
     target = cost.write(res, out / "cost.json")
-    brute, confirm = res["brute_force"], res["confirming"]
+    brute, flip, confirm = res["brute_force"], res["brute_force_one_transient"], res["confirming"]
     print(f"nequa cost: {res['surface']}: surface {res['surface_runs']['transients']} transients "
           f"({res['surface_runs']['searches']} searches) + {confirm['transients']} for {confirm['searches']} "
           f"confirming draws = {res['method_transients']}; brute force {brute['transients']} for "
-          f"{brute['searches']} draws; ratio {res['ratio']:.3f} against the goal of at most {res['goal_ratio']}, "
+          f"{brute['searches']} searches, ratio {res['ratio']:.3f}, or {flip['transients']} for one strike of T "
+          f"a draw, ratio {res['ratio_one_transient']:.3f}; goal at most {res['goal_ratio']}, "
           f"{'met' if res['goal_met'] else 'missed'}")
     print(f"nequa cost: fraction below {res['threshold_fc']:.4f} fC: predicted {res['predicted_fraction_200']:.3f} "
-          f"(200 draws), confirmed {confirm['fraction']:.3f} (100), brute force {brute['fraction']:.3f} "
-          f"({brute['searches']}); wall {res['wall_s']} s on {workers} workers; written {target}")
+          f"(200 draws; the 100 confirming ones by construction), simulated {confirm['fraction']:.3f} (100), "
+          f"brute force {brute['fraction']:.3f} ({brute['searches']}); wall {res['wall_s']} s on {workers} "
+          f"workers; written {target}")
     return 0
 
 

@@ -51,7 +51,8 @@ def confirming_subset(predicted_fc: np.ndarray) -> np.ndarray:
 def _job(args):
     key, target, x, predicted_fc, threshold_fc, netlist = args
     res = experiment.run_point(target, x, None, predicted_fc, experiment._WORKER["folder"], Path(netlist),
-                               rel_tol=experiment.DIRECT_REL_TOL, threshold_fc=threshold_fc)
+                               rel_tol=experiment.DIRECT_REL_TOL, threshold_fc=threshold_fc,
+                               search=key[0] != "flip")
     return key, res
 
 
@@ -75,7 +76,10 @@ def _tally(results: list[dict], what: str) -> dict:
 
 def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, command: str, log=print) -> dict:
     """Surface (105 runs and 30 fresh points) plus 100 confirming draws, against a brute-force Monte Carlo
-    whose every draw is a Qcrit search from the use-case-1 bracket; all searched in this one run."""
+    whose every draw is a Qcrit search from the use-case-1 bracket, and against one whose every draw is a single
+    strike of the threshold; all run in this one run. The two brute forces must agree draw by draw. The
+    predicted fraction of the 100 confirming draws is the 200 draws' by construction (T is their 25 % quantile
+    and the subset every second draw in order)."""
     targets = experiment.targets_of(qcrit_out, [(cell, strike)], "tt", qcrit.TAU_RISE_PS, qcrit.TAU_FALL_PS)
     t0 = time.time()
     summary = experiment.build(targets, out, workers, None, command, log)
@@ -97,10 +101,16 @@ def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, co
 
     netlist = str(out / "netlists" / kit.split_cell_name(target.cell)[1] / f"{target.cell}.sp")
     jobs = [(("brute", i), target, brute_x[i], None, threshold_fc, netlist) for i in range(count)]
+    jobs += [(("flip", i), target, brute_x[i], None, threshold_fc, netlist) for i in range(count)]
     jobs += [(("confirm", int(i)), target, mc_x[i], float(predicted[i]), threshold_fc, netlist) for i in chosen]
     done = _searches(jobs, out / "runs" / "cost", workers)
     wall_s = time.time() - t0
     brute = _tally([done[("brute", i)] for i in range(count)], "brute-force")
+    flip = _tally([done[("flip", i)] for i in range(count)], "one-transient brute-force")
+    differ = [i for i in range(count) if done[("flip", i)]["below_threshold"] != done[("brute", i)]["below_threshold"]]
+    if differ:
+        raise CostError(f"draw {differ[0]}: a strike of T decides otherwise than the search (and {len(differ) - 1} "
+                        "more)")
     confirm = _tally([done[("confirm", int(i))] for i in chosen], "confirming")
     surface_transients = record["transients"]
     method = surface_transients + confirm["transients"]
@@ -113,9 +123,10 @@ def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, co
                          "ngspice_cpu_s": record["ngspice_cpu_s"]},
         "predicted_fraction_200": float(np.mean(predicted < threshold_fc)),
         "predicted_fraction_100": float(np.mean(predicted[chosen] < threshold_fc)),
-        "confirming": confirm, "brute_force": brute,
-        "method_transients": method, "ratio": method / brute["transients"], "goal_ratio": GOAL_RATIO,
-        "goal_met": goal_met(method / brute["transients"]),
+        "confirming": confirm, "brute_force": brute, "brute_force_one_transient": flip,
+        "method_transients": method, "ratio": method / brute["transients"],
+        "ratio_one_transient": method / flip["transients"], "goal_ratio": GOAL_RATIO,
+        "goal_met": goal_met(method / brute["transients"]) and goal_met(method / flip["transients"]),
     }
 
 

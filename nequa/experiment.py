@@ -73,9 +73,7 @@ def _init_worker(ids, run_root: str) -> None:
     _WORKER["folder"] = Path(run_root) / f"w{ids.get()}"
 
 
-# A static state draws leakage only, at most 0.3 uA here (BUFx4_SL at ss); a false DC solution of the
-# BSIM-CMG cards draws near 100 uA.
-FALSE_SOLUTION_A = 10e-6
+FALSE_SOLUTION_A = qcrit.FALSE_SOLUTION_A
 _NOMINAL: dict = {}
 
 
@@ -90,7 +88,7 @@ def nominal_nodes(target: Target, netlist: Path, folder: Path, cache: Path | Non
         high, supply_a, nodes = qcrit.level(target.cell, kit.cell_ports(target.cell), state, header, netlist,
                                             folder, kit.osdi_file(), kit.CORNERS[target.corner]["vdd"], cache,
                                             target.pin)
-        if supply_a > FALSE_SOLUTION_A or qcrit.strike_for(high) != target.strike:
+        if not abs(supply_a) <= FALSE_SOLUTION_A or qcrit.strike_for(high) != target.strike:
             raise qcrit.SearchFailure(f"the nominal operating point draws {supply_a:.3g} A from the supply with "
                                       f"the output {'high' if high else 'low'}")
         _NOMINAL[key] = nodes
@@ -106,7 +104,7 @@ def point_level(target: Target, state, header: Path, netlist: Path, folder: Path
     try:
         high, supply_a, nodes = qcrit.level(target.cell, ports, state, header, netlist, folder, osdi, vdd, cache,
                                             target.pin)
-        if supply_a > FALSE_SOLUTION_A:
+        if not abs(supply_a) <= FALSE_SOLUTION_A:
             raise qcrit.SearchFailure(f"the operating point draws {supply_a:.3g} A from the supply")
         if qcrit.strike_for(high) != target.strike:
             raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
@@ -123,11 +121,12 @@ def point_level(target: Target, state, header: Path, netlist: Path, folder: Path
 
 
 def run_point(target: Target, x, deviations, predicted_fc: float | None, folder: Path, netlist: Path,
-              cache: Path | None = None, rel_tol: float = qcrit.REL_TOL, threshold_fc: float | None = None) -> dict:
+              cache: Path | None = None, rel_tol: float = qcrit.REL_TOL, threshold_fc: float | None = None,
+              search: bool = True) -> dict:
     """One Qcrit search at point X: card and header for the point, DC operating point, search opened at
     PREDICTED_FC (None: the use-case-1 bracket) and bisected to REL_TOL. With THRESHOLD_FC, whether a strike
-    of that charge flips the node: one more transient where it lies inside the final bracket. Failures are
-    returned, not raised."""
+    of that charge flips the node: one more transient where it lies inside the final bracket, or with SEARCH
+    false the one transient of the point. Failures are returned, not raised."""
     x = np.asarray(x, dtype=float)
     vdd = params.vdd_v(x, target.corner)
     load = params.load_ff(x)
@@ -147,15 +146,21 @@ def run_point(target: Target, x, deviations, predicted_fc: float | None, folder:
                                   osdi, target.tau_rise_ps, target.tau_fall_ps, cache, target.pin, ic)
         estimate = qcrit.first_estimate_fc(load, vdd, target.tau_fall_ps)
         try:
-            if predicted_fc is None:
-                found, bracket = qcrit.search(bench.flips, estimate, rel_tol), "estimate"
+            if not search:
+                if threshold_fc is None:
+                    raise ValueError("a run without a search needs a threshold")
+                out.update(threshold_fc=threshold_fc, bracket="threshold only",
+                           below_threshold=flips_at(bench.flips, 0.0, float("inf"), threshold_fc))
             else:
-                found, bracket = qcrit.search_predicted(bench.flips, predicted_fc, estimate, rel_tol)
-            out.update(lo_fc=found.lo_fc, hi_fc=found.qcrit_fc, qcrit_fc=0.5 * (found.lo_fc + found.qcrit_fc),
-                       bracket=bracket)
-            if threshold_fc is not None:
-                out["threshold_fc"] = threshold_fc
-                out["below_threshold"] = flips_at(bench.flips, found.lo_fc, found.qcrit_fc, threshold_fc)
+                if predicted_fc is None:
+                    found, bracket = qcrit.search(bench.flips, estimate, rel_tol), "estimate"
+                else:
+                    found, bracket = qcrit.search_predicted(bench.flips, predicted_fc, estimate, rel_tol)
+                out.update(lo_fc=found.lo_fc, hi_fc=found.qcrit_fc, qcrit_fc=0.5 * (found.lo_fc + found.qcrit_fc),
+                           bracket=bracket)
+                if threshold_fc is not None:
+                    out["threshold_fc"] = threshold_fc
+                    out["below_threshold"] = flips_at(bench.flips, found.lo_fc, found.qcrit_fc, threshold_fc)
         finally:
             out["transients"] = bench.runs + out.get("settle_transients", 0)
     except (qcrit.SearchFailure, spice.SpiceError, params.CardError) as err:

@@ -465,17 +465,22 @@ def read_surfaces(path: Path) -> dict[str, list[SurfaceEntry]]:
     return out
 
 
+# A range end given in other units (VDD 0.77 V is x5 = 10.000000000000009 %) must still count as inside, as
+# in nequa predict.
+EDGE_TOL = 1e-9
+
+
 def surface_at_normalised(entry: SurfaceEntry, x) -> float:
     """Qcrit (fC) of the surface at the normalised point X; a point outside [-1, +1] is an error."""
     x = np.asarray(x, dtype=float)
     if x.shape != (len(entry.input_names),) or not np.all(np.isfinite(x)):
         raise ValueError(f"{entry.cell} {entry.name}: a point has {len(entry.input_names)} finite inputs, "
                          f"got {x.tolist()}")
-    outside = [f"{n} = {v:.12g}" for n, v in zip(entry.input_names, x) if not -1.0 <= v <= 1.0]
+    outside = [f"{n} = {v:.12g}" for n, v in zip(entry.input_names, x) if not abs(v) <= 1.0 + EDGE_TOL]
     if outside:
         raise ValueError(f"{entry.cell} {entry.name}: {', '.join(outside)} is outside [-1, +1]; the surface is "
                          "not extrapolated")
-    return float(surface.predict(list(entry.terms), entry.coef_fc, x)[0])
+    return float(surface.predict(list(entry.terms), entry.coef_fc, np.clip(x, -1.0, 1.0))[0])
 
 
 def surface_x(entry: SurfaceEntry, values: dict[str, float]) -> np.ndarray:
@@ -489,10 +494,11 @@ def surface_x(entry: SurfaceEntry, values: dict[str, float]) -> np.ndarray:
     x = []
     for name, unit, lo, hi in zip(entry.input_names, entry.input_units, entry.input_low, entry.input_high):
         value = float(values[name])
-        if not lo <= value <= hi:
+        normal = 2.0 * (value - lo) / (hi - lo) - 1.0
+        if not abs(normal) <= 1.0 + EDGE_TOL:
             raise ValueError(f"{entry.cell} {entry.name}: {name} = {value:.12g} {unit} is outside the fitted "
                              f"{lo:g} to {hi:g} {unit}; the surface is not extrapolated")
-        x.append(2.0 * (value - lo) / (hi - lo) - 1.0)
+        x.append(min(1.0, max(-1.0, normal)))
     return np.array(x)
 
 

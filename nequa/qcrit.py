@@ -267,6 +267,9 @@ def level(cell: str, ports: list[str], state: State, header: Path, netlist: Path
 SETTLE_STOP_PS = 500.0
 SETTLE_EARLY_PS = 400.0
 SETTLED_V = 1e-4         # largest change of any node between the two samples
+# A static state draws leakage only, at most 1.5 uA here (BUFx4_SL at ss with every process input at its
+# leakiest end); a false DC solution of the BSIM-CMG cards draws near 100 uA.
+FALSE_SOLUTION_A = 10e-6
 
 
 def settle(cell: str, ports: list[str], state: State, header: Path, netlist: Path, folder: Path, osdi: Path,
@@ -283,8 +286,11 @@ def settle(cell: str, ports: list[str], state: State, header: Path, netlist: Pat
     deck = spice.render("settle.sp", cell=cell, state=state.name, when=state.when, header=header, netlist=netlist,
                         input_sources=spice.input_sources(state.as_dict()), ports=" ".join(ports), ic=ic,
                         measures=measures, step_ps=1, stop_ps=f"{SETTLE_STOP_PS:g}", early_ps=f"{SETTLE_EARLY_PS:g}")
-    wanted = [f"n{i}_{t}" for i in range(len(names)) for t in ("early", "stop")]
+    wanted = [f"n{i}_{t}" for i in range(len(names)) for t in ("early", "stop")] + ["supply_a"]
     values = spice.run(deck, folder, "settle", wanted, osdi)
+    if not abs(values["supply_a"]) <= FALSE_SOLUTION_A:
+        raise SearchFailure(f"{cell} {state.name}: the settled state draws {abs(values['supply_a']):.3g} A from the "
+                            "supply")
     moving = [(n, values[f"n{i}_stop"] - values[f"n{i}_early"]) for i, n in enumerate(names)
               if abs(values[f"n{i}_stop"] - values[f"n{i}_early"]) > SETTLED_V]
     if moving:

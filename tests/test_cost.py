@@ -121,15 +121,18 @@ TRUE = {"1": 3.9, "x1": -0.09, "x4": -0.28, "x5": 0.68, "x6": 1.28, "x6^2": 0.05
 
 
 def fake_run(target, x, deviations, predicted_fc, folder, netlist, cache=None, rel_tol=qcrit.REL_TOL,
-             threshold_fc=None):
+             threshold_fc=None, search=True):
     terms = list(TRUE)
     q = float(surface.predict(terms, [TRUE[t] for t in terms], np.asarray(x))[0])
     if deviations is not None:
         q += float(np.sum(deviations))
     out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, "tt"), "load_ff": params.load_ff(x),
-           "predicted_start_fc": predicted_fc, "transients": 12 if predicted_fc is None else 8,
-           "ngspice_cpu_s": 0.1, "failure": None, "lo_fc": q - 0.002, "hi_fc": q + 0.002, "qcrit_fc": q,
-           "bracket": "estimate" if predicted_fc is None else "predicted"}
+           "predicted_start_fc": predicted_fc, "ngspice_cpu_s": 0.1, "failure": None}
+    if search:
+        out.update(transients=12 if predicted_fc is None else 8, lo_fc=q - 0.002, hi_fc=q + 0.002, qcrit_fc=q,
+                   bracket="estimate" if predicted_fc is None else "predicted")
+    else:
+        out.update(transients=1, bracket="threshold only")
     if threshold_fc is not None:
         out["below_threshold"] = q <= threshold_fc
     return out
@@ -154,7 +157,10 @@ def test_cost_counts_every_search_and_forms_the_ratio(qcrit_out, tmp_path):
     assert res["surface_runs"]["searches"] == 135
     assert res["method_transients"] == res["surface_runs"]["transients"] + 800
     assert res["ratio"] == pytest.approx(res["method_transients"] / (289 * 12))
-    assert res["goal_met"] is (res["ratio"] <= 0.2)
+    assert res["brute_force_one_transient"]["transients"] == 289
+    assert res["ratio_one_transient"] == pytest.approx(res["method_transients"] / 289)
+    assert res["brute_force_one_transient"]["below"] == res["brute_force"]["below"]
+    assert res["goal_met"] is False
     # the fake is the surface, so all three fractions sit near 25 %
     assert res["predicted_fraction_200"] == pytest.approx(0.25, abs=0.01)
     assert res["confirming"]["fraction"] == pytest.approx(0.25, abs=0.02)
@@ -169,6 +175,18 @@ def test_cost_with_a_failed_search_fails(qcrit_out, tmp_path, monkeypatch):
         return out
     monkeypatch.setattr(experiment, "run_point", failing)
     with pytest.raises(cost.CostError, match="brute-force"):
+        cost.compare(qcrit_out, CELL, "n", tmp_path / "cost", 2, "nequa cost (test)", lambda line: None)
+
+
+def test_cost_with_brute_forces_that_disagree_fails(qcrit_out, tmp_path, monkeypatch):
+    def disagreeing(*args, **kw):
+        out = fake_run(*args, **kw)
+        if not kw.get("search", True) and np.allclose(args[1], cost.nominal_points(
+                doe.process_draws(cost.brute_force_draws(), doe.BRUTE_FORCE_SEED), "tt")[7]):
+            out["below_threshold"] = not out["below_threshold"]
+        return out
+    monkeypatch.setattr(experiment, "run_point", disagreeing)
+    with pytest.raises(cost.CostError, match="draw 7: a strike of T decides otherwise"):
         cost.compare(qcrit_out, CELL, "n", tmp_path / "cost", 2, "nequa cost (test)", lambda line: None)
 
 
@@ -188,3 +206,25 @@ def test_direct_main_effect_on_the_fake(qcrit_out, tmp_path):
     assert res["direct_fc"] == pytest.approx(-0.56)
     assert res["fit_fc"] == pytest.approx(-0.56, rel=0.01)   # the fit sees the non-critical draws
     assert res["agrees"] and [d["x"][3] for d in res["direct"]] == [-1.0, 1.0]
+
+
+# ONE STRIKE OF THE THRESHOLD ON NGSPICE
+
+def test_one_strike_of_the_threshold_decides_as_the_search(tmp_path):
+    """INVx1_R n-strike at the centre: a search to 0.1 %, then single strikes 1 % above and below its value."""
+    target = experiment.Target(CELL, "tt", "s0", "!A", "n", "Y", 2.0, 20.0)
+    netlist = kit.write_netlist(CELL, tmp_path / "netlists")
+    found = experiment.run_point(target, np.zeros(6), None, None, tmp_path / "s", netlist, rel_tol=0.001)
+    assert found["failure"] is None
+    for factor, below in ((1.01, True), (0.99, False)):
+        res = experiment.run_point(target, np.zeros(6), None, None, tmp_path / f"f{factor}", netlist,
+                                   threshold_fc=factor * found["qcrit_fc"], search=False)
+        assert res["failure"] is None and res["below_threshold"] is below
+        assert res["transients"] == 1 and "qcrit_fc" not in res
+
+
+def test_a_run_without_search_needs_a_threshold(tmp_path):
+    target = experiment.Target(CELL, "tt", "s0", "!A", "n", "Y", 2.0, 20.0)
+    netlist = kit.write_netlist(CELL, tmp_path / "netlists")
+    with pytest.raises(ValueError, match="needs a threshold"):
+        experiment.run_point(target, np.zeros(6), None, None, tmp_path / "s", netlist, search=False)

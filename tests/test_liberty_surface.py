@@ -83,23 +83,38 @@ def test_normalisation_from_physical_values_by_hand(entry):
     assert liberty.surface_at(entry, values) == pytest.approx(liberty.surface_at_normalised(entry, x), rel=1e-12)
 
 
-@pytest.mark.parametrize("index, value", [(0, 1 + 1e-9), (0, -1 - 1e-9), (5, 1 + 1e-9), (5, -1 - 1e-9)])
-def test_normalised_point_just_outside_raises(entry, index, value):
+@pytest.mark.parametrize("index, side", [(0, 1), (0, -1), (5, 1), (5, -1)])
+def test_normalised_point_just_outside_raises(entry, index, side):
     x = np.zeros(6)
-    x[index] = np.sign(value)
-    liberty.surface_at_normalised(entry, x)
-    x[index] = value
+    x[index] = side
+    at_edge = liberty.surface_at_normalised(entry, x)
+    x[index] = side * (1 + 0.5e-9)
+    assert liberty.surface_at_normalised(entry, x) == at_edge
+    x[index] = side * (1 + 2e-9)
     with pytest.raises(ValueError, match="outside"):
         liberty.surface_at_normalised(entry, x)
 
 
-@pytest.mark.parametrize("name, edge, past", [("x1", 2.0, 2.0 + 1e-9), ("x1", -2.0, -2.0 - 1e-9),
-                                              ("x6", 5.76, 5.76 + 1e-9), ("x6", 0.72, 0.72 - 1e-9)])
-def test_physical_point_just_outside_raises(entry, name, edge, past):
+@pytest.mark.parametrize("name, low, high, side", [("x1", -2.0, 2.0, 1), ("x1", -2.0, 2.0, -1),
+                                                   ("x6", 0.72, 5.76, 1), ("x6", 0.72, 5.76, -1)])
+def test_physical_point_just_outside_raises(entry, name, low, high, side):
     values = {"x1": 0.0, "x2": 0.0, "x3": 0.0, "x4": 0.0, "x5": 0.0, "x6": 2.88}
-    liberty.surface_at(entry, dict(values, **{name: edge}))
+
+    def physical(x):
+        return low + (x + 1) * (high - low) / 2
+    at_edge = liberty.surface_at(entry, dict(values, **{name: physical(side)}))
+    assert liberty.surface_at(entry, dict(values, **{name: physical(side * (1 + 0.5e-9))})) == at_edge
     with pytest.raises(ValueError, match="outside"):
-        liberty.surface_at(entry, dict(values, **{name: past}))
+        liberty.surface_at(entry, dict(values, **{name: physical(side * (1 + 2e-9))}))
+
+
+def test_supply_at_the_top_of_its_range(entry):
+    # 0.77 V over the library's 0.7 V comes to 10.000000000000009 %
+    values = {"x1": 0.0, "x2": 0.0, "x3": 0.0, "x4": 0.0, "x5": (0.77 / 0.7 - 1) * 100, "x6": 2.88}
+    assert values["x5"] > 10.0
+    x = liberty.surface_x(entry, values)
+    assert x[4] == 1.0
+    assert liberty.surface_at(entry, values) == liberty.surface_at_normalised(entry, x)
 
 
 def test_physical_point_missing_an_input_raises(entry):

@@ -1,5 +1,8 @@
 """Settled start of a strike where the DC operating point fails, draws far more than leakage or sits on the
 wrong rail: NEQUA's runs (nequa.experiment, qcrit.settle) and the surface bench's own, on fakes and ngspice."""
+import json
+import re
+
 import numpy as np
 import pytest
 
@@ -41,8 +44,8 @@ def levels(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("answer, settled", [
-    ((True, 9.9e-6), False), ((True, 10.1e-6), True), ((False, 1e-9), True),
-    (spice.SpiceError("no DC operating point in 4 attempts"), True)])
+    ((True, 9.9e-6), False), ((True, 10.1e-6), True), ((True, -9.9e-6), False), ((True, -10.1e-6), True),
+    ((False, 1e-9), True), (spice.SpiceError("no DC operating point in 4 attempts"), True)])
 def test_when_the_level_settles(levels, tmp_path, answer, settled):
     calls = levels(answer)
     nodes, how = experiment.point_level(INV, _state(INV), tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.77, None)
@@ -61,11 +64,12 @@ def test_a_settled_node_on_the_wrong_rail_fails(levels, tmp_path):
 
 # NEQUA: THE SETTLING CRITERION
 
-def _fake_settle(monkeypatch, moves_v, y_v=0.7):
+def _fake_settle(monkeypatch, moves_v, y_v=0.7, supply_a=-2e-10):
     def run(deck, folder, name, wanted, osdi, cache=None):
-        assert "uic" in deck and ".ic v(xdut.n)=0.35 v(Y)=0.7" in deck
-        values = {}
-        for w in wanted:
+        # the start is solved with the guessed nodes held, never under uic
+        assert re.search(r"^tran \S+ \S+$", deck, re.M) and ".ic v(xdut.n)=0.35 v(Y)=0.7" in deck
+        values = {"supply_a": supply_a}
+        for w in wanted[:-1]:
             index = int(w[1:w.index("_")])
             base = (0.35, y_v)[index]
             values[w] = base + (moves_v if w.endswith("_stop") else 0.0)
@@ -82,6 +86,19 @@ def test_settle_limit(monkeypatch, tmp_path, moves_v, settles):
         assert qcrit.settle(*args)["y"] == pytest.approx(0.7 + moves_v)
     else:
         with pytest.raises(qcrit.SearchFailure, match="still move"):
+            qcrit.settle(*args)
+
+
+@pytest.mark.parametrize("supply_a, settles", [(-9.9e-6, True), (9.9e-6, True), (-10.1e-6, False),
+                                               (10.1e-6, False)])
+def test_settled_supply_limit(monkeypatch, tmp_path, supply_a, settles):
+    _fake_settle(monkeypatch, 0.0, supply_a=supply_a)
+    args = ("INVx1_ASAP7_75t_R", ["VSS", "VDD", "A", "Y"], _state(INV), tmp_path / "h.sp", tmp_path / "n.sp",
+            tmp_path, tmp_path / "x.osdi", 0.7, {"xdut.n": 0.35, "y": 0.7})
+    if settles:
+        assert qcrit.settle(*args)["y"] == 0.7
+    else:
+        with pytest.raises(qcrit.SearchFailure, match="draws"):
             qcrit.settle(*args)
 
 
@@ -158,7 +175,8 @@ def test_bench_settles_where_its_operating_point_fails(tmp_path, signoff_inputs,
     assert run.qcrit_fc() == pytest.approx(q_direct, rel=0.005)
 
 
-@pytest.mark.parametrize("supply_a, false", [(9.9e-6, False), (10.1e-6, True)])
+@pytest.mark.parametrize("supply_a, false", [(9.9e-6, False), (10.1e-6, True), (-9.9e-6, False),
+                                            (-10.1e-6, True)])
 def test_bench_false_solution_limit(tmp_path, signoff_inputs, monkeypatch, supply_a, false):  # noqa: F811
     run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", kit.osdi_file())
     expect = dict(run.applied.expect)
@@ -178,7 +196,97 @@ def test_bench_node_still_moving_fails(tmp_path, signoff_inputs, monkeypatch):  
 
     def run_text(deck, folder, name, osdi, cache=None):
         lines = [f"{k} = {v!r}" for k, v in expect.items()]
-        return "\n".join(lines + ["n0_early = 0.3", "n0_stop = 0.30011", "n1_early = 0.7", "n1_stop = 0.7"])
+        return "\n".join(lines + ["n0_early = 0.3", "n0_stop = 0.30011", "n1_early = 0.7", "n1_stop = 0.7",
+                                   "supply_a = -2e-10"])
     monkeypatch.setattr(spice, "run_text", run_text)
     with pytest.raises(bench.BenchError, match="xdut.n still moves"):
         run.settled()
+
+
+def test_bench_settled_supply_limit(tmp_path, signoff_inputs, monkeypatch):  # noqa: F811
+    run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", kit.osdi_file())
+    expect = dict(run.applied.expect)
+    monkeypatch.setattr(bench.PointRun, "operating_point", lambda self: dict(expect, **{"y": 0.7, "xdut.n": 0.3}))
+
+    def run_text(deck, folder, name, osdi, cache=None):
+        assert re.search(r"^tran \S+ \S+$", deck, re.M)
+        lines = [f"{k} = {v!r}" for k, v in expect.items()]
+        return "\n".join(lines + ["n0_early = 0.3", "n0_stop = 0.3", "n1_early = 0.7", "n1_stop = 0.7",
+                                   "supply_a = -1.01e-5"])
+    monkeypatch.setattr(spice, "run_text", run_text)
+    with pytest.raises(bench.BenchError, match="settled state draws 1.01e-05 A"):
+        run.settled()
+
+
+# STACKED NODES ON NGSPICE
+
+XOR = experiment.Target("XOR2xp5_ASAP7_75t_R", "tt", "s11", "A & B", "p", "Y", 2.0, 20.0)
+MAJ = experiment.Target("MAJIxp5_ASAP7_75t_R", "tt", "s010", "!A & B & !C", "n", "Y", 2.0, 20.0)
+LOW_CORNER_X = np.array([1.0, 0.0, 1.0, 1.0, -1.0, 0.0])   # VDD 0.63 V, where the operating point converges
+
+
+def _settled_and_operating_point(target, tmp_path):
+    netlist = kit.write_netlist(target.cell, tmp_path / "netlists")
+    vdd = params.vdd_v(LOW_CORNER_X, "tt")
+    header = params.write_header("tt", kit.split_cell_name(target.cell)[1], LOW_CORNER_X, None, tmp_path / "w")
+    ports = kit.cell_ports(target.cell)
+    _, supply_a, op = qcrit.level(target.cell, ports, _state(target), header, netlist, tmp_path / "w",
+                                  kit.osdi_file(), vdd, None, target.pin)
+    guess = experiment.nominal_nodes(target, netlist, tmp_path / "nominal", None)
+    nodes = qcrit.settle(target.cell, ports, _state(target), header, netlist, tmp_path / "w", kit.osdi_file(),
+                         vdd, {k: v * vdd / 0.7 for k, v in guess.items()}, target.pin)
+    assert abs(supply_a) < 1e-9
+    return nodes, op
+
+
+def test_settled_stacked_nodes_of_xor2_lie_at_their_dc_values(tmp_path):
+    """XOR2xp5_R s11: under uic the device-internal nodes started at 0 V and pulled n_9_1 from 0.603 V to
+    0.204 V, which the 0.1 mV rule accepted."""
+    nodes, op = _settled_and_operating_point(XOR, tmp_path)
+    worst = max(abs(nodes[name] - op[name]) for name in nodes)
+    assert worst < 5e-3
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: after 500 ps the stacked node xdut.n_m3_s of MAJIxp5_R s010 "
+                                       "is still 21.6 mV from its DC value and recharges by under 0.1 mV per "
+                                       "100 ps, so the 0.1 mV rule does not bound its error; its Qcrit agrees "
+                                       "(next test)")
+def test_settled_stacked_nodes_of_maji_lie_at_their_dc_values(tmp_path):
+    nodes, op = _settled_and_operating_point(MAJ, tmp_path)
+    worst = max(abs(nodes[name] - op[name]) for name in nodes)
+    assert worst < 5e-3
+
+
+def test_settled_start_of_maji_gives_the_qcrit_of_the_operating_point(tmp_path, monkeypatch):
+    netlist = kit.write_netlist(MAJ.cell, tmp_path / "netlists")
+    direct = experiment.run_point(MAJ, LOW_CORNER_X, None, None, tmp_path / "op", netlist)
+    level = qcrit.level
+
+    def failing(cell, ports, state, header, *args):
+        if "nominal" not in str(header):
+            raise spice.SpiceError("no DC operating point (test)")
+        return level(cell, ports, state, header, *args)
+    monkeypatch.setattr(qcrit, "level", failing)
+    settled = experiment.run_point(MAJ, LOW_CORNER_X, None, None, tmp_path / "settled", netlist)
+    assert direct["level"] == "operating point" and settled["level"].startswith("settled")
+    assert settled["qcrit_fc"] == pytest.approx(direct["qcrit_fc"], rel=0.005)
+
+
+def test_bench_settled_stacked_nodes_of_xor2_lie_at_its_dc_values(tmp_path):
+    """The bench's own settled start on XOR2xp5_R s11 at VDD 0.63 V against its own operating point."""
+    from tests.test_bench_surface import _signoff_netlist
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {kit.model_card('tt')}\n.option seed=1 reltol=1e-4\n.temp 25\n"
+                      ".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(_signoff_netlist(kit.cell_subckt(XOR.cell)))
+    path = tmp_path / "surfaces" / XOR.cell / "s11_p.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": XOR.cell, "state": "s11", "when": "A & B", "strike": "p", "pin": "Y",
+                                "tau_rise_ps": 2.0, "tau_fall_ps": 20.0, "terms": ["1"], "coef_fc": [2.6]}))
+    case = bench.prepare(bench.read_surface(path), bench.subckts(netlist.read_text()), bench.header_cards(header),
+                         header, netlist, 0.7)
+    run = bench.PointRun(case, LOW_CORNER_X, tmp_path / "runs", kit.osdi_file())
+    op = run.operating_point()
+    nodes = run.settled()
+    assert max(abs(nodes[name] - op[name]) for name in nodes) < 5e-3

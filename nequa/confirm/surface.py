@@ -40,7 +40,7 @@ WINDOW_PS = 400.0
 MAX_WINDOW_DOUBLINGS = 3
 RECOVERED_FRAC = 0.10
 LEVEL_FRAC = 0.10        # the struck node's DC level lies within 10 % of VDD of its rail
-LEAKAGE_MAX_A = 10e-6    # a static state draws leakage only; a false DC solution draws near 100 uA
+LEAKAGE_MAX_A = 10e-6    # a static state draws at most 1.5 uA of leakage; a false DC solution near 100 uA
 SETTLE_STOP_PS = 500.0   # transient start where the DC operating point fails
 SETTLE_EARLY_PS = 400.0
 SETTLED_V = 1e-4
@@ -509,7 +509,7 @@ class PointRun:
                                                                   **self._values()), self.folder, self.osdi)
         check_readback(nodes, self.applied.expect, f"{self.where}, DC run")
         supply_a = -nodes.get("vvdd#branch", float("nan"))
-        if not supply_a <= LEAKAGE_MAX_A:
+        if not abs(supply_a) <= LEAKAGE_MAX_A:
             raise FalseSolution(f"{self.where}: the operating point draws {supply_a:.3g} A from the supply")
         return nodes
 
@@ -527,9 +527,11 @@ class PointRun:
                             **self._values())
         self.transients += 1
         text = spice.run_text(deck, self.folder, "settle", self.osdi)
-        values = spice.parse_output(text, [f"n{i}_{tag}" for i in range(len(names)) for tag, _ in samples],
-                                    f"{self.where}, settling")
+        values = spice.parse_output(text, [f"n{i}_{tag}" for i in range(len(names)) for tag, _ in samples]
+                                    + ["supply_a"], f"{self.where}, settling")
         check_readback(readback_values(text), self.applied.expect, f"{self.where}, settling")
+        if not abs(values["supply_a"]) <= LEAKAGE_MAX_A:
+            raise BenchError(f"{self.where}: the settled state draws {abs(values['supply_a']):.3g} A from the supply")
         for i, n in enumerate(names):
             if abs(values[f"n{i}_stop"] - values[f"n{i}_early"]) > SETTLED_V:
                 raise BenchError(f"{self.where}: {n} still moves after {SETTLE_STOP_PS:g} ps of settling")
