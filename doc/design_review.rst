@@ -6,7 +6,8 @@ This table holds the findings of the design reviews of the plan and of readings 
 finding has its failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. R1 to R8 come from the design review of the plan, first round. Cases 1 and 2 come from the second review
 of the plan. F1 to F4 and A1 come from the design review of the plan, second round. B1 comes from a reading
-of the built code, and cases 3 to 5 from runs. Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
+of the built code, and cases 3 to 5 from runs. D1 to D4 come from the design review of the surfaces of
+the whole library (settled starts, Liberty surface groups, the main-effect check and the cost comparison). Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
 
@@ -102,6 +103,16 @@ Runs cited
      - ``bcbfbf2``
      - SIGNOFF OPEN nequa with rebuilt, liberty, logic, arcs and faults (9 of 9) passed, surface_unseen at
        0.500 of the bound over 90 points of three surfaces, only the mc and paths rows open.
+
+   * - N
+     - ``make library JOBS=8`` with ``NEQUA_STATS`` set, then ``make cost``
+     - ``63ceef0``
+     - 36 surfaces accepted, 102 runs with a settled start, now solved with the nodes held. Work-function
+       main effect 1.016 of the direct value. SIGNOFF OPEN library with surface_unseen at 0.500 of the
+       bound over 1080 points (18 settled starts) and surface_left_out at 0, only the mc and paths rows
+       open. 53355 transients and 95.2 ngspice CPU-minutes in 15 min 5 s. ``nequa cost``: 1711 transients
+       against 3759 (full searches) and 289 (one strike a draw), the two brute forces agreeing on all 289
+       draws.
 
 Findings
 ========
@@ -305,12 +316,53 @@ Findings
        under A high). The BSIM-CMG thermal nodes float in DC, and a change of VDD by 0.1 % turns a
        converging point into a failing one.
      - High. A strike started from a false solution gives a wrong Qcrit, and good surfaces were lost.
-     - Fixed. A run whose operating point fails, draws more than 10 µA (leakage is at most 0.3 µA in this
-       library) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps transient
-       from the nominal operating point scaled to its VDD, and every node must move by less than 0.1 mV
-       between 400 and 500 ps (``experiment.point_level()``, ``qcrit.settle()``, ``decks/settle.sp``). The
+     - Fixed. A run whose operating point fails, draws more than 10 µA either way (leakage is at most 1.5 µA
+       in this library) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps
+       transient from the nominal operating point scaled to its VDD (``experiment.point_level()``,
+       ``qcrit.settle()``, ``decks/settle.sp``). D1 tightened how that transient starts and is accepted. The
        surface bench has its own rule in ``PointRun.level()`` with ``bench_surface_settle.sp``. Use case
        1 keeps its operating point, since its leakage needs a DC solution.
      - ``tests/test_settle.py`` (the 10 µA limit on both sides, the 0.1 mV limit, a settled output off
        the rails, the INVx1 Qcrit from a settled start against the one from the operating point within
-       0.5 % for NEQUA and for the bench, BUFx4 at the first design run on ngspice), and run L.
+       0.5 % for NEQUA and for the bench, BUFx4 at the first design run on ngspice), and runs L and N.
+   * - D1
+     - The settle transient ran under ``uic``, which starts the device-internal nodes at 0 V. They pulled a
+       stacked node of XOR2xp5_R s11 at x = (1, 0, 1, 1, −1, 0) from 0.603 V to 0.204 V, which the 0.1 mV
+       rule accepted, and MAJIxp5_R s010 at the same point was refused. A rate rule does not bound the
+       error of a node that recharges through subthreshold current.
+     - Medium. No wrong Qcrit was shown (XOR2 +0.05 %), but a cell whose struck node is fed by such a node
+       could get a wrong start, and good runs could be lost. The bench shared the fault.
+     - Fixed. The settle transient has no ``uic``, so its start is solved with the listed nodes held, as
+       the strike deck's is, and the supply current at 500 ps must stay within 10 µA, in NEQUA and in the
+       bench. The rate rule stays. The MAJIxp5 stacked node still ends 21.6 mV from DC, kept as a listed
+       miss. Its Qcrit from the settled start agrees with the one from the operating point within 0.5 %.
+     - ``tests/test_settle.py::test_settled_stacked_nodes_of_xor2_lie_at_their_dc_values``,
+       ``::test_bench_settled_stacked_nodes_of_xor2_lie_at_its_dc_values``,
+       ``::test_settled_start_of_maji_gives_the_qcrit_of_the_operating_point``,
+       ``::test_settled_supply_limit``, ``::test_bench_settled_supply_limit``, the listed miss
+       ``::test_settled_stacked_nodes_of_maji_lie_at_their_dc_values``, and run N.
+   * - D2
+     - The cost comparison charged each brute-force draw a full Qcrit search, although the fraction below
+       a known T needs one strike of T a draw. On the same 289 draws one strike each gives the same 60
+       below in 289 transients, not 3759.
+     - Medium. The performance report would overstate what the surface saves.
+     - Fixed in the report. ``nequa cost`` runs both brute forces on the same draws, fails when they
+       decide a draw differently, and reports both ratios. The goal of a fifth is missed against either.
+     - ``tests/test_cost.py::test_cost_counts_every_search_and_forms_the_ratio``,
+       ``::test_cost_with_brute_forces_that_disagree_fails``,
+       ``::test_one_strike_of_the_threshold_decides_as_the_search``.
+   * - D3
+     - The Liberty surface reader refused the top of the supply range. VDD 0.77 V comes to x5 =
+       10.000000000000009 %, outside −10 to 10 %, while ``nequa predict`` accepts it.
+     - Low. A tool would be refused a point on the edge of the fitted region.
+     - Fixed. ``surface_x()`` and ``surface_at_normalised()`` take |x| up to 1 + 1e-9, as ``nequa
+       predict`` does, and clip to ±1.
+     - ``tests/test_liberty_surface.py::test_supply_at_the_top_of_its_range``,
+       ``::test_normalised_point_just_outside_raises``, ``::test_physical_point_just_outside_raises``.
+   * - D4
+     - The predicted fraction of the 100 confirming draws was printed beside the simulated one as if
+       compared, but it is 0.25 by construction (T is the 25 % quantile of the 200 predictions and the
+       subset every second draw in order).
+     - Low. A reader could take an identity for a check.
+     - Fixed. ``nequa cost`` and ``reports/performance.md`` say that it holds by construction.
+     - ``reports/performance.md``.

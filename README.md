@@ -175,11 +175,13 @@ points of its own. It applies x1, x3 and x4 with `altermod` on signoff's own mod
 every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
 
 Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws
-leakage only, at most 0.3 µA in this library) or puts the struck node on the wrong rail, the run starts from
-node voltages settled by a 500 ps transient from the nominal operating point instead (`decks/settle.sp`): every
-node must move by less than 0.1 mV between 400 and 500 ps. The BSIM-CMG cards' thermal nodes float in DC, and
-on BUFx4 with A low the Newton iteration fails or lands on a false solution that draws about 100 µA. The bench
-has its own settled start by the same rule.
+leakage only, at most 1.5 µA in this library at the leakiest corner of the design region) or puts the struck
+node on the wrong rail, the run starts from node voltages settled by a 500 ps transient instead
+(`decks/settle.sp`). Its start is solved with the cell's nodes held at the nominal operating point scaled to
+the run's VDD, every node must move by less than 0.1 mV between 400 and 500 ps, and the supply current at
+500 ps must stay within 10 µA. The BSIM-CMG cards' thermal nodes float in DC, and on BUFx4 with A low the Newton
+iteration fails or lands on a false solution that draws about 100 µA. The bench has its own settled start by
+the same rule.
 
 `nequa main-effect` compares a surface's fitted main effect of one input (the change from x = −1 to +1 with
 the others at 0, which is 2β_i) with two direct searches to 0.1 % at x_i = ±1 and nominal non-critical

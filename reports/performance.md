@@ -66,79 +66,87 @@ runs and `$NEQUA_STATS` does not see them.
 
 Each surface takes 135 searches: 105 design runs and 30 fresh points, every one a search to 0.5 % without the
 0.98/1.02 confirmation. The table gives every surface of the library from `make library JOBS=8` at
-`5e60a5a` (`nequa surface --cells ... --strikes n,p --out build/library -j 8 --no-cache`, 424 s of wall
-time on 8 workers). A settled start is a run whose DC operating point failed or was false, so that it started
+`63ceef0` (`nequa surface --cells ... --strikes n,p --out build/library -j 8 --no-cache`, 508 s of wall
+time on 8 workers). The tree held edits to the README and the review table only, so the run records itself as
+`63ceef0+changes`. A settled start is a run whose DC operating point failed or was false, so that it started
 from nodes settled by a 500 ps transient; that transient is counted with the run's.
 
 | cell | n-strike transients | n-strike ngspice CPU (s) | p-strike transients | p-strike ngspice CPU (s) | settled starts |
 |---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | 911 | 22 | 913 | 22 | 0 |
-| INVx1_ASAP7_75t_L | 910 | 23 | 908 | 23 | 0 |
-| INVx1_ASAP7_75t_SL | 914 | 20 | 919 | 20 | 1 |
-| BUFx4_ASAP7_75t_R | 969 | 77 | 1019 | 336 | 53 |
-| BUFx4_ASAP7_75t_L | 967 | 66 | 1017 | 292 | 40 |
-| BUFx4_ASAP7_75t_SL | 980 | 62 | 993 | 163 | 8 |
-| NAND2xp5_ASAP7_75t_R | 877 | 34 | 882 | 35 | 0 |
-| NAND2xp5_ASAP7_75t_L | 888 | 34 | 890 | 34 | 0 |
-| NAND2xp5_ASAP7_75t_SL | 891 | 30 | 905 | 32 | 0 |
-| AOI22xp33_ASAP7_75t_R | 851 | 53 | 864 | 55 | 0 |
-| AOI22xp33_ASAP7_75t_L | 854 | 50 | 874 | 50 | 0 |
-| AOI22xp33_ASAP7_75t_SL | 865 | 47 | 880 | 47 | 0 |
-| XOR2xp5_ASAP7_75t_R | 873 | 79 | 892 | 83 | 0 |
-| XOR2xp5_ASAP7_75t_L | 889 | 69 | 903 | 69 | 0 |
-| XOR2xp5_ASAP7_75t_SL | 889 | 64 | 908 | 65 | 0 |
-| MAJIxp5_ASAP7_75t_R | 881 | 86 | 894 | 84 | 0 |
-| MAJIxp5_ASAP7_75t_L | 891 | 75 | 899 | 73 | 0 |
-| MAJIxp5_ASAP7_75t_SL | 890 | 66 | 910 | 67 | 0 |
+| INVx1_ASAP7_75t_R | 911 | 24 | 913 | 25 | 0 |
+| INVx1_ASAP7_75t_L | 910 | 27 | 908 | 26 | 0 |
+| INVx1_ASAP7_75t_SL | 914 | 28 | 919 | 27 | 1 |
+| BUFx4_ASAP7_75t_R | 969 | 76 | 1018 | 421 | 53 |
+| BUFx4_ASAP7_75t_L | 967 | 86 | 1017 | 390 | 40 |
+| BUFx4_ASAP7_75t_SL | 980 | 72 | 994 | 189 | 8 |
+| NAND2xp5_ASAP7_75t_R | 877 | 38 | 882 | 36 | 0 |
+| NAND2xp5_ASAP7_75t_L | 888 | 39 | 890 | 41 | 0 |
+| NAND2xp5_ASAP7_75t_SL | 891 | 40 | 905 | 42 | 0 |
+| AOI22xp33_ASAP7_75t_R | 851 | 56 | 864 | 57 | 0 |
+| AOI22xp33_ASAP7_75t_L | 854 | 62 | 874 | 64 | 0 |
+| AOI22xp33_ASAP7_75t_SL | 865 | 58 | 880 | 59 | 0 |
+| XOR2xp5_ASAP7_75t_R | 873 | 81 | 892 | 86 | 0 |
+| XOR2xp5_ASAP7_75t_L | 889 | 90 | 903 | 87 | 0 |
+| XOR2xp5_ASAP7_75t_SL | 889 | 82 | 908 | 82 | 0 |
+| MAJIxp5_ASAP7_75t_R | 881 | 82 | 894 | 82 | 0 |
+| MAJIxp5_ASAP7_75t_L | 891 | 92 | 899 | 91 | 0 |
+| MAJIxp5_ASAP7_75t_SL | 890 | 85 | 910 | 84 | 0 |
 
-The 36 surfaces took 32660 transients (907 a surface, 6.72 a search) and 2507 s of ngspice CPU. Against
+The 36 surfaces took 32660 transients (907 a surface, 6.72 a search) and 3006 s of ngspice CPU. Against
 12.46 transients per use-case-1 Qcrit of the same build (search and confirmation), a design run costs about
 6.7. The saving comes from the bracket opened at a prediction: the centre value scaled by (Cload + 1 fF)·VDD
 misses by a median of about 14 % and seldom holds a ±3 % bracket, while the quadratic of the first 31 runs
 predicts to within 1 or 2 % (`reports/surface.md`, opening brackets). The p-strike surfaces of BUFx4 cost up
-to four times the CPU of their n-strike ones because their settled starts run 500 ps of BUFx4 each, and each
-worker first solves the nominal operating point.
+to five times the CPU of their n-strike ones because each settled start runs 500 ps of BUFx4, and each worker
+first solves the nominal operating point.
 
 ## The whole library
 
-`make library JOBS=8` at `5e60a5a` with `NEQUA_STATS` set, on this 8-core machine. A design review's probes
-(at most two ngspice processes) ran beside it, so the wall times are somewhat long.
+`make library JOBS=8` at `63ceef0` (README and review-table edits only in the tree) with `NEQUA_STATS` set,
+on this 8-core machine with no other work running.
 
 | step | wall | figures |
 |---|---|---|
-| `nequa qcrit`, 18 cells at three corners | 148 s | 324 states, 12110 strike transients, 1009 s of ngspice CPU |
-| `nequa surface`, 36 surfaces at tt | 424 s | 32660 transients, 2507 s of ngspice CPU |
+| `nequa qcrit`, 18 cells at three corners | 115 s | 324 states, 12110 strike transients, 778 s of ngspice CPU |
+| `nequa surface`, 36 surfaces at tt | 508 s | 32660 transients, 3006 s of ngspice CPU |
 | `nequa main-effect` | a few s | 26 transients |
-| `signoff run signoff/library.toml` | about 5 min | the surface bench judged 1080 points in 6498 transients and 1668 s of ngspice CPU (18 settled starts) |
-| whole `make library` | 14 min 37 s | 53355 transients, 7231 operating points, 93.3 ngspice CPU-minutes |
+| `signoff run signoff/library.toml` | about 5 min | the surface bench judged 1080 points in 6498 transients and 1565 s of ngspice CPU (18 settled starts) |
+| whole `make library` | 15 min 5 s | 53355 transients, 7232 operating points, 95.2 ngspice CPU-minutes |
 
-The same steps at `bcbfbf2` (run L of `doc/design_review.rst`, no stats file) took 13 min 51 s, and the
-surface bench 1171 s of ngspice CPU for the same 6498 transients.
+The same steps at `5e60a5a`, with the settle transient still under `uic`, took 14 min 37 s and 93.3 ngspice
+CPU-minutes while a design review's probes ran beside them, and at `bcbfbf2` (run L of
+`doc/design_review.rst`, no stats file) 13 min 51 s.
 
 ## Surface against brute force
 
 `make cost JOBS=8` (`nequa cost --name INVx1_ASAP7_75t_R:n --qcrit build/library --out build/cost -j 8`) at
-`5e60a5a`, with only the regenerated reports changed in the tree, measures in one run what it costs to
-estimate the fraction of INVx1_R n-strike draws below a threshold T, both ways. The process draws are x1 to x4
-from Gaussians of σ = 1/3 truncated to [−1, +1], with the supply at 0.70 V and the load at 2.88 fF. T is the
-25 % quantile of the surface's predictions of 200 draws (3.678 fC).
+`63ceef0`, right after the library above, measures in one run what it costs to estimate the fraction of
+INVx1_R n-strike draws below a threshold T. The process draws are x1 to x4 from Gaussians of σ = 1/3
+truncated to [−1, +1], with the supply at 0.70 V and the load at 2.88 fF. T is the 25 % quantile of the
+surface's predictions of 200 draws (3.678 fC).
 
 - **Surface.** The surface is built afresh (105 runs and 30 fresh points). Then 100 confirming draws are
   simulated, every second one of the 200 in order of prediction. Each is a search to 0.1 % opened at its
-  predicted Qcrit, with one more transient at T when T falls inside the final bracket.
-- **Brute force.** A 25 % fraction to ±5 points at 95 % takes 1.96² · 0.25 · 0.75 / 0.05² = 288.1, so 289
-  draws (seed 20266). Each is a full search from the use-case-1 bracket to 0.1 %, with the same run at T.
+  predicted Qcrit, with one more transient at T when T falls inside the final bracket. Their predicted fraction
+  is that of the 200 draws by construction, so only their simulated fraction is a finding.
+- **Brute force with full searches.** A 25 % fraction to ±5 points at 95 % takes 1.96² · 0.25 · 0.75 / 0.05²
+  = 288.1, so 289 draws (seed 20266). Each is a full search from the use-case-1 bracket to 0.1 %, with the
+  same run at T. This gives each draw's Qcrit, so any other threshold comes free.
+- **Brute force with one strike a draw.** The same 289 draws, each a single strike of T. This is all a
+  fraction below a known T needs. `nequa cost` fails when the two brute forces decide any draw differently.
 
 | part | searches | transients | ngspice CPU (s) | fraction below T |
 |---|---|---|---|---|
-| surface (design runs and fresh points) | 135 | 911 | 24.4 | |
-| confirming draws | 100 | 800 | 21.1 | 0.250 (predicted 0.250) |
-| surface and confirming draws | 235 | 1711 | 45.5 | |
-| brute force | 289 | 3759 | 93.2 | 0.208 |
+| surface (design runs and fresh points) | 135 | 911 | 25.2 | |
+| confirming draws | 100 | 800 | 22.6 | 0.250 simulated |
+| surface and confirming draws | 235 | 1711 | 47.8 | |
+| brute force, full searches | 289 | 3759 | 100.5 | 0.208 |
+| brute force, one strike a draw | 289 | 289 | 10.3 | 0.208 (the same 60 draws) |
 
-The surface with its confirming draws costs 0.455 of the brute force's transients. The goal was at most a
-fifth, so it is missed and stands in `signoff/pending` with its figures. The surface alone costs 0.24 of it. A
-brute-force search takes 13.0 transients and a search opened at the surface's prediction 6.7 to 8.0, so the
-ratio cannot reach a fifth while the method needs 235 searches against 289. The surface predicts the fraction
-for another process spread without new searches, while the brute force must draw again. The brute force's fraction, 0.208
-on its own draws, lies within its ±5 points of 0.25.
+The surface with its confirming draws costs 0.455 of the transients of the brute force with full searches,
+and 5.92 times those of the brute force with one strike a draw. The goal was at most a fifth, so it is missed
+against either, and stands in `signoff/pending` with these figures. The surface alone costs 0.24 of the first
+brute force. A full brute-force search takes 13.0 transients and a search opened at the surface's prediction
+6.7 to 8.0, so the ratio cannot reach a fifth while the method needs 235 searches against 289. The surface
+predicts the fraction for another process spread without new searches, while either brute force must draw
+again. The brute force's fraction, 0.208 on its own draws, lies within its ±5 points of 0.25.
