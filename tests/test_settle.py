@@ -118,12 +118,11 @@ def test_settle_without_a_cell_node_in_the_guess_fails(tmp_path):
 
 # NEQUA ON NGSPICE
 
-def test_settled_start_gives_the_qcrit_of_the_operating_point(tmp_path, monkeypatch):
-    """INVx1_R n-strike at one design point, searched from its DC operating point and again from the settled
-    nominal nodes: within one 0.5 % bisection step."""
-    netlist = kit.write_netlist(INV.cell, tmp_path / "netlists")
-    x = doe.design(6)[3]
-    direct = experiment.run_point(INV, x, None, None, tmp_path / "op", netlist)
+def _both_starts(target, x, tmp_path, monkeypatch):
+    """Qcrit runs at X from the DC operating point, and again with every operating point but the nominal
+    one failing, so that the run starts settled."""
+    netlist = kit.write_netlist(target.cell, tmp_path / "netlists")
+    direct = experiment.run_point(target, x, None, None, tmp_path / "op", netlist)
     level = qcrit.level
 
     def failing(cell, ports, state, header, *args):
@@ -131,9 +130,16 @@ def test_settled_start_gives_the_qcrit_of_the_operating_point(tmp_path, monkeypa
             raise spice.SpiceError("no DC operating point (test)")
         return level(cell, ports, state, header, *args)
     monkeypatch.setattr(qcrit, "level", failing)
-    settled = experiment.run_point(INV, x, None, None, tmp_path / "settled", netlist)
+    settled = experiment.run_point(target, x, None, None, tmp_path / "settled", netlist)
     assert direct["failure"] is None and settled["failure"] is None
     assert direct["level"] == "operating point" and settled["level"].startswith("settled")
+    return direct, settled
+
+
+def test_settled_start_gives_the_qcrit_of_the_operating_point(tmp_path, monkeypatch):
+    """INVx1_R n-strike at one design point, searched from its DC operating point and again from the settled
+    nominal nodes: within one 0.5 % bisection step."""
+    direct, settled = _both_starts(INV, doe.design(6)[3], tmp_path, monkeypatch)
     assert settled["qcrit_fc"] == pytest.approx(direct["qcrit_fc"], rel=0.005)
     assert settled["transients"] >= 2
 
@@ -258,17 +264,7 @@ def test_settled_stacked_nodes_of_maji_lie_at_their_dc_values(tmp_path):
 
 
 def test_settled_start_of_maji_gives_the_qcrit_of_the_operating_point(tmp_path, monkeypatch):
-    netlist = kit.write_netlist(MAJ.cell, tmp_path / "netlists")
-    direct = experiment.run_point(MAJ, LOW_CORNER_X, None, None, tmp_path / "op", netlist)
-    level = qcrit.level
-
-    def failing(cell, ports, state, header, *args):
-        if "nominal" not in str(header):
-            raise spice.SpiceError("no DC operating point (test)")
-        return level(cell, ports, state, header, *args)
-    monkeypatch.setattr(qcrit, "level", failing)
-    settled = experiment.run_point(MAJ, LOW_CORNER_X, None, None, tmp_path / "settled", netlist)
-    assert direct["level"] == "operating point" and settled["level"].startswith("settled")
+    direct, settled = _both_starts(MAJ, LOW_CORNER_X, tmp_path, monkeypatch)
     assert settled["qcrit_fc"] == pytest.approx(direct["qcrit_fc"], rel=0.005)
 
 

@@ -47,6 +47,7 @@ bench under signoff and of the fault builds, with pytest's ngspice cases, from `
 | `674307f` | 1 ps | 9 | 12.23 | 13643 | 1811 | 36.1 CPU-minutes | 441 s |
 | `a2c67e3` | 1 ps | 9 | 12.23 | 13643 | 1811 | 39.9 CPU-minutes | 546 s |
 | `9ec7ec6` | 1 ps | 9 | 12.23 | 13643 | 1811 | 37.6 CPU-minutes | 451 s |
+| `551b3c7` | 1 ps | 9 | 12.23 | 14967 | 2034 | 1224.0 s (20.4 CPU-minutes) | 277 s |
 
 The run at `f642023` ended in SIGNOFF FAIL on the lock check alone, as the locked limits have gained rows
 since that commit; every other check ran in full, so its cost is whole. The two faults added since
@@ -57,7 +58,11 @@ The budget is 90 CPU-minutes.
 From `674307f` on, CI builds the two INVx1_R surfaces, runs their bench and the fault work_function_left_out
 (one surface built again and the bench run once more), and pytest builds one surface again with two direct
 searches. The run at `674307f` ended on a pending-check fault fixed since; `a2c67e3` ran the same work with
-10 % more CPU, which is the spread between two runs on this machine.
+10 % more CPU, which is the spread between two runs on this machine. From `551b3c7` on, CI also builds
+NAND2xp5_R's n-strike surface, its bench judges 90 points, and pytest runs the settled-start and cost tests,
+so the transients grew by 1324. The same work took about half the ngspice CPU of the runs before it. We have
+not found a cause in the change, so we read it as this machine running faster on that day, and compare CPU
+figures only between runs of one session.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
