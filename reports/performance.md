@@ -60,9 +60,10 @@ From `674307f` on, CI builds the two INVx1_R surfaces, runs their bench and the 
 searches. The run at `674307f` ended on a pending-check fault fixed since; `a2c67e3` ran the same work with
 10 % more CPU, which is the spread between two runs on this machine. From `551b3c7` on, CI also builds
 NAND2xp5_R's n-strike surface, its bench judges 90 points, and pytest runs the settled-start and cost tests,
-so the transients grew by 1324. The same work took about half the ngspice CPU of the runs before it. We have
-not found a cause in the change, so we read it as this machine running faster on that day, and compare CPU
-figures only between runs of one session.
+so the transients grew by 1324, yet the run took about half the ngspice CPU of the runs before it. Identical
+work varies that much on this machine: the library's Qcrit step (12110 transients every time) took 637 s,
+1009 s and 778 s of ngspice CPU in three runs of the same day. CPU figures are therefore compared only
+between runs made side by side, and transient counts everywhere.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
