@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import json
 import math
-import multiprocessing as mp
 import time
 from pathlib import Path
 
@@ -57,10 +56,7 @@ def _job(args):
 
 
 def _searches(jobs: list, folder: Path, workers: int) -> dict:
-    ids = mp.Manager().Queue()
-    for i in range(workers):
-        ids.put(i)
-    with mp.Pool(workers, initializer=experiment._init_worker, initargs=(ids, str(folder))) as pool:
+    with experiment.worker_pool(folder, workers) as pool:
         return dict(pool.imap_unordered(_job, jobs))
 
 

@@ -73,8 +73,20 @@ def _init_worker(ids, run_root: str) -> None:
     _WORKER["folder"] = Path(run_root) / f"w{ids.get()}"
 
 
-FALSE_SOLUTION_A = qcrit.FALSE_SOLUTION_A
 _NOMINAL: dict = {}
+
+
+def checked_level(target: Target, state, header: Path, netlist: Path, folder: Path, vdd: float,
+                  cache: Path | None) -> dict[str, float]:
+    """Nodes of the DC operating point; a failed one, one drawing more than leakage, or one with the struck
+    node on the wrong rail raises SearchFailure."""
+    high, supply_a, nodes = qcrit.level(target.cell, kit.cell_ports(target.cell), state, header, netlist, folder,
+                                        kit.osdi_file(), vdd, cache, target.pin)
+    if not abs(supply_a) <= qcrit.FALSE_SOLUTION_A:
+        raise qcrit.SearchFailure(f"the operating point draws {supply_a:.3g} A from the supply")
+    if qcrit.strike_for(high) != target.strike:
+        raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
+    return nodes
 
 
 def nominal_nodes(target: Target, netlist: Path, folder: Path, cache: Path | None) -> dict[str, float]:
@@ -85,13 +97,11 @@ def nominal_nodes(target: Target, netlist: Path, folder: Path, cache: Path | Non
         x[5] = params.normalised({"load_ff": STATE_LOAD_FF}, target.corner)[5]
         header = params.write_header(target.corner, kit.split_cell_name(target.cell)[1], x, None, folder)
         state = next(s for s in static_states(kind_of(target.cell).inputs) if s.name == target.state)
-        high, supply_a, nodes = qcrit.level(target.cell, kit.cell_ports(target.cell), state, header, netlist,
-                                            folder, kit.osdi_file(), kit.CORNERS[target.corner]["vdd"], cache,
-                                            target.pin)
-        if not abs(supply_a) <= FALSE_SOLUTION_A or qcrit.strike_for(high) != target.strike:
-            raise qcrit.SearchFailure(f"the nominal operating point draws {supply_a:.3g} A from the supply with "
-                                      f"the output {'high' if high else 'low'}")
-        _NOMINAL[key] = nodes
+        try:
+            _NOMINAL[key] = checked_level(target, state, header, netlist, folder, kit.CORNERS[target.corner]["vdd"],
+                                          cache)
+        except spice.SpiceError as err:
+            raise qcrit.SearchFailure(f"nominal operating point: {err}") from err
     return _NOMINAL[key]
 
 
@@ -100,20 +110,14 @@ def point_level(target: Target, state, header: Path, netlist: Path, folder: Path
     """Nodes of the state at the point and how they were found: the DC operating point, or where it fails,
     draws far more than leakage or puts the struck node on the wrong rail, a transient settled from the
     nominal operating point."""
-    ports, osdi = kit.cell_ports(target.cell), kit.osdi_file()
     try:
-        high, supply_a, nodes = qcrit.level(target.cell, ports, state, header, netlist, folder, osdi, vdd, cache,
-                                            target.pin)
-        if not abs(supply_a) <= FALSE_SOLUTION_A:
-            raise qcrit.SearchFailure(f"the operating point draws {supply_a:.3g} A from the supply")
-        if qcrit.strike_for(high) != target.strike:
-            raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
-        return nodes, "operating point"
+        return checked_level(target, state, header, netlist, folder, vdd, cache), "operating point"
     except (qcrit.SearchFailure, spice.SpiceError) as err:
         reason = str(err)
     scale = vdd / kit.CORNERS[target.corner]["vdd"]
     guess = {k: v * scale for k, v in nominal_nodes(target, netlist, folder / "nominal", cache).items()}
-    nodes = qcrit.settle(target.cell, ports, state, header, netlist, folder, osdi, vdd, guess, target.pin)
+    nodes = qcrit.settle(target.cell, kit.cell_ports(target.cell), state, header, netlist, folder, kit.osdi_file(),
+                         vdd, guess, target.pin)
     high = nodes[target.pin.lower()] > vdd / 2
     if qcrit.strike_for(high) != target.strike:
         raise qcrit.SearchFailure(f"settled level {'high' if high else 'low'} cannot take a {target.strike}-strike")
@@ -241,12 +245,17 @@ class Plan:
                 for i, r in sorted(store.items()) if r["failure"]]
 
 
-def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cache: Path | None, log) -> None:
-    """The three stages of every plan, the plans side by side in one pool; a plan with a failed run stops."""
+def worker_pool(folder: Path, workers: int):
+    """WORKERS processes, each with its own run folder under FOLDER."""
     ids = mp.Manager().Queue()
     for i in range(workers):
         ids.put(i)
-    with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(folder))) as pool:
+    return mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(folder)))
+
+
+def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cache: Path | None, log) -> None:
+    """The three stages of every plan, the plans side by side in one pool; a plan with a failed run stops."""
+    with worker_pool(folder, workers) as pool:
         for number in (1, 2, 3):
             jobs = []
             for n, plan in enumerate(plans):
@@ -403,11 +412,7 @@ def target_of(record: dict) -> Target:
 
 def main_effect(record: dict, input_name: str) -> float:
     """Fitted change of Qcrit (fC) from x_i = -1 to x_i = +1, every other input at 0."""
-    index = _input_index(input_name)
-    ends = np.zeros((2, len(params.INPUTS)))
-    ends[0, index], ends[1, index] = -1.0, 1.0
-    low, high = surface.predict(record["terms"], record["coef_fc"], ends)
-    return float(high - low)
+    return report.main_effect_fc(record["terms"], record["coef_fc"], _input_index(input_name))
 
 
 def _input_index(input_name: str) -> int:
