@@ -7,7 +7,10 @@ finding has its failing case, its severity, the fix or the reason for none, and 
 it. R1 to R8 come from the design review of the plan, first round. Cases 1 and 2 come from the second review
 of the plan. F1 to F4 and A1 come from the design review of the plan, second round. B1 comes from a reading
 of the built code, and cases 3 to 5 from runs. D1 to D4 come from the design review of the surfaces of
-the whole library (settled starts, Liberty surface groups, the main-effect check and the cost comparison). Severity is judged by what a wrong Qcrit or an unseen miss would cost a library user. A
+the whole library (settled starts, Liberty surface groups, the main-effect check and the cost comparison). G1
+to G4 come from the design review of the plan, third round (use case 4 and the next release), and wait for
+the parts they name. Case 6 corrects the repair of the pending check made with A1. Severity is judged by what
+a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
 
@@ -316,8 +319,8 @@ Findings
        under A high). The BSIM-CMG thermal nodes float in DC, and a change of VDD by 0.1 % turns a
        converging point into a failing one.
      - High. A strike started from a false solution gives a wrong Qcrit, and good surfaces were lost.
-     - Fixed. A run whose operating point fails, draws more than 10 µA either way (leakage is at most 1.5 µA
-       in this library) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps
+     - Fixed. A run whose operating point fails, draws more than 10 µA either way (a static state draws
+       leakage only) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps
        transient from the nominal operating point scaled to its VDD (``experiment.point_level()``,
        ``qcrit.settle()``, ``decks/settle.sp``). D1 tightened how that transient starts and is accepted. The
        surface bench has its own rule in ``PointRun.level()`` with ``bench_surface_settle.sp``. Use case
@@ -355,7 +358,7 @@ Findings
      - The Liberty surface reader refused the top of the supply range. VDD 0.77 V comes to x5 =
        10.000000000000009 %, outside −10 to 10 %, while ``nequa predict`` accepts it.
      - Low. A tool would be refused a point on the edge of the fitted region.
-     - Fixed. ``surface_x()`` and ``surface_at_normalised()`` take |x| up to 1 + 1e-9, as ``nequa
+     - Fixed. ``surface_x()`` and ``surface_at_normalised()`` take \|x\| up to 1 + 1e-9, as ``nequa
        predict`` does, and clip to ±1.
      - ``tests/test_liberty_surface.py::test_supply_at_the_top_of_its_range``,
        ``::test_normalised_point_just_outside_raises``, ``::test_physical_point_just_outside_raises``.
@@ -366,3 +369,59 @@ Findings
      - Low. A reader could take an identity for a check.
      - Fixed. ``nequa cost`` and ``reports/performance.md`` say that it holds by construction.
      - ``reports/performance.md``.
+   * - Case 6
+     - The pending check let an accuracy miss stand pending. With one pin capacitance of AOI22xp33_R raised
+       from 0.36 to 1.36 fF in a built library and the row ``nequa:arcs:*  waiting`` added, ``signoff run
+       signoff/nequa.toml --only arcs`` printed ``OPEN arcs 86 of 87 items passed`` and accepted the row.
+       The repair made with A1 had dropped the check's ``arcs`` and ``reference`` branch on the belief that
+       signoff refuses such rows itself.
+     - High. A cell with a wrong pin capacitance or NLDM table would be written and the build signed off as
+       open.
+     - Fixed as a correction of that repair. ``built_accuracy_rows()`` fails on any ``NAME:arcs...`` or
+       ``NAME:reference...`` row of any configuration, with or without a build (``--rows-only``). A cell
+       that misses either check must be left out of the Liberty and listed by name.
+     - ``tests/test_pending.py::test_arcs_or_reference_row_of_any_configuration_fails`` (both keys, with and
+       without an item and a pattern), ``::test_arcs_or_reference_row_fails_without_a_build``,
+       ``::test_keys_that_only_resemble_arcs_or_reference_pass``.
+   * - G1
+     - The adder cannot be mapped by delay on the CI library. With the kit's RVT TT tables of the five CI
+       cells (no buffer), ``abc -liberty`` with its default script says "cannot detect the buffer gate",
+       then ``&nf`` segfaults and ``yosys-abc`` exits 139.
+     - Low. The mapping stops loudly, and no wrong figure is written.
+     - Not built yet. The mapping by delay of use case 4 uses the explicit script
+       ``+strash;dch,-f;map;topo`` (ABC's delay mapper ``map``), which gives 8 INVx1, 16 XOR2xp5 and 8
+       MAJIxp5 on the five-cell library.
+     - None yet. ``make map`` by delay at three corners with its SAT proof, once the CI sample has NLDM
+       tables.
+   * - G2
+     - On sky130 the process inputs do not reach the cells' devices. ``.param sw_polycd = 30n`` and
+       ``sw_activecd = 15n`` after ``.lib tt`` leave ``lint``, ``wint`` and Id unchanged, ``toxe`` is a
+       constant, every PMOS of the six hd cells is ``pfet_01v8_hvt`` (so the ``pfet_01v8`` threshold switch
+       moves nothing), and the n switch moves Vth by three times its value.
+     - High. Surfaces would show no process sensitivity, and a bench using the same switches would agree.
+     - Not built yet. x1 to x4 are set as ``lint``, ``wint``, ``toxe`` and ``vth0`` on every bound bin of
+       ``nfet_01v8`` and ``pfet_01v8_hvt`` and read back on every bin and on one device of each type. The
+       sky130 surface bench applies them with ``altermod`` and its own read-back.
+     - None yet. A read-back test (each input at ±1 changes every bound bin of one cell, and the threshold
+       of one nfet and one pfet moves by 50 ± 5 mV at x4 = ±1) and the sky130 surface bench, once the
+       sky130 release is built.
+   * - G3
+     - A sequential cell would be left out at every corner. On DHLx1_R at tt, holding at CLK = 0 with 1
+       stored, Q differs by VDD between the stored values and so was struck. An n-strike on Q at 38.5 fC
+       (64 times the estimate) swings Q to −6.7 V and it recovers with the storage net unchanged, so the
+       search fails and the whole cell is dropped. QN of DFFHQNx1 does the same.
+     - Medium. The cell is listed, not written wrong, but no sequential cell would reach the library.
+     - Not built yet. The struck nets are those of the enabled holding loop (a gate-to-drain cycle through
+       the storage net, plus its stack nodes). Other nets that differ between the stored values are listed
+       in the report as not struck, with the reason.
+     - None yet. A loop-finder test on DHLx1_R and DFFHQNx1_R (master and slave holding) against nets read
+       from the netlist, and the qcrit rows with DHLx1_R in CI, once the sequential cells are built.
+   * - G4
+     - The write sequence could not start. ``.tran`` solves an operating point at t = 0, and with CLK at the
+       opaque level it fails on DHLx1_R and DFFHQNx1_R ("timestep too small", QN = NaN). At the
+       transparent level it converges.
+     - Medium. The cell is listed, not written wrong, but every sequential cell would be lost.
+     - Not built yet. Each write starts at the transparent clock level and reaches the holding level by
+       clock edges, with the optran ladder as the fallback for the t = 0 point.
+     - None yet. A write-sequence test (each state of each cell settles with the stored node within 10 % of
+       its rail and D at its value, at tt and ss), once the sequential cells are built.

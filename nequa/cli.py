@@ -240,6 +240,9 @@ def cmd_surface(a) -> int:
               f"{entry['worst_unseen_ratio']:.3f}, {entry['transients']} transients ({entry['transients_per_run']} "
               f"per run), {entry['ngspice_cpu_s']} s ngspice CPU, "
               f"{'written' if entry['accepted'] else 'rejected'} {entry['file']}")
+        if entry["passed_over"]:
+            print(f"  PASSED OVER in the choice of the least-Qcrit state of {entry['surface']}: "
+                  + "; ".join(entry["passed_over"]))
     for entry in summary["left_out"]:
         print(f"  LEFT OUT {entry['surface']}: {entry['reason']}")
     print(f"nequa surface: {len(summary['surfaces'])} fitted, {len(summary['left_out'])} left out, "

@@ -16,6 +16,8 @@ from nequa.cells import kind_of, static_states
 
 STATE_LOAD_FF = 2.88     # the load at which the least-Qcrit state of each strike is chosen
 PREDICTOR_RUNS = 30      # design runs opened at the scaled centre value before the quadratic takes over
+PROGRESS_RUNS = 10       # a progress line each time a surface has finished this many more runs
+BATCH_PROGRESS_RUNS = 100
 
 
 class ExperimentError(RuntimeError):
@@ -32,21 +34,28 @@ class Target:
     pin: str
     tau_rise_ps: float
     tau_fall_ps: float
+    passed_over: tuple[str, ...] = ()    # failed states of use case 1 that could have had the least Qcrit
 
     @property
     def name(self) -> str:
         return f"{self.cell}/{self.state}_{self.strike}"
 
 
-def choose_state(results: Path, cell: str, corner: str, strike: str) -> tuple[str, str]:
-    """The state of least Qcrit at 2.88 fF among the states of STRIKE in the use-case-1 result RESULTS."""
+def choose_state(results: Path, cell: str, corner: str, strike: str) -> tuple[str, str, tuple[str, ...]]:
+    """The state of least Qcrit at 2.88 fF among the states of STRIKE in the use-case-1 result RESULTS, and
+    the failed states passed over: those of STRIKE, and those that failed before their level was known, each
+    as 'STATE (WHEN): failure'."""
     try:
         res = json.loads(results.read_text())
     except (OSError, ValueError) as err:
         raise ExperimentError(f"{cell}: no readable use-case-1 result {results}: {err}") from err
-    best = None
+    best, passed = None, []
     for s in res.get("states", []):
-        if s.get("strike") != strike or s.get("failure"):
+        if s.get("failure"):
+            if s.get("strike") in (strike, None):
+                passed.append(f"{s.get('state')} ({s.get('when')}): {s['failure']}")
+            continue
+        if s.get("strike") != strike:
             continue
         loads = s.get("loads_ff", [])
         if STATE_LOAD_FF not in loads or len(s.get("qcrit_c", [])) != len(loads):
@@ -56,7 +65,7 @@ def choose_state(results: Path, cell: str, corner: str, strike: str) -> tuple[st
             best = (q, s["state"], s["when"])
     if best is None:
         raise ExperimentError(f"{results}: no {strike}-strike state with a Qcrit")
-    return best[1], best[2]
+    return best[1], best[2], tuple(passed)
 
 
 def physical_summary() -> list[dict]:
@@ -77,16 +86,16 @@ _NOMINAL: dict = {}
 
 
 def checked_level(target: Target, state, header: Path, netlist: Path, folder: Path, vdd: float,
-                  cache: Path | None) -> dict[str, float]:
-    """Nodes of the DC operating point; a failed one, one drawing more than leakage, or one with the struck
-    node on the wrong rail raises SearchFailure."""
+                  cache: Path | None) -> tuple[dict[str, float], float]:
+    """Nodes of the DC operating point and its supply current (A); a failed one, one drawing more than
+    leakage, or one with the struck node on the wrong rail raises SearchFailure."""
     high, supply_a, nodes = qcrit.level(target.cell, kit.cell_ports(target.cell), state, header, netlist, folder,
                                         kit.osdi_file(), vdd, cache, target.pin)
     if not abs(supply_a) <= qcrit.FALSE_SOLUTION_A:
         raise qcrit.SearchFailure(f"the operating point draws {supply_a:.3g} A from the supply")
     if qcrit.strike_for(high) != target.strike:
         raise qcrit.SearchFailure(f"DC level {'high' if high else 'low'} cannot take a {target.strike}-strike")
-    return nodes
+    return nodes, supply_a
 
 
 def nominal_nodes(target: Target, netlist: Path, folder: Path, cache: Path | None) -> dict[str, float]:
@@ -99,29 +108,30 @@ def nominal_nodes(target: Target, netlist: Path, folder: Path, cache: Path | Non
         state = next(s for s in static_states(kind_of(target.cell).inputs) if s.name == target.state)
         try:
             _NOMINAL[key] = checked_level(target, state, header, netlist, folder, kit.CORNERS[target.corner]["vdd"],
-                                          cache)
+                                          cache)[0]
         except spice.SpiceError as err:
             raise qcrit.SearchFailure(f"nominal operating point: {err}") from err
     return _NOMINAL[key]
 
 
 def point_level(target: Target, state, header: Path, netlist: Path, folder: Path, vdd: float,
-                cache: Path | None) -> tuple[dict[str, float], str]:
-    """Nodes of the state at the point and how they were found: the DC operating point, or where it fails,
-    draws far more than leakage or puts the struck node on the wrong rail, a transient settled from the
-    nominal operating point."""
+                cache: Path | None) -> tuple[dict[str, float], str, float]:
+    """Nodes of the state at the point, how they were found and the supply current (A) there: the DC
+    operating point, or where it fails, draws far more than leakage or puts the struck node on the wrong
+    rail, a transient settled from the nominal operating point."""
     try:
-        return checked_level(target, state, header, netlist, folder, vdd, cache), "operating point"
+        nodes, supply_a = checked_level(target, state, header, netlist, folder, vdd, cache)
+        return nodes, "operating point", supply_a
     except (qcrit.SearchFailure, spice.SpiceError) as err:
         reason = str(err)
     scale = vdd / kit.CORNERS[target.corner]["vdd"]
     guess = {k: v * scale for k, v in nominal_nodes(target, netlist, folder / "nominal", cache).items()}
-    nodes = qcrit.settle(target.cell, kit.cell_ports(target.cell), state, header, netlist, folder, kit.osdi_file(),
-                         vdd, guess, target.pin)
+    nodes, supply_a = qcrit.settle(target.cell, kit.cell_ports(target.cell), state, header, netlist, folder,
+                                   kit.osdi_file(), vdd, guess, target.pin)
     high = nodes[target.pin.lower()] > vdd / 2
     if qcrit.strike_for(high) != target.strike:
         raise qcrit.SearchFailure(f"settled level {'high' if high else 'low'} cannot take a {target.strike}-strike")
-    return nodes, f"settled ({reason[:160]})"
+    return nodes, f"settled ({reason[:160]})", supply_a
 
 
 def run_point(target: Target, x, deviations, predicted_fc: float | None, folder: Path, netlist: Path,
@@ -142,7 +152,7 @@ def run_point(target: Target, x, deviations, predicted_fc: float | None, folder:
         state = next(s for s in static_states(kind_of(target.cell).inputs) if s.name == target.state)
         ports = kit.cell_ports(target.cell)
         osdi = kit.osdi_file()
-        nodes, out["level"] = point_level(target, state, header, netlist, folder, vdd, cache)
+        nodes, out["level"], out["supply_a"] = point_level(target, state, header, netlist, folder, vdd, cache)
         if out["level"] != "operating point":
             out["settle_transients"] = 1
         ic = spice.ic_lines(nodes, {"xdut.": "xdut.", target.pin.lower(): target.pin})
@@ -240,6 +250,14 @@ class Plan:
     def take(self, key, res: dict) -> None:
         (self.runs if key[0] == "run" else self.fresh)[key[1]] = res
 
+    @property
+    def planned(self) -> int:
+        return len(self.design) + len(self.fresh_x)
+
+    @property
+    def finished(self) -> int:
+        return len(self.runs) + len(self.fresh)
+
     def failures(self) -> list[str]:
         return [f"{kind} {i}: {r['failure']}" for kind, store in (("run", self.runs), ("fresh", self.fresh))
                 for i, r in sorted(store.items()) if r["failure"]]
@@ -253,8 +271,48 @@ def worker_pool(folder: Path, workers: int):
     return mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(folder)))
 
 
+class Progress:
+    """Progress lines by count: one for a surface every PROGRESS_RUNS finished runs and at its last, one for
+    the batch every BATCH_PROGRESS_RUNS finished runs, when a surface is done and at the end of a stage."""
+
+    def __init__(self, plans: list[Plan], log):
+        self.plans, self.log = plans, log
+        self.stopped: set[int] = set()
+        self.since_batch = 0
+
+    def done(self, n: int) -> bool:
+        plan = self.plans[n]
+        return plan.finished == plan.planned or n in self.stopped
+
+    def batch(self) -> None:
+        done = sum(self.done(n) for n in range(len(self.plans)))
+        finished = sum(p.finished for p in self.plans)
+        planned = sum(p.planned for p in self.plans)
+        self.log(f"batch: {done} of {len(self.plans)} surfaces done ({len(self.stopped)} stopped on a failed run), "
+                 f"{finished} of {planned} runs done")
+        self.since_batch = 0
+
+    def took(self, n: int) -> None:
+        plan = self.plans[n]
+        self.since_batch += 1
+        if plan.finished % PROGRESS_RUNS == 0 or plan.finished == plan.planned:
+            self.log(f"{plan.target.name}: {plan.finished} of {plan.planned} runs done, "
+                     f"{len(plan.failures())} failed")
+        if plan.finished == plan.planned or self.since_batch >= BATCH_PROGRESS_RUNS:
+            self.batch()
+
+    def stage_end(self, number: int) -> None:
+        for n, plan in enumerate(self.plans):
+            if plan.failures():
+                self.stopped.add(n)
+            self.log(f"{plan.target.name}: stage {number}, {len(plan.runs)} runs and {len(plan.fresh)} fresh points "
+                     f"done, {len(plan.failures())} failed")
+        self.batch()
+
+
 def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cache: Path | None, log) -> None:
     """The three stages of every plan, the plans side by side in one pool; a plan with a failed run stops."""
+    progress = Progress(plans, log)
     with worker_pool(folder, workers) as pool:
         for number in (1, 2, 3):
             jobs = []
@@ -267,9 +325,8 @@ def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cac
             jobs.sort(key=lambda j: j[0][1][0] == "fresh")
             for (n, key), res in pool.imap_unordered(_job, jobs):
                 plans[n].take(key, res)
-            for plan in plans:
-                log(f"{plan.target.name}: stage {number}, {len(plan.runs)} runs and {len(plan.fresh)} fresh points "
-                    f"done, {len(plan.failures())} failed")
+                progress.took(n)
+            progress.stage_end(number)
 
 
 # FIT AND ACCEPTANCE
@@ -296,6 +353,7 @@ def finish(plan: Plan) -> dict:
     return {
         "cell": t.cell, "corner": t.corner, "state": t.state, "when": t.when, "strike": t.strike, "pin": t.pin,
         "tau_rise_ps": t.tau_rise_ps, "tau_fall_ps": t.tau_fall_ps, "state_load_ff": STATE_LOAD_FF,
+        "passed_over": list(t.passed_over),
         "inputs": physical_summary(),
         "seeds": {"design": doe.DESIGN_SEED, "fresh": doe.FRESH_SEED, "noncritical": doe.NONCRITICAL_SEED},
         "noncritical": {"parameters": list(params.NONCRITICAL), "sigma_rel": params.NONCRITICAL_SIGMA,
@@ -371,7 +429,8 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
         record["commit"] = summary["commit"]
         path = write(record, out)
         worst = record["worst_unseen"]
-        entry = {"surface": t.name, "file": str(path), "accepted": record["accepted"], "r2": record["r2"],
+        entry = {"surface": t.name, "file": str(path), "accepted": record["accepted"],
+                 "passed_over": list(t.passed_over), "r2": record["r2"],
                  "r2_press": record["r2_press"], "f1": record["anova"]["f1"], "f2": record["anova"]["f2"],
                  "case": record["anova"]["case"], "worst_unseen_ratio": worst["ratio"],
                  "transients": record["transients"], "transients_per_run": record["transients_per_run"],
@@ -394,8 +453,9 @@ def targets_of(out: Path, names: list[tuple[str, str]], corner: str, tau_rise_ps
     """One target per (cell, strike) in NAMES, at the least-Qcrit state of that strike in OUT's results."""
     targets = []
     for cell, strike in names:
-        state, when = choose_state(out / "qcrit" / corner / f"{cell}.json", cell, corner, strike)
-        targets.append(Target(cell, corner, state, when, strike, kind_of(cell).output, tau_rise_ps, tau_fall_ps))
+        state, when, passed = choose_state(out / "qcrit" / corner / f"{cell}.json", cell, corner, strike)
+        targets.append(Target(cell, corner, state, when, strike, kind_of(cell).output, tau_rise_ps, tau_fall_ps,
+                              passed))
     return targets
 
 

@@ -2,6 +2,8 @@
 
 Fails (exit 1) when
 - a row is garbled (no key, or no reason), or a `qcrit:` row is not `qcrit:CELL/CORNER  reason`;
+- a row names signoff's `arcs` or `reference` check (`NAME:arcs...`, `NAME:reference...`), of any
+  configuration: a cell that misses there is left out of the Liberty and listed by name instead;
 - a `spec:ROW` row of this configuration stands whose bench it configures, other than the left-out rows
   `spec:qcrit_left_out` and `spec:surface_left_out`, which list what the build left out;
 - a state failure of the build (failures.txt, `CELL/CORNER ...`) has no `qcrit:CELL/CORNER` row, or such a row
@@ -60,15 +62,22 @@ def load_config(path: Path) -> dict:
 
 
 LEFT_OUT_ROWS = ("qcrit_left_out", "surface_left_out")
+ACCURACY_CHECKS = ("arcs", "reference")
 
 
 def built_accuracy_rows(conf: dict, rows: list[tuple[str, str]]) -> list[str]:
-    """Spec rows of this configuration (NAME or a pattern that matches it) whose bench it configures."""
+    """Rows of signoff's arcs and reference checks, under any name, and spec rows of this configuration (NAME
+    or a pattern that matches it) whose bench it configures."""
     benches = {b["name"] for b in conf.get("bench", [])}
     spec_bench = {s["name"]: s["figure"].split(".")[0] for s in conf.get("spec", [])}
     bad = []
     for key, reason in rows:
         parts = key.split(":")
+        if parts[1] in ACCURACY_CHECKS:
+            # signoff runs these on every build and still accepts a pending row of them
+            bad.append(f"{key}: the {parts[1]} check cannot stand pending; a cell that misses it is left out "
+                       "and listed by name")
+            continue
         if len(parts) > 2 and parts[1] == "spec" and parts[2] not in LEFT_OUT_ROWS \
                 and fnmatch.fnmatchcase(conf["name"], parts[0]):
             row = parts[2]

@@ -267,15 +267,15 @@ def level(cell: str, ports: list[str], state: State, header: Path, netlist: Path
 SETTLE_STOP_PS = 500.0
 SETTLE_EARLY_PS = 400.0
 SETTLED_V = 1e-4         # largest change of any node between the two samples
-# A static state draws leakage only, at most 1.5 uA here (BUFx4_SL at ss with every process input at its
-# leakiest end); a false DC solution of the BSIM-CMG cards draws near 100 uA.
+# A static state draws leakage only; a false DC solution of the BSIM-CMG cards draws about 100 uA
 FALSE_SOLUTION_A = 10e-6
 
 
 def settle(cell: str, ports: list[str], state: State, header: Path, netlist: Path, folder: Path, osdi: Path,
-           vdd: float, guess: dict[str, float], pin: str = "Y") -> dict[str, float]:
+           vdd: float, guess: dict[str, float], pin: str = "Y") -> tuple[dict[str, float], float]:
     """Node voltages of the cell in STATE after a transient from GUESS (the nodes of an operating point of the
-    same cell and state), where the DC operating point fails. A node that still moves fails the state."""
+    same cell and state), where the DC operating point fails, and the supply current (A) at the end. A node
+    that still moves fails the state."""
     names = sorted(n for n in guess if "#" not in n and (n.startswith("xdut.") or n == pin.lower()))
     if not names:
         raise SearchFailure(f"{cell} {state.name}: the guess holds no node of the cell")
@@ -301,7 +301,8 @@ def settle(cell: str, ports: list[str], state: State, header: Path, netlist: Pat
     v = nodes.get(pin.lower())
     if v is None or 0.1 * vdd < v < 0.9 * vdd:
         raise SearchFailure(f"{cell} {state.name}: output {v} V is not at a rail after settling")
-    return nodes
+    # i(VVDD) flows into the source's + node, so the current drawn from VDD is its negative
+    return nodes, -values["supply_a"]
 
 
 BRACKETS = ("estimate", "previous")

@@ -198,7 +198,7 @@ def write_png(out: Path, target: Path, corner: str = "tt") -> Path:
 # SURFACES
 
 SURFACE_KEYS = ("cell", "state", "when", "strike", "terms", "coef_fc", "r2", "r2_press", "anova", "worst_unseen",
-                "fresh", "runs", "transients", "ngspice_cpu_s")
+                "fresh", "runs", "transients", "ngspice_cpu_s", "passed_over")
 STRIKES = ("n", "p")
 FRESH_BOUND_PCT = 5.0
 PROCESS_INPUTS = 4       # x1 to x4; x5 and x6 are supply and load
@@ -234,6 +234,8 @@ def _check_surface(rec: dict, path: Path) -> None:
         wrong.append("worst_unseen")
     if not isinstance(rec["transients"], int) or not isinstance(rec["runs"], list):
         wrong.append("transients or runs")
+    if not isinstance(rec["passed_over"], list) or not all(isinstance(p, str) for p in rec["passed_over"]):
+        wrong.append("passed_over")
     if wrong:
         raise ReportError(f"{path}: {', '.join(wrong)} missing or not a number")
 
@@ -255,6 +257,8 @@ def _check_surface(rec: dict, path: Path) -> None:
             isinstance(f, dict) and _number(f.get("simulated_fc")) and f["simulated_fc"] > 0
             and _number(f.get("error_fc")) for f in fresh):
         raise ReportError(f"{path}: every fresh point needs a positive simulated_fc and an error_fc")
+    if not all(isinstance(r, dict) and _number(r.get("supply_a")) for r in rec["runs"] + fresh):
+        raise ReportError(f"{path}: every run and fresh point needs the supply current of its start (supply_a)")
 
 
 def load_surfaces(out: Path) -> tuple[dict, list[dict], list[dict]]:
@@ -304,6 +308,11 @@ def strongest_process_input(peaks: list[tuple[int, float, dict]]) -> tuple[int, 
 def settled_starts(rec: dict) -> int:
     """Runs and fresh points whose strikes started from settled nodes instead of the DC operating point."""
     return sum(1 for r in rec["runs"] + rec["fresh"] if str(r.get("level", "")).startswith("settled"))
+
+
+def largest_supply_a(rec: dict) -> float:
+    """Largest |supply current| at the start of a run or fresh point: the static current of the state there."""
+    return max(abs(r["supply_a"]) for r in rec["runs"] + rec["fresh"])
 
 
 def fresh_error(rec: dict) -> tuple[float, float]:
@@ -555,20 +564,26 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
 
     # cost
     lines += ["", "## Cost", "",
-              "| cell | state | strike | transients | per run | settled starts | ngspice CPU (s) |",
-              "|---|---|---|---|---|---|---|"]
+              "| cell | state | strike | transients | per run | settled starts | largest supply current (µA) | "
+              "ngspice CPU (s) |",
+              "|---|---|---|---|---|---|---|---|"]
     for rec in records:
         searches = len(rec["runs"]) + len(rec["fresh"])
         lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {rec['transients']} | "
-                     f"{rec['transients'] / searches:.2f} | {settled_starts(rec)} | {rec['ngspice_cpu_s']:.0f} |")
+                     f"{rec['transients'] / searches:.2f} | {settled_starts(rec)} | "
+                     f"{1e6 * largest_supply_a(rec):.4g} | {rec['ngspice_cpu_s']:.0f} |")
     if len(records) > 1:
         transients = sum(r["transients"] for r in records)
         searches = sum(len(r["runs"]) + len(r["fresh"]) for r in records)
         lines.append(f"| all {len(records)} surfaces | | | {transients} | {transients / searches:.2f} | "
-                     f"{sum(settled_starts(r) for r in records)} | {sum(r['ngspice_cpu_s'] for r in records):.0f} |")
+                     f"{sum(settled_starts(r) for r in records)} | "
+                     f"{1e6 * max(largest_supply_a(r) for r in records):.4g} | "
+                     f"{sum(r['ngspice_cpu_s'] for r in records):.0f} |")
     lines += ["", "A settled start is a run whose DC operating point failed, drew more than 10 µA or sat on the "
                   "wrong rail, so that its strikes started from nodes settled by a 500 ps transient from the nominal "
-                  "operating point; that transient is counted with the run's."]
+                  "operating point; that transient is counted with the run's. The largest supply current is the "
+                  "largest static current drawn from VDD at the start of any run or fresh point of the surface, "
+                  "from its DC operating point or at the end of its settling transient."]
     if per_qcrit is not None:
         lines += ["", f"A use-case-1 Qcrit of the same build took {per_qcrit} transients on average (search and "
                       "0.98/1.02 confirmation)."]
@@ -581,19 +596,41 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
               "| cell | state | strike | predictor | searches | median error | within 3 % | fell back |",
               "|---|---|---|---|---|---|---|---|"]
     for rec in records:
-        for label, group in opening_groups(rec):
-            if not group:
-                continue
-            errors = [abs(r["predicted_start_fc"] / r["qcrit_fc"] - 1) for r in group]
-            back = sum(1 for r in group if r.get("bracket") == "estimate")
-            lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {label} | {len(group)} | "
-                         f"{100 * float(np.median(errors)):.1f} % | {sum(e <= 0.03 for e in errors)} | {back} |")
+        for row in opening_rows(rec):
+            lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {row['predictor']} | "
+                         f"{row['searches']} | {row['median_error_pct']:.1f} % | {row['within']} | "
+                         f"{row['fell_back']} |")
+
+    lines += ["", "## Choice of state", "",
+              "Each surface is fitted for the state of least Qcrit of its strike at 2.88 fF among the states that "
+              "use case 1 found and confirmed. A failed state of that strike, or one that failed before its level "
+              "was known, could have had the least Qcrit, so it is named here as passed over.", ""]
+    passed = [f"- {rec['cell']} {rec['strike']}-strike, fitted for {rec['state']}: passed over "
+              + "; ".join(rec["passed_over"]) for rec in records if rec["passed_over"]]
+    lines += passed or ["No state was passed over."]
 
     lines += ["", "## Left out", ""]
     lines += [f"- {e['surface']}: {e['reason']}" for e in sorted(run["left_out"], key=_left_out_order)] or ["None."]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
     return target
+
+
+OPEN_REL = 0.03          # half-width of the opening bracket
+
+
+def opening_rows(rec: dict) -> list[dict]:
+    """Per predictor: searches, median |predicted - found| / found in %, searches whose prediction lay within
+    the opening half-width, and searches that fell back on the use-case-1 bracket."""
+    rows = []
+    for label, group in opening_groups(rec):
+        if not group:
+            continue
+        errors = [abs(r["predicted_start_fc"] / r["qcrit_fc"] - 1) for r in group]
+        rows.append({"predictor": label, "searches": len(group), "median_error_pct": 100 * float(np.median(errors)),
+                     "within": sum(e <= OPEN_REL for e in errors),
+                     "fell_back": sum(1 for r in group if r.get("bracket") == "estimate")})
+    return rows
 
 
 def opening_groups(rec: dict) -> list[tuple[str, list[dict]]]:
@@ -634,16 +671,28 @@ def _save(plt, fig, target: Path, title: str) -> Path:
     return target
 
 
+HISTOGRAM_BINS = 40
+
+
+def fresh_error_histogram(records: list[dict], kind: str) -> tuple[list[str], list[list[float]], np.ndarray]:
+    """Labels, fresh-point errors (predicted - simulated, in % of simulated) per surface of KIND in report
+    order, and bin edges symmetric about zero that take in every error and the 5 % bound."""
+    mine = sorted((r for r in records if kit.split_cell_name(r["cell"])[0] == kind), key=surface_order)
+    if not mine:
+        raise ReportError(f"no surface of {kind} to draw")
+    errors = [[100 * f["error_fc"] / f["simulated_fc"] for f in r["fresh"]] for r in mine]
+    reach = max(FRESH_BOUND_PCT * 1.2, 1.05 * max(abs(e) for group in errors for e in group))
+    labels = [f"{kit.split_cell_name(r['cell'])[1]} {r['strike']}-strike" for r in mine]
+    return labels, errors, np.linspace(-reach, reach, HISTOGRAM_BINS + 1)
+
+
 def write_surface_png(records: list[dict], target: Path, commit: str) -> Path:
     """Histogram of the fresh-point errors in % of simulated Qcrit, one panel per cell kind."""
     kinds = _kinds_of(r["cell"] for r in records)
     plt, fig, axes = _kind_axes(kinds, 4.5, 3.2)
     for kind, ax in axes.items():
-        mine = sorted((r for r in records if kit.split_cell_name(r["cell"])[0] == kind), key=surface_order)
-        errors = [[100 * f["error_fc"] / f["simulated_fc"] for f in r["fresh"]] for r in mine]
-        reach = max(FRESH_BOUND_PCT * 1.2, 1.05 * max(abs(e) for group in errors for e in group))
-        labels = [f"{kit.split_cell_name(r['cell'])[1]} {r['strike']}-strike" for r in mine]
-        ax.hist(errors, bins=np.linspace(-reach, reach, 41), stacked=True, label=labels)
+        labels, errors, bins = fresh_error_histogram(records, kind)
+        ax.hist(errors, bins=bins, stacked=True, label=labels)
         for bound in (-FRESH_BOUND_PCT, FRESH_BOUND_PCT):
             ax.axvline(bound, color="k", lw=0.8)
         ax.set_title(kind)

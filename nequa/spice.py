@@ -82,11 +82,10 @@ def _included(deck: str, folder: Path) -> list[Path]:
 def ngspice_version() -> str:
     """The whole `ngspice -v` banner, run once per process; no ngspice or no version line raises."""
     try:
-        proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=60)
+        proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError as err:
         raise SpiceError("ngspice is not on PATH") from err
-    except (OSError, subprocess.TimeoutExpired) as err:
+    except OSError as err:
         raise SpiceError(f"ngspice -v did not run: {err}") from err
     banner = proc.stdout.strip()
     if proc.returncode != 0 or not re.search(r"\bngspice-\S+", banner):

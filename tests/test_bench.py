@@ -19,7 +19,7 @@ def test_left_out_reads_only_qcrit_rows_of_this_corner(tmp_path):
     path.write_text("qcrit:INVx1_ASAP7_75t_R/tt  no flip up to 38.5 fC at 11.52 fF\n"
                     "qcrit:NAND2xp5_ASAP7_75t_R/ss  0.98 x flips\n"
                     "nequa:spec:paths  not built yet\n"
-                    "brief:cells:XOR2xp5  not built yet\n")
+                    "cells:XOR2xp5  not built yet\n")
     assert bench.left_out(path, "tt") == {"INVx1_ASAP7_75t_R"}
     assert bench.left_out(path, "ss") == {"NAND2xp5_ASAP7_75t_R"}
     assert bench.left_out(path, "ff") == set()

@@ -331,6 +331,14 @@ def test_search_near_the_prediction_runs_the_two_ends_then_bisects():
     assert abs(q - 4.0) <= 0.005 * 4.04 and len(calls) == 2 + 4   # 24 % of 4 fC halved to 0.5 %
 
 
+def test_search_returns_the_midpoint_of_its_final_bracket_by_hand():
+    # 4.12 flips, 3.88 not; bisection at 4.0, 3.94, 3.91 (flip) and 3.895 (no flip) closes on (3.895, 3.91)
+    flips, calls = _threshold(3.9)
+    q = bench.search_fc(flips, 4.0, 2.0)
+    assert calls == pytest.approx([4.12, 3.88, 4.0, 3.94, 3.91, 3.895])
+    assert q == pytest.approx(3.9025, abs=1e-12)
+
+
 @pytest.mark.parametrize("factor, widenings", [(1.47, 4), (1.49, None)])
 def test_search_widens_the_upper_side_at_most_four_times(factor, widenings):
     flips, calls = _threshold(factor)

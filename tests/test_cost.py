@@ -1,12 +1,14 @@
 """Process draws, the brute-force draw count, the confirming subset, the threshold test of a search, the
 fitted main effect and the cost comparison on a fake search."""
 import argparse
+import json
 
 import numpy as np
 import pytest
 
 from nequa import cost, doe, experiment, kit, params, qcrit, surface
 from nequa.cli import _surface_names
+from nequa.cli import main as nequa
 
 CELL = "INVx1_ASAP7_75t_R"
 
@@ -127,7 +129,7 @@ def fake_run(target, x, deviations, predicted_fc, folder, netlist, cache=None, r
     if deviations is not None:
         q += float(np.sum(deviations))
     out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, "tt"), "load_ff": params.load_ff(x),
-           "predicted_start_fc": predicted_fc, "ngspice_cpu_s": 0.1, "failure": None}
+           "predicted_start_fc": predicted_fc, "ngspice_cpu_s": 0.1, "failure": None, "supply_a": 2e-10}
     if search:
         out.update(transients=12 if predicted_fc is None else 8, lo_fc=q - 0.002, hi_fc=q + 0.002, qcrit_fc=q,
                    bracket="estimate" if predicted_fc is None else "predicted")
@@ -228,3 +230,35 @@ def test_a_run_without_search_needs_a_threshold(tmp_path):
     netlist = kit.write_netlist(CELL, tmp_path / "netlists")
     with pytest.raises(ValueError, match="needs a threshold"):
         experiment.run_point(target, np.zeros(6), None, None, tmp_path / "s", netlist, search=False)
+
+
+# MAIN-EFFECT GATE OF NEQUA MAIN-EFFECT
+
+def _surface_with_x4_effect(folder, fit_fc: float):
+    record = {"cell": CELL, "corner": "tt", "state": "s0", "when": "!A", "strike": "n", "pin": "Y",
+              "tau_rise_ps": 2.0, "tau_fall_ps": 20.0, "terms": ["1", "x4"], "coef_fc": [3.9, fit_fc / 2],
+              "r2": 0.999, "r2_press": 0.998, "anova": {}, "worst_unseen": {}, "accepted": True, "runs": [],
+              "fresh": []}
+    path = folder / "surface" / CELL / "s0_n.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+    return path
+
+
+@pytest.mark.parametrize("factor, code", [(1.11, 1), (0.89, 1), (1.09, 0), (0.91, 0)])
+def test_main_effect_gate_at_ten_percent(tmp_path, monkeypatch, capsys, factor, code):
+    """Fitted effect -0.56 fC against direct searches whose difference is -0.56 / FACTOR fC."""
+    direct_fc = -0.56 / factor
+
+    def searched(target, x, deviations, predicted_fc, folder, netlist, cache=None, rel_tol=None):
+        q = 3.9 + 0.5 * direct_fc * x[3]
+        return {"x": list(map(float, x)), "qcrit_fc": q, "lo_fc": q - 0.002, "hi_fc": q + 0.002, "transients": 9,
+                "ngspice_cpu_s": 0.1, "failure": None}
+    monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / f"{cell}.sp")
+    monkeypatch.setattr(experiment, "run_point", searched)
+    path = _surface_with_x4_effect(tmp_path, -0.56)
+    assert nequa(["main-effect", str(path), "--input", "x4"]) == code
+    said = capsys.readouterr().out
+    assert f"ratio {factor:.3f}" in said and ("OUTSIDE 10 %" in said) == bool(code)
+    written = json.loads((tmp_path / "surface" / "main_effect.json").read_text())
+    assert written["ratio"] == pytest.approx(factor) and written["agrees"] is (code == 0)

@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from nequa import doe, experiment, kit, params, surface
+from nequa import doe, experiment, kit, params, report, surface
 from nequa.cli import main as nequa
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -33,6 +33,7 @@ def fake_run(fresh_bias_fc=0.0, fail_index=None):
             q += fresh_bias_fc
         out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
                "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
+            "supply_a": 2e-10,
                "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted"}
         if fail_index is not None and deviations is not None and np.allclose(x, doe.design(6)[fail_index]):
             out["failure"] = "no flip up to 64 fC"
@@ -107,16 +108,91 @@ def test_a_failed_run_leaves_the_surface_out(fake, tmp_path):
     assert "no flip up to 64 fC" in (tmp_path / "surface" / "left_out.txt").read_text()
 
 
+def test_progress_by_count(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
+    monkeypatch.setattr(experiment, "run_point", fake_run())
+    lines = []
+    experiment.build([TARGET], tmp_path, 2, None, "nequa surface (test)", lines.append)
+    mine = [line for line in lines if line.startswith(f"{TARGET.name}: ") and "stage" not in line]
+    assert mine == [f"{TARGET.name}: {n} of 135 runs done, 0 failed" for n in list(range(10, 131, 10)) + [135]]
+    batch = [line for line in lines if line.startswith("batch: ")]
+    assert "batch: 0 of 1 surfaces done (0 stopped on a failed run), 131 of 135 runs done" in batch
+    assert batch[-1] == "batch: 1 of 1 surfaces done (0 stopped on a failed run), 135 of 135 runs done"
+    assert sum(line.startswith(f"{TARGET.name}: stage ") for line in lines) == 3
+
+
+def test_progress_counts_a_stopped_surface_as_done(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
+    failing = fake_run(fail_index=3)
+    monkeypatch.setattr(experiment, "run_point", lambda target, *a, **kw: (failing if target.strike == "p"
+                                                                           else fake_run())(target, *a, **kw))
+    lines = []
+    other = experiment.Target(CELL, "tt", "s1", "A", "p", "Y", 2.0, 20.0)
+    summary = experiment.build([TARGET, other], tmp_path, 2, None, "nequa surface (test)", lines.append)
+    assert [e["surface"] for e in summary["left_out"]] == [other.name]
+    # the p-strike surface stopped after its 31 runs of stages 1 and 2
+    batch = [line for line in lines if line.startswith("batch: ")]
+    assert batch[-1] == "batch: 2 of 2 surfaces done (1 stopped on a failed run), 166 of 270 runs done"
+    assert f"{other.name}: 30 of 135 runs done, 1 failed" in lines
+
+
 def test_choose_state_takes_the_least_at_2p88(tmp_path):
     path = tmp_path / "NAND2xp5_ASAP7_75t_R.json"
     states = [{"state": "s00", "when": "!A & !B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [1e-15, 5e-15]},
               {"state": "s01", "when": "!A & B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [2e-15, 4e-15]},
               {"state": "s11", "when": "A & B", "strike": "p", "loads_ff": [0.72, 2.88], "qcrit_c": [1e-15, 3e-15]}]
     path.write_text(json.dumps({"states": states}))
-    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n") == ("s01", "!A & B")
+    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n") == ("s01", "!A & B", ())
     path.write_text(json.dumps({"states": [states[1], states[0], states[2]]}))
-    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n") == ("s01", "!A & B")
-    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "p") == ("s11", "A & B")
+    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n") == ("s01", "!A & B", ())
+    assert experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "p") == ("s11", "A & B", ())
+
+
+NAND2_S10_FAILED = [
+    {"state": "s00", "when": "!A & !B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [3e-15, 5e-15]},
+    {"state": "s01", "when": "!A & B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [2e-15, 4e-15]},
+    {"state": "s10", "when": "A & !B", "strike": "n", "loads_ff": [0.72, 2.88], "qcrit_c": [1e-15],
+     "failure": "2.88 fF: no flip up to 64 fC"},
+    {"state": "s11", "when": "A & B", "failure": "DC level: no DC operating point in 4 attempts"},
+]
+
+
+def test_choose_state_names_the_failed_states_it_passed_over(tmp_path):
+    path = tmp_path / "NAND2xp5_ASAP7_75t_R.json"
+    path.write_text(json.dumps({"states": NAND2_S10_FAILED}))
+    state, when, passed = experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "n")
+    assert (state, when) == ("s01", "!A & B")
+    # s11 failed before its level, and so its strike, was known
+    assert passed == ("s10 (A & !B): 2.88 fF: no flip up to 64 fC",
+                      "s11 (A & B): DC level: no DC operating point in 4 attempts")
+    with pytest.raises(experiment.ExperimentError, match="no p-strike state"):
+        experiment.choose_state(path, "NAND2xp5_ASAP7_75t_R", "tt", "p")
+
+
+def test_passed_over_states_reach_the_surface_record_and_the_report(tmp_path, monkeypatch, capsys):
+    cell = "NAND2xp5_ASAP7_75t_R"
+    (tmp_path / "qcrit" / "tt").mkdir(parents=True)
+    (tmp_path / "qcrit" / "tt" / f"{cell}.json").write_text(json.dumps({"states": NAND2_S10_FAILED}))
+    monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
+    monkeypatch.setattr(experiment, "run_point", fake_run())
+    assert nequa(["surface", "--names", f"{cell}:n", "--out", str(tmp_path), "-j", "2", "--no-cache"]) == 0
+    said = capsys.readouterr().out
+    assert (f"PASSED OVER in the choice of the least-Qcrit state of {cell}/s01_n: s10 (A & !B): 2.88 fF: no flip "
+            "up to 64 fC; s11 (A & B): DC level: no DC operating point in 4 attempts") in said
+    record = experiment.read_surface(tmp_path / "surface" / cell / "s01_n.json")
+    assert record["passed_over"] == ["s10 (A & !B): 2.88 fF: no flip up to 64 fC",
+                                     "s11 (A & B): DC level: no DC operating point in 4 attempts"]
+    text = report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test").read_text()
+    choice = text.split("## Choice of state\n", 1)[1].split("\n## ", 1)[0]
+    assert (f"- {cell} n-strike, fitted for s01: passed over s10 (A & !B): 2.88 fF: no flip up to 64 fC; "
+            "s11 (A & B): DC level: no DC operating point in 4 attempts") in choice
+
+
+def test_report_says_when_no_state_was_passed_over(fake, tmp_path):
+    fake()
+    text = report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test").read_text()
+    assert "## Choice of state" in text and "No state was passed over." in text
+    assert experiment.read_surface(tmp_path / "surface" / CELL / "s0_n.json")["passed_over"] == []
 
 
 def test_choose_state_without_results_fails(tmp_path):

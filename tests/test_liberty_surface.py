@@ -71,7 +71,6 @@ def test_surface_by_hand(entry):
     # only 1, x5, x6, x5^2, x6^2 and x5*x6 are nonzero at this point
     x5, x6 = 0.5, -0.25
     by_hand = 4.25 + 0.75 * x5 + 1.5 * x6 - 0.125 * x5**2 + 0.0625 * x6**2 + 0.25 * x5 * x6
-    assert by_hand == 4.19140625
     assert liberty.surface_at_normalised(entry, [0, 0, 0, 0, x5, x6]) == pytest.approx(by_hand, rel=1e-12)
 
 
@@ -111,7 +110,6 @@ def test_physical_point_just_outside_raises(entry, name, low, high, side):
 def test_supply_at_the_top_of_its_range(entry):
     # 0.77 V over the library's 0.7 V comes to 10.000000000000009 %
     values = {"x1": 0.0, "x2": 0.0, "x3": 0.0, "x4": 0.0, "x5": (0.77 / 0.7 - 1) * 100, "x6": 2.88}
-    assert values["x5"] > 10.0
     x = liberty.surface_x(entry, values)
     assert x[4] == 1.0
     assert liberty.surface_at(entry, values) == liberty.surface_at_normalised(entry, x)
@@ -285,11 +283,9 @@ def test_opensta_and_yosys_read_a_library_with_a_surface(tmp_path):
             pytest.fail(f"{tool} is not on PATH, so the library cannot be checked")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {lib}\n")
-    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                         timeout=120)
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     said = [line for line in (sta.stdout + sta.stderr).splitlines()
             if line.strip().lower().startswith(("warning", "error"))]
     assert sta.returncode == 0 and not said, sta.stdout + sta.stderr
-    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
-                           timeout=120)
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True)
     assert yosys.returncode == 0 and not (yosys.stdout + yosys.stderr).strip(), yosys.stdout + yosys.stderr

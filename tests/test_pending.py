@@ -66,6 +66,29 @@ def test_built_spec_row_under_a_pattern_of_the_name_fails(check, key):
     assert rc == 1 and key in err
 
 
+@pytest.mark.parametrize("key", ["nequa:arcs", "nequa:arcs:*", "test:arcs:AOI22xp33_ASAP7_75t_R/tt",
+                                 "nequa:reference", "library:reference:*", "*:reference:INVx1_ASAP7_75t_R"])
+def test_arcs_or_reference_row_of_any_configuration_fails(check, key):
+    rc, err = check([f"{key}  waiting"])
+    assert rc == 1
+    assert f"{key}: the {key.split(':')[1]} check cannot stand pending" in err
+
+
+def test_arcs_or_reference_row_fails_without_a_build(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "conf.toml").write_text(BENCH)
+    for key in ("library:arcs:*", "library:reference"):
+        (tmp_path / "pending").write_text(f"{key}  waiting\n")
+        assert pending.main(["conf.toml", "--pending", "pending", "--rows-only"]) == 1
+        assert key in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key", ["nequa:arcsine", "nequa:references", "usecase:4", "nequa:spec:arcs"])
+def test_keys_that_only_resemble_arcs_or_reference_pass(check, key):
+    assert check([f"{key}  not built yet"]) == (0, "")
+
+
 def test_spec_row_of_another_configuration_is_its_own(check):
     # judged by the other configuration's own check, where that bench may not be configured yet
     assert check(["library:spec:qcrit_confirm  not built yet: the library has no qcrit bench yet"]) == (0, "")

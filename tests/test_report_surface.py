@@ -36,6 +36,7 @@ def fake_run(target, x, deviations, predicted_fc, folder, netlist, cache=None, *
     q += float(np.sum(deviations)) if deviations is not None else FRESH_BIAS_FC.get((target.cell, target.strike), 0)
     return {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
             "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
+            "supply_a": 2e-10,
             "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted"}
 
 
@@ -261,6 +262,10 @@ def test_second_simulation_of_another_fit_fails(out):
     (lambda r: r.update(r2="high"), "s0_n.json: r2 missing"),
     (lambda r: r["anova"].pop("f2_crit"), "s0_n.json: anova f2_crit missing"),
     (lambda r: r.update(strike="x"), "s0_n.json: .* x-strike"),
+    (lambda r: r.pop("passed_over"), "s0_n.json has no passed_over"),
+    (lambda r: r.update(passed_over="s1"), "s0_n.json: passed_over missing"),
+    (lambda r: r["runs"][7].pop("supply_a"), "s0_n.json: every run and fresh point needs the supply current"),
+    (lambda r: r["fresh"][2].update(supply_a="1e-9"), "s0_n.json: every run and fresh point needs the supply"),
 ])
 def test_garbled_surface_fails_naming_the_file(out, edit, match):
     path = out / "surface" / CELL / "s0_n.json"
@@ -311,6 +316,92 @@ def test_left_out_in_kind_flavour_strike_order(out):
 def test_cost_has_a_total_over_the_surfaces(out):
     text = section(markdown(out), "Cost")
     assert "| all 4 surfaces | | | 3780 | 7.00 |" in text
+
+
+def _set_supply(out, cell, stem, where, index, supply_a):
+    path = out / "surface" / cell / f"{stem}.json"
+    rec = json.loads(path.read_text())
+    rec[where][index]["supply_a"] = supply_a
+    path.write_text(json.dumps(rec))
+
+
+@pytest.mark.parametrize("inv_a, nand_a", [(-3.25e-6, 1.5e-6), (1.5e-6, -3.25e-6)])
+def test_largest_supply_current_per_surface_and_over_all(out, inv_a, nand_a):
+    # every other start of the fake build draws 0.2 nA
+    _set_supply(out, CELL, "s0_n", "runs", 17, inv_a)
+    _set_supply(out, CELL, "s0_n", "fresh", 3, -0.5 * inv_a)
+    _set_supply(out, "NAND2xp5_ASAP7_75t_R", "s11_p.rejected", "fresh", 29, nand_a)
+    text = section(markdown(out), "Cost")
+    cells = [[c.strip() for c in line.split("|")[1:-1]] for line in text.splitlines()
+             if line.startswith("| ") and not line.startswith("| cell")]
+    rows = {(c[0], c[2]): c[6] for c in cells}
+    assert rows[(CELL, "n")] == f"{1e6 * abs(inv_a):.4g}"
+    assert rows[("NAND2xp5_ASAP7_75t_R", "p")] == f"{1e6 * abs(nand_a):.4g}"
+    assert rows[(CELL, "p")] == rows[("INVx1_ASAP7_75t_SL", "n")] == "0.0002"
+    assert rows[("all 4 surfaces", "")] == "3.25"
+
+
+# FRESH-POINT HISTOGRAM AND OPENING BRACKETS
+
+def _fresh_record(cell, strike, errors_pct, simulated_fc=4.0):
+    fresh = [{"simulated_fc": simulated_fc, "error_fc": e * simulated_fc / 100} for e in errors_pct]
+    return {"cell": cell, "state": "s0", "strike": strike, "fresh": fresh}
+
+
+def test_histogram_counts_by_hand():
+    records = [_fresh_record(CELL, "p", [5.0] * 10 + [-10.0] * 20),
+               _fresh_record("INVx1_ASAP7_75t_SL", "n", [0.1] * 30),
+               _fresh_record("NAND2xp5_ASAP7_75t_R", "n", [90.0] * 30)]
+    labels, errors, bins = report.fresh_error_histogram(records, "INVx1")
+    assert labels == ["R p-strike", "SL n-strike"]
+    # reach 1.05 x 10 % over 40 bins of 0.525 %
+    assert bins[0] == pytest.approx(-10.5) and bins[-1] == pytest.approx(10.5) and len(bins) == 41
+    first = np.histogram(errors[0], bins)[0]
+    assert first[0] == 20 and first[29] == 10 and first.sum() == 30
+    second = np.histogram(errors[1], bins)[0]
+    assert second[20] == 30 and second.sum() == 30
+    # no error beyond the bound: the axis still shows it
+    _, _, bins = report.fresh_error_histogram(records[1:2], "INVx1")
+    assert bins[-1] == pytest.approx(6.0)
+    with pytest.raises(report.ReportError, match="no surface of XOR2xp5"):
+        report.fresh_error_histogram(records, "XOR2xp5")
+
+
+def test_histogram_of_the_fake_build_shows_its_bias(out):
+    _, written, rejected = report.load_surfaces(out)
+    labels, errors, bins = report.fresh_error_histogram(written + rejected, "NAND2xp5")
+    # 0.5 fC added to every fresh point of NAND2xp5_R p-strike: predicted - simulated near -9 %
+    counts = np.histogram(errors[0], bins)[0]
+    assert labels == ["R p-strike"] and counts.sum() == 30
+    assert counts[(bins[:-1] >= -15.0) & (bins[1:] <= -5.0)].sum() == 30
+    # 0.05 fC on INVx1_R n-strike, near -1.4 %
+    labels, errors, bins = report.fresh_error_histogram(written + rejected, "INVx1")
+    counts = np.histogram(errors[labels.index("R n-strike")], bins)[0]
+    assert counts[(bins[:-1] >= -3.0 - 1e-9) & (bins[1:] <= 1e-9)].sum() == 30
+
+
+def test_opening_brackets_row_by_hand(out):
+    path = out / "surface" / CELL / "s0_n.json"
+    rec = json.loads(path.read_text())
+    # the 30 runs opened at the scaled centre value: 12 off by 2 %, 6 by 2.9 %, 12 by 10 % that fell back
+    for i, run in enumerate(rec["runs"][:30]):
+        factor, bracket = (1.02, "predicted") if i < 12 else (0.971, "predicted") if i < 18 else (1.10, "estimate")
+        run.update(predicted_start_fc=factor * run["qcrit_fc"], bracket=bracket)
+    # the rest opened at the quadratic: exact, the fresh points 1 % off; the first centre run had no prediction
+    for run in rec["runs"][30:]:
+        if run["predicted_start_fc"] is not None:
+            run.update(predicted_start_fc=run["qcrit_fc"], bracket="predicted")
+    for point in rec["fresh"]:
+        point.update(predicted_start_fc=1.01 * point["qcrit_fc"], bracket="predicted")
+    path.write_text(json.dumps(rec))
+    rows = report.opening_rows(rec)
+    assert rows[0] == {"predictor": "centre value scaled by (Cload + 1 fF)·VDD", "searches": 30,
+                       "median_error_pct": pytest.approx(2.9), "within": 18, "fell_back": 12}
+    assert rows[1] == {"predictor": "quadratic of the first 31 runs", "searches": 104,
+                       "median_error_pct": pytest.approx(0.0, abs=1e-12), "within": 104, "fell_back": 0}
+    text = section(markdown(out), "Opening brackets")
+    assert f"| {CELL} | s0 | n | centre value scaled by (Cload + 1 fF)·VDD | 30 | 2.9 % | 18 | 12 |" in text
+    assert f"| {CELL} | s0 | n | quadratic of the first 31 runs | 104 | 0.0 % | 104 | 0 |" in text
 
 
 def test_command_line(out, capsys):

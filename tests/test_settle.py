@@ -35,7 +35,7 @@ def levels(monkeypatch, tmp_path):
         def settle(cell, ports, state, header, netlist, folder, osdi, vdd, guess, pin):
             calls["settle"] += 1
             calls["guess"] = guess
-            return {"y": settled_y, "xdut.n": 0.1}
+            return {"y": settled_y, "xdut.n": 0.1}, 3e-9
         monkeypatch.setattr(qcrit, "level", level)
         monkeypatch.setattr(qcrit, "settle", settle)
         monkeypatch.setattr(experiment, "nominal_nodes", lambda *a: {"y": 0.7, "xdut.n": 0.07})
@@ -48,9 +48,12 @@ def levels(monkeypatch, tmp_path):
     ((False, 1e-9), True), (spice.SpiceError("no DC operating point in 4 attempts"), True)])
 def test_when_the_level_settles(levels, tmp_path, answer, settled):
     calls = levels(answer)
-    nodes, how = experiment.point_level(INV, _state(INV), tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.77, None)
+    nodes, how, supply_a = experiment.point_level(INV, _state(INV), tmp_path / "h.sp", tmp_path / "n.sp", tmp_path,
+                                                  0.77, None)
     assert calls["settle"] == int(settled)
     assert how.startswith("settled") is settled
+    # the supply current of the start that was taken
+    assert supply_a == (3e-9 if settled else answer[1])
     if settled:
         # the nominal nodes scaled to this point's VDD
         assert calls["guess"]["y"] == pytest.approx(0.77) and calls["guess"]["xdut.n"] == pytest.approx(0.077)
@@ -83,7 +86,7 @@ def test_settle_limit(monkeypatch, tmp_path, moves_v, settles):
     args = ("INVx1_ASAP7_75t_R", ["VSS", "VDD", "A", "Y"], _state(INV), tmp_path / "h.sp", tmp_path / "n.sp",
             tmp_path, tmp_path / "x.osdi", 0.7, {"xdut.n": 0.35, "y": 0.7, "vvdd#branch": 1e-9, "n.xdut.nm0#t": 0.1})
     if settles:
-        assert qcrit.settle(*args)["y"] == pytest.approx(0.7 + moves_v)
+        assert qcrit.settle(*args)[0]["y"] == pytest.approx(0.7 + moves_v)
     else:
         with pytest.raises(qcrit.SearchFailure, match="still move"):
             qcrit.settle(*args)
@@ -96,7 +99,8 @@ def test_settled_supply_limit(monkeypatch, tmp_path, supply_a, settles):
     args = ("INVx1_ASAP7_75t_R", ["VSS", "VDD", "A", "Y"], _state(INV), tmp_path / "h.sp", tmp_path / "n.sp",
             tmp_path, tmp_path / "x.osdi", 0.7, {"xdut.n": 0.35, "y": 0.7})
     if settles:
-        assert qcrit.settle(*args)["y"] == 0.7
+        nodes, drawn_a = qcrit.settle(*args)
+        assert nodes["y"] == 0.7 and drawn_a == -supply_a
     else:
         with pytest.raises(qcrit.SearchFailure, match="draws"):
             qcrit.settle(*args)
@@ -142,6 +146,14 @@ def test_settled_start_gives_the_qcrit_of_the_operating_point(tmp_path, monkeypa
     direct, settled = _both_starts(INV, doe.design(6)[3], tmp_path, monkeypatch)
     assert settled["qcrit_fc"] == pytest.approx(direct["qcrit_fc"], rel=0.005)
     assert settled["transients"] >= 2
+
+
+def test_supply_current_of_a_settled_start_against_the_operating_point(tmp_path, monkeypatch):
+    """INVx1_R at one design point: the current drawn from VDD at the end of the settling transient against
+    the DC operating point's, same sign (drawn from VDD is positive) and within 2 %."""
+    direct, settled = _both_starts(INV, doe.design(6)[3], tmp_path, monkeypatch)
+    assert 1e-12 < direct["supply_a"] < qcrit.FALSE_SOLUTION_A
+    assert settled["supply_a"] == pytest.approx(direct["supply_a"], rel=0.02)
 
 
 def test_bufx4_p_strike_where_the_operating_point_fails(tmp_path):
@@ -239,7 +251,7 @@ def _settled_and_operating_point(target, tmp_path):
     _, supply_a, op = qcrit.level(target.cell, ports, _state(target), header, netlist, tmp_path / "w",
                                   kit.osdi_file(), vdd, None, target.pin)
     guess = experiment.nominal_nodes(target, netlist, tmp_path / "nominal", None)
-    nodes = qcrit.settle(target.cell, ports, _state(target), header, netlist, tmp_path / "w", kit.osdi_file(),
+    nodes, _ = qcrit.settle(target.cell, ports, _state(target), header, netlist, tmp_path / "w", kit.osdi_file(),
                          vdd, {k: v * vdd / 0.7 for k, v in guess.items()}, target.pin)
     assert abs(supply_a) < 1e-9
     return nodes, op

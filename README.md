@@ -10,7 +10,9 @@ BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 
 and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds use case 2, the Qcrit surfaces that
 tell how Qcrit moves with process, supply and load: both strikes of every cell at tt, 36 surfaces, written into
 the tt libraries beside the Qcrit tables. What is specified and not built yet stands in `signoff/pending`, each
-row with its reason.
+row with its reason. Rows keyed `usecase:`, `next:` and `goal:` are the project's own. The others are
+signoff's, by configuration (`nequa:` the CI sample, `library:` the full library), or name a cell left out at
+a corner (`qcrit:CELL/CORNER`).
 
 ## Set-up and main job
 
@@ -48,7 +50,9 @@ are in `reports/performance.md`).
     make test
 
 installs what is missing as `make` does, runs pytest (including short ngspice runs at tt), then the main job,
-then the pending-list check (`python3 -m nequa.pending`). `.ci/run` installs make if it is missing, runs
+then the pending-list check (`python3 -m nequa.pending`). That check fails on a row of signoff's `arcs` or
+`reference` check under any name, because a cell that misses there is left out of the Liberty and listed by
+name instead, and on a `spec:` row whose bench is configured. `.ci/run` installs make if it is missing, runs
 `make test`, prints `signoff/pending` and the ngspice transient count and CPU time.
 
 ## Commands
@@ -170,18 +174,24 @@ when every fresh point is within max(5 % of simulated, 0.02 fC). Otherwise it is
 surface must stand in `signoff/pending` by name with its worst error under `nequa:spec:surface_left_out`, and
 `python3 -m nequa.pending ... --surfaces build/ci/surface` checks that it does.
 
+A state of the strike that failed in use case 1, or failed before its level was known, could have had the
+least Qcrit. The surface is then fitted for the least of the other states, and the failed states are named as
+passed over in the surface record (`passed_over`), on the `nequa surface` line and under "Choice of state" in
+the surface report. While it runs, `nequa surface` prints on stderr a line for each surface every 10 finished
+runs (of 135: 105 design runs and 30 fresh points) and a batch line with the surfaces and runs done.
+
 The `surface` bench of `signoff/nequa.toml` (`nequa/confirm/surface.py`) judges every written surface on 30
 points of its own. It applies x1, x3 and x4 with `altermod` on signoff's own models and x2 with `alter` on
 every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
 
-Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws
-leakage only, at most 1.5 µA in this library at the leakiest corner of the design region) or puts the struck
-node on the wrong rail, the run starts from node voltages settled by a 500 ps transient instead
-(`decks/settle.sp`). Its start is solved with the cell's nodes held at the nominal operating point scaled to
-the run's VDD, every node must move by less than 0.1 mV between 400 and 500 ps, and the supply current at
-500 ps must stay within 10 µA. The BSIM-CMG cards' thermal nodes float in DC, and on BUFx4 with A low the Newton
-iteration fails or lands on a false solution that draws about 100 µA. The bench has its own settled start by
-the same rule.
+Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws leakage
+only, and each run records the static current of its start, whose largest per surface is in the surface report's
+cost table) or puts the struck node on the wrong rail, the run starts from node voltages settled by a 500 ps
+transient instead (`decks/settle.sp`). Its start is solved with the cell's nodes held at the nominal operating
+point scaled to the run's VDD, every node must move by less than 0.1 mV between 400 and 500 ps, and the supply
+current at 500 ps must stay within 10 µA. The BSIM-CMG cards' thermal nodes float in DC, and on BUFx4 with A low
+the Newton iteration fails or lands on a false solution that draws about 100 µA. The bench has its own settled
+start by the same rule.
 
 `nequa main-effect` compares a surface's fitted main effect of one input (the change from x = −1 to +1 with
 the others at 0, which is 2β_i) with two direct searches to 0.1 % at x_i = ±1 and nominal non-critical
