@@ -109,13 +109,30 @@ Runs cited
 
    * - N
      - ``make library JOBS=8`` with ``NEQUA_STATS`` set, then ``make cost``
-     - ``63ceef0``
+     - ``63ceef0`` with README and review edits uncommitted
      - 36 surfaces accepted, 102 runs with a settled start, now solved with the nodes held. Work-function
        main effect 1.016 of the direct value. SIGNOFF OPEN library with surface_unseen at 0.500 of the
        bound over 1080 points (18 settled starts) and surface_left_out at 0, only the mc and paths rows
        open. 53355 transients and 95.2 ngspice CPU-minutes in 15 min 5 s. ``nequa cost``: 1711 transients
        against 3759 (full searches) and 289 (one strike a draw), the two brute forces agreeing on all 289
        draws.
+
+   * - O
+     - ``make library JOBS=6`` with ``NEQUA_STATS`` set, on a clean clone, beside run P
+     - ``84484ed``
+     - 324 states and 0 failures, 36 surfaces accepted with the same fits as run N, 102 runs with a settled
+       start, no state passed over. The largest static supply current at the start of any run or fresh
+       point is 0.198 µA (BUFx4_SL p-strike), against the 10 µA limit. Work-function main effect 1.016 of
+       the direct value. SIGNOFF OPEN library with surface_unseen at 0.4997 of the bound and
+       surface_left_out at 0, only the mc and paths rows open. Pending check 11 rows, 0 problems. 53355
+       transients and 182.0 ngspice CPU-minutes in 36 min 1 s wall, slowed by run P on the same cores.
+   * - P
+     - ``python3 -m nequa.stepstudy --out build/stepstudy -j 4 --write reports/step_ceiling.md`` on a clean
+       clone
+     - ``085f1b5``
+     - 174 searches, 2400 strike transients, 0 failures, 138.7 ngspice CPU-minutes in 70.6 min wall. Every
+       Qcrit equals that of the first study. Largest ceiling within 0.2 %: 1 ps at the default pulse, 4 ps
+       at the long one, 0.1 ps at the short one, which the rule max(τr/2, τf/50) meets.
 
 Findings
 ========
@@ -320,7 +337,7 @@ Findings
        converging point into a failing one.
      - High. A strike started from a false solution gives a wrong Qcrit, and good surfaces were lost.
      - Fixed. A run whose operating point fails, draws more than 10 µA either way (a static state draws
-       leakage only) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps
+       leakage only, at most 0.198 µA over the runs of the 36 surfaces in run O) or puts the struck node on the wrong rail starts from nodes settled by a 500 ps
        transient from the nominal operating point scaled to its VDD (``experiment.point_level()``,
        ``qcrit.settle()``, ``decks/settle.sp``). D1 tightened how that transient starts and is accepted. The
        surface bench has its own rule in ``PointRun.level()`` with ``bench_surface_settle.sp``. Use case

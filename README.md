@@ -140,8 +140,8 @@ bisected until the bracket is within 0.5 % of its upper end; Qcrit is the least 
 (cross VDD/2). A run whose node has not come back within 10 % of its rail is run again with the window doubled,
 at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip). The transient's step
 ceiling is the larger of τr/2 and τf/50 (1 ps at the default pulse): in the step-ceiling study
-(`reports/step_ceiling.md`) it kept the Qcrit of every studied state within 0.2 % of its value at a 0.1 ps
-ceiling. The qcrit bench strikes with the finer ceiling τr/5.
+(`reports/step_ceiling.md`, `python3 -m nequa.stepstudy` at 085f1b5) it kept the Qcrit of every studied state
+within 0.2 % of its value at a 0.1 ps ceiling. The qcrit bench strikes with the finer ceiling τr/5.
 
 ## Qcrit surfaces
 
@@ -185,13 +185,13 @@ points of its own. It applies x1, x3 and x4 with `altermod` on signoff's own mod
 every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
 
 Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws leakage
-only, and each run records the static current of its start, whose largest per surface is in the surface report's
-cost table) or puts the struck node on the wrong rail, the run starts from node voltages settled by a 500 ps
-transient instead (`decks/settle.sp`). Its start is solved with the cell's nodes held at the nominal operating
-point scaled to the run's VDD, every node must move by less than 0.1 mV between 400 and 500 ps, and the supply
-current at 500 ps must stay within 10 µA. The BSIM-CMG cards' thermal nodes float in DC, and on BUFx4 with A low
-the Newton iteration fails or lands on a false solution that draws about 100 µA. The bench has its own settled
-start by the same rule.
+only: each run records the current drawn at its start, and over the 36 surfaces of `make library` at 84484ed the
+largest was 0.198 µA, BUFx4_SL p-strike, in the surface report's cost table) or puts the struck node on the wrong
+rail, the run starts from node voltages settled by a 500 ps transient instead (`decks/settle.sp`). Its start is
+solved with the cell's nodes held at the nominal operating point scaled to the run's VDD, every node must move by
+less than 0.1 mV between 400 and 500 ps, and the supply current at 500 ps must stay within 10 µA. The BSIM-CMG
+cards' thermal nodes float in DC, and on BUFx4 with A low the Newton iteration fails or lands on a false solution
+that draws about 100 µA. The bench has its own settled start by the same rule.
 
 `nequa main-effect` compares a surface's fitted main effect of one input (the change from x = −1 to +1 with
 the others at 0, which is 2β_i) with two direct searches to 0.1 % at x_i = ±1 and nominal non-critical
