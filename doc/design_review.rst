@@ -133,6 +133,19 @@ Runs cited
      - 174 searches, 2400 strike transients, 0 failures, 138.7 ngspice CPU-minutes in 70.6 min wall. Every
        Qcrit equals that of the first study. Largest ceiling within 0.2 %: 1 ps at the default pulse, 4 ps
        at the long one, 0.1 ps at the short one, which the rule max(τr/2, τf/50) meets.
+   * - Q
+     - ``python3 -m nequa.pending`` on the CI build of run R, once with ``nequa:arcs:*  waiting`` added to a
+       copy of the pending list, once with ``library:reference:*  waiting`` and ``--rows-only``
+     - ``5ade39a``
+     - Exit 1 both times, naming the row: "the arcs check cannot stand pending" and "the reference check
+       cannot stand pending".
+   * - R
+     - ``env HOME=<empty folder> CI=true bash .ci/run`` on a clean clone
+     - ``5ade39a``
+     - 808 passed and 10 listed misses. SIGNOFF OPEN nequa with lock, rebuilt, liberty, logic, arcs and
+       faults (9 of 9) passed, surface_unseen at 0.4997 of the bound, only the mc and paths rows open.
+       Pending check 11 rows, 0 problems for both configurations. 14990 transients, 2036 operating points
+       and 37.8 ngspice CPU-minutes.
 
 Findings
 ========
@@ -399,7 +412,7 @@ Findings
        that misses either check must be left out of the Liberty and listed by name.
      - ``tests/test_pending.py::test_arcs_or_reference_row_of_any_configuration_fails`` (both keys, with and
        without an item and a pattern), ``::test_arcs_or_reference_row_fails_without_a_build``,
-       ``::test_keys_that_only_resemble_arcs_or_reference_pass``.
+       ``::test_keys_that_only_resemble_arcs_or_reference_pass``, and run Q on a real build.
    * - G1
      - The adder cannot be mapped by delay on the CI library. With the kit's RVT TT tables of the five CI
        cells (no buffer), ``abc -liberty`` with its default script says "cannot detect the buffer gate",

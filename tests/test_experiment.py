@@ -33,7 +33,7 @@ def fake_run(fresh_bias_fc=0.0, fail_index=None):
             q += fresh_bias_fc
         out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
                "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
-            "supply_a": 2e-10,
+               "supply_a": 2e-10,
                "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted"}
         if fail_index is not None and deviations is not None and np.allclose(x, doe.design(6)[fail_index]):
             out["failure"] = "no flip up to 64 fC"
