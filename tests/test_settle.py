@@ -207,21 +207,9 @@ def test_bench_false_solution_limit(tmp_path, signoff_inputs, monkeypatch, suppl
         assert run.operating_point()["y"] == 0.7
 
 
-def test_bench_node_still_moving_fails(tmp_path, signoff_inputs, monkeypatch):  # noqa: F811
-    run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", kit.osdi_file())
-    expect = dict(run.applied.expect)
-    monkeypatch.setattr(bench.PointRun, "operating_point", lambda self: dict(expect, **{"y": 0.7, "xdut.n": 0.3}))
-
-    def run_text(deck, folder, name, osdi, cache=None):
-        lines = [f"{k} = {v!r}" for k, v in expect.items()]
-        return "\n".join(lines + ["n0_early = 0.3", "n0_stop = 0.30011", "n1_early = 0.7", "n1_stop = 0.7",
-                                   "supply_a = -2e-10"])
-    monkeypatch.setattr(spice, "run_text", run_text)
-    with pytest.raises(bench.BenchError, match="xdut.n still moves"):
-        run.settled()
-
-
-def test_bench_settled_supply_limit(tmp_path, signoff_inputs, monkeypatch):  # noqa: F811
+def _bench_settling(tmp_path, signoff_inputs, monkeypatch, n0_stop_v, supply_a):  # noqa: F811
+    """A bench point whose settling run reads back its point and prints xdut.n (0.3 V at 400 ps, N0_STOP_V at
+    500 ps), y at 0.7 V and SUPPLY_A."""
     run = bench.PointRun(_case(tmp_path, signoff_inputs), np.zeros(6), tmp_path / "runs", kit.osdi_file())
     expect = dict(run.applied.expect)
     monkeypatch.setattr(bench.PointRun, "operating_point", lambda self: dict(expect, **{"y": 0.7, "xdut.n": 0.3}))
@@ -229,9 +217,20 @@ def test_bench_settled_supply_limit(tmp_path, signoff_inputs, monkeypatch):  # n
     def run_text(deck, folder, name, osdi, cache=None):
         assert re.search(r"^tran \S+ \S+$", deck, re.M)
         lines = [f"{k} = {v!r}" for k, v in expect.items()]
-        return "\n".join(lines + ["n0_early = 0.3", "n0_stop = 0.3", "n1_early = 0.7", "n1_stop = 0.7",
-                                   "supply_a = -1.01e-5"])
+        return "\n".join(lines + ["n0_early = 0.3", f"n0_stop = {n0_stop_v!r}", "n1_early = 0.7", "n1_stop = 0.7",
+                                   f"supply_a = {supply_a!r}"])
     monkeypatch.setattr(spice, "run_text", run_text)
+    return run
+
+
+def test_bench_node_still_moving_fails(tmp_path, signoff_inputs, monkeypatch):  # noqa: F811
+    run = _bench_settling(tmp_path, signoff_inputs, monkeypatch, 0.30011, -2e-10)
+    with pytest.raises(bench.BenchError, match="xdut.n still moves"):
+        run.settled()
+
+
+def test_bench_settled_supply_limit(tmp_path, signoff_inputs, monkeypatch):  # noqa: F811
+    run = _bench_settling(tmp_path, signoff_inputs, monkeypatch, 0.3, -1.01e-5)
     with pytest.raises(bench.BenchError, match="settled state draws 1.01e-05 A"):
         run.settled()
 
