@@ -10,7 +10,7 @@ LIB_OUT := build/library
 LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
                printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
 
-.PHONY: all setup ci ci-qcrit surface map signoff pending-check library cost pytest test clean
+.PHONY: all setup ci ci-qcrit ci-nldm nldm-report surface map signoff pending-check library cost pytest test clean
 
 all: ci signoff
 
@@ -23,16 +23,23 @@ $(INSTALLED): pyproject.toml
 
 setup: $(INSTALLED)
 
-# The fixed CI sample, characterised afresh (no result cache): Qcrit and its Liberty per corner, then the
-# surfaces at tt, whose states are chosen from the Qcrit results.
+# The fixed CI sample, characterised afresh (no result cache): Qcrit and its Liberty per corner, the NLDM
+# tables, then the surfaces at tt, whose states are chosen from the Qcrit results.
 ci: $(INSTALLED)
+	rm -rf $(CI_OUT)
 	$(MAKE) ci-qcrit
+	$(MAKE) ci-nldm
 	$(MAKE) surface
 	$(MAKE) map
 
 ci-qcrit:
-	rm -rf $(CI_OUT)
+	rm -rf $(CI_OUT)/qcrit $(CI_OUT)/lib
 	$(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
+
+ci-nldm:
+	rm -rf $(CI_OUT)/nldm
+	$(PYTHON) -m nequa.cli nldm --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
 # The surfaces, then the Liberty again so that the tt libraries carry them
@@ -63,6 +70,11 @@ map:
 	    echo "OpenSTA on $$dir/adder8.v (exit $$rc):"; echo "$$out"; exit 1; fi; \
 	  echo "$$corner: $$dir/adder8.v, $$(head -n 1 $$dir/sta.txt)"; n=$$((n+1)); \
 	done; echo "map: adder8 mapped and linked at $$n corners with no warning"
+
+# reports/nldm.md and its figure from the CI build and signoff's run on it (after `make`)
+nldm-report:
+	$(PYTHON) -m nequa.cli nldm-report --out $(CI_OUT) --signoff build/signoff/nequa --write reports/nldm.md \
+	  --png reports/nldm_delay.png
 
 signoff: $(INSTALLED)
 	signoff run signoff/nequa.toml

@@ -9,7 +9,8 @@ of the plan. F1 to F4 and A1 come from the design review of the plan, second rou
 of the built code, and cases 3 to 5 from runs. D1 to D4 come from the design review of the surfaces of
 the whole library (settled starts, Liberty surface groups, the main-effect check and the cost comparison). G1
 to G4 come from the design review of the plan, third round (use case 4 and the next release), and wait for
-the parts they name. Case 6 corrects the repair of the pending check made with A1. Severity is judged by what
+the parts they name. Case 6 corrects the repair of the pending check made with A1. Cases 7 to 9 come from
+the first NLDM builds of the CI sample. Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -229,9 +230,11 @@ Findings
      - Four of six cells seemed about twice off the kit's median, because the comparison was made at the
        header's loads and not at each cell's own index.
      - Low. It was not a fault of the plan.
-     - Not built yet. The fix kept, each cell's grid as the kit cell's own index plus added points, waits
-       for the NLDM tables of use case 4.
-     - None yet.
+     - Fixed for the CI sample. Each cell's grid is the index of its first timing table in the kit Liberty
+       of its flavour and corner, with 120 and 240 ps added to the slews (``nldm.read_kit_grid()``,
+       ``with_added_slews()``). The full library waits for its NLDM build.
+     - ``tests/test_nldm.py::test_kit_grid_of_each_cell`` (the six kinds, three flavours, and
+       ``asap7sc7p5t_SIMPLE_RVT_FF``), and run S, whose kit medians are 2.0 to 3.6 %.
    * - Case 1
      - A cell left out at one corner was taken out of the qcrit bench altogether, so its entries written at
        the other corners were never struck.
@@ -418,11 +421,42 @@ Findings
        cells (no buffer), ``abc -liberty`` with its default script says "cannot detect the buffer gate",
        then ``&nf`` segfaults and ``yosys-abc`` exits 139.
      - Low. The mapping stops loudly, and no wrong figure is written.
-     - Not built yet. The mapping by delay of use case 4 uses the explicit script
-       ``+strash;dch,-f;map;topo`` (ABC's delay mapper ``map``), which gives 8 INVx1, 16 XOR2xp5 and 8
-       MAJIxp5 on the five-cell library.
-     - None yet. ``make map`` by delay at three corners with its SAT proof, once the CI sample has NLDM
-       tables.
+     - Fixed. ``synth/map_adder.tcl`` maps by delay with the explicit script ``+strash;dch,-f;map;topo``
+       (ABC's delay mapper ``map``), which gives 8 INVx1, 16 XOR2xp5 and 8 MAJIxp5 on the five-cell
+       library with NEQUA's tables.
+     - ``make map`` in every CI run, by delay at three corners with its SAT proof (run S).
+   * - Case 7
+     - At the largest loads an output edge could end after the first window, so a ``.meas`` failed with "out
+       of interval" and the arc run was a failure, since only an unsettled output doubled the window. The
+       first NLDM build of the CI sample had 88 such runs (5 to 20 ps, 23.04 fF) and left every cell out at
+       ss and four at tt.
+     - Medium. The cells were left out and named, not written wrong.
+     - Fixed. A measure out of interval doubles the window as an unsettled output does, at most three
+       times, and the first window grew from 15 to 25 ps per fF of load.
+     - ``tests/test_nldm.py::test_edge_past_the_window_doubles_it``,
+       ``::test_unsettled_output_doubles_the_window_at_most_three_times``,
+       ``::test_other_errors_are_not_retried``, and run S with no failed arc run.
+   * - Case 8
+     - The input source ended on a breakpoint at the second window's end, off the print grid, and ngspice
+       stopped there with "timestep too small". INVx1_R at 7.5 ps and 34.56 fF (an interval centre) failed
+       at all three corners.
+     - Medium. The cell was left out at every corner and named.
+     - Fixed. The ramp's last breakpoint is the end of the falling edge, the second window ends on a print
+       step and the run one step later.
+     - ``tests/test_nldm_ngspice.py::test_centre_whose_last_breakpoint_once_aborted_the_run``,
+       ``tests/test_nldm.py::test_stop_time_is_a_whole_number_of_steps_past_the_last_window``, and run S.
+   * - Case 9
+     - Leakage taken as the supply current at a window's end times the window counted the tail of the
+       output edge as leakage. INVx1_R at tt, 5 ps and 46.08 fF gave a rising-output internal energy of
+       −1.22 fJ where the other loads gave 0.24 to 0.26 fJ.
+     - Medium. A wrong internal power would be written, and signoff compares energy only within a factor
+       of 1.35.
+     - Fixed. Leakage is the supply current of the static state after the edge, from its DC operating
+       point, and the load's energy is the charge it took over the window times VDD (C·VDD² once
+       settled).
+     - ``tests/test_nldm.py::test_leakage_over_the_window_is_taken_off``,
+       ``tests/test_nldm_ngspice.py::test_supply_energy_of_two_loads_differs_by_their_charge``, and run S,
+       whose 15 energy items are within 1.5 % of signoff's.
    * - G2
      - On sky130 the process inputs do not reach the cells' devices. ``.param sw_polycd = 30n`` and
        ``sw_activecd = 15n`` after ``.lib tt`` leave ``lint``, ``wint`` and Id unchanged, ``toxe`` is a

@@ -148,6 +148,32 @@ def cmd_qcrit(a) -> int:
     return 0
 
 
+def cmd_nldm(a) -> int:
+    cells = _cells(a.cells)
+    corners = [c.strip() for c in a.corners.split(",") if c.strip()]
+    for c in corners:
+        kit.check_corner(c)
+    out = Path(a.out).resolve()
+    workers = max(1, min(os.cpu_count() or 1, a.jobs))
+    summary = nldm.characterise(cells, corners, out, workers, None if a.no_cache else Path(a.cache).resolve(),
+                                " ".join(["nequa"] + sys.argv[1:]),
+                                lambda line: print(f"nequa nldm: {line}", file=sys.stderr, flush=True))
+    print(f"nequa nldm: {summary['cell_corners']} cell-corners, {summary['transients']} transients, "
+          f"{summary['ngspice_cpu_s']} s ngspice CPU, wall {summary['wall_s']} s on {workers} workers, "
+          f"{len(summary['failures'])} failures (listed in {out / 'nldm' / 'failures.txt'})")
+    for line in summary["failures"]:
+        print(f"  FAILED {line}")
+    return 0
+
+
+def cmd_nldm_report(a) -> int:
+    from nequa import nldm_report
+    path = nldm_report.write_markdown(Path(a.out), Path(a.signoff), Path(a.write),
+                                      "nequa nldm-report " + " ".join(sys.argv[2:]), Path(a.png) if a.png else None)
+    print(f"nequa nldm-report: wrote {path}")
+    return 0
+
+
 def cmd_liberty(a) -> int:
     out = Path(a.out)
     root = out / "qcrit"
@@ -156,6 +182,14 @@ def cmd_liberty(a) -> int:
     surfaces: dict[tuple[str, str], list] = {}
     for path, record in liberty.read_surface_records(out / "surface"):
         surfaces.setdefault((record["cell"], record["corner"]), []).append((path, record))
+
+    # NLDM records, where nequa nldm has run: then every cell needs one
+    nldm_root = out / "nldm"
+    records: dict[tuple[str, str], dict] = {}
+    if nldm_root.is_dir():
+        for path in sorted(nldm_root.glob("*/*.json")):
+            record = liberty.read_nldm(path)
+            records[(record["cell"], record["corner"])] = record
 
     # every library checked before the first is written
     libraries, placed = [], set()
@@ -171,6 +205,13 @@ def cmd_liberty(a) -> int:
             if pins_missing or any(s.get("failure") and "leakage_pw" not in s for s in res["states"]):
                 print(f"nequa liberty: {cell}/{corner} left out: {'; '.join(res['failures'])}")
                 continue
+            if nldm_root.is_dir():
+                record = records.get((cell, corner))
+                if record is None or record["failures"]:
+                    seen = "no NLDM record" if record is None else "; ".join(record["failures"][:3])
+                    print(f"nequa liberty: {cell}/{corner} left out: {seen} (list it as "
+                          f"NAME:liberty:{cell}/{corner}/present)")
+                    continue
             with_qcrit = not res["failures"]
             if not with_qcrit:
                 print(f"nequa liberty: {cell}/{corner} written without Qcrit: {'; '.join(res['failures'])}")
@@ -182,16 +223,17 @@ def cmd_liberty(a) -> int:
             name = f"nequa_asap7sc7p5t_{kit.FLAVOURS[flavour]}_{corner}"
             hdr = kit.header("INVx1", flavour, corner)
             groups = {cell: [r for _, r in surfaces.get((cell, corner), [])] for cell, _, _ in cells}
-            libraries.append((out / "lib" / corner / f"{name}.lib", name, corner, hdr, cells, groups))
+            tables = {cell: records[(cell, corner)] for cell, _, _ in cells if (cell, corner) in records}
+            libraries.append((out / "lib" / corner / f"{name}.lib", name, corner, hdr, cells, groups, tables))
     for key, found in sorted(surfaces.items()):
         for surface_path, _ in found:
             if surface_path not in placed:
                 print(f"nequa liberty: surface {surface_path} not written: {key[0]} is in no library at {key[1]}")
 
-    for path, name, corner, hdr, cells, groups in libraries:
-        liberty.write_library(path, name, corner, hdr, cells, "nequa liberty", groups)
+    for path, name, corner, hdr, cells, groups, tables in libraries:
+        liberty.write_library(path, name, corner, hdr, cells, "nequa liberty", groups, tables)
         print(f"nequa liberty: wrote {path} ({len(cells)} cells, "
-              f"{sum(map(len, groups.values()))} nequa_qcrit_surface groups)")
+              f"{sum(map(len, groups.values()))} nequa_qcrit_surface groups; {len(tables)} cells with NLDM tables)")
     if not libraries:
         raise SystemExit(f"nequa liberty: nothing to write from {root}")
     return 0
@@ -344,6 +386,25 @@ def main(argv=None) -> int:
     q.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
     q.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
     q.set_defaults(func=cmd_qcrit)
+    nl = sub.add_parser("nldm", help="NLDM delay, slew and internal power tables of every arc (use case 4)",
+                        description="Each cell's grid is the slew and load index of its first timing table in the "
+                                    "kit Liberty, with 120 and 240 ps added to the slews and refined on its first "
+                                    "arc; every input pin and sensitising side state is one arc, both edges in one "
+                                    "transient. Writes OUT/nldm/CORNER/CELL.json.")
+    nl.add_argument("--cells", required=True, help="comma list of kit cell names")
+    nl.add_argument("--corners", default="tt,ss,ff", help="comma list of corners (default tt,ss,ff)")
+    nl.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    nl.add_argument("--out", default="build/ci", help="output folder (default build/ci)")
+    nl.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
+    nl.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+    nl.set_defaults(func=cmd_nldm)
+    nr = sub.add_parser("nldm-report", help="Markdown summary of the NLDM tables in --out (reports/nldm.md)")
+    nr.add_argument("--out", default="build/ci", help="results folder, with its Liberty (default build/ci)")
+    nr.add_argument("--signoff", default="build/signoff/nequa",
+                    help="signoff's folder of its run on the same Liberty (report.json, models/reference.*.csv)")
+    nr.add_argument("--write", default="reports/nldm.md", help="Markdown file to write")
+    nr.add_argument("--png", help="also a PNG of own against kit delay")
+    nr.set_defaults(func=cmd_nldm_report)
     lib = sub.add_parser("liberty", help="write one Liberty per corner and flavour from the results in --out")
     lib.add_argument("--out", default="build/ci", help="results folder (default build/ci)")
     lib.set_defaults(func=cmd_liberty)
@@ -401,7 +462,7 @@ def main(argv=None) -> int:
     try:
         return a.func(a)
     except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError, experiment.ExperimentError,
-            surface.FitError, params.CardError) as err:
+            surface.FitError, params.CardError, nldm.NldmError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2
 

@@ -1,11 +1,12 @@
-"""Liberty writer (kit header, pins, leakage, nequa_qcrit and nequa_qcrit_surface groups) and reader of its own
-output.
+"""Liberty writer (kit header, pins, leakage, NLDM timing and internal power, nequa_qcrit and
+nequa_qcrit_surface groups) and reader of its own output.
 
 Charges arrive from the characterisation in coulombs (what the decks take); `coulomb_to_fc` is the one unit
 step, and every Liberty attribute carries its unit in its name (qcrit_fc, load_ff, tau_fall_ps).
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 from dataclasses import dataclass
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from nequa import experiment, kit, surface
+from nequa import experiment, kit, nldm, surface
 from nequa.cells import kind_of, parse_function
 
 FC_PER_C = 1e15
@@ -78,9 +79,79 @@ SURFACE_DEFINES = "\n".join(["  define_group (nequa_qcrit_surface, cell);"]
 NORMALISATION = "x = 2 * (value - input_low) / (input_high - input_low) - 1"
 
 
-def cell_lines(cell: str, result: dict, with_qcrit: bool, surfaces: list[dict] = ()) -> list[str]:
-    """One cell group from a characterisation result (see nequa.cli: states, pins) and the surface records
-    SURFACES of the cell."""
+# NLDM TABLES
+
+def template_name(what: str, grid: dict) -> str:
+    """delay_9x7_<digest> or power_9x7_<digest>: one template for each distinct index pair."""
+    text = ",".join(f"{v:.6g}" for v in grid["slews_ps"]) + ";" + ",".join(f"{v:.6g}" for v in grid["loads_ff"])
+    return f"{what}_{len(grid['slews_ps'])}x{len(grid['loads_ff'])}_{hashlib.sha1(text.encode()).hexdigest()[:6]}"
+
+
+def template_lines(grids: list[dict]) -> list[str]:
+    lines, seen = [], set()
+    for grid in grids:
+        for what, group, var_1 in (("delay", "lu_table_template", "input_net_transition"),
+                                   ("power", "power_lut_template", "input_transition_time")):
+            name = template_name(what, grid)
+            if name in seen:
+                continue
+            seen.add(name)
+            lines += [f"  {group} ({name}) {{", f"    variable_1 : {var_1};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{", ".join(_fmt(v) for v in grid["slews_ps"])}");',
+                      f'    index_2 ("{", ".join(_fmt(v) for v in grid["loads_ff"])}");', "  }"]
+    return lines
+
+
+def _table(name: str, template: str, grid: dict, values, indent: str) -> list[str]:
+    rows = [", ".join(_fmt(v) for v in row) for row in values]
+    if len(rows) != len(grid["slews_ps"]) or any(len(r) != len(grid["loads_ff"]) for r in values):
+        raise LibertyError(f"table {name} is not {len(grid['slews_ps'])} x {len(grid['loads_ff'])}")
+    lines = [f"{indent}{name} ({template}) {{",
+             f'{indent}  index_1 ("{", ".join(_fmt(v) for v in grid["slews_ps"])}");',
+             f'{indent}  index_2 ("{", ".join(_fmt(v) for v in grid["loads_ff"])}");',
+             f"{indent}  values ( \\"]
+    lines += [f'{indent}    "{row}"' + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
+    return lines + [f"{indent}  );", f"{indent}}}"]
+
+
+def timing_lines(kind, record: dict) -> list[str]:
+    """Timing groups of the output pin: each conditional arc, then a default arc for every pin with more than one;
+    then one internal_power group per conditional arc."""
+    grid = record["grid"]
+    delay, power = template_name("delay", grid), template_name("power", grid)
+    ind = "      "
+    lines = []
+    for pin in kind.inputs:
+        arcs = [a for a in record["arcs"] if a["pin"] == pin]
+        if not arcs:
+            raise LibertyError(f"{record['cell']}/{record['corner']}: pin {pin} has no arc")
+        groups = [(a, a["when"], a["sdf_cond"]) for a in arcs]
+        if len(arcs) > 1:
+            groups.append((nldm.default_arc(arcs), "", ""))
+        for arc, when, sdf_cond in groups:
+            lines += [f"{ind}timing () {{", f'{ind}  related_pin : "{pin}";',
+                      f"{ind}  timing_sense : {arc['sense']};", f"{ind}  timing_type : combinational;"]
+            if when:
+                lines += [f'{ind}  when : "{when}";', f'{ind}  sdf_cond : "{sdf_cond}";']
+            for name in nldm.TABLES:
+                lines += _table(name, delay, grid, arc["tables"][name], ind + "  ")
+            lines.append(f"{ind}}}")
+    for arc in record["arcs"]:
+        lines += [f"{ind}internal_power () {{", f'{ind}  related_pin : "{arc["pin"]}";',
+                  f"{ind}  related_pg_pin : VDD;"]
+        if arc["when"]:
+            lines.append(f'{ind}  when : "{arc["when"]}";')
+        for name in nldm.POWER_TABLES:
+            lines += _table(name, power, grid, arc["tables"][name], ind + "  ")
+        lines.append(f"{ind}}}")
+    return lines
+
+
+def cell_lines(cell: str, result: dict, with_qcrit: bool, surfaces: list[dict] = (),
+               tables: dict | None = None) -> list[str]:
+    """One cell group from a characterisation result (see nequa.cli: states, pins), the surface records
+    SURFACES of the cell, and its NLDM record TABLES (nequa.nldm.job_record), if any."""
     kind = kind_of(cell)
     states = result["states"]
     lines = [f"  cell ({cell}) {{", f"    area : {_fmt(kit.area_um2(cell))};"]
@@ -99,7 +170,10 @@ def cell_lines(cell: str, result: dict, with_qcrit: bool, surfaces: list[dict] =
                   f"      fall_capacitance : {_fmt(cap['fall_capacitance_ff'])};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
     lines += [f"    pin ({kind.output}) {{", "      direction : output;", f'      function : "{kind.function}";',
-              "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+              "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    if tables is not None:
+        lines += timing_lines(kind, tables)
+    lines.append("    }")
     if with_qcrit:
         for s in states:
             loads = ", ".join(_fmt(x) for x in s["loads_ff"])
@@ -267,27 +341,89 @@ def read_result(path: Path) -> dict:
     return result
 
 
+def read_nldm(path: Path) -> dict:
+    """An NLDM record nldm/CORNER/CELL.json as nequa nldm writes it. A garbled file, one of another cell or corner
+    than its name, or one whose tables do not fit its grid raises LibertyError naming it. A record with failures
+    needs no tables: its cell is left out at that corner."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise LibertyError(f"garbled NLDM record {path}: {err}") from err
+    if not isinstance(record, dict) or not all(k in record for k in ("cell", "corner", "failures")):
+        raise LibertyError(f"NLDM record {path} has no cell, corner or failures")
+    if (record["cell"], record["corner"]) != (Path(path).stem, Path(path).parent.name):
+        raise LibertyError(f"NLDM record {path} holds {record['cell']} at {record['corner']}, not the cell and "
+                           "corner of its name and folder")
+    if not isinstance(record["failures"], list):
+        raise LibertyError(f"garbled NLDM record {path}: failures is not a list")
+    if record["failures"]:
+        return record
+    try:
+        kind = kind_of(record["cell"])
+        grid = record["grid"]
+        slews, loads = grid["slews_ps"], grid["loads_ff"]
+        arcs = record["arcs"]
+    except (KeyError, TypeError, kit.KitError) as err:
+        raise LibertyError(f"garbled NLDM record {path}: {err}") from err
+    for axis in (slews, loads):
+        if not (isinstance(axis, list) and len(axis) >= 2 and all(map(_is_number, axis))
+                and all(b > a > 0 for a, b in zip(axis, axis[1:]))):
+            raise LibertyError(f"garbled NLDM record {path}: an index is not positive and increasing")
+    if not isinstance(arcs, list) or not arcs:
+        raise LibertyError(f"NLDM record {path} has no arcs")
+    expected = {(a.pin, a.when) for a in nldm.arcs_of(kind)}
+    found = set()
+    for arc in arcs:
+        try:
+            key = (arc["pin"], arc["when"])
+            tables = [arc["tables"][name] for name in nldm.TABLES + nldm.POWER_TABLES]
+            arc["sense"], arc["sdf_cond"]
+        except (KeyError, TypeError) as err:
+            raise LibertyError(f"garbled NLDM record {path}: an arc has no {err}") from err
+        found.add(key)
+        for name, table in zip(nldm.TABLES + nldm.POWER_TABLES, tables):
+            if not (isinstance(table, list) and len(table) == len(slews)
+                    and all(isinstance(r, list) and len(r) == len(loads) and all(map(_is_number, r)) for r in table)):
+                raise LibertyError(f"garbled NLDM record {path}: arc {arc['pin']} ({arc['when']}) {name} is not "
+                                   f"{len(slews)} x {len(loads)} numbers")
+            if name in nldm.TABLES and not all(v > 0 for r in table for v in r):
+                raise LibertyError(f"NLDM record {path}: arc {arc['pin']} ({arc['when']}) {name} holds a time that "
+                                   "is not positive")
+    if found != expected:
+        raise LibertyError(f"NLDM record {path}: arcs {sorted(found)} are not the arcs {sorted(expected)} of "
+                           f"{record['cell']}")
+    return record
+
+
 def write_library(path: Path, name: str, corner: str, hdr: kit.Header, cells: list[tuple[str, dict, bool]],
-                  generator: str, surfaces: dict[str, list[dict]] | None = None) -> Path:
+                  generator: str, surfaces: dict[str, list[dict]] | None = None,
+                  tables: dict[str, dict] | None = None) -> Path:
     """Write a whole library: CELLS is (cell, result, with_qcrit) in order, SURFACES the surface records per cell
-    (all of this corner). Written to a temporary name first."""
+    (all of this corner), TABLES the NLDM record per cell. Written to a temporary name first."""
     surfaces = surfaces or {}
+    tables = tables or {}
+    for cell, record in tables.items():
+        if (record["cell"], record["corner"]) != (cell, corner):
+            raise LibertyError(f"library {path}: NLDM record of {record['cell']} at {record['corner']} given for "
+                               f"{cell} at {corner}")
     listed = {cell for cell, _, _ in cells}
     for cell, records in surfaces.items():
         for r in records:
             if (r["cell"], r["corner"]) != (cell, corner) or cell not in listed:
                 raise LibertyError(f"library {path}: surface {r['cell']} {r['state']}_{r['strike']} at "
                                    f"{r['corner']} does not belong to a cell of this library at {corner}")
+    what = "Qcrit, NLDM and pin data" if tables else "Qcrit and pin data"
     out = [f"/* Generated by NEQUA ({generator}) from its own ngspice runs at corner {corner}.",
            f"   Header units and thresholds from the kit Liberty {hdr.source}; no table is copied. */",
-           f"library ({name}) {{", f'  comment : "NEQUA Qcrit and pin data, {kit.KIT} corner {corner}";',
+           f"library ({name}) {{", f'  comment : "NEQUA {what}, {kit.KIT} corner {corner}";',
            '  revision : "1.0";']
     out += _header_lines(hdr, corner)
+    out += template_lines([tables[cell]["grid"] for cell, _, _ in cells if cell in tables])
     out.append(QCRIT_DEFINES)
     if any(surfaces.values()):
         out.append(SURFACE_DEFINES)
     for cell, result, with_qcrit in cells:
-        out += cell_lines(cell, result, with_qcrit, surfaces.get(cell, []))
+        out += cell_lines(cell, result, with_qcrit, surfaces.get(cell, []), tables.get(cell))
     out.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".lib.tmp")

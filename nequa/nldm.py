@@ -1,27 +1,479 @@
-"""NLDM figures. This release: input pin capacitance, charge over swing (decks/pincap.sp)."""
+"""NLDM delay, slew and internal power of the combinational arcs (decks/arc.sp), with the grid refinement step,
+and input pin capacitance by charge over swing (decks/pincap.sp)."""
 from __future__ import annotations
 
+import gzip
 import itertools
+import json
+import math
+import multiprocessing as mp
+import os
+import re
+import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from nequa import kit, spice
-from nequa.cells import CellKind, State, evaluate
+import numpy as np
+
+from nequa import kit, qcrit, report, spice
+from nequa.cells import CellKind, State, evaluate, kind_of
 from nequa.qcrit import level
 
 PINCAP_RAMP_PS = 25.0     # 0-100 % ramp: 20 ps 10-90 %, the kit's second slew index point
 PINCAP_LOAD_FF = 0.72     # the kit header's first load index point
 PINCAP_SETTLE_PS = 200.0  # time each edge is held so that all charge has moved
 
+SLEWS_ADDED_PS = (120.0, 240.0)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+START_PS = 20.0
+STEP_PER_SLEW = 1.0 / 40.0
+STEP_MIN_PS, STEP_MAX_PS = 0.5, 2.0
+SETTLED_FRAC = 0.01          # output within 1 % of VDD of its rail when an edge's window ends
+MAX_WINDOW_DOUBLINGS = 3
+
+# refinement: a centre that bilinear interpolation misses by more than REFINE_SHARE of the bound
+BOUND_PCT, BOUND_PS = 5.0, 2.0
+REFINE_SHARE = 0.5
+REFINE_ROUNDS = 2
+
+
+class NldmError(RuntimeError):
+    """A grid, table or arc result that NEQUA cannot use."""
+
+
+# GRID FROM THE KIT LIBERTY
+
+@dataclass(frozen=True)
+class Grid:
+    slews_ps: tuple[float, ...]
+    loads_ff: tuple[float, ...]
+
+    def points(self):
+        return [(s, c) for s in self.slews_ps for c in self.loads_ff]
+
+    def centres(self):
+        return [((a + b) / 2, (c + d) / 2) for a, b in zip(self.slews_ps, self.slews_ps[1:])
+                for c, d in zip(self.loads_ff, self.loads_ff[1:])]
+
+
+def _cell_group(text: str, cell: str, path: Path) -> str:
+    m = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text)
+    if not m:
+        raise kit.KitError(f"cell {cell} is not in the kit Liberty {path}")
+    depth, pos = 1, m.end()
+    while depth and pos < len(text):
+        nxt = min((i for i in (text.find("{", pos), text.find("}", pos)) if i >= 0), default=-1)
+        if nxt < 0:
+            break
+        depth += 1 if text[nxt] == "{" else -1
+        pos = nxt + 1
+    if depth:
+        raise kit.KitError(f"garbled kit Liberty {path}: cell {cell} has no closing brace")
+    return text[m.end():pos - 1]
+
+
+def _index(body: str, name: str, cell: str, path: Path) -> tuple[float, ...]:
+    m = re.search(rf"\b{name}\s*\(\s*\"([^\"]*)\"\s*\)\s*;", body)
+    if not m:
+        raise kit.KitError(f"kit Liberty {path}: the first timing table of {cell} has no {name}")
+    try:
+        values = tuple(float(v) for v in m.group(1).split(","))
+    except ValueError as err:
+        raise kit.KitError(f"kit Liberty {path}: garbled {name} \"{m.group(1)}\" of {cell}") from err
+    if not values or not all(math.isfinite(v) and v > 0 for v in values) \
+            or any(b <= a for a, b in zip(values, values[1:])):
+        raise kit.KitError(f"kit Liberty {path}: {name} \"{m.group(1)}\" of {cell} is not positive and increasing")
+    return values
+
+
+def read_kit_grid(path: Path, cell: str) -> Grid:
+    """Slew and load index of CELL's first timing table in the kit Liberty PATH (gzip or plain)."""
+    try:
+        opener = gzip.open if str(path).endswith(".gz") else open
+        with opener(path, "rt") as fh:
+            text = fh.read()
+    except (OSError, EOFError) as err:
+        raise kit.KitError(f"unreadable kit Liberty {path}: {err}") from err
+    body = _cell_group(text, cell, path)
+    timing = re.search(r"\btiming\s*\(\s*\)\s*\{", body)
+    table = timing and re.search(r"\b(cell_rise|cell_fall|rise_transition|fall_transition)\s*\(\s*\w*\s*\)\s*\{"
+                                 r"([^{}]*)\}", body[timing.end():])
+    if not table:
+        raise kit.KitError(f"kit Liberty {path}: cell {cell} has no timing table")
+    return Grid(_index(table.group(2), "index_1", cell, path), _index(table.group(2), "index_2", cell, path))
+
+
+def with_added_slews(grid: Grid, added=SLEWS_ADDED_PS) -> Grid:
+    return Grid(tuple(sorted(set(grid.slews_ps) | set(added))), grid.loads_ff)
+
+
+def cell_grid(cell: str, corner: str) -> tuple[Grid, Path]:
+    kind, flavour = kit.split_cell_name(cell)
+    path = kit.kit_liberty(kind, flavour, corner)
+    return with_added_slews(read_kit_grid(path, cell)), path
+
+
+# ARCS
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    side: tuple[tuple[str, int], ...]   # the other inputs, in pin order
+    positive: bool                      # the output follows the input
+
+    @property
+    def name(self) -> str:
+        return self.pin + ("_" + "".join(str(v) for _, v in self.side) if self.side else "")
+
+    @property
+    def when(self) -> str:
+        return " & ".join(p if v else f"!{p}" for p, v in self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return " & ".join(p if v else f"~{p}" for p, v in self.side)
+
+    @property
+    def sense(self) -> str:
+        return "positive_unate" if self.positive else "negative_unate"
+
+
+def arcs_of(kind: CellKind) -> list[Arc]:
+    """Every input pin with every side state under which it toggles the output, pins and states in order."""
+    arcs = []
+    for pin in kind.inputs:
+        others = [p for p in kind.inputs if p != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, map(bool, bits)))
+            low = evaluate(kind.function, {**side, pin: False})
+            high = evaluate(kind.function, {**side, pin: True})
+            if low != high:
+                arcs.append(Arc(pin, tuple(zip(others, bits)), high))
+    if not arcs:
+        raise NldmError(f"{kind.kind}: no input toggles the output")
+    return arcs
+
+
+def start_state(kind: CellKind, arc: Arc) -> State:
+    values = dict(arc.side)
+    values[arc.pin] = 0
+    return State(f"{arc.name}_start", tuple((p, int(values[p])) for p in kind.inputs))
+
 
 def sensitising_side(kind: CellKind, pin: str) -> dict[str, bool]:
     """First assignment of the other inputs (in pin order, 0 before 1) under which PIN toggles the output."""
-    others = [p for p in kind.inputs if p != pin]
-    for bits in itertools.product((False, True), repeat=len(others)):
-        side = dict(zip(others, bits))
-        if evaluate(kind.function, {**side, pin: False}) != evaluate(kind.function, {**side, pin: True}):
-            return side
+    for arc in arcs_of(kind):
+        if arc.pin == pin:
+            return {p: bool(v) for p, v in arc.side}
     raise ValueError(f"{kind.kind}: pin {pin} never changes the output")
 
+
+# THRESHOLDS
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+
+
+def thresholds(hdr: kit.Header) -> Thresholds:
+    a = hdr.attrs
+    if float(a["slew_derate_from_library"]) != 1.0:
+        raise NldmError(f"kit Liberty {hdr.source}: slew_derate_from_library {a['slew_derate_from_library']}; the "
+                        "ramp is built for 1")
+    pct = {k: float(a[k]) / 100.0 for k in a if k.endswith("_pct_rise") or k.endswith("_pct_fall")}
+    th = Thresholds(pct["input_threshold_pct_rise"], pct["input_threshold_pct_fall"],
+                    pct["output_threshold_pct_rise"], pct["output_threshold_pct_fall"],
+                    pct["slew_lower_threshold_pct_rise"], pct["slew_upper_threshold_pct_rise"],
+                    pct["slew_lower_threshold_pct_fall"], pct["slew_upper_threshold_pct_fall"])
+    if not (0 < th.slew_lower_rise < th.slew_upper_rise < 1 and 0 < th.slew_lower_fall < th.slew_upper_fall < 1):
+        raise NldmError(f"kit Liberty {hdr.source}: slew thresholds are not 0 < lower < upper < 100")
+    return th
+
+
+# ONE ARC AT ONE POINT
+
+def step_ceiling_ps(slew_ps: float) -> float:
+    return min(STEP_MAX_PS, max(STEP_MIN_PS, slew_ps * STEP_PER_SLEW))
+
+
+def first_window_ps(slew_ps: float, load_ff: float) -> float:
+    """Time an edge is held: the ramp twice, and 25 ps a femtofarad for the output to settle."""
+    return 50.0 + 2.5 * slew_ps + 25.0 * load_ff
+
+
+@dataclass(frozen=True)
+class Timeline:
+    t1: float
+    t2: float
+    t3: float
+    t4: float
+    t5: float
+    stop: float
+    step: float
+
+
+def timeline(slew_ps: float, window_ps: float, th: Thresholds) -> Timeline:
+    """Rise from t1 to t2, fall from t3 to t4, windows end at t3 and t5. The second window ends on a print step
+    and the run one step later."""
+    step = step_ceiling_ps(slew_ps)
+    t1 = START_PS
+    t2 = t1 + slew_ps / (th.slew_upper_rise - th.slew_lower_rise)
+    t3 = t2 + window_ps
+    t4 = t3 + slew_ps / (th.slew_upper_fall - th.slew_lower_fall)
+    t5 = math.ceil((t4 + window_ps) / step) * step
+    return Timeline(t1, t2, t3, t4, t5, t5 + step, step)
+
+
+MEASURES = ("delay_in_rise", "delay_in_fall", "slew_out_rise", "slew_out_fall", "v_start", "v_end_rise",
+            "v_end_fall", "q_vdd_rise", "q_vdd_fall")
+
+
+def arc_deck(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, window_ps: float,
+             th: Thresholds, header: Path, netlist: Path, ic: str) -> str:
+    t = timeline(slew_ps, window_ps, th)
+    out_after_rise = "RISE" if arc.positive else "FALL"
+    out_after_fall = "FALL" if arc.positive else "RISE"
+    return spice.render(
+        "arc.sp", cell=cell, rel_pin=arc.pin, pin=kind.output, side="".join(str(v) for _, v in arc.side) or "-",
+        when=arc.when or "1", slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", header=header, netlist=netlist,
+        input_sources=spice.input_sources({p: bool(v) for p, v in arc.side}), ports=" ".join(kit.cell_ports(cell)),
+        load_f=f"{load_ff:g}f", ic=ic, t1_s=spice.ps(t.t1), t2_s=spice.ps(t.t2), t3_s=spice.ps(t.t3),
+        t4_s=spice.ps(t.t4), t5_s=spice.ps(t.t5), stop_s=spice.ps(t.stop), tstep_s=spice.ps(t.step), tmax_s=spice.ps(t.step),
+        in_rise=th.input_rise, in_fall=th.input_fall,
+        out_after_rise=out_after_rise, out_after_fall=out_after_fall,
+        out_after_rise_th=th.output_rise if arc.positive else th.output_fall,
+        out_after_fall_th=th.output_fall if arc.positive else th.output_rise,
+        slew_lower_rise=th.slew_lower_rise, slew_upper_rise=th.slew_upper_rise,
+        slew_lower_fall=th.slew_lower_fall, slew_upper_fall=th.slew_upper_fall)
+
+
+def settled(values: dict, arc: Arc, vdd: float) -> bool:
+    """Each edge's window ends with the output within SETTLED_FRAC of VDD of its new rail."""
+    end_rise = vdd if arc.positive else 0.0
+    end_fall = 0.0 if arc.positive else vdd
+    return (abs(values["v_end_rise"] - end_rise) <= SETTLED_FRAC * vdd
+            and abs(values["v_end_fall"] - end_fall) <= SETTLED_FRAC * vdd)
+
+
+def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: float, th: Thresholds,
+                 slew_ps: float, leakage_a: tuple[float, float]) -> dict:
+    """The arc's table entries at one point from one run's measurements (seconds, volts, coulombs): delays and
+    slews in ps, energies of each output edge in fJ. The supply energy of an edge is that of its window; the
+    internal energy is that less the leakage over the window (LEAKAGE_A: the supply current of the static state
+    after the input rises, and after it falls) and, on a rising output, less the charge the load took over the
+    window times VDD (C VDD^2 once the output has settled)."""
+    t = timeline(slew_ps, window_ps, th)
+    in_rise = {"delay": values["delay_in_rise"], "q": values["q_vdd_rise"], "leak": leakage_a[0],
+               "span": t.t3 - t.t1, "dv": values["v_end_rise"] - values["v_start"]}
+    in_fall = {"delay": values["delay_in_fall"], "q": values["q_vdd_fall"], "leak": leakage_a[1],
+               "span": t.t5 - t.t3, "dv": values["v_end_fall"] - values["v_end_rise"]}
+    out_rise, out_fall = (in_rise, in_fall) if arc.positive else (in_fall, in_rise)
+
+    # i(VVDD) flows into the source's + node: the supply delivers -q
+    def supply_fj(edge):
+        return -edge["q"] * vdd * 1e15
+
+    def leakage_fj(edge):
+        return edge["leak"] * vdd * edge["span"] * 1e-12 * 1e15
+
+    out = {"cell_rise": out_rise["delay"] * 1e12, "cell_fall": out_fall["delay"] * 1e12,
+           "rise_transition": values["slew_out_rise"] * 1e12, "fall_transition": values["slew_out_fall"] * 1e12,
+           "supply_rise_fj": supply_fj(out_rise), "supply_fall_fj": supply_fj(out_fall),
+           "rise_power": supply_fj(out_rise) - leakage_fj(out_rise) - load_ff * vdd * out_rise["dv"],
+           "fall_power": supply_fj(out_fall) - leakage_fj(out_fall)}
+    bad = [k for k in TABLES if not (math.isfinite(out[k]) and out[k] > 0)]
+    if bad:
+        raise spice.SpiceError(f"arc {arc.name}: {', '.join(bad)} not a positive time")
+    return out
+
+
+def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, vdd: float, th: Thresholds,
+              header: Path, netlist: Path, ic: str, leakage_a: tuple[float, float], folder: Path,
+              cache: Path | None = None) -> dict:
+    """One arc at one slew and load. The windows are doubled, at most MAX_WINDOW_DOUBLINGS times, while the
+    output has not settled at a window's end or an output edge ends past it (a measure out of interval). A run
+    that fails otherwise, or never settles, raises SpiceError."""
+    window = first_window_ps(slew_ps, load_ff)
+    runs = 0
+    seen = ""
+    for _ in range(MAX_WINDOW_DOUBLINGS + 1):
+        deck = arc_deck(cell, kind, arc, slew_ps, load_ff, window, th, header, netlist, ic)
+        runs += 1
+        try:
+            values = spice.run(deck, folder, "arc", list(MEASURES), kit.osdi_file(), cache)
+        except spice.SpiceError as err:
+            if "out of interval" not in str(err):
+                err.transients = runs
+                raise
+            seen = str(err).split("ngspice says: ")[-1]
+        else:
+            if settled(values, arc, vdd):
+                out = point_values(values, arc, vdd, load_ff, window, th, slew_ps, leakage_a)
+                out.update(window_ps=window, transients=runs)
+                return out
+            seen = f"the output ends at {values['v_end_rise']:.3f} V and {values['v_end_fall']:.3f} V"
+        window *= 2
+    err = spice.SpiceError(f"no settled edge within {window / 2:g} ps windows in {runs} runs ({seen})")
+    err.transients = runs
+    raise err
+
+
+# INTERPOLATION AND REFINEMENT
+
+def bilinear(slews, loads, table, slew: float, load: float) -> float:
+    """TABLE (slews x loads) at one point inside the grid; the last interval is closed."""
+    slews, loads, table = np.asarray(slews, float), np.asarray(loads, float), np.asarray(table, float)
+    if table.shape != (len(slews), len(loads)):
+        raise NldmError(f"a table of {table.shape} is not {len(slews)} x {len(loads)}")
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise NldmError(f"point ({slew:g} ps, {load:g} fF) is outside the grid; tables are not extrapolated")
+    i = min(int(np.searchsorted(slews, slew, side="right")) - 1, len(slews) - 2)
+    j = min(int(np.searchsorted(loads, load, side="right")) - 1, len(loads) - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def miss_ratio(interpolated: float, simulated: float) -> float:
+    """|interpolated - simulated| over the bound max(5 %, 2 ps)."""
+    return abs(interpolated - simulated) / max(BOUND_PCT / 100.0 * abs(simulated), BOUND_PS)
+
+
+@dataclass
+class Refinement:
+    """The refinement step of one cell kind, flavour and corner, run on its first arc: the centres of every
+    interval, then for a centre missed by more than REFINE_SHARE of the bound, four probes at the middles of
+    its interval's sides tell which of its slew and load is added (the one the probes miss more, and the other
+    too when it also misses). At most REFINE_ROUNDS rounds add points. Points are asked for with wanted() and
+    given with give(); step() moves on once every wanted point is given."""
+    grid: Grid
+    values: dict = field(default_factory=dict)   # (slew, load) -> {table: value}
+    rounds: int = 0
+    phase: str = "centres"
+    added_slews: list = field(default_factory=list)
+    added_loads: list = field(default_factory=list)
+    worst_before: dict | None = None
+    worst_after: dict | None = None
+    missed: list = field(default_factory=list)
+    centre_runs: int = 0
+
+    def _wanted_points(self):
+        if self.phase == "centres":
+            return self.grid.points() + self.grid.centres()
+        if self.phase == "probes":
+            return [p for centre in self.missed for p in self._probes(centre)]
+        return []
+
+    def wanted(self):
+        return [p for p in dict.fromkeys(self._wanted_points()) if p not in self.values]
+
+    def give(self, point, values: dict) -> None:
+        if point not in self.values:
+            self.values[point] = values
+            if point not in set(self.grid.points()):
+                self.centre_runs += 1
+
+    @property
+    def done(self) -> bool:
+        return self.phase == "done"
+
+    def _table(self, name):
+        return [[self.values[(s, c)][name] for c in self.grid.loads_ff] for s in self.grid.slews_ps]
+
+    def _interval(self, centre):
+        s, c = centre
+        sl, ld = self.grid.slews_ps, self.grid.loads_ff
+        i = next(k for k in range(len(sl) - 1) if sl[k] < s < sl[k + 1])
+        j = next(k for k in range(len(ld) - 1) if ld[k] < c < ld[k + 1])
+        return sl[i], sl[i + 1], ld[j], ld[j + 1]
+
+    def _probes(self, centre):
+        s0, s1, c0, c1 = self._interval(centre)
+        sc, cc = centre
+        return [(sc, c0), (sc, c1), (s0, cc), (s1, cc)]
+
+    def _ratio(self, point, tables):
+        worst = (0.0, "")
+        for name in TABLES:
+            r = miss_ratio(bilinear(self.grid.slews_ps, self.grid.loads_ff, tables[name], *point),
+                           self.values[point][name])
+            worst = max(worst, (r, name))
+        return worst
+
+    def evaluate(self):
+        """Each centre's worst miss ratio over the four tables, worst first."""
+        tables = {name: self._table(name) for name in TABLES}
+        found = []
+        for centre in self.grid.centres():
+            ratio, name = self._ratio(centre, tables)
+            found.append({"slew_ps": centre[0], "load_ff": centre[1], "ratio": ratio, "table": name})
+        return sorted(found, key=lambda f: -f["ratio"])
+
+    def step(self) -> None:
+        if self.wanted():
+            raise NldmError("refinement step taken before every wanted point was given")
+        if self.phase == "centres":
+            found = self.evaluate()
+            if self.worst_before is None:
+                self.worst_before = found[0]
+            self.worst_after = found[0]
+            self.missed = [(f["slew_ps"], f["load_ff"]) for f in found if f["ratio"] > REFINE_SHARE]
+            self.phase = "probes" if self.missed and self.rounds < REFINE_ROUNDS else "done"
+        elif self.phase == "probes":
+            tables = {name: self._table(name) for name in TABLES}
+            slews, loads = set(), set()
+            for centre in self.missed:
+                sc, cc = centre
+                probes = self._probes(centre)
+                along_slew = max(self._ratio(p, tables)[0] for p in probes[:2])
+                along_load = max(self._ratio(p, tables)[0] for p in probes[2:])
+                if along_slew >= along_load or along_slew > REFINE_SHARE:
+                    slews.add(sc)
+                if along_load > along_slew or along_load > REFINE_SHARE:
+                    loads.add(cc)
+            self.added_slews += sorted(slews)
+            self.added_loads += sorted(loads)
+            self.grid = Grid(tuple(sorted(set(self.grid.slews_ps) | slews)),
+                             tuple(sorted(set(self.grid.loads_ff) | loads)))
+            self.rounds += 1
+            self.phase = "centres"
+        else:
+            raise NldmError("refinement already done")
+
+    def record(self) -> dict:
+        return {"rounds": self.rounds, "slews_added_ps": self.added_slews, "loads_added_ff": self.added_loads,
+                "worst_centre_before": self.worst_before, "worst_centre_after": self.worst_after,
+                "centre_runs": self.centre_runs, "bound": f"max({BOUND_PCT:g} %, {BOUND_PS:g} ps)",
+                "share": REFINE_SHARE}
+
+
+# DEFAULT ARCS
+
+def default_arc(arcs: list[dict]) -> dict:
+    """The arc with no condition of a pin with several conditional ARCS (each with 'sense' and 'tables'): every
+    entry the slowest of them, non-unate where their senses differ."""
+    if len(arcs) < 2:
+        raise NldmError("a default arc is written for a pin with more than one conditional arc")
+    senses = {a["sense"] for a in arcs}
+    tables = {}
+    for name in TABLES:
+        stack = np.array([a["tables"][name] for a in arcs], dtype=float)
+        tables[name] = stack.max(axis=0).tolist()
+    return {"pin": arcs[0]["pin"], "sense": senses.pop() if len(senses) == 1 else "non_unate",
+            "tables": tables}
+
+
+# PIN CAPACITANCE
 
 def pin_capacitance(cell: str, kind: CellKind, pin: str, header: Path, netlist: Path, folder: Path,
                     vdd: float, cache: Path | None = None) -> dict:
@@ -50,3 +502,204 @@ def pin_capacitance(cell: str, kind: CellKind, pin: str, header: Path, netlist: 
         raise spice.SpiceError(f"{cell} pin {pin}: charge over swing is not positive "
                                f"(rise {rise:.4g} fF, fall {fall:.4g} fF)")
     return {"side": side, "rise_capacitance_ff": rise, "fall_capacitance_ff": fall}
+
+
+# CHARACTERISATION OF CELLS AND CORNERS
+
+# Mean ngspice CPU of one arc transient at tt, 9 x 7 points; the pool is handed the dearest first.
+POINT_CPU_S = {"INVx1": 0.11, "NAND2xp5": 0.16, "AOI22xp33": 0.27, "XOR2xp5": 0.37, "MAJIxp5": 0.32, "BUFx4": 1.3}
+
+_WORKER: dict = {}
+
+
+def _init_worker(ids, run_root: str) -> None:
+    _WORKER["folder"] = Path(run_root) / f"w{ids.get()}"
+
+
+@dataclass
+class Job:
+    """One cell at one corner: its arcs, their start points, the refinement of its first arc and its points."""
+    cell: str
+    corner: str
+    kind: CellKind
+    arcs: list
+    kit_grid: Grid
+    kit_file: str
+    netlist: str
+    header: str
+    thresholds: Thresholds
+    starts: dict = field(default_factory=dict)     # arc name -> (ic, (leak after rise, leak after fall))
+    points: dict = field(default_factory=dict)     # (arc name, slew, load) -> values
+    failures: list = field(default_factory=list)
+    refinement: Refinement | None = None
+    transients: int = 0
+    cpu_s: float = 0.0
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell}/{self.corner}"
+
+
+def _start_task(job_args):
+    """DC start of an arc (its pin low) as .ic, and the supply current of the states after each input edge."""
+    cell, corner, arc, netlist, header, cache = job_args
+    low = start_state(kind_of(cell), arc)
+    high = State(f"{arc.name}_high", tuple((p, 1 if p == arc.pin else v) for p, v in low.values))
+    folder = _WORKER["folder"]
+    try:
+        _, leak_low, ic = qcrit.start_point(cell, corner, low, folder, Path(netlist), Path(header), cache)
+        _, leak_high, _ = qcrit.start_point(cell, corner, high, folder, Path(netlist), Path(header), cache)
+    except qcrit.SearchFailure as err:
+        return "start", cell, corner, arc.name, {"failure": f"arc {arc.name} start: {err}"}
+    return "start", cell, corner, arc.name, {"ic": ic, "leakage_a": (leak_high, leak_low)}
+
+
+def _point_task(args):
+    cell, corner, arc, slew, load, th, netlist, header, start, cache = args
+    before = os.times()
+    try:
+        res = run_point(cell, kind_of(cell), arc, slew, load, kit.CORNERS[corner]["vdd"], th, Path(header), Path(netlist),
+                        start["ic"], tuple(start["leakage_a"]), _WORKER["folder"], cache)
+    except spice.SpiceError as err:
+        res = {"failure": f"arc {arc.name} at {slew:g} ps, {load:g} fF: {err}",
+               "transients": getattr(err, "transients", 1)}
+    after = os.times()
+    res["cpu_s"] = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return "point", cell, corner, arc.name, (slew, load), res
+
+
+def point_cost(job: Job, slew: float, load: float) -> float:
+    t = timeline(slew, first_window_ps(slew, load), job.thresholds)
+    return POINT_CPU_S.get(job.kind.kind, 1.0) * t.stop / t.step
+
+
+def _run_points(pool, jobs: dict, wanted: list, cache, log) -> None:
+    """Run WANTED (job key, arc, slew, load), dearest first, into each job's points."""
+    tasks = []
+    for key, arc, slew, load in wanted:
+        job = jobs[key]
+        tasks.append((point_cost(job, slew, load),
+                      (job.cell, job.corner, arc, slew, load, job.thresholds, job.netlist, job.header,
+                       job.starts[arc.name], cache)))
+    tasks.sort(key=lambda t: -t[0])
+    left = {}
+    for key, *_ in wanted:
+        left[key] = left.get(key, 0) + 1
+    for _, cell, corner, name, point, res in pool.imap_unordered(_point_task, [t for _, t in tasks]):
+        job = jobs[f"{cell}/{corner}"]
+        job.transients += res.get("transients", 0)
+        job.cpu_s += res.pop("cpu_s")
+        if "failure" in res:
+            job.failures.append(res["failure"])
+        else:
+            job.points[(name, *point)] = res
+        left[job.key] -= 1
+        if left[job.key] == 0 and log:
+            log(f"{job.key}: {len(job.points)} arc points, {job.transients} transients, "
+                f"{len(job.failures)} failed")
+
+
+def characterise(cells: list[str], corners: list[str], out: Path, workers: int, cache: Path | None,
+                 command: str, log=None) -> dict:
+    """NLDM tables of CELLS at CORNERS into OUT/nldm/CORNER/CELL.json, with OUT/nldm/failures.txt."""
+    t0 = time.time()
+    netlists, headers = out / "netlists", out / "headers"
+    jobs: dict[str, Job] = {}
+    for corner in corners:
+        header = qcrit.write_header(corner, headers)
+        for cell in cells:
+            kind = kind_of(cell)
+            netlist = kit.write_netlist(cell, netlists)
+            grid_kit_path = kit.kit_liberty(kind.kind, kit.split_cell_name(cell)[1], corner)
+            kit_grid = read_kit_grid(grid_kit_path, cell)
+            hdr = kit.read_header(kit.kit_liberty("INVx1", kit.split_cell_name(cell)[1], corner))
+            job = Job(cell, corner, kind, arcs_of(kind), kit_grid, grid_kit_path.name, str(netlist), str(header),
+                      thresholds(hdr))
+            jobs[job.key] = job
+
+    ids = mp.Manager().Queue()
+    for i in range(workers):
+        ids.put(i)
+    with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(out / "runs" / "nldm"))) as pool:
+        # start points: DC state before each arc's input rises, and the leakage after each edge
+        starts = [(j.cell, j.corner, arc, j.netlist, j.header, cache) for j in jobs.values() for arc in j.arcs]
+        for _, cell, corner, name, res in pool.imap_unordered(_start_task, starts):
+            job = jobs[f"{cell}/{corner}"]
+            if "failure" in res:
+                job.failures.append(res["failure"])
+            else:
+                job.starts[name] = res
+        live = [j for j in jobs.values() if not j.failures]
+
+        # refinement on the first arc of each cell and corner
+        for job in live:
+            job.refinement = Refinement(with_added_slews(job.kit_grid))
+        while True:
+            active = [j for j in live if not j.failures and not j.refinement.done]
+            if not active:
+                break
+            wanted = [(j.key, j.arcs[0], s, c) for j in active for s, c in j.refinement.wanted()]
+            if log:
+                log(f"refinement: {len(wanted)} runs of the first arc for {len(active)} cell-corners")
+            _run_points(pool, jobs, wanted, cache, None)
+            for job in active:
+                if job.failures:
+                    continue
+                for s, c in job.refinement.wanted():
+                    job.refinement.give((s, c), job.points[(job.arcs[0].name, s, c)])
+                job.refinement.step()
+
+        # every arc on the refined grid
+        wanted = []
+        for job in live:
+            if job.failures:
+                continue
+            for arc in job.arcs:
+                wanted += [(job.key, arc, s, c) for s, c in job.refinement.grid.points()
+                           if (arc.name, s, c) not in job.points]
+        if log:
+            for job in live:
+                if not any(key == job.key for key, *_ in wanted):
+                    log(f"{job.key}: {len(job.points)} arc points, {job.transients} transients, "
+                        f"{len(job.failures)} failed")
+        _run_points(pool, jobs, wanted, cache, log)
+
+    lines = []
+    for job in jobs.values():
+        record = job_record(job)
+        path = out / "nldm" / job.corner / f"{job.cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(".json.tmp")
+        tmp.write_text(json.dumps(record, indent=1) + "\n")
+        tmp.rename(path)
+        lines += [f"{job.key} {f}" for f in job.failures]
+    (out / "nldm" / "failures.txt").write_text("".join(f"{line}\n" for line in lines))
+    summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers,
+               "wall_s": round(time.time() - t0, 1), "cell_corners": len(jobs),
+               "transients": sum(j.transients for j in jobs.values()),
+               "ngspice_cpu_s": round(sum(j.cpu_s for j in jobs.values()), 1),
+               "failures": lines}
+    (out / "nldm" / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
+def job_record(job: Job) -> dict:
+    """The result of one cell at one corner: grid, refinement, and every arc's tables (slews x loads)."""
+    record = {"cell": job.cell, "corner": job.corner, "kit": kit.KIT, "kit_liberty": job.kit_file,
+              "kit_grid": {"slews_ps": list(job.kit_grid.slews_ps), "loads_ff": list(job.kit_grid.loads_ff)},
+              "failures": job.failures, "transients": job.transients, "ngspice_cpu_s": round(job.cpu_s, 2)}
+    if job.failures or job.refinement is None:
+        return record
+    grid = job.refinement.grid
+    record["grid"] = {"slews_ps": list(grid.slews_ps), "loads_ff": list(grid.loads_ff)}
+    record["refinement"] = job.refinement.record()
+    arcs = []
+    for arc in job.arcs:
+        entry = {"pin": arc.pin, "side": dict(arc.side), "name": arc.name, "when": arc.when,
+                 "sdf_cond": arc.sdf_cond, "sense": arc.sense, "tables": {}}
+        for name in TABLES + POWER_TABLES + ("supply_rise_fj", "supply_fall_fj", "window_ps"):
+            entry["tables"][name] = [[job.points[(arc.name, s, c)][name] for c in grid.loads_ff]
+                                     for s in grid.slews_ps]
+        arcs.append(entry)
+    record["arcs"] = arcs
+    return record

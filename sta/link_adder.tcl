@@ -3,7 +3,7 @@
 #   NEQUA_LIB=build/ci/lib/tt/nequa_asap7sc7p5t_RVT_tt.lib NEQUA_NETLIST=build/ci/map/tt/adder8.v \
 #   sta -no_init -no_splash -exit sta/link_adder.tcl
 #
-# The libraries hold no timing arcs yet, so there is no report_checks: a clean link is the check.
+# A clean link is the check.
 # The caller fails on any output line that is a warning or an error.
 foreach var {NEQUA_LIB NEQUA_NETLIST} {
   if {![info exists ::env($var)] || $::env($var) eq ""} {

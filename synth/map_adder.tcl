@@ -6,9 +6,8 @@
 #
 # NEQUA_SRC (optional) is the RTL, default tests/cases/adder8.v. Run from the repository root.
 # Set TMPDIR=/tmp: Yosys's abc hangs with a long TMPDIR. ABC needs at least 3 cell classes in the
-# Liberty; the CI sample has five. ABC's default script ends in the delay mapper (&nf), which fails on a
-# library with no timing tables and no buffer (these libraries have neither yet), so the mapping is by area:
-# strash, dch -f, map -a.
+# Liberty; the CI sample has five. The mapping is by delay with ABC's `map`, named in an explicit script:
+# the default script's &nf mapper needs a buffer, and on the CI library (no BUFx4) it segfaults.
 # Any Yosys error, or any cell left that is not one of the Liberty's, ends Yosys with a non-zero status.
 yosys -import
 
@@ -27,7 +26,7 @@ file mkdir [file dirname $out]
 read_liberty -lib $lib
 read_verilog $src
 synth -flatten -top adder8
-abc -liberty $lib -script {+strash;dch,-f;map,-a;topo}
+abc -liberty $lib -script {+strash;dch,-f;map;topo}
 opt_clean -purge
 hierarchy -check -top adder8
 

@@ -171,7 +171,7 @@ def test_rejected_surface_beside_an_accepted_one_is_not_written(tmp_path, capsys
     put_surface(tmp_path, rejected, "s1_p.rejected.json")
     lib = liberty_with_surface(tmp_path)
     assert [e.name for e in liberty.read_surfaces(lib)[CELL]] == ["s0_n"]
-    assert "(1 cells, 1 nequa_qcrit_surface groups)" in capsys.readouterr().out
+    assert "(1 cells, 1 nequa_qcrit_surface groups; 0 cells with NLDM tables)" in capsys.readouterr().out
 
 
 def test_surface_of_another_corner_is_not_written_into_tt(tmp_path, capsys):
@@ -192,13 +192,13 @@ def test_surface_of_a_cell_left_out_is_skipped(tmp_path, capsys, with_result):
     assert liberty.read_surfaces(lib)[CELL] == []
     printed = capsys.readouterr().out
     assert f"surface {tmp_path / 'surface' / other / 's0_n.json'} not written" in printed
-    assert "(1 cells, 0 nequa_qcrit_surface groups)" in printed
+    assert "(1 cells, 0 nequa_qcrit_surface groups; 0 cells with NLDM tables)" in printed
 
 
 def test_no_surface_folder_writes_no_surface_group(tmp_path, capsys):
     write_result(tmp_path, cli_result())
     assert cli.main(["liberty", "--out", str(tmp_path)]) == 0
-    assert "(1 cells, 0 nequa_qcrit_surface groups)" in capsys.readouterr().out
+    assert "(1 cells, 0 nequa_qcrit_surface groups; 0 cells with NLDM tables)" in capsys.readouterr().out
     assert liberty.read_surfaces(tmp_path / LIB)[CELL] == []
     assert "nequa_qcrit_surface" not in (tmp_path / LIB).read_text()
 

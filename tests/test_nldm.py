@@ -1,0 +1,415 @@
+"""nequa.nldm without ngspice: kit grids, arcs and their conditions, bilinear interpolation, the refinement step,
+default arcs and the mapping of one run's measurements to table entries."""
+import gzip
+import itertools
+import math
+
+import numpy as np
+import pytest
+
+from nequa import kit, nldm, spice
+from nequa.cells import KINDS
+
+SLEWS_KIT = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+LOADS_FROM = {"INVx1": 0.72, "BUFx4": 2.88, "NAND2xp5": 0.36, "AOI22xp33": 0.36, "XOR2xp5": 0.36, "MAJIxp5": 0.36}
+
+
+# KIT GRIDS
+
+@pytest.mark.parametrize("kind, flavour, corner", [
+    (kind, flavour, corner) for kind, (flavour, corner) in
+    zip(sorted(KINDS), itertools.cycle([("R", "ff"), ("L", "tt"), ("SL", "ss")]))
+] + [("NAND2xp5", "R", "ff"), ("XOR2xp5", "R", "ff"), ("MAJIxp5", "R", "ff")])
+def test_kit_grid_of_each_cell(kind, flavour, corner):
+    cell = kit.cell_name(kind, flavour)
+    path = kit.kit_liberty(kind, flavour, corner)
+    grid = nldm.read_kit_grid(path, cell)
+    assert grid.slews_ps == SLEWS_KIT
+    assert grid.loads_ff == tuple(LOADS_FROM[kind] * 2 ** k for k in range(7))
+
+
+def test_simple_rvt_ff_has_no_x1_template_but_its_cells_have_grids():
+    path = kit.kit_liberty("NAND2xp5", "R", "ff")
+    assert "SIMPLE_RVT_FF" in path.name
+    with gzip.open(path, "rt") as fh:
+        assert "delay_template_7x7_x1" not in fh.read()
+    assert nldm.read_kit_grid(path, "NAND2xp5_ASAP7_75t_R").loads_ff[0] == 0.36
+
+
+def test_added_slews_merged_in_order():
+    grid = nldm.with_added_slews(nldm.Grid(SLEWS_KIT, (0.72, 1.44)))
+    assert grid.slews_ps == (5.0, 10.0, 20.0, 40.0, 80.0, 120.0, 160.0, 240.0, 320.0)
+    assert grid.loads_ff == (0.72, 1.44)
+    assert nldm.with_added_slews(grid) == grid
+
+
+CELL_TEXT = """library (x) {
+  cell (INVx1_ASAP7_75t_R) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template_7x7_x1) {
+          index_1 ("%s");
+          index_2 ("%s");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def _kit_file(tmp_path, text, name="kit.lib.gz"):
+    path = tmp_path / name
+    path.write_bytes(gzip.compress(text.encode()))
+    return path
+
+
+def test_grid_from_a_small_kit_file(tmp_path):
+    path = _kit_file(tmp_path, CELL_TEXT % ("5, 10", "0.72, 1.44"))
+    assert nldm.read_kit_grid(path, "INVx1_ASAP7_75t_R") == nldm.Grid((5.0, 10.0), (0.72, 1.44))
+
+
+@pytest.mark.parametrize("index_1, index_2, said", [
+    ("5, ten", "0.72, 1.44", "garbled index_1"),
+    ("5, 10", "1.44, 0.72", "index_2 .* not positive and increasing"),
+    ("5, 10", "", "garbled index_2"),
+])
+def test_garbled_index_fails_naming_the_file(tmp_path, index_1, index_2, said):
+    path = _kit_file(tmp_path, CELL_TEXT % (index_1, index_2))
+    with pytest.raises(kit.KitError, match=said) as info:
+        nldm.read_kit_grid(path, "INVx1_ASAP7_75t_R")
+    assert str(path) in str(info.value)
+
+
+def test_missing_index_fails_naming_the_file(tmp_path):
+    path = _kit_file(tmp_path, (CELL_TEXT % ("5, 10", "0.72, 1.44")).replace('index_2 ("0.72, 1.44");', ""))
+    with pytest.raises(kit.KitError, match="has no index_2") as info:
+        nldm.read_kit_grid(path, "INVx1_ASAP7_75t_R")
+    assert str(path) in str(info.value)
+
+
+def test_cell_without_timing_table_fails_naming_the_file(tmp_path):
+    text = 'library (x) {\n  cell (INVx1_ASAP7_75t_R) {\n    area : 1;\n    pin (A) { direction : input; }\n  }\n}\n'
+    path = _kit_file(tmp_path, text)
+    with pytest.raises(kit.KitError, match="has no timing table") as info:
+        nldm.read_kit_grid(path, "INVx1_ASAP7_75t_R")
+    assert str(path) in str(info.value)
+
+
+def test_unknown_cell_and_unreadable_file(tmp_path):
+    path = _kit_file(tmp_path, CELL_TEXT % ("5, 10", "0.72, 1.44"))
+    with pytest.raises(kit.KitError, match="NAND2xp5_ASAP7_75t_R is not in the kit Liberty"):
+        nldm.read_kit_grid(path, "NAND2xp5_ASAP7_75t_R")
+    plain = tmp_path / "not.lib.gz"
+    plain.write_text("not gzip")
+    with pytest.raises(kit.KitError, match="unreadable kit Liberty"):
+        nldm.read_kit_grid(plain, "INVx1_ASAP7_75t_R")
+    with pytest.raises(kit.KitError, match="no closing brace"):
+        nldm.read_kit_grid(_kit_file(tmp_path, "cell (INVx1_ASAP7_75t_R) {\n timing () {", "cut.lib.gz"),
+                           "INVx1_ASAP7_75t_R")
+
+
+def test_unknown_cell_or_corner_is_refused():
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        nldm.cell_grid("INVx1_ASAP7_75t_R", "nocorner")
+    with pytest.raises(kit.KitError, match="not an ASAP7 7.5-track cell name"):
+        nldm.cell_grid("INVx1_nokit", "tt")
+
+
+# ARCS
+
+def test_arcs_of_each_kind():
+    count = {kind: len(nldm.arcs_of(k)) for kind, k in KINDS.items()}
+    assert count == {"INVx1": 1, "BUFx4": 1, "NAND2xp5": 2, "AOI22xp33": 12, "XOR2xp5": 4, "MAJIxp5": 6}
+    xor = nldm.arcs_of(KINDS["XOR2xp5"])
+    assert [(a.pin, a.when, a.sdf_cond, a.sense) for a in xor] == [
+        ("A", "!B", "~B", "positive_unate"), ("A", "B", "B", "negative_unate"),
+        ("B", "!A", "~A", "positive_unate"), ("B", "A", "A", "negative_unate")]
+    maj = nldm.arcs_of(KINDS["MAJIxp5"])
+    assert [(a.pin, a.sdf_cond) for a in maj][:2] == [("A", "~B & C"), ("A", "B & ~C")]
+    assert all(not a.sdf_cond.startswith("(") for a in maj)
+    inv, = nldm.arcs_of(KINDS["INVx1"])
+    assert (inv.when, inv.sdf_cond, inv.sense, inv.name) == ("", "", "negative_unate", "A")
+
+
+def test_start_state_holds_the_pin_low():
+    arc = nldm.arcs_of(KINDS["AOI22xp33"])[0]
+    state = nldm.start_state(KINDS["AOI22xp33"], arc)
+    assert state.values == (("A1", 0), ("A2", 1), ("B1", 0), ("B2", 0))
+
+
+# INTERPOLATION
+
+SLEWS = (10.0, 20.0, 40.0)
+LOADS = (1.0, 2.0, 5.0)
+TABLE = [[1.0, 2.0, 7.0],
+         [3.0, 5.0, 11.0],
+         [4.0, 9.0, 20.0]]
+
+
+def test_bilinear_on_grid_points():
+    for i, s in enumerate(SLEWS):
+        for j, c in enumerate(LOADS):
+            assert nldm.bilinear(SLEWS, LOADS, TABLE, s, c) == TABLE[i][j]
+
+
+def test_bilinear_off_grid_in_both_axes_first_interval():
+    # u = 0.25 along slew, v = 0.5 along load; four corners 1, 2, 3, 5
+    expected = 0.75 * 0.5 * 1 + 0.25 * 0.5 * 3 + 0.75 * 0.5 * 2 + 0.25 * 0.5 * 5
+    assert nldm.bilinear(SLEWS, LOADS, TABLE, 12.5, 1.5) == pytest.approx(expected)
+
+
+def test_bilinear_in_the_last_interval_of_both_axes():
+    # slew 35 in [20, 40]: u = 0.75; load 4.4 in [2, 5]: v = 0.8; corners 5, 11, 9, 20
+    expected = 0.25 * 0.2 * 5 + 0.75 * 0.2 * 9 + 0.25 * 0.8 * 11 + 0.75 * 0.8 * 20
+    assert nldm.bilinear(SLEWS, LOADS, TABLE, 35.0, 4.4) == pytest.approx(expected)
+    assert nldm.bilinear(SLEWS, LOADS, TABLE, 40.0, 5.0) == 20.0
+
+
+def test_bilinear_refuses_points_outside_and_a_misfit_table():
+    with pytest.raises(nldm.NldmError, match="outside the grid"):
+        nldm.bilinear(SLEWS, LOADS, TABLE, 41.0, 2.0)
+    with pytest.raises(nldm.NldmError, match="outside the grid"):
+        nldm.bilinear(SLEWS, LOADS, TABLE, 20.0, 0.5)
+    with pytest.raises(nldm.NldmError, match="is not 3 x 3"):
+        nldm.bilinear(SLEWS, LOADS, [row[:2] for row in TABLE], 20.0, 2.0)
+
+
+def test_miss_ratio_bound_is_5_pct_or_2_ps():
+    assert nldm.miss_ratio(101.0, 100.0) == pytest.approx(0.2)     # 5 ps bound
+    assert nldm.miss_ratio(11.0, 10.0) == pytest.approx(0.5)       # 2 ps bound
+    assert nldm.miss_ratio(9.0, 10.0) == nldm.miss_ratio(11.0, 10.0)
+
+
+# REFINEMENT
+
+def _drive(refinement, function):
+    """Run the refinement to its end on a synthetic FUNCTION(slew, load) -> value of every table."""
+    while not refinement.done:
+        for point in refinement.wanted():
+            refinement.give(point, {name: function(*point) for name in nldm.TABLES})
+        refinement.step()
+    return refinement
+
+
+GRID = nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))
+
+
+def _bend_in_slew(slew, load):
+    """Linear except a sharp rise between 20 and 40 ps: a bend in one slew interval only."""
+    base = 50.0 + slew + 10.0 * load
+    return base + (60.0 if 30.0 <= slew <= 40.0 else 60.0 * max(0.0, slew - 30.0) / 10.0 if slew > 40 else 0.0)
+
+
+def _tent_in_slew(slew, load):
+    return 100.0 + 10.0 * load + 40.0 * max(0.0, 1.0 - abs(slew - 30.0) / 10.0)
+
+
+def _tent_in_load(slew, load):
+    return 100.0 + slew + 40.0 * max(0.0, 1.0 - abs(load - 3.0) / 1.0)
+
+
+def test_linear_table_adds_nothing():
+    ref = _drive(nldm.Refinement(GRID), lambda s, c: 10.0 + 2.0 * s + 30.0 * c)
+    assert (ref.rounds, ref.added_slews, ref.added_loads) == (0, [], [])
+    assert ref.worst_before["ratio"] == pytest.approx(0.0, abs=1e-12)
+    assert ref.grid == GRID
+
+
+def test_bend_in_one_slew_interval_adds_that_slew_and_nothing_else():
+    ref = _drive(nldm.Refinement(GRID), _tent_in_slew)
+    assert ref.added_slews[0] == 30.0
+    assert ref.added_loads == []
+    assert 30.0 in ref.grid.slews_ps and ref.grid.loads_ff == GRID.loads_ff
+    assert ref.worst_before["slew_ps"] == 30.0
+    assert ref.worst_after["ratio"] < ref.worst_before["ratio"]
+
+
+def test_bend_in_one_load_interval_adds_that_load_and_nothing_else():
+    ref = _drive(nldm.Refinement(GRID), _tent_in_load)
+    assert ref.added_loads == [3.0]
+    assert ref.added_slews == []
+    assert ref.grid.slews_ps == GRID.slews_ps
+    assert ref.worst_after["ratio"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_two_rounds_at_most():
+    ref = _drive(nldm.Refinement(GRID), lambda s, c: 100.0 * math.sin(s / 3.0) ** 2 + 200.0 + c)
+    assert ref.rounds == nldm.REFINE_ROUNDS == 2
+    assert ref.worst_after["ratio"] > nldm.REFINE_SHARE   # still missed, and recorded so
+    record = ref.record()
+    assert record["rounds"] == 2 and record["worst_centre_after"] == ref.worst_after
+
+
+def test_unequal_centre_errors_in_both_orders():
+    """The worst centre is the larger miss whichever interval holds it."""
+    def two_tents(first, second):
+        return lambda s, c: (100.0 + first * max(0.0, 1.0 - abs(s - 15.0) / 5.0)
+                             + second * max(0.0, 1.0 - abs(s - 60.0) / 20.0) + c)
+    one = nldm.Refinement(GRID)
+    _drive(one, two_tents(30.0, 10.0))
+    other = nldm.Refinement(GRID)
+    _drive(other, two_tents(10.0, 30.0))
+    assert one.worst_before["slew_ps"] == 15.0
+    assert other.worst_before["slew_ps"] == 60.0
+    assert one.worst_before["ratio"] == pytest.approx(other.worst_before["ratio"])
+    assert one.worst_before["ratio"] == pytest.approx(30.0 / (0.05 * 131.5))
+
+
+def test_just_past_half_the_bound_is_a_miss():
+    """A centre 0.51 of the bound off is refined, one 0.49 off is not."""
+    for share, added in ((0.51, True), (0.49, False)):
+        bump = share * 5.0 / (1.0 - share * 0.05)   # SHARE of 5 % of the centre's own value, 100 + bump
+        ref = _drive(nldm.Refinement(GRID),
+                     lambda s, c: 100.0 + (bump if (s, c) == (30.0, 1.5) else 0.0))
+        assert (ref.added_slews + ref.added_loads != []) is added, share
+
+
+def test_step_before_all_points_given_fails():
+    ref = nldm.Refinement(GRID)
+    with pytest.raises(nldm.NldmError, match="before every wanted point"):
+        ref.step()
+
+
+# DEFAULT ARCS
+
+def _arc(pin, sense, scale):
+    return {"pin": pin, "sense": sense,
+            "tables": {name: (np.array(TABLE) * scale).tolist() for name in nldm.TABLES}}
+
+
+@pytest.mark.parametrize("order", [(2.0, 1.0), (1.0, 2.0)])
+def test_default_arc_is_the_slowest_entry_by_entry(order):
+    first, second = _arc("A", "positive_unate", order[0]), _arc("A", "negative_unate", order[1])
+    first["tables"]["cell_rise"][0][0] = 100.0   # one entry where the other arc is the slower
+    merged = nldm.default_arc([first, second])
+    assert merged["sense"] == "non_unate"
+    slow = max(order)
+    assert merged["tables"]["cell_fall"] == (np.array(TABLE) * slow).tolist()
+    assert merged["tables"]["cell_rise"][0][0] == 100.0
+    assert merged["tables"]["cell_rise"][2][2] == 20.0 * slow
+
+
+def test_default_arc_of_one_sense_keeps_it_and_needs_two_arcs():
+    merged = nldm.default_arc([_arc("A", "negative_unate", 1.0), _arc("A", "negative_unate", 1.5)])
+    assert merged["sense"] == "negative_unate"
+    with pytest.raises(nldm.NldmError, match="more than one"):
+        nldm.default_arc([_arc("A", "negative_unate", 1.0)])
+
+
+# ONE RUN'S MEASUREMENTS
+
+TH = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9)
+MEASURED = {"delay_in_rise": 10e-12, "delay_in_fall": 14e-12, "slew_out_rise": 20e-12, "slew_out_fall": 16e-12,
+            "v_start": 0.0, "v_end_rise": 0.7, "v_end_fall": 0.0, "q_vdd_rise": -3e-15, "q_vdd_fall": -0.2e-15}
+
+
+def test_positive_arc_maps_input_rise_to_output_rise():
+    arc = nldm.Arc("A", (("B", 0),), True)
+    values = dict(MEASURED)
+    out = nldm.point_values(values, arc, 0.7, 2.0, 100.0, TH, 20.0, (0.0, 0.0))
+    assert out["cell_rise"] == pytest.approx(10.0) and out["cell_fall"] == pytest.approx(14.0)
+    assert out["rise_transition"] == pytest.approx(20.0) and out["fall_transition"] == pytest.approx(16.0)
+    assert out["supply_rise_fj"] == pytest.approx(3e-15 * 0.7 * 1e15)
+    assert out["rise_power"] == pytest.approx(3 * 0.7 - 2.0 * 0.7 * 0.7)
+    assert out["fall_power"] == pytest.approx(0.2 * 0.7)
+
+
+def test_negative_arc_maps_input_fall_to_output_rise():
+    arc = nldm.Arc("A", (), False)
+    values = dict(MEASURED, v_start=0.7, v_end_rise=0.0, v_end_fall=0.7, q_vdd_rise=-0.2e-15, q_vdd_fall=-3e-15)
+    out = nldm.point_values(values, arc, 0.7, 2.0, 100.0, TH, 20.0, (0.0, 0.0))
+    assert out["cell_rise"] == pytest.approx(14.0) and out["cell_fall"] == pytest.approx(10.0)
+    assert out["rise_power"] == pytest.approx(3 * 0.7 - 2.0 * 0.7 * 0.7)
+    assert out["fall_power"] == pytest.approx(0.2 * 0.7)
+
+
+def test_leakage_over_the_window_is_taken_off():
+    arc = nldm.Arc("A", (), True)
+    t = nldm.timeline(20.0, 100.0, TH)
+    out = nldm.point_values(dict(MEASURED), arc, 0.7, 2.0, 100.0, TH, 20.0, (1e-6, 2e-6))
+    plain = nldm.point_values(dict(MEASURED), arc, 0.7, 2.0, 100.0, TH, 20.0, (0.0, 0.0))
+    assert plain["rise_power"] - out["rise_power"] == pytest.approx(1e-6 * 0.7 * (t.t3 - t.t1) * 1e3)
+    assert plain["fall_power"] - out["fall_power"] == pytest.approx(2e-6 * 0.7 * (t.t5 - t.t3) * 1e3)
+
+
+def test_a_delay_that_is_not_positive_fails():
+    with pytest.raises(spice.SpiceError, match="cell_fall not a positive time"):
+        nldm.point_values(dict(MEASURED, delay_in_fall=-1e-12), nldm.Arc("A", (), True), 0.7, 2.0, 100.0, TH,
+                          20.0, (0.0, 0.0))
+
+
+@pytest.mark.parametrize("slew, step", [(5.0, 0.5), (10.0, 0.5), (40.0, 1.0), (80.0, 2.0), (320.0, 2.0)])
+def test_step_ceiling_is_slew_over_40_clamped(slew, step):
+    assert nldm.step_ceiling_ps(slew) == step
+
+
+def test_stop_time_is_a_whole_number_of_steps_past_the_last_window():
+    for slew in (5.0, 13.0, 160.0):
+        t = nldm.timeline(slew, 77.7, TH)
+        assert t.t2 - t.t1 == pytest.approx(slew / 0.8)
+        assert t.stop > t.t5
+        assert t.stop / t.step == pytest.approx(round(t.stop / t.step))
+
+
+def test_settled_needs_both_windows_within_one_pct():
+    arc = nldm.Arc("A", (), True)
+    assert nldm.settled({"v_end_rise": 0.695, "v_end_fall": 0.005}, arc, 0.7)
+    assert not nldm.settled({"v_end_rise": 0.69, "v_end_fall": 0.0}, arc, 0.7)
+    assert not nldm.settled({"v_end_rise": 0.7, "v_end_fall": 0.01}, arc, 0.7)
+    assert not nldm.settled({"v_end_rise": 0.0, "v_end_fall": 0.7}, arc, 0.7)   # the other sense
+
+
+# WINDOWS
+
+def _fake_runs(monkeypatch, replies):
+    """spice.run answers from REPLIES in turn (an exception is raised); the decks are kept."""
+    decks = []
+
+    def fake(deck, folder, name, wanted, osdi, cache=None):
+        decks.append(deck)
+        reply = replies[len(decks) - 1]
+        if isinstance(reply, Exception):
+            raise reply
+        return reply
+    monkeypatch.setattr(spice, "run", fake)
+    monkeypatch.setattr(kit, "cell_ports", lambda cell: ["VSS", "VDD", "A", "Y"])
+    monkeypatch.setattr(kit, "osdi_file", lambda: "bsimcmg.osdi")
+    return decks
+
+
+def _point(tmp_path):
+    return nldm.run_point("INVx1_ASAP7_75t_R", KINDS["INVx1"], nldm.Arc("A", (), False), 20.0, 2.88, 0.7, TH,
+                          tmp_path / "h.sp", tmp_path / "n.sp", "v(y)=0.7", (0.0, 0.0), tmp_path)
+
+
+SETTLED_INV = dict(MEASURED, v_start=0.7, v_end_rise=0.0, v_end_fall=0.7)
+
+
+def test_edge_past_the_window_doubles_it(tmp_path, monkeypatch):
+    late = spice.SpiceError("arc.sp: ngspice says: Error: measure  slew_out_rise  trig(TARG) : out of interval")
+    decks = _fake_runs(monkeypatch, [late, SETTLED_INV])
+    out = _point(tmp_path)
+    first = nldm.first_window_ps(20.0, 2.88)
+    assert (out["transients"], out["window_ps"]) == (2, 2 * first)
+    stops = [nldm.timeline(20.0, w, TH).stop for w in (first, 2 * first)]
+    assert [f"{stop:.6g}p 0" in deck for deck, stop in zip(decks, stops)] == [True, True]
+
+
+def test_unsettled_output_doubles_the_window_at_most_three_times(tmp_path, monkeypatch):
+    unsettled = dict(SETTLED_INV, v_end_fall=0.65)
+    _fake_runs(monkeypatch, [unsettled] * 4)
+    with pytest.raises(spice.SpiceError, match="no settled edge .* in 4 runs") as info:
+        _point(tmp_path)
+    assert info.value.transients == 4
+    _fake_runs(monkeypatch, [unsettled] * 3 + [SETTLED_INV])
+    assert _point(tmp_path)["transients"] == 4
+
+
+def test_other_errors_are_not_retried(tmp_path, monkeypatch):
+    _fake_runs(monkeypatch, [spice.SpiceError("ngspice says: Error: singular matrix"), SETTLED_INV])
+    with pytest.raises(spice.SpiceError, match="singular") as info:
+        _point(tmp_path)
+    assert info.value.transients == 1

@@ -1,0 +1,84 @@
+"""Hand checks of the arc runs on ngspice at tt, INVx1_ASAP7_75t_R, and an arc run that cannot be measured.
+
+Energy: at the fastest slew the supply delivers the load's charge on a rising output, so two loads differ by
+(C2 - C1) VDD^2 there and by next to nothing on a falling output. Delay: at the largest load the output falls
+at about the mean current of the driving device, so the delay is near C VDD / (2 I)."""
+import pytest
+
+from nequa import kit, nldm, qcrit, spice
+from nequa.cells import KINDS, State
+
+CELL = "INVx1_ASAP7_75t_R"
+VDD = kit.CORNERS["tt"]["vdd"]
+KIND = KINDS["INVx1"]
+
+
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    root = tmp_path_factory.mktemp("arc")
+    header = qcrit.write_header("tt", root / "headers")
+    netlist = kit.write_netlist(CELL, root / "netlists")
+    arc, = nldm.arcs_of(KIND)
+    _, leak_low, ic = qcrit.start_point(CELL, "tt", nldm.start_state(KIND, arc), root / "w", netlist, header)
+    _, leak_high, _ = qcrit.start_point(CELL, "tt", State("high", (("A", 1),)), root / "w", netlist, header)
+    th = nldm.thresholds(kit.header("INVx1", "R", "tt"))
+    return root, header, netlist, arc, ic, (leak_high, leak_low), th
+
+
+def test_supply_energy_of_two_loads_differs_by_their_charge(prepared):
+    root, header, netlist, arc, ic, leakage, th = prepared
+    slew = nldm.cell_grid(CELL, "tt")[0].slews_ps[0]
+    c1, c2 = 23.04, 46.08
+    small, large = (nldm.run_point(CELL, KIND, arc, slew, c, VDD, th, header, netlist, ic, leakage, root / "w")
+                    for c in (c1, c2))
+    load_fj = (c2 - c1) * VDD ** 2
+    assert large["supply_rise_fj"] - small["supply_rise_fj"] == pytest.approx(load_fj, rel=0.10)
+    assert abs(large["supply_fall_fj"] - small["supply_fall_fj"]) < 0.10 * load_fj
+
+
+def test_delay_at_the_largest_load_is_near_c_vdd_over_twice_the_current(prepared):
+    """Each edge's delay against C VDD / (2 I), I the mean load current over 100 ps from the input's midpoint;
+    the two edges of INVx1 differ by about 19 % here, so each must also lie nearer its own estimate."""
+    root, header, netlist, arc, ic, leakage, th = prepared
+    grid, _ = nldm.cell_grid(CELL, "tt")
+    slew, load = grid.slews_ps[0], grid.loads_ff[-1]
+    window = nldm.first_window_ps(slew, load)
+    t = nldm.timeline(slew, window, th)
+    deck = nldm.arc_deck(CELL, KIND, arc, slew, load, window, th, header, netlist, ic)
+    assert f"CLOAD Y 0 {load:g}f" in deck
+    rise_mid, fall_mid = (t.t1 + t.t2) / 2, (t.t3 + t.t4) / 2
+    deck = deck.replace(f"CLOAD Y 0 {load:g}f", f"VSENSE Y ysense 0\nCLOAD ysense 0 {load:g}f")
+    deck = deck.replace(".end\n", f".meas tran i_discharge AVG i(VSENSE) FROM={rise_mid:g}p TO={rise_mid + 100:g}p\n"
+                                   f".meas tran i_charge AVG i(VSENSE) FROM={fall_mid:g}p TO={fall_mid + 100:g}p\n.end\n")
+    values = spice.run(deck, root / "w", "arc_current", list(nldm.MEASURES) + ["i_discharge", "i_charge"],
+                       kit.osdi_file())
+    assert nldm.settled(values, arc, VDD)
+    out = nldm.point_values(values, arc, VDD, load, window, th, slew, leakage)
+    assert values["i_discharge"] < 0 < values["i_charge"]
+    fall_ps = load * 1e-15 * VDD / (2 * -values["i_discharge"]) * 1e12
+    rise_ps = load * 1e-15 * VDD / (2 * values["i_charge"]) * 1e12
+    assert out["cell_fall"] == pytest.approx(fall_ps, rel=0.30)
+    assert out["cell_rise"] == pytest.approx(rise_ps, rel=0.30)
+    assert abs(out["cell_fall"] - fall_ps) < abs(out["cell_rise"] - fall_ps)
+    assert abs(out["cell_rise"] - rise_ps) < abs(out["cell_fall"] - rise_ps)
+
+
+def test_arc_that_never_switches_is_a_failure_not_a_value(prepared):
+    """NAND2xp5 with B held low: A never moves Y, so the delay measure fails and no value comes back."""
+    root, header, _, _, _, _, th = prepared
+    cell = "NAND2xp5_ASAP7_75t_R"
+    netlist = kit.write_netlist(cell, root / "netlists")
+    kind = KINDS["NAND2xp5"]
+    blocked = nldm.Arc("A", (("B", 0),), False)
+    _, _, ic = qcrit.start_point(cell, "tt", nldm.start_state(kind, blocked), root / "w", netlist, header)
+    with pytest.raises(spice.SpiceError, match="delay_in_rise|measure"):
+        nldm.run_point(cell, kind, blocked, 20.0, 1.44, VDD, th, header, netlist, ic, (0.0, 0.0), root / "w")
+
+
+def test_centre_whose_last_breakpoint_once_aborted_the_run(prepared):
+    """INVx1_R at 7.5 ps and 34.56 fF (an interval centre): with the ramp's source ending on a breakpoint off the
+    print grid, ngspice stopped at that time with 'timestep too small' at every corner."""
+    root, header, netlist, arc, ic, leakage, th = prepared
+    out = nldm.run_point(CELL, KIND, arc, 7.5, 34.56, VDD, th, header, netlist, ic, leakage, root / "w")
+    assert out["transients"] == 1
+    assert 100 < out["cell_fall"] < out["cell_rise"] < 200

@@ -2,14 +2,16 @@
 
 NEQUA characterises the soft-error critical charge (Qcrit) of ASAP7 standard cells from its own ngspice 45 runs
 on the kit's BSIM-CMG cards (bsimcmg.osdi with 7nm_TT, 7nm_SS and 7nm_FF), and writes it into Liberty per cell,
-static input state and strike, beside the pin capacitance and leakage of the same cells. Nothing is copied from
-a shipped table: only the kit Liberty's header (units, thresholds, nominal conditions) is read.
+static input state and strike, beside the NLDM delay, slew, internal power, pin capacitance and leakage of the
+same cells. Nothing is copied from a shipped table: only the kit Liberty's header (units, thresholds, nominal
+conditions) and each kit cell's table index are read.
 
 This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22xp33, XOR2xp5, MAJIxp5 and
 BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
 and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds use case 2, the Qcrit surfaces that
 tell how Qcrit moves with process, supply and load: both strikes of every cell at tt, 36 surfaces, written into
-the tt libraries beside the Qcrit tables. What is specified and not built yet stands in `signoff/pending`, each
+the tt libraries beside the Qcrit tables. Use case 4 is built for the CI sample: NLDM tables of the five _R
+cells at three corners, in the same libraries, and the adder mapped by delay on them. What is specified and not built yet stands in `signoff/pending`, each
 row with its reason. Rows keyed `usecase:`, `next:` and `goal:` are the project's own. The others are
 signoff's, by configuration (`nequa:` the CI sample, `library:` the full library), or name a cell left out at
 a corner (`qcrit:CELL/CORNER`).
@@ -20,7 +22,7 @@ a corner (`qcrit:CELL/CORNER`).
 
 installs the package and pytest when they are missing (a stamp file, `build/.installed`), characterises the CI
 sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
-into `build/ci/` (`nequa qcrit`, then `nequa liberty`), fits three surfaces at tt (INVx1_R n- and p-strike,
+into `build/ci/` (`nequa qcrit`, `nequa nldm`, then `nequa liberty`), fits three surfaces at tt (INVx1_R n- and p-strike,
 NAND2xp5_R n-strike, `nequa surface`) and writes the Liberty again with them, maps
 `tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`: every cell a library cell, and a SAT
 proof that the mapped netlist equals the RTL), links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff
@@ -34,10 +36,16 @@ ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, 
 
     make library
 
-builds the full library (18 cells at three corners) into `build/library/`: Qcrit, then both surfaces of every
+builds the full library (18 cells at three corners) into `build/library/`, without NLDM tables in this release:
+Qcrit, then both surfaces of every
 cell at tt, the work-function main effect of INVx1_R's n-strike surface against two direct searches (`nequa
 main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md` with its figures,
 then `signoff run signoff/library.toml` and the pending check.
+
+    make nldm-report
+
+after `make`, writes `reports/nldm.md` and `reports/nldm_delay.png` from the CI build and signoff's run on it
+(`nequa nldm-report`).
 
     make cost
 
@@ -59,7 +67,9 @@ name instead, and on a `spec:` row whose bench is configured. `.ci/run` installs
 
     nequa qcrit --cells INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R --corners tt,ss,ff \
                 --tau-rise 2 --tau-fall 20 --loads 0.72,2.88,11.52 -j 8 --out build/ci
+    nequa nldm --cells INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R --corners tt,ss,ff -j 8 --out build/ci
     nequa liberty --out build/ci
+    nequa nldm-report --out build/ci --signoff build/signoff/nequa --write reports/nldm.md --png reports/nldm_delay.png
     nequa report --out build/library --write reports/qcrit.md --png reports/qcrit_load_tt.png
 
     nequa surface --cells INVx1_ASAP7_75t_R --strikes n,p --out build/ci -j 8
@@ -80,6 +90,11 @@ name instead, and on a `spec:` row whose bench is configured. `.ci/run` installs
     nequa:spec:qcrit_left_out  INVx1_ASAP7_75t_R/ss state s0 (!A): 11.52 fF: no flip up to 64 fC
 
 `python3 -m nequa.pending` checks both rows against the build's failures.txt.
+
+An arc run of `nequa nldm` that fails (an ngspice error, a failed measure, or an output that has not settled
+after three doublings of its window) is recorded in `build/ci/nldm/failures.txt` and its cell's record, with
+no value. `nequa liberty` then leaves that cell out of that corner's library and prints the row it needs,
+`nequa:liberty:CELL/CORNER/present` with what was seen, which signoff's liberty check asks for.
 
 ## Output
 
@@ -114,6 +129,14 @@ measured error together:
       fresh_points : 30;
     }
 
+The output pin carries one `timing` group per input pin and sensitising side state, with `when` and
+`sdf_cond` (`"!B"` and `"~B"`), the timing sense from the function and `cell_rise`, `cell_fall`,
+`rise_transition` and `fall_transition` tables, then one `internal_power` group per such arc. A pin with more
+than one conditional arc also has a default arc (no condition) whose every entry is the slowest of them,
+`non_unate` where their senses differ (XOR2xp5). Tables name a `lu_table_template` or `power_lut_template`
+after their size and a digest of their index (`delay_9x7_ab12cd`). No driver waveform is written, so the tables
+are those of a straight ramp.
+
 This is INVx1_ASAP7_75t_R in the committed sample `liberty/nequa_asap7sc7p5t_RVT_tt.lib`, shortened at the
 dots. The coefficients are written in the shortest form that reads back to the same double. `liberty/` holds
 the libraries of the CI sample as committed samples; signoff's `[[rebuilt]]` compares them with each fresh
@@ -121,13 +144,13 @@ build.
 
 ## Layout
 
-`nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`,
+`nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`, `nldm_report`,
 `cli`, `pending`, the surface parts `params`, `doe`, `surface`, `experiment` and `cost`, and `confirm/qcrit.py` and
 `confirm/surface.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
 sample, `library.toml` the full library), the locked limits and the pending list; `synth/` and `sta/` the Yosys
 and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
 Tables 3.2 to 3.7 with their generator, `tests/faults/` the deliberate test bugs; `reports/` short reports
-(`qcrit.md`, `surface.md` with its PNGs, `performance.md`, `step_ceiling.md`); `doc/design_review.rst` the project's review
+(`qcrit.md`, `surface.md` with its PNGs, `nldm.md` with its PNG, `performance.md`, `step_ceiling.md`); `doc/design_review.rst` the project's review
 table.
 
 ## How a Qcrit is found
@@ -142,6 +165,27 @@ at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (fli
 ceiling is the larger of τr/2 and τf/50 (1 ps at the default pulse): in the step-ceiling study
 (`reports/step_ceiling.md`, `python3 -m nequa.stepstudy` at 085f1b5) it kept the Qcrit of every studied state
 within 0.2 % of its value at a 0.1 ps ceiling. The qcrit bench strikes with the finer ceiling τr/5.
+
+## How NLDM tables are made
+
+Each cell's grid is the slew and load index of its first timing table in the kit Liberty of its flavour and
+corner (the cells do not share one index, and `asap7sc7p5t_SIMPLE_RVT_FF` has no x1 template), with 120 and
+240 ps added to the slews: 9 × 7 points. Each arc is one run per point (`decks/arc.sp`): a straight ramp whose
+10–90 % time is the slew rises, is held until the output is within 1 % of VDD of its rail, falls and is held
+again, starting from the DC operating point of the side state. Delay is taken at 50 % and slew at 10–90 %, by
+the kit header's thresholds. The step ceiling is slew/40, clamped to 0.5–2 ps, with `reltol=1e-4`. A window
+that is too short (the output not settled, or an edge not ended) is doubled, at most three times.
+
+Internal energy of an output edge is the supply energy over its window less the leakage of the state after the
+edge over that window, and on a rising output less the charge the load took times VDD (C·VDD² once settled).
+Pin capacitance is the charge the input source delivers over each edge divided by VDD (`decks/pincap.sp`, 20 ps
+ramp, 0.72 fF load). Leakage per state comes from the Qcrit run's operating points.
+
+Before all arcs run, the first arc of each cell and corner is run at the centre of every grid interval. Where
+bilinear interpolation of the grid misses a centre by more than half of max(5 %, 2 ps) in any of the four
+tables, four runs at the middles of that interval's sides tell whether its slew or its load (or both) becomes a
+grid point of every table of the cell, for at most two rounds. On the CI sample no point was added (worst
+centre 0.41 of the bound, INVx1_R at ss and ff; `reports/nldm.md`).
 
 ## Qcrit surfaces
 
