@@ -147,6 +147,16 @@ Runs cited
        faults (9 of 9) passed, surface_unseen at 0.4997 of the bound, only the mc and paths rows open.
        Pending check 11 rows, 0 problems for both configurations. 14990 transients, 2036 operating points
        and 37.8 ngspice CPU-minutes.
+   * - S
+     - ``make ci JOBS=8`` with ``NEQUA_STATS`` set, then ``signoff run signoff/nequa.toml --only
+       liberty,logic,arcs,reference,rebuilt`` with the rebuilt Liberty samples, and ``make nldm-report``
+     - ``c79cf8d`` (build), ``e465cb0`` (signoff and report)
+     - ``nequa nldm``: 15 cell-corners, 6417 arc transients, 40.6 ngspice CPU-minutes, 414 s wall, no failed
+       arc run and no point added by the refinement (worst centre 0.41 of the bound). ``make ci`` in all:
+       12897 transients and 52.3 CPU-minutes. liberty 57, logic 15, arcs 918 and reference 3 items passed.
+       Kit medians 2.50 % (tt), 3.62 % (ss) and 1.97 % (ff). The worst delay or slew item of the arcs
+       check is 0.65 of max(5 %, 2 ps), MAJIxp5_R at tt between grid points. The adder maps by delay to 8
+       INVx1, 16 XOR2xp5 and 8 MAJIxp5 at each corner.
 
 Findings
 ========

@@ -156,3 +156,14 @@ brute force. A full brute-force search takes 13.0 transients and a search opened
 6.7 to 8.0, so the ratio cannot reach a fifth while the method needs 235 searches against 289. The surface
 predicts the fraction for another process spread without new searches, while either brute force must draw
 again. The brute force's fraction, 0.208 on its own draws, lies within its ±5 points of 0.25.
+
+## NLDM tables of the CI sample
+
+`make ci` at `c79cf8d` adds `nequa nldm` for the five _R cells at three corners: 6417 arc transients (4725
+grid points of all arcs, 720 interval centres of the first arcs, and the rest doubled windows), 40.6 ngspice
+CPU-minutes and 414 s wall at -j 8. The plan's estimate was 4725 transients and 21 CPU-minutes. A transient
+costs 0.38 s on average against the 0.11 to 0.37 s measured for the plan, because each edge is held until the
+output has settled within 1 % of VDD (windows of up to 3.3 ns, AOI22xp33_R at ss) under a step ceiling of 0.5 ps at the
+fastest slews. AOI22xp33, with 12 arcs, takes half of it. Per cell and corner the figures are in
+`reports/nldm.md`.
+
