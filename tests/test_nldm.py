@@ -1,7 +1,6 @@
 """nequa.nldm without ngspice: kit grids, arcs and their conditions, bilinear interpolation, the refinement step,
 default arcs and the mapping of one run's measurements to table entries."""
 import gzip
-import itertools
 import math
 
 import numpy as np
@@ -17,9 +16,9 @@ LOADS_FROM = {"INVx1": 0.72, "BUFx4": 2.88, "NAND2xp5": 0.36, "AOI22xp33": 0.36,
 # KIT GRIDS
 
 @pytest.mark.parametrize("kind, flavour, corner", [
-    (kind, flavour, corner) for kind, (flavour, corner) in
-    zip(sorted(KINDS), itertools.cycle([("R", "ff"), ("L", "tt"), ("SL", "ss")]))
-] + [("NAND2xp5", "R", "ff"), ("XOR2xp5", "R", "ff"), ("MAJIxp5", "R", "ff")])
+    (kind, flavour, corner) for kind in sorted(KINDS)
+    for flavour, corner in (("R", "ff"), ("L", "tt"), ("SL", "ss"))
+] + [("NAND2xp5", "R", "tt"), ("XOR2xp5", "R", "ss")])
 def test_kit_grid_of_each_cell(kind, flavour, corner):
     cell = kit.cell_name(kind, flavour)
     path = kit.kit_liberty(kind, flavour, corner)
