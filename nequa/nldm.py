@@ -156,10 +156,20 @@ def arcs_of(kind: CellKind) -> list[Arc]:
     return arcs
 
 
+def _static_state(values: dict) -> State:
+    return State("s" + "".join(str(int(v)) for v in values.values()), tuple((p, int(v)) for p, v in values.items()))
+
+
 def start_state(kind: CellKind, arc: Arc) -> State:
-    values = dict(arc.side)
-    values[arc.pin] = 0
-    return State(f"{arc.name}_start", tuple((p, int(values[p])) for p in kind.inputs))
+    """The static state ARC starts from: its pin low, named by its bits in pin order (s0100)."""
+    side = dict(arc.side)
+    return _static_state({p: 0 if p == arc.pin else side[p] for p in kind.inputs})
+
+
+def edge_states(kind: CellKind, arc: Arc) -> tuple[State, State]:
+    """The static states of ARC with its pin low (its start, and the state after the input falls) and high."""
+    side = dict(arc.side)
+    return start_state(kind, arc), _static_state({p: 1 if p == arc.pin else side[p] for p in kind.inputs})
 
 
 def sensitising_side(kind: CellKind, pin: str) -> dict[str, bool]:
@@ -528,7 +538,7 @@ class Job:
     netlist: str
     header: str
     thresholds: Thresholds
-    starts: dict = field(default_factory=dict)     # arc name -> (ic, (leak after rise, leak after fall))
+    states: dict = field(default_factory=dict)     # static state name -> (supply current, .ic body)
     points: dict = field(default_factory=dict)     # (arc name, slew, load) -> values
     failures: list = field(default_factory=list)
     refinement: Refinement | None = None
@@ -540,26 +550,29 @@ class Job:
         return f"{self.cell}/{self.corner}"
 
 
-def _start_task(job_args):
-    """DC start of an arc (its pin low) as .ic, and the supply current of the states after each input edge."""
-    cell, corner, arc, netlist, header, cache = job_args
-    low = start_state(kind_of(cell), arc)
-    high = State(f"{arc.name}_high", tuple((p, 1 if p == arc.pin else v) for p, v in low.values))
-    folder = _WORKER["folder"]
+def _state_task(args):
+    """DC operating point of one static state: its supply current and its nodes as an .ic body."""
+    cell, corner, state, netlist, header, cache = args
     try:
-        _, leak_low, ic = qcrit.start_point(cell, corner, low, folder, Path(netlist), Path(header), cache)
-        _, leak_high, _ = qcrit.start_point(cell, corner, high, folder, Path(netlist), Path(header), cache)
+        _, supply_a, ic = qcrit.start_point(cell, corner, state, _WORKER["folder"], Path(netlist), Path(header),
+                                            cache)
     except qcrit.SearchFailure as err:
-        return "start", cell, corner, arc.name, {"failure": f"arc {arc.name} start: {err}"}
-    return "start", cell, corner, arc.name, {"ic": ic, "leakage_a": (leak_high, leak_low)}
+        return cell, corner, state.name, {"failure": f"state {state.name} ({state.when}): {err}"}
+    return cell, corner, state.name, {"supply_a": supply_a, "ic": ic}
+
+
+def arc_start(job: "Job", arc: Arc) -> tuple[str, tuple[float, float]]:
+    """The .ic body of ARC's start and the supply current after its input rises and after it falls."""
+    low, high = edge_states(job.kind, arc)
+    return job.states[low.name]["ic"], (job.states[high.name]["supply_a"], job.states[low.name]["supply_a"])
 
 
 def _point_task(args):
-    cell, corner, arc, slew, load, th, netlist, header, start, cache = args
+    cell, corner, arc, slew, load, th, netlist, header, (ic, leakage_a), cache = args
     before = os.times()
     try:
-        res = run_point(cell, kind_of(cell), arc, slew, load, kit.CORNERS[corner]["vdd"], th, Path(header), Path(netlist),
-                        start["ic"], tuple(start["leakage_a"]), _WORKER["folder"], cache)
+        res = run_point(cell, kind_of(cell), arc, slew, load, kit.CORNERS[corner]["vdd"], th, Path(header),
+                        Path(netlist), ic, leakage_a, _WORKER["folder"], cache)
     except spice.SpiceError as err:
         res = {"failure": f"arc {arc.name} at {slew:g} ps, {load:g} fF: {err}",
                "transients": getattr(err, "transients", 1)}
@@ -580,7 +593,7 @@ def _run_points(pool, jobs: dict, wanted: list, cache, log) -> None:
         job = jobs[key]
         tasks.append((point_cost(job, slew, load),
                       (job.cell, job.corner, arc, slew, load, job.thresholds, job.netlist, job.header,
-                       job.starts[arc.name], cache)))
+                       arc_start(job, arc), cache)))
     tasks.sort(key=lambda t: -t[0])
     left = {}
     for key, *_ in wanted:
@@ -595,8 +608,11 @@ def _run_points(pool, jobs: dict, wanted: list, cache, log) -> None:
             job.points[(name, *point)] = res
         left[job.key] -= 1
         if left[job.key] == 0 and log:
-            log(f"{job.key}: {len(job.points)} arc points, {job.transients} transients, "
-                f"{len(job.failures)} failed")
+            log(_progress(job))
+
+
+def _progress(job: Job) -> str:
+    return f"{job.key}: {len(job.points)} arc points, {job.transients} transients, {len(job.failures)} failed"
 
 
 def characterise(cells: list[str], corners: list[str], out: Path, workers: int, cache: Path | None,
@@ -608,27 +624,30 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
     for corner in corners:
         header = qcrit.write_header(corner, headers)
         for cell in cells:
-            kind = kind_of(cell)
+            kind, flavour = kind_of(cell), kit.split_cell_name(cell)[1]
             netlist = kit.write_netlist(cell, netlists)
-            grid_kit_path = kit.kit_liberty(kind.kind, kit.split_cell_name(cell)[1], corner)
+            grid_kit_path = kit.kit_liberty(kind.kind, flavour, corner)
             kit_grid = read_kit_grid(grid_kit_path, cell)
-            hdr = kit.read_header(kit.kit_liberty("INVx1", kit.split_cell_name(cell)[1], corner))
+            # thresholds from the header the library is written with
             job = Job(cell, corner, kind, arcs_of(kind), kit_grid, grid_kit_path.name, str(netlist), str(header),
-                      thresholds(hdr))
+                      thresholds(kit.header("INVx1", flavour, corner)))
             jobs[job.key] = job
 
     ids = mp.Manager().Queue()
     for i in range(workers):
         ids.put(i)
     with mp.Pool(workers, initializer=_init_worker, initargs=(ids, str(out / "runs" / "nldm"))) as pool:
-        # start points: DC state before each arc's input rises, and the leakage after each edge
-        starts = [(j.cell, j.corner, arc, j.netlist, j.header, cache) for j in jobs.values() for arc in j.arcs]
-        for _, cell, corner, name, res in pool.imap_unordered(_start_task, starts):
+        # DC operating points of the static states the arcs start from and end in, once each
+        states = []
+        for job in jobs.values():
+            needed = {s.name: s for arc in job.arcs for s in edge_states(job.kind, arc)}
+            states += [(job.cell, job.corner, s, job.netlist, job.header, cache) for s in needed.values()]
+        for cell, corner, name, res in pool.imap_unordered(_state_task, states):
             job = jobs[f"{cell}/{corner}"]
             if "failure" in res:
                 job.failures.append(res["failure"])
             else:
-                job.starts[name] = res
+                job.states[name] = res
         live = [j for j in jobs.values() if not j.failures]
 
         # refinement on the first arc of each cell and corner
@@ -660,8 +679,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
         if log:
             for job in live:
                 if not any(key == job.key for key, *_ in wanted):
-                    log(f"{job.key}: {len(job.points)} arc points, {job.transients} transients, "
-                        f"{len(job.failures)} failed")
+                    log(_progress(job))
         _run_points(pool, jobs, wanted, cache, log)
 
     lines = []

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from nequa import kit, nldm, spice
-from nequa.cells import KINDS
+from nequa.cells import KINDS, evaluate
 
 SLEWS_KIT = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 LOADS_FROM = {"INVx1": 0.72, "BUFx4": 2.88, "NAND2xp5": 0.36, "AOI22xp33": 0.36, "XOR2xp5": 0.36, "MAJIxp5": 0.36}
@@ -137,6 +137,18 @@ def test_start_state_holds_the_pin_low():
     arc = nldm.arcs_of(KINDS["AOI22xp33"])[0]
     state = nldm.start_state(KINDS["AOI22xp33"], arc)
     assert state.values == (("A1", 0), ("A2", 1), ("B1", 0), ("B2", 0))
+
+
+def test_edge_states_are_static_states_shared_between_arcs():
+    kind = KINDS["AOI22xp33"]
+    pairs = [nldm.edge_states(kind, arc) for arc in nldm.arcs_of(kind)]
+    low, high = pairs[0]
+    assert (low.name, high.name, high.when) == ("s0100", "s1100", "A1 & A2 & !B1 & !B2")
+    states = {s.name for pair in pairs for s in pair}
+    assert len(pairs) * 2 == 24 and len(states) == 14   # s0000 and s1111 sensitise no pin
+    for arc, (low, high) in zip(nldm.arcs_of(kind), pairs):
+        assert evaluate(kind.function, high.as_dict()) is arc.positive
+        assert evaluate(kind.function, low.as_dict()) is not arc.positive
 
 
 # INTERPOLATION

@@ -12,7 +12,7 @@ and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds use c
 tell how Qcrit moves with process, supply and load: both strikes of every cell at tt, 36 surfaces, written into
 the tt libraries beside the Qcrit tables. Use case 4 is built for the CI sample: NLDM tables of the five _R
 cells at three corners, in the same libraries, and the adder mapped by delay on them. What is specified and not built yet stands in `signoff/pending`, each
-row with its reason. Rows keyed `usecase:`, `next:` and `goal:` are the project's own. The others are
+row with its reason. Rows keyed `usecase:`, `next:`, `goal:` and `fault:` (a planted fault of the plan that waits for its part) are the project's own. The others are
 signoff's, by configuration (`nequa:` the CI sample, `library:` the full library), or name a cell left out at
 a corner (`qcrit:CELL/CORNER`).
 
