@@ -185,7 +185,7 @@ Before all arcs run, the first arc of each cell and corner is run at the centre 
 bilinear interpolation of the grid misses a centre by more than half of max(5 %, 2 ps) in any of the four
 tables, four runs at the middles of that interval's sides tell whether its slew or its load (or both) becomes a
 grid point of every table of the cell, for at most two rounds. On the CI sample no point was added (worst
-centre 0.41 of the bound, INVx1_R at ss and ff; `reports/nldm.md`).
+centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d; `reports/nldm.md`).
 
 ## Qcrit surfaces
 
