@@ -10,7 +10,7 @@ LIB_OUT := build/library
 LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
                printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
 
-.PHONY: all setup ci ci-qcrit ci-nldm nldm-report surface map signoff pending-check library cost pytest test clean
+.PHONY: all setup ci ci-qcrit ci-nldm nldm-report surface map time signoff pending-check library cost pytest test clean
 
 all: ci signoff
 
@@ -31,6 +31,7 @@ ci: $(INSTALLED)
 	$(MAKE) ci-nldm
 	$(MAKE) surface
 	$(MAKE) map
+	$(MAKE) time
 
 ci-qcrit:
 	rm -rf $(CI_OUT)/qcrit $(CI_OUT)/lib
@@ -48,16 +49,16 @@ surface:
 	$(PYTHON) -m nequa.cli surface --names $(CI_SURFACES) --out $(CI_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
-# Map tests/cases/adder8.v onto each corner's Liberty (Yosys + ABC, synth/map_adder.tcl) and link it in
-# OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
+# Map tests/cases/adder8.v onto each corner's _R Liberty of OUT (Yosys + ABC, synth/map_adder.tcl) and link it
+# in OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
 # warning or error fails (OpenSTA exits 0 on a warning, hence the grep). TMPDIR=/tmp: Yosys's abc hangs with
 # a long TMPDIR.
-MAP_OUT := $(CI_OUT)/map
+OUT ?= $(CI_OUT)
 
 map:
-	@n=0; for lib in $(CI_OUT)/lib/*/*.lib; do \
-	  [ -f "$$lib" ] || { echo "map: no Liberty under $(CI_OUT)/lib (make ci first)"; exit 1; }; \
-	  corner=$$(basename $$(dirname $$lib)); dir=$(MAP_OUT)/$$corner; \
+	@n=0; for lib in $(OUT)/lib/*/*_RVT_*.lib; do \
+	  [ -f "$$lib" ] || { echo "map: no _R Liberty under $(OUT)/lib (make ci first)"; exit 1; }; \
+	  corner=$$(basename $$(dirname $$lib)); dir=$(OUT)/map/$$corner; \
 	  rm -rf $$dir; mkdir -p $$dir; \
 	  out=$$(NEQUA_LIB=$$lib NEQUA_OUT=$$dir/adder8.v TMPDIR=/tmp \
 	         yosys -q -l $$dir/yosys.log -c synth/map_adder.tcl 2>&1); rc=$$?; \
@@ -71,10 +72,15 @@ map:
 	  echo "$$corner: $$dir/adder8.v, $$(head -n 1 $$dir/sta.txt)"; n=$$((n+1)); \
 	done; echo "map: adder8 mapped and linked at $$n corners with no warning"
 
-# reports/nldm.md and its figure from the CI build and signoff's run on it (after `make`)
+# The mapped adder's three paths in OpenSTA (sta/time_adder.tcl), its SDF, and that SDF read back by a fresh
+# OpenSTA: no warning, and every path within 0.1 ps of the first run.
+time:
+	$(PYTHON) -m nequa.cli time --out $(OUT)
+
+# reports/nldm.md and its figure from the full library and signoff's run on it (the end of `make library`)
 nldm-report:
-	$(PYTHON) -m nequa.cli nldm-report --out $(CI_OUT) --signoff build/signoff/nequa --write reports/nldm.md \
-	  --png reports/nldm_delay.png
+	$(PYTHON) -m nequa.cli nldm-report --out $(LIB_OUT) --signoff build/signoff/library --write reports/nldm.md \
+	  --png reports/nldm_delay.png --scope "the full library"
 
 signoff: $(INSTALLED)
 	signoff run signoff/nequa.toml
@@ -86,20 +92,24 @@ pending-check:
 	  --surfaces $(CI_OUT)/surface
 	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --rows-only
 
-# The full library: six cells x three flavours x three corners, both surfaces of each cell at tt, the
-# sign-off and the reports. The work-function main effect of INVx1_R's n-strike surface is checked against
-# two direct searches.
+# The full library: six cells x three flavours x three corners, Qcrit and NLDM, both surfaces of each cell at
+# tt, the adder mapped and timed on the _R libraries, the sign-off and the reports. The work-function main
+# effect of INVx1_R's n-strike surface is checked against two direct searches.
 LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png
 
 library: $(INSTALLED)
-	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface
+	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface $(LIB_OUT)/nldm $(LIB_OUT)/map $(LIB_OUT)/paths_cache
 	$(PYTHON) -m nequa.cli qcrit --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
+	$(PYTHON) -m nequa.cli nldm --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli surface --cells $(LIB_CELLS) --strikes n,p --out $(LIB_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli main-effect $(LIB_OUT)/surface/INVx1_ASAP7_75t_R/s0_n.json --input x4
 	$(PYTHON) -m nequa.cli liberty --out $(LIB_OUT)
 	$(PYTHON) -m nequa.cli report --out $(LIB_OUT) --write reports/qcrit.md --png reports/qcrit_load_tt.png
 	$(PYTHON) -m nequa.cli surface-report --out $(LIB_OUT) $(LIB_SURFACE_REPORT)
+	$(MAKE) map OUT=$(LIB_OUT)
+	$(MAKE) time OUT=$(LIB_OUT)
 	signoff run signoff/library.toml
+	$(MAKE) nldm-report
 	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --failures $(LIB_OUT)/qcrit/failures.txt \
 	  --surfaces $(LIB_OUT)/surface
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import experiment, kit, liberty, nldm, params, qcrit, report, spice, surface
+from nequa import experiment, kit, liberty, nldm, params, qcrit, report, spice, sta, surface
 from nequa.cells import kind_of, static_states
 
 _WORKER = {}
@@ -169,7 +169,8 @@ def cmd_nldm(a) -> int:
 def cmd_nldm_report(a) -> int:
     from nequa import nldm_report
     path = nldm_report.write_markdown(Path(a.out), Path(a.signoff), Path(a.write),
-                                      "nequa nldm-report " + " ".join(sys.argv[2:]), Path(a.png) if a.png else None)
+                                      "nequa nldm-report " + " ".join(sys.argv[2:]), Path(a.png) if a.png else None,
+                                      a.scope)
     print(f"nequa nldm-report: wrote {path}")
     return 0
 
@@ -360,6 +361,22 @@ def cmd_surface_report(a) -> int:
     return 0
 
 
+def cmd_time(a) -> int:
+    out = Path(a.out)
+    corners = [c.strip() for c in a.corners.split(",")]
+    for corner in corners:
+        kit.check_corner(corner)
+        libs = sorted(str(p) for p in (out / "lib" / corner).glob(a.lib))
+        folder = out / "map" / corner
+        try:
+            res = sta.time_corner(libs, folder / "adder8.v", folder)
+        except sta.StaError as err:
+            raise SystemExit(f"nequa time, {corner}: {err}") from err
+        paths = ", ".join(f"{s} -> {e} {edge} {ps:.2f} ps" for (s, e, edge), ps in res["paths"].items())
+        print(f"{corner}: {paths}; SDF {res['sdf']} read back within {res['sdf_worst_diff_ps']:.4f} ps")
+    return 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="nequa", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -404,6 +421,7 @@ def main(argv=None) -> int:
                     help="signoff's folder of its run on the same Liberty (report.json, models/reference.*.csv)")
     nr.add_argument("--write", default="reports/nldm.md", help="Markdown file to write")
     nr.add_argument("--png", help="also a PNG of own against kit delay")
+    nr.add_argument("--scope", default="the CI sample", help="what the build holds, for the title")
     nr.set_defaults(func=cmd_nldm_report)
     lib = sub.add_parser("liberty", help="write one Liberty per corner and flavour from the results in --out")
     lib.add_argument("--out", default="build/ci", help="results folder (default build/ci)")
@@ -452,6 +470,15 @@ def main(argv=None) -> int:
     pr.add_argument("--physical", help="physical point, e.g. dl_nm=1,tfin_pct=-5,tox_pct=0,dphig_mv=20,"
                                        "vdd_v=0.72,load_ff=2.88 (a missing input is nominal)")
     pr.set_defaults(func=cmd_predict)
+    ti = sub.add_parser("time", help="OpenSTA paths of the mapped adder, its SDF, and the SDF read back",
+                        description="sta/time_adder.tcl on OUT/map/CORNER/adder8.v with the corner's Liberty: the "
+                                    "three paths with both edges, the SDF written, then read by a fresh OpenSTA, "
+                                    f"whose paths must agree within {sta.SDF_TOLERANCE_PS} ps. Any OpenSTA warning "
+                                    "fails.")
+    ti.add_argument("--out", default="build/ci", help="build folder with lib/ and map/ (default build/ci)")
+    ti.add_argument("--corners", default="tt,ss,ff")
+    ti.add_argument("--lib", default="*_RVT_*.lib", help="Liberty files of lib/CORNER/ that OpenSTA reads")
+    ti.set_defaults(func=cmd_time)
     sr = sub.add_parser("surface-report", help="Markdown summary of the surfaces in --out (reports/surface.md)")
     sr.add_argument("--out", default="build/ci", help="results folder")
     sr.add_argument("--write", default="reports/surface.md", help="Markdown file to write")

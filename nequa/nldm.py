@@ -215,9 +215,14 @@ def step_ceiling_ps(slew_ps: float) -> float:
     return min(STEP_MAX_PS, max(STEP_MIN_PS, slew_ps * STEP_PER_SLEW))
 
 
-def first_window_ps(slew_ps: float, load_ff: float) -> float:
-    """Time an edge is held: the ramp twice, and 25 ps a femtofarad for the output to settle."""
-    return 50.0 + 2.5 * slew_ps + 25.0 * load_ff
+WINDOW_PS_PER_FF = 25.0
+# BUFx4 drives its 184 fF index four times as hard; 25 ps a femtofarad would hold each edge 4.6 ns at 0.5 ps steps
+WINDOW_PS_PER_FF_OF_KIND = {"BUFx4": 6.0}
+
+
+def first_window_ps(slew_ps: float, load_ff: float, kind: str = "") -> float:
+    """Time an edge is held: the ramp twice, and a time per femtofarad for the output to settle."""
+    return 50.0 + 2.5 * slew_ps + WINDOW_PS_PER_FF_OF_KIND.get(kind, WINDOW_PS_PER_FF) * load_ff
 
 
 @dataclass(frozen=True)
@@ -231,10 +236,10 @@ class Timeline:
     step: float
 
 
-def timeline(slew_ps: float, window_ps: float, th: Thresholds) -> Timeline:
+def timeline(slew_ps: float, window_ps: float, th: Thresholds, step: float | None = None) -> Timeline:
     """Rise from t1 to t2, fall from t3 to t4, windows end at t3 and t5. The second window ends on a print step
-    and the run one step later."""
-    step = step_ceiling_ps(slew_ps)
+    and the run one step later. STEP defaults to the step ceiling of the slew."""
+    step = step_ceiling_ps(slew_ps) if step is None else step
     t1 = START_PS
     t2 = t1 + slew_ps / (th.slew_upper_rise - th.slew_lower_rise)
     t3 = t2 + window_ps
@@ -312,7 +317,7 @@ def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: floa
     """One arc at one slew and load. The windows are doubled, at most MAX_WINDOW_DOUBLINGS times, while the
     output has not settled at a window's end or an output edge ends past it (a measure out of interval). A run
     that fails otherwise, or never settles, raises SpiceError."""
-    window = first_window_ps(slew_ps, load_ff)
+    window = first_window_ps(slew_ps, load_ff, kind.kind)
     runs = 0
     seen = ""
     for _ in range(MAX_WINDOW_DOUBLINGS + 1):
@@ -582,7 +587,7 @@ def _point_task(args):
 
 
 def point_cost(job: Job, slew: float, load: float) -> float:
-    t = timeline(slew, first_window_ps(slew, load), job.thresholds)
+    t = timeline(slew, first_window_ps(slew, load, job.kind.kind), job.thresholds)
     return POINT_CPU_S.get(job.kind.kind, 1.0) * t.stop / t.step
 
 

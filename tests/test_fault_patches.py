@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_every_fault_patch_applies_and_says_it_is_a_test_bug():
     conf = tomllib.loads((ROOT / "signoff" / "nequa.toml").read_text())
     patches = [f["patch"] for f in conf.get("fault", []) if "patch" in f]
-    assert len(patches) == 6
+    assert len(patches) == 7
     for rel in patches:
         path = ROOT / rel
         assert path.read_text().splitlines()[0].startswith("Deliberate test bug"), rel

@@ -424,3 +424,9 @@ def test_other_errors_are_not_retried(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="singular") as info:
         _point(tmp_path)
     assert info.value.transients == 1
+
+
+def test_first_window_of_bufx4_is_a_quarter_per_femtofarad():
+    assert nldm.first_window_ps(5.0, 184.32, "BUFx4") == pytest.approx(50 + 12.5 + 6.0 * 184.32)
+    assert nldm.first_window_ps(5.0, 184.32, "INVx1") == pytest.approx(50 + 12.5 + 25.0 * 184.32)
+    assert nldm.first_window_ps(5.0, 184.32) == nldm.first_window_ps(5.0, 184.32, "MAJIxp5")

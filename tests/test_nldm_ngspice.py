@@ -6,7 +6,9 @@ at about the mean current of the driving device, so the delay is near C VDD / (2
 import pytest
 
 from nequa import kit, nldm, qcrit, spice
-from nequa.cells import KINDS, State
+from nequa.cells import KINDS
+
+from arc_setup import prepared_inverter
 
 CELL = "INVx1_ASAP7_75t_R"
 VDD = kit.CORNERS["tt"]["vdd"]
@@ -15,14 +17,7 @@ KIND = KINDS["INVx1"]
 
 @pytest.fixture(scope="module")
 def prepared(tmp_path_factory):
-    root = tmp_path_factory.mktemp("arc")
-    header = qcrit.write_header("tt", root / "headers")
-    netlist = kit.write_netlist(CELL, root / "netlists")
-    arc, = nldm.arcs_of(KIND)
-    _, leak_low, ic = qcrit.start_point(CELL, "tt", nldm.start_state(KIND, arc), root / "w", netlist, header)
-    _, leak_high, _ = qcrit.start_point(CELL, "tt", State("high", (("A", 1),)), root / "w", netlist, header)
-    th = nldm.thresholds(kit.header("INVx1", "R", "tt"))
-    return root, header, netlist, arc, ic, (leak_high, leak_low), th
+    return prepared_inverter(tmp_path_factory.mktemp("arc"))
 
 
 def test_supply_energy_of_two_loads_differs_by_their_charge(prepared):

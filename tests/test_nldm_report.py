@@ -105,7 +105,23 @@ def _build(tmp_path):
               "figures": {"kit_median_error_tt_plain_pct": 10.0},
               "checks": {"arcs": {"items": ITEMS}}}
     (signoff / "report.json").write_text(json.dumps(report))
+    (signoff / "spec" / "paths" / "tt").mkdir(parents=True)
+    (signoff / "spec" / "paths" / "tt" / "paths.json").write_text(json.dumps(PATHS))
     return out, signoff, lib
+
+
+def _stage(pin, edge, sta_at, sta_slew, spice_at, spice_slew, cell="MAJIxp5_ASAP7_75t_R"):
+    return {"pin": pin, "cell": cell, "edge": edge, "sta_arrival_ps": sta_at, "sta_slew_ps": sta_slew,
+            "spice_arrival_ps": spice_at, "spice_slew_ps": spice_slew}
+
+
+PATHS = {"corner": "tt", "slew_ps": 20.0, "load_ff": 1.44, "worst_err_pct": 4.0, "judged": 2, "paths": [
+    {"start": "a[0]", "end": "cout", "edge": "rise", "end_edge": "fall", "sta_ps": 52.0, "spice_ps": 50.0,
+     "err_pct": 4.0, "stages": [_stage("a[0]", "rise", 0.0, 20.0, 0.0, 20.0, "in"),
+                                _stage("_25_/Y", "fall", 20.0, 27.5, 18.0, 27.0),
+                                _stage("_28_/Y", "rise", 52.0, 35.5, 50.0, 40.0)]},
+    {"start": "cin", "end": "s[0]", "edge": "rise", "end_edge": "rise", "sta_ps": 32.3, "spice_ps": 32.1,
+     "err_pct": 0.623, "stages": []}]}
 
 
 def test_report_of_a_small_build(tmp_path):
@@ -116,6 +132,18 @@ def test_report_of_a_small_build(tmp_path):
     assert "0.65 of max(5 %, 2 ps). 0 items failed." in text
     assert f"| {CELL} | tt | A | 0.615 | 0.614 |" in text
     assert "| commit | `abc1234` |" in text
+    assert "| tt | 20 | 1.44 | a[0] to cout | rise | 52.00 | 50.00 | +4.00 |" in text
+    # stage _28_: 52 - 20 = 32 ps against 50 - 18 = 32 ps, from a fall of 27.5 ps (OpenSTA) and 27 ps (ngspice)
+    assert "| _25_/Y | MAJIxp5_ASAP7_75t_R | rise to fall | 20.0 | 20.0 | 20.00 | 18.00 | +2.00 |" in text
+    assert "| _28_/Y | MAJIxp5_ASAP7_75t_R | fall to rise | 27.5 | 27.0 | 32.00 | 32.00 | +0.00 |" in text
+    assert "cin to s[0]" in text and "cin to s[0], input" not in text
+
+
+def test_report_without_the_paths_bench_fails(tmp_path):
+    out, signoff, _ = _build(tmp_path)
+    (signoff / "spec" / "paths" / "tt" / "paths.json").unlink()
+    with pytest.raises(ReportError, match="paths.json"):
+        nldm_report.write_markdown(out, signoff, tmp_path / "nldm.md", "pytest")
 
 
 def test_report_of_another_build_is_refused(tmp_path):

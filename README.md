@@ -10,8 +10,9 @@ This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22
 BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
 and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds use case 2, the Qcrit surfaces that
 tell how Qcrit moves with process, supply and load: both strikes of every cell at tt, 36 surfaces, written into
-the tt libraries beside the Qcrit tables. Use case 4 is built for the CI sample: NLDM tables of the five _R
-cells at three corners, in the same libraries, and the adder mapped by delay on them. What is specified and not built yet stands in `signoff/pending`, each
+the tt libraries beside the Qcrit tables. Use case 4 is built for the whole library: NLDM tables of the 18 cells
+at three corners, in the same libraries, the adder mapped by delay on the _R libraries, timed by OpenSTA with its
+SDF written and read back, and its paths compared with ngspice of its transistor netlist. What is specified and not built yet stands in `signoff/pending`, each
 row with its reason. Rows keyed `usecase:`, `next:`, `goal:` and `fault:` (a planted fault of the plan that waits for its part) are the project's own. The others are
 signoff's, by configuration (`nequa:` the CI sample, `library:` the full library), or name a cell left out at
 a corner (`qcrit:CELL/CORNER`).
@@ -25,9 +26,9 @@ sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to 
 into `build/ci/` (`nequa qcrit`, `nequa nldm`, then `nequa liberty`), fits three surfaces at tt (INVx1_R n- and p-strike,
 NAND2xp5_R n-strike, `nequa surface`) and writes the Liberty again with them, maps
 `tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`: every cell a library cell, and a SAT
-proof that the mapped netlist equals the RTL), links it in OpenSTA (`sta/link_adder.tcl`), and runs `signoff
-run signoff/nequa.toml`, whose faults check plants the patches and scripts of `tests/faults/` in a copy and must
-see each one caught.
+proof that the mapped netlist equals the RTL), links it in OpenSTA (`sta/link_adder.tcl`), times its paths and
+writes its SDF (`nequa time`, below), and runs `signoff run signoff/nequa.toml`, whose faults check plants the
+patches and scripts of `tests/faults/` in a copy and must see each one caught.
 
 The machine brings make, ngspice 45, OpenSTA (`sta`), Yosys, the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's
 ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, the machine's sign-off command:
@@ -36,16 +37,11 @@ ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, 
 
     make library
 
-builds the full library (18 cells at three corners) into `build/library/`, without NLDM tables in this release:
-Qcrit, then both surfaces of every
-cell at tt, the work-function main effect of INVx1_R's n-strike surface against two direct searches (`nequa
-main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md` with its figures,
-then `signoff run signoff/library.toml` and the pending check.
-
-    make nldm-report
-
-after `make`, writes `reports/nldm.md` and `reports/nldm_delay.png` from the CI build and signoff's run on it
-(`nequa nldm-report`).
+builds the full library (18 cells at three corners) into `build/library/`: Qcrit, the NLDM tables, both
+surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strike surface against two direct
+searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
+with its figures, the adder mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
+`reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
 
     make cost
 
@@ -69,7 +65,9 @@ name instead, and on a `spec:` row whose bench is configured. `.ci/run` installs
                 --tau-rise 2 --tau-fall 20 --loads 0.72,2.88,11.52 -j 8 --out build/ci
     nequa nldm --cells INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R --corners tt,ss,ff -j 8 --out build/ci
     nequa liberty --out build/ci
-    nequa nldm-report --out build/ci --signoff build/signoff/nequa --write reports/nldm.md --png reports/nldm_delay.png
+    nequa nldm-report --out build/library --signoff build/signoff/library --write reports/nldm.md \
+                      --png reports/nldm_delay.png --scope "the full library"
+    nequa time --out build/ci --corners tt,ss,ff
     nequa report --out build/library --write reports/qcrit.md --png reports/qcrit_load_tt.png
 
     nequa surface --cells INVx1_ASAP7_75t_R --strikes n,p --out build/ci -j 8
@@ -145,8 +143,8 @@ build.
 ## Layout
 
 `nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`, `nldm_report`,
-`cli`, `pending`, the surface parts `params`, `doe`, `surface`, `experiment` and `cost`, and `confirm/qcrit.py` and
-`confirm/surface.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
+`cli`, `pending`, `sta` (OpenSTA runs and reports), the surface parts `params`, `doe`, `surface`, `experiment` and
+`cost`, and `confirm/qcrit.py`, `confirm/surface.py` and `confirm/paths.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
 sample, `library.toml` the full library), the locked limits and the pending list; `synth/` and `sta/` the Yosys
 and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
 Tables 3.2 to 3.7 with their generator, `tests/faults/` the deliberate test bugs; `reports/` short reports
@@ -173,8 +171,10 @@ corner (the cells do not share one index, and `asap7sc7p5t_SIMPLE_RVT_FF` has no
 240 ps added to the slews: 9 × 7 points. Each arc is one run per point (`decks/arc.sp`): a straight ramp whose
 10–90 % time is the slew rises, is held until the output is within 1 % of VDD of its rail, falls and is held
 again, starting from the DC operating point of the side state. Delay is taken at 50 % and slew at 10–90 %, by
-the kit header's thresholds. The step ceiling is slew/40, clamped to 0.5–2 ps, with `reltol=1e-4`. A window
-that is too short (the output not settled, or an edge not ended) is doubled, at most three times.
+the kit header's thresholds. The step ceiling is slew/40, clamped to 0.5–2 ps, with `reltol=1e-4`. Each edge is
+first held 50 ps, 2.5 ramps and 25 ps per fF of load (6 ps per fF for BUFx4, whose own index runs from 2.88 to
+184.32 fF). A window that is too short (the output not settled, or an edge not ended) is doubled, at most three
+times.
 
 Internal energy of an output edge is the supply energy over its window less the leakage of the state after the
 edge over that window, and on a rising output less the charge the load took times VDD (C·VDD² once settled).
@@ -186,6 +186,36 @@ bilinear interpolation of the grid misses a centre by more than half of max(5 %,
 tables, four runs at the middles of that interval's sides tell whether its slew or its load (or both) becomes a
 grid point of every table of the cell, for at most two rounds. On the CI sample no point was added (worst
 centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d; `reports/nldm.md`).
+
+## Paths of the mapped adder
+
+`sta/time_adder.tcl` reads the corner's Liberty and the Yosys netlist of `tests/cases/adder8.v`, gives every
+input a 20 ps transition and every output 1.44 fF (`nequa/sta.py`), and reports three paths with both edges.
+The side inputs of each path are set by `set_case_analysis`, so the conditional arcs of the state are the
+ones timed:
+
+| path | moving input | side inputs |
+|---|---|---|
+| carry chain, a[0] to cout (8 MAJIxp5) | a[0] | b[0] = 1, cin = 0, a[i] = 1 and b[i] = 0 for i = 1 to 7 |
+| a[0] to s[7] | a[0] | as above |
+| cin to s[0] | cin | every a[i] and b[i] = 0 |
+
+`nequa time` runs it with `write_sdf`, then runs it again in a fresh OpenSTA with `read_sdf` of that file. Any
+OpenSTA warning fails, and every path must agree with the first run within 0.1 ps.
+
+Signoff's `paths` bench (`nequa/confirm/paths.py`, row `paths`) runs the same script on the Liberty the build
+wrote and writes the transistor netlist of the same Yosys netlist from `$SIGNOFF_NETLIST` (the kit's cells in
+their own port order, `assign` aliases resolved, every node named `n_` and the net). The moving input gets a
+straight ramp of the same 10–90 % time, which rises, is held, falls and is held. The side inputs are held at
+their levels and every output carries the same load (`decks/path.sp`). Each path delay is taken from 50 % to
+50 % in the window of its input edge, and its error is (OpenSTA − ngspice) / ngspice. A path net that does not
+switch, or switches the other way than OpenSTA has it, fails the bench. The step ceiling is slew/10 (2 ps),
+and a window is 100 ps, 2.5 ramps and 1.5 times the longest OpenSTA arrival of the case, doubled at most three
+times while a path net has not settled within 1 % of VDD. The whole adder's DC operating point takes about 3000
+Newton iterations from zero (20 s of CPU), or fails, so each instance is started from its own cell's operating
+point in the state the input levels give it, as `.ic` on every node. The bench prints `worst_err_pct`, the
+largest |error| over the six edges, and writes each stage's delay and slew in both tools to `paths.json` in its
+run folder, from which `reports/nldm.md` shows the carry chain at tt stage by stage.
 
 ## Qcrit surfaces
 
