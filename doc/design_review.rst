@@ -10,7 +10,8 @@ of the built code, and cases 3 to 5 from runs. D1 to D4 come from the design rev
 the whole library (settled starts, Liberty surface groups, the main-effect check and the cost comparison). G1
 to G4 come from the design review of the plan, third round (use case 4 and the next release), and wait for
 the parts they name. Case 6 corrects the repair of the pending check made with A1. Cases 7 to 9 come from
-the first NLDM builds of the CI sample. Severity is judged by what
+the first NLDM builds of the CI sample, and cases 10 to 13 from the first runs of the adder's paths and of
+the full library's NLDM. Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -467,6 +468,45 @@ Findings
      - ``tests/test_nldm.py::test_leakage_over_the_window_is_taken_off``,
        ``tests/test_nldm_ngspice.py::test_supply_energy_of_two_loads_differs_by_their_charge``, and run S,
        whose 15 energy items are within 1.5 % of signoff's.
+   * - Case 10
+     - The mapped adder's DC operating point from zero took 3148 Newton iterations and 20 s of CPU with
+       ``itl1=1000``. At the default limit the direct, gmin and source stepping all failed, and the cut
+       transient fallback left the nets at mid-rail (0.56 V on an inverter output that should be at VDD).
+       The first bench run at tt then took over 11 CPU-minutes in one transient.
+     - High. The bench would judge paths from a false start, or not finish within CI's budget.
+     - Fixed. Each instance starts from its own cell's DC operating point in the state that the input
+       levels give it (one operating point per cell and state), written as ``.ic`` on every node of the
+       instance. The whole netlist's operating point then takes 4 iterations.
+     - ``tests/test_paths_ngspice.py::test_one_inverter_agrees_with_the_arc_deck_on_both_edges``, and the
+       paths bench at three corners (runs T and U).
+   * - Case 11
+     - BUFx4's first window at 25 ps per fF held each edge 4.7 ns at 184.32 fF, and at a 5 ps slew the
+       0.5 ps step ceiling made that one run 33.9 s of CPU. The output had settled within 1 % after about
+       0.5 ns. The same run with a 2 ps ceiling gave the same delays within 0.02 ps in 1.7 s.
+     - Medium. The full library's NLDM would have cost several CPU-hours.
+     - Fixed. BUFx4's first window takes 6 ps per fF, with the same doubling when an output has not
+       settled. BUFx4 at nine cell-corners then took 1011 transients, 13.5 CPU-minutes and no failure, 12
+       of the transients being doubled windows (R at ss).
+     - ``tests/test_nldm.py::test_first_window_of_bufx4_is_a_quarter_per_femtofarad``, and run U.
+   * - Case 12
+     - OpenSTA gives a pin the largest slew of all arcs that reach it, whatever the case analysis. At the
+       XOR2xp5 of s[0] (cin falling, B held at 0) it reports 26.6 ps, from the arc of the held input B,
+       where ngspice shows 15.9 ps and the table of the sensitised arc gives 15.7 ps.
+     - Low. Each path's end delay comes from its own arc; a stage after such a pin is timed with a
+       slower input than it sees.
+     - None. The merge is OpenSTA's. ``reports/nldm.md`` shows both slews at every stage of the carry
+       chain, so a stage whose error comes from its input slew can be told from one whose table is off.
+     - The per-stage table of ``reports/nldm.md`` (run U).
+   * - Case 13
+     - A delay that was not positive was refused as a failed run. NAND2xp5_SL at ff, A rising in 320 ps
+       with B high into 0.72 fF, crosses 50 % at the output 8.24 ps before the input does (the kit's own
+       table has −10.6 ps there, and 407 negative entries for that cell and corner). Four NAND2xp5
+       cell-corners of _L and _SL were left out of the full library.
+     - Medium. The cells were left out and listed, not written wrong.
+     - Fixed. A delay may take either sign; a transition must still be positive, and both must be finite.
+     - ``tests/test_nldm.py::test_a_negative_delay_is_kept_and_a_transition_that_is_not_positive_fails``,
+       ``tests/test_liberty_nldm.py::test_record_with_a_negative_delay_reads_back_and_is_written``, and
+       run U.
    * - G2
      - On sky130 the process inputs do not reach the cells' devices. ``.param sw_polycd = 30n`` and
        ``sw_activecd = 15n`` after ``.lib tt`` leave ``lint``, ``wint`` and Id unchanged, ``toxe`` is a

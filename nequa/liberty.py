@@ -386,7 +386,7 @@ def read_nldm(path: Path) -> dict:
                     and all(isinstance(r, list) and len(r) == len(loads) and all(map(_is_number, r)) for r in table)):
                 raise LibertyError(f"garbled NLDM record {path}: arc {arc['pin']} ({arc['when']}) {name} is not "
                                    f"{len(slews)} x {len(loads)} numbers")
-            if name in nldm.TABLES and not all(v > 0 for r in table for v in r):
+            if name.endswith("_transition") and not all(v > 0 for r in table for v in r):
                 raise LibertyError(f"NLDM record {path}: arc {arc['pin']} ({arc['when']}) {name} holds a time that "
                                    "is not positive")
     if found != expected:

@@ -305,9 +305,10 @@ def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: 
            "supply_rise_fj": supply_fj(out_rise), "supply_fall_fj": supply_fj(out_fall),
            "rise_power": supply_fj(out_rise) - leakage_fj(out_rise) - load_ff * vdd * out_rise["dv"],
            "fall_power": supply_fj(out_fall) - leakage_fj(out_fall)}
-    bad = [k for k in TABLES if not (math.isfinite(out[k]) and out[k] > 0)]
+    # a delay may be negative (a slow ramp into a fast cell with little load, as in the kit's own tables)
+    bad = [k for k in TABLES if not math.isfinite(out[k]) or (k.endswith("_transition") and out[k] <= 0)]
     if bad:
-        raise spice.SpiceError(f"arc {arc.name}: {', '.join(bad)} not a positive time")
+        raise spice.SpiceError(f"arc {arc.name}: {', '.join(bad)} not a finite delay or a positive transition")
     return out
 
 

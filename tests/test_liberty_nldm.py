@@ -126,6 +126,14 @@ def test_record_reads_back(tmp_path):
     assert liberty.read_nldm(write_record(tmp_path, record)) == record
 
 
+def test_record_with_a_negative_delay_reads_back_and_is_written(tmp_path):
+    record = nldm_record("XOR2xp5_ASAP7_75t_R")
+    record["arcs"][0]["tables"]["cell_fall"][-1][0] = -3.25
+    assert liberty.read_nldm(write_record(tmp_path, record))["arcs"][0]["tables"]["cell_fall"][-1][0] == -3.25
+    lines = liberty.timing_lines(KINDS["XOR2xp5"], record)
+    assert any(line.strip().startswith('"-3.25,') for line in lines)
+
+
 def _garble(change):
     record = nldm_record("XOR2xp5_ASAP7_75t_R")
     change(record)

@@ -346,10 +346,18 @@ def test_leakage_over_the_window_is_taken_off():
     assert plain["fall_power"] - out["fall_power"] == pytest.approx(2e-6 * 0.7 * (t.t5 - t.t3) * 1e3)
 
 
-def test_a_delay_that_is_not_positive_fails():
-    with pytest.raises(spice.SpiceError, match="cell_fall not a positive time"):
-        nldm.point_values(dict(MEASURED, delay_in_fall=-1e-12), nldm.Arc("A", (), True), 0.7, 2.0, 100.0, TH,
-                          20.0, (0.0, 0.0))
+def test_a_negative_delay_is_kept_and_a_transition_that_is_not_positive_fails():
+    """NAND2xp5_SL at ff, A rising in 320 ps into 0.72 fF: the output crosses 50 % before the input does."""
+    out = nldm.point_values(dict(MEASURED, delay_in_fall=-1e-12), nldm.Arc("A", (), True), 0.7, 2.0, 100.0, TH,
+                            20.0, (0.0, 0.0))
+    assert out["cell_fall"] == pytest.approx(-1.0)
+    for bad in (0.0, -1e-12, float("nan")):
+        with pytest.raises(spice.SpiceError, match="fall_transition not a finite delay or a positive transition"):
+            nldm.point_values(dict(MEASURED, slew_out_fall=bad), nldm.Arc("A", (), True), 0.7, 2.0, 100.0, TH,
+                              20.0, (0.0, 0.0))
+    with pytest.raises(spice.SpiceError, match="cell_rise not a finite delay"):
+        nldm.point_values(dict(MEASURED, delay_in_rise=float("inf")), nldm.Arc("A", (), True), 0.7, 2.0, 100.0,
+                          TH, 20.0, (0.0, 0.0))
 
 
 @pytest.mark.parametrize("slew, step", [(5.0, 0.5), (10.0, 0.5), (40.0, 1.0), (80.0, 2.0), (320.0, 2.0)])

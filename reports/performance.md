@@ -48,6 +48,7 @@ bench under signoff and of the fault builds, with pytest's ngspice cases, from `
 | `a2c67e3` | 1 ps | 9 | 12.23 | 13643 | 1811 | 39.9 CPU-minutes | 546 s |
 | `9ec7ec6` | 1 ps | 9 | 12.23 | 13643 | 1811 | 37.6 CPU-minutes | 451 s |
 | `551b3c7` | 1 ps | 9 | 12.23 | 14967 | 2034 | 1224.0 s (20.4 CPU-minutes) | 277 s |
+| `9a49d06` | 1 ps | 10 | 12.23 | 21428 | 2195 | 5165.5 s (86.1 CPU-minutes) | 28 min, beside `make library` |
 
 The run at `f642023` ended in SIGNOFF FAIL on the lock check alone, as the locked limits have gained rows
 since that commit; every other check ran in full, so its cost is whole. The two faults added since
@@ -64,6 +65,11 @@ so the transients grew by 1324, yet the run took about half the ngspice CPU of t
 work varies that much on this machine: the library's Qcrit step (12110 transients every time) took 637 s,
 1009 s and 778 s of ngspice CPU in three runs of the same day. CPU figures are therefore compared only
 between runs made side by side, and transient counts everywhere.
+
+From `9a49d06` on, CI also builds the NLDM tables of the five _R cells (about 6400 arc transients), times the
+adder in OpenSTA, runs the paths bench at three corners (two adder transients a corner) and plants
+majority_load_column, whose bench run reads its transients from the bench's own cache and re-runs only OpenSTA.
+That run left 3.9 CPU-minutes under the budget.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
@@ -167,3 +173,15 @@ output has settled within 1 % of VDD (windows of up to 3.3 ns, AOI22xp33_R at ss
 fastest slews. AOI22xp33, with 12 arcs, takes half of it. Per cell and corner the figures are in
 `reports/nldm.md`.
 
+
+## Paths of the mapped adder
+
+The paths bench simulates the whole adder (32 cells, their kit parasitics and about 3400 nodes) once for each
+moving input, both edges in one transient. A Newton iteration of that netlist costs about 7 ms here. Started
+from each instance's own operating point, the DC solution takes 4 iterations, where from zero it took 3148
+(20 s). At tt the carry-chain case (a 1.4 ns transient) took 13.5 s and the cin case 10.3 s of CPU at the 2 ps
+step ceiling, against 34.8 s and 16.0 s at 1 ps with windows of three rather than 1.5 times the longest
+arrival, and every path delay stayed within 0.07 ps of that run. A 5 ps ceiling saved a further third and
+moved delays by up to 0.54 ps. These are single runs of
+`python3 -m nequa.confirm.paths` on the build of `make ci` at `c79cf8d`, with signoff's header and netlist of
+`signoff sim signoff/nequa.toml paths`, made on the tree that became `9a49d06`.
