@@ -121,6 +121,14 @@ def test_edges_from_levels_settled_unsettled_and_still():
     assert bench.edges_of({"v0_0": 0.0, "v0_1": 0.7 - 0.0069, "v0_2": 0.0}, ["a"], vdd)[("a", 1)] == "rise"
 
 
+def test_start_off_a_rail_fails():
+    bench.check_start({"v0_0": 0.0, "v1_0": 0.7 - 0.0069}, ["a", "b"], 0.7, "a[0]")
+    with pytest.raises(bench.BenchError, match="node b is at 0.6929 V when a.0. starts to move"):
+        bench.check_start({"v0_0": 0.0, "v1_0": 0.7 - 0.0071}, ["a", "b"], 0.7, "a[0]")
+    with pytest.raises(bench.BenchError, match="node a is at 0.0071 V"):
+        bench.check_start({"v0_0": 0.0071, "v1_0": 0.7}, ["a", "b"], 0.7, "a[0]")
+
+
 # OPENSTA REPORT
 
 REPORT = (ROOT / "tests" / "cases" / "sta_adder8_tt.txt")

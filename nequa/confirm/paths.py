@@ -447,6 +447,14 @@ def edges_of(levels: dict[str, float], nodes: list[str], vdd: float) -> dict[tup
     return out
 
 
+def check_start(levels: dict[str, float], nodes: list[str], vdd: float, moving: str) -> None:
+    """Every measured node is within SETTLED_FRAC of a rail when the ramp starts."""
+    for k, node in enumerate(nodes):
+        v = levels[f"v{k}_0"]
+        if min(abs(v), abs(v - vdd)) > SETTLED_FRAC * vdd:
+            raise BenchError(f"node {node} is at {v:.4g} V when {moving} starts to move: the start is not settled")
+
+
 def crossings(values: dict[str, float], nodes: list[str], vdd: float, th: nldm.Thresholds,
               t: nldm.Timeline) -> dict[tuple[str, int], Crossing]:
     edges = edges_of(values, nodes, vdd)
@@ -538,6 +546,7 @@ def simulate_case(module: Module, ports: dict[str, list[str]], setting: Setting,
         missing = [w for w in wanted if w not in levels]
         if missing:
             spice.parse_output(text, wanted, f"{folder}/path.sp")   # raises with ngspice's own words
+        check_start(levels, nodes, setting.vdd, moving)
         edges = edges_of(levels, nodes, setting.vdd)
         still = [(n, w) for (n, w), e in edges.items() if e is None]
         if still:
