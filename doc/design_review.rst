@@ -158,6 +158,14 @@ Runs cited
        Kit medians 2.50 % (tt), 3.62 % (ss) and 1.97 % (ff). The worst delay or slew item of the arcs
        check is 0.65 of max(5 %, 2 ps), MAJIxp5_R at tt between grid points. The adder maps by delay to 8
        INVx1, 16 XOR2xp5 and 8 MAJIxp5 at each corner.
+   * - T
+     - ``env HOME=<empty folder> CI=true bash .ci/run`` on a clean clone, beside ``make library``
+     - ``9a49d06``
+     - 927 passed and 10 listed misses. SIGNOFF OPEN nequa: lock, rebuilt, liberty 57, logic 15, reference
+       3, arcs 918 and faults 10 of 10 passed, and only mc_fraction and mc_left_out open. Paths worst
+       error 3.56 % (tt), 3.21 % (ss) and 4.98 % (ff), OpenSTA slower than ngspice on every carry-chain
+       edge; the planted majority_load_column gave 48.9 % to 51.4 %. SDF read back within 0.0001 ps at
+       each corner. 21428 transients, 2195 operating points and 86.1 ngspice CPU-minutes, 28 minutes wall.
 
 Findings
 ========

@@ -263,3 +263,15 @@ def test_opensta_warning_fails(tmp_path):
                    "    (IOPATH A Y (1.0::1.0) (1.0::1.0))\n   )\n  )\n )\n)\n")
     with pytest.raises(sta.StaError, match="(?i)warning|error"):
         sta.run([str(lib)], netlist, sta.INPUT_SLEW_PS, sta.OUTPUT_LOAD_FF, tmp_path / "bad.txt", sdf_in=sdf)
+
+
+def test_time_command_without_liberty_or_netlist_fails(tmp_path):
+    from nequa import cli
+    (tmp_path / "map" / "tt").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="nequa time, tt: no Liberty given"):
+        cli.main(["time", "--out", str(tmp_path), "--corners", "tt"])
+    (tmp_path / "lib" / "tt").mkdir(parents=True)
+    (tmp_path / "lib" / "tt" / "nequa_asap7sc7p5t_RVT_tt.lib").write_text(
+        (ROOT / "liberty" / "nequa_asap7sc7p5t_RVT_tt.lib").read_text())
+    with pytest.raises(SystemExit, match="missing file .*adder8.v"):
+        cli.main(["time", "--out", str(tmp_path), "--corners", "tt"])

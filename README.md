@@ -217,6 +217,13 @@ point in the state the input levels give it, as `.ic` on every node. The bench p
 largest |error| over the six edges, and writes each stage's delay and slew in both tools to `paths.json` in its
 run folder, from which `reports/nldm.md` shows the carry chain at tt stage by stage.
 
+In CI at 9a49d06 (a clean clone, `bash .ci/run`) the worst path errors were 3.56 % at tt, 3.21 % at ss and
+4.98 % at ff, OpenSTA being the slower on every carry-chain edge, and the SDF read back within 0.0001 ps. At
+tt the inner MAJIxp5 stages are 0.04 to 1.4 ps slower in OpenSTA than in ngspice, the first stage 2.0 to
+2.4 ps slower and the last (whose carry enters on C) 1.8 to 2.2 ps faster. The planted fault that writes
+MAJIxp5's delay tables one load column to the right gave 48.9 % to 51.4 %. The bound of 10 % is met with pin
+capacitance taken at a 20 ps ramp into 0.72 fF, so no in-chain measurement of it was needed.
+
 ## Qcrit surfaces
 
 A surface is a quadratic in six inputs normalised to [−1, +1] (28 terms), fitted at tt for the state of least
