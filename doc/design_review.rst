@@ -166,6 +166,16 @@ Runs cited
        error 3.56 % (tt), 3.21 % (ss) and 4.98 % (ff), OpenSTA slower than ngspice on every carry-chain
        edge; the planted majority_load_column gave 48.9 % to 51.4 %. SDF read back within 0.0001 ps at
        each corner. 21428 transients, 2195 operating points and 86.1 ngspice CPU-minutes, 28 minutes wall.
+   * - U
+     - ``make library JOBS=8`` with ``NEQUA_STATS`` set (ends with ``signoff run signoff/library.toml`` and
+       ``make nldm-report``)
+     - ``f121456``
+     - 324 states, 54 NLDM cell-corners in 19324 arc transients with no failed run and no point added
+       (worst centre 0.41 of the bound), 36 surfaces. SIGNOFF OPEN library: liberty 174, logic 54, arcs
+       2877 and reference 3 items passed, kit medians 2.23 % (tt), 3.00 % (ss) and 1.79 % (ff); spec open
+       only on mc_fraction and mc_left_out. Paths 3.56 %, 3.21 % and 4.98 % as in run T. Worst arcs item
+       0.70 of max(5 %, 2 ps), XOR2xp5_L at ff between grid points. 47 min 15 s wall, 72685 transients,
+       282.9 ngspice CPU-minutes.
 
 Findings
 ========

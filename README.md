@@ -42,6 +42,10 @@ surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strik
 searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
 with its figures, the adder mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
 `reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
+At f121456 it took 47 minutes on 8 cores, with 72685 transients and 283 ngspice CPU-minutes, and signed off
+the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and reference passed, no cell left out,
+kit medians 2.23 % at tt, 3.00 % at ss and 1.79 % at ff). The reports it writes name that commit with
+"+changes", which are the reports it had itself just written.
 
     make cost
 
@@ -184,8 +188,9 @@ ramp, 0.72 fF load). Leakage per state comes from the Qcrit run's operating poin
 Before all arcs run, the first arc of each cell and corner is run at the centre of every grid interval. Where
 bilinear interpolation of the grid misses a centre by more than half of max(5 %, 2 ps) in any of the four
 tables, four runs at the middles of that interval's sides tell whether its slew or its load (or both) becomes a
-grid point of every table of the cell, for at most two rounds. On the CI sample no point was added (worst
-centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d; `reports/nldm.md`).
+grid point of every table of the cell, for at most two rounds. No point was added on the CI sample (worst
+centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d) nor on the full library (worst
+centre 0.41, NAND2xp5_SL at ff, in `make library` at f121456; `reports/nldm.md`).
 
 ## Paths of the mapped adder
 

@@ -129,6 +129,21 @@ The same steps at `5e60a5a`, with the settle transient still under `uic`, took 1
 CPU-minutes while a design review's probes ran beside them, and at `bcbfbf2` (run L of
 `doc/design_review.rst`, no stats file) 13 min 51 s.
 
+`make library JOBS=8` at `f121456` (nothing else in the tree) with `NEQUA_STATS` set adds the NLDM tables
+of all 18 cells and the adder's paths. Only short pytest runs ran beside it.
+
+| step | wall | figures |
+|---|---|---|
+| `nequa qcrit` | 291 s | 324 states, 12110 strike transients, 1829 s of ngspice CPU |
+| `nequa nldm`, 18 cells at three corners | 1187 s | 54 cell-corners, 19324 arc transients, 6990 s of ngspice CPU, no failed run, no point added |
+| `nequa surface` | 849 s | 36 surfaces |
+| `signoff run signoff/library.toml` | about 12 min | liberty 174, logic 54, arcs 2877 and reference 3 items passed; the surface bench judged 1080 points in 6498 transients; the paths bench ran 6 adder transients |
+| whole `make library` | 47 min 15 s | 72685 transients, 7543 operating points, 282.9 ngspice CPU-minutes |
+
+The Qcrit step did the same 12110 transients as at `63ceef0` with 2.4 times the ngspice CPU, which is the
+spread between runs on this machine described above, not more work. BUFx4's nine cell-corners are 1011 of
+the arc transients.
+
 ## Surface against brute force
 
 `make cost JOBS=8` (`nequa cost --name INVx1_ASAP7_75t_R:n --qcrit build/library --out build/cost -j 8`) at
