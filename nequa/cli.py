@@ -377,6 +377,14 @@ def cmd_time(a) -> int:
     return 0
 
 
+def _run_options(parser, out_help: str, jobs_help: str = "worker processes") -> None:
+    """-j, --out, --cache and --no-cache of the commands that run ngspice."""
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help=jobs_help)
+    parser.add_argument("--out", default="build/ci", help=out_help)
+    parser.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
+    parser.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="nequa", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -396,12 +404,9 @@ def main(argv=None) -> int:
     q.add_argument("--bracket", choices=qcrit.BRACKETS, default="estimate",
                    help="first bracket of each load: 'estimate' (Cload + 1 fF) * VDD / 2, scaled by tau_fall / 20 ps "
                         "when longer (default); 'previous' the last load's Qcrit plus the added load's charge")
-    q.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
-                   help="worker processes, each with its own run folder and one ngspice thread "
-                        "(default: the core count; at most the core count)")
-    q.add_argument("--out", default="build/ci", help="output folder (default build/ci)")
-    q.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
-    q.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+    _run_options(q, "output folder (default build/ci)",
+                 "worker processes, each with its own run folder and one ngspice thread "
+                 "(default: the core count; at most the core count)")
     q.set_defaults(func=cmd_qcrit)
     nl = sub.add_parser("nldm", help="NLDM delay, slew and internal power tables of every arc (use case 4)",
                         description="Each cell's grid is the slew and load index of its first timing table in the "
@@ -410,10 +415,7 @@ def main(argv=None) -> int:
                                     "transient. Writes OUT/nldm/CORNER/CELL.json.")
     nl.add_argument("--cells", required=True, help="comma list of kit cell names")
     nl.add_argument("--corners", default="tt,ss,ff", help="comma list of corners (default tt,ss,ff)")
-    nl.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
-    nl.add_argument("--out", default="build/ci", help="output folder (default build/ci)")
-    nl.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
-    nl.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+    _run_options(nl, "output folder (default build/ci)")
     nl.set_defaults(func=cmd_nldm)
     nr = sub.add_parser("nldm-report", help="Markdown summary of the NLDM tables in --out (reports/nldm.md)")
     nr.add_argument("--out", default="build/ci", help="results folder, with its Liberty (default build/ci)")
@@ -442,10 +444,7 @@ def main(argv=None) -> int:
     sf.add_argument("--corner", default="tt", help="model card corner (default tt)")
     sf.add_argument("--tau-rise", type=float, default=qcrit.TAU_RISE_PS, help="strike rise time constant, ps")
     sf.add_argument("--tau-fall", type=float, default=qcrit.TAU_FALL_PS, help="strike fall time constant, ps")
-    sf.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
-    sf.add_argument("--out", default="build/ci", help="output folder, holding the use-case-1 results")
-    sf.add_argument("--cache", default="build/cache", help="result cache")
-    sf.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
+    _run_options(sf, "output folder, holding the use-case-1 results")
     sf.set_defaults(func=cmd_surface)
     me = sub.add_parser("main-effect", help="a surface's fitted main effect against two direct searches",
                         description="Searches Qcrit at x_i = -1 and +1 (other inputs 0, non-critical parameters "

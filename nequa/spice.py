@@ -49,6 +49,17 @@ def spiceinit(osdi: Path) -> str:
     return f"set num_threads=1\nset ng_nomodcheck\noptran 1 1 1 1p 10p 0\nosdi {osdi}\n"
 
 
+def printed_values(text: str) -> dict[str, float]:
+    """Every 'name = number' line of ngspice's output, with no check: for reading levels of a run that has
+    failed a measure."""
+    values = {}
+    for line in text.splitlines():
+        m = _VALUE.match(line.strip())
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    return values
+
+
 def parse_output(text: str, wanted: list[str], where: str) -> dict[str, float]:
     """Values of the names WANTED from ngspice's output; raise on an error line or a missing value."""
     if re.search(r"transient op", text, re.I):

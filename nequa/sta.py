@@ -28,7 +28,7 @@ class Point:
 
 
 @dataclass
-class Path_:
+class TimedPath:
     start: str
     end: str
     edge: str         # of the start
@@ -53,7 +53,7 @@ class Case:
     moving: str
     ends: list[str]
     side: dict[str, int]
-    paths: list[Path_] = field(default_factory=list)
+    paths: list[TimedPath] = field(default_factory=list)
 
 
 # REPORT
@@ -90,7 +90,7 @@ def parse_report(text: str, where: str) -> list[Case]:
             continue
         if not cases:
             raise StaError(f"{where}: a path before any case")
-        path = Path_(m.group(1), m.group(2), m.group(3), float(m.group(4)))
+        path = TimedPath(m.group(1), m.group(2), m.group(3), float(m.group(4)))
         i += 1
         started = False
         while True:

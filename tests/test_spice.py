@@ -176,3 +176,10 @@ def test_cached_run_follows_the_included_file(tmp_path, monkeypatch):
     param.write_text(".param rtop=1k\n")
     assert vout() == pytest.approx(0.5, rel=1e-6)
     assert runs() == 2
+
+
+def test_printed_values_are_read_past_a_failed_measure():
+    text = "v0_1               =  6.999e-01\nError: measure  t0_1_mid  : out of interval\nv0_2 = 1.2e-07\n"
+    assert spice.printed_values(text) == {"v0_1": 0.6999, "v0_2": 1.2e-07}
+    with pytest.raises(spice.SpiceError, match="out of interval"):
+        spice.parse_output(text, ["v0_1"], "deck")

@@ -24,7 +24,6 @@ from __future__ import annotations
 import argparse
 import glob
 import json
-import math
 import os
 import re
 import shutil
@@ -34,6 +33,7 @@ from pathlib import Path
 
 from nequa import kit, nldm, qcrit, spice, sta
 from nequa.cells import State, evaluate, kind_of
+from nequa.confirm.qcrit import subckt_ports
 
 STEP_PER_SLEW = 1.0 / 10.0
 STEP_MIN_PS, STEP_MAX_PS = 0.5, 5.0
@@ -281,15 +281,6 @@ def resolve(module: Module) -> dict[str, str]:
     return nodes
 
 
-def subckt_ports(netlist_text: str) -> dict[str, list[str]]:
-    out = {}
-    for line in netlist_text.splitlines():
-        parts = line.split()
-        if len(parts) > 2 and parts[0].lower() == ".subckt":
-            out[parts[1]] = parts[2:]
-    return out
-
-
 def instance_lines(module: Module, ports: dict[str, list[str]], netlist: Path) -> list[str]:
     """One X line a cell instance, its nodes in the kit's port order."""
     nodes = resolve(module)
@@ -421,15 +412,6 @@ class Crossing:
     slew_ps: float
 
 
-def _levels(text: str) -> dict[str, float]:
-    values = {}
-    for line in text.splitlines():
-        m = spice._VALUE.match(line.strip())
-        if m:
-            values[m.group(1).lower()] = float(m.group(2))
-    return values
-
-
 def edges_of(levels: dict[str, float], nodes: list[str], vdd: float) -> dict[tuple[str, int], str | None]:
     """Edge of each node in each window from its levels: rise, fall, None when it sits at one rail (it does not
     switch), or "unsettled" when it ends away from both rails."""
@@ -503,7 +485,6 @@ def check_inputs(module: Module, moving: str, side: dict[str, int]) -> None:
 def case_deck(module: Module, ports: dict[str, list[str]], setting: Setting, moving: str, side: dict[str, int],
               nodes: list[str], window_ps: float, ic: str, verilog_label: str) -> str:
     nets = resolve(module)
-    check_inputs(module, moving, side)
     t = timeline(setting.slew_ps, window_ps, setting.thresholds)
     sources = [f"VS{i} {nets[p]} 0 {'{vdd}' if v else '0'}" for i, (p, v) in enumerate(side.items())]
     loads = [f"CL{i} {nets[p]} 0 {setting.load_ff:g}f" for i, p in enumerate(module.port_bits("output"))]
@@ -541,7 +522,7 @@ def simulate_case(module: Module, ports: dict[str, list[str]], setting: Setting,
         deck = case_deck(module, ports, setting, moving, side, nodes, window, ic, verilog_label)
         runs += 1
         text = spice.run_text(deck, folder, "path", kit.osdi_file(), cache)
-        levels = _levels(text)
+        levels = spice.printed_values(text)
         wanted = [f"v{k}_{w}" for k in range(len(nodes)) for w in (0, 1, 2)]
         missing = [w for w in wanted if w not in levels]
         if missing:
