@@ -487,7 +487,8 @@ Findings
        ``tests/test_nldm_ngspice.py::test_supply_energy_of_two_loads_differs_by_their_charge``, and run S,
        whose 15 energy items are within 1.5 % of signoff's.
    * - Case 10
-     - The mapped adder's DC operating point from zero took 3148 Newton iterations and 20 s of CPU with
+     - In probe runs of the bench's tt deck (``ngspice -b``, uncommitted tree), the mapped adder's DC
+       operating point from zero took 3148 Newton iterations and 20 s of CPU with
        ``itl1=1000``. At the default limit the direct, gmin and source stepping all failed, and the cut
        transient fallback left the nets at mid-rail (0.56 V on an inverter output that should be at VDD).
        The first bench run at tt then took over 11 CPU-minutes in one transient.
@@ -498,13 +499,15 @@ Findings
      - ``tests/test_paths_ngspice.py::test_one_inverter_agrees_with_the_arc_deck_on_both_edges``, and the
        paths bench at three corners (runs T and U).
    * - Case 11
-     - BUFx4's first window at 25 ps per fF held each edge 4.7 ns at 184.32 fF, and at a 5 ps slew the
-       0.5 ps step ceiling made that one run 33.9 s of CPU. The output had settled within 1 % after about
-       0.5 ns. The same run with a 2 ps ceiling gave the same delays within 0.02 ps in 1.7 s.
-     - Medium. The full library's NLDM would have cost several CPU-hours.
+     - BUFx4's first window at 25 ps per fF held each edge 4.7 ns at 184.32 fF. In a probe run of that deck
+       (``ngspice -b``, uncommitted tree) at a 5 ps slew the
+       0.5 ps step ceiling made that one run 33.9 s of CPU, for an output whose 10-90 % edge took 0.24 ns.
+       The same run with a 2 ps ceiling gave the same delays within 0.02 ps in 1.7 s.
+     - Medium. BUFx4 alone would have cost CPU-hours in the full library's NLDM (an estimate from the
+       runs that had finished).
      - Fixed. BUFx4's first window takes 6 ps per fF, with the same doubling when an output has not
-       settled. BUFx4 at nine cell-corners then took 1011 transients, 13.5 CPU-minutes and no failure, 12
-       of the transients being doubled windows (R at ss).
+       settled. In run U BUFx4 at nine cell-corners took 1011 transients, 780 s of ngspice CPU and no
+       failure, 12 of the transients being doubled windows (R at ss).
      - ``tests/test_nldm.py::test_first_window_of_bufx4_is_a_quarter_per_femtofarad``, and run U.
    * - Case 12
      - OpenSTA gives a pin the largest slew of all arcs that reach it, whatever the case analysis. At the

@@ -216,8 +216,9 @@ their levels and every output carries the same load (`decks/path.sp`). Each path
 50 % in the window of its input edge, and its error is (OpenSTA − ngspice) / ngspice. A path net that does not
 switch, or switches the other way than OpenSTA has it, fails the bench. The step ceiling is slew/10 (2 ps),
 and a window is 100 ps, 2.5 ramps and 1.5 times the longest OpenSTA arrival of the case, doubled at most three
-times while a path net has not settled within 1 % of VDD. The whole adder's DC operating point takes about 3000
-Newton iterations from zero (20 s of CPU), or fails, so each instance is started from its own cell's operating
+times while a path net has not settled within 1 % of VDD. The whole adder's DC operating point from zero fails at
+ngspice's default iteration limit and took 3148 Newton iterations (20 s of CPU) with `itl1=1000` in a probe
+run (review Case 10), so each instance is started from its own cell's operating
 point in the state the input levels give it, as `.ic` on every node. The bench prints `worst_err_pct`, the
 largest |error| over the six edges, and writes each stage's delay and slew in both tools to `paths.json` in its
 run folder, from which `reports/nldm.md` shows the carry chain at tt stage by stage.

@@ -199,4 +199,5 @@ step ceiling, against 34.8 s and 16.0 s at 1 ps with windows of three rather tha
 arrival, and every path delay stayed within 0.07 ps of that run. A 5 ps ceiling saved a further third and
 moved delays by up to 0.54 ps. These are single runs of
 `python3 -m nequa.confirm.paths` on the build of `make ci` at `c79cf8d`, with signoff's header and netlist of
-`signoff sim signoff/nequa.toml paths`, made on the tree that became `9a49d06`.
+`signoff sim signoff/nequa.toml paths`, made on an uncommitted tree before `9a49d06`. The 2 ps ceiling they
+chose is the one that CI at `9a49d06` and `make library` at `f121456` ran with.
