@@ -49,31 +49,16 @@ surface:
 	$(PYTHON) -m nequa.cli surface --names $(CI_SURFACES) --out $(CI_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
-# Map tests/cases/adder8.v onto each corner's _R Liberty of OUT (Yosys + ABC, synth/map_adder.tcl) and link it
-# in OpenSTA (sta/link_adder.tcl). Any Yosys error or warning, any cell not of the Liberty, or any OpenSTA
-# warning or error fails (OpenSTA exits 0 on a warning, hence the grep). TMPDIR=/tmp: Yosys's abc hangs with
-# a long TMPDIR.
+# Map every design of nequa/sta.py (tests/cases/DESIGN.v) onto each corner's _R Liberty of OUT with Yosys and ABC
+# (synth/map_design.tcl) and link it in OpenSTA (sta/link_design.tcl). Any Yosys or OpenSTA warning or error, any
+# cell not of the Liberty or a failed SAT proof against the RTL fails.
 OUT ?= $(CI_OUT)
 
 map:
-	@n=0; for lib in $(OUT)/lib/*/*_RVT_*.lib; do \
-	  [ -f "$$lib" ] || { echo "map: no _R Liberty under $(OUT)/lib (make ci first)"; exit 1; }; \
-	  corner=$$(basename $$(dirname $$lib)); dir=$(OUT)/map/$$corner; \
-	  rm -rf $$dir; mkdir -p $$dir; \
-	  out=$$(NEQUA_LIB=$$lib NEQUA_OUT=$$dir/adder8.v TMPDIR=/tmp \
-	         yosys -q -l $$dir/yosys.log -c synth/map_adder.tcl 2>&1); rc=$$?; \
-	  if [ $$rc -ne 0 ] || [ -n "$$out" ] || [ ! -s $$dir/adder8.v ]; then \
-	    echo "Yosys on $$lib (exit $$rc, log $$dir/yosys.log):"; echo "$$out"; exit 1; fi; \
-	  out=$$(NEQUA_LIB=$$lib NEQUA_NETLIST=$$dir/adder8.v \
-	         sta -no_init -no_splash -exit sta/link_adder.tcl 2>&1); rc=$$?; \
-	  echo "$$out" > $$dir/sta.txt; \
-	  if [ $$rc -ne 0 ] || echo "$$out" | grep -qiE '^[[:space:]]*(warning|error)'; then \
-	    echo "OpenSTA on $$dir/adder8.v (exit $$rc):"; echo "$$out"; exit 1; fi; \
-	  echo "$$corner: $$dir/adder8.v, $$(head -n 1 $$dir/sta.txt)"; n=$$((n+1)); \
-	done; echo "map: adder8 mapped and linked at $$n corners with no warning"
+	$(PYTHON) -m nequa.cli map --out $(OUT)
 
-# The mapped adder's three paths in OpenSTA (sta/time_adder.tcl), its SDF, and that SDF read back by a fresh
-# OpenSTA: no warning, and every path within 0.1 ps of the first run.
+# Each design's path cases (sta/cases/DESIGN.tcl) in OpenSTA (sta/time_design.tcl), its slew and capacitance
+# limits, its SDF, and that SDF read back by a fresh OpenSTA: no warning, and every path within 0.1 ps.
 time:
 	$(PYTHON) -m nequa.cli time --out $(OUT)
 
@@ -93,7 +78,7 @@ pending-check:
 	$(PYTHON) -m nequa.pending signoff/library.toml --pending signoff/pending --rows-only
 
 # The full library: six cells x three flavours x three corners, Qcrit and NLDM, both surfaces of each cell at
-# tt, the adder mapped and timed on the _R libraries, the sign-off and the reports. The work-function main
+# tt, the designs mapped and timed on the _R libraries, the sign-off and the reports. The work-function main
 # effect of INVx1_R's n-strike surface is checked against two direct searches.
 LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png
 

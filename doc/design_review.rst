@@ -450,7 +450,7 @@ Findings
        cells (no buffer), ``abc -liberty`` with its default script says "cannot detect the buffer gate",
        then ``&nf`` segfaults and ``yosys-abc`` exits 139.
      - Low. The mapping stops loudly, and no wrong figure is written.
-     - Fixed. ``synth/map_adder.tcl`` maps by delay with the explicit script ``+strash;dch,-f;map;topo``
+     - Fixed. ``synth/map_design.tcl`` maps by delay with the explicit script ``+strash;dch,-f;map;topo``
        (ABC's delay mapper ``map``), which gives 8 INVx1, 16 XOR2xp5 and 8 MAJIxp5 on the five-cell
        library with NEQUA's tables.
      - ``make map`` in every CI run, by delay at three corners with its SAT proof (run S).

@@ -361,19 +361,53 @@ def cmd_surface_report(a) -> int:
     return 0
 
 
-def cmd_time(a) -> int:
+def _corner_libs(out: Path, corner: str, pattern: str) -> list[str]:
+    kit.check_corner(corner)
+    return sorted(str(p) for p in (out / "lib" / corner).glob(pattern))
+
+
+def _designs(command: str, text: str) -> list[sta.Design]:
+    try:
+        return sta.design_list(text)
+    except sta.StaError as err:
+        raise SystemExit(f"nequa {command}: {err}") from err
+
+
+def cmd_map(a) -> int:
     out = Path(a.out)
+    designs = _designs("map", a.designs)
     corners = [c.strip() for c in a.corners.split(",")]
     for corner in corners:
-        kit.check_corner(corner)
-        libs = sorted(str(p) for p in (out / "lib" / corner).glob(a.lib))
+        libs = _corner_libs(out, corner, a.lib)
+        if len(libs) != 1:
+            raise SystemExit(f"nequa map, {corner}: {len(libs)} Liberty files match {out / 'lib' / corner / a.lib}, "
+                             "not one")
+        for design in designs:
+            try:
+                res = sta.map_design(design, Path(libs[0]), out / "map" / corner)
+            except sta.StaError as err:
+                raise SystemExit(f"nequa map, {corner}, {design.name}: {err}") from err
+            buffered = f", buffered to a fanout of {res['fanout']}" if res["fanout"] else ""
+            print(f"{corner}: {res['netlist']}, {res['linked']}{buffered}")
+    print(f"map: {', '.join(d.name for d in designs)} mapped and linked at {len(corners)} corners with no warning")
+    return 0
+
+
+def cmd_time(a) -> int:
+    out = Path(a.out)
+    designs = _designs("time", a.designs)
+    for corner in [c.strip() for c in a.corners.split(",")]:
+        libs = _corner_libs(out, corner, a.lib)
         folder = out / "map" / corner
-        try:
-            res = sta.time_corner(libs, folder / "adder8.v", folder)
-        except sta.StaError as err:
-            raise SystemExit(f"nequa time, {corner}: {err}") from err
-        paths = ", ".join(f"{s} -> {e} {edge} {ps:.2f} ps" for (s, e, edge), ps in res["paths"].items())
-        print(f"{corner}: {paths}; SDF {res['sdf']} read back within {res['sdf_worst_diff_ps']:.4f} ps")
+        for design in designs:
+            try:
+                res = sta.time_design(design, libs, folder / f"{design.name}.v", folder)
+            except sta.StaError as err:
+                raise SystemExit(f"nequa time, {corner}, {design.name}: {err}") from err
+            paths = ", ".join(f"{s} -> {e} {edge} {ps:.2f} ps" for (s, e, edge), ps in res["paths"].items())
+            limits = ", ".join(f"{check} slack {slack:g}" for check, slack in res["limits"].items())
+            print(f"{corner} {design.name}: {paths}; limits {limits or 'none in the Liberty'}; SDF {res['sdf']} "
+                  f"read back within {res['sdf_worst_diff_ps']:.4f} ps")
     return 0
 
 
@@ -469,14 +503,27 @@ def main(argv=None) -> int:
     pr.add_argument("--physical", help="physical point, e.g. dl_nm=1,tfin_pct=-5,tox_pct=0,dphig_mv=20,"
                                        "vdd_v=0.72,load_ff=2.88 (a missing input is nominal)")
     pr.set_defaults(func=cmd_predict)
-    ti = sub.add_parser("time", help="OpenSTA paths of the mapped adder, its SDF, and the SDF read back",
-                        description="sta/time_adder.tcl on OUT/map/CORNER/adder8.v with the corner's Liberty: the "
-                                    "three paths with both edges, the SDF written, then read by a fresh OpenSTA, "
-                                    f"whose paths must agree within {sta.SDF_TOLERANCE_PS} ps. Any OpenSTA warning "
-                                    "fails.")
+    designs = ",".join(sta.DESIGNS)
+    mp_ = sub.add_parser("map", help="map every design onto each corner's Liberty and link it in OpenSTA",
+                         description="synth/map_design.tcl maps tests/cases/DESIGN.v by delay onto the corner's "
+                                     "Liberty of OUT (Yosys and ABC, every cell a Liberty cell, a SAT proof against "
+                                     "the RTL) into OUT/map/CORNER/DESIGN.v, and sta/link_design.tcl links it. Any "
+                                     "Yosys or OpenSTA warning fails.")
+    mp_.add_argument("--out", default="build/ci", help="build folder with lib/ (default build/ci)")
+    mp_.add_argument("--corners", default="tt,ss,ff")
+    mp_.add_argument("--lib", default="*_RVT_*.lib", help="the Liberty file of lib/CORNER/ that Yosys maps onto")
+    mp_.add_argument("--designs", default=designs, help=f"comma list (default {designs})")
+    mp_.set_defaults(func=cmd_map)
+    ti = sub.add_parser("time", help="OpenSTA paths of every mapped design, its SDF, and the SDF read back",
+                        description="sta/time_design.tcl on OUT/map/CORNER/DESIGN.v with the corner's Liberty: "
+                                    "the path cases of sta/cases/DESIGN.tcl with both edges, which must be the "
+                                    "cases that file declares, no slew or capacitance limit violated, the SDF "
+                                    "written, then read by a fresh OpenSTA, whose paths must agree within "
+                                    f"{sta.SDF_TOLERANCE_PS} ps. Any OpenSTA warning fails.")
     ti.add_argument("--out", default="build/ci", help="build folder with lib/ and map/ (default build/ci)")
     ti.add_argument("--corners", default="tt,ss,ff")
     ti.add_argument("--lib", default="*_RVT_*.lib", help="Liberty files of lib/CORNER/ that OpenSTA reads")
+    ti.add_argument("--designs", default=designs, help=f"comma list (default {designs})")
     ti.set_defaults(func=cmd_time)
     sr = sub.add_parser("surface-report", help="Markdown summary of the surfaces in --out (reports/surface.md)")
     sr.add_argument("--out", default="build/ci", help="results folder")

@@ -137,7 +137,7 @@ def read_paths(signoff_dir: Path, corners: list[str]) -> dict[str, dict]:
         if not isinstance(data.get("paths"), list) or not data["paths"]:
             raise ReportError(f"{path} holds no path")
         for p in data["paths"]:
-            for key in ("start", "end", "edge", "end_edge", "sta_ps", "spice_ps", "err_pct", "stages"):
+            for key in ("design", "start", "end", "edge", "end_edge", "sta_ps", "spice_ps", "err_pct", "stages"):
                 if key not in p:
                     raise ReportError(f"{path}: a path has no '{key}'")
         out[corner] = data
@@ -157,24 +157,35 @@ def stage_rows(path: dict) -> list[str]:
     return rows
 
 
+# Paths shown stage by stage: design, moving input, end and title
+STAGE_PATHS = [("adder8", "a[0]", "cout", "Carry chain of adder8"),
+               ("mux8", "s[0]", "y", "Select s[0] of mux8 (its inverter drives four NAND2 gates, three held)")]
+
+
 def paths_lines(paths: dict[str, dict], stage_corner: str = "tt") -> list[str]:
-    lines = ["## Paths of the mapped adder", "",
-             "Signoff's paths bench times the Yosys netlist of tests/cases/adder8.v with OpenSTA on each corner's "
-             "Liberty and simulates its transistor netlist (the kit's cells) in ngspice, with the same input ramp "
-             "and output load. Error: (OpenSTA - ngspice) / ngspice, bound 10 %.", "",
-             "| corner | input ramp (ps) | load (fF) | path | input edge | OpenSTA (ps) | ngspice (ps) | error (%) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["## Paths of the mapped designs", "",
+             "Signoff's paths bench times the Yosys netlist of each design (tests/cases/DESIGN.v) with OpenSTA on "
+             "each corner's Liberty and simulates its transistor netlist (the kit's cells) in ngspice, with the same "
+             "input ramp and output load. Error: (OpenSTA - ngspice) / ngspice, bound 10 %.", "",
+             "| corner | input ramp (ps) | load (fF) | design | path | input edge | OpenSTA (ps) | ngspice (ps) "
+             "| error (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner, data in paths.items():
         for p in data["paths"]:
-            lines.append(f"| {corner} | {data['slew_ps']:g} | {data['load_ff']:g} | {p['start']} to {p['end']} | "
-                         f"{p['edge']} | {p['sta_ps']:.2f} | {p['spice_ps']:.2f} | {p['err_pct']:+.2f} |")
-    if stage_corner in paths:
-        lines += ["", f"### Carry chain at {stage_corner}, stage by stage", "",
+            lines.append(f"| {corner} | {data['slew_ps']:g} | {data['load_ff']:g} | {p['design']} | "
+                         f"{p['start']} to {p['end']} | {p['edge']} | {p['sta_ps']:.2f} | {p['spice_ps']:.2f} | "
+                         f"{p['err_pct']:+.2f} |")
+    if stage_corner not in paths:
+        return lines + [""]
+    for design, start, end, title in STAGE_PATHS:
+        chosen = [p for p in paths[stage_corner]["paths"]
+                  if (p["design"], p["start"], p["end"]) == (design, start, end)]
+        if not chosen:
+            continue
+        lines += ["", f"### {title} at {stage_corner}, stage by stage", "",
                   "Each stage's delay is the step in 50 % arrival from its input to its output; the input slew is the "
                   "one OpenSTA propagates to that input and the one ngspice shows there.", ""]
-        for p in paths[stage_corner]["paths"]:
-            if p["end"] != "cout":
-                continue
+        for p in chosen:
             lines += [f"{p['start']} to {p['end']}, input {p['edge']}:", "",
                       "| stage | cell | edges | input slew OpenSTA (ps) | input slew ngspice (ps) | delay OpenSTA (ps) "
                       "| delay ngspice (ps) | difference (ps) |", "|---|---|---|---|---|---|---|---|"]

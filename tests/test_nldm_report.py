@@ -116,12 +116,17 @@ def _stage(pin, edge, sta_at, sta_slew, spice_at, spice_slew, cell="MAJIxp5_ASAP
 
 
 PATHS = {"corner": "tt", "slew_ps": 20.0, "load_ff": 1.44, "worst_err_pct": 4.0, "judged": 2, "paths": [
-    {"start": "a[0]", "end": "cout", "edge": "rise", "end_edge": "fall", "sta_ps": 52.0, "spice_ps": 50.0,
+    {"design": "adder8", "start": "a[0]", "end": "cout", "edge": "rise", "end_edge": "fall", "sta_ps": 52.0,
+     "spice_ps": 50.0,
      "err_pct": 4.0, "stages": [_stage("a[0]", "rise", 0.0, 20.0, 0.0, 20.0, "in"),
                                 _stage("_25_/Y", "fall", 20.0, 27.5, 18.0, 27.0),
                                 _stage("_28_/Y", "rise", 52.0, 35.5, 50.0, 40.0)]},
-    {"start": "cin", "end": "s[0]", "edge": "rise", "end_edge": "rise", "sta_ps": 32.3, "spice_ps": 32.1,
-     "err_pct": 0.623, "stages": []}]}
+    {"design": "adder8", "start": "cin", "end": "s[0]", "edge": "rise", "end_edge": "rise", "sta_ps": 32.3,
+     "spice_ps": 32.1, "err_pct": 0.623, "stages": []},
+    {"design": "mux8", "start": "s[0]", "end": "y", "edge": "fall", "end_edge": "rise", "sta_ps": 84.87,
+     "spice_ps": 76.25, "err_pct": 11.3, "stages": [_stage("s[0]", "fall", 0.0, 20.0, 0.0, 20.0, "in"),
+                                                    _stage("_24_/Y", "rise", 17.01, 21.89, 13.82, 16.29,
+                                                           "INVx1_ASAP7_75t_R")]}]}
 
 
 def test_report_of_a_small_build(tmp_path):
@@ -132,11 +137,25 @@ def test_report_of_a_small_build(tmp_path):
     assert "0.65 of max(5 %, 2 ps). 0 items failed." in text
     assert f"| {CELL} | tt | A | 0.615 | 0.614 |" in text
     assert "| commit | `abc1234` |" in text
-    assert "| tt | 20 | 1.44 | a[0] to cout | rise | 52.00 | 50.00 | +4.00 |" in text
+    assert "| tt | 20 | 1.44 | adder8 | a[0] to cout | rise | 52.00 | 50.00 | +4.00 |" in text
+    assert "| tt | 20 | 1.44 | mux8 | s[0] to y | fall | 84.87 | 76.25 | +11.30 |" in text
     # stage _28_: 52 - 20 = 32 ps against 50 - 18 = 32 ps, from a fall of 27.5 ps (OpenSTA) and 27 ps (ngspice)
     assert "| _25_/Y | MAJIxp5_ASAP7_75t_R | rise to fall | 20.0 | 20.0 | 20.00 | 18.00 | +2.00 |" in text
     assert "| _28_/Y | MAJIxp5_ASAP7_75t_R | fall to rise | 27.5 | 27.0 | 32.00 | 32.00 | +0.00 |" in text
     assert "cin to s[0]" in text and "cin to s[0], input" not in text
+    # the select of mux8 stage by stage, after the carry chain
+    assert "### Select s[0] of mux8" in text and text.index("### Carry chain") < text.index("### Select s[0]")
+    assert "| _24_/Y | INVx1_ASAP7_75t_R | fall to rise | 20.0 | 20.0 | 17.01 | 13.82 | +3.19 |" in text
+
+
+def test_report_of_paths_without_their_design_fails(tmp_path):
+    out, signoff, _ = _build(tmp_path)
+    old = json.loads(json.dumps(PATHS))
+    for p in old["paths"]:
+        del p["design"]
+    (signoff / "spec" / "paths" / "tt" / "paths.json").write_text(json.dumps(old))
+    with pytest.raises(ReportError, match="no 'design'"):
+        nldm_report.write_markdown(out, signoff, tmp_path / "nldm.md", "pytest")
 
 
 def test_report_without_the_paths_bench_fails(tmp_path):

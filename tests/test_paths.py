@@ -134,7 +134,7 @@ def test_start_off_a_rail_fails():
 REPORT = (ROOT / "tests" / "cases" / "sta_adder8_tt.txt")
 
 
-def test_report_of_time_adder_is_read():
+def test_report_of_the_adder_is_read():
     cases = sta.parse_report(REPORT.read_text(), "r")
     assert [c.moving for c in cases] == ["a[0]", "cin"]
     assert cases[0].ends == ["cout", "s[7]"]
@@ -217,10 +217,11 @@ def test_thresholds_of_a_liberty_header(tmp_path):
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no Liberty matches"):
         bench.liberty_files(str(tmp_path / "{corner}" / "*.lib"), "tt")
+    adder = sta.DESIGNS["adder8"]
     with pytest.raises(sta.StaError, match="missing file"):
-        sta.run([str(tmp_path / "none.lib")], ROOT / "tests" / "cases" / "adder8.v", 20, 1.44, tmp_path / "log")
+        sta.run([str(tmp_path / "none.lib")], adder.rtl, "adder8", adder.cases, 20, 1.44, tmp_path / "log")
     with pytest.raises(sta.StaError, match="no Liberty"):
-        sta.run([], ROOT / "tests" / "cases" / "adder8.v", 20, 1.44, tmp_path / "log")
+        sta.run([], adder.rtl, "adder8", adder.cases, 20, 1.44, tmp_path / "log")
 
 
 def _shift_instance(sdf: str, instance: str, ps: float) -> str:
@@ -235,17 +236,19 @@ def test_sdf_is_read_back_and_an_edited_delay_moves_the_path(tmp_path):
     lib = ROOT / "liberty" / "nequa_asap7sc7p5t_RVT_tt.lib"
     netlist = tmp_path / "adder8.v"
     netlist.write_text((ROOT / "tests" / "cases" / "adder8_mapped_tt.v").read_text())
-    res = sta.time_corner([str(lib)], netlist, tmp_path)
+    adder = sta.DESIGNS["adder8"]
+    res = sta.time_design(adder, [str(lib)], netlist, tmp_path)
     assert res["sdf_worst_diff_ps"] <= sta.SDF_TOLERANCE_PS
+    assert res["cases"] == 2 and res["limits"] == {}
     assert res["paths"][("cin", "s[0]", "rise")] == pytest.approx(32.3038, abs=1e-3)
 
     # stage 0 of the carry chain 1 ps slower in the SDF: every a[0] path moves by 1 ps
     sdf = Path(res["sdf"])
     edited = tmp_path / "edited.sdf"
     edited.write_text(_shift_instance(sdf.read_text(), "_25_", 1.0))
-    first = sta.parse_report((tmp_path / "sta_paths.txt").read_text(), "first")
-    text = sta.run([str(lib)], netlist, sta.INPUT_SLEW_PS, sta.OUTPUT_LOAD_FF, tmp_path / "edited.txt",
-                   sdf_in=edited)
+    first = sta.parse_report((tmp_path / "adder8_paths.txt").read_text(), "first")
+    text = sta.run([str(lib)], netlist, "adder8", adder.cases, sta.INPUT_SLEW_PS, sta.OUTPUT_LOAD_FF,
+                   tmp_path / "edited.txt", sdf_in=edited)
     moved = sta.parse_report(text, "edited")
     assert sta.arrivals(moved)[("a[0]", "cout", "rise")] == pytest.approx(
         sta.arrivals(first)[("a[0]", "cout", "rise")] + 1.0, abs=1e-3)
@@ -262,13 +265,14 @@ def test_opensta_warning_fails(tmp_path):
                    " (CELL\n  (CELLTYPE \"INVx1_ASAP7_75t_R\")\n  (INSTANCE _99_)\n  (DELAY\n   (ABSOLUTE\n"
                    "    (IOPATH A Y (1.0::1.0) (1.0::1.0))\n   )\n  )\n )\n)\n")
     with pytest.raises(sta.StaError, match="(?i)warning|error"):
-        sta.run([str(lib)], netlist, sta.INPUT_SLEW_PS, sta.OUTPUT_LOAD_FF, tmp_path / "bad.txt", sdf_in=sdf)
+        sta.run([str(lib)], netlist, "adder8", sta.DESIGNS["adder8"].cases, sta.INPUT_SLEW_PS, sta.OUTPUT_LOAD_FF,
+                tmp_path / "bad.txt", sdf_in=sdf)
 
 
 def test_time_command_without_liberty_or_netlist_fails(tmp_path):
     from nequa import cli
     (tmp_path / "map" / "tt").mkdir(parents=True)
-    with pytest.raises(SystemExit, match="nequa time, tt: no Liberty given"):
+    with pytest.raises(SystemExit, match="nequa time, tt, adder8: no Liberty given"):
         cli.main(["time", "--out", str(tmp_path), "--corners", "tt"])
     (tmp_path / "lib" / "tt").mkdir(parents=True)
     (tmp_path / "lib" / "tt" / "nequa_asap7sc7p5t_RVT_tt.lib").write_text(

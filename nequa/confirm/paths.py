@@ -1,12 +1,15 @@
-"""Bench `paths` for `signoff run`: OpenSTA path delays of the mapped adder against ngspice of its transistor
-netlist.
+"""Bench `paths` for `signoff run`: OpenSTA path delays of the mapped designs against ngspice of their
+transistor netlists.
 
 Runs once per corner under signoff, with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST (the
-kit's own cells).
+kit's own cells). For each design of --designs:
 
-- OpenSTA (sta/time_adder.tcl) times the Yosys netlist on the corner's Liberty with the input transition and
-  output load given here, and prints each case (the moving input and its held side inputs) and each path with
-  both edges.
+- The path cases that sta/cases/DESIGN.tcl declares are read by a small OpenSTA run of their own
+  (sta/declare_cases.tcl), with no design read.
+- OpenSTA (sta/time_design.tcl) times the Yosys netlist on the corner's Liberty with the input transition and
+  output load given here, and prints its slew and capacitance checks, each case (the moving input and its held
+  side inputs) and each path with both edges. A declared case, end or edge that the report lacks, a case or end
+  that it holds beyond the declared ones, a violated limit or an unread line of the limit section fails.
 - The transistor netlist of the same Yosys netlist is written with the kit's port order from SIGNOFF_NETLIST,
   `assign` aliases resolved and every node named with a letter prefix. The moving input gets a straight ramp of
   the same 10-90 % slew, which rises, is held, falls and is held; the side inputs are held; every output carries
@@ -15,9 +18,9 @@ kit's own cells).
   error is (OpenSTA - ngspice) / ngspice. A path net that does not switch, or switches the other way than
   OpenSTA has it, fails the bench.
 
-Prints `worst_err_pct` (largest |error| over the paths and edges) and `judged`, and exits non-zero when nothing
-was judged or any run failed. Each stage's delay and slew in both tools go to paths_bench.txt and paths.json in
-SIGNOFF_DIR.
+Prints `worst_err_pct` (largest |error| over every path and edge of every design) and `judged`, and exits
+non-zero when nothing was judged or any design failed. Each stage's delay and slew in both tools go to
+paths_bench.txt and paths.json in SIGNOFF_DIR.
 """
 from __future__ import annotations
 
@@ -610,25 +613,27 @@ def liberty_files(pattern: str, corner: str) -> list[str]:
     return files
 
 
-def judge(libs: list[str], verilog: Path, top: str, setting: Setting, folder: Path, cache: Path | None,
+def judge(design: sta.Design, libs: list[str], verilog: Path, setting: Setting, folder: Path, cache: Path | None,
           script: Path, log) -> dict:
     if not verilog.is_file():
-        raise BenchError(f"missing netlist {verilog} (make map first)")
+        raise BenchError(f"missing netlist {verilog} (nequa map first)")
     for path in (setting.header, setting.cells):
         if not path.is_file():
             raise BenchError(f"missing $SIGNOFF_HEADER or $SIGNOFF_NETLIST ({path})")
-    module = read_verilog(verilog.read_text(), top, str(verilog))
+    module = read_verilog(verilog.read_text(), design.name, str(verilog))
     ports = subckt_ports(setting.cells.read_text())
     instance_lines(module, ports, setting.cells)      # a cell absent from the kit netlist fails here
     try:
-        text = sta.run(libs, verilog, setting.slew_ps, setting.load_ff, folder / "sta.log", script)
-        cases = sta.parse_report(text, str(folder / "sta.log"))
+        declared = sta.declared_cases(design.cases, folder / "declared.log")
+        text = sta.run(libs, verilog, design.name, design.cases, setting.slew_ps, setting.load_ff,
+                       folder / "sta.log", script)
+        cases, limits = sta.read_report(text, declared, str(folder / "sta.log"))
     except sta.StaError as err:
         raise BenchError(str(err)) from err
     results, runs = [], 0
     for i, case in enumerate(cases):
         res, n = judge_case(module, ports, setting, case, folder / f"case{i}", cache, verilog.name)
-        results += res
+        results += [{"design": design.name, **r} for r in res]
         runs += n
     for r in results:
         log(f"{r['start']} -> {r['end']} ({r['edge']}, output {r['end_edge']}): OpenSTA {r['sta_ps']:.2f} ps, "
@@ -637,15 +642,37 @@ def judge(libs: list[str], verilog: Path, top: str, setting: Setting, folder: Pa
             log(f"  {s['pin']:<12} {s['edge']:<4} OpenSTA {s['sta_arrival_ps']:8.2f} ps slew {s['sta_slew_ps']:6.2f}"
                 f"   ngspice {s['spice_arrival_ps']:8.2f} ps slew {s['spice_slew_ps']:6.2f}")
     return {"paths": results, "worst_err_pct": worst([r["err_pct"] for r in results]), "judged": len(results),
-            "transients": runs}
+            "transients": runs, "cases": len(declared), "limits": limits}
+
+
+def judge_designs(designs: list[sta.Design], libs: list[str], netlist: str, setting: Setting, folder: Path,
+                  cache: Path | None, script: Path, log) -> dict:
+    """Every design in turn; one that fails is logged and the others are still judged, then the first failure
+    raises."""
+    results, failed = {}, []
+    for design in designs:
+        log(f"# {design.name}")
+        try:
+            results[design.name] = judge(design, libs, Path(netlist.replace("{design}", design.name)), setting,
+                                         folder / design.name, cache, script, log)
+        except (BenchError, spice.SpiceError, kit.KitError) as err:
+            log(f"ERROR {design.name}: {err}")
+            failed.append(f"{design.name}: {err}")
+    if failed:
+        raise BenchError(failed[0] + (f" (and {len(failed) - 1} more designs failed)" if len(failed) > 1 else ""))
+    paths = [p for res in results.values() for p in res["paths"]]
+    return {"designs": {name: {k: v for k, v in res.items() if k != "paths"} for name, res in results.items()},
+            "paths": paths, "worst_err_pct": worst([p["err_pct"] for p in paths]), "judged": len(paths),
+            "transients": sum(res["transients"] for res in results.values())}
 
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m nequa.confirm.paths", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--lib", required=True, help="Liberty glob; {corner} is replaced by $SIGNOFF_CORNER")
-    p.add_argument("--netlist", required=True, help="the Yosys netlist; {corner} as in --lib")
-    p.add_argument("--top", default="adder8")
+    p.add_argument("--netlist", required=True,
+                   help="the Yosys netlist; {corner} as in --lib, {design} by each design's name")
+    p.add_argument("--designs", required=True, help=f"comma list of designs (of {', '.join(sta.DESIGNS)})")
     p.add_argument("--slew-ps", type=float, default=sta.INPUT_SLEW_PS,
                    help=f"10-90 %% transition of every input (default {sta.INPUT_SLEW_PS:g})")
     p.add_argument("--load-ff", type=float, default=sta.OUTPUT_LOAD_FF,
@@ -661,15 +688,19 @@ def main(argv=None) -> int:
         return 2
     folder = Path(env["SIGNOFF_DIR"])
     corner = env["SIGNOFF_CORNER"]
-    lines = ["# generated by python3 -m nequa.confirm.paths: each path, then each stage's 50 % arrival and slew"]
+    lines = ["# generated by python3 -m nequa.confirm.paths: each design's paths, then each stage's 50 % arrival "
+             "and slew"]
     res = None
     try:
+        designs = sta.design_list(a.designs)
+        if "{design}" not in a.netlist and len(designs) > 1:
+            raise BenchError(f"--netlist {a.netlist} has no {{design}} for {len(designs)} designs")
         libs = liberty_files(a.lib, corner)
         setting = Setting(Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), float(env["SIGNOFF_VDD"]),
                           a.slew_ps, a.load_ff, read_thresholds(Path(libs[0])))
-        res = judge(libs, Path(a.netlist.replace("{corner}", corner)), a.top, setting, folder / "runs",
-                    a.cache, a.script, lines.append)
-    except (BenchError, spice.SpiceError, kit.KitError, OSError, ValueError) as err:
+        res = judge_designs(designs, libs, a.netlist.replace("{corner}", corner), setting, folder / "runs",
+                            a.cache, a.script, lines.append)
+    except (BenchError, sta.StaError, spice.SpiceError, kit.KitError, OSError, ValueError) as err:
         lines.append(f"ERROR {err}")
         print(f"paths bench: {err}", file=sys.stderr)
     (folder / "paths_bench.txt").write_text("\n".join(lines) + "\n")

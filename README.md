@@ -8,11 +8,12 @@ conditions) and each kit cell's table index are read.
 
 This release builds use case 1 (Qcrit of a cell node) for INVx1, NAND2xp5, AOI22xp33, XOR2xp5, MAJIxp5 and
 BUFx4 in flavours _R, _L and _SL at the kit's three corners (tt 0.70 V 25 C, ss 0.63 V 100 C, ff 0.77 V 0 C),
-and maps an 8-bit ripple adder onto its Liberty with Yosys. It also builds use case 2, the Qcrit surfaces that
+and maps three small designs of its own (an 8-bit ripple adder, an 8:1 multiplexer and a gated select) onto its
+Liberty with Yosys. It also builds use case 2, the Qcrit surfaces that
 tell how Qcrit moves with process, supply and load: both strikes of every cell at tt, 36 surfaces, written into
 the tt libraries beside the Qcrit tables. Use case 4 is built for the whole library: NLDM tables of the 18 cells
-at three corners, in the same libraries, the adder mapped by delay on the _R libraries, timed by OpenSTA with its
-SDF written and read back, and its paths compared with ngspice of its transistor netlist. What is specified and not built yet stands in `signoff/pending`, each
+at three corners, in the same libraries, the designs mapped by delay on the _R libraries, timed by OpenSTA with
+their SDF written and read back, and their paths compared with ngspice of their transistor netlists. What is specified and not built yet stands in `signoff/pending`, each
 row with its reason. Rows keyed `usecase:`, `next:`, `goal:` and `fault:` (a planted fault of the plan that waits for its part) are the project's own. The others are
 signoff's, by configuration (`nequa:` the CI sample, `library:` the full library), or name a cell left out at
 a corner (`qcrit:CELL/CORNER`).
@@ -25,9 +26,9 @@ installs the package and pytest when they are missing (a stamp file, `build/.ins
 sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
 into `build/ci/` (`nequa qcrit`, `nequa nldm`, then `nequa liberty`), fits three surfaces at tt (INVx1_R n- and p-strike,
 NAND2xp5_R n-strike, `nequa surface`) and writes the Liberty again with them, maps
-`tests/cases/adder8.v` onto each corner's Liberty (`synth/map_adder.tcl`: every cell a library cell, and a SAT
-proof that the mapped netlist equals the RTL), links it in OpenSTA (`sta/link_adder.tcl`), times its paths and
-writes its SDF (`nequa time`, below), and runs `signoff run signoff/nequa.toml`, whose faults check plants the
+the designs of `tests/cases/` onto each corner's Liberty (`nequa map`, `synth/map_design.tcl`: every cell a library
+cell, and a SAT proof that each mapped netlist equals its RTL), links them in OpenSTA (`sta/link_design.tcl`),
+times their paths and writes their SDF (`nequa time`, below), and runs `signoff run signoff/nequa.toml`, whose faults check plants the
 patches and scripts of `tests/faults/` in a copy and must see each one caught.
 
 The machine brings make, ngspice 45, OpenSTA (`sta`), Yosys, the ASAP7 kit in `$PDK_ROOT/asap7` and the flow's
@@ -40,7 +41,7 @@ ASAP7 platform in `$FLOW_HOME/platforms/asap7`. NEQUA also needs **`signoff`**, 
 builds the full library (18 cells at three corners) into `build/library/`: Qcrit, the NLDM tables, both
 surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strike surface against two direct
 searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
-with its figures, the adder mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
+with its figures, the designs mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
 `reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
 At f121456 it took 47 minutes on 8 cores, with 72685 transients and 283 ngspice CPU-minutes, and signed off
 the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and reference passed, no cell left out,
@@ -71,6 +72,7 @@ name instead, and on a `spec:` row whose bench is configured. `.ci/run` installs
     nequa liberty --out build/ci
     nequa nldm-report --out build/library --signoff build/signoff/library --write reports/nldm.md \
                       --png reports/nldm_delay.png --scope "the full library"
+    nequa map --out build/ci --corners tt,ss,ff
     nequa time --out build/ci --corners tt,ss,ff
     nequa report --out build/library --write reports/qcrit.md --png reports/qcrit_load_tt.png
 
@@ -147,10 +149,10 @@ build.
 ## Layout
 
 `nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`, `nldm_report`,
-`cli`, `pending`, `sta` (OpenSTA runs and reports), the surface parts `params`, `doe`, `surface`, `experiment` and
+`cli`, `pending`, `sta` (the mapped designs, their Yosys and OpenSTA runs and reports), the surface parts `params`, `doe`, `surface`, `experiment` and
 `cost`, and `confirm/qcrit.py`, `confirm/surface.py` and `confirm/paths.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
 sample, `library.toml` the full library), the locked limits and the pending list; `synth/` and `sta/` the Yosys
-and OpenSTA scripts; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
+and OpenSTA scripts, with each design's path cases in `sta/cases/`; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
 Tables 3.2 to 3.7 with their generator, `tests/faults/` the deliberate test bugs; `reports/` short reports
 (`qcrit.md`, `surface.md` with its PNGs, `nldm.md` with its PNG, `performance.md`, `step_ceiling.md`); `doc/design_review.rst` the project's review
 table.
@@ -192,43 +194,73 @@ grid point of every table of the cell, for at most two rounds. No point was adde
 centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d) nor on the full library (worst
 centre 0.41, NAND2xp5_SL at ff, in `make library` at f121456; `reports/nldm.md`).
 
-## Paths of the mapped adder
+## Paths of the mapped designs
 
-`sta/time_adder.tcl` reads the corner's Liberty and the Yosys netlist of `tests/cases/adder8.v`, gives every
-input a 20 ps transition and every output 1.44 fF (`nequa/sta.py`), and reports three paths with both edges.
-The side inputs of each path are set by `set_case_analysis`, so the conditional arcs of the state are the
-ones timed:
+NEQUA maps three designs of its own, listed in `nequa/sta.py`, each with its RTL in `tests/cases/` and its path
+cases in `sta/cases/`:
 
-| path | moving input | side inputs |
+| design | what it is | cells on the CI sample |
 |---|---|---|
-| carry chain, a[0] to cout (8 MAJIxp5) | a[0] | b[0] = 1, cin = 0, a[i] = 1 and b[i] = 0 for i = 1 to 7 |
-| a[0] to s[7] | a[0] | as above |
-| cin to s[0] | cin | every a[i] and b[i] = 0 |
+| `adder8` | 8-bit ripple-carry adder | 8 MAJIxp5, 16 XOR2xp5, 8 INVx1 |
+| `mux8` | 8:1 multiplexer, `y = d[s]` | 21 NAND2xp5, 3 INVx1 |
+| `gatesel8` | `y = ~((a & e) \| (b & t))` with `e = s[0] & s[1]` | 8 AOI22xp33, 1 NAND2xp5, 1 INVx1 |
 
-`nequa time` runs it with `write_sdf`, then runs it again in a fresh OpenSTA with `read_sdf` of that file. Any
-OpenSTA warning fails, and every path must agree with the first run within 0.1 ps.
+`nequa map` maps each design by delay onto each corner's _R Liberty (`synth/map_design.tcl`) and links it in
+OpenSTA (`sta/link_design.tcl`). For `gatesel8` ABC also buffers to a fanout of 4 where the Liberty holds a
+buffer cell. Mapped so onto the kit's own tt tables of the six cells, it gives NAND2xp5, INVx1 and two BUFx4
+ahead of the eight AOI22xp33. On a library without a buffer the step makes ABC fail, so the CI sample maps
+without it.
 
-Signoff's `paths` bench (`nequa/confirm/paths.py`, row `paths`) runs the same script on the Liberty the build
-wrote and writes the transistor netlist of the same Yosys netlist from `$SIGNOFF_NETLIST` (the kit's cells in
-their own port order, `assign` aliases resolved, every node named `n_` and the net). The moving input gets a
-straight ramp of the same 10–90 % time, which rises, is held, falls and is held. The side inputs are held at
-their levels and every output carries the same load (`decks/path.sp`). Each path delay is taken from 50 % to
-50 % in the window of its input edge, and its error is (OpenSTA − ngspice) / ngspice. A path net that does not
-switch, or switches the other way than OpenSTA has it, fails the bench. The step ceiling is slew/10 (2 ps),
-and a window is 100 ps, 2.5 ramps and 1.5 times the longest OpenSTA arrival of the case, doubled at most three
-times while a path net has not settled within 1 % of VDD. The whole adder's DC operating point from zero fails at
-ngspice's default iteration limit and took 3148 Newton iterations (20 s of CPU) with `itl1=1000` in a probe
-run (review Case 10), so each instance is started from its own cell's operating
-point in the state the input levels give it, as `.ic` on every node. The bench prints `worst_err_pct`, the
-largest |error| over the six edges, and writes each stage's delay and slew in both tools to `paths.json` in its
-run folder, from which `reports/nldm.md` shows the carry chain at tt stage by stage.
+`sta/time_design.tcl` reads the corner's Liberty and one mapped netlist, gives every input a 20 ps transition
+and every output 1.44 fF (`nequa/sta.py`), and reports each case of the design's case file with both edges. The
+side inputs of a case are set by `set_case_analysis`, so the conditional arcs of the state are the ones timed:
+
+| design | moving input | ends | side inputs |
+|---|---|---|---|
+| adder8 | a[0] | cout (8 MAJIxp5), s[7] | b[0] = 1, cin = 0, a[i] = 1 and b[i] = 0 for i = 1 to 7 |
+| adder8 | cin | s[0] | every a[i] and b[i] = 0 |
+| mux8 | s[0] | y | s[1] = s[2] = 0, d[0] = 1, every other d = 0 |
+| mux8 | s[2] | y | s[0] = s[1] = 0, d[0] = 1, every other d = 0 |
+| gatesel8 | s[0] | y[0] | s[1] = 1, t = 0, a[0] = 1, every other a and b = 0 |
+| gatesel8 | t | y[7] | s[0] = s[1] = 0, b[7] = 1, every other a and b = 0 |
+
+The s[0] case of mux8 drives the inverter of s[0], whose output goes to four NAND2xp5 gates, and three of them
+are held by their data input at 0. In the s[0] case of gatesel8 seven of the eight AOI22xp33 gates on the enable
+are held, and in the t case seven of the eight on t.
+
+The cases a file declares are read by a separate OpenSTA run (`sta/declare_cases.tcl`) whose `path_case` only
+prints them, with no design read. Every declared case, end and edge must then be in the timing report, and the
+report must hold no other. Before any case is set, the script prints `report_check_types -max_slew
+-max_capacitance -violators`, and also the same report without `-violators`, because OpenSTA 3.1.0 leaves a
+capacitance violation of less than 1 fF out of its violator list. A violator row, a violated worst slack or a
+line that is not read in that section fails.
+
+`nequa time` runs each design with `write_sdf`, then again in a fresh OpenSTA with `read_sdf` of that file. Any
+OpenSTA warning fails, and every path must agree with the first run within 0.1 ps. Netlists, SDF and logs are in
+`OUT/map/CORNER/`.
+
+Signoff's `paths` bench (`nequa/confirm/paths.py`, row `paths`) runs the same checks on the Liberty the build
+wrote, for every design of its `--designs`, and writes the transistor netlist of each Yosys netlist from
+`$SIGNOFF_NETLIST` (the kit's cells in their own port order, `assign` aliases resolved, every node named `n_`
+and the net). The moving input gets a straight ramp of the same 10–90 % time, which rises, is held, falls and is
+held. The side inputs are held at their levels and every output carries the same load (`decks/path.sp`). Each
+path delay is taken from 50 % to 50 % in the window of its input edge, and its error is (OpenSTA − ngspice) /
+ngspice. A path net that does not switch, or switches the other way than OpenSTA has it, fails the bench. The
+step ceiling is slew/10 (2 ps), and a window is 100 ps, 2.5 ramps and 1.5 times the longest OpenSTA arrival of
+the case, doubled at most three times while a path net has not settled within 1 % of VDD. The whole adder's DC
+operating point from zero fails at ngspice's default iteration limit and took 3148 Newton iterations (20 s of
+CPU) with `itl1=1000` in a probe run (review Case 10), so each instance is started from its own cell's operating
+point in the state the input levels give it, as `.ic` on every node. A design that fails is logged and the
+others are still judged, but the bench then fails. It prints `worst_err_pct`, the largest |error| over every
+edge of every design, and writes each stage's delay and slew in both tools to `paths.json` in its run folder,
+from which `reports/nldm.md` shows the adder's carry chain and the s[0] path of mux8 at tt stage by stage.
 
 In CI at 9a49d06 (a clean clone, `bash .ci/run`) the worst path errors were 3.56 % at tt, 3.21 % at ss and
 4.98 % at ff, OpenSTA being the slower on every carry-chain edge, and the SDF read back within 0.0001 ps. At
 tt the inner MAJIxp5 stages are 0.04 to 1.4 ps slower in OpenSTA than in ngspice, the first stage 2.0 to
 2.4 ps slower and the last (whose carry enters on C) 1.8 to 2.2 ps faster. The planted fault that writes
-MAJIxp5's delay tables one load column to the right gave 48.9 % to 51.4 %. The bound of 10 % is met with pin
-capacitance taken at a 20 ps ramp into 0.72 fF, so no in-chain measurement of it was needed.
+MAJIxp5's delay tables one load column to the right gave 48.9 % to 51.4 %. These figures are of the adder
+alone, with pin capacitance taken at a 20 ps ramp into 0.72 fF.
 
 ## Qcrit surfaces
 
