@@ -55,12 +55,13 @@ def _cells(text: str) -> list[str]:
 # default pulse on the CI sample and BUFx4; the pool is handed the dearest states first so that no long state
 # starts last.
 STATE_CPU_S = {"INVx1": 2.1, "NAND2xp5": 3.2, "AOI22xp33": 5.0, "XOR2xp5": 6.4, "MAJIxp5": 7.0, "BUFx4": 13.0}
-PIN_CPU_S = 0.5
+PIN_STATE_CPU_S = 0.8     # one side state of a pin, both edges held 1 ns
 
 
 def task_cost_s(task) -> float:
     what, cell = task[0], task[1]
-    return STATE_CPU_S[kind_of(cell).kind] if what == "state" else PIN_CPU_S
+    kind = kind_of(cell)
+    return STATE_CPU_S[kind.kind] if what == "state" else PIN_STATE_CPU_S * 2 ** (len(kind.inputs) - 1)
 
 
 def cmd_qcrit(a) -> int:
@@ -406,7 +407,7 @@ def cmd_time(a) -> int:
                 raise SystemExit(f"nequa time, {corner}, {design.name}: {err}") from err
             paths = ", ".join(f"{s} -> {e} {edge} {ps:.2f} ps" for (s, e, edge), ps in res["paths"].items())
             limits = ", ".join(f"{check} slack {slack:g}" for check, slack in res["limits"].items())
-            print(f"{corner} {design.name}: {paths}; limits {limits or 'none in the Liberty'}; SDF {res['sdf']} "
+            print(f"{corner} {design.name}: {paths}; limits {limits}; SDF {res['sdf']} "
                   f"read back within {res['sdf_worst_diff_ps']:.4f} ps")
     return 0
 

@@ -33,7 +33,7 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def _header_lines(hdr: kit.Header, corner: str) -> list[str]:
+def _header_lines(hdr: kit.Header, corner: str, max_transition_ps: float | None = None) -> list[str]:
     a = hdr.attrs
     spec = kit.CORNERS[corner]
     vdd, temp = spec["vdd"], spec["temp"]
@@ -48,7 +48,10 @@ def _header_lines(hdr: kit.Header, corner: str) -> list[str]:
     for key in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit"):
         lines.append(f'  {key} : "{a[key]}";')
     lines += [f"  voltage_map (VDD, {vdd:g});", "  voltage_map (VSS, 0);",
-              "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;", "  default_output_pin_cap : 0;"]
+              "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;"]
+    if max_transition_ps is not None:
+        lines.append(f"  default_max_transition : {_fmt(max_transition_ps)};")
+    lines.append("  default_output_pin_cap : 0;")
     for key in ("input_threshold_pct_fall", "input_threshold_pct_rise", "nom_process", "nom_temperature",
                 "nom_voltage", "output_threshold_pct_fall", "output_threshold_pct_rise", "slew_derate_from_library",
                 "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall",
@@ -167,10 +170,14 @@ def cell_lines(cell: str, result: dict, with_qcrit: bool, surfaces: list[dict] =
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {_fmt((cap['rise_capacitance_ff'] + cap['fall_capacitance_ff']) / 2)};",
                   f"      rise_capacitance : {_fmt(cap['rise_capacitance_ff'])};",
-                  f"      fall_capacitance : {_fmt(cap['fall_capacitance_ff'])};",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
-    lines += [f"    pin ({kind.output}) {{", "      direction : output;", f'      function : "{kind.function}";',
-              "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+                  f"      fall_capacitance : {_fmt(cap['fall_capacitance_ff'])};"]
+        if tables is not None:
+            lines.append(f"      max_transition : {_fmt(tables['grid']['slews_ps'][-1])};")
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+    lines += [f"    pin ({kind.output}) {{", "      direction : output;", f'      function : "{kind.function}";']
+    if tables is not None:
+        lines.append(f"      max_capacitance : {_fmt(tables['grid']['loads_ff'][-1])};")
+    lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
     if tables is not None:
         lines += timing_lines(kind, tables)
     lines.append("    }")
@@ -291,7 +298,7 @@ def check_surface_state(record: dict, path: Path, result: dict, result_path: Pat
 
 STATE_KEYS = ("state", "when", "pin", "strike", "tau_rise_ps", "tau_fall_ps", "loads_ff", "qcrit_c",
               "leakage_pw")
-PIN_KEYS = ("rise_capacitance_ff", "fall_capacitance_ff")
+PIN_KEYS = nldm.PIN_KEYS
 
 
 def _is_number(value) -> bool:
@@ -335,10 +342,31 @@ def read_result(path: Path) -> dict:
             raise LibertyError(f"garbled result {path}: state {s['state']} has a value that is not a number, "
                                "or not one Qcrit per load")
     for pin in kind.inputs:
-        if pin in pins and not (isinstance(pins[pin], dict)
-                                and all(_is_number(pins[pin].get(k)) for k in PIN_KEYS)):
-            raise LibertyError(f"garbled result {path}: pin {pin} has no numeric {' and '.join(PIN_KEYS)}")
+        if pin in pins:
+            _check_pin(pins[pin], kind, pin, path)
     return result
+
+
+def _check_pin(cap, kind, pin: str, path: Path) -> None:
+    """A pin's record must hold its capacitance in every static state of the other inputs, once each, and its
+    written rise and fall values must be their means."""
+    if not (isinstance(cap, dict) and all(_is_number(cap.get(k)) for k in PIN_KEYS)):
+        raise LibertyError(f"garbled result {path}: pin {pin} has no numeric {' and '.join(PIN_KEYS)}")
+    states = cap.get("states")
+    if not (isinstance(states, list) and states
+            and all(isinstance(s, dict) and isinstance(s.get("side"), dict)
+                    and all(_is_number(s.get(k)) for k in PIN_KEYS) for s in states)):
+        raise LibertyError(f"garbled result {path}: pin {pin} has no capacitance per side state")
+    taken = sorted(tuple(sorted((p, int(v)) for p, v in s["side"].items())) for s in states)
+    wanted = sorted(tuple(sorted((p, int(v)) for p, v in side.items())) for side in nldm.side_states(kind, pin))
+    if taken != wanted:
+        raise LibertyError(f"result {path}: pin {pin} is taken in side states {taken}, not once in each of "
+                           f"{wanted}")
+    for key in PIN_KEYS:
+        mean = float(np.mean([s[key] for s in states]))
+        if abs(cap[key] - mean) > 1e-9 * abs(mean):
+            raise LibertyError(f"result {path}: pin {pin} {key} {cap[key]:.6g} is not the mean {mean:.6g} of its "
+                               "side states")
 
 
 def read_nldm(path: Path) -> dict:
@@ -395,6 +423,18 @@ def read_nldm(path: Path) -> dict:
     return record
 
 
+def check_fan_out_one(path: Path, cells: list[tuple[str, dict, bool]], tables: dict[str, dict]) -> None:
+    """Every table must reach down to the smallest pin capacitance written in the library, so that a cell
+    driving a single pin is timed inside its table and never extrapolated."""
+    smallest = min(cap[key] for _, result, _ in cells for cap in result["pins"].values() for key in PIN_KEYS)
+    for cell, record in tables.items():
+        first = record["grid"]["loads_ff"][0]
+        if first > smallest:
+            raise LibertyError(f"library {path}: the tables of {cell} start at {first:g} fF, above the smallest pin "
+                               f"capacitance {smallest:.4g} fF of the library; run nequa nldm again after nequa "
+                               "qcrit")
+
+
 def write_library(path: Path, name: str, corner: str, hdr: kit.Header, cells: list[tuple[str, dict, bool]],
                   generator: str, surfaces: dict[str, list[dict]] | None = None,
                   tables: dict[str, dict] | None = None) -> Path:
@@ -412,12 +452,14 @@ def write_library(path: Path, name: str, corner: str, hdr: kit.Header, cells: li
             if (r["cell"], r["corner"]) != (cell, corner) or cell not in listed:
                 raise LibertyError(f"library {path}: surface {r['cell']} {r['state']}_{r['strike']} at "
                                    f"{r['corner']} does not belong to a cell of this library at {corner}")
+    if tables:
+        check_fan_out_one(path, cells, tables)
     what = "Qcrit, NLDM and pin data" if tables else "Qcrit and pin data"
     out = [f"/* Generated by NEQUA ({generator}) from its own ngspice runs at corner {corner}.",
            f"   Header units and thresholds from the kit Liberty {hdr.source}; no table is copied. */",
            f"library ({name}) {{", f'  comment : "NEQUA {what}, {kit.KIT} corner {corner}";',
            '  revision : "1.0";']
-    out += _header_lines(hdr, corner)
+    out += _header_lines(hdr, corner, max(r["grid"]["slews_ps"][-1] for r in tables.values()) if tables else None)
     out += template_lines([tables[cell]["grid"] for cell, _, _ in cells if cell in tables])
     out.append(QCRIT_DEFINES)
     if any(surfaces.values()):
@@ -465,6 +507,56 @@ def read_library(path: Path):
         return parse_liberty(Path(path).read_text())
     except Exception as err:  # the parser raises its own lark errors
         raise LibertyError(f"garbled Liberty file {path}: {str(err).splitlines()[0] if str(err) else err}") from err
+
+
+@dataclass(frozen=True)
+class Limits:
+    default_max_transition_ps: float
+    max_capacitance_ff: dict[str, float]             # cell -> its output pin's
+    max_transition_ps: dict[str, dict[str, float]]   # cell -> input pin -> value
+
+
+def read_limits(path: Path) -> Limits:
+    """The design-rule limits of a Liberty file: default_max_transition, and max_capacitance on every output
+    pin and max_transition on every input pin of every cell. One that is missing or not a positive number
+    raises, since OpenSTA then reports no violator for it."""
+    lib = read_library(path)
+
+    def positive(owner, attr: str, where: str) -> float:
+        try:
+            value = owner.get(attr)
+        except AssertionError as err:   # liberty-parser asserts a single attribute of a name
+            raise LibertyError(f"{where}: {attr} is given more than once") from err
+        if value is None:
+            raise LibertyError(f"{where}: no {attr}")
+        try:
+            number = float(value)
+        except (TypeError, ValueError) as err:
+            raise LibertyError(f"{where}: {attr} {value} is not a number") from err
+        if not (math.isfinite(number) and number > 0):
+            raise LibertyError(f"{where}: {attr} {value} is not positive")
+        return number
+
+    default = positive(lib, "default_max_transition", f"{path}")
+    capacitance, transition = {}, {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        transition[name] = {}
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            where = f"{path}: cell {name} pin {pin_name}"
+            direction = str(pin.get("direction")).strip('"')
+            if direction == "input":
+                transition[name][pin_name] = positive(pin, "max_transition", where)
+            elif direction == "output":
+                capacitance[name] = positive(pin, "max_capacitance", where)
+            else:
+                raise LibertyError(f"{where}: direction {direction} is neither input nor output")
+        if name not in capacitance or not transition[name]:
+            raise LibertyError(f"{path}: cell {name} has no output or no input pin")
+    if not capacitance:
+        raise LibertyError(f"{path}: no cell")
+    return Limits(default, capacitance, transition)
 
 
 def read_qcrit(path: Path) -> dict[str, list[QcritEntry]]:

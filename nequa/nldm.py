@@ -21,7 +21,11 @@ from nequa.qcrit import level
 
 PINCAP_RAMP_PS = 25.0     # 0-100 % ramp: 20 ps 10-90 %, the kit's second slew index point
 PINCAP_LOAD_FF = 0.72     # the kit header's first load index point
-PINCAP_SETTLE_PS = 200.0  # time each edge is held so that all charge has moved
+PINCAP_STEP_PS = 0.5
+# Floating stack nodes (NAND2xp5 B held, XOR2xp5 A) creep by subthreshold current on a logarithmic time scale
+# and move the pin charge by 0.1 to 0.2 % for each doubling of the hold, so every edge is held at least 1 ns.
+PINCAP_HOLD_MIN_PS = 1000.0
+PIN_KEYS = ("rise_capacitance_ff", "fall_capacitance_ff")
 
 SLEWS_ADDED_PS = (120.0, 240.0)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -109,10 +113,36 @@ def with_added_slews(grid: Grid, added=SLEWS_ADDED_PS) -> Grid:
     return Grid(tuple(sorted(set(grid.slews_ps) | set(added))), grid.loads_ff)
 
 
-def cell_grid(cell: str, corner: str) -> tuple[Grid, Path]:
+def with_added_loads(grid: Grid, floor_ff: float) -> Grid:
+    """GRID with loads halving down from its first until one lies at or below FLOOR_FF, the smallest pin
+    capacitance written in the library, so that a cell driving a single pin is timed inside its table."""
+    if not (math.isfinite(floor_ff) and floor_ff > 0):
+        raise NldmError(f"smallest pin capacitance {floor_ff} fF is not a positive number")
+    loads = list(grid.loads_ff)
+    while loads[0] > floor_ff:
+        loads.insert(0, loads[0] / 2)
+    return Grid(grid.slews_ps, tuple(loads))
+
+
+def smallest_pin_ff(out: Path, corner: str, flavour: str) -> float:
+    """The smallest rise or fall capacitance that nequa qcrit wrote for a cell of FLAVOUR at CORNER in OUT."""
+    found = []
+    for path in sorted((out / "qcrit" / corner).glob(f"*_{flavour}.json")):
+        try:
+            pins = json.loads(path.read_text())["pins"]
+            found += [float(cap[key]) for cap in pins.values() for key in PIN_KEYS]
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as err:
+            raise NldmError(f"garbled pin capacitance in {path}: {err}") from err
+    if not found:
+        raise NldmError(f"no pin capacitance of a _{flavour} cell at {corner} in {out / 'qcrit'}; "
+                        "run nequa qcrit first")
+    return min(found)
+
+
+def cell_grid(cell: str, corner: str, floor_ff: float) -> tuple[Grid, Path]:
     kind, flavour = kit.split_cell_name(cell)
     path = kit.kit_liberty(kind, flavour, corner)
-    return with_added_slews(read_kit_grid(path, cell)), path
+    return with_added_loads(with_added_slews(read_kit_grid(path, cell)), floor_ff), path
 
 
 # ARCS
@@ -170,14 +200,6 @@ def edge_states(kind: CellKind, arc: Arc) -> tuple[State, State]:
     """The static states of ARC with its pin low (its start, and the state after the input falls) and high."""
     side = dict(arc.side)
     return start_state(kind, arc), _static_state({p: 1 if p == arc.pin else side[p] for p in kind.inputs})
-
-
-def sensitising_side(kind: CellKind, pin: str) -> dict[str, bool]:
-    """First assignment of the other inputs (in pin order, 0 before 1) under which PIN toggles the output."""
-    for arc in arcs_of(kind):
-        if arc.pin == pin:
-            return {p: bool(v) for p, v in arc.side}
-    raise ValueError(f"{kind.kind}: pin {pin} never changes the output")
 
 
 # THRESHOLDS
@@ -491,33 +513,90 @@ def default_arc(arcs: list[dict]) -> dict:
 
 # PIN CAPACITANCE
 
-def pin_capacitance(cell: str, kind: CellKind, pin: str, header: Path, netlist: Path, folder: Path,
-                    vdd: float, cache: Path | None = None) -> dict:
-    """Rise and fall capacitance of PIN (fF): charge delivered by the driving ramp over each edge / VDD."""
-    side = sensitising_side(kind, pin)
+def side_states(kind: CellKind, pin: str) -> list[dict[str, bool]]:
+    """Every static state of the other inputs of PIN, in pin order, 0 before 1."""
+    others = [p for p in kind.inputs if p != pin]
+    return [dict(zip(others, map(bool, bits))) for bits in itertools.product((0, 1), repeat=len(others))]
+
+
+def switches(kind: CellKind, pin: str, side: dict[str, bool]) -> bool:
+    return evaluate(kind.function, {**side, pin: False}) != evaluate(kind.function, {**side, pin: True})
+
+
+def pincap_hold_ps(kind: CellKind, load_ff: float = PINCAP_LOAD_FF) -> float:
+    return max(PINCAP_HOLD_MIN_PS, first_window_ps(PINCAP_RAMP_PS * 0.8, load_ff, kind.kind))
+
+
+def pincap_state(cell: str, kind: CellKind, pin: str, side: dict[str, bool], header: Path, netlist: Path,
+                 folder: Path, vdd: float, cache: Path | None = None) -> dict:
+    """Rise and fall capacitance (fF) of PIN in one side state: the charge the driving ramp delivers over each
+    edge / VDD. Each edge is held until the output is within SETTLED_FRAC of VDD of its rail, the hold doubled
+    at most MAX_WINDOW_DOUBLINGS times; a run that has not settled then raises SpiceError."""
+    when = " & ".join(p if v else f"!{p}" for p, v in side.items()) or "1"
     start = State("pincap", tuple((p, int(side.get(p, False))) for p in kind.inputs))
     _, _, nodes = level(cell, kit.cell_ports(cell), start, header, netlist, folder, kit.osdi_file(), vdd, cache,
                         kind.output)
-    t1, t2 = 20.0, 20.0 + PINCAP_RAMP_PS
-    t3 = t2 + PINCAP_SETTLE_PS
-    t4 = t3 + PINCAP_RAMP_PS
-    t5 = t4 + PINCAP_SETTLE_PS
-    deck = spice.render(
-        "pincap.sp", cell=cell, rel_pin=pin, side="".join(str(int(v)) for v in side.values()) or "-",
-        when=" & ".join(p if v else f"!{p}" for p, v in side.items()) or "1", ramp_ps=PINCAP_RAMP_PS,
-        load_ff=PINCAP_LOAD_FF, header=header, netlist=netlist, input_sources=spice.input_sources(side),
-        ports=" ".join(kit.cell_ports(cell)), pin=kind.output, load_f=f"{PINCAP_LOAD_FF}f",
-        t1_s=spice.ps(t1), t2_s=spice.ps(t2), t3_s=spice.ps(t3), t4_s=spice.ps(t4), t5_s=spice.ps(t5),
-        tstep_s=spice.ps(0.5), tmax_s=spice.ps(1.0),
-        ic=spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output}))
-    v = spice.run(deck, folder, f"pincap_{pin}", ["q_rise", "q_fall"], kit.osdi_file(), cache)
+    rail_high = vdd if evaluate(kind.function, {**side, pin: True}) else 0.0
+    rail_low = vdd if evaluate(kind.function, {**side, pin: False}) else 0.0
+    hold = pincap_hold_ps(kind)
+    runs = 0
+    for _ in range(MAX_WINDOW_DOUBLINGS + 1):
+        t1, t2 = START_PS, START_PS + PINCAP_RAMP_PS
+        t3 = t2 + hold
+        t4 = t3 + PINCAP_RAMP_PS
+        t5 = math.ceil((t4 + hold) / PINCAP_STEP_PS) * PINCAP_STEP_PS
+        deck = spice.render(
+            "pincap.sp", cell=cell, rel_pin=pin, side="".join(str(int(v)) for v in side.values()) or "-",
+            when=when, ramp_ps=f"{PINCAP_RAMP_PS:g}", hold_ps=f"{hold:g}", load_ff=f"{PINCAP_LOAD_FF:g}",
+            header=header, netlist=netlist, input_sources=spice.input_sources(side),
+            ports=" ".join(kit.cell_ports(cell)), pin=kind.output, load_f=f"{PINCAP_LOAD_FF:g}f",
+            t1_s=spice.ps(t1), t2_s=spice.ps(t2), t3_s=spice.ps(t3), t4_s=spice.ps(t4), t5_s=spice.ps(t5),
+            stop_s=spice.ps(t5 + PINCAP_STEP_PS), tstep_s=spice.ps(PINCAP_STEP_PS), tmax_s=spice.ps(2 * PINCAP_STEP_PS),
+            ic=spice.ic_lines(nodes, {"xdut.": "xdut.", kind.output.lower(): kind.output}))
+        runs += 1
+        v = spice.run(deck, folder, f"pincap_{pin}", ["q_rise", "q_fall", "v_end_rise", "v_end_fall"],
+                      kit.osdi_file(), cache)
+        if (abs(v["v_end_rise"] - rail_high) <= SETTLED_FRAC * vdd
+                and abs(v["v_end_fall"] - rail_low) <= SETTLED_FRAC * vdd):
+            break
+        hold *= 2
+    else:
+        err = spice.SpiceError(f"{cell} pin {pin} ({when}): the output is not within {SETTLED_FRAC:.0%} of VDD of "
+                               f"its rail after {hold / 2:g} ps holds in {runs} runs (it ends at "
+                               f"{v['v_end_rise']:.3f} V and {v['v_end_fall']:.3f} V)")
+        err.transients = runs
+        raise err
     # i(VIN) is positive into the source's + terminal: a rising input draws charge out of it.
     rise = -v["q_rise"] / vdd * 1e15
     fall = v["q_fall"] / vdd * 1e15
-    if rise <= 0 or fall <= 0:
-        raise spice.SpiceError(f"{cell} pin {pin}: charge over swing is not positive "
+    if not (rise > 0 and fall > 0):
+        raise spice.SpiceError(f"{cell} pin {pin} ({when}): charge over swing is not positive "
                                f"(rise {rise:.4g} fF, fall {fall:.4g} fF)")
-    return {"side": side, "rise_capacitance_ff": rise, "fall_capacitance_ff": fall}
+    return {"side": {p: int(v) for p, v in side.items()}, "when": when, "switching": switches(kind, pin, side),
+            "rise_capacitance_ff": rise, "fall_capacitance_ff": fall, "hold_ps": hold, "transients": runs}
+
+
+def state_means(states: list[dict]) -> dict | None:
+    if not states:
+        return None
+    return {key: float(np.mean([s[key] for s in states])) for key in PIN_KEYS}
+
+
+def pin_capacitance(cell: str, kind: CellKind, pin: str, header: Path, netlist: Path, folder: Path,
+                    vdd: float, cache: Path | None = None) -> dict:
+    """Capacitance of PIN (fF) in every static state of the other inputs, and per edge their mean, which is what
+    the Liberty holds: OpenSTA adds a pin's capacitance to its net whatever state the loading cell is in, and a
+    held cell takes far less charge than a switching one (NAND2xp5 B about 0.29 fF against 0.52 fF)."""
+    return pin_record([pincap_state(cell, kind, pin, side, header, netlist, folder, vdd, cache)
+                       for side in side_states(kind, pin)])
+
+
+def pin_record(states: list[dict]) -> dict:
+    """A pin's record from its side STATES: per edge the mean over all of them (the written value), over the
+    switching ones and over the held ones."""
+    return {**state_means(states), "switching": state_means([s for s in states if s["switching"]]),
+            "held": state_means([s for s in states if not s["switching"]]), "states": states,
+            "transients": sum(s.get("transients", 0) for s in states)}
 
 
 # CHARACTERISATION OF CELLS AND CORNERS
@@ -548,6 +627,7 @@ class Job:
     points: dict = field(default_factory=dict)     # (arc name, slew, load) -> values
     failures: list = field(default_factory=list)
     refinement: Refinement | None = None
+    floor_ff: float = 0.0                          # smallest pin capacitance of the cell's library
     transients: int = 0
     cpu_s: float = 0.0
 
@@ -637,6 +717,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
             # thresholds from the header the library is written with
             job = Job(cell, corner, kind, arcs_of(kind), kit_grid, grid_kit_path.name, str(netlist), str(header),
                       thresholds(kit.header("INVx1", flavour, corner)))
+            job.floor_ff = smallest_pin_ff(out, corner, flavour)
             jobs[job.key] = job
 
     ids = mp.Manager().Queue()
@@ -658,7 +739,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
 
         # refinement on the first arc of each cell and corner
         for job in live:
-            job.refinement = Refinement(with_added_slews(job.kit_grid))
+            job.refinement = Refinement(with_added_loads(with_added_slews(job.kit_grid), job.floor_ff))
         while True:
             active = [j for j in live if not j.failures and not j.refinement.done]
             if not active:
@@ -711,6 +792,7 @@ def job_record(job: Job) -> dict:
     """The result of one cell at one corner: grid, refinement, and every arc's tables (slews x loads)."""
     record = {"cell": job.cell, "corner": job.corner, "kit": kit.KIT, "kit_liberty": job.kit_file,
               "kit_grid": {"slews_ps": list(job.kit_grid.slews_ps), "loads_ff": list(job.kit_grid.loads_ff)},
+              "smallest_pin_ff": job.floor_ff,
               "failures": job.failures, "transients": job.transients, "ngspice_cpu_s": round(job.cpu_s, 2)}
     if job.failures or job.refinement is None:
         return record

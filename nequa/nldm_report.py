@@ -278,17 +278,30 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
     lines += ["## Pin capacitance", "",
               f"Rise and fall capacitance are the charge the input source delivers over each edge divided by VDD "
               f"(decks/pincap.sp), with a {nldm.PINCAP_RAMP_PS * 0.8:g} ps 10-90 % ramp and "
-              f"{nldm.PINCAP_LOAD_FF:g} fF on the output, under the pin's first sensitising side state. The values "
-              "are those of the Qcrit run in the same folder, written into the Liberty files above.", "",
-              "| cell | corner | pin | rise (fF) | fall (fF) |", "|---|---|---|---|---|"]
+              f"{nldm.PINCAP_LOAD_FF:g} fF on the output, each edge held at least {nldm.PINCAP_HOLD_MIN_PS:g} ps and "
+              "until the output is within 1 % of VDD of its rail. Every pin is taken in every static state of the "
+              "cell's other inputs. The switching mean is over the states in which the pin moves the output, the "
+              "held mean over the others, and the Liberty holds the mean over all states, edge by edge, because "
+              "OpenSTA adds one value to the net whatever state the loading cell is in. The values are those of "
+              "the Qcrit run in the same folder.", "",
+              "| cell | corner | pin | switching rise / fall (fF) | held rise / fall (fF) | written rise / fall (fF) |",
+              "|---|---|---|---|---|---|"]
+
+    def pair(means):
+        if means is None:
+            return "none"
+        return f"{means['rise_capacitance_ff']:.4g} / {means['fall_capacitance_ff']:.4g}"
+
     for r in records:
         path = out / "qcrit" / r["corner"] / f"{r['cell']}.json"
         pins = _read_json(path).get("pins")
         if not isinstance(pins, dict) or not pins:
             raise ReportError(f"{path} has no pin capacitance")
         for pin, cap in sorted(pins.items(), key=lambda kv: KINDS[kit.split_cell_name(r["cell"])[0]].inputs.index(kv[0])):
-            lines.append(f"| {r['cell']} | {r['corner']} | {pin} | {cap['rise_capacitance_ff']:.4g} | "
-                         f"{cap['fall_capacitance_ff']:.4g} |")
+            if not all(k in cap for k in ("switching", "held", *nldm.PIN_KEYS)):
+                raise ReportError(f"{path}: pin {pin} has no switching and held means")
+            lines.append(f"| {r['cell']} | {r['corner']} | {pin} | {pair(cap['switching'])} | {pair(cap['held'])} | "
+                         f"{pair(cap)} |")
     lines.append("")
     png_note = ""
     if png is not None:

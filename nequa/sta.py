@@ -9,6 +9,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from nequa import liberty
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "sta" / "time_design.tcl"
 DECLARE_SCRIPT = ROOT / "sta" / "declare_cases.tcl"
@@ -311,6 +313,12 @@ def run(libs: list[str], verilog: Path, top: str, cases: Path, slew_ps: float, l
     if not libs:
         raise StaError("no Liberty given")
     _must_exist([*libs, verilog, cases, script] + ([sdf_in] if sdf_in else []))
+    # a Liberty without its limits would pass report_check_types with nothing to report
+    for lib in libs:
+        try:
+            liberty.read_limits(Path(lib))
+        except liberty.LibertyError as err:
+            raise StaError(f"no limits to check: {err}") from err
     env = {"NEQUA_LIB": " ".join(str(x) for x in libs), "NEQUA_NETLIST": str(verilog), "NEQUA_TOP": top,
            "NEQUA_CASES": str(cases), "NEQUA_SLEW_PS": f"{slew_ps:g}", "NEQUA_LOAD_FF": f"{load_ff:g}",
            "NEQUA_SDF_OUT": str(sdf_out) if sdf_out else "", "NEQUA_SDF_IN": str(sdf_in) if sdf_in else ""}

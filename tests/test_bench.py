@@ -8,6 +8,9 @@ import pytest
 
 from nequa import kit, liberty
 from nequa.confirm import qcrit as bench
+from nequa.cells import KINDS
+
+from pin_records import uniform_pins
 
 CELL = "INVx1_ASAP7_75t_R"
 # Measured at tt, tau 2 / 20 ps, 0.72 fF (nequa qcrit): s0 (A=0, Y high) n-strike, s1 (A=1, Y low) p-strike.
@@ -64,7 +67,7 @@ def _judge(tmp_path, signoff_inputs, entries, name, rows=(), with_qcrit=True):
     pending.write_text(pending.read_text() + "".join(f"{r}\n" for r in rows))
     states = [{"state": s, "when": when, "pin": "Y", "strike": strike, "tau_rise_ps": 2.0, "tau_fall_ps": 20.0,
                "loads_ff": [0.72], "qcrit_c": [q_c], "leakage_pw": 35.0} for s, (when, strike, q_c) in entries.items()]
-    result = {"states": states, "pins": {"A": {"rise_capacitance_ff": 0.615, "fall_capacitance_ff": 0.614}}}
+    result = {"states": states, "pins": uniform_pins(KINDS["INVx1"], 0.615, 0.614)}
     lib = liberty.write_library(tmp_path / name / "inv.lib", "nequa_test_tt", "tt", kit.header("INVx1", "R", "tt"),
                                 [(CELL, result, with_qcrit)], "pytest")
     lines = []

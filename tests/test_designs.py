@@ -229,13 +229,15 @@ def test_missing_or_garbled_limit_section_fails(edit, said):
 
 
 def _limited_liberty(path: Path, transition_ps: float, capacitance_ff: float) -> Path:
-    """The tt sample with default_max_transition in its header and max_capacitance on NAND2xp5's output."""
+    """The tt sample with its default_max_transition and NAND2xp5's max_capacitance set to the given values."""
     text = SAMPLE_TT.read_text()
+    text, n = re.subn(r"(?m)^  default_max_transition : [\d.]+;", f"  default_max_transition : {transition_ps:g};",
+                      text)
+    assert n == 1
     cell = text.index("cell (NAND2xp5_ASAP7_75t_R)")
-    pin = text.index("direction : output;", cell)
-    text = text[:pin] + f"max_capacitance : {capacitance_ff:g};\n      " + text[pin:]
-    head = text.index("  default_fanout_load")
-    path.write_text(text[:head] + f"  default_max_transition : {transition_ps:g};\n" + text[head:])
+    start = text.index("max_capacitance : ", cell)
+    end = text.index(";", start)
+    path.write_text(text[:start] + f"max_capacitance : {capacitance_ff:g}" + text[end:])
     return path
 
 
@@ -381,3 +383,13 @@ def test_paths_bench_of_each_configuration_times_every_design(config, libs):
     assert options["--designs"] == ",".join(sta.DESIGNS)
     assert options["--netlist"].endswith("/map/{corner}/{design}.v")
     assert options["--lib"] == libs
+
+
+def test_liberty_without_limits_is_not_timed(tmp_path):
+    """report_check_types finds nothing to report on a Liberty with no limits, so such a Liberty fails."""
+    text = SAMPLE_TT.read_text()
+    lib = tmp_path / "nolimit.lib"
+    lib.write_text("".join(line for line in text.splitlines(keepends=True) if "max_capacitance" not in line))
+    with pytest.raises(sta.StaError, match="no limits to check: .*no max_capacitance"):
+        sta.run([str(lib)], CASES / "mux8_mapped_tt.v", "mux8", sta.DESIGNS["mux8"].cases, sta.INPUT_SLEW_PS,
+                sta.OUTPUT_LOAD_FF, tmp_path / "sta.log")

@@ -4,8 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from nequa import kit, liberty
+from nequa import kit, liberty, nldm
+from nequa.cells import KINDS
 from nequa.liberty import LibertyError, QcritEntry, qcrit_at
+
+from pin_records import uniform_pins
 
 CASES = Path(__file__).parent / "cases"
 CELL = "INVx1_ASAP7_75t_R"
@@ -24,7 +27,7 @@ def inv_result(qcrit_c=QCRIT_C, strikes=("n", "p")):
         states.append({"state": name, "when": when, "pin": "Y", "strike": strike, "tau_rise_ps": 2.0,
                        "tau_fall_ps": 20.0, "loads_ff": LOADS_FF[:len(qcrit_c[name])], "qcrit_c": qcrit_c[name],
                        "leakage_pw": 35.0})
-    return {"states": states, "pins": {"A": {"rise_capacitance_ff": 0.615, "fall_capacitance_ff": 0.614}}}
+    return {"states": states, "pins": uniform_pins(KINDS["INVx1"], 0.615, 0.614)}
 
 
 def write_inv(path, result=None):
@@ -140,8 +143,8 @@ def cli_result():
     return res
 
 
-def write_result(folder, result):
-    path = folder / "qcrit" / "tt" / f"{CELL}.json"
+def write_result(folder, result, cell=CELL):
+    path = folder / "qcrit" / "tt" / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(result if isinstance(result, str) else json.dumps(result))
     return path
@@ -182,3 +185,61 @@ def test_garbled_result_raises_naming_the_file(tmp_path, result, said):
     with pytest.raises(LibertyError, match=said) as info:
         liberty.read_result(path)
     assert str(path) in str(info.value)
+
+
+def nand_result():
+    """A NAND2xp5 result whose pin B is 0.515 fF switching (A = 1) and 0.282 / 0.297 fF held (A = 0)."""
+    kind = KINDS["NAND2xp5"]
+    states = [{"state": f"s{a}{b}", "when": f"{'A' if a else '!A'} & {'B' if b else '!B'}", "pin": "Y",
+               "strike": "p" if a and b else "n", "tau_rise_ps": 2.0, "tau_fall_ps": 20.0, "loads_ff": [0.72],
+               "qcrit_c": [2e-15], "leakage_pw": 40.0} for a in (0, 1) for b in (0, 1)]
+    pins = uniform_pins(kind, 0.6, 0.6)
+    held = {"side": {"A": 0}, "switching": False, "rise_capacitance_ff": 0.282, "fall_capacitance_ff": 0.297}
+    switching = {"side": {"A": 1}, "switching": True, "rise_capacitance_ff": 0.515, "fall_capacitance_ff": 0.515}
+    pins["B"] = nldm.pin_record([held, switching])
+    return {"cell": "NAND2xp5_ASAP7_75t_R", "corner": "tt", "states": states, "pins": pins, "failures": []}
+
+
+def test_pin_written_as_the_mean_of_its_side_states(tmp_path):
+    res = nand_result()
+    b = liberty.read_result(write_result(tmp_path, res, "NAND2xp5_ASAP7_75t_R"))["pins"]["B"]
+    assert b["rise_capacitance_ff"] == pytest.approx((0.282 + 0.515) / 2, rel=1e-12)
+    assert b["fall_capacitance_ff"] == pytest.approx((0.297 + 0.515) / 2, rel=1e-12)
+    assert b["held"] == {"rise_capacitance_ff": 0.282, "fall_capacitance_ff": 0.297}
+    assert b["switching"] == {"rise_capacitance_ff": 0.515, "fall_capacitance_ff": 0.515}
+
+
+def _one_state_only(res):
+    res["pins"]["B"] = nldm.pin_record(res["pins"]["B"]["states"][1:])
+
+
+def _repeated_state(res):
+    states = res["pins"]["B"]["states"]
+    res["pins"]["B"] = nldm.pin_record([states[1], states[1]])
+
+
+def _other_side(res):
+    res["pins"]["B"]["states"][0]["side"] = {"B": 0}
+
+
+def _not_the_mean(res):
+    res["pins"]["B"]["rise_capacitance_ff"] *= 1.0001
+
+
+def _no_states(res):
+    res["pins"]["B"].pop("states")
+
+
+@pytest.mark.parametrize("change, said", [
+    (_one_state_only, "pin B is taken in side states"),
+    (_repeated_state, "pin B is taken in side states"),
+    (_other_side, "pin B is taken in side states"),
+    (_not_the_mean, "pin B rise_capacitance_ff .* is not the mean"),
+    (_no_states, "pin B has no capacitance per side state"),
+], ids=["one-state-only", "repeated-state", "other-side", "not-the-mean", "no-states"])
+def test_pin_taken_in_part_of_its_states_fails(tmp_path, change, said):
+    res = nand_result()
+    change(res)
+    path = write_result(tmp_path, res, "NAND2xp5_ASAP7_75t_R")
+    with pytest.raises(LibertyError, match=said):
+        liberty.read_result(path)

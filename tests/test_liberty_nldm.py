@@ -8,6 +8,8 @@ import pytest
 from nequa import cli, kit, liberty, nldm, spice
 from nequa.cells import KINDS, static_states, output_high, strike_for
 
+from pin_records import uniform_pins
+
 GRID = {"slews_ps": [5.0, 20.0, 80.0], "loads_ff": [0.36, 1.44, 5.76]}
 
 
@@ -19,7 +21,7 @@ def qcrit_result(cell, corner="tt"):
         states.append({"state": s.name, "when": s.when, "pin": kind.output,
                        "strike": strike_for(output_high(kind, s)), "tau_rise_ps": 2.0, "tau_fall_ps": 20.0,
                        "loads_ff": [0.72], "qcrit_c": [2e-15], "leakage_pw": 40.0, "failure": None})
-    pins = {p: {"rise_capacitance_ff": 0.5, "fall_capacitance_ff": 0.48} for p in kind.inputs}
+    pins = uniform_pins(kind, 0.5, 0.48)
     return {"cell": cell, "corner": corner, "kit": "asap7", "states": states, "pins": pins, "failures": []}
 
 
@@ -70,6 +72,68 @@ def test_inverter_arc_reads_back(tmp_path):
     assert [float(v) for v in rise.get_array("index_1")[0]] == GRID["slews_ps"]
     assert [float(v) for v in rise.get_array("index_2")[0]] == GRID["loads_ff"]
     assert _values(power[0], "rise_power") == pytest.approx(np.array(record["tables"]["rise_power"]), rel=1e-5)
+
+
+def test_limits_are_the_largest_slew_and_load_of_the_tables(tmp_path):
+    """default_max_transition and each input's max_transition the largest slew, each output's max_capacitance its
+    cell's largest load; two cells whose grids end at other loads keep their own."""
+    cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+    tables = {c: nldm_record(c) for c in cells}
+    tables["NAND2xp5_ASAP7_75t_R"]["grid"]["loads_ff"][-1] = 23.04
+    hdr = kit.header("INVx1", "R", "tt")
+    path = liberty.write_library(tmp_path / "t.lib", "nequa_test_tt", "tt", hdr,
+                                 [(c, qcrit_result(c), True) for c in cells], "pytest", tables=tables)
+    limits = liberty.read_limits(path)
+    assert limits.default_max_transition_ps == GRID["slews_ps"][-1]
+    assert limits.max_capacitance_ff == {"INVx1_ASAP7_75t_R": GRID["loads_ff"][-1], "NAND2xp5_ASAP7_75t_R": 23.04}
+    assert limits.max_transition_ps == {"INVx1_ASAP7_75t_R": {"A": GRID["slews_ps"][-1]},
+                                        "NAND2xp5_ASAP7_75t_R": {"A": GRID["slews_ps"][-1],
+                                                                 "B": GRID["slews_ps"][-1]}}
+
+
+@pytest.mark.parametrize("cut, said", [
+    ("  default_max_transition : ", "no default_max_transition"),
+    ("      max_capacitance : ", "pin Y: no max_capacitance"),
+    ("      max_transition : ", "pin A: no max_transition"),
+])
+def test_liberty_without_a_limit_fails_the_reader(tmp_path, cut, said):
+    path = write(tmp_path, ["INVx1_ASAP7_75t_R"])
+    lines = path.read_text().splitlines(keepends=True)
+    assert sum(line.startswith(cut) for line in lines) == 1
+    path.write_text("".join(line for line in lines if not line.startswith(cut)))
+    with pytest.raises(liberty.LibertyError, match=said):
+        liberty.read_limits(path)
+
+
+def test_liberty_with_a_garbled_limit_fails_the_reader(tmp_path):
+    path = write(tmp_path, ["INVx1_ASAP7_75t_R"])
+    text = path.read_text()
+    path.write_text(text.replace(f"max_capacitance : {GRID['loads_ff'][-1]:g};", "max_capacitance : 0;"))
+    with pytest.raises(liberty.LibertyError, match="max_capacitance 0.* not positive"):
+        liberty.read_limits(path)
+    with pytest.raises(liberty.LibertyError, match="missing Liberty file"):
+        liberty.read_limits(tmp_path / "none.lib")
+    path.write_text(text.replace("  default_max_transition :", "  default_max_transition : 100;\n"
+                                                               "  default_max_transition :"))
+    with pytest.raises(liberty.LibertyError, match="default_max_transition is given more than once"):
+        liberty.read_limits(path)
+
+
+def test_tables_that_start_above_the_smallest_pin_are_refused(tmp_path):
+    """A library whose smallest pin lies just under a table's first load would time a cell driving that pin
+    outside its table; at the first load exactly it is written."""
+    cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+    first = GRID["loads_ff"][0]
+    hdr = kit.header("INVx1", "R", "tt")
+    results = {c: qcrit_result(c) for c in cells}
+    results["NAND2xp5_ASAP7_75t_R"]["pins"] = uniform_pins(KINDS["NAND2xp5"], first + 0.1, first)
+    liberty.write_library(tmp_path / "a.lib", "nequa_test_tt", "tt", hdr, [(c, results[c], True) for c in cells],
+                          "pytest", tables={c: nldm_record(c) for c in cells})
+    results["NAND2xp5_ASAP7_75t_R"]["pins"] = uniform_pins(KINDS["NAND2xp5"], first + 0.1, first * 0.999)
+    with pytest.raises(liberty.LibertyError, match="tables of INVx1_ASAP7_75t_R start at .* above the smallest pin"):
+        liberty.write_library(tmp_path / "b.lib", "nequa_test_tt", "tt", hdr,
+                              [(c, results[c], True) for c in cells], "pytest",
+                              tables={c: nldm_record(c) for c in cells})
 
 
 def test_templates_named_for_their_index_and_no_driver_waveform(tmp_path):
@@ -207,6 +271,7 @@ def test_failed_point_is_recorded_with_no_tables(tmp_path, monkeypatch):
         values = {name: 5.0 + slew / 4 + 10 * load for name in nldm.TABLES + nldm.POWER_TABLES}
         return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
     monkeypatch.setattr(nldm, "run_point", fake)
+    _pins_of_library(tmp_path, "INVx1_ASAP7_75t_R", "tt", 0.30)
     summary = nldm.characterise(["INVx1_ASAP7_75t_R"], ["tt"], tmp_path, 2, None, "pytest")
     record = json.loads((tmp_path / "nldm" / "tt" / "INVx1_ASAP7_75t_R.json").read_text())
     assert record["failures"] == ["arc A at 40 ps, 2.88 fF: measure delay_in_rise failed"]
@@ -220,12 +285,45 @@ def test_plane_is_characterised_without_refinement(tmp_path, monkeypatch):
         values = {name: 5.0 + slew / 4 + 10 * load for name in nldm.TABLES + nldm.POWER_TABLES}
         return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
     monkeypatch.setattr(nldm, "run_point", fake)
+    _pins_of_library(tmp_path, "NAND2xp5_ASAP7_75t_R", "ff", 0.30)
     nldm.characterise(["NAND2xp5_ASAP7_75t_R"], ["ff"], tmp_path, 2, None, "pytest")
     record = liberty.read_nldm(tmp_path / "nldm" / "ff" / "NAND2xp5_ASAP7_75t_R.json")
     assert record["grid"]["slews_ps"] == [5, 10, 20, 40, 80, 120, 160, 240, 320]
-    assert record["grid"]["loads_ff"] == [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
-    assert record["refinement"]["rounds"] == 0 and record["refinement"]["centre_runs"] == 48
-    assert record["transients"] == 48 + 2 * 63
+    assert record["grid"]["loads_ff"] == [0.18, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
+    assert record["kit_grid"]["loads_ff"][0] == 0.36 and record["smallest_pin_ff"] == 0.30
+    # the centres of the added interval 0.18 to 0.36 fF are run too
+    assert record["refinement"]["rounds"] == 0 and record["refinement"]["centre_runs"] == 8 * 7
+    assert record["transients"] == 8 * 7 + 2 * 9 * 8
+
+
+def _pins_of_library(out, cell, corner, smallest_ff):
+    """A qcrit result of CELL holding only its pins, the smallest at SMALLEST_FF."""
+    folder = out / "qcrit" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    pins = uniform_pins(KINDS[kit.split_cell_name(cell)[0]], smallest_ff + 0.1, smallest_ff)
+    (folder / f"{cell}.json").write_text(json.dumps({"cell": cell, "corner": corner, "pins": pins}))
+
+
+def test_characterisation_needs_the_pin_capacitance_of_its_library(tmp_path):
+    with pytest.raises(nldm.NldmError, match="no pin capacitance of a _R cell at tt"):
+        nldm.characterise(["INVx1_ASAP7_75t_R"], ["tt"], tmp_path, 1, None, "pytest")
+    _pins_of_library(tmp_path, "INVx1_ASAP7_75t_L", "tt", 0.30)
+    with pytest.raises(nldm.NldmError, match="no pin capacitance of a _R cell at tt"):
+        nldm.characterise(["INVx1_ASAP7_75t_R"], ["tt"], tmp_path, 1, None, "pytest")
+    (tmp_path / "qcrit" / "tt" / "NAND2xp5_ASAP7_75t_R.json").write_text('{"pins": {"A": {}}}')
+    with pytest.raises(nldm.NldmError, match="garbled pin capacitance"):
+        nldm.characterise(["INVx1_ASAP7_75t_R"], ["tt"], tmp_path, 1, None, "pytest")
+
+
+def test_smallest_pin_of_the_flavour_and_corner_in_either_order(tmp_path):
+    _pins_of_library(tmp_path, "INVx1_ASAP7_75t_R", "tt", 0.40)
+    _pins_of_library(tmp_path, "NAND2xp5_ASAP7_75t_R", "tt", 0.29)
+    _pins_of_library(tmp_path, "AOI22xp33_ASAP7_75t_L", "tt", 0.10)
+    _pins_of_library(tmp_path, "XOR2xp5_ASAP7_75t_R", "ss", 0.05)
+    assert nldm.smallest_pin_ff(tmp_path, "tt", "R") == pytest.approx(0.29)
+    _pins_of_library(tmp_path, "INVx1_ASAP7_75t_R", "tt", 0.20)
+    _pins_of_library(tmp_path, "NAND2xp5_ASAP7_75t_R", "tt", 0.45)
+    assert nldm.smallest_pin_ff(tmp_path, "tt", "R") == pytest.approx(0.20)
 
 
 def test_unknown_corner_or_cell_is_refused():

@@ -42,6 +42,22 @@ def test_added_slews_merged_in_order():
     assert nldm.with_added_slews(grid) == grid
 
 
+def test_loads_halve_down_to_the_smallest_pin():
+    """INVx1 0.36 and 0.18 fF, the 0.36 fF cells 0.18 fF and BUFx4 1.44 down to 0.18 fF, with the smallest pin
+    about 0.3 fF; a floor on a load stops there, one just below it adds the next."""
+    inv, nand, buf = (nldm.Grid(SLEWS_KIT, loads) for loads in ((0.72, 1.44), (0.36, 0.72), (2.88, 5.76)))
+    assert nldm.with_added_loads(inv, 0.30).loads_ff == (0.18, 0.36, 0.72, 1.44)
+    assert nldm.with_added_loads(nand, 0.30).loads_ff == (0.18, 0.36, 0.72)
+    assert nldm.with_added_loads(buf, 0.30).loads_ff == (0.18, 0.36, 0.72, 1.44, 2.88, 5.76)
+    assert nldm.with_added_loads(inv, 0.36).loads_ff == (0.36, 0.72, 1.44)
+    assert nldm.with_added_loads(inv, 0.3599).loads_ff == (0.18, 0.36, 0.72, 1.44)
+    assert nldm.with_added_loads(inv, 0.72) == inv
+    assert nldm.with_added_loads(inv, 0.30).slews_ps == SLEWS_KIT
+    for bad in (0.0, -0.3, float("nan")):
+        with pytest.raises(nldm.NldmError, match="not a positive number"):
+            nldm.with_added_loads(inv, bad)
+
+
 CELL_TEXT = """library (x) {
   cell (INVx1_ASAP7_75t_R) {
     pin (Y) {
@@ -112,9 +128,9 @@ def test_unknown_cell_and_unreadable_file(tmp_path):
 
 def test_unknown_cell_or_corner_is_refused():
     with pytest.raises(kit.KitError, match="unknown corner"):
-        nldm.cell_grid("INVx1_ASAP7_75t_R", "nocorner")
+        nldm.cell_grid("INVx1_ASAP7_75t_R", "nocorner", 0.18)
     with pytest.raises(kit.KitError, match="not an ASAP7 7.5-track cell name"):
-        nldm.cell_grid("INVx1_nokit", "tt")
+        nldm.cell_grid("INVx1_nokit", "tt", 0.18)
 
 
 # ARCS
@@ -438,3 +454,87 @@ def test_first_window_of_bufx4_is_a_quarter_per_femtofarad():
     assert nldm.first_window_ps(5.0, 184.32, "BUFx4") == pytest.approx(50 + 12.5 + 6.0 * 184.32)
     assert nldm.first_window_ps(5.0, 184.32, "INVx1") == pytest.approx(50 + 12.5 + 25.0 * 184.32)
     assert nldm.first_window_ps(5.0, 184.32) == nldm.first_window_ps(5.0, 184.32, "MAJIxp5")
+
+
+# PIN CAPACITANCE WITHOUT NGSPICE
+
+def _fake_pincap(monkeypatch, ends):
+    """spice.run of the pincap deck faked: the output ends at ENDS[k] (rise window, fall window) in run k."""
+    runs = []
+
+    def run(deck, folder, name, wanted, osdi, cache=None):
+        runs.append(deck)
+        end_rise, end_fall = ends[min(len(runs), len(ends)) - 1]
+        return {"q_rise": -0.5e-15 * 0.7, "q_fall": 0.48e-15 * 0.7, "v_end_rise": end_rise, "v_end_fall": end_fall}
+    monkeypatch.setattr(nldm, "level", lambda *args, **kwargs: (True, 1e-9, {"xdut.n1": 0.7, "y": 0.7}))
+    monkeypatch.setattr(nldm.spice, "run", run)
+    return runs
+
+
+def test_pincap_hold_doubles_until_the_output_settles(monkeypatch, tmp_path):
+    """INVx1: the output must end within 1 % of VDD of 0 after the rise and of VDD after the fall; 0.0069 V is
+    inside, 0.0071 V is not."""
+    runs = _fake_pincap(monkeypatch, [(0.0071, 0.7), (0.0, 0.6929), (0.0069, 0.6931)])
+    out = nldm.pincap_state("INVx1_ASAP7_75t_R", KINDS["INVx1"], "A", {}, tmp_path / "h.sp", tmp_path / "n.sp",
+                            tmp_path, 0.7)
+    assert len(runs) == 3 and out["transients"] == 3
+    assert out["hold_ps"] == 4 * nldm.PINCAP_HOLD_MIN_PS
+    assert out["rise_capacitance_ff"] == pytest.approx(0.5) and out["fall_capacitance_ff"] == pytest.approx(0.48)
+    assert out["switching"] is True
+
+
+def test_pincap_that_never_settles_fails(monkeypatch, tmp_path):
+    runs = _fake_pincap(monkeypatch, [(0.0, 0.5)])
+    with pytest.raises(nldm.spice.SpiceError, match="not within 1% of VDD of its rail after 8000 ps holds in 4 runs"):
+        nldm.pincap_state("INVx1_ASAP7_75t_R", KINDS["INVx1"], "A", {}, tmp_path / "h.sp", tmp_path / "n.sp",
+                          tmp_path, 0.7)
+    assert len(runs) == 1 + nldm.MAX_WINDOW_DOUBLINGS
+
+
+def test_pincap_held_state_expects_the_held_rail(monkeypatch, tmp_path):
+    """NAND2xp5 B with A = 0: the output stays high through both edges, so a low end is not settled."""
+    _fake_pincap(monkeypatch, [(0.7, 0.7)])
+    out = nldm.pincap_state("NAND2xp5_ASAP7_75t_R", KINDS["NAND2xp5"], "B", {"A": False}, tmp_path / "h.sp",
+                            tmp_path / "n.sp", tmp_path, 0.7)
+    assert out["switching"] is False and out["side"] == {"A": 0} and out["when"] == "!A"
+    _fake_pincap(monkeypatch, [(0.0, 0.7)])
+    with pytest.raises(nldm.spice.SpiceError, match="not within"):
+        nldm.pincap_state("NAND2xp5_ASAP7_75t_R", KINDS["NAND2xp5"], "B", {"A": False}, tmp_path / "h.sp",
+                          tmp_path / "n.sp", tmp_path, 0.7)
+
+
+def test_pincap_charge_that_is_not_positive_fails(monkeypatch, tmp_path):
+    _fake_pincap(monkeypatch, [(0.0, 0.7)])
+    monkeypatch.setattr(nldm.spice, "run", lambda *args, **kwargs: {
+        "q_rise": 0.1e-15, "q_fall": 0.48e-15, "v_end_rise": 0.0, "v_end_fall": 0.7})
+    with pytest.raises(nldm.spice.SpiceError, match="charge over swing is not positive"):
+        nldm.pincap_state("INVx1_ASAP7_75t_R", KINDS["INVx1"], "A", {}, tmp_path / "h.sp", tmp_path / "n.sp",
+                          tmp_path, 0.7)
+
+
+def test_side_states_of_each_pin_and_which_switch():
+    aoi = KINDS["AOI22xp33"]
+    states = nldm.side_states(aoi, "A1")
+    assert len(states) == 8 and states[0] == {"A2": False, "B1": False, "B2": False}
+    assert [nldm.switches(aoi, "A1", s) for s in states] == [False, False, False, False, True, True, True, False]
+    assert nldm.side_states(KINDS["INVx1"], "A") == [{}]
+    assert all(nldm.switches(KINDS["XOR2xp5"], "A", s) for s in nldm.side_states(KINDS["XOR2xp5"], "A"))
+
+
+def test_bilinear_off_grid_in_the_added_first_load_interval():
+    """A curved table whose corners differ, read at the centre of its first slew and load interval (the load
+    interval added below the kit's first) and at the centre of its last slew interval, against the mean of each
+    interval's four corners, worked by hand: t = 3 + 0.01 s^2 + 40 c^2 + 0.2 s c."""
+    slews, loads = (5.0, 10.0, 20.0, 320.0), (0.18, 0.36, 0.72)
+    table = [[3.0 + 0.01 * s * s + 40.0 * c * c + 0.2 * s * c for c in loads] for s in slews]
+    assert (table[0][0], table[1][0], table[0][1], table[1][1]) == pytest.approx((4.726, 5.656, 8.794, 9.904))
+    assert (table[2][0], table[3][0], table[2][1], table[3][1]) == pytest.approx((9.016, 1039.816, 13.624,
+                                                                                  1055.224))
+    assert nldm.bilinear(slews, loads, table, 7.5, 0.27) == pytest.approx(7.27)
+    assert nldm.bilinear(slews, loads, table, 170.0, 0.27) == pytest.approx(529.42)
+    # a quarter of the way in each axis weights the corners 9:3:3:1
+    assert nldm.bilinear(slews, loads, table, 6.25, 0.225) == pytest.approx(
+        (9 * 4.726 + 3 * 5.656 + 3 * 8.794 + 9.904) / 16)
+    assert nldm.bilinear(slews, loads, table, 320.0, 0.72) == pytest.approx(table[3][2])
+    with pytest.raises(nldm.NldmError, match="outside the grid"):
+        nldm.bilinear(slews, loads, table, 7.5, 0.17)

@@ -22,7 +22,7 @@ def prepared(tmp_path_factory):
 
 def test_supply_energy_of_two_loads_differs_by_their_charge(prepared):
     root, header, netlist, arc, ic, leakage, th = prepared
-    slew = nldm.cell_grid(CELL, "tt")[0].slews_ps[0]
+    slew = nldm.cell_grid(CELL, "tt", 0.18)[0].slews_ps[0]
     c1, c2 = 23.04, 46.08
     small, large = (nldm.run_point(CELL, KIND, arc, slew, c, VDD, th, header, netlist, ic, leakage, root / "w")
                     for c in (c1, c2))
@@ -35,7 +35,7 @@ def test_delay_at_the_largest_load_is_near_c_vdd_over_twice_the_current(prepared
     """Each edge's delay against C VDD / (2 I), I the mean load current over 100 ps from the input's midpoint;
     the two edges of INVx1 differ by about 19 % here, so each must also lie nearer its own estimate."""
     root, header, netlist, arc, ic, leakage, th = prepared
-    grid, _ = nldm.cell_grid(CELL, "tt")
+    grid, _ = nldm.cell_grid(CELL, "tt", 0.18)
     slew, load = grid.slews_ps[0], grid.loads_ff[-1]
     window = nldm.first_window_ps(slew, load)
     t = nldm.timeline(slew, window, th)

@@ -7,6 +7,9 @@ import pytest
 
 from nequa import nldm_report
 from nequa.report import ReportError
+from nequa.cells import KINDS
+
+from pin_records import uniform_pins
 
 CELL = "INVx1_ASAP7_75t_R"
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -97,7 +100,7 @@ def _build(tmp_path):
         "arcs": [{"pin": "A"}]}))
     (out / "qcrit" / "tt").mkdir(parents=True)
     (out / "qcrit" / "tt" / f"{CELL}.json").write_text(json.dumps({
-        "pins": {"A": {"rise_capacitance_ff": 0.615, "fall_capacitance_ff": 0.614}}}))
+        "pins": uniform_pins(KINDS["INVx1"], 0.615, 0.614)}))
     (signoff / "models").mkdir(parents=True)
     (signoff / "models" / "reference.tt.csv").write_text(HEADER + "".join(ROWS))
     report = {"version": "1.6c", "verdict": "PARTIAL",
@@ -135,7 +138,7 @@ def test_report_of_a_small_build(tmp_path):
     assert "| tt | all | 3 | 10.00 (signoff 10.00) | | |" in text
     assert f"| {CELL} | tt | 4: 5 to 320 | 2: 0.72 to 46.08 | none | 0.39 (cell_rise, 200 ps, 4.32 fF) |" in text
     assert "0.65 of max(5 %, 2 ps). 0 items failed." in text
-    assert f"| {CELL} | tt | A | 0.615 | 0.614 |" in text
+    assert f"| {CELL} | tt | A | 0.615 / 0.614 | none | 0.615 / 0.614 |" in text
     assert "| commit | `abc1234` |" in text
     assert "| tt | 20 | 1.44 | adder8 | a[0] to cout | rise | 52.00 | 50.00 | +4.00 |" in text
     assert "| tt | 20 | 1.44 | mux8 | s[0] to y | fall | 84.87 | 76.25 | +11.30 |" in text

@@ -239,7 +239,10 @@ def test_sdf_is_read_back_and_an_edited_delay_moves_the_path(tmp_path):
     adder = sta.DESIGNS["adder8"]
     res = sta.time_design(adder, [str(lib)], netlist, tmp_path)
     assert res["sdf_worst_diff_ps"] <= sta.SDF_TOLERANCE_PS
-    assert res["cases"] == 2 and res["limits"] == {}
+    assert res["cases"] == 2
+    # MAJIxp5 drives cout: its largest load less the output's
+    assert res["limits"]["max capacitance"] == pytest.approx(23.04 - sta.OUTPUT_LOAD_FF)
+    assert res["limits"]["max slew"] > 0
     assert res["paths"][("cin", "s[0]", "rise")] == pytest.approx(32.3038, abs=1e-3)
 
     # stage 0 of the carry chain 1 ps slower in the SDF: every a[0] path moves by 1 ps

@@ -174,7 +174,11 @@ within 0.2 % of its value at a 0.1 ps ceiling. The qcrit bench strikes with the 
 
 Each cell's grid is the slew and load index of its first timing table in the kit Liberty of its flavour and
 corner (the cells do not share one index, and `asap7sc7p5t_SIMPLE_RVT_FF` has no x1 template), with 120 and
-240 ps added to the slews: 9 × 7 points. Each arc is one run per point (`decks/arc.sp`): a straight ramp whose
+240 ps added to the slews. Loads are added below the kit's first by halving it until one lies at or below the
+smallest pin capacitance of the library at that corner (read from the Qcrit run's pin records, so `nequa qcrit`
+runs first), so that a cell driving a single pin is timed inside its table: INVx1 gains 0.36 and 0.18 fF, the
+cells whose index starts at 0.36 fF gain 0.18 fF, and BUFx4 gains 1.44 down to 0.18 fF. The Liberty writer
+refuses a table that starts above the library's smallest pin. Each arc is one run per point (`decks/arc.sp`): a straight ramp whose
 10–90 % time is the slew rises, is held until the output is within 1 % of VDD of its rail, falls and is held
 again, starting from the DC operating point of the side state. Delay is taken at 50 % and slew at 10–90 %, by
 the kit header's thresholds. The step ceiling is slew/40, clamped to 0.5–2 ps, with `reltol=1e-4`. Each edge is
@@ -185,7 +189,19 @@ times.
 Internal energy of an output edge is the supply energy over its window less the leakage of the state after the
 edge over that window, and on a rising output less the charge the load took times VDD (C·VDD² once settled).
 Pin capacitance is the charge the input source delivers over each edge divided by VDD (`decks/pincap.sp`, 20 ps
-ramp, 0.72 fF load). Leakage per state comes from the Qcrit run's operating points.
+ramp, 0.72 fF load), taken in every static state of the cell's other inputs. A pin takes far more charge where
+it moves the output than where the output is held (NAND2xp5_R pin B at tt: about 0.52 fF with A = 1, 0.28 fF
+rising and 0.30 fF falling with A = 0), and OpenSTA adds one value to a net whatever state the loading cell is
+in, so the Liberty holds the mean over the states, edge by edge. Each edge is held at least 1 ns and until the
+output is within 1 % of VDD of its rail, the hold doubled at most three times. The charge of a held state
+keeps creeping through floating stack nodes for nanoseconds (about 0.1 to 0.2 % of the pin's charge for each
+doubling of the hold on XOR2xp5 A); a 1 ns hold comes within 0.1 % of a 1.2 ns one. Each pin's record keeps
+every state, the switching and held means and the written value (`reports/nldm.md`). Leakage per state comes
+from the Qcrit run's operating points.
+
+Every output pin carries `max_capacitance`, the largest load of its tables, every input pin `max_transition`,
+and the header `default_max_transition`, both the largest slew of the index, so that OpenSTA's
+`report_check_types -max_slew -max_capacitance -violators` tells a net driven past the characterised range.
 
 Before all arcs run, the first arc of each cell and corner is run at the centre of every grid interval. Where
 bilinear interpolation of the grid misses a centre by more than half of max(5 %, 2 ps) in any of the four
