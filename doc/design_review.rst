@@ -11,7 +11,8 @@ the whole library (settled starts, Liberty surface groups, the main-effect check
 to G4 come from the design review of the plan, third round (use case 4 and the next release), and wait for
 the parts they name. Case 6 corrects the repair of the pending check made with A1. Cases 7 to 9 come from
 the first NLDM builds of the CI sample, and cases 10 to 13 from the first runs of the adder's paths and of
-the full library's NLDM. Severity is judged by what
+the full library's NLDM. P1, H1, H4 and A4 come from the design review of the plan, fourth round (the
+NLDM tables after use case 4). Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -176,6 +177,38 @@ Runs cited
        only on mc_fraction and mc_left_out. Paths 3.56 %, 3.21 % and 4.98 % as in run T. Worst arcs item
        0.70 of max(5 %, 2 ps), XOR2xp5_L at ff between grid points. 47 min 15 s wall, 72685 transients,
        282.9 ngspice CPU-minutes.
+   * - V
+     - ``python3 -m nequa.cli map`` and ``time --out build/ci`` on the committed Liberty samples, then
+       ``signoff run`` of a copy of ``signoff/nequa.toml`` that holds only the paths bench, ``--only spec``,
+       in a clean worktree
+     - ``5668584``
+     - Before the pin capacitance by state. Paths 12.08 % at tt, 6.39 % at ss and 14.98 % at ff, the worst
+       being mux8 s[0] → y at tt (+12.08 % rising, +11.31 % falling) and ff (+14.98 %, +12.96 %). Its INVx1
+       is 15.30 ps in OpenSTA against 11.97 ps in ngspice at tt. adder8 within 4.98 % and gatesel8 within
+       4.27 %.
+   * - W
+     - ``make ci JOBS=4`` (``taskset -c 0-3``, beside run X), the Liberty samples copied from it
+     - ``ac31c3a``
+     - 102 states, 15 NLDM cell-corners with no failed run and no point added (worst centre 0.41 of the
+       bound, INVx1_R at ff), three surfaces. Smallest pin 0.32 fF (tt), 0.30 fF (ss) and 0.35 fF (ff), so
+       every cell's loads start at 0.18 fF. NAND2xp5_R B at tt 0.5154 / 0.5154 fF switching, 0.2828 /
+       0.2971 fF held, 0.3991 / 0.4062 fF written (rise / fall).
+   * - X
+     - ``make library JOBS=4`` (``taskset -c 4-7``) with ``NEQUA_STATS`` set, in a clean worktree
+     - ``ac31c3a``
+     - 324 states, 54 NLDM cell-corners in 21910 arc transients with no failed run and no point added
+       (worst centre 0.47 of the bound, MAJIxp5_L at ss), 36 surfaces. SIGNOFF OPEN library: liberty 174,
+       logic 54, arcs 2889 and reference 3 items passed, spec open only on mc_fraction and mc_left_out.
+       Paths 2.77 % (tt), 2.82 % (ss) and 3.77 % (ff) over the three designs, gatesel8 with two BUFx4.
+       93 min wall on 4 cores, 75652 transients, 290.7 ngspice CPU-minutes.
+   * - Y
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone, beside run X
+     - ``1cdf61b``
+     - 1001 passed and 10 listed misses. SIGNOFF OPEN nequa: lock, rebuilt 3, liberty 57, logic 15,
+       reference 3, arcs 930 and faults 10 of 10 passed (majority_load_column caught at 41.1 % to 43.2 %),
+       spec open only on mc_fraction and mc_left_out. Paths 4.50 % (tt), 2.92 % (ss) and 6.40 % (ff), the
+       worst being gatesel8 s[0] → y[0] falling. 22542 transients, 2499 operating points and 80.4 ngspice
+       CPU-minutes, 55 min 45 s wall.
 
 Findings
 ========
@@ -528,6 +561,59 @@ Findings
      - ``tests/test_nldm.py::test_a_negative_delay_is_kept_and_a_transition_that_is_not_positive_fails``,
        ``tests/test_liberty_nldm.py::test_record_with_a_negative_delay_reads_back_and_is_written``, and
        run U.
+   * - P1
+     - A path that fans out into held cells misses the 10 % bound. The 8:1 multiplexer's s[0] → y at tt is
+       11.55 % slow rising and 10.52 % falling in OpenSTA against ngspice. Its INVx1 drives four NAND2xp5 B
+       pins, three of them held by A = 0, and is 15.30 ps in OpenSTA against 11.97 ps in ngspice. NAND2xp5_R
+       B takes 0.515 fF switching and 0.28 to 0.30 fF held, and the Liberty held the switching value only.
+     - High. The bench timed only the adder, whose nets fan out into switching cells, so the miss was unseen
+       and any design with held fan-out would be timed slow.
+     - Fixed. ``nldm.pin_capacitance()`` takes every input pin in every static state of the cell's other
+       inputs (``pincap_state()``, each edge held at least 1 ns and until the output is within 1 % of VDD of
+       its rail) and the Liberty holds the mean per edge; the switching and held means are in the record
+       and in ``reports/nldm.md``. The reader refuses a pin record that misses a state, repeats one or whose
+       value is not the mean. Bench ``paths`` times ``mux8`` and ``gatesel8`` beside the adder at three
+       corners, in CI and in ``make library``.
+     - ``tests/test_pincap_ngspice.py`` (NAND2xp5_R B switching and held, against a second deck, XOR2xp5 A
+       against a 1200 ps hold), ``tests/test_liberty.py::test_pin_taken_in_part_of_its_states_fails``, and
+       runs V (before: mux8 s[0] → y +12.08 % at tt, +14.98 % at ff) and W, Y and X (after).
+   * - H1
+     - Fan-out one is timed outside the table. The state-mean NAND2xp5 B of 0.40 fF lies below INVx1's first
+       load of 0.72 fF, and BUFx4 (first load 2.88 fF) is extrapolated below seven such pins. Nothing checks
+       an extrapolated delay or a net driven past the tables.
+     - Medium. A delay read outside the table is a guess that no check of NEQUA's sees.
+     - Fixed. Each cell's loads halve down from the kit's first until one lies at or below the library's
+       smallest pin capacitance (``nldm.with_added_loads()``; INVx1 gains 0.36 and 0.18 fF, the 0.36 fF
+       cells 0.18 fF, BUFx4 1.44 down to 0.18 fF), and the refinement runs the new intervals' centres. The
+       writer refuses a table that starts above the library's smallest pin, and writes ``max_capacitance``,
+       ``max_transition`` and ``default_max_transition``. Every timed design reports
+       ``report_check_types -max_slew -max_capacitance``, with and without ``-violators`` (OpenSTA 3.1.0
+       leaves a capacitance violation under 1 fF out of its violator list), and a Liberty without its limits
+       is not timed.
+     - ``tests/test_nldm.py::test_loads_halve_down_to_the_smallest_pin``,
+       ``tests/test_liberty_nldm.py::test_tables_that_start_above_the_smallest_pin_are_refused``,
+       ``::test_liberty_without_a_limit_fails_the_reader``,
+       ``tests/test_designs.py::test_opensta_limits_on_the_mux`` and
+       ``::test_liberty_without_limits_is_not_timed``, and runs W and X.
+   * - H4
+     - The path figure's sign was not stated. A Liberty shifted toward smaller loads makes OpenSTA fast, and
+       a signed worst would pass it.
+     - Low. The built bench already took the largest magnitude.
+     - None needed in the code. ``worst_err_pct`` is the largest magnitude over every edge of every design,
+       as the README says.
+     - ``tests/test_paths.py::test_error_and_worst_over_paths_in_both_orders`` (negative errors in both
+       orders).
+   * - A4
+     - A cut OpenSTA report passed the paths bench. With the ``cin`` case or the ``s[7]`` end cut from the
+       report, four paths were parsed and no error was raised, because the expected ends came from the
+       report itself.
+     - Medium. A path that OpenSTA did not time would never be compared.
+     - Fixed. Each design's cases are declared in its own Tcl (``sta/cases/``) and read by a separate
+       OpenSTA run with no design (``sta/declare_cases.tcl``). Every declared case, end and edge must be in
+       the timing report, and the report may hold no other.
+     - ``tests/test_designs.py::test_report_with_a_case_an_end_or_an_edge_cut_fails`` (each design),
+       ``::test_declared_case_that_opensta_does_not_report_fails`` and
+       ``::test_report_beyond_the_declared_cases_fails``.
    * - G2
      - On sky130 the process inputs do not reach the cells' devices. ``.param sw_polycd = 30n`` and
        ``sw_activecd = 15n`` after ``.lib tt`` leave ``lint``, ``wint`` and Id unchanged, ``toxe`` is a

@@ -43,9 +43,9 @@ surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strik
 searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
 with its figures, the designs mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
 `reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
-At f121456 it took 47 minutes on 8 cores, with 72685 transients and 283 ngspice CPU-minutes, and signed off
-the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and reference passed, no cell left out,
-kit medians 2.23 % at tt, 3.00 % at ss and 1.79 % at ff). The reports it writes name that commit with
+At ac31c3a it took 93 minutes on 4 cores (`JOBS=4`), with 75652 transients and 291 ngspice CPU-minutes, and
+signed off the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and reference passed, no
+cell left out, paths within 3.77 % over the three designs). The reports it writes name that commit with
 "+changes", which are the reports it had itself just written.
 
     make cost
@@ -271,12 +271,21 @@ others are still judged, but the bench then fails. It prints `worst_err_pct`, th
 edge of every design, and writes each stage's delay and slew in both tools to `paths.json` in its run folder,
 from which `reports/nldm.md` shows the adder's carry chain and the s[0] path of mux8 at tt stage by stage.
 
-In CI at 9a49d06 (a clean clone, `bash .ci/run`) the worst path errors were 3.56 % at tt, 3.21 % at ss and
-4.98 % at ff, OpenSTA being the slower on every carry-chain edge, and the SDF read back within 0.0001 ps. At
-tt the inner MAJIxp5 stages are 0.04 to 1.4 ps slower in OpenSTA than in ngspice, the first stage 2.0 to
-2.4 ps slower and the last (whose carry enters on C) 1.8 to 2.2 ps faster. The planted fault that writes
-MAJIxp5's delay tables one load column to the right gave 48.9 % to 51.4 %. These figures are of the adder
-alone, with pin capacitance taken at a 20 ps ramp into 0.72 fF.
+Before pin capacitance was taken by side state, the bench at 5668584 on the committed Liberty samples (review
+run V) found mux8 s[0] → y 12.08 % slow at tt and 14.98 % at ff: its INVx1 drives four NAND2xp5 B pins, three
+of them held, and OpenSTA loaded it with four switching pins. With the state mean, CI on two cores at 1cdf61b
+(a clean clone, `bash .ci/run`, review run Y) gave these worst errors, and SDF read back within 0.0001 ps:
+
+| corner | adder8 | mux8 | gatesel8 | worst |
+|---|---|---|---|---|
+| tt | 2.12 % | 1.99 % | 4.50 % | 4.50 % |
+| ss | 2.82 % | 2.78 % | 2.92 % | 2.92 % |
+| ff | 1.74 % | 3.42 % | 6.40 % | 6.40 % |
+
+OpenSTA is now 0.8 to 2.8 % faster than ngspice on the adder's carry chain, and gatesel8's s[0] path, whose
+INVx1 drives eight AOI22xp33 pins, is the slowest in OpenSTA. `make library` at ac31c3a (run X) gave 2.77 %,
+2.82 % and 3.77 % over the same designs on the _R libraries, where gatesel8 maps with two BUFx4. The planted
+fault that writes MAJIxp5's delay tables one load column to the right gave 41.1 % to 43.2 % in run Y.
 
 ## Qcrit surfaces
 

@@ -71,6 +71,15 @@ adder in OpenSTA, runs the paths bench at three corners (two adder transients a 
 majority_load_column, whose bench run reads its transients from the bench's own cache and re-runs only OpenSTA.
 That run left 3.9 CPU-minutes under the budget.
 
+From `1cdf61b` on, CI measures pin capacitance in every side state of every pin (53 pin states a corner, each edge
+held at least 1 ns), adds loads down to 0.18 fF to every NLDM table (7263 arc transients in `make ci` at
+`ac31c3a`, against 6417), and the paths bench times mux8 and gatesel8 beside the adder. Run on two cores as
+`taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone, beside `make library`
+on the other four cores, it took 55 min 45 s wall: pytest 2 min 44 s, signoff's faults check 818 s, and
+22542 transients, 2499 operating points and 80.4 ngspice CPU-minutes in all. That is over the 45 minutes a
+two-core machine is allowed, as `57b2769` was at 52 min 44 s, and stands in `signoff/pending` as
+`goal:ci_two_cores`. `.ci/run` does not print the wall time of each step yet.
+
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
 
