@@ -139,10 +139,15 @@ def smallest_pin_ff(out: Path, corner: str, flavour: str) -> float:
     return min(found)
 
 
+def table_grid(kit_grid: Grid, floor_ff: float) -> Grid:
+    """The grid a cell is characterised on before refinement: the kit's, with the added slews and loads."""
+    return with_added_loads(with_added_slews(kit_grid), floor_ff)
+
+
 def cell_grid(cell: str, corner: str, floor_ff: float) -> tuple[Grid, Path]:
     kind, flavour = kit.split_cell_name(cell)
     path = kit.kit_liberty(kind, flavour, corner)
-    return with_added_loads(with_added_slews(read_kit_grid(path, cell)), floor_ff), path
+    return table_grid(read_kit_grid(path, cell), floor_ff), path
 
 
 # ARCS
@@ -523,8 +528,8 @@ def switches(kind: CellKind, pin: str, side: dict[str, bool]) -> bool:
     return evaluate(kind.function, {**side, pin: False}) != evaluate(kind.function, {**side, pin: True})
 
 
-def pincap_hold_ps(kind: CellKind, load_ff: float = PINCAP_LOAD_FF) -> float:
-    return max(PINCAP_HOLD_MIN_PS, first_window_ps(PINCAP_RAMP_PS * 0.8, load_ff, kind.kind))
+def pincap_hold_ps(kind: CellKind) -> float:
+    return max(PINCAP_HOLD_MIN_PS, first_window_ps(PINCAP_RAMP_PS * 0.8, PINCAP_LOAD_FF, kind.kind))
 
 
 def pincap_state(cell: str, kind: CellKind, pin: str, side: dict[str, bool], header: Path, netlist: Path,
@@ -739,7 +744,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
 
         # refinement on the first arc of each cell and corner
         for job in live:
-            job.refinement = Refinement(with_added_loads(with_added_slews(job.kit_grid), job.floor_ff))
+            job.refinement = Refinement(table_grid(job.kit_grid, job.floor_ff))
         while True:
             active = [j for j in live if not j.failures and not j.refinement.done]
             if not active:

@@ -181,7 +181,7 @@ def paths_lines(paths: dict[str, dict], stage_corner: str = "tt") -> list[str]:
         chosen = [p for p in paths[stage_corner]["paths"]
                   if (p["design"], p["start"], p["end"]) == (design, start, end)]
         if not chosen:
-            continue
+            raise ReportError(f"paths bench at {stage_corner} has no {design} path {start} to {end}")
         lines += ["", f"### {title} at {stage_corner}, stage by stage", "",
                   "Each stage's delay is the step in 50 % arrival from its input to its output; the input slew is the "
                   "one OpenSTA propagates to that input and the one ngspice shows there.", ""]

@@ -161,6 +161,16 @@ def test_report_of_paths_without_their_design_fails(tmp_path):
         nldm_report.write_markdown(out, signoff, tmp_path / "nldm.md", "pytest")
 
 
+@pytest.mark.parametrize("design, start", [("mux8", "s[0]"), ("adder8", "a[0]")])
+def test_report_without_a_stage_by_stage_path_fails(tmp_path, design, start):
+    out, signoff, _ = _build(tmp_path)
+    cut = json.loads(json.dumps(PATHS))
+    cut["paths"] = [p for p in cut["paths"] if (p["design"], p["start"]) != (design, start)]
+    (signoff / "spec" / "paths" / "tt" / "paths.json").write_text(json.dumps(cut))
+    with pytest.raises(ReportError, match=f"no {design} path"):
+        nldm_report.write_markdown(out, signoff, tmp_path / "nldm.md", "pytest")
+
+
 def test_report_without_the_paths_bench_fails(tmp_path):
     out, signoff, _ = _build(tmp_path)
     (signoff / "spec" / "paths" / "tt" / "paths.json").unlink()
