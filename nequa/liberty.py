@@ -371,8 +371,9 @@ def _check_pin(cap, kind, pin: str, path: Path) -> None:
 
 def read_nldm(path: Path) -> dict:
     """An NLDM record nldm/CORNER/CELL.json as nequa nldm writes it. A garbled file, one of another cell or corner
-    than its name, or one whose tables do not fit its grid raises LibertyError naming it. A record with failures
-    needs no tables: its cell is left out at that corner."""
+    than its name, one whose arcs are not exactly those of its cell kind (pin, when and sdf_cond, each once), or one
+    whose tables do not fit its grid raises LibertyError naming it. A record with failures needs no tables: its cell
+    is left out at that corner."""
     try:
         record = json.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
@@ -399,8 +400,8 @@ def read_nldm(path: Path) -> dict:
             raise LibertyError(f"garbled NLDM record {path}: an index is not positive and increasing")
     if not isinstance(arcs, list) or not arcs:
         raise LibertyError(f"NLDM record {path} has no arcs")
-    expected = {(a.pin, a.when) for a in nldm.arcs_of(kind)}
-    found = set()
+    expected = {(a.pin, a.when): a for a in nldm.arcs_of(kind)}
+    found = []
     for arc in arcs:
         try:
             key = (arc["pin"], arc["when"])
@@ -408,7 +409,17 @@ def read_nldm(path: Path) -> dict:
             arc["sense"], arc["sdf_cond"]
         except (KeyError, TypeError) as err:
             raise LibertyError(f"garbled NLDM record {path}: an arc has no {err}") from err
-        found.add(key)
+        if not all(isinstance(arc[field], str) for field in ("pin", "when", "sdf_cond")):
+            raise LibertyError(f"garbled NLDM record {path}: an arc's pin, when or sdf_cond is not text")
+        label = f"arc {arc['pin']} ({arc['when']})"
+        if key not in expected:
+            raise LibertyError(f"NLDM record {path}: {label} is not an arc of {record['cell']}")
+        if key in found:
+            raise LibertyError(f"NLDM record {path}: {label} is repeated")
+        if arc["sdf_cond"] != expected[key].sdf_cond:
+            raise LibertyError(f"NLDM record {path}: {label} has sdf_cond \"{arc['sdf_cond']}\", not "
+                               f"\"{expected[key].sdf_cond}\" of {record['cell']}")
+        found.append(key)
         for name, table in zip(nldm.TABLES + nldm.POWER_TABLES, tables):
             if not (isinstance(table, list) and len(table) == len(slews)
                     and all(isinstance(r, list) and len(r) == len(loads) and all(map(_is_number, r)) for r in table)):
@@ -417,9 +428,11 @@ def read_nldm(path: Path) -> dict:
             if name.endswith("_transition") and not all(v > 0 for r in table for v in r):
                 raise LibertyError(f"NLDM record {path}: arc {arc['pin']} ({arc['when']}) {name} holds a time that "
                                    "is not positive")
-    if found != expected:
-        raise LibertyError(f"NLDM record {path}: arcs {sorted(found)} are not the arcs {sorted(expected)} of "
-                           f"{record['cell']}")
+    missing = [key for key in expected if key not in found]
+    if missing:
+        pin, when = missing[0]
+        raise LibertyError(f"NLDM record {path} has no arc {pin} ({when}): arcs {sorted(found)} are not the arcs "
+                           f"{sorted(expected)} of {record['cell']}")
     return record
 
 

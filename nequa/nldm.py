@@ -41,6 +41,8 @@ MAX_WINDOW_DOUBLINGS = 3
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 REFINE_SHARE = 0.5
 REFINE_ROUNDS = 2
+REFINE_ADDED_MAX = 2          # added slews, and added loads, of one cell-corner
+OTHER_ARC_CENTRES = 8         # the first arc's worst centres, run on every other arc
 
 
 class NldmError(RuntimeError):
@@ -221,25 +223,65 @@ class Thresholds:
     slew_upper_fall: float
 
 
+THRESHOLD_ATTRS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                   "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                   "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")
+
+
 def thresholds(hdr: kit.Header) -> Thresholds:
     a = hdr.attrs
-    if float(a["slew_derate_from_library"]) != 1.0:
+    values = {}
+    for name in ("slew_derate_from_library",) + THRESHOLD_ATTRS:
+        try:
+            values[name] = float(a[name])
+        except KeyError:
+            raise NldmError(f"kit Liberty {hdr.source}: no {name}") from None
+        except (TypeError, ValueError):
+            raise NldmError(f"kit Liberty {hdr.source}: {name} {a[name]!r} is not a number") from None
+    if values["slew_derate_from_library"] != 1.0:
         raise NldmError(f"kit Liberty {hdr.source}: slew_derate_from_library {a['slew_derate_from_library']}; the "
                         "ramp is built for 1")
-    pct = {k: float(a[k]) / 100.0 for k in a if k.endswith("_pct_rise") or k.endswith("_pct_fall")}
-    th = Thresholds(pct["input_threshold_pct_rise"], pct["input_threshold_pct_fall"],
-                    pct["output_threshold_pct_rise"], pct["output_threshold_pct_fall"],
-                    pct["slew_lower_threshold_pct_rise"], pct["slew_upper_threshold_pct_rise"],
-                    pct["slew_lower_threshold_pct_fall"], pct["slew_upper_threshold_pct_fall"])
+    th = Thresholds(*(values[name] / 100.0 for name in THRESHOLD_ATTRS))
     if not (0 < th.slew_lower_rise < th.slew_upper_rise < 1 and 0 < th.slew_lower_fall < th.slew_upper_fall < 1):
         raise NldmError(f"kit Liberty {hdr.source}: slew thresholds are not 0 < lower < upper < 100")
+    if not all(0 < v < 1 for v in (th.input_rise, th.input_fall, th.output_rise, th.output_fall)):
+        raise NldmError(f"kit Liberty {hdr.source}: delay thresholds are not between 0 and 100")
     return th
 
 
 # ONE ARC AT ONE POINT
 
-def step_ceiling_ps(slew_ps: float) -> float:
-    return min(STEP_MAX_PS, max(STEP_MIN_PS, slew_ps * STEP_PER_SLEW))
+def step_ceiling_ps(slew_ps: float, out_slew_ps: float | None = None) -> float:
+    """The input slew, or the output slew of the previous load where it is larger, over 40, clamped."""
+    edge_ps = slew_ps if out_slew_ps is None else max(slew_ps, out_slew_ps)
+    return min(STEP_MAX_PS, max(STEP_MIN_PS, edge_ps * STEP_PER_SLEW))
+
+
+@dataclass(frozen=True)
+class DeckRule:
+    """How a point takes its step ceiling and first window: from its input slew alone, or also from the point
+    run before it at the next smaller load of the same slew."""
+    name: str
+    step_from_previous: bool
+    window_from_previous: bool
+
+
+RULE_INPUT = DeckRule("input slew", False, False)
+RULE_STEP = DeckRule("previous output slew", True, False)
+RULE_STEP_WINDOW = DeckRule("previous output slew and settling", True, True)
+RULES = {r.name: r for r in (RULE_INPUT, RULE_STEP, RULE_STEP_WINDOW)}
+RULE_OF_KIND: dict[str, DeckRule] = {}
+
+
+def rule_of(kind: str) -> DeckRule:
+    return RULE_OF_KIND.get(kind, RULE_INPUT)
+
+
+def previous_step_ps(previous: dict | None) -> float | None:
+    """The slower-to-need edge of the previous point: the faster of its two output slews."""
+    if previous is None:
+        return None
+    return min(previous["rise_transition"], previous["fall_transition"])
 
 
 WINDOW_PS_PER_FF = 25.0
@@ -250,6 +292,22 @@ WINDOW_PS_PER_FF_OF_KIND = {"BUFx4": 6.0}
 def first_window_ps(slew_ps: float, load_ff: float, kind: str = "") -> float:
     """Time an edge is held: the ramp twice, and a time per femtofarad for the output to settle."""
     return 50.0 + 2.5 * slew_ps + WINDOW_PS_PER_FF_OF_KIND.get(kind, WINDOW_PS_PER_FF) * load_ff
+
+
+SETTLE_PER_SLEW = 1.78        # 50 % to within 1 % of the rail of an exponential edge, in 10-90 % times
+WINDOW_MARGIN = 1.5
+WINDOW_MIN_PS = 20.0
+
+
+def window_from_previous_ps(slew_ps: float, load_ff: float, th: "Thresholds", previous: dict) -> float:
+    """First window from the previous load's delay and output slew, each scaled by the ratio of the loads:
+    the output's 50 % crossing after the ramp ends, and the settling of an exponential edge from there."""
+    scale = load_ff / previous["load_ff"]
+    ramp_ps = slew_ps / (th.slew_upper_rise - th.slew_lower_rise)
+    delay_ps = max(previous["cell_rise"], previous["cell_fall"]) * scale
+    out_slew_ps = max(previous["rise_transition"], previous["fall_transition"]) * scale
+    after_ramp_ps = max(0.0, delay_ps - ramp_ps / 2) + SETTLE_PER_SLEW * out_slew_ps
+    return max(WINDOW_MIN_PS, WINDOW_MARGIN * after_ramp_ps)
 
 
 @dataclass(frozen=True)
@@ -280,8 +338,8 @@ MEASURES = ("delay_in_rise", "delay_in_fall", "slew_out_rise", "slew_out_fall", 
 
 
 def arc_deck(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, window_ps: float,
-             th: Thresholds, header: Path, netlist: Path, ic: str) -> str:
-    t = timeline(slew_ps, window_ps, th)
+             th: Thresholds, header: Path, netlist: Path, ic: str, step: float | None = None) -> str:
+    t = timeline(slew_ps, window_ps, th, step)
     out_after_rise = "RISE" if arc.positive else "FALL"
     out_after_fall = "FALL" if arc.positive else "RISE"
     return spice.render(
@@ -307,7 +365,7 @@ def settled(values: dict, arc: Arc, vdd: float) -> bool:
 
 
 def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: float, th: Thresholds,
-                 slew_ps: float, leakage_a: tuple[float, float]) -> dict:
+                 slew_ps: float, leakage_a: tuple[float, float], step: float | None = None) -> dict:
     """The arc's table entries at one point from one run's measurements (seconds, volts, coulombs): delays and
     slews in ps, energies of each output edge in fJ. The supply energy of an edge is that of its window; the
     internal energy is that less the leakage over the window (LEAKAGE_A: the supply current of the static state
@@ -341,15 +399,21 @@ def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: 
 
 def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, vdd: float, th: Thresholds,
               header: Path, netlist: Path, ic: str, leakage_a: tuple[float, float], folder: Path,
-              cache: Path | None = None) -> dict:
+              cache: Path | None = None, previous: dict | None = None, rule: DeckRule | None = None) -> dict:
     """One arc at one slew and load. The windows are doubled, at most MAX_WINDOW_DOUBLINGS times, while the
     output has not settled at a window's end or an output edge ends past it (a measure out of interval). A run
-    that fails otherwise, or never settles, raises SpiceError."""
-    window = first_window_ps(slew_ps, load_ff, kind.kind)
+    that fails otherwise, or never settles, raises SpiceError. PREVIOUS is the point of the next smaller load of
+    the same slew and arc, which RULE (default: the kind's) may take the step ceiling and first window from."""
+    rule = rule_of(kind.kind) if rule is None else rule
+    step = step_ceiling_ps(slew_ps, previous_step_ps(previous) if rule.step_from_previous else None)
+    if rule.window_from_previous and previous is not None:
+        window = window_from_previous_ps(slew_ps, load_ff, th, previous)
+    else:
+        window = first_window_ps(slew_ps, load_ff, kind.kind)
     runs = 0
     seen = ""
     for _ in range(MAX_WINDOW_DOUBLINGS + 1):
-        deck = arc_deck(cell, kind, arc, slew_ps, load_ff, window, th, header, netlist, ic)
+        deck = arc_deck(cell, kind, arc, slew_ps, load_ff, window, th, header, netlist, ic, step)
         runs += 1
         try:
             values = spice.run(deck, folder, "arc", list(MEASURES), kit.osdi_file(), cache)
@@ -360,14 +424,33 @@ def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: floa
             seen = str(err).split("ngspice says: ")[-1]
         else:
             if settled(values, arc, vdd):
-                out = point_values(values, arc, vdd, load_ff, window, th, slew_ps, leakage_a)
-                out.update(window_ps=window, transients=runs)
+                out = point_values(values, arc, vdd, load_ff, window, th, slew_ps, leakage_a, step)
+                out.update(window_ps=window, step_ps=step, transients=runs)
                 return out
             seen = f"the output ends at {values['v_end_rise']:.3f} V and {values['v_end_fall']:.3f} V"
         window *= 2
     err = spice.SpiceError(f"no settled edge within {window / 2:g} ps windows in {runs} runs ({seen})")
     err.transients = runs
     raise err
+
+
+def run_row(cell: str, kind: CellKind, arc: Arc, slew_ps: float, loads_ff: list[float], vdd: float,
+            th: Thresholds, header: Path, netlist: Path, ic: str, leakage_a: tuple[float, float], folder: Path,
+            cache: Path | None = None, previous: dict | None = None, rule: DeckRule | None = None) -> list[dict]:
+    """LOADS_FF of one slew in increasing order, each given the one before it (the first, PREVIOUS). A failed
+    point ends the row: its entry holds 'failure' and the loads after it are not run."""
+    out = []
+    for load_ff in sorted(loads_ff):
+        try:
+            res = run_point(cell, kind, arc, slew_ps, load_ff, vdd, th, header, netlist, ic, leakage_a, folder,
+                            cache, previous=previous, rule=rule)
+        except spice.SpiceError as err:
+            out.append({"load_ff": load_ff, "failure": f"arc {arc.name} at {slew_ps:g} ps, {load_ff:g} fF: {err}",
+                        "transients": getattr(err, "transients", 1)})
+            break
+        previous = {**res, "load_ff": load_ff}
+        out.append(previous)
+    return out
 
 
 # INTERPOLATION AND REFINEMENT
@@ -397,8 +480,9 @@ class Refinement:
     """The refinement step of one cell kind, flavour and corner, run on its first arc: the centres of every
     interval, then for a centre missed by more than REFINE_SHARE of the bound, four probes at the middles of
     its interval's sides tell which of its slew and load is added (the one the probes miss more, and the other
-    too when it also misses). At most REFINE_ROUNDS rounds add points. Points are asked for with wanted() and
-    given with give(); step() moves on once every wanted point is given."""
+    too when it also misses). At most REFINE_ROUNDS rounds add points, and at most REFINE_ADDED_MAX slews and
+    as many loads in all; a round that would add more is refused and ends the refinement. Points are asked for
+    with wanted() and given with give(); step() moves on once every wanted point is given."""
     grid: Grid
     values: dict = field(default_factory=dict)   # (slew, load) -> {table: value}
     rounds: int = 0
@@ -409,6 +493,8 @@ class Refinement:
     worst_after: dict | None = None
     missed: list = field(default_factory=list)
     centre_runs: int = 0
+    found: list = field(default_factory=list)    # the last evaluation, worst first
+    refused: str = ""
 
     def _wanted_points(self):
         if self.phase == "centres":
@@ -470,6 +556,7 @@ class Refinement:
             if self.worst_before is None:
                 self.worst_before = found[0]
             self.worst_after = found[0]
+            self.found = found
             self.missed = [(f["slew_ps"], f["load_ff"]) for f in found if f["ratio"] > REFINE_SHARE]
             self.phase = "probes" if self.missed and self.rounds < REFINE_ROUNDS else "done"
         elif self.phase == "probes":
@@ -484,6 +571,15 @@ class Refinement:
                     slews.add(sc)
                 if along_load > along_slew or along_load > REFINE_SHARE:
                     loads.add(cc)
+            over = [f"{len(self.added_slews) + len(slews)} added slews ({', '.join(f'{v:g}' for v in sorted(slews))} ps)"
+                    if len(self.added_slews) + len(slews) > REFINE_ADDED_MAX else "",
+                    f"{len(self.added_loads) + len(loads)} added loads ({', '.join(f'{v:g}' for v in sorted(loads))} fF)"
+                    if len(self.added_loads) + len(loads) > REFINE_ADDED_MAX else ""]
+            if any(over):
+                self.refused = (f"round {self.rounds + 1} would make {' and '.join(o for o in over if o)}, more "
+                                f"than {REFINE_ADDED_MAX}")
+                self.phase = "done"
+                return
             self.added_slews += sorted(slews)
             self.added_loads += sorted(loads)
             self.grid = Grid(tuple(sorted(set(self.grid.slews_ps) | slews)),
@@ -493,11 +589,46 @@ class Refinement:
         else:
             raise NldmError("refinement already done")
 
+    def worst_centres(self, count: int = OTHER_ARC_CENTRES) -> list[tuple[float, float]]:
+        """The COUNT centres the last evaluation found worst, worst first."""
+        if not self.done:
+            raise NldmError("worst centres asked for before the refinement is done")
+        return [(f["slew_ps"], f["load_ff"]) for f in self.found[:count]]
+
     def record(self) -> dict:
         return {"rounds": self.rounds, "slews_added_ps": self.added_slews, "loads_added_ff": self.added_loads,
                 "worst_centre_before": self.worst_before, "worst_centre_after": self.worst_after,
                 "centre_runs": self.centre_runs, "bound": f"max({BOUND_PCT:g} %, {BOUND_PS:g} ps)",
-                "share": REFINE_SHARE}
+                "share": REFINE_SHARE, "refused": self.refused}
+
+
+def centre_ratios(grid: Grid, values: dict, centres) -> list[dict]:
+    """Each of CENTRES missed by bilinear interpolation of VALUES ((slew, load) -> {table: value}, every grid
+    point and centre given) as its worst ratio over the four tables, worst first."""
+    tables = {name: [[values[(s, c)][name] for c in grid.loads_ff] for s in grid.slews_ps] for name in TABLES}
+    found = []
+    for centre in centres:
+        worst = max((miss_ratio(bilinear(grid.slews_ps, grid.loads_ff, tables[name], *centre),
+                                values[centre][name]), name) for name in TABLES)
+        found.append({"slew_ps": centre[0], "load_ff": centre[1], "ratio": worst[0], "table": worst[1]})
+    return sorted(found, key=lambda f: -f["ratio"])
+
+
+def judge_centres(first_arc: str, refinement: Refinement, others: dict[str, list[dict]]) -> tuple[dict, str]:
+    """The cell-corner's worst centre over its first arc (every centre) and OTHERS (arc name -> its centre
+    ratios, worst first), with the arc named, and the failure it makes: beyond the bound after the last
+    round, or a refused round."""
+    worst = dict(refinement.worst_after, arc=first_arc)
+    for name, found in others.items():
+        if found and found[0]["ratio"] > worst["ratio"]:
+            worst = dict(found[0], arc=name)
+    seen = (f"worst centre {worst['ratio']:.2f} of max({BOUND_PCT:g} %, {BOUND_PS:g} ps), arc {worst['arc']} "
+            f"{worst['table']} at {worst['slew_ps']:g} ps, {worst['load_ff']:g} fF")
+    if refinement.refused:
+        return worst, f"refinement refused: {refinement.refused}; {seen}"
+    if worst["ratio"] > 1.0:
+        return worst, f"refinement: after {refinement.rounds} rounds the {seen}"
+    return worst, ""
 
 
 # DEFAULT ARCS
@@ -633,6 +764,8 @@ class Job:
     failures: list = field(default_factory=list)
     refinement: Refinement | None = None
     floor_ff: float = 0.0                          # smallest pin capacitance of the cell's library
+    other_centres: dict = field(default_factory=dict)   # arc name -> its ratios at the first arc's worst centres
+    worst_centre: dict | None = None
     transients: int = 0
     cpu_s: float = 0.0
 
@@ -658,18 +791,14 @@ def arc_start(job: "Job", arc: Arc) -> tuple[str, tuple[float, float]]:
     return job.states[low.name]["ic"], (job.states[high.name]["supply_a"], job.states[low.name]["supply_a"])
 
 
-def _point_task(args):
-    cell, corner, arc, slew, load, th, netlist, header, (ic, leakage_a), cache = args
+def _row_task(args):
+    cell, corner, arc, slew, loads, th, netlist, header, (ic, leakage_a), previous, cache = args
     before = os.times()
-    try:
-        res = run_point(cell, kind_of(cell), arc, slew, load, kit.CORNERS[corner]["vdd"], th, Path(header),
-                        Path(netlist), ic, leakage_a, _WORKER["folder"], cache)
-    except spice.SpiceError as err:
-        res = {"failure": f"arc {arc.name} at {slew:g} ps, {load:g} fF: {err}",
-               "transients": getattr(err, "transients", 1)}
+    found = run_row(cell, kind_of(cell), arc, slew, loads, kit.CORNERS[corner]["vdd"], th, Path(header),
+                    Path(netlist), ic, leakage_a, _WORKER["folder"], cache, previous)
     after = os.times()
-    res["cpu_s"] = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    return "point", cell, corner, arc.name, (slew, load), res
+    cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return cell, corner, arc.name, slew, found, cpu_s
 
 
 def point_cost(job: Job, slew: float, load: float) -> float:
@@ -677,26 +806,40 @@ def point_cost(job: Job, slew: float, load: float) -> float:
     return POINT_CPU_S.get(job.kind.kind, 1.0) * t.stop / t.step
 
 
+def previous_point(job: Job, arc: Arc, slew: float, load: float) -> dict | None:
+    """The point already run of ARC at SLEW with the next smaller load than LOAD, if any."""
+    below = [c for (name, s, c) in job.points if name == arc.name and s == slew and c < load]
+    if not below:
+        return None
+    return {**job.points[(arc.name, slew, max(below))], "load_ff": max(below)}
+
+
 def _run_points(pool, jobs: dict, wanted: list, cache, log) -> None:
-    """Run WANTED (job key, arc, slew, load), dearest first, into each job's points."""
-    tasks = []
+    """Run WANTED (job key, arc, slew, load) into each job's points: the loads of one arc and slew as one row in
+    increasing order, each after the point of the next smaller load, rows dearest first."""
+    rows: dict = {}
     for key, arc, slew, load in wanted:
+        rows.setdefault((key, arc, slew), set()).add(load)
+    tasks = []
+    for (key, arc, slew), loads in rows.items():
         job = jobs[key]
-        tasks.append((point_cost(job, slew, load),
-                      (job.cell, job.corner, arc, slew, load, job.thresholds, job.netlist, job.header,
-                       arc_start(job, arc), cache)))
+        loads = sorted(loads)
+        tasks.append((sum(point_cost(job, slew, c) for c in loads),
+                      (job.cell, job.corner, arc, slew, loads, job.thresholds, job.netlist, job.header,
+                       arc_start(job, arc), previous_point(job, arc, slew, loads[0]), cache)))
     tasks.sort(key=lambda t: -t[0])
     left = {}
-    for key, *_ in wanted:
+    for key, *_ in rows:
         left[key] = left.get(key, 0) + 1
-    for _, cell, corner, name, point, res in pool.imap_unordered(_point_task, [t for _, t in tasks]):
+    for cell, corner, name, slew, found, cpu_s in pool.imap_unordered(_row_task, [t for _, t in tasks]):
         job = jobs[f"{cell}/{corner}"]
-        job.transients += res.get("transients", 0)
-        job.cpu_s += res.pop("cpu_s")
-        if "failure" in res:
-            job.failures.append(res["failure"])
-        else:
-            job.points[(name, *point)] = res
+        job.cpu_s += cpu_s
+        for res in found:
+            job.transients += res.get("transients", 0)
+            if "failure" in res:
+                job.failures.append(res["failure"])
+            else:
+                job.points[(name, slew, res["load_ff"])] = {k: v for k, v in res.items() if k != "load_ff"}
         left[job.key] -= 1
         if left[job.key] == 0 and log:
             log(_progress(job))
@@ -760,19 +903,38 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
                     job.refinement.give((s, c), job.points[(job.arcs[0].name, s, c)])
                 job.refinement.step()
 
-        # every arc on the refined grid
+        # refused rounds fail before the other arcs are run
+        for job in live:
+            if job.refinement.refused and not job.failures:
+                job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, {})
+                job.failures.append(failure)
+
+        # every arc on the refined grid, and every other arc at the first arc's worst centres
         wanted = []
         for job in live:
             if job.failures:
                 continue
+            centres = job.refinement.worst_centres()
             for arc in job.arcs:
-                wanted += [(job.key, arc, s, c) for s, c in job.refinement.grid.points()
-                           if (arc.name, s, c) not in job.points]
+                points = job.refinement.grid.points() + (centres if arc is not job.arcs[0] else [])
+                wanted += [(job.key, arc, s, c) for s, c in points if (arc.name, s, c) not in job.points]
         if log:
             for job in live:
                 if not any(key == job.key for key, *_ in wanted):
                     log(_progress(job))
         _run_points(pool, jobs, wanted, cache, log)
+
+        # the cell-corner's worst centre over all arcs
+        for job in live:
+            if job.failures:
+                continue
+            grid, centres = job.refinement.grid, job.refinement.worst_centres()
+            for arc in job.arcs[1:]:
+                values = {(s, c): job.points[(arc.name, s, c)] for s, c in grid.points() + centres}
+                job.other_centres[arc.name] = centre_ratios(grid, values, centres)
+            job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, job.other_centres)
+            if failure:
+                job.failures.append(failure)
 
     lines = []
     for job in jobs.values():
@@ -799,17 +961,21 @@ def job_record(job: Job) -> dict:
               "kit_grid": {"slews_ps": list(job.kit_grid.slews_ps), "loads_ff": list(job.kit_grid.loads_ff)},
               "smallest_pin_ff": job.floor_ff,
               "failures": job.failures, "transients": job.transients, "ngspice_cpu_s": round(job.cpu_s, 2)}
+    if job.refinement is not None and job.refinement.done:
+        record["refinement"] = job.refinement.record()
+    if job.worst_centre is not None:
+        record["worst_centre"] = job.worst_centre
+        record["other_arc_centres"] = {name: found[0] for name, found in job.other_centres.items()}
     if job.failures or job.refinement is None:
         return record
     grid = job.refinement.grid
     record["grid"] = {"slews_ps": list(grid.slews_ps), "loads_ff": list(grid.loads_ff)}
-    record["refinement"] = job.refinement.record()
     arcs = []
     for arc in job.arcs:
         entry = {"pin": arc.pin, "side": dict(arc.side), "name": arc.name, "when": arc.when,
                  "sdf_cond": arc.sdf_cond, "sense": arc.sense, "tables": {}}
-        for name in TABLES + POWER_TABLES + ("supply_rise_fj", "supply_fall_fj", "window_ps"):
-            entry["tables"][name] = [[job.points[(arc.name, s, c)][name] for c in grid.loads_ff]
+        for name in TABLES + POWER_TABLES + ("supply_rise_fj", "supply_fall_fj", "window_ps", "step_ps"):
+            entry["tables"][name] = [[job.points[(arc.name, s, c)].get(name) for c in grid.loads_ff]
                                      for s in grid.slews_ps]
         arcs.append(entry)
     record["arcs"] = arcs

@@ -19,6 +19,38 @@ from nequa.report import ReportError, _read_json, commit_of_tree
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 
+def _step_sentence() -> str:
+    kinds = sorted(k for k, rule in nldm.RULE_OF_KIND.items() if rule.step_from_previous)
+    plain = (f"The step ceiling is the input slew over 40, clamped to {nldm.STEP_MIN_PS:g}-{nldm.STEP_MAX_PS:g} ps, "
+             "with reltol 1e-4")
+    if not kinds:
+        return plain + "."
+    return (plain + f"; for {', '.join(kinds)} it is the larger of the input slew and the faster output slew of "
+            "the next smaller load of the same slew, over 40, with the loads of one slew run in order.")
+
+
+def records_table(records: list[dict]) -> list[str]:
+    """A row a cell-corner of the grids and refinement table."""
+    rows = []
+    for r in records:
+        worst = r.get("worst_centre")
+        over_all = f"{worst['ratio']:.2f} ({worst['arc']})" if worst else "-"
+        if r["failures"]:
+            rows.append(f"| {r['cell']} | {r['corner']} | - | - | - | - | - | {over_all} | failed: "
+                         f"{r['failures'][0]} | {r['transients']} | {r['ngspice_cpu_s']:.0f} |")
+            continue
+        if not worst:
+            raise ReportError(f"NLDM record of {r['cell']} at {r['corner']} has tables and no worst centre over "
+                              "its arcs")
+        ref = r["refinement"]
+        added = ", ".join([f"{s:g} ps" for s in ref["slews_added_ps"]] + [f"{c:g} fF" for c in ref["loads_added_ff"]])
+        rows.append(f"| {r['cell']} | {r['corner']} | {_axis(r['grid']['slews_ps'])} | {_axis(r['grid']['loads_ff'])} "
+                     f"| {added or 'none'} | {_centre(ref['worst_centre_before'])} | "
+                     f"{ref['worst_centre_after']['ratio']:.2f} | {_centre(worst)} ({worst['arc']}) | "
+                     f"{len(r['arcs'])} | {r['transients']} | {r['ngspice_cpu_s']:.0f} |")
+    return rows
+
+
 def load_records(out: Path) -> tuple[dict, list[dict]]:
     """The run summary and every cell-corner record of OUT/nldm."""
     run = _read_json(out / "nldm" / "run.json")
@@ -218,10 +250,14 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
         "Each arc is one input pin with one sensitising side state. Its input is a straight ramp whose 10-90 % time "
         "is the table's slew; it rises, is held until the output has settled within 1 % of VDD, falls and is held "
         "again, so one transient gives both edges. Delay is taken at 50 % and slew at 10-90 %, as the kit header "
-        "gives them. The step ceiling is slew/40, clamped to 0.5-2 ps, with reltol 1e-4. Each grid is the kit "
-        "cell's own index with 120 and 240 ps added to the slews; the refinement step runs the first arc at the "
-        "centre of every interval and would add a slew or load where bilinear interpolation misses a centre by "
-        f"more than {nldm.REFINE_SHARE:g} of max({nldm.BOUND_PCT:g} %, {nldm.BOUND_PS:g} ps).", "",
+        f"gives them. {_step_sentence()} Each grid is the kit "
+        "cell's own index with 120 and 240 ps added to the slews, and loads halving down to the library's smallest "
+        "pin; the refinement step runs the first arc at the "
+        "centre of every interval and adds a slew or load where bilinear interpolation misses a centre by "
+        f"more than {nldm.REFINE_SHARE:g} of max({nldm.BOUND_PCT:g} %, {nldm.BOUND_PS:g} ps), in at most "
+        f"{nldm.REFINE_ROUNDS} rounds and {nldm.REFINE_ADDED_MAX} added points an axis. Every other arc is then run at "
+        f"the first arc's {nldm.OTHER_ARC_CENTRES} worst centres. A cell-corner whose worst centre over all arcs "
+        "is beyond the bound, or whose refinement would add more points, has failed and is left out.", "",
         "| run | value |", "|---|---|",
         f"| command | `{run['command']}` |", f"| commit | `{run['commit']}` |",
         f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |",
@@ -230,21 +266,13 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
         f"| failures | {len(run['failures'])} |", "",
         "## Grids and refinement", "",
         "Worst centre: the largest miss of bilinear interpolation at an interval centre over the four tables, as a "
-        "share of the bound, with its table and point.", "",
-        "| cell | corner | slews (ps) | loads (fF) | added | worst centre | after | arcs | transients | CPU (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "share of the bound, with its table and point; first arc before refinement, first arc after it, and over "
+        "all arcs (the first arc's centres and the other arcs' at its worst ones) with the arc named.", "",
+        "| cell | corner | slews (ps) | loads (fF) | added | first arc before | after | all arcs | arcs | "
+        "transients | CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for r in records:
-        if r["failures"]:
-            lines.append(f"| {r['cell']} | {r['corner']} | - | - | - | - | - | failed | {r['transients']} | "
-                         f"{r['ngspice_cpu_s']:.0f} |")
-            continue
-        ref = r["refinement"]
-        added = ", ".join([f"{s:g} ps" for s in ref["slews_added_ps"]] + [f"{c:g} fF" for c in ref["loads_added_ff"]])
-        lines.append(f"| {r['cell']} | {r['corner']} | {_axis(r['grid']['slews_ps'])} | {_axis(r['grid']['loads_ff'])} "
-                     f"| {added or 'none'} | {_centre(ref['worst_centre_before'])} | "
-                     f"{ref['worst_centre_after']['ratio']:.2f} | {len(r['arcs'])} | {r['transients']} | "
-                     f"{r['ngspice_cpu_s']:.0f} |")
+    lines += records_table(records)
 
     lines += ["", "## Against the kit", "",
               "Error: |own - kit| / kit over every delay and slew entry that signoff's reference check pairs with "

@@ -222,6 +222,48 @@ def test_garbled_record_raises_naming_the_file(tmp_path, record, said):
     assert str(path) in str(info.value)
 
 
+def _swap_sdf_cond(record, pin):
+    first, second = [a for a in record["arcs"] if a["pin"] == pin]
+    first["sdf_cond"], second["sdf_cond"] = second["sdf_cond"], first["sdf_cond"]
+
+
+def test_record_of_the_kind_reads_back_and_each_arc_is_checked(tmp_path):
+    record = nldm_record("XOR2xp5_ASAP7_75t_R")
+    assert [(a["pin"], a["when"], a["sdf_cond"]) for a in record["arcs"]] == [
+        (a.pin, a.when, a.sdf_cond) for a in nldm.arcs_of(KINDS["XOR2xp5"])]
+    assert liberty.read_nldm(write_record(tmp_path, record)) == record
+
+
+@pytest.mark.parametrize("change, said", [
+    (lambda r: _swap_sdf_cond(r, "A"), r"arc A \(!B\) has sdf_cond \"B\", not \"~B\" of XOR2xp5_ASAP7_75t_R"),
+    (lambda r: _swap_sdf_cond(r, "B"), r"arc B \(!A\) has sdf_cond \"A\", not \"~A\""),
+    (lambda r: r["arcs"][2].__setitem__("sdf_cond", "A "), r"arc B \(!A\) has sdf_cond \"A \", not \"~A\""),
+    (lambda r: r["arcs"].pop(1), r"has no arc A \(B\): arcs .* are not the arcs"),
+    (lambda r: r["arcs"].append(dict(r["arcs"][0])), r"arc A \(!B\) is repeated"),
+    (lambda r: r["arcs"].__setitem__(1, dict(r["arcs"][0])), r"arc A \(!B\) is repeated"),
+    (lambda r: r["arcs"][3].__setitem__("when", "!A"), r"arc B \(!A\) is repeated"),
+    (lambda r: r["arcs"][0].__setitem__("when", "!B & A"), r"arc A \(!B & A\) is not an arc of XOR2xp5"),
+    (lambda r: r["arcs"][0].__setitem__("pin", "C"), r"arc C \(!B\) is not an arc of XOR2xp5"),
+    (lambda r: r["arcs"][0].__setitem__("when", ""), r"arc A \(\) is not an arc of XOR2xp5"),
+    (lambda r: r["arcs"][0].__setitem__("sdf_cond", None), "pin, when or sdf_cond is not text"),
+    (lambda r: r["arcs"][0].__setitem__("when", ["!B"]), "pin, when or sdf_cond is not text"),
+    (lambda r: r["arcs"][0].pop("sdf_cond"), "an arc has no 'sdf_cond'"),
+])
+def test_record_whose_arcs_differ_from_the_kind_is_refused(tmp_path, change, said):
+    path = write_record(tmp_path, _garble(change))
+    with pytest.raises(liberty.LibertyError, match=said) as info:
+        liberty.read_nldm(path)
+    assert str(path) in str(info.value)
+
+
+def test_inverter_record_with_a_condition_is_refused(tmp_path):
+    record = nldm_record("INVx1_ASAP7_75t_R")
+    assert liberty.read_nldm(write_record(tmp_path, record)) == record
+    record["arcs"][0]["sdf_cond"] = "A"
+    with pytest.raises(liberty.LibertyError, match=r"arc A \(\) has sdf_cond \"A\", not \"\""):
+        liberty.read_nldm(write_record(tmp_path, record))
+
+
 def test_unreadable_record_raises(tmp_path):
     path = tmp_path / "nldm" / "tt" / "INVx1_ASAP7_75t_R.json"
     path.parent.mkdir(parents=True)
@@ -293,7 +335,10 @@ def test_plane_is_characterised_without_refinement(tmp_path, monkeypatch):
     assert record["kit_grid"]["loads_ff"][0] == 0.36 and record["smallest_pin_ff"] == 0.30
     # the centres of the added interval 0.18 to 0.36 fF are run too
     assert record["refinement"]["rounds"] == 0 and record["refinement"]["centre_runs"] == 8 * 7
-    assert record["transients"] == 8 * 7 + 2 * 9 * 8
+    # arc B at arc A's eight worst centres
+    assert record["transients"] == 8 * 7 + 2 * 9 * 8 + nldm.OTHER_ARC_CENTRES
+    assert record["worst_centre"]["ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert list(record["other_arc_centres"]) == ["B_1"]
 
 
 def _pins_of_library(out, cell, corner, smallest_ff):

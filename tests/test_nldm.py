@@ -262,12 +262,98 @@ def test_bend_in_one_load_interval_adds_that_load_and_nothing_else():
     assert ref.worst_after["ratio"] == pytest.approx(0.0, abs=1e-12)
 
 
-def test_two_rounds_at_most():
-    ref = _drive(nldm.Refinement(GRID), lambda s, c: 100.0 * math.sin(s / 3.0) ** 2 + 200.0 + c)
+def _kink_at_16(height):
+    """Flat to 16 ps, then rising by HEIGHT every 4 ps: the first round adds 15 ps, the second 17.5 ps, and the
+    last centre (16.25 ps) is still missed by HEIGHT / 8 on a value of 100 + HEIGHT / 16."""
+    return lambda s, c: 100.0 + height * max(0.0, s - 16.0) / 4.0
+
+
+def height_at(share):
+    """The kink height whose last centre after two rounds misses by SHARE of 5 % of its own value."""
+    return 5.0 * share / (0.125 - 0.003125 * share)
+
+
+def first_height_at(share):
+    """The kink height whose centre at 15 ps misses by SHARE of 5 % of 100 before any round."""
+    return 10.0 * share
+
+
+def test_two_rounds_at_most_and_the_last_centre_judged():
+    ref = _drive(nldm.Refinement(nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))), _kink_at_16(height_at(3.0)))
     assert ref.rounds == nldm.REFINE_ROUNDS == 2
-    assert ref.worst_after["ratio"] > nldm.REFINE_SHARE   # still missed, and recorded so
+    assert (ref.added_slews, ref.added_loads, ref.refused) == ([15.0, 17.5], [], "")
+    assert ref.worst_after["slew_ps"] == 16.25 and ref.worst_after["ratio"] == pytest.approx(3.0)
     record = ref.record()
     assert record["rounds"] == 2 and record["worst_centre_after"] == ref.worst_after
+    _, failure = nldm.judge_centres("A", ref, {})
+    assert failure.startswith("refinement: after 2 rounds the worst centre 3.00 of max(5 %, 2 ps), arc A ")
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_last_round_just_inside_and_just_past_the_bound(share, fails):
+    ref = _drive(nldm.Refinement(nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))), _kink_at_16(height_at(share)))
+    assert ref.rounds == 2 and ref.worst_after["ratio"] == pytest.approx(share)
+    worst, failure = nldm.judge_centres("A", ref, {})
+    assert worst["arc"] == "A" and bool(failure) is fails
+    if fails:
+        assert "1.01 of max(5 %, 2 ps), arc A " in failure and " at 16.25 ps, 1.5 fF" in failure
+
+
+def test_a_third_added_slew_is_refused():
+    ref = _drive(nldm.Refinement(GRID), lambda s, c: 100.0 * math.sin(s / 3.0) ** 2 + 200.0 + c)
+    assert ref.done and ref.rounds == 1 and len(ref.added_slews) == 2
+    assert ref.refused.startswith("round 2 would make ") and "added slews" in ref.refused
+    assert ref.grid.slews_ps == tuple(sorted(GRID.slews_ps + tuple(ref.added_slews)))
+    _, failure = nldm.judge_centres("A", ref, {})
+    assert failure.startswith("refinement refused: round 2 would make ")
+    assert f"worst centre {ref.worst_after['ratio']:.2f}" in failure
+
+
+def test_a_third_added_load_is_refused():
+    ref = _drive(nldm.Refinement(nldm.Grid((10.0, 20.0), (1.0, 2.0, 4.0, 8.0, 16.0))),
+                 lambda s, c: 100.0 + 60.0 * math.sin(c * 2.0) ** 2)
+    assert ref.refused and "added loads" in ref.refused and ref.added_slews == []
+
+
+def test_two_added_slews_in_one_round_are_allowed():
+    def two_tents(s, c):
+        return 100.0 + 40.0 * max(0.0, 1.0 - abs(s - 15.0) / 5.0) + 40.0 * max(0.0, 1.0 - abs(s - 60.0) / 20.0)
+    ref = _drive(nldm.Refinement(GRID), two_tents)
+    assert ref.added_slews == [15.0, 60.0] and not ref.refused
+
+
+def test_worst_centres_need_a_finished_refinement_and_are_worst_first():
+    ref = nldm.Refinement(GRID)
+    with pytest.raises(nldm.NldmError, match="before the refinement is done"):
+        ref.worst_centres()
+    _drive(ref, _tent_in_load)
+    assert len(ref.worst_centres()) == nldm.OTHER_ARC_CENTRES or len(ref.found) < nldm.OTHER_ARC_CENTRES
+    ratios = [f["ratio"] for f in ref.found]
+    assert ratios == sorted(ratios, reverse=True)
+
+
+def _other_arc(values_of, grid, centres):
+    values = {p: {name: values_of(*p) for name in nldm.TABLES} for p in grid.points() + centres}
+    return nldm.centre_ratios(grid, values, centres)
+
+
+@pytest.mark.parametrize("order", ["B worse", "C worse"])
+def test_other_arc_that_misses_more_is_the_cell_figure_in_both_orders(order):
+    grid = nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))
+    ref = _drive(nldm.Refinement(grid), _kink_at_16(first_height_at(0.3)))
+    assert ref.rounds == 0 and ref.worst_after["ratio"] == pytest.approx(0.3)
+    centres = ref.worst_centres()
+    assert centres[0] == (15.0, 1.5)
+    heights = {"B": first_height_at(0.6), "C": first_height_at(0.9)} if order == "C worse" else \
+        {"B": first_height_at(0.9), "C": first_height_at(0.6)}
+    others = {name: _other_arc(lambda s, c, h=h: 100.0 + h * max(0.0, s - 16.0) / 4.0, grid, centres)
+              for name, h in heights.items()}
+    worst, failure = nldm.judge_centres("A", ref, others)
+    assert worst["arc"] == order[0] and worst["ratio"] == pytest.approx(0.9) and failure == ""
+    beyond = {"B": _other_arc(_kink_at_16(first_height_at(1.01)), grid, centres)}
+    worst, failure = nldm.judge_centres("A", ref, beyond)
+    assert worst["arc"] == "B" and "worst centre 1.01 of max(5 %, 2 ps), arc B " in failure
+    assert " at 15 ps, 1.5 fF" in failure
 
 
 def test_unequal_centre_errors_in_both_orders():
@@ -379,6 +465,20 @@ def test_a_negative_delay_is_kept_and_a_transition_that_is_not_positive_fails():
 @pytest.mark.parametrize("slew, step", [(5.0, 0.5), (10.0, 0.5), (40.0, 1.0), (80.0, 2.0), (320.0, 2.0)])
 def test_step_ceiling_is_slew_over_40_clamped(slew, step):
     assert nldm.step_ceiling_ps(slew) == step
+
+
+@pytest.mark.parametrize("slew, out_slew, step", [
+    (10.0, 19.6, 0.5), (10.0, 20.4, 0.51), (19.6, 10.0, 0.5), (20.4, 10.0, 0.51),
+    (10.0, 79.6, 1.99), (10.0, 80.4, 2.0), (79.6, 10.0, 1.99), (80.4, 10.0, 2.0),
+    (30.0, 50.0, 1.25), (50.0, 30.0, 1.25)])
+def test_step_ceiling_takes_the_larger_of_input_and_previous_output_slew(slew, out_slew, step):
+    assert nldm.step_ceiling_ps(slew, out_slew) == pytest.approx(step)
+
+
+def test_previous_point_gives_its_faster_output_edge():
+    assert nldm.previous_step_ps(None) is None
+    assert nldm.previous_step_ps({"rise_transition": 30.0, "fall_transition": 20.0}) == 20.0
+    assert nldm.previous_step_ps({"rise_transition": 20.0, "fall_transition": 30.0}) == 20.0
 
 
 def test_stop_time_is_a_whole_number_of_steps_past_the_last_window():

@@ -77,3 +77,24 @@ def test_centre_whose_last_breakpoint_once_aborted_the_run(prepared):
     out = nldm.run_point(CELL, KIND, arc, 7.5, 34.56, VDD, th, header, netlist, ic, leakage, root / "w")
     assert out["transients"] == 1
     assert 100 < out["cell_fall"] < out["cell_rise"] < 200
+
+
+def test_row_takes_its_step_from_the_previous_load_and_moves_no_entry(prepared):
+    """5 ps into 0.72, 5.76 and 46.08 fF: each later point's ceiling is the faster output slew of the load before
+    it over 40, clamped, and every delay and slew stays within max(0.2 %, 0.05 ps) of the input slew rule."""
+    root, header, netlist, arc, ic, leakage, th = prepared
+    loads = [0.72, 5.76, 46.08]
+    row = nldm.run_row(CELL, KIND, arc, 5.0, loads, VDD, th, header, netlist, ic, leakage, root / "row",
+                       rule=nldm.RULE_STEP)
+    assert [p["load_ff"] for p in row] == loads
+    assert row[0]["step_ps"] == 0.5
+    for before, point in zip(row, row[1:]):
+        faster = min(before["rise_transition"], before["fall_transition"])
+        assert point["step_ps"] == pytest.approx(min(2.0, max(0.5, faster / 40)))
+    assert row[2]["step_ps"] > 0.5
+    for point in row:
+        plain = nldm.run_point(CELL, KIND, arc, 5.0, point["load_ff"], VDD, th, header, netlist, ic, leakage,
+                               root / "plain", rule=nldm.RULE_INPUT)
+        assert plain["step_ps"] == 0.5
+        for name in nldm.TABLES:
+            assert abs(point[name] - plain[name]) <= max(0.002 * abs(plain[name]), 0.05), (point["load_ff"], name)

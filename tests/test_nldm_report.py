@@ -97,6 +97,7 @@ def _build(tmp_path):
         "grid": {"slews_ps": [5, 120, 240, 320], "loads_ff": [0.72, 46.08]},
         "refinement": {"slews_added_ps": [], "loads_added_ff": [], "worst_centre_before": centre,
                        "worst_centre_after": centre},
+        "worst_centre": dict(centre, arc="A"),
         "arcs": [{"pin": "A"}]}))
     (out / "qcrit" / "tt").mkdir(parents=True)
     (out / "qcrit" / "tt" / f"{CELL}.json").write_text(json.dumps({

@@ -9,6 +9,7 @@ from nequa import kit, nldm, qcrit, spice
 from nequa.cells import KINDS
 
 CASES = Path(__file__).parent / "cases"
+INV = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp5_ASAP7_75t_R"
 XOR = "XOR2xp5_ASAP7_75t_R"
 VDD = kit.CORNERS["tt"]["vdd"]
@@ -73,3 +74,17 @@ def test_xor_a_held_until_settled_against_a_1200_ps_hold(tmp_path, monkeypatch):
     assert {s["hold_ps"] for s in long["states"]} == {1200.0}
     for key in nldm.PIN_KEYS:
         assert settled[key] == pytest.approx(long[key], rel=1e-3)
+
+
+def test_inverter_a_is_its_charge_over_swing(tmp_path):
+    """INVx1_R pin A takes 0.615 fF on either edge at tt."""
+    header = qcrit.write_header("tt", tmp_path / "headers")
+    netlist = kit.write_netlist(INV, tmp_path / "netlists")
+    record = nldm.pin_capacitance(INV, KINDS["INVx1"], "A", header, netlist, tmp_path / "w", VDD)
+    assert [s["side"] for s in record["states"]] == [{}]
+    assert record["held"] is None
+    for key in nldm.PIN_KEYS:
+        assert record[key] == pytest.approx(0.615, rel=0.01)
+        assert record["switching"][key] == record[key]
+    capacitance_ff = (record["rise_capacitance_ff"] + record["fall_capacitance_ff"]) / 2
+    assert capacitance_ff == pytest.approx(0.615, rel=0.01)
