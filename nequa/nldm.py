@@ -270,7 +270,9 @@ RULE_INPUT = DeckRule("input slew", False, False)
 RULE_STEP = DeckRule("previous output slew", True, False)
 RULE_STEP_WINDOW = DeckRule("previous output slew and settling", True, True)
 RULES = {r.name: r for r in (RULE_INPUT, RULE_STEP, RULE_STEP_WINDOW)}
-RULE_OF_KIND: dict[str, DeckRule] = {}
+# Kinds the arc step study kept within max(0.2 %, 0.05 ps) at three corners. AOI22xp33 moved 0.15 ps at one
+# point of 20736, where the input slew rule doubled a borderline window and the step rule did not.
+RULE_OF_KIND: dict[str, DeckRule] = {kind: RULE_STEP for kind in ("INVx1", "NAND2xp5", "XOR2xp5", "MAJIxp5", "BUFx4")}
 
 
 def rule_of(kind: str) -> DeckRule:

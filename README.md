@@ -181,7 +181,13 @@ cells whose index starts at 0.36 fF gain 0.18 fF, and BUFx4 gains 1.44 down to 0
 refuses a table that starts above the library's smallest pin. Each arc is one run per point (`decks/arc.sp`): a straight ramp whose
 10–90 % time is the slew rises, is held until the output is within 1 % of VDD of its rail, falls and is held
 again, starting from the DC operating point of the side state. Delay is taken at 50 % and slew at 10–90 %, by
-the kit header's thresholds. The step ceiling is slew/40, clamped to 0.5–2 ps, with `reltol=1e-4`. Each edge is
+the kit header's thresholds. The loads of one slew are run in order, and the step ceiling is the larger of the
+input slew and the faster output slew of the next smaller load, over 40, clamped to 0.5–2 ps, with
+`reltol=1e-4` (AOI22xp33 keeps the input slew over 40). In the arc step study (`reports/arc_step.md`,
+`python3 -m nequa.arcstudy` at c5813ca, every table entry of the six _R kinds at three corners) the rule kept every
+delay, slew and energy within its bound (max(0.2 %, 0.05 ps) for a time) on the other five kinds, at 0.72 to 0.85
+of their CPU; AOI22xp33 moved 0.15 ps at one point, where the input slew rule had doubled a borderline window. A first
+window sized from the previous load moved delays by up to 6.6 times that bound and is not used. Each edge is
 first held 50 ps, 2.5 ramps and 25 ps per fF of load (6 ps per fF for BUFx4, whose own index runs from 2.88 to
 184.32 fF). A window that is too short (the output not settled, or an edge not ended) is doubled, at most three
 times.
@@ -206,7 +212,10 @@ and the header `default_max_transition`, both the largest slew of the index, so 
 Before all arcs run, the first arc of each cell and corner is run at the centre of every grid interval. Where
 bilinear interpolation of the grid misses a centre by more than half of max(5 %, 2 ps) in any of the four
 tables, four runs at the middles of that interval's sides tell whether its slew or its load (or both) becomes a
-grid point of every table of the cell, for at most two rounds. No point was added on the CI sample (worst
+grid point of every table of the cell, for at most two rounds and two added points an axis. Every other arc is
+then run at the first arc's eight worst centres. A cell-corner whose worst centre over all arcs is still beyond
+the bound, or whose refinement would add a third slew or load, has failed: it is left out of that corner's
+Liberty, and `nequa liberty` names it with its measured miss for the pending list. No point was added on the CI sample (worst
 centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d) nor on the full library (worst
 centre 0.41, NAND2xp5_SL at ff, in `make library` at f121456; `reports/nldm.md`).
 
