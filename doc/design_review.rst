@@ -12,7 +12,8 @@ to G4 come from the design review of the plan, third round (use case 4 and the n
 the parts they name. Case 6 corrects the repair of the pending check made with A1. Cases 7 to 9 come from
 the first NLDM builds of the CI sample, and cases 10 to 13 from the first runs of the adder's paths and of
 the full library's NLDM. P1, H1, H4 and A4 come from the design review of the plan, fourth round (the
-NLDM tables after use case 4). Severity is judged by what
+NLDM tables after use case 4), and so do A1, A2, A3 and A5 of that round (marked "fourth round", apart from
+the A1 of the second round), H2 and H3. Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -209,6 +210,15 @@ Runs cited
        spec open only on mc_fraction and mc_left_out. Paths 4.50 % (tt), 2.92 % (ss) and 6.40 % (ff), the
        worst being gatesel8 s[0] → y[0] falling. 22542 transients, 2499 operating points and 80.4 ngspice
        CPU-minutes, 55 min 45 s wall.
+   * - Z
+     - ``python3 -m nequa.arcstudy --out <worktree>/build/arcstudy -j 8`` in a clean worktree
+     - ``c5813ca``
+     - 702 rows an arc rule (six _R kinds, three corners, every slew and load of the table grids), 6637
+       transients and 39.9 ngspice CPU-minutes under the input slew rule, 28.1 under the previous output
+       slew rule, 23.5 with the window from the previous load too. Step rule within its bound on INVx1,
+       NAND2xp5, XOR2xp5, MAJIxp5 and BUFx4 (worst 0.77 of it) and not on AOI22xp33 (1.61 at one point);
+       the window rule 5.1 to 27 times the bound on every kind. One failed run, under the window rule.
+       15.8 min wall on 8 cores.
 
 Findings
 ========
@@ -595,6 +605,72 @@ Findings
        ``::test_liberty_without_a_limit_fails_the_reader``,
        ``tests/test_designs.py::test_opensta_limits_on_the_mux`` and
        ``::test_liberty_without_limits_is_not_timed``, and runs W and X.
+   * - A1 (fourth round)
+     - A miss beyond the bound after refinement was written. With each arc run faked so that INVx1_R's
+       cell_rise bends with slew, two rounds left the worst centre at 3.35 times max(5 %, 2 ps) (190 ps,
+       1.08 fF); the record had no failure, ``read_nldm`` accepted it and ``nequa liberty`` wrote it.
+     - High. A table could be wrong between its points by more than the specification's bound with no
+       failure anywhere.
+     - Fixed. After the last round a worst centre beyond the bound, or a round that would make a third added
+       slew or load, fails the cell-corner (``nldm.judge_centres()``, ``Refinement.refused``). The record
+       holds the failure with the measured miss, the cell is left out of that corner's Liberty, and
+       ``nequa liberty`` names it for the pending list.
+     - ``tests/test_nldm.py::test_last_round_just_inside_and_just_past_the_bound`` (0.99 and 1.01),
+       ``::test_a_third_added_slew_is_refused``, ``::test_a_third_added_load_is_refused``,
+       ``tests/test_nldm_refine.py`` (written at 0.99, left out and listed at 1.01, a third slew through
+       ``characterise``), and runs AB and AC.
+   * - A2 (fourth round)
+     - The refinement judged the first arc only. Every centre of every arc of XOR2xp5_R at tt missed by 0.19,
+       0.26, 0.24 and 0.33 of the bound, and ``reports/nldm.md`` gave 0.19, the first arc's; MAJIxp5_R 0.25
+       to 0.36.
+     - Medium. The reported figure understated the cell's miss, and an arc beyond the bound would be unseen.
+     - Fixed. Every other arc is run at the first arc's eight worst centres (``OTHER_ARC_CENTRES``), the
+       cell-corner's figure is the worst over all arcs with its arc named in the record and the report, and
+       the failure of A1 applies to it.
+     - ``tests/test_nldm.py::test_other_arc_that_misses_more_is_the_cell_figure_in_both_orders``,
+       ``tests/test_nldm_refine.py::test_second_arc_missing_where_the_first_does_not_is_found_and_named``
+       and ``::test_second_arc_beyond_the_bound_fails_naming_it``, and runs AB and AC.
+   * - A3 (fourth round)
+     - A garbled arc record was written. An XOR2xp5 record with its two ``sdf_cond`` swapped and one arc
+       repeated was read and written; the SDF round trip cannot see it, since one tool writes and reads the
+       condition.
+     - Medium. A wrong condition would time a path with the other side state's delay.
+     - Fixed. ``liberty.read_nldm()`` takes each arc's pin, ``when`` and ``sdf_cond`` from the cell kind and
+       refuses an arc that differs, is repeated, is missing or is not of the kind. Timing senses stay with
+       signoff's ``liberty`` check.
+     - ``tests/test_liberty_nldm.py`` (thirteen refusals, among them both ``sdf_cond`` swaps, a missing
+       arc and a repeated one, each with its message).
+   * - A5 (fourth round)
+     - No test ran ``pincap.sp`` on INVx1 or the refusals of ``thresholds()``.
+     - Low. A wrong pin charge or a garbled header would only show in the paths bench.
+     - Fixed. ``thresholds()`` also refuses a missing or garbled threshold (with ``NldmError`` where it
+       raised a bare ``KeyError`` or ``ValueError``) and a delay threshold outside 0 to 100 %.
+     - ``tests/test_pincap_ngspice.py`` (INVx1_R pin A at tt 0.615 fF within 1 %; measured 0.6150),
+       ``tests/test_nldm.py::test_pincap_charge_that_is_not_positive_fails`` and
+       ``tests/test_thresholds.py`` (derate 0.999 and 1.001, each slew threshold just past and just inside
+       its limit, every attribute missing and garbled).
+   * - H2
+     - The refinement had no cost cap. Round 1 with every arc is 1,200 runs in CI, and each added point costs
+       84 to 108 runs on AOI22xp33.
+     - Medium. CI's wall time would grow without a bound from a cell that bends.
+     - Fixed with A1. At most two rounds and two added points an axis; beyond that the cell-corner fails.
+       The other arcs are run at eight centres, not all of them.
+     - As for A1, and CI's two-core time in run AC.
+   * - H3
+     - The cheaper step rule was measured with a tolerance that slows BUFx4: ``reltol=1e-3`` made a BUFx4
+       Qcrit transient 10.3 s against 1.6 s at 1e-4.
+     - Low. CI would lose more time than the rule saves.
+     - Fixed. ``reltol=1e-4`` is kept. The step rule (the larger of the input slew and the previous load's
+       faster output slew, over 40, clamped to 0.5 to 2 ps, the loads of one slew in order) was studied on
+       every table entry of the six _R kinds at three corners (run Z) and taken for the five kinds whose
+       every entry moved by at most max(0.2 %, 0.05 ps), time, or 0.2 % of its scale, energy. AOI22xp33
+       keeps the input slew rule: one point of 20736 moved 0.15 ps, because the input slew rule doubled a
+       borderline window there (272 ps in 2 runs against 136 ps in 1), and the second edge of a run depends
+       on the length of the first window by that much. The first window sized from the previous load moved
+       delays by up to 6.6 times the bound and energies by up to 27 times, and is not used.
+     - ``tests/test_nldm.py::test_step_ceiling_takes_the_larger_of_input_and_previous_output_slew`` (each
+       clamp, both orders), ``tests/test_nldm_ngspice.py::test_row_takes_its_step_from_the_previous_load_and_moves_no_entry``,
+       ``tests/test_arcstudy.py``, and run Z (``reports/arc_step.md``).
    * - H4
      - The path figure's sign was not stated. A Liberty shifted toward smaller loads makes OpenSTA fast, and
        a signed worst would pass it.
