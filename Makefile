@@ -9,6 +9,8 @@ CORNERS := tt ss ff
 LIB_OUT := build/library
 LIB_CELLS := $(shell for f in R L SL; do for k in INVx1 NAND2xp5 AOI22xp33 XOR2xp5 MAJIxp5 BUFx4; do \
                printf '%s_ASAP7_75t_%s,' $$k $$f; done; done)
+# Each step of `make test` under .ci/run, timed with its ngspice runs (.ci/step); plain elsewhere
+STEP := .ci/step
 
 .PHONY: all setup ci ci-qcrit ci-nldm nldm-report surface map time signoff pending-check library cost pytest test clean
 
@@ -35,19 +37,21 @@ ci: $(INSTALLED)
 
 ci-qcrit:
 	rm -rf $(CI_OUT)/qcrit $(CI_OUT)/lib
-	$(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
-	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
+	$(STEP) qcrit -- $(PYTHON) -m nequa.cli qcrit --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) \
+	  --no-cache
+	$(STEP) liberty -- $(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
 ci-nldm:
 	rm -rf $(CI_OUT)/nldm
-	$(PYTHON) -m nequa.cli nldm --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) --no-cache
-	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
+	$(STEP) nldm -- $(PYTHON) -m nequa.cli nldm --cells $(CI_CELLS) --corners tt,ss,ff --out $(CI_OUT) -j $(JOBS) \
+	  --no-cache
+	$(STEP) liberty -- $(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
 # The surfaces, then the Liberty again so that the tt libraries carry them
 surface:
 	rm -rf $(CI_OUT)/surface
-	$(PYTHON) -m nequa.cli surface --names $(CI_SURFACES) --out $(CI_OUT) -j $(JOBS) --no-cache
-	$(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
+	$(STEP) surface -- $(PYTHON) -m nequa.cli surface --names $(CI_SURFACES) --out $(CI_OUT) -j $(JOBS) --no-cache
+	$(STEP) liberty -- $(PYTHON) -m nequa.cli liberty --out $(CI_OUT)
 
 # Map every design of nequa/sta.py (tests/cases/DESIGN.v) onto each corner's _R Liberty of OUT with Yosys and ABC
 # (synth/map_design.tcl) and link it in OpenSTA (sta/link_design.tcl). Any Yosys or OpenSTA warning or error, any
@@ -55,12 +59,12 @@ surface:
 OUT ?= $(CI_OUT)
 
 map:
-	$(PYTHON) -m nequa.cli map --out $(OUT)
+	$(STEP) map -- $(PYTHON) -m nequa.cli map --out $(OUT)
 
 # Each design's path cases (sta/cases/DESIGN.tcl) in OpenSTA (sta/time_design.tcl), its slew and capacitance
 # limits, its SDF, and that SDF read back by a fresh OpenSTA: no warning, and every path within 0.1 ps.
 time:
-	$(PYTHON) -m nequa.cli time --out $(OUT)
+	$(STEP) time -- $(PYTHON) -m nequa.cli time --out $(OUT)
 
 # reports/nldm.md and its figure from the full library and signoff's run on it (the end of `make library`)
 nldm-report:
@@ -68,8 +72,8 @@ nldm-report:
 	  --png reports/nldm_delay.png --scope "the full library"
 
 signoff: $(INSTALLED)
-	signoff run signoff/nequa.toml
-	$(MAKE) pending-check
+	$(STEP) signoff -- signoff run signoff/nequa.toml
+	$(STEP) signoff -- $(MAKE) pending-check
 
 # The CI sample's rows against its build; the library's spec rows against its configuration.
 pending-check:
@@ -83,7 +87,8 @@ pending-check:
 LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png
 
 library: $(INSTALLED)
-	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface $(LIB_OUT)/nldm $(LIB_OUT)/map $(LIB_OUT)/paths_cache
+	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface $(LIB_OUT)/nldm $(LIB_OUT)/map $(LIB_OUT)/paths_cache \
+	  $(LIB_OUT)/qcrit_bench_cache $(LIB_OUT)/surface_bench_cache
 	$(PYTHON) -m nequa.cli qcrit --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli nldm --cells $(LIB_CELLS) --corners tt,ss,ff --out $(LIB_OUT) -j $(JOBS) --no-cache
 	$(PYTHON) -m nequa.cli surface --cells $(LIB_CELLS) --strikes n,p --out $(LIB_OUT) -j $(JOBS) --no-cache
@@ -103,7 +108,7 @@ cost: $(INSTALLED)
 	$(PYTHON) -m nequa.cli cost --name INVx1_ASAP7_75t_R:n --qcrit $(LIB_OUT) --out build/cost -j $(JOBS)
 
 pytest: $(INSTALLED)
-	$(PYTHON) -m pytest -q
+	$(STEP) pytest -- $(PYTHON) -m pytest -q -n $(JOBS)
 
 test: pytest ci signoff
 

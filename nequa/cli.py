@@ -160,7 +160,8 @@ def cmd_nldm(a) -> int:
                                 " ".join(["nequa"] + sys.argv[1:]),
                                 lambda line: print(f"nequa nldm: {line}", file=sys.stderr, flush=True))
     print(f"nequa nldm: {summary['cell_corners']} cell-corners, {summary['transients']} transients, "
-          f"{summary['ngspice_cpu_s']} s ngspice CPU, wall {summary['wall_s']} s on {workers} workers, "
+          f"{summary['ngspice_cpu_s']} s ngspice CPU, wall {summary['wall_s']} s on {workers} workers "
+          f"(efficiency {summary['efficiency']:.2f}), "
           f"{len(summary['failures'])} failures (listed in {out / 'nldm' / 'failures.txt'})")
     for line in summary["failures"]:
         print(f"  FAILED {line}")

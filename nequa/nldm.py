@@ -6,8 +6,10 @@ import gzip
 import itertools
 import json
 import math
+import heapq
 import multiprocessing as mp
 import os
+import queue
 import re
 import time
 from dataclasses import dataclass, field
@@ -816,35 +818,132 @@ def previous_point(job: Job, arc: Arc, slew: float, load: float) -> dict | None:
     return {**job.points[(arc.name, slew, max(below))], "load_ff": max(below)}
 
 
-def _run_points(pool, jobs: dict, wanted: list, cache, log) -> None:
-    """Run WANTED (job key, arc, slew, load) into each job's points: the loads of one arc and slew as one row in
-    increasing order, each after the point of the next smaller load, rows dearest first."""
-    rows: dict = {}
-    for key, arc, slew, load in wanted:
-        rows.setdefault((key, arc, slew), set()).add(load)
-    tasks = []
-    for (key, arc, slew), loads in rows.items():
-        job = jobs[key]
-        loads = sorted(loads)
-        tasks.append((sum(point_cost(job, slew, c) for c in loads),
-                      (job.cell, job.corner, arc, slew, loads, job.thresholds, job.netlist, job.header,
-                       arc_start(job, arc), previous_point(job, arc, slew, loads[0]), cache)))
-    tasks.sort(key=lambda t: -t[0])
-    left = {}
-    for key, *_ in rows:
-        left[key] = left.get(key, 0) + 1
-    for cell, corner, name, slew, found, cpu_s in pool.imap_unordered(_row_task, [t for _, t in tasks]):
-        job = jobs[f"{cell}/{corner}"]
-        job.cpu_s += cpu_s
-        for res in found:
-            job.transients += res.get("transients", 0)
-            if "failure" in res:
-                job.failures.append(res["failure"])
+class Queue:
+    """The arc rows of every cell-corner in one queue, at most one a worker in flight. A cell-corner's first arc
+    is refined round by round while the kit grid of its other arcs runs; its remaining points follow once the
+    refinement is done. Rows of the first arc go first, since they hold back the rounds, then the dearest. Rows
+    of one arc and slew run one after another, so that each takes its previous load from the ones before."""
+
+    def __init__(self, pool, workers: int, jobs: dict, cache, log):
+        self.pool, self.workers, self.jobs, self.cache, self.log = pool, workers, jobs, cache, log
+        self.ready: list = []                       # heap of (first arc?, -cost, order, task)
+        self.waiting: dict = {}                     # (job, arc, slew) -> rows behind the one in flight
+        self.busy: set = set()                      # (job, arc, slew) with a row in flight
+        self.asked: dict = {}                       # job key -> points asked for
+        self.left: dict = {}                        # job key -> rows not yet back
+        self.done = queue.SimpleQueue()
+        self.order = 0
+        self.in_flight = 0
+
+    def ask(self, job: Job, arc: Arc, points) -> None:
+        asked = self.asked.setdefault(job.key, set())
+        rows: dict = {}
+        for slew, load in points:
+            if (arc.name, slew, load) not in asked and (arc.name, slew, load) not in job.points:
+                asked.add((arc.name, slew, load))
+                rows.setdefault(slew, []).append(load)
+        for slew, loads in rows.items():
+            self.left[job.key] = self.left.get(job.key, 0) + 1
+            row = (job.key, arc, slew, sorted(loads))
+            key = (job.key, arc.name, slew)
+            if key in self.busy:
+                self.waiting.setdefault(key, []).append(row)
             else:
-                job.points[(name, slew, res["load_ff"])] = {k: v for k, v in res.items() if k != "load_ff"}
-        left[job.key] -= 1
-        if left[job.key] == 0 and log:
-            log(_progress(job))
+                self._ready(row)
+
+    def _ready(self, row) -> None:
+        key, arc, slew, loads = row
+        job = self.jobs[key]
+        cost = sum(point_cost(job, slew, c) for c in loads)
+        self.busy.add((key, arc.name, slew))
+        self.order += 1
+        heapq.heappush(self.ready, (arc is not job.arcs[0], -cost, self.order, row))
+
+    def _submit(self) -> None:
+        while self.ready and self.in_flight < self.workers:
+            *_, (key, arc, slew, loads) = heapq.heappop(self.ready)
+            job = self.jobs[key]
+            if job.failures:
+                self._finish(key, arc, slew)
+                continue
+            args = (job.cell, job.corner, arc, slew, loads, job.thresholds, job.netlist, job.header,
+                    arc_start(job, arc), previous_point(job, arc, slew, loads[0]), self.cache)
+            self.pool.apply_async(_row_task, (args,), callback=self.done.put,
+                                  error_callback=lambda err: self.done.put(err))
+            self.in_flight += 1
+
+    def _finish(self, key, arc, slew) -> None:
+        """A row of KEY is back (or dropped): the next row of its arc and slew may go."""
+        self.left[key] -= 1
+        behind = self.waiting.get((key, arc.name, slew))
+        if behind:
+            self._ready(behind.pop(0))
+        else:
+            self.busy.discard((key, arc.name, slew))
+
+    def _advance(self, job: Job) -> None:
+        """Move JOB's refinement on once its first arc's points are in, then ask for what follows."""
+        ref = job.refinement
+        first = job.arcs[0]
+        while not ref.done and all((first.name, s, c) in job.points for s, c in ref.wanted()):
+            for s, c in ref.wanted():
+                ref.give((s, c), job.points[(first.name, s, c)])
+            ref.step()
+            if not ref.done:
+                self.ask(job, first, ref.wanted())
+        if not ref.done:
+            return
+        if ref.refused:
+            job.worst_centre, failure = judge_centres(first.name, ref, {})
+            job.failures.append(failure)
+            return
+        centres = ref.worst_centres()
+        for arc in job.arcs:
+            self.ask(job, arc, ref.grid.points() + (centres if arc is not first else []))
+
+    def _judge(self, job: Job) -> None:
+        """The cell-corner's worst centre over all arcs, once every point is in."""
+        grid, centres = job.refinement.grid, job.refinement.worst_centres()
+        for arc in job.arcs[1:]:
+            values = {(s, c): job.points[(arc.name, s, c)] for s, c in grid.points() + centres}
+            job.other_centres[arc.name] = centre_ratios(grid, values, centres)
+        job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, job.other_centres)
+        if failure:
+            job.failures.append(failure)
+
+    def run(self, live: list[Job]) -> None:
+        for job in live:
+            self.ask(job, job.arcs[0], job.refinement.wanted())
+            for arc in job.arcs[1:]:
+                self.ask(job, arc, job.refinement.grid.points())
+        self._submit()
+        while self.in_flight:
+            back = self.done.get()
+            self.in_flight -= 1
+            if isinstance(back, BaseException):
+                raise back
+            cell, corner, name, slew, found, cpu_s = back
+            job = self.jobs[f"{cell}/{corner}"]
+            arc = next(a for a in job.arcs if a.name == name)
+            job.cpu_s += cpu_s
+            for res in found:
+                job.transients += res.get("transients", 0)
+                if "failure" in res:
+                    job.failures.append(res["failure"])
+                else:
+                    job.points[(name, slew, res["load_ff"])] = {k: v for k, v in res.items() if k != "load_ff"}
+            self._finish(job.key, arc, slew)
+            if not job.failures and not job.refinement.done:
+                self._advance(job)
+            if self.left[job.key] == 0 and not self.busy_of(job.key):
+                if not job.failures and job.refinement.done and job.worst_centre is None:
+                    self._judge(job)
+                if self.log:
+                    self.log(_progress(job))
+            self._submit()
+
+    def busy_of(self, key: str) -> bool:
+        return any(k == key for k, _, _ in self.busy)
 
 
 def _progress(job: Job) -> str:
@@ -886,57 +985,9 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
             else:
                 job.states[name] = res
         live = [j for j in jobs.values() if not j.failures]
-
-        # refinement on the first arc of each cell and corner
         for job in live:
             job.refinement = Refinement(table_grid(job.kit_grid, job.floor_ff))
-        while True:
-            active = [j for j in live if not j.failures and not j.refinement.done]
-            if not active:
-                break
-            wanted = [(j.key, j.arcs[0], s, c) for j in active for s, c in j.refinement.wanted()]
-            if log:
-                log(f"refinement: {len(wanted)} runs of the first arc for {len(active)} cell-corners")
-            _run_points(pool, jobs, wanted, cache, None)
-            for job in active:
-                if job.failures:
-                    continue
-                for s, c in job.refinement.wanted():
-                    job.refinement.give((s, c), job.points[(job.arcs[0].name, s, c)])
-                job.refinement.step()
-
-        # refused rounds fail before the other arcs are run
-        for job in live:
-            if job.refinement.refused and not job.failures:
-                job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, {})
-                job.failures.append(failure)
-
-        # every arc on the refined grid, and every other arc at the first arc's worst centres
-        wanted = []
-        for job in live:
-            if job.failures:
-                continue
-            centres = job.refinement.worst_centres()
-            for arc in job.arcs:
-                points = job.refinement.grid.points() + (centres if arc is not job.arcs[0] else [])
-                wanted += [(job.key, arc, s, c) for s, c in points if (arc.name, s, c) not in job.points]
-        if log:
-            for job in live:
-                if not any(key == job.key for key, *_ in wanted):
-                    log(_progress(job))
-        _run_points(pool, jobs, wanted, cache, log)
-
-        # the cell-corner's worst centre over all arcs
-        for job in live:
-            if job.failures:
-                continue
-            grid, centres = job.refinement.grid, job.refinement.worst_centres()
-            for arc in job.arcs[1:]:
-                values = {(s, c): job.points[(arc.name, s, c)] for s, c in grid.points() + centres}
-                job.other_centres[arc.name] = centre_ratios(grid, values, centres)
-            job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, job.other_centres)
-            if failure:
-                job.failures.append(failure)
+        Queue(pool, workers, jobs, cache, log).run(live)
 
     lines = []
     for job in jobs.values():
@@ -948,10 +999,12 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
         tmp.rename(path)
         lines += [f"{job.key} {f}" for f in job.failures]
     (out / "nldm" / "failures.txt").write_text("".join(f"{line}\n" for line in lines))
+    wall_s = time.time() - t0
+    cpu_s = sum(j.cpu_s for j in jobs.values())
     summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers,
-               "wall_s": round(time.time() - t0, 1), "cell_corners": len(jobs),
+               "wall_s": round(wall_s, 1), "cell_corners": len(jobs),
                "transients": sum(j.transients for j in jobs.values()),
-               "ngspice_cpu_s": round(sum(j.cpu_s for j in jobs.values()), 1),
+               "ngspice_cpu_s": round(cpu_s, 1), "efficiency": round(cpu_s / (wall_s * workers), 3),
                "failures": lines}
     (out / "nldm" / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary

@@ -12,6 +12,7 @@ import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 from string import Template
@@ -138,10 +139,57 @@ def cache_key(deck: str, folder: Path, spiceinit_text: str, osdi: Path, version:
     return h.hexdigest()
 
 
+def local_includes(folder: Path, *files: Path) -> list[Path]:
+    """FILES copied into FOLDER, and the bare names by which a deck run there includes them.
+
+    A deck that names its includes by absolute path differs between checkouts and run folders, and so does its
+    cache key; by bare name it reads alike wherever it runs, while the key still follows their contents."""
+    names = [Path(Path(f).name) for f in files]
+    if len(set(names)) != len(names):
+        raise SpiceError(f"two includes share a name: {', '.join(str(f) for f in files)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    for src, name in zip(files, names):
+        if not Path(src).is_file():
+            raise SpiceError(f"missing include {src}")
+        target = folder / name
+        if not (target.exists() and target.samefile(src)):
+            shutil.copyfile(src, target)
+    return names
+
+
 def _record(stats_file: str | None, kind: str, cpu_s: float) -> None:
     if stats_file:
         with open(stats_file, "a") as fh:   # one short line per run: O_APPEND keeps workers' lines whole
             fh.write(f"{kind} {cpu_s:.4f}\n")
+
+
+CACHE_TAG = "nequa-spice-cache"
+
+
+def cache_entry(key: str, output: str) -> bytes:
+    """A cache file: the line 'nequa-spice-cache KEY LENGTH', then LENGTH bytes of ngspice's output."""
+    data = output.encode()
+    return f"{CACHE_TAG} {key} {len(data)}\n".encode() + data
+
+
+def read_cache_entry(path: Path, key: str) -> str:
+    """The output stored in PATH under KEY; an unreadable, truncated, garbled or foreign entry raises."""
+    try:
+        raw = path.read_bytes()
+    except OSError as err:
+        raise SpiceError(f"cache entry {path} is unreadable: {err}") from err
+    head, newline, data = raw.partition(b"\n")
+    fields = head.split(b" ")
+    if not newline or len(fields) != 3 or fields[0] != CACHE_TAG.encode() or not fields[2].isdigit():
+        raise SpiceError(f"cache entry {path} has no line '{CACHE_TAG} KEY LENGTH' at its head")
+    if fields[1] != key.encode():
+        raise SpiceError(f"cache entry {path} holds key {fields[1][:80].decode(errors='replace')}, not {key}")
+    if int(fields[2]) != len(data):
+        raise SpiceError(f"cache entry {path} holds {len(data)} bytes of output where its head gives {int(fields[2])}")
+    try:
+        return data.decode()
+    except UnicodeDecodeError as err:
+        raise SpiceError(f"cache entry {path} is not UTF-8 text: {err}") from err
 
 
 def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None = None) -> str:
@@ -152,8 +200,8 @@ def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None 
     if cache is not None:
         key = cache_key(deck, folder, init_text, osdi, ngspice_version())
         hit = cache / key[:2] / f"{key}.out"
-        if hit.is_file():
-            return hit.read_text()
+        if hit.exists():
+            return read_cache_entry(hit, key)
     (folder / ".spiceinit").write_text(init_text)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
@@ -176,7 +224,7 @@ def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None 
         target = cache / key[:2] / f"{key}.out"
         target.parent.mkdir(parents=True, exist_ok=True)
         tmp = target.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(output)
+        tmp.write_bytes(cache_entry(key, output))
         tmp.rename(target)
     return output
 

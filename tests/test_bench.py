@@ -81,6 +81,30 @@ def test_judge_correct_values(tmp_path, signoff_inputs):
     assert res["judged"] == 4   # two states enumerated, two entries confirmed
 
 
+def test_judge_from_another_folder_is_served_by_the_cache(tmp_path, signoff_inputs, monkeypatch):
+    """Signoff hands each run its header and netlist in a folder of its own, as it does a planted fault's copy."""
+    header, netlist, pending = signoff_inputs
+    states = [{"state": s, "when": when, "pin": "Y", "strike": strike, "tau_rise_ps": 2.0, "tau_fall_ps": 20.0,
+               "loads_ff": [0.72], "qcrit_c": [q_c], "leakage_pw": 35.0} for s, (when, strike, q_c) in GOOD.items()]
+    result = {"states": states, "pins": uniform_pins(KINDS["INVx1"], 0.615, 0.614)}
+    lib = liberty.write_library(tmp_path / "inv.lib", "nequa_test_tt", "tt", kit.header("INVx1", "R", "tt"),
+                                [(CELL, result, True)], "pytest")
+    runs_file, cache = tmp_path / "runs.txt", tmp_path / "cache"
+    monkeypatch.setenv("NEQUA_STATS", str(runs_file))
+    found = []
+    for copy in ("first", "second"):
+        (tmp_path / copy).mkdir()
+        inputs = [tmp_path / copy / p.name for p in (header, netlist)]
+        for src, dst in zip((header, netlist), inputs):
+            dst.write_bytes(src.read_bytes())
+        res = bench.judge("tt", str(lib), [CELL], pending, *inputs, tmp_path / copy / "runs", 0.7, print, 1, cache)
+        found.append((res, len(runs_file.read_text().splitlines())))
+    (first, first_runs), (second, second_runs) = found
+    assert (first["misses"], first["unlisted"], first["judged"]) == (0, 0, 4)
+    assert first_runs > 0 and second_runs == first_runs
+    assert second == first
+
+
 def test_judge_listed_cell_counts_its_states_as_left_out(tmp_path, signoff_inputs):
     rows = ["qcrit:INVx1_ASAP7_75t_R/tt  state s0 (!A): 11.52 fF: no flip up to 64 fC"]
     res, lines = _judge(tmp_path, signoff_inputs, GOOD, "listed", rows, with_qcrit=False)
@@ -122,6 +146,12 @@ def test_judge_entry_removed(tmp_path, signoff_inputs):
     assert res["misses"] == 0
 
 
+def _stand_ins(folder):
+    for name in ("h.sp", "n.sp"):
+        (folder / name).write_text("* stand-in\n")
+    return folder / "h.sp", folder / "n.sp"
+
+
 @pytest.mark.parametrize("flips_at, why", [((True, True), "0.98 x flips"),
                                            ((False, False), "1.02 x does not flip"),
                                            ((True, False), "1.02 x does not flip and 0.98 x flips"),
@@ -136,7 +166,7 @@ def test_bench_confirm_outcomes(monkeypatch, tmp_path, flips_at, why):
         return {"vmin": 0.1 if flipped else 0.5, "vmax": 0.7, "vend": 0.69}
 
     monkeypatch.setattr(sp, "run", fake_run)
-    sim = bench.Sim(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.7, {CELL: ["VSS", "VDD", "A", "Y"]})
+    sim = bench.Sim(*_stand_ins(tmp_path), tmp_path, 0.7, {CELL: ["VSS", "VDD", "A", "Y"]})
     args = (CELL, "Y", {"A": False}, True, {"y": 0.7, "xdut.n1": 0.7}, "n", 0.72, 2.5, 2.0, 20.0)
     assert sim.confirm(*args) == why
 
@@ -158,7 +188,7 @@ def test_bench_window_doubles_until_the_node_recovers(monkeypatch, tmp_path):
         return {"vmin": 0.5, "vmax": 0.7, "vend": 0.69 if recovered else 0.55}
 
     monkeypatch.setattr(sp, "run", fake_run)
-    sim = bench.Sim(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.7, {"INVx1_ASAP7_75t_R": ["VSS", "VDD", "A", "Y"]})
+    sim = bench.Sim(*_stand_ins(tmp_path), tmp_path, 0.7, {"INVx1_ASAP7_75t_R": ["VSS", "VDD", "A", "Y"]})
     nodes = {"y": 0.7, "xdut.n1": 0.7}
     args = ("INVx1_ASAP7_75t_R", "Y", {"A": False}, True, nodes, "n", 0.72, 2.5, 2.0, 20.0)
     for k, expect in ((0, [420.0]), (3, [420.0, 820.0, 1620.0, 3220.0])):

@@ -520,6 +520,27 @@ def test_bench_on_a_linear_inverter_surface(tmp_path, signoff_inputs, monkeypatc
     assert transients == sum(int(re.search(r"transients (\d+)", line).group(1)) for line in points)
 
 
+def test_bench_from_another_folder_is_served_by_the_cache(tmp_path, signoff_inputs, monkeypatch, capsys):
+    """Signoff hands each run its header and netlist in a folder of its own, as it does a planted fault's copy."""
+    _surface(tmp_path / "surfaces")
+    runs_file, cache = tmp_path / "runs.txt", tmp_path / "cache"
+    monkeypatch.setenv("NEQUA_STATS", str(runs_file))
+    found = []
+    for copy in ("first", "second"):
+        inputs = []
+        for src in signoff_inputs:
+            (tmp_path / copy).mkdir(exist_ok=True)
+            inputs.append(tmp_path / copy / src.name)
+            inputs[-1].write_bytes(src.read_bytes())
+        _env(monkeypatch, inputs, tmp_path / copy / "signoff")
+        assert bench.main(["--surfaces", str(tmp_path / "surfaces"), "--names", f"{CELL}:n", "--seed", "20261",
+                           "--points", "2", "-j", "2", "--cache", str(cache)]) == 0
+        found.append((_figures(capsys.readouterr().out), len(runs_file.read_text().splitlines())))
+    (first, first_runs), (second, second_runs) = found
+    assert first["judged"] == 2 and first_runs > 0
+    assert second == first and second_runs == first_runs
+
+
 def test_bench_on_doubled_coefficients(tmp_path, signoff_inputs, monkeypatch, capsys):
     _surface(tmp_path / "surfaces", {k: 2 * v for k, v in LINEAR.items()})
     _env(monkeypatch, signoff_inputs, tmp_path / "signoff")

@@ -49,9 +49,9 @@ GARBLED = b'library (x) {\n  time_unit : "1ps";\n  capacitive_load_unit (1,ff;\n
 
 
 @pytest.mark.parametrize("data, said", [
-    (gzip.compress(GARBLED), "garbled kit Liberty"),
+    (gzip.compress(GARBLED, mtime=0), "garbled kit Liberty"),
     (b"not gzip at all\n", "unreadable kit Liberty"),
-    (gzip.compress(b'library (x) {\n  time_unit : "1ps";\n}\n'), "has no cell group"),
+    (gzip.compress(b'library (x) {\n  time_unit : "1ps";\n}\n', mtime=0), "has no cell group"),
 ])
 def test_garbled_kit_liberty_header_is_named(tmp_path, monkeypatch, data, said):
     path = _fake_kit_liberty(tmp_path, monkeypatch, data)

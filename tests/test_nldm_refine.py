@@ -87,3 +87,45 @@ def test_second_arc_beyond_the_bound_fails_naming_it(tmp_path, monkeypatch):
     assert len(record["failures"]) == 1
     assert "worst centre 1.01 of max(5 %, 2 ps), arc B_1 " in record["failures"][0]
     assert " at 15 ps" in record["failures"][0]
+
+
+def test_results_do_not_depend_on_the_number_of_workers(tmp_path, monkeypatch):
+    """Each point's value carries the load it followed, and a bend adds a slew: one worker and three give the
+    same record, since rows of one arc and slew run in order whatever else is in flight."""
+    def fake(cell, kind, arc, slew, load, *args, previous=None, **kwargs):
+        after = previous["load_ff"] if previous else 0.0
+        value = 100.0 + first_height_at(0.9 if arc.name == "A_1" else 0.2) * 3 * max(0.0, slew - 16.0) / 4.0
+        values = {name: value + 1e-3 * after for name in nldm.TABLES + nldm.POWER_TABLES}
+        return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
+    monkeypatch.setattr(nldm, "run_point", fake)
+    records = []
+    for workers in (1, 3):
+        folder = tmp_path / f"j{workers}"
+        write_results(folder, [NAND])
+        nldm.characterise([NAND], ["tt"], folder, workers, None, "pytest")
+        record = json.loads((folder / "nldm" / "tt" / f"{NAND}.json").read_text())
+        records.append({k: v for k, v in record.items() if k != "ngspice_cpu_s"})
+    assert records[0]["refinement"]["slews_added_ps"] != []
+    assert records[0] == records[1]
+
+
+def test_other_arcs_run_while_the_first_is_refined(tmp_path, monkeypatch):
+    """With a bend that takes two rounds and two workers, B's kit-grid rows run while A's rounds wait for their
+    last row, not after the refinement."""
+    runs = tmp_path / "runs.txt"
+
+    def fake(cell, kind, arc, slew, load, *args, **kwargs):
+        with open(runs, "a") as fh:
+            fh.write(f"{arc.name} {slew:g} {load:g}\n")
+        value = 100.0 + height_at(0.9) * max(0.0, slew - 16.0) / 4.0
+        values = {name: value for name in nldm.TABLES + nldm.POWER_TABLES}
+        return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
+    monkeypatch.setattr(nldm, "run_point", fake)
+    write_results(tmp_path, [NAND])
+    nldm.characterise([NAND], ["tt"], tmp_path, 2, None, "pytest")
+    record = json.loads((tmp_path / "nldm" / "tt" / f"{NAND}.json").read_text())
+    assert record["refinement"]["rounds"] == 2 and record["failures"] == []
+    order = [line.split() for line in runs.read_text().splitlines()]
+    first_b = next(i for i, (name, *_) in enumerate(order) if name == "B_1")
+    second_round = [i for i, (name, slew, _) in enumerate(order) if name == "A_1" and slew == "17.5"]
+    assert second_round and first_b < max(second_round)

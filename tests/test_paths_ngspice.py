@@ -101,3 +101,25 @@ def test_case_that_does_not_sensitise_its_path_fails_with_a_message(setting):
         bench.simulate_case(module, ports, s, "A", {"B": 0}, ["A", "Y"], 200.0, root / "blocked")
     with pytest.raises(bench.BenchError, match="inputs B of blocked have no level"):
         bench.simulate_case(module, ports, s, "A", {}, ["A", "Y"], 200.0, root / "blocked")
+
+
+def test_case_from_another_folder_is_served_by_the_cache(setting, tmp_path, monkeypatch):
+    """Signoff hands each run its header and cells in a folder of its own, as it does a planted fault's copy."""
+    root, s = setting
+    module = bench.read_verilog(ONE_INV, "one", "one.v")
+    ports = bench.subckt_ports(s.cells.read_text())
+    runs_file, cache = tmp_path / "runs.txt", tmp_path / "cache"
+    monkeypatch.setenv("NEQUA_STATS", str(runs_file))
+    found = []
+    for copy in ("first", "second"):
+        (tmp_path / copy).mkdir()
+        for src in (s.header, s.cells):
+            (tmp_path / copy / src.name).write_bytes(src.read_bytes())
+        moved = bench.Setting(tmp_path / copy / s.header.name, tmp_path / copy / s.cells.name, s.vdd, s.slew_ps,
+                              s.load_ff, s.thresholds)
+        cross, _, _ = bench.simulate_case(module, ports, moved, "A", {}, ["A", "Y"], 200.0,
+                                          tmp_path / copy / "runs", cache)
+        found.append((cross, len(runs_file.read_text().splitlines())))
+    (first, first_runs), (second, second_runs) = found
+    assert first_runs >= 2   # the inverter's operating point and the path
+    assert second == first and second_runs == first_runs

@@ -183,3 +183,126 @@ def test_printed_values_are_read_past_a_failed_measure():
     assert spice.printed_values(text) == {"v0_1": 0.6999, "v0_2": 1.2e-07}
     with pytest.raises(spice.SpiceError, match="out of interval"):
         spice.parse_output(text, ["v0_1"], "deck")
+
+
+def test_cache_key_of_included_files_one_byte_apart(tmp_path):
+    deck = ".include card.sp\nR1 a 0 1k\n.end\n"
+    osdi = _osdi(tmp_path)
+    for name, text in (("a", ".param rtop=1k\n"), ("b", ".param rtop=2k\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "card.sp").write_text(text)
+    assert _key(deck, tmp_path / "a", osdi=osdi) != _key(deck, tmp_path / "b", osdi=osdi)
+
+
+# --- cache entries ---------------------------------------------------------------------------------
+
+@pytest.fixture
+def cached_divider(tmp_path, monkeypatch):
+    """The divider run once into a cache: (run again, the entry's path, its key, the first output)."""
+    from nequa import kit
+
+    param = tmp_path / "param.sp"
+    param.write_text(".param rtop=1k\n")
+    deck = DIVIDER.format(param=param)
+    folder, cache, osdi = tmp_path / "run", tmp_path / "cache", kit.osdi_file()
+    first = spice.run_text(deck, folder, "divider", osdi, cache)
+    entries = list(cache.glob("*/*.out"))
+    assert len(entries) == 1
+    key = spice.cache_key(deck, folder, spice.spiceinit(osdi), osdi, spice.ngspice_version())
+    assert entries[0].name == f"{key}.out"
+
+    def no_ngspice(*args, **kwargs):
+        raise AssertionError(f"ngspice was called on a cached deck: {args}")
+
+    monkeypatch.setattr(spice.subprocess, "run", no_ngspice)
+    return (lambda: spice.run(deck, folder, "divider", ["v(out)"], osdi, cache)), entries[0], key, first
+
+
+def test_cache_hit_gives_the_same_values_without_ngspice(cached_divider):
+    again, entry, key, first = cached_divider
+    assert entry.read_bytes().startswith(f"nequa-spice-cache {key} {len(first.encode())}\n".encode())
+    assert again()["v(out)"] == pytest.approx(0.5, rel=1e-6)
+    assert spice.read_cache_entry(entry, key) == first
+
+
+def _rewrite(entry, head, body):
+    entry.write_bytes(head.encode() + body)
+
+
+@pytest.mark.parametrize("damage", ["one byte short", "one byte long", "empty"])
+def test_cache_entry_of_the_wrong_length_fails(cached_divider, damage):
+    again, entry, key, first = cached_divider
+    raw = entry.read_bytes()
+    entry.write_bytes({"one byte short": raw[:-1], "one byte long": raw + b"\n", "empty": b""}[damage])
+    with pytest.raises(spice.SpiceError, match=str(entry)):
+        again()
+
+
+def test_cache_entry_of_another_key_fails(cached_divider):
+    again, entry, key, first = cached_divider
+    other = ("0" if key[0] != "0" else "1") + key[1:]
+    _rewrite(entry, f"nequa-spice-cache {other} {len(first.encode())}\n", first.encode())
+    with pytest.raises(spice.SpiceError, match=f"holds key {other}, not {key}"):
+        again()
+
+
+@pytest.mark.parametrize("head", [
+    "{key} {length}\n",
+    "nequa-spice-cache {key}\n",
+    "nequa-spice-cache {key} {length} extra\n",
+    "nequa-spice-cache {key} twelve\n",
+    "nequa-spice-cache  {key} {length}\n",
+    "Circuit: * resistor divider\n",
+], ids=["no-tag", "no-length", "extra-field", "word-length", "double-space", "bare-output"])
+def test_cache_entry_with_a_garbled_head_fails(cached_divider, head):
+    again, entry, key, first = cached_divider
+    _rewrite(entry, head.format(key=key, length=len(first.encode())), first.encode())
+    with pytest.raises(spice.SpiceError, match="no line 'nequa-spice-cache KEY LENGTH'"):
+        again()
+
+
+def test_cache_entry_with_no_newline_fails(cached_divider):
+    again, entry, key, first = cached_divider
+    _rewrite(entry, f"nequa-spice-cache {key} 0", b"")
+    with pytest.raises(spice.SpiceError, match="no line"):
+        again()
+
+
+def test_unreadable_cache_entry_fails(cached_divider):
+    again, entry, key, first = cached_divider
+    entry.unlink()
+    entry.mkdir()
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        again()
+
+
+def test_cache_entry_that_is_not_text_fails(cached_divider):
+    again, entry, key, first = cached_divider
+    _rewrite(entry, f"nequa-spice-cache {key} 2\n", b"\xff\xfe")
+    with pytest.raises(spice.SpiceError, match="not UTF-8"):
+        again()
+
+
+def test_local_includes_are_copied_and_named_bare(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    header, cells = tmp_path / "signoff" / "header.spice", tmp_path / "signoff" / "cells.spice"
+    header.write_text(".temp 25\n")
+    cells.write_text(".subckt a x\n.ends\n")
+    assert spice.local_includes(tmp_path / "run", header, cells) == [Path("header.spice"), Path("cells.spice")]
+    assert (tmp_path / "run" / "cells.spice").read_text() == cells.read_text()
+    header.write_text(".temp 100\n")
+    spice.local_includes(tmp_path / "run", header, cells)
+    assert (tmp_path / "run" / "header.spice").read_text() == ".temp 100\n"
+    assert spice.local_includes(tmp_path / "signoff", header) == [Path("header.spice")]
+    assert header.read_text() == ".temp 100\n"
+
+
+def test_local_includes_of_a_missing_file_or_a_shared_name_fail(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    for folder in ("a", "b"):
+        (tmp_path / folder / "cells.spice").write_text("* cells\n")
+    with pytest.raises(spice.SpiceError, match="missing include"):
+        spice.local_includes(tmp_path / "run", tmp_path / "a" / "absent.spice")
+    with pytest.raises(spice.SpiceError, match="share a name"):
+        spice.local_includes(tmp_path / "run", tmp_path / "a" / "cells.spice", tmp_path / "b" / "cells.spice")

@@ -360,7 +360,8 @@ def start_ic(module: Module, ports: dict[str, list[str]], setting: Setting, leve
              folder: Path, cache: Path | None) -> str:
     """`.ic` body of every node of every instance: each cell's own DC operating point in the state the input
     levels give it (one per cell and state), renamed onto the instance. The whole netlist's operating point
-    then starts from its solution; found directly, it takes thousands of Newton iterations."""
+    then starts from its solution; found directly, it takes thousands of Newton iterations. The header and cells
+    must already be copied into FOLDER."""
     nodes = resolve(module)
     level = net_levels(module, levels_in)
     held = {nodes[p] for p in levels_in}
@@ -373,8 +374,9 @@ def start_ic(module: Module, ports: dict[str, list[str]], setting: Setting, leve
         key = (inst.cell, state.name)
         if key not in solved:
             try:
-                _, _, solved[key] = qcrit.level(inst.cell, ports[inst.cell], state, setting.header, setting.cells,
-                                                folder, kit.osdi_file(), setting.vdd, cache, kind.output)
+                _, _, solved[key] = qcrit.level(inst.cell, ports[inst.cell], state, Path(setting.header.name),
+                                                Path(setting.cells.name), folder, kit.osdi_file(), setting.vdd, cache,
+                                                kind.output)
             except (spice.SpiceError, qcrit.SearchFailure) as err:
                 raise BenchError(f"DC operating point of {inst.cell} {state.when}: {err}") from err
         renames = {"xdut.": f"x{node_name(inst.name)[2:].lower()}."}

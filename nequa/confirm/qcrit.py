@@ -90,10 +90,17 @@ def lib_cells(paths: list[str]):
 
 
 class Sim:
-    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float, ports: dict[str, list[str]]):
-        self.header, self.netlist, self.folder, self.vdd, self.ports = header, netlist, folder, vdd, ports
+    def __init__(self, header: Path, netlist: Path, folder: Path, vdd: float, ports: dict[str, list[str]],
+                 cache: Path | None = None):
+        self.header, self.netlist, self.vdd, self.ports, self.cache = header, netlist, vdd, ports, cache
         self.osdi = kit.osdi_file()
         self.transients = 0
+        self.enter(folder)
+
+    def enter(self, folder: Path) -> None:
+        """Run in FOLDER, whose decks include the header and netlist copied there by name."""
+        self.folder = folder
+        self.deck_header, self.deck_netlist = spice.local_includes(folder, self.header, self.netlist)
 
     def _cell_ports(self, cell: str) -> list[str]:
         if cell not in self.ports:
@@ -106,8 +113,8 @@ class Sim:
         name = "s" + "".join(str(int(v)) for v in state.values())
         try:
             high, _, nodes = qcrit.level(cell, self._cell_ports(cell), State(name, tuple(
-                (p, int(v)) for p, v in state.items())), self.header, self.netlist, self.folder, self.osdi, self.vdd,
-                pin=out_pin)
+                (p, int(v)) for p, v in state.items())), self.deck_header, self.deck_netlist, self.folder, self.osdi,
+                self.vdd, self.cache, pin=out_pin)
         except qcrit.SearchFailure as err:
             raise BenchError(str(err)) from err
         return high, nodes
@@ -124,14 +131,14 @@ class Sim:
             tstop = SETTLE_PS + window
             deck = spice.render(
                 "confirm.sp", cell=cell, state="s" + "".join(str(int(v)) for v in state.values()), when=_when(state),
-                strike=strike, pin=out_pin, load_ff=load_ff, q_fc=f"{q_fc:.6g}", factor=factor, header=self.header,
-                netlist=self.netlist, q_c=f"{q_fc * 1e-15:.9e}", tau_rise_s=spice.ps(tau_rise_ps),
-                tau_fall_s=spice.ps(tau_fall_ps), n_strike=1 if strike == "n" else 0,
+                strike=strike, pin=out_pin, load_ff=load_ff, q_fc=f"{q_fc:.6g}", factor=factor,
+                header=self.deck_header, netlist=self.deck_netlist, q_c=f"{q_fc * 1e-15:.9e}",
+                tau_rise_s=spice.ps(tau_rise_ps), tau_fall_s=spice.ps(tau_fall_ps), n_strike=1 if strike == "n" else 0,
                 input_sources=spice.input_sources(state), ports=" ".join(ports), load_f=f"{load_ff}f",
                 t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop), tstep_s=spice.ps(tau_rise_ps / 5),
                 tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)   # finer than the characterisation's ceiling
             self.transients += 1
-            v = spice.run(deck, self.folder, "confirm", ["vmin", "vmax", "vend"], self.osdi)
+            v = spice.run(deck, self.folder, "confirm", ["vmin", "vmax", "vend"], self.osdi, self.cache)
             if (v["vmin"] < half) if high else (v["vmax"] > half):
                 return True
             if abs(v["vend"] - rail) <= RECOVERED_FRAC * self.vdd:
@@ -165,14 +172,14 @@ def states_of(inputs: list[str]):
 
 
 def judge(corner: str, lib_glob: str, cells: list[str], pending: Path, header: Path, netlist: Path, folder: Path,
-          vdd: float, log, workers: int = 1) -> dict:
+          vdd: float, log, workers: int = 1, cache: Path | None = None) -> dict:
     paths = sorted(glob.glob(lib_glob))
     if not paths:
         raise BenchError(f"no Liberty matches {lib_glob}")
     if not netlist.is_file() or not header.is_file():
         raise BenchError(f"missing $SIGNOFF_NETLIST or $SIGNOFF_HEADER ({netlist}, {header})")
     pins, entries = lib_cells(paths)
-    sim = Sim(header, netlist, folder, vdd, subckt_ports(netlist.read_text()))
+    sim = Sim(header, netlist, folder, vdd, subckt_ports(netlist.read_text()), cache)
     listed = left_out(pending, corner)
     misses = unlisted = dropped = judged = 0
     jobs: list[tuple[str, tuple]] = []
@@ -248,7 +255,7 @@ def ids(n: int):
 
 def _init_worker(sim: Sim, queue) -> None:
     """Each worker strikes in its own run folder."""
-    sim.folder = sim.folder / f"w{queue.get()}"
+    sim.enter(sim.folder / f"w{queue.get()}")
     sim.transients = 0
     _SIM["sim"] = sim
 
@@ -269,6 +276,7 @@ def main(argv=None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
                    help="worker processes for the confirmation runs, one ngspice thread each (default: a third "
                         "of the cores, as signoff runs the three corners side by side)")
+    p.add_argument("--cache", type=Path, help="ngspice result cache (keyed by the deck and its includes)")
     a = p.parse_args(argv)
     try:
         env = {k: os.environ[k] for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
@@ -283,7 +291,7 @@ def main(argv=None) -> int:
     try:
         res = judge(corner, a.lib.replace("{corner}", corner), [c for c in a.cells.split(",") if c],
                     Path(a.pending), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), folder / "runs",
-                    float(env["SIGNOFF_VDD"]), lines.append, a.jobs)
+                    float(env["SIGNOFF_VDD"]), lines.append, a.jobs, a.cache.resolve() if a.cache else None)
     except (BenchError, LibertyError, spice.SpiceError, kit.KitError, ValueError) as err:
         detail.write_text("\n".join(lines + [f"ERROR {err}"]) + "\n")
         print(f"qcrit bench: {err}", file=sys.stderr)

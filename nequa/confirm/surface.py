@@ -487,8 +487,9 @@ class WrongRail(BenchError):
 class PointRun:
     """The ngspice runs of one surface at one point, in the worker's own folder."""
 
-    def __init__(self, case: Case, x, folder: Path, osdi: Path):
-        self.case, self.x, self.folder, self.osdi = case, np.asarray(x, dtype=float), folder, osdi
+    def __init__(self, case: Case, x, folder: Path, osdi: Path, cache: Path | None = None):
+        self.case, self.x, self.folder, self.osdi, self.cache = case, np.asarray(x, dtype=float), folder, osdi, cache
+        self.deck_header, self.deck_netlist = spice.local_includes(folder, case.header, case.netlist)
         self.applied = apply_point(case, self.x)
         self.transients = 0
         self.ic: str | None = None
@@ -500,13 +501,14 @@ class PointRun:
         sources = "\n".join(f"V{p} {p} 0 {a.vdd_v:.12g}" if high else f"V{p} {p} 0 0"
                             for p, high in self.case.inputs.items())
         return dict(cell=s.cell, state=s.state, when=s.when, pin=s.pin, point=point_label(self.x),
-                    header=self.case.header, netlist=self.case.netlist, vdd_v=f"{a.vdd_v:.12g}",
+                    header=self.deck_header, netlist=self.deck_netlist, vdd_v=f"{a.vdd_v:.12g}",
                     input_sources=sources, ports=" ".join(self.case.ports), load_f=f"{a.load_ff:.12g}f",
                     alter="\n".join(a.alter), readback="\n".join(f"print {name}" for name in a.expect))
 
     def operating_point(self) -> dict[str, float]:
         nodes = spice.operating_point(lambda optran: spice.render("bench_surface_level.sp", optran=optran,
-                                                                  **self._values()), self.folder, self.osdi)
+                                                                  **self._values()), self.folder, self.osdi,
+                                       self.cache)
         check_readback(nodes, self.applied.expect, f"{self.where}, DC run")
         supply_a = -nodes.get("vvdd#branch", float("nan"))
         if not abs(supply_a) <= LEAKAGE_MAX_A:
@@ -515,7 +517,8 @@ class PointRun:
 
     def settled(self) -> dict[str, float]:
         """Node voltages after a transient from the nominal point's operating point, scaled to this VDD."""
-        nominal = PointRun(self.case, np.zeros(N_INPUTS), self.folder / "nominal", self.osdi).operating_point()
+        nominal = PointRun(self.case, np.zeros(N_INPUTS), self.folder / "nominal", self.osdi,
+                           self.cache).operating_point()
         scale = self.applied.vdd_v / self.case.vdd
         pin = self.case.surface.pin.lower()
         names = sorted(n for n in nominal if "#" not in n and (n.startswith("xdut.") or n == pin))
@@ -526,7 +529,7 @@ class PointRun:
         deck = spice.render("bench_surface_settle.sp", ic=ic, measures=measures, stop_ps=f"{SETTLE_STOP_PS:g}",
                             **self._values())
         self.transients += 1
-        text = spice.run_text(deck, self.folder, "settle", self.osdi)
+        text = spice.run_text(deck, self.folder, "settle", self.osdi, self.cache)
         values = spice.parse_output(text, [f"n{i}_{tag}" for i in range(len(names)) for tag, _ in samples]
                                     + ["supply_a"], f"{self.where}, settling")
         check_readback(readback_values(text), self.applied.expect, f"{self.where}, settling")
@@ -576,7 +579,7 @@ class PointRun:
                 tstep_s=spice.ps(STEP_PER_TAU_RISE * s.tau_rise_ps), tmax_s=spice.ps(STEP_PER_TAU_RISE * s.tau_rise_ps),
                 ic=self.ic, **self._values())
             self.transients += 1
-            text = spice.run_text(deck, self.folder, "strike", self.osdi)
+            text = spice.run_text(deck, self.folder, "strike", self.osdi, self.cache)
             where = f"{self.where}, {q_fc:.6g} fC"
             v = spice.parse_output(text, ["vmin", "vmax", "vend"], where)
             check_readback(readback_values(text), self.applied.expect, where)
@@ -599,10 +602,11 @@ class PointRun:
 _WORKER: dict = {}
 
 
-def _init_worker(folder: Path, osdi: Path, queue) -> None:
+def _init_worker(folder: Path, osdi: Path, cache: Path | None, queue) -> None:
     """Each worker runs in its own folder."""
     _WORKER["folder"] = folder / f"w{queue.get()}"
     _WORKER["osdi"] = osdi
+    _WORKER["cache"] = cache
 
 
 def _point_job(job) -> dict:
@@ -611,7 +615,7 @@ def _point_job(job) -> dict:
     before = os.times()
     run = None
     try:
-        run = PointRun(case, x, _WORKER["folder"], _WORKER["osdi"])
+        run = PointRun(case, x, _WORKER["folder"], _WORKER["osdi"], _WORKER["cache"])
         out["simulated_fc"] = run.qcrit_fc()
         out["ratio"] = ratio(out["predicted_fc"], out["simulated_fc"])
     except (BenchError, spice.SpiceError) as err:
@@ -624,16 +628,16 @@ def _point_job(job) -> dict:
     return out
 
 
-def run_points(jobs: list, folder: Path, osdi: Path, workers: int) -> list[dict]:
+def run_points(jobs: list, folder: Path, osdi: Path, workers: int, cache: Path | None = None) -> list[dict]:
     """Results of the jobs (case, x) in order; one worker runs in this process."""
     workers = max(1, min(workers, len(jobs)))
     queue = mp.Queue()
     for i in range(workers):
         queue.put(i)
     if workers == 1:
-        _init_worker(folder, osdi, queue)
+        _init_worker(folder, osdi, cache, queue)
         return [_point_job(job) for job in jobs]
-    with mp.Pool(workers, initializer=_init_worker, initargs=(folder, osdi, queue)) as pool:
+    with mp.Pool(workers, initializer=_init_worker, initargs=(folder, osdi, cache, queue)) as pool:
         return pool.map(_point_job, jobs, chunksize=1)
 
 
@@ -657,7 +661,7 @@ def detail_line(result: dict, root: Path) -> str:
 
 
 def judge(surfaces_dir: Path, names: list[tuple[str, str]], seed: int, points: int, header: Path, netlist: Path,
-          folder: Path, vdd: float, log, workers: int = 1) -> dict:
+          folder: Path, vdd: float, log, workers: int = 1, cache: Path | None = None) -> dict:
     if not header.is_file() or not netlist.is_file():
         raise BenchError(f"missing $SIGNOFF_HEADER or $SIGNOFF_NETLIST ({header}, {netlist})")
     surfaces = [read_surface(p) for p in written_surfaces(surfaces_dir)]
@@ -669,7 +673,7 @@ def judge(surfaces_dir: Path, names: list[tuple[str, str]], seed: int, points: i
     cases = [prepare(s, subs, cards, header, netlist, vdd) for s in surfaces]
     design = hypercube(points, seed)
     jobs = [(case, x) for case in cases for x in design]
-    results = run_points(jobs, folder, kit.osdi_file(), workers) if jobs else []
+    results = run_points(jobs, folder, kit.osdi_file(), workers, cache) if jobs else []
     for result in results:
         log(detail_line(result, surfaces_dir))
     res = summarise(results)
@@ -691,6 +695,7 @@ def main(argv=None) -> int:
     p.add_argument("--points", required=True, type=int, help="points judged on every written surface")
     p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
                    help="worker processes, one ngspice thread each (default: a third of the cores)")
+    p.add_argument("--cache", type=Path, help="ngspice result cache (keyed by the deck and its includes)")
     a = p.parse_args(argv)
     try:
         env = {k: os.environ[k] for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
@@ -706,7 +711,8 @@ def main(argv=None) -> int:
         if env["SIGNOFF_CORNER"] != "tt":
             raise BenchError(f"the surfaces are fitted at tt and cannot be judged at {env['SIGNOFF_CORNER']}")
         res = judge(a.surfaces, parse_names(a.names), a.seed, a.points, Path(env["SIGNOFF_HEADER"]),
-                    Path(env["SIGNOFF_NETLIST"]), folder / "runs", float(env["SIGNOFF_VDD"]), lines.append, a.jobs)
+                    Path(env["SIGNOFF_NETLIST"]), folder / "runs", float(env["SIGNOFF_VDD"]), lines.append, a.jobs,
+                    a.cache.resolve() if a.cache else None)
     except (BenchError, spice.SpiceError, kit.KitError, ValueError) as err:
         lines.append(f"ERROR {err}")
         print(f"surface bench: {err}", file=sys.stderr)
