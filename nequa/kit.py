@@ -5,6 +5,8 @@ copied into the repository. Only the header values of the kit Liberty are read; 
 """
 from __future__ import annotations
 
+import functools
+
 import gzip
 import os
 import re
@@ -120,15 +122,27 @@ def cell_subckt(name: str, flavour: str | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
+@functools.lru_cache(maxsize=16)
+def _subckt_ports(path: str, mtime_ns: int, size: int) -> dict[str, list[str]]:
+    """Every subcircuit's ports in the netlist PATH, read once for each version of the file."""
+    ports = {}
+    for raw in Path(path).read_text().splitlines():
+        if raw[:8].lower() == ".subckt ":
+            parts = raw.split()
+            if len(parts) > 2:
+                ports.setdefault(parts[1], parts[2:])
+    return ports
+
+
 def cell_ports(name: str) -> list[str]:
     """Port order of the kit subcircuit (e.g. VSS VDD A B Y)."""
     kind, fl = split_cell_name(name)
     path = netlist_file(fl)
-    for raw in path.read_text().splitlines():
-        parts = raw.split()
-        if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == name:
-            return parts[2:]
-    raise KitError(f"cell {name} is not in {path}")
+    stat = path.stat()
+    ports = _subckt_ports(str(path), stat.st_mtime_ns, stat.st_size).get(name)
+    if ports is None:
+        raise KitError(f"cell {name} is not in {path}")
+    return list(ports)
 
 
 def write_netlist(name: str, out_dir: Path) -> Path:

@@ -108,3 +108,18 @@ def test_lef_macro_without_a_size_is_named(tmp_path, monkeypatch, size):
     with pytest.raises(kit.KitError, match="no SIZE") as info:
         kit.area_um2("INVx1_ASAP7_75t_R")
     assert str(path) in str(info.value)
+
+
+def test_cell_ports_are_read_once_and_again_when_the_netlist_changes(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".SUBCKT INVx1_ASAP7_75t_R VSS VDD A Y\n.ENDS\n")
+    monkeypatch.setattr(kit, "netlist_file", lambda flavour: netlist)
+    ports = kit.cell_ports("INVx1_ASAP7_75t_R")
+    assert ports == ["VSS", "VDD", "A", "Y"]
+    ports.append("X")
+    assert kit.cell_ports("INVx1_ASAP7_75t_R") == ["VSS", "VDD", "A", "Y"]
+    netlist.write_text(".SUBCKT INVx1_ASAP7_75t_R VDD VSS A Y\n.ENDS\n.subckt BUFx4_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    assert kit.cell_ports("INVx1_ASAP7_75t_R") == ["VDD", "VSS", "A", "Y"]
+    assert kit.cell_ports("BUFx4_ASAP7_75t_R") == ["VSS", "VDD", "A", "Y"]
+    with pytest.raises(kit.KitError, match="NAND2xp5_ASAP7_75t_R is not in"):
+        kit.cell_ports("NAND2xp5_ASAP7_75t_R")
