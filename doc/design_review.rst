@@ -219,6 +219,27 @@ Runs cited
        NAND2xp5, XOR2xp5, MAJIxp5 and BUFx4 (worst 0.77 of it) and not on AOI22xp33 (1.61 at one point);
        the window rule 5.1 to 27 times the bound on every kind. One failed run, under the window rule.
        15.8 min wall on 8 cores.
+   * - AA
+     - ``make ci JOBS=8`` (the Liberty samples copied from it), the tree changed only in the review table
+     - ``b990b5a``
+     - 102 states, 15 NLDM cell-corners in 7742 arc transients with no failed run and no point added; worst
+       centre over all arcs 0.41 of the bound (INVx1_R at ff), other arcs 0.28 to 0.40 where the first arc
+       gave 0.13 to 0.41 (XOR2xp5_R at ff: 0.13 first arc, 0.33 arc B_1).
+   * - AB
+     - ``make library JOBS=6`` (``taskset -c 2-7``) with ``NEQUA_STATS`` set, in a clean worktree, beside run AC
+     - ``7ba5283``
+     - 324 states, 54 NLDM cell-corners in 23349 arc transients with no failed run, no point added and no
+       cell-corner failed; worst centre over all arcs 0.58 of the bound (MAJIxp5_L at ss, arc B_01,
+       rise_transition at 60 ps and 0.27 fF). SIGNOFF OPEN library: liberty 174, logic 54, arcs 2889 and
+       reference 3 items passed, spec open only on mc_fraction and mc_left_out. Paths 2.77 % to 3.77 %.
+       87 min wall on 6 cores, 77091 transients, 283.1 ngspice CPU-minutes.
+   * - AC
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone, beside run AB
+     - ``7ba5283``
+     - 1134 passed and 10 listed misses. SIGNOFF OPEN nequa: lock, rebuilt 3, liberty 57, logic 15,
+       reference 3, arcs 930 and faults 10 of 10 passed, spec open only on mc_fraction and mc_left_out.
+       Paths 2.92 % to 6.40 %. NLDM 7742 arc transients, 2034 s of ngspice CPU and 1427 s wall (1663 s at
+       ``1cdf61b``); 23028 transients and 73.9 ngspice CPU-minutes in all, 52 min 54 s wall.
 
 Findings
 ========

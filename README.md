@@ -43,9 +43,9 @@ surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strik
 searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
 with its figures, the designs mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
 `reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
-At ac31c3a it took 93 minutes on 4 cores (`JOBS=4`), with 75652 transients and 291 ngspice CPU-minutes, and
-signed off the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and reference passed, no
-cell left out, paths within 3.77 % over the three designs). The reports it writes name that commit with
+At 7ba5283 it took 87 minutes on 6 cores (`JOBS=6`, beside a two-core CI run), with 77091 transients and 283
+ngspice CPU-minutes, and signed off the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and
+reference passed, no cell left out, paths within 3.77 % over the three designs). The reports it writes name that commit with
 "+changes", which are the reports it had itself just written.
 
     make cost
@@ -215,9 +215,10 @@ tables, four runs at the middles of that interval's sides tell whether its slew 
 grid point of every table of the cell, for at most two rounds and two added points an axis. Every other arc is
 then run at the first arc's eight worst centres. A cell-corner whose worst centre over all arcs is still beyond
 the bound, or whose refinement would add a third slew or load, has failed: it is left out of that corner's
-Liberty, and `nequa liberty` names it with its measured miss for the pending list. No point was added on the CI sample (worst
-centre 0.41 of the bound, INVx1_R at ss and ff, in `make ci` at c79cf8d) nor on the full library (worst
-centre 0.41, NAND2xp5_SL at ff, in `make library` at f121456; `reports/nldm.md`).
+Liberty, and `nequa liberty` names it with its measured miss for the pending list. No point was added and no
+cell-corner failed on the CI sample (worst centre over all arcs 0.41 of the bound, INVx1_R at ff, in `make ci`
+at b990b5a) nor on the full library (0.58, MAJIxp5_L at ss, arc B_01, in `make library` at 7ba5283;
+`reports/nldm.md`).
 
 ## Paths of the mapped designs
 

@@ -80,6 +80,18 @@ on the other four cores, it took 55 min 45 s wall: pytest 2 min 44 s, signoff's 
 two-core machine is allowed, as `57b2769` was at 52 min 44 s, and stands in `signoff/pending` as
 `goal:ci_two_cores`. `.ci/run` does not print the wall time of each step yet.
 
+From `c5813ca` on, the refinement runs every other arc at the first arc's eight worst centres (479 more arc
+transients in CI), and from `526e6ac` on the arc deck of INVx1, NAND2xp5, XOR2xp5, MAJIxp5 and BUFx4 takes its
+step ceiling from the previous load's output slew as well as from the input slew (`reports/arc_step.md`).
+The same two-core run at `7ba5283`, beside `make library` on the other six cores, took 52 min 54 s wall
+(3174 s): pytest 3 min 16 s, NLDM 1427 s, signoff's faults check 803 s, and 23028 transients, 2512 operating
+points and 73.9 ngspice CPU-minutes in all.
+
+| NLDM step of CI on two cores | commit | arc transients | ngspice CPU | wall | CPU / (wall x 2) |
+|---|---|---|---|---|---|
+| before the step rule and the other arcs' centres | `1cdf61b` | 7263 | 2478 s | 1663 s | 0.75 |
+| after | `7ba5283` | 7742 | 2034 s | 1427 s | 0.71 |
+
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
 
