@@ -222,9 +222,9 @@ Runs cited
    * - AA
      - ``make ci JOBS=8`` (the Liberty samples copied from it), the tree changed only in the review table
      - ``b990b5a``
-     - 102 states, 15 NLDM cell-corners in 7742 arc transients with no failed run and no point added; worst
-       centre over all arcs 0.41 of the bound (INVx1_R at ff), other arcs 0.28 to 0.40 where the first arc
-       gave 0.13 to 0.41 (XOR2xp5_R at ff: 0.13 first arc, 0.33 arc B_1).
+     - 102 states, 15 NLDM cell-corners in 7742 arc transients with no failed run and no point added. The
+       worst centre over all arcs was 0.28 to 0.41 of the bound a cell-corner (0.41, INVx1_R at ff), against
+       0.13 to 0.41 for the first arc alone (XOR2xp5_R at ff: 0.13 for its first arc, 0.33 for arc B_1).
    * - AB
      - ``make library JOBS=6`` (``taskset -c 2-7``) with ``NEQUA_STATS`` set, in a clean worktree, beside run AC
      - ``7ba5283``
