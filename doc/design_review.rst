@@ -13,7 +13,7 @@ the parts they name. Case 6 corrects the repair of the pending check made with A
 the first NLDM builds of the CI sample, and cases 10 to 13 from the first runs of the adder's paths and of
 the full library's NLDM. P1, H1, H4 and A4 come from the design review of the plan, fourth round (the
 NLDM tables after use case 4), and so do A1, A2, A3 and A5 of that round (marked "fourth round", apart from
-the A1 of the second round), H2 and H3. Severity is judged by what
+the A1 of the second round), H2, H3 and I2. Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -240,6 +240,19 @@ Runs cited
        reference 3, arcs 930 and faults 10 of 10 passed, spec open only on mc_fraction and mc_left_out.
        Paths 2.92 % to 6.40 %. NLDM 7742 arc transients, 2034 s of ngspice CPU and 1427 s wall (1663 s at
        ``1cdf61b``); 23028 transients and 73.9 ngspice CPU-minutes in all, 52 min 54 s wall.
+   * - AD
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone
+     - ``3105aad``
+     - Bench caches, one fault build narrowed, pytest in two processes, NLDM rows in one queue. 1189 passed and
+       10 listed misses; SIGNOFF OPEN only on the mc rows; faults 10 of 10 in 367 s. NLDM 1410 s at an
+       efficiency of 0.73. 19437 transients, 63.6 ngspice CPU-minutes, 46 min 41 s wall.
+   * - AE
+     - ``taskset -c 2,3 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone
+     - ``64a1896``
+     - With the kit's subcircuit ports read once a process. 1190 passed and 10 listed misses; SIGNOFF OPEN
+       only on the mc rows; faults 10 of 10 in 340 s (strike_swap_physics caught at 2 states a corner);
+       paths 2.92 % to 6.40 %. pytest 114 s, Qcrit 294 s, NLDM 1056 s at an efficiency of 0.97, surfaces
+       103 s, signoff 541 s; 19437 transients, 59.9 ngspice CPU-minutes, 35 min 56 s wall.
 
 Findings
 ========
@@ -692,6 +705,19 @@ Findings
      - ``tests/test_nldm.py::test_step_ceiling_takes_the_larger_of_input_and_previous_output_slew`` (each
        clamp, both orders), ``tests/test_nldm_ngspice.py::test_row_takes_its_step_from_the_previous_load_and_moves_no_entry``,
        ``tests/test_arcstudy.py``, and run Z (``reports/arc_step.md``).
+   * - I2
+     - CI on two cores took 52 min 44 s at ``57b2769`` against the specification's 60 minutes, and what was
+       still to come (the distribution, more path designs, loads to fan-out one, a latch, sky130 and the
+       surfaces' corners) would add about 20 minutes. The plan's budget is 45 minutes on two cores.
+     - Medium. A project machine may have two cores, and a CI over its budget holds up every later issue.
+     - Fixed for now. The qcrit and surface benches keep their ngspice results (each entry holding its key
+       and length), fault builds remake only their part, pytest runs in as many processes as workers, the
+       NLDM rows share one queue, the kit's subcircuit ports are read once a process, and ``.ci/run`` prints
+       each step's wall time, transients and CPU. The work still to come must fit the 9 minutes left.
+     - ``tests/test_spice.py`` (cache keys and refused entries), ``tests/test_ci_steps.py``,
+       ``tests/test_nldm_refine.py::test_results_do_not_depend_on_the_number_of_workers`` and
+       ``::test_other_arcs_run_while_the_first_is_refined``, and runs AC, AD and AE (52 min 54 s, 46 min 41 s
+       and 35 min 56 s).
    * - H4
      - The path figure's sign was not stated. A Liberty shifted toward smaller loads makes OpenSTA fast, and
        a signed worst would pass it.

@@ -1,5 +1,7 @@
 """nequa qcrit: a wrong name stops the command before any run, with a message naming it; --help.
 nequa liberty and nequa report: a garbled result stops the command with a message naming the file."""
+import json
+
 import pytest
 from test_liberty import cli_result, write_result
 
@@ -71,3 +73,21 @@ def test_dearest_states_go_first_and_pins_last():
         assert ranked[-1][0] == "pin"
     assert cli.task_cost_s(("state", "NAND2xp5_ASAP7_75t_SL", "ff", "s00", {})) > \
         cli.task_cost_s(("state", "INVx1_ASAP7_75t_SL", "ff", "s0", {}))
+
+
+def test_qcrit_of_one_cell_leaves_the_other_cells_results_as_they_were(tmp_path, monkeypatch):
+    """The narrow fault build: nequa qcrit --cells INVx1 into a build that holds NAND2xp5 rewrites INVx1 only."""
+    def state(cell, corner, state, *args, **kwargs):
+        return {"state": state.name, "when": state.when, "failure": None, "transients": 1, "ngspice_cpu_s": 0.1,
+                "runs_per_load": [1]}
+    monkeypatch.setattr(cli.qcrit, "characterise_state", state)
+    monkeypatch.setattr(cli.nldm, "pin_capacitance", lambda *args, **kwargs: {"rise_capacitance_ff": 0.6})
+    other = tmp_path / "qcrit" / "tt" / "NAND2xp5_ASAP7_75t_R.json"
+    other.parent.mkdir(parents=True)
+    other.write_text('{"cell": "NAND2xp5_ASAP7_75t_R", "kept": true}\n')
+    before = other.read_bytes()
+    assert cli.main(["qcrit", "--cells", "INVx1_ASAP7_75t_R", "--corners", "tt", "--out", str(tmp_path),
+                     "--no-cache", "-j", "2"]) == 0
+    assert other.read_bytes() == before
+    written = json.loads((tmp_path / "qcrit" / "tt" / "INVx1_ASAP7_75t_R.json").read_text())
+    assert [s["state"] for s in written["states"]] == ["s0", "s1"] and list(written["pins"]) == ["A"]

@@ -22,7 +22,7 @@ a corner (`qcrit:CELL/CORNER`).
 
     make
 
-installs the package and pytest when they are missing (a stamp file, `build/.installed`), characterises the CI
+installs the package, pytest and pytest-xdist when they are missing (a stamp file, `build/.installed`), characterises the CI
 sample (INVx1, NAND2xp5, AOI22xp33, XOR2xp5 and MAJIxp5 in _R; BUFx4 is left to the library by cost) afresh
 into `build/ci/` (`nequa qcrit`, `nequa nldm`, then `nequa liberty`), fits three surfaces at tt (INVx1_R n- and p-strike,
 NAND2xp5_R n-strike, `nequa surface`) and writes the Liberty again with them, maps
@@ -58,11 +58,21 @@ are in `reports/performance.md`).
 
     make test
 
-installs what is missing as `make` does, runs pytest (including short ngspice runs at tt), then the main job,
-then the pending-list check (`python3 -m nequa.pending`). That check fails on a row of signoff's `arcs` or
-`reference` check under any name, because a cell that misses there is left out of the Liberty and listed by
-name instead, and on a `spec:` row whose bench is configured. `.ci/run` installs make if it is missing, runs
-`make test`, prints `signoff/pending` and the ngspice transient count and CPU time.
+installs what is missing as `make` does, runs pytest (including short ngspice runs at tt) in as many processes as
+`JOBS` (pytest-xdist), then the main job, then the pending-list check (`python3 -m nequa.pending`). That check
+fails on a row of signoff's `arcs` or `reference` check under any name, because a cell that misses there is
+left out of the Liberty and listed by name instead, and on a `spec:` row whose bench is configured. `.ci/run`
+installs make if it is missing, runs `make test`, prints `signoff/pending` and the ngspice transient count and
+CPU time, and ends with a table of each step of `make test` (pytest, Qcrit, NLDM, Liberty, surfaces, mapping,
+timing and signoff) with its wall time, transients, operating points and ngspice CPU (`.ci/step` records each
+step, `python3 -m nequa.steps` prints the table).
+
+The `qcrit`, `surface` and `paths` benches keep every ngspice result under `build/ci/`, keyed by the deck and the
+contents of everything it includes; each cache entry holds its key and length, and one that is unreadable,
+truncated or of another key fails the run. A planted fault's copy of the project therefore re-simulates only
+the decks its bug changed, and each fault build remakes only the part its bug is in. On two cores (`taskset -c 2,3 env
+HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone) CI took 35 min 56 s at 64a1896, within the
+45 minutes a two-core machine is allowed; `reports/performance.md` gives each step.
 
 ## Commands
 

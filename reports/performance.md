@@ -77,8 +77,7 @@ held at least 1 ns), adds loads down to 0.18 fF to every NLDM table (7263 arc tr
 `taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone, beside `make library`
 on the other four cores, it took 55 min 45 s wall: pytest 2 min 44 s, signoff's faults check 818 s, and
 22542 transients, 2499 operating points and 80.4 ngspice CPU-minutes in all. That is over the 45 minutes a
-two-core machine is allowed, as `57b2769` was at 52 min 44 s, and stands in `signoff/pending` as
-`goal:ci_two_cores`. `.ci/run` does not print the wall time of each step yet.
+two-core machine is allowed, as `57b2769` was at 52 min 44 s.
 
 From `c5813ca` on, the refinement runs every other arc at the first arc's eight worst centres (479 more arc
 transients in CI), and from `526e6ac` on the arc deck of INVx1, NAND2xp5, XOR2xp5, MAJIxp5 and BUFx4 takes its
@@ -91,6 +90,38 @@ points and 73.9 ngspice CPU-minutes in all.
 |---|---|---|---|---|---|
 | before the step rule and the other arcs' centres | `1cdf61b` | 7263 | 2478 s | 1663 s | 0.75 |
 | after | `7ba5283` | 7742 | 2034 s | 1427 s | 0.71 |
+
+## CI on two cores
+
+Each run is `taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run` (cores 2 and 3 for `64a1896`)
+on a clean clone. `7ba5283` ran beside `make library` on the other six cores. `3105aad` ran beside short runs on
+other cores and, for its last ten minutes, beside `64a1896`, which ran alone after that. From `3105aad` on, `.ci/run` prints
+the table itself (`.ci/step`, `python3 -m nequa.steps`). Before it, the step times are those that each command
+printed: the pytest summary, and the wall time of `nequa qcrit`, `nequa nldm` and `nequa surface`. Liberty,
+mapping, timing and the install are not given separately there, so the signoff row is the remainder of the run
+(1055 s), which holds them too. A step's transients
+and CPU include signoff's bench runs and fault builds where they fall in the signoff step.
+
+| step | `7ba5283` wall | `3105aad` wall | `64a1896` wall | `64a1896` transients | `64a1896` operating points | `64a1896` ngspice CPU |
+|---|---|---|---|---|---|---|
+| pytest | 196 s | 157 s | 114 s | 1285 | 259 | 1.9 min |
+| Qcrit | 336 s | 383 s | 294 s | 3902 | 266 | 9.1 min |
+| Liberty (four runs) | - | 15 s | 11 s | 0 | 0 | 0 |
+| NLDM | 1427 s | 1410 s | 1056 s | 7742 | 87 | 33.9 min |
+| surfaces | 160 s | 171 s | 103 s | 2701 | 405 | 2.9 min |
+| mapping | - | 11 s | 9 s | 0 | 0 | 0 |
+| timing | - | 12 s | 10 s | 0 | 0 | 0 |
+| signoff (faults check) | 1055 s with the rest (803 s) | 627 s (367 s) | 541 s (340 s) | 3807 | 400 | 12.0 min |
+| whole run | 3174 s, 52 min 54 s | 2801 s, 46 min 41 s | 2156 s, 35 min 56 s | 19437 | 1417 | 59.9 min |
+
+The changes between the columns are listed below.
+
+- **`3105aad`.**
+  - The qcrit and surface benches keep their ngspice results under `build/ci`, so each fault's copy re-simulates only the decks its bug changed. The faults check went from 803 s to 367 s, and the transients in all from 23028 to 19437.
+  - `strike_swap_physics` rebuilds INVx1_R alone.
+  - pytest runs in two processes.
+  - The NLDM rows of all cell-corners share one queue. Its efficiency, ngspice CPU over wall times workers, stayed at 0.73 against 0.71.
+- **`64a1896`.** The kit netlist's subcircuit ports are read once a process. Every arc, strike and surface run used to read the 7 MB kit netlist again for its port order, about a third of a second of Python each under a profiler. NLDM's efficiency at two workers rose to 0.97, and the Qcrit step's to 0.82 from 0.72.
 
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
