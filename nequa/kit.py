@@ -6,7 +6,6 @@ copied into the repository. Only the header values of the kit Liberty are read; 
 from __future__ import annotations
 
 import functools
-
 import gzip
 import os
 import re
@@ -122,16 +121,22 @@ def cell_subckt(name: str, flavour: str | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
+def subckt_ports(netlist_text: str) -> dict[str, list[str]]:
+    """Ports of every subcircuit of a netlist, parasitic PM_ subcircuits aside."""
+    out = {}
+    for line in netlist_text.splitlines():
+        if line.lstrip()[:7].lower() != ".subckt":
+            continue
+        parts = line.split()
+        if len(parts) > 2 and parts[0].lower() == ".subckt" and not parts[1].startswith("PM_"):
+            out[parts[1]] = parts[2:]
+    return out
+
+
 @functools.lru_cache(maxsize=16)
-def _subckt_ports(path: str, mtime_ns: int, size: int) -> dict[str, list[str]]:
-    """Every subcircuit's ports in the netlist PATH, read once for each version of the file."""
-    ports = {}
-    for raw in Path(path).read_text().splitlines():
-        if raw[:8].lower() == ".subckt ":
-            parts = raw.split()
-            if len(parts) > 2:
-                ports.setdefault(parts[1], parts[2:])
-    return ports
+def _ports_of_file(path: str, mtime_ns: int, size: int) -> dict[str, list[str]]:
+    """subckt_ports of the netlist PATH, read once for each version of the file."""
+    return subckt_ports(Path(path).read_text())
 
 
 def cell_ports(name: str) -> list[str]:
@@ -139,7 +144,7 @@ def cell_ports(name: str) -> list[str]:
     kind, fl = split_cell_name(name)
     path = netlist_file(fl)
     stat = path.stat()
-    ports = _subckt_ports(str(path), stat.st_mtime_ns, stat.st_size).get(name)
+    ports = _ports_of_file(str(path), stat.st_mtime_ns, stat.st_size).get(name)
     if ports is None:
         raise KitError(f"cell {name} is not in {path}")
     return list(ports)

@@ -5,8 +5,8 @@ from __future__ import annotations
 import gzip
 import itertools
 import json
-import math
 import heapq
+import math
 import multiprocessing as mp
 import os
 import queue
@@ -271,7 +271,6 @@ class DeckRule:
 RULE_INPUT = DeckRule("input slew", False, False)
 RULE_STEP = DeckRule("previous output slew", True, False)
 RULE_STEP_WINDOW = DeckRule("previous output slew and settling", True, True)
-RULES = {r.name: r for r in (RULE_INPUT, RULE_STEP, RULE_STEP_WINDOW)}
 # Kinds the arc step study kept within max(0.2 %, 0.05 ps) at three corners. AOI22xp33 moved 0.15 ps at one
 # point of 20736, where the input slew rule doubled a borderline window and the step rule did not.
 RULE_OF_KIND: dict[str, DeckRule] = {kind: RULE_STEP for kind in ("INVx1", "NAND2xp5", "XOR2xp5", "MAJIxp5", "BUFx4")}
@@ -282,7 +281,7 @@ def rule_of(kind: str) -> DeckRule:
 
 
 def previous_step_ps(previous: dict | None) -> float | None:
-    """The slower-to-need edge of the previous point: the faster of its two output slews."""
+    """The faster of the previous point's two output slews, the edge that needs the finer step."""
     if previous is None:
         return None
     return min(previous["rise_transition"], previous["fall_transition"])
@@ -868,8 +867,7 @@ class Queue:
                 continue
             args = (job.cell, job.corner, arc, slew, loads, job.thresholds, job.netlist, job.header,
                     arc_start(job, arc), previous_point(job, arc, slew, loads[0]), self.cache)
-            self.pool.apply_async(_row_task, (args,), callback=self.done.put,
-                                  error_callback=lambda err: self.done.put(err))
+            self.pool.apply_async(_row_task, (args,), callback=self.done.put, error_callback=self.done.put)
             self.in_flight += 1
 
     def _finish(self, key, arc, slew) -> None:
@@ -935,15 +933,12 @@ class Queue:
             self._finish(job.key, arc, slew)
             if not job.failures and not job.refinement.done:
                 self._advance(job)
-            if self.left[job.key] == 0 and not self.busy_of(job.key):
+            if self.left[job.key] == 0:
                 if not job.failures and job.refinement.done and job.worst_centre is None:
                     self._judge(job)
                 if self.log:
                     self.log(_progress(job))
             self._submit()
-
-    def busy_of(self, key: str) -> bool:
-        return any(k == key for k, _, _ in self.busy)
 
 
 def _progress(job: Job) -> str:

@@ -36,7 +36,7 @@ from pathlib import Path
 
 from nequa import kit, nldm, qcrit, spice, sta
 from nequa.cells import State, evaluate, kind_of
-from nequa.confirm.qcrit import subckt_ports
+from nequa.kit import subckt_ports
 
 STEP_PER_SLEW = 1.0 / 10.0
 STEP_MIN_PS, STEP_MAX_PS = 0.5, 5.0

@@ -30,6 +30,7 @@ from pathlib import Path
 
 from nequa import kit, qcrit, spice
 from nequa.cells import State, evaluate
+from nequa.kit import subckt_ports
 from nequa.liberty import LibertyError, read_library, read_qcrit
 
 SETTLE_PS = 20.0
@@ -39,15 +40,6 @@ RECOVERED_FRAC = 0.10
 
 class BenchError(RuntimeError):
     """The bench cannot judge: a missing input or a failed simulation."""
-
-
-def subckt_ports(netlist_text: str) -> dict[str, list[str]]:
-    out = {}
-    for line in netlist_text.splitlines():
-        parts = line.split()
-        if len(parts) > 2 and parts[0].lower() == ".subckt" and not parts[1].startswith("PM_"):
-            out[parts[1]] = parts[2:]
-    return out
 
 
 def left_out(pending: Path, corner: str) -> set[str]:
