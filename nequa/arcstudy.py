@@ -274,8 +274,10 @@ def main(argv=None) -> int:
         corners = [c.strip() for c in a.corners.split(",") if c.strip()]
         for corner in corners:
             kit.check_corner(corner)
-        study = run(kinds, corners, out, a.jobs, a.floor_ff,
+        # decks include the headers and netlists by path from their own run folders
+        study = run(kinds, corners, out.resolve(), a.jobs, a.floor_ff,
                     lambda line: print(line, file=sys.stderr, flush=True))
+        study["failures"] = [f.replace(str(out.resolve()), str(out)) for f in study["failures"]]
         out.mkdir(parents=True, exist_ok=True)
         (out / "study.json").write_text(json.dumps(study, indent=1) + "\n")
     print(f"nequa arcstudy: wrote {write_markdown(study, Path(a.write))}")
