@@ -253,6 +253,13 @@ Runs cited
        only on the mc rows; faults 10 of 10 in 340 s (strike_swap_physics caught at 2 states a corner);
        paths 2.92 % to 6.40 %. pytest 114 s, Qcrit 294 s, NLDM 1056 s at an efficiency of 0.97, surfaces
        103 s, signoff 541 s; 19437 transients, 59.9 ngspice CPU-minutes, 35 min 56 s wall.
+   * - AF
+     - ``python3 -m nequa.arcstudy --out build/arcstudy -j 8 --write reports/arc_step.md``, clean tree
+     - ``614b041``
+     - Run Z again with the study's folder named as given, for the committed report. Every entry, worst
+       entry and verdict as in run Z; 48.8, 33.8 and 28.2 ngspice CPU-minutes under the three rules, the
+       step rule at 0.71 to 0.82 of the first rule's CPU on the five kinds that take it. One failed run,
+       under the window rule, as in run Z. 14.6 min wall on 8 cores.
 
 Findings
 ========
@@ -704,7 +711,7 @@ Findings
        delays by up to 6.6 times the bound and energies by up to 27 times, and is not used.
      - ``tests/test_nldm.py::test_step_ceiling_takes_the_larger_of_input_and_previous_output_slew`` (each
        clamp, both orders), ``tests/test_nldm_ngspice.py::test_row_takes_its_step_from_the_previous_load_and_moves_no_entry``,
-       ``tests/test_arcstudy.py``, and run Z (``reports/arc_step.md``).
+       ``tests/test_arcstudy.py``, and runs Z and AF (``reports/arc_step.md`` is run AF's).
    * - I2
      - CI on two cores took 52 min 44 s at ``57b2769`` against the specification's 60 minutes, and what was
        still to come (the distribution, more path designs, loads to fan-out one, a latch, sky130 and the

@@ -194,8 +194,8 @@ again, starting from the DC operating point of the side state. Delay is taken at
 the kit header's thresholds. The loads of one slew are run in order, and the step ceiling is the larger of the
 input slew and the faster output slew of the next smaller load, over 40, clamped to 0.5–2 ps, with
 `reltol=1e-4` (AOI22xp33 keeps the input slew over 40). In the arc step study (`reports/arc_step.md`,
-`python3 -m nequa.arcstudy` at c5813ca, every table entry of the six _R kinds at three corners) the rule kept every
-delay, slew and energy within its bound (max(0.2 %, 0.05 ps) for a time) on the other five kinds, at 0.72 to 0.85
+`python3 -m nequa.arcstudy --out build/arcstudy -j 8` at 614b041, every table entry of the six _R kinds at three corners) the rule kept every
+delay, slew and energy within its bound (max(0.2 %, 0.05 ps) for a time) on the other five kinds, at 0.71 to 0.82
 of their CPU; AOI22xp33 moved 0.15 ps at one point, where the input slew rule had doubled a borderline window. A first
 window sized from the previous load moved delays by up to 6.6 times that bound and is not used. Each edge is
 first held 50 ps, 2.5 ramps and 25 ps per fF of load (6 ps per fF for BUFx4, whose own index runs from 2.88 to
