@@ -282,7 +282,8 @@ def cmd_surface(a) -> int:
     for entry in summary["surfaces"]:
         print(f"nequa surface: {entry['surface']}: R2 {entry['r2']:.5f}, R2_PRESS {entry['r2_press']:.5f}, "
               f"F1 {entry['f1']:.4g}, F2 {entry['f2']:.4g}, case {entry['case']}, worst fresh ratio "
-              f"{entry['worst_unseen_ratio']:.3f}, {entry['transients']} transients ({entry['transients_per_run']} "
+              f"{entry['worst_unseen_ratio']:.3f}, worst corner ratio {entry['worst_corner_ratio']:.3f}, "
+              f"{entry['transients']} transients ({entry['transients_per_run']} "
               f"per run), {entry['ngspice_cpu_s']} s ngspice CPU, "
               f"{'written' if entry['accepted'] else 'rejected'} {entry['file']}")
         if entry["passed_over"]:
@@ -472,8 +473,8 @@ def main(argv=None) -> int:
     sf = sub.add_parser("surface", help="quadratic Qcrit surfaces over process, supply and load (use case 2)",
                         description="For each cell and strike, the least-Qcrit state at 2.88 fF from the use-case-1 "
                                     "results in --out; a 105-run Latin hypercube with centre replicates, each a Qcrit "
-                                    "search to 0.5 %, a 28-term quadratic, ANOVA, and 30 fresh points that decide "
-                                    "whether the surface is written or rejected.")
+                                    "search to 0.5 %, a 28-term quadratic, ANOVA, and 30 fresh points and the 64 corners "
+                                    "of the input cube that decide whether the surface is written or rejected.")
     sf.add_argument("--cells", help="comma list of kit cell names, each with every strike of --strikes")
     sf.add_argument("--names", help="comma list of CELL:STRIKE, in place of --cells and --strikes")
     sf.add_argument("--strikes", default="n,p", help="comma list of strikes, n and p (default both)")
@@ -490,7 +491,7 @@ def main(argv=None) -> int:
     me.add_argument("--input", default="x4", help="input x1 to x6 (default x4, the work function)")
     me.set_defaults(func=cmd_main_effect)
     co = sub.add_parser("cost", help="transients of a surface against a brute-force Monte Carlo, in one run",
-                        description="Builds the surface of --name afresh (105 runs, 30 fresh points), searches its "
+                        description="Builds the surface of --name afresh (its runs, fresh points and corners), searches its "
                                     "100 confirming draws and the draws a brute-force Monte Carlo needs for a 25 % "
                                     "fraction to 5 points at 95 %, each to 0.1 % with a run at the threshold, "
                                     "and writes OUT/cost.json.")

@@ -71,7 +71,7 @@ def _tally(results: list[dict], what: str) -> dict:
 
 
 def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, command: str, log=print) -> dict:
-    """Surface (105 runs and 30 fresh points) plus 100 confirming draws, against a brute-force Monte Carlo
+    """Surface (its runs, fresh points and corners) plus 100 confirming draws, against a brute-force Monte Carlo
     whose every draw is a Qcrit search from the use-case-1 bracket, and against one whose every draw is a single
     strike of the threshold; all run in this one run. The two brute forces must agree draw by draw. The
     predicted fraction of the 100 confirming draws is the 200 draws' by construction (T is their 25 % quantile
@@ -115,7 +115,9 @@ def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, co
         "surface": target.name, "file": str(path), "threshold_fc": threshold_fc, "fraction": FRACTION,
         "half_width": HALF_WIDTH, "rel_tol": experiment.DIRECT_REL_TOL,
         "seeds": {"surface_draws": doe.MC_SEED, "brute_force": doe.BRUTE_FORCE_SEED},
-        "surface_runs": {"searches": len(record["runs"]) + len(record["fresh"]), "transients": surface_transients,
+        "surface_runs": {"searches": len(record["runs"]) + len(record["fresh"])
+                                     + sum(c["judged_by"] == "search" for c in record["corners"]),
+                         "transients": surface_transients,
                          "ngspice_cpu_s": record["ngspice_cpu_s"]},
         "predicted_fraction_200": float(np.mean(predicted < threshold_fc)),
         "predicted_fraction_100": float(np.mean(predicted[chosen] < threshold_fc)),

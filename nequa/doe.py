@@ -32,6 +32,14 @@ def design(inputs: int, runs: int = DESIGN_RUNS, centre: int = CENTRE_RUNS, seed
     return np.vstack([latin_hypercube(runs, inputs, seed), np.zeros((centre, inputs))])
 
 
+def corners(inputs: int) -> np.ndarray:
+    """The 2^K corners of [-1, +1]^K, every x_i at -1 or +1, in standard order (x1 alternating fastest)."""
+    if inputs < 1:
+        raise ValueError(f"a cube needs at least one input, got {inputs}")
+    index = np.arange(2 ** inputs)[:, np.newaxis]
+    return np.where((index >> np.arange(inputs)) & 1, 1.0, -1.0)
+
+
 def fresh(inputs: int, points: int = FRESH_POINTS, seed: int = FRESH_SEED) -> np.ndarray:
     if seed == DESIGN_SEED:
         raise ValueError("fresh points need a seed other than the design's")

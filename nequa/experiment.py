@@ -212,10 +212,13 @@ class Plan:
         self.target = target
         self.design = doe.design(inputs)
         self.fresh_x = doe.fresh(inputs)
+        self.corner_x = doe.corners(inputs)
+        self.fitted_corners = fitted_corners(self.design, self.corner_x)
         self.deviations = params.noncritical_draws(len(self.design), doe.NONCRITICAL_SEED)
         self.centre_index = doe.DESIGN_RUNS
         self.runs: dict[int, dict] = {}
         self.fresh: dict[int, dict] = {}
+        self.corners: dict[int, dict] = {}
         self.predictor = "load estimate"
 
     def scaled(self, x) -> float:
@@ -245,22 +248,35 @@ class Plan:
         jobs = [(("run", i), self.design[i], self.deviations[i], predict(self.design[i]))
                 for i in range(len(self.design)) if i not in self.runs]
         jobs += [(("fresh", i), self.fresh_x[i], None, predict(self.fresh_x[i])) for i in range(len(self.fresh_x))]
+        jobs += [(("corner", i), self.corner_x[i], None, predict(self.corner_x[i])) for i in self.simulated_corners]
         return jobs
 
+    @property
+    def simulated_corners(self) -> list[int]:
+        """Corners judged by a search of their own: those that are not design runs."""
+        return [i for i in range(len(self.corner_x)) if i not in self.fitted_corners]
+
     def take(self, key, res: dict) -> None:
-        (self.runs if key[0] == "run" else self.fresh)[key[1]] = res
+        {"run": self.runs, "fresh": self.fresh, "corner": self.corners}[key[0]][key[1]] = res
 
     @property
     def planned(self) -> int:
-        return len(self.design) + len(self.fresh_x)
+        return len(self.design) + len(self.fresh_x) + len(self.simulated_corners)
 
     @property
     def finished(self) -> int:
-        return len(self.runs) + len(self.fresh)
+        return len(self.runs) + len(self.fresh) + len(self.corners)
 
     def failures(self) -> list[str]:
-        return [f"{kind} {i}: {r['failure']}" for kind, store in (("run", self.runs), ("fresh", self.fresh))
+        return [f"{kind} {i}: {r['failure']}"
+                for kind, store in (("run", self.runs), ("fresh", self.fresh), ("corner", self.corners))
                 for i, r in sorted(store.items()) if r["failure"]]
+
+
+def fitted_corners(design: np.ndarray, corner_x: np.ndarray) -> dict[int, int]:
+    """Corner index -> the first design run at that corner."""
+    rows = {tuple(row): r for r, row in reversed(list(enumerate(design.tolist())))}
+    return {i: rows[tuple(c)] for i, c in enumerate(corner_x.tolist()) if tuple(c) in rows}
 
 
 def worker_pool(folder: Path, workers: int):
@@ -322,7 +338,7 @@ def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cac
                 netlist = netlists / kit.split_cell_name(plan.target.cell)[1] / f"{plan.target.cell}.sp"
                 jobs += [((n, key), plan.target, x, dev, pred, str(netlist), str(cache) if cache else None)
                          for key, x, dev, pred in plan.stage(number)]
-            jobs.sort(key=lambda j: j[0][1][0] == "fresh")
+            jobs.sort(key=lambda j: j[0][1][0] != "run")
             for (n, key), res in pool.imap_unordered(_job, jobs):
                 plans[n].take(key, res)
                 progress.took(n)
@@ -330,6 +346,36 @@ def run_plans(plans: list[Plan], folder: Path, netlists: Path, workers: int, cac
 
 
 # FIT AND ACCEPTANCE
+
+def judge_corners(plan: Plan, fitted: surface.Fit, design_y: np.ndarray, terms: list[str]) -> list[dict]:
+    """Every corner against the bound: one that is a design run by its leave-one-out error e_i/(1 - h_ii)
+    (thesis B.10), never its fitted residual; the others by their own search against the surface."""
+    out = []
+    for i, x in enumerate(plan.corner_x):
+        if i in plan.fitted_corners:
+            r = plan.fitted_corners[i]
+            loo_fc = float(fitted.residuals[r] / (1.0 - fitted.leverage[r]))
+            simulated, predicted = float(design_y[r]), float(design_y[r] - loo_fc)
+            entry = {"x": [float(v) for v in x], "judged_by": "leave-one-out", "design_run": r,
+                     "leverage": float(fitted.leverage[r]), "fitted_fc": float(fitted.fitted[r])}
+        else:
+            entry = dict(plan.corners[i], judged_by="search")
+            simulated = float(plan.corners[i]["qcrit_fc"])
+            predicted = float(surface.predict(terms, fitted.coef, x)[0])
+        ratio = float(surface.unseen_ratio([simulated], [predicted])[0])
+        out.append(dict(entry, simulated_fc=simulated, predicted_fc=predicted, error_fc=predicted - simulated,
+                        ratio=ratio))
+    return out
+
+
+def worst_of(points: list[dict]) -> dict:
+    """Index, point, ratio, error and simulated value of the point farthest outside its bound (the first of
+    equal ones)."""
+    worst = int(np.argmax([p["ratio"] for p in points]))
+    p = points[worst]
+    return {"index": worst, "x": p["x"], "ratio": p["ratio"], "error_fc": p["error_fc"],
+            "simulated_fc": p["simulated_fc"], "judged_by": p.get("judged_by", "search")}
+
 
 def finish(plan: Plan) -> dict:
     """The surface record: fit on the design runs, ANOVA, fresh points against the fit, acceptance."""
@@ -349,7 +395,10 @@ def finish(plan: Plan) -> dict:
     fresh = [dict(plan.fresh[i], simulated_fc=float(simulated[i]), predicted_fc=float(predicted[i]),
                   error_fc=float(predicted[i] - simulated[i]), ratio=float(ratios[i]))
              for i in range(len(plan.fresh_x))]
-    transients = sum(r["transients"] for r in runs + fresh)
+    corners = judge_corners(plan, fitted, design_y, terms)
+    worst_corner = worst_of(corners)
+    searched = runs + fresh + [plan.corners[i] for i in plan.simulated_corners]
+    transients = sum(r["transients"] for r in searched)
     return {
         "cell": t.cell, "corner": t.corner, "state": t.state, "when": t.when, "strike": t.strike, "pin": t.pin,
         "tau_rise_ps": t.tau_rise_ps, "tau_fall_ps": t.tau_fall_ps, "state_load_ff": STATE_LOAD_FF,
@@ -365,11 +414,15 @@ def finish(plan: Plan) -> dict:
         "worst_unseen": {"index": int(worst), "ratio": float(worst_ratio),
                          "error_fc": float(predicted[worst] - simulated[worst]),
                          "simulated_fc": float(simulated[worst])},
-        "accepted": bool(surface.accepted(simulated, predicted)),
+        "worst_corner": worst_corner,
+        "acceptance": {"bound": "max(5 % of simulated, 0.02 fC)", "fresh_points": len(fresh),
+                       "corners": len(corners), "corners_fitted": len(plan.fitted_corners),
+                       "fitted_corners_judged_by": "leave-one-out error e_i/(1 - h_ii)"},
+        "accepted": bool(surface.accepted(simulated, predicted) and worst_corner["ratio"] <= 1.0),
         "transients": transients,
-        "transients_per_run": round(transients / (len(runs) + len(fresh)), 2),
-        "ngspice_cpu_s": round(sum(r["ngspice_cpu_s"] for r in runs + fresh), 1),
-        "runs": runs, "fresh": fresh,
+        "transients_per_run": round(transients / len(searched), 2),
+        "ngspice_cpu_s": round(sum(r["ngspice_cpu_s"] for r in searched), 1),
+        "runs": runs, "fresh": fresh, "corners": corners,
     }
 
 
@@ -433,12 +486,12 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
                  "passed_over": list(t.passed_over), "r2": record["r2"],
                  "r2_press": record["r2_press"], "f1": record["anova"]["f1"], "f2": record["anova"]["f2"],
                  "case": record["anova"]["case"], "worst_unseen_ratio": worst["ratio"],
+                 "worst_corner_ratio": record["worst_corner"]["ratio"],
                  "transients": record["transients"], "transients_per_run": record["transients_per_run"],
                  "ngspice_cpu_s": record["ngspice_cpu_s"]}
         summary["surfaces"].append(entry)
         if not record["accepted"]:
-            why = (f"worst fresh-point error {worst['error_fc']:+.4f} fC at {worst['simulated_fc']:.4f} fC, "
-                   f"{worst['ratio']:.2f} of the bound")
+            why = rejection(record)
             summary["left_out"].append({"surface": t.name, "reason": why})
             lines.append(f"{t.name} ({t.when}, {t.strike}-strike): {why}")
     folder = out / "surface"
@@ -446,6 +499,20 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
     (folder / "left_out.txt").write_text("".join(f"{line}\n" for line in lines))
     (folder / "run.json").write_text(json.dumps(_json_safe(summary), indent=1) + "\n")
     return summary
+
+
+def rejection(record: dict) -> str:
+    """The worst fresh point and the worst corner, each with its point, error and ratio to the bound."""
+    fresh, corner = record["worst_unseen"], record["worst_corner"]
+    x = record["fresh"][fresh["index"]]["x"]
+    return (f"worst fresh-point error {fresh['error_fc']:+.4f} fC at {fresh['simulated_fc']:.4f} fC, "
+            f"x = {_point(x)}, {fresh['ratio']:.2f} of the bound; worst corner error {corner['error_fc']:+.4f} fC "
+            f"at {corner['simulated_fc']:.4f} fC, x = {_point(corner['x'])}, {corner['ratio']:.2f} of the bound "
+            f"({corner['judged_by']})")
+
+
+def _point(x) -> str:
+    return "(" + ", ".join(f"{v:+.3g}" for v in x) + ")"
 
 
 def targets_of(out: Path, names: list[tuple[str, str]], corner: str, tau_rise_ps: float,
@@ -513,8 +580,8 @@ def log_stderr(line: str) -> None:
 
 
 SURFACE_KEYS = {"cell": str, "corner": str, "state": str, "when": str, "strike": str, "terms": list, "coef_fc": list,
-                "r2": float, "r2_press": float, "anova": dict, "worst_unseen": dict, "accepted": bool,
-                "runs": list, "fresh": list}
+                "r2": float, "r2_press": float, "anova": dict, "worst_unseen": dict, "worst_corner": dict,
+                "accepted": bool, "runs": list, "fresh": list, "corners": list}
 
 
 def read_surface(path: Path) -> dict:
