@@ -359,7 +359,8 @@ def cmd_predict(a) -> int:
 def cmd_surface_report(a) -> int:
     path = report.write_surface_markdown(Path(a.out), Path(a.write), "nequa surface-report " + " ".join(sys.argv[2:]),
                                          Path(a.png) if a.png else None,
-                                         Path(a.effects_png) if a.effects_png else None)
+                                         Path(a.effects_png) if a.effects_png else None,
+                                         Path(a.study) if a.study else None)
     print(f"nequa surface-report: wrote {path}")
     return 0
 
@@ -533,6 +534,7 @@ def main(argv=None) -> int:
     sr.add_argument("--write", default="reports/surface.md", help="Markdown file to write")
     sr.add_argument("--png", help="also a PNG histogram of the fresh-point errors, one panel per cell kind")
     sr.add_argument("--effects-png", help="also a PNG bar chart of the main effects, one panel per cell kind")
+    sr.add_argument("--study", help="also the corner study's options from its summary (reports/surface_study.json)")
     sr.set_defaults(func=cmd_surface_report)
     a = p.parse_args(argv)
     try:

@@ -75,7 +75,8 @@ SURFACE_ATTRIBUTES = (("when", "string"), ("pin", "string"), ("strike", "string"
                       ("tau_fall_ps", "float"), ("input_names", "string"), ("input_parameters", "string"),
                       ("input_units", "string"), ("input_low", "string"), ("input_high", "string"),
                       ("normalisation", "string"), ("terms", "string"), ("coef_fc", "string"), ("r2", "float"),
-                      ("r2_press", "float"), ("worst_unseen_ratio", "float"), ("fresh_points", "integer"))
+                      ("r2_press", "float"), ("worst_unseen_ratio", "float"), ("fresh_points", "integer"),
+                      ("worst_corner_ratio", "float"), ("corner_points", "integer"))
 SURFACE_DEFINES = "\n".join(["  define_group (nequa_qcrit_surface, cell);"]
                             + [f"  define ({attr}, nequa_qcrit_surface, {kind});"
                                for attr, kind in SURFACE_ATTRIBUTES])
@@ -220,11 +221,14 @@ def surface_lines(record: dict) -> list[str]:
             f'      coef_fc : "{listed(_exact(c) for c in record["coef_fc"])}";',
             f"      r2 : {_exact(record['r2'])};", f"      r2_press : {_exact(record['r2_press'])};",
             f"      worst_unseen_ratio : {_exact(record['worst_unseen']['ratio'])};",
-            f"      fresh_points : {len(record['fresh'])};", "    }"]
+            f"      fresh_points : {len(record['fresh'])};",
+            f"      worst_corner_ratio : {_exact(record['worst_corner']['ratio'])};",
+            f"      corner_points : {len(record['corners'])};", "    }"]
 
 
 def _check_surface_record(record: dict, path: Path) -> None:
-    """What the group needs beyond experiment.read_surface: pin, pulse, inputs, worst ratio, fresh points."""
+    """What the group needs beyond experiment.read_surface: pin, pulse, inputs, worst ratios, fresh points and
+    corners."""
     def fail(why: str):
         raise LibertyError(f"garbled surface {path}: {why}")
 
@@ -249,6 +253,10 @@ def _check_surface_record(record: dict, path: Path) -> None:
         fail("worst_unseen has no numeric ratio")
     if not record["fresh"]:
         fail("no fresh points")
+    if not _is_number(record["worst_corner"].get("ratio")):
+        fail("worst_corner has no numeric ratio")
+    if not record["corners"]:
+        fail("no corners")
 
     # inputs x1..xk in order, one term column each
     inputs = record.get("inputs")
@@ -633,6 +641,8 @@ class SurfaceEntry:
     r2_press: float
     worst_unseen_ratio: float
     fresh_points: int
+    worst_corner_ratio: float
+    corner_points: int
 
 
 def _texts(value, what: str, where: str) -> tuple[str, ...]:
@@ -656,13 +666,14 @@ def _surface_entry(cell: str, g, where: str) -> SurfaceEntry:
     if normalisation != NORMALISATION:
         raise LibertyError(f"{where}: normalisation \"{normalisation}\" is not \"{NORMALISATION}\"")
     scalars = {}
-    for attr in ("tau_rise_ps", "tau_fall_ps", "r2", "r2_press", "worst_unseen_ratio"):
+    for attr in ("tau_rise_ps", "tau_fall_ps", "r2", "r2_press", "worst_unseen_ratio", "worst_corner_ratio"):
         if not _is_number(g[attr]):
             raise LibertyError(f"{where}: {attr} {g[attr]} is not a number")
         scalars[attr] = float(g[attr])
-    fresh = g["fresh_points"]
-    if not (isinstance(fresh, int) and not isinstance(fresh, bool) and fresh > 0):
-        raise LibertyError(f"{where}: fresh_points {fresh} is not a positive whole number")
+    fresh, corners = g["fresh_points"], g["corner_points"]
+    for attr, count in (("fresh_points", fresh), ("corner_points", corners)):
+        if not (isinstance(count, int) and not isinstance(count, bool) and count > 0):
+            raise LibertyError(f"{where}: {attr} {count} is not a positive whole number")
 
     # inputs and their normalisation
     names = _texts(g["input_names"], "input_names", where)
@@ -691,7 +702,7 @@ def _surface_entry(cell: str, g, where: str) -> SurfaceEntry:
         raise LibertyError(f"{where}: {err}") from err
     return SurfaceEntry(cell, str(g.args[0]), when, pin, strike, scalars["tau_rise_ps"], scalars["tau_fall_ps"],
                         names, parameters, units, low, high, terms, coef, scalars["r2"], scalars["r2_press"],
-                        scalars["worst_unseen_ratio"], fresh)
+                        scalars["worst_unseen_ratio"], fresh, scalars["worst_corner_ratio"], corners)
 
 
 def read_surfaces(path: Path) -> dict[str, list[SurfaceEntry]]:

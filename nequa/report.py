@@ -476,11 +476,73 @@ def _second_simulation(out: Path, written: list[dict], surface_commit: str) -> l
     return lines
 
 
+# CORNER STUDY
+
+STUDY_FIGURES = ("runs", "corners_fitted", "response", "r2", "r2_press", "f1", "f1_crit", "f2", "f2_crit", "case",
+                 "worst_fresh_ratio", "worst_corner_ratio", "worst_corner_x", "worst_corner_error_pct", "holds")
+
+
+def load_study(path: Path) -> dict:
+    """The corner study's summary (python3 -m nequa.surfacestudy), checked for every figure the section reads."""
+    study = _read_json(path)
+    for key in ("generated_by", "commit", "build_command", "build_commit", "options", "summary", "surfaces"):
+        if key not in study:
+            raise ReportError(f"{path} has no {key}")
+    options = study["options"]
+    if not (isinstance(options, list) and options and isinstance(study["surfaces"], list) and study["surfaces"]):
+        raise ReportError(f"{path}: no options or no surfaces")
+    for row in study["surfaces"]:
+        figures = row.get("options") if isinstance(row, dict) else None
+        if not isinstance(figures, dict) or sorted(figures) != sorted(options):
+            raise ReportError(f"{path}: a surface without a figure set for each of {', '.join(options)}")
+        for option in options:
+            missing = [k for k in STUDY_FIGURES if k not in figures[option]]
+            if missing:
+                raise ReportError(f"{path}: {row.get('surface')} {option} has no {', '.join(missing)}")
+    for option in options:
+        if option not in study["summary"]:
+            raise ReportError(f"{path}: no summary of {option}")
+    return study
+
+
+def _corner(x) -> str:
+    return "(" + " ".join("+" if v > 0 else "−" for v in x) + ")"
+
+
+def study_section(study: dict, source: str) -> list[str]:
+    lines = ["", "## Corners: design and fit", "",
+             f"Generated from `{source}`, written by `{study['generated_by']}` at `{study['commit']}` from the build "
+             f"`{study['build_command']}` at `{study['build_commit']}`. That build searched the 105 design runs, the 30 "
+             "fresh points and all 64 corners of the input cube (non-critical parameters nominal) of every surface; "
+             "each option below is refitted from those searches. A corner that an option fits is judged by its "
+             "leave-one-out error e_i/(1 − h_ii), the others by their own search; the ratios are to max(5 % of "
+             "simulated, 0.02 fC) on Qcrit. For the ln Qcrit fit, R², R²_PRESS and the F-tests are on ln Qcrit.", "",
+             "| option | fit | runs | surfaces that hold | worst fresh ratio | worst corner ratio |",
+             "|---|---|---|---|---|---|"]
+    for option in study["options"]:
+        s = study["summary"][option]
+        lines.append(f"| {option} | {s['about']} | {s['runs']} | {s['holds']} of {s['surfaces']} | "
+                     f"{s['worst_fresh_ratio']:.3f} | {s['worst_corner_ratio']:.3f} |")
+    for option in study["options"]:
+        lines += ["", f"### Option {option}: {study['summary'][option]['about']}", "",
+                  "| surface | R² | R²_PRESS | F1 (critical) | F2 (critical) | case | worst fresh ratio | worst corner "
+                  "ratio | at (x1 … x6) | error (%) | holds |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in study["surfaces"]:
+            f = row["options"][option]
+            fitted = ", fitted" if f.get("worst_corner_fitted") else ""
+            lines.append(f"| {row['surface']} | {f['r2']:.5f} | {f['r2_press']:.5f} | {f['f1']:.4g} "
+                         f"({f['f1_crit']:.3g}) | {f['f2']:.4g} ({f['f2_crit']:.3g}) | {f['case']} | "
+                         f"{f['worst_fresh_ratio']:.3f} | {f['worst_corner_ratio']:.3f} | {_corner(f['worst_corner_x'])}"
+                         f"{fitted} | {f['worst_corner_error_pct']:+.2f} | {'yes' if f['holds'] else 'no'} |")
+    return lines
+
+
 # MARKDOWN
 
 def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | None = None,
-                           effects_png: Path | None = None) -> Path:
+                           effects_png: Path | None = None, study: Path | None = None) -> Path:
     run, written, rejected = load_surfaces(out)
+    corner_study = load_study(study) if study is not None else None
     if effects_png is not None and not written:
         raise ReportError(f"no written surface in {out / 'surface'}, so there is no main-effect chart for "
                           f"{effects_png}")
@@ -560,6 +622,8 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
                       f"Main effects in % of β0 per cell kind, one bar per flavour and strike. Surfaces of commit "
                       f"`{run['commit']}`."]
 
+    if corner_study is not None:
+        lines += study_section(corner_study, str(study))
     lines += _second_simulation(out, written, run["commit"])
 
     # cost

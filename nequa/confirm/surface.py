@@ -1,4 +1,5 @@
-"""Bench `surface` for `signoff run`: each written Qcrit surface against its own ngspice search on fresh points."""
+"""Bench `surface` for `signoff run`: each written Qcrit surface against its own ngspice search on fresh points
+and at the corners of the input cube."""
 from __future__ import annotations
 
 import argparse
@@ -69,6 +70,20 @@ def hypercube(points: int, seed: int, dims: int = N_INPUTS) -> np.ndarray:
     levels = (2.0 * np.arange(1, points + 1) - 1.0) / points - 1.0
     rng = np.random.default_rng(seed)
     return np.column_stack([rng.permutation(levels) for _ in range(dims)])
+
+
+# CORNERS
+
+CORNER_SETS = ("all", "face")
+
+
+def cube_corners(which: str, dims: int = N_INPUTS) -> np.ndarray:
+    """The corners of [-1, +1]^DIMS, x1 alternating fastest: all 2^DIMS, or the face x5 = x6 = -1."""
+    if which not in CORNER_SETS:
+        raise ValueError(f"corner set {which!r} is not one of {', '.join(CORNER_SETS)}")
+    index = np.arange(2 ** dims)[:, np.newaxis]
+    cube = np.where((index >> np.arange(dims)) & 1, 1.0, -1.0)
+    return cube if which == "all" else cube[(cube[:, 4] == -1) & (cube[:, 5] == -1)]
 
 
 # SURFACES
@@ -610,8 +625,8 @@ def _init_worker(folder: Path, osdi: Path, cache: Path | None, queue) -> None:
 
 
 def _point_job(job) -> dict:
-    case, x = job
-    out = {"surface": case.surface.path, "x": x, "predicted_fc": case.surface.predict_fc(x)}
+    case, x, kind = job
+    out = {"surface": case.surface.path, "x": x, "kind": kind, "predicted_fc": case.surface.predict_fc(x)}
     before = os.times()
     run = None
     try:
@@ -629,7 +644,7 @@ def _point_job(job) -> dict:
 
 
 def run_points(jobs: list, folder: Path, osdi: Path, workers: int, cache: Path | None = None) -> list[dict]:
-    """Results of the jobs (case, x) in order; one worker runs in this process."""
+    """Results of the jobs (case, x, kind) in order; one worker runs in this process."""
     workers = max(1, min(workers, len(jobs)))
     queue = mp.Queue()
     for i in range(workers):
@@ -642,16 +657,19 @@ def run_points(jobs: list, folder: Path, osdi: Path, workers: int, cache: Path |
 
 
 def summarise(results: list[dict]) -> dict:
-    """Worst ratio over the judged points, their count, transients and ngspice CPU; the failed points."""
+    """Worst ratio over the judged points, drawn and corners, and over the corners alone; their counts,
+    transients and ngspice CPU; the failed points."""
     judged = [r for r in results if "error" not in r]
+    corners = [r for r in judged if r["kind"] == "corner"]
     return {"worst_unseen_ratio": max((r["ratio"] for r in judged), default=None), "judged": len(judged),
+            "worst_corner_ratio": max((r["ratio"] for r in corners), default=None), "corners_judged": len(corners),
             "failed": [r for r in results if "error" in r], "transients": sum(r["transients"] for r in results),
             "ngspice_cpu_s": sum(r["ngspice_cpu_s"] for r in results)}
 
 
 def detail_line(result: dict, root: Path) -> str:
     name = result["surface"].relative_to(root) if result["surface"].is_relative_to(root) else result["surface"]
-    head = f"{name} x = {point_label(result['x'])} predicted_fc {result['predicted_fc']:.5g}"
+    head = f"{name} {result['kind']} x = {point_label(result['x'])} predicted_fc {result['predicted_fc']:.5g}"
     tail = f"transients {result['transients']} ngspice_cpu_s {result['ngspice_cpu_s']:.2f}"
     if result.get("settled"):
         tail += " level settled"
@@ -660,8 +678,8 @@ def detail_line(result: dict, root: Path) -> str:
     return f"{head} simulated_fc {result['simulated_fc']:.5g} ratio {result['ratio']:.4g} {tail}"
 
 
-def judge(surfaces_dir: Path, names: list[tuple[str, str]], seed: int, points: int, header: Path, netlist: Path,
-          folder: Path, vdd: float, log, workers: int = 1, cache: Path | None = None) -> dict:
+def judge(surfaces_dir: Path, names: list[tuple[str, str]], seed: int, points: int, corner_set: str, header: Path,
+          netlist: Path, folder: Path, vdd: float, log, workers: int = 1, cache: Path | None = None) -> dict:
     if not header.is_file() or not netlist.is_file():
         raise BenchError(f"missing $SIGNOFF_HEADER or $SIGNOFF_NETLIST ({header}, {netlist})")
     surfaces = [read_surface(p) for p in written_surfaces(surfaces_dir)]
@@ -672,7 +690,9 @@ def judge(surfaces_dir: Path, names: list[tuple[str, str]], seed: int, points: i
     cards = header_cards(header)
     cases = [prepare(s, subs, cards, header, netlist, vdd) for s in surfaces]
     design = hypercube(points, seed)
-    jobs = [(case, x) for case in cases for x in design]
+    corners = cube_corners(corner_set)
+    jobs = [(case, x, "drawn") for case in cases for x in design]
+    jobs += [(case, x, "corner") for case in cases for x in corners]
     results = run_points(jobs, folder, kit.osdi_file(), workers, cache) if jobs else []
     for result in results:
         log(detail_line(result, surfaces_dir))
@@ -693,6 +713,8 @@ def main(argv=None) -> int:
     p.add_argument("--names", required=True, help="comma list of CELL:STRIKE that must have a written surface")
     p.add_argument("--seed", required=True, type=int, help="seed of the Latin hypercube")
     p.add_argument("--points", required=True, type=int, help="points judged on every written surface")
+    p.add_argument("--corners", required=True, choices=CORNER_SETS,
+                   help="corners judged beside them: all 64 of the input cube, or the 16 of its face x5 = x6 = -1")
     p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
                    help="worker processes, one ngspice thread each (default: a third of the cores)")
     p.add_argument("--cache", type=Path, help="ngspice result cache (keyed by the deck and its includes)")
@@ -710,7 +732,7 @@ def main(argv=None) -> int:
     try:
         if env["SIGNOFF_CORNER"] != "tt":
             raise BenchError(f"the surfaces are fitted at tt and cannot be judged at {env['SIGNOFF_CORNER']}")
-        res = judge(a.surfaces, parse_names(a.names), a.seed, a.points, Path(env["SIGNOFF_HEADER"]),
+        res = judge(a.surfaces, parse_names(a.names), a.seed, a.points, a.corners, Path(env["SIGNOFF_HEADER"]),
                     Path(env["SIGNOFF_NETLIST"]), folder / "runs", float(env["SIGNOFF_VDD"]), lines.append, a.jobs,
                     a.cache.resolve() if a.cache else None)
     except (BenchError, spice.SpiceError, kit.KitError, ValueError) as err:
@@ -722,6 +744,9 @@ def main(argv=None) -> int:
     (folder / "transients.txt").write_text(f"{res['transients']}\n")
     if res["judged"]:
         print(f"worst_unseen_ratio = {res['worst_unseen_ratio']:.6g}")
+    if res["corners_judged"]:
+        print(f"worst_corner_ratio = {res['worst_corner_ratio']:.6g}")
+    print(f"corners_judged = {res['corners_judged']}")
     print(f"left_out = {res['left_out']}")
     print(f"judged = {res['judged']}")
     return 0 if res["judged"] > 0 else 1
