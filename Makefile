@@ -84,7 +84,8 @@ pending-check:
 # The full library: six cells x three flavours x three corners, Qcrit and NLDM, both surfaces of each cell at
 # tt, the designs mapped and timed on the _R libraries, the sign-off and the reports. The work-function main
 # effect of INVx1_R's n-strike surface is checked against two direct searches.
-LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png
+LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png \
+  --study reports/surface_study.json
 
 library: $(INSTALLED)
 	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface $(LIB_OUT)/nldm $(LIB_OUT)/map $(LIB_OUT)/paths_cache \

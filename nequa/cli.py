@@ -473,7 +473,8 @@ def main(argv=None) -> int:
     rep.set_defaults(func=cmd_report)
     sf = sub.add_parser("surface", help="quadratic Qcrit surfaces over process, supply and load (use case 2)",
                         description="For each cell and strike, the least-Qcrit state at 2.88 fF from the use-case-1 "
-                                    "results in --out; a 105-run Latin hypercube with centre replicates, each a Qcrit "
+                                    "results in --out; 137 runs (a 100-run Latin hypercube, 5 centre replicates and "
+                                    "half the corners of the input cube), each a Qcrit "
                                     "search to 0.5 %, a 28-term quadratic, ANOVA, and 30 fresh points and the 64 corners "
                                     "of the input cube that decide whether the surface is written or rejected.")
     sf.add_argument("--cells", help="comma list of kit cell names, each with every strike of --strikes")

@@ -5,6 +5,7 @@ import numpy as np
 
 DESIGN_RUNS = 100
 CENTRE_RUNS = 5
+CORNER_FRACTION = -1     # the half fraction of the corners in the design: x1 x2 ... xk = -1 (I = -ABCDEF)
 FRESH_POINTS = 30
 DESIGN_SEED = 20261
 FRESH_SEED = 20262
@@ -27,9 +28,24 @@ def latin_hypercube(runs: int, inputs: int, seed: int) -> np.ndarray:
     return np.column_stack([rng.permutation(grid) for _ in range(inputs)])
 
 
-def design(inputs: int, runs: int = DESIGN_RUNS, centre: int = CENTRE_RUNS, seed: int = DESIGN_SEED) -> np.ndarray:
-    """The hypercube followed by CENTRE runs at the origin (they estimate pure error)."""
-    return np.vstack([latin_hypercube(runs, inputs, seed), np.zeros((centre, inputs))])
+def design(inputs: int, runs: int = DESIGN_RUNS, centre: int = CENTRE_RUNS, seed: int = DESIGN_SEED,
+           fraction: int | None = CORNER_FRACTION) -> np.ndarray:
+    """The hypercube, CENTRE runs at the origin (they estimate pure error), then the half fraction FRACTION of
+    the corners (None: no corners). The half with x1 ... xk = -1 holds the corner of weak devices, low supply
+    and least load, (+1, -1, +1, +1, -1, -1), where Qcrit is least."""
+    parts = [latin_hypercube(runs, inputs, seed), np.zeros((centre, inputs))]
+    if fraction is not None:
+        parts.append(half_fraction(inputs, fraction))
+    return np.vstack(parts)
+
+
+def half_fraction(inputs: int, sign: int) -> np.ndarray:
+    """The 2^(K-1) corners whose product x1 x2 ... xK is SIGN (+1 or -1), in standard order: for K = 6 the
+    resolution VI fraction I = +ABCDEF or I = -ABCDEF."""
+    if sign not in (-1, 1):
+        raise ValueError(f"a half fraction has the sign +1 or -1, got {sign}")
+    cube = corners(inputs)
+    return cube[np.prod(cube, axis=1) == sign]
 
 
 def corners(inputs: int) -> np.ndarray:

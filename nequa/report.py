@@ -198,7 +198,7 @@ def write_png(out: Path, target: Path, corner: str = "tt") -> Path:
 # SURFACES
 
 SURFACE_KEYS = ("cell", "state", "when", "strike", "terms", "coef_fc", "r2", "r2_press", "anova", "worst_unseen",
-                "fresh", "runs", "transients", "ngspice_cpu_s", "passed_over")
+                "worst_corner", "fresh", "corners", "runs", "transients", "ngspice_cpu_s", "passed_over")
 STRIKES = ("n", "p")
 FRESH_BOUND_PCT = 5.0
 PROCESS_INPUTS = 4       # x1 to x4; x5 and x6 are supply and load
@@ -227,11 +227,18 @@ def _check_surface(rec: dict, path: Path) -> None:
         numbers.update({f"anova {k}": anova.get(k) for k in ("f1", "f1_crit", "f2", "f2_crit")})
     if isinstance(worst, dict):
         numbers["worst_unseen ratio"] = worst.get("ratio")
+    if isinstance(rec["worst_corner"], dict):
+        numbers["worst_corner ratio"] = rec["worst_corner"].get("ratio")
     wrong = [k for k, v in numbers.items() if not _number(v)]
     if not isinstance(anova, dict) or not isinstance(anova.get("case"), int):
         wrong.append("anova case")
     if not isinstance(worst, dict):
         wrong.append("worst_unseen")
+    if not isinstance(rec["worst_corner"], dict) or not isinstance(rec["worst_corner"].get("x"), list):
+        wrong.append("worst_corner")
+    if not isinstance(rec["corners"], list) or not rec["corners"] or not all(
+            isinstance(c, dict) and c.get("judged_by") in ("search", "leave-one-out") for c in rec["corners"]):
+        wrong.append("corners")
     if not isinstance(rec["transients"], int) or not isinstance(rec["runs"], list):
         wrong.append("transients or runs")
     if not isinstance(rec["passed_over"], list) or not all(isinstance(p, str) for p in rec["passed_over"]):
@@ -257,8 +264,33 @@ def _check_surface(rec: dict, path: Path) -> None:
             isinstance(f, dict) and _number(f.get("simulated_fc")) and f["simulated_fc"] > 0
             and _number(f.get("error_fc")) for f in fresh):
         raise ReportError(f"{path}: every fresh point needs a positive simulated_fc and an error_fc")
-    if not all(isinstance(r, dict) and _number(r.get("supply_a")) for r in rec["runs"] + fresh):
-        raise ReportError(f"{path}: every run and fresh point needs the supply current of its start (supply_a)")
+    if not all(isinstance(r, dict) and _number(r.get("supply_a")) for r in rec["runs"] + fresh + searched(rec)):
+        raise ReportError(f"{path}: every run, fresh point and searched corner needs the supply current of its "
+                          "start (supply_a)")
+
+
+def searched(rec: dict) -> list[dict]:
+    """The corners searched on their own, beside the design runs."""
+    return [c for c in rec["corners"] if c["judged_by"] == "search"]
+
+
+def searches(rec: dict) -> int:
+    return len(rec["runs"]) + len(rec["fresh"]) + len(searched(rec))
+
+
+def design_words(records: list[dict]) -> str:
+    """The design of the records' runs: hypercube, centre replicates and corners, from the runs themselves."""
+    counts = set()
+    for rec in records:
+        x = np.array([r["x"] for r in rec["runs"]], dtype=float)
+        centre = int(np.sum(np.all(x == 0, axis=1)))
+        corner = int(np.sum(np.all(np.abs(x) == 1, axis=1)))
+        counts.add((len(x), len(x) - centre - corner, centre, corner))
+    if len(counts) != 1:
+        raise ReportError(f"the surfaces were fitted on different designs: {sorted(counts)}")
+    total, hypercube, centre, corner = counts.pop()
+    return (f"{total} runs ({hypercube} Latin-hypercube runs, {centre} centre replicates and {corner} corners of the "
+            f"input cube, non-critical card parameters drawn with 1 % spread)")
 
 
 def load_surfaces(out: Path) -> tuple[dict, list[dict], list[dict]]:
@@ -306,13 +338,15 @@ def strongest_process_input(peaks: list[tuple[int, float, dict]]) -> tuple[int, 
 
 
 def settled_starts(rec: dict) -> int:
-    """Runs and fresh points whose strikes started from settled nodes instead of the DC operating point."""
-    return sum(1 for r in rec["runs"] + rec["fresh"] if str(r.get("level", "")).startswith("settled"))
+    """Runs, fresh points and searched corners whose strikes started from settled nodes instead of the DC
+    operating point."""
+    return sum(1 for r in rec["runs"] + rec["fresh"] + searched(rec) if str(r.get("level", "")).startswith("settled"))
 
 
 def largest_supply_a(rec: dict) -> float:
-    """Largest |supply current| at the start of a run or fresh point: the static current of the state there."""
-    return max(abs(r["supply_a"]) for r in rec["runs"] + rec["fresh"])
+    """Largest |supply current| at the start of a run, fresh point or searched corner: the static current of the
+    state there."""
+    return max(abs(r["supply_a"]) for r in rec["runs"] + rec["fresh"] + searched(rec))
 
 
 def fresh_error(rec: dict) -> tuple[float, float]:
@@ -559,24 +593,28 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
         f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |",
         f"| surfaces written | {len(written)} |", f"| surfaces rejected | {len(rejected)} |",
         f"| surfaces without a fit | {len(unfitted)} |", "",
-        "Each surface is a 28-term quadratic in x1 to x6 fitted to 105 runs (100 Latin-hypercube runs and 5 centre "
-        "replicates, non-critical card parameters drawn with 1 % spread), each run a Qcrit search to 0.5 % whose "
+        f"Each surface is a 28-term quadratic in x1 to x6 (in Qcrit, not transformed) fitted to "
+        f"{design_words(records)}, each run a Qcrit search to 0.5 % whose "
         "bracket midpoint is the fitted value. F1 is judged against the noncentral F with λ = M·4 and F2 against "
         "the central F, both at 0.95. The worst fresh ratio is the largest |predicted − simulated| over "
-        "max(5 % of simulated, 0.02 fC) on 30 fresh points with nominal non-critical parameters; above 1.0 the "
-        "surface is rejected. The mean fresh error is the mean of predicted − simulated over the same points, in "
-        "fC and in % of the mean simulated Qcrit. A mean well away from zero shows a bias that the worst ratio "
-        "alone would hide.", "",
+        "max(5 % of simulated, 0.02 fC) on 30 fresh points with nominal non-critical parameters. The worst corner "
+        "ratio is the same over the 64 corners of the input cube: a corner that is a design run is judged by its "
+        "leave-one-out error e_i/(1 − h_ii), the others by a search of their own with nominal non-critical "
+        "parameters. Above 1.0 on either the surface is rejected. The mean fresh error is the mean of predicted − "
+        "simulated over the fresh points, in fC and in % of the mean simulated Qcrit. A mean well away from zero "
+        "shows a bias that the worst ratio alone would hide.", "",
         "| cell | state | strike | R² | R²_PRESS | F1 (critical) | F2 at 1 % non-critical spread (critical) | case | "
-        "worst fresh ratio | mean fresh error (fC) | mean fresh error (%) | written |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "worst fresh ratio | worst corner ratio | at (x1 … x6) | mean fresh error (fC) | mean fresh error (%) | "
+        "written |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for rec in records:
         a = rec["anova"]
         mean_fc, mean_pct = fresh_error(rec)
         lines.append(f"| {rec['cell']} | {rec['state']} ({rec['when']}) | {rec['strike']} | {rec['r2']:.5f} | "
                      f"{rec['r2_press']:.5f} | {a['f1']:.4g} ({a['f1_crit']:.4g}) | {a['f2']:.4g} ({a['f2_crit']:.4g}) "
-                     f"| {a['case']} | {rec['worst_unseen']['ratio']:.3f} | {mean_fc:+.4f} | {mean_pct:+.2f} | "
+                     f"| {a['case']} | {rec['worst_unseen']['ratio']:.3f} | {rec['worst_corner']['ratio']:.3f} | "
+                     f"{_corner(rec['worst_corner']['x'])} | {mean_fc:+.4f} | {mean_pct:+.2f} | "
                      f"{'yes' if id(rec) in accepted else 'rejected'} |")
     if png is not None:
         write_surface_png(records, png, run["commit"])
@@ -632,21 +670,20 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
               "ngspice CPU (s) |",
               "|---|---|---|---|---|---|---|---|"]
     for rec in records:
-        searches = len(rec["runs"]) + len(rec["fresh"])
         lines.append(f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {rec['transients']} | "
-                     f"{rec['transients'] / searches:.2f} | {settled_starts(rec)} | "
+                     f"{rec['transients'] / searches(rec):.2f} | {settled_starts(rec)} | "
                      f"{1e6 * largest_supply_a(rec):.4g} | {rec['ngspice_cpu_s']:.0f} |")
     if len(records) > 1:
         transients = sum(r["transients"] for r in records)
-        searches = sum(len(r["runs"]) + len(r["fresh"]) for r in records)
-        lines.append(f"| all {len(records)} surfaces | | | {transients} | {transients / searches:.2f} | "
+        total = sum(searches(r) for r in records)
+        lines.append(f"| all {len(records)} surfaces | | | {transients} | {transients / total:.2f} | "
                      f"{sum(settled_starts(r) for r in records)} | "
                      f"{1e6 * max(largest_supply_a(r) for r in records):.4g} | "
                      f"{sum(r['ngspice_cpu_s'] for r in records):.0f} |")
     lines += ["", "A settled start is a run whose DC operating point failed, drew more than 10 µA or sat on the "
                   "wrong rail, so that its strikes started from nodes settled by a 500 ps transient from the nominal "
                   "operating point; that transient is counted with the run's. The largest supply current is the "
-                  "largest static current drawn from VDD at the start of any run or fresh point of the surface, "
+                  "largest static current drawn from VDD at the start of any run, fresh point or searched corner of the surface, "
                   "from its DC operating point or at the end of its settling transient."]
     if per_qcrit is not None:
         lines += ["", f"A use-case-1 Qcrit of the same build took {per_qcrit} transients on average (search and "
@@ -699,7 +736,7 @@ def opening_rows(rec: dict) -> list[dict]:
 
 def opening_groups(rec: dict) -> list[tuple[str, list[dict]]]:
     """Searches by the predictor that opened them: the scaled centre value, then the early quadratic."""
-    opened = [r for r in rec["runs"] + rec["fresh"] if r.get("predicted_start_fc") is not None]
+    opened = [r for r in rec["runs"] + rec["fresh"] + searched(rec) if r.get("predicted_start_fc") is not None]
     scaled = [r for r in rec["runs"][:30] if r.get("predicted_start_fc") is not None]
     later = [r for r in opened if not any(r is s for s in scaled)]
     return [("centre value scaled by (Cload + 1 fF)·VDD", scaled),

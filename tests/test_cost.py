@@ -156,7 +156,7 @@ def test_cost_counts_every_search_and_forms_the_ratio(qcrit_out, tmp_path):
     res = cost.compare(qcrit_out, CELL, "n", tmp_path / "cost", 2, "nequa cost (test)", lambda line: None)
     assert res["brute_force"]["searches"] == 289 and res["brute_force"]["transients"] == 289 * 12
     assert res["confirming"]["searches"] == 100 and res["confirming"]["transients"] == 100 * 8
-    assert res["surface_runs"]["searches"] == 135
+    assert res["surface_runs"]["searches"] == 137 + 30 + 32
     assert res["method_transients"] == res["surface_runs"]["transients"] + 800
     assert res["ratio"] == pytest.approx(res["method_transients"] / (289 * 12))
     assert res["brute_force_one_transient"]["transients"] == 289
@@ -206,7 +206,8 @@ def test_direct_main_effect_on_the_fake(qcrit_out, tmp_path):
     assert summary["left_out"] == []
     res = experiment.direct_main_effect(path, "x4", tmp_path / "runs", "test")
     assert res["direct_fc"] == pytest.approx(-0.56)
-    assert res["fit_fc"] == pytest.approx(-0.56, rel=0.01)   # the fit sees the non-critical draws
+    # the fit sees the non-critical draws: 0.028 fC a run, so 2 * beta4 has a standard error of about 0.007 fC
+    assert res["fit_fc"] == pytest.approx(-0.56, abs=0.021)
     assert res["agrees"] and [d["x"][3] for d in res["direct"]] == [-1.0, 1.0]
 
 
@@ -237,8 +238,8 @@ def test_a_run_without_search_needs_a_threshold(tmp_path):
 def _surface_with_x4_effect(folder, fit_fc: float):
     record = {"cell": CELL, "corner": "tt", "state": "s0", "when": "!A", "strike": "n", "pin": "Y",
               "tau_rise_ps": 2.0, "tau_fall_ps": 20.0, "terms": ["1", "x4"], "coef_fc": [3.9, fit_fc / 2],
-              "r2": 0.999, "r2_press": 0.998, "anova": {}, "worst_unseen": {}, "accepted": True, "runs": [],
-              "fresh": []}
+              "r2": 0.999, "r2_press": 0.998, "anova": {}, "worst_unseen": {}, "worst_corner": {}, "accepted": True,
+              "runs": [], "fresh": [], "corners": []}
     path = folder / "surface" / CELL / "s0_n.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(record))

@@ -23,12 +23,17 @@ def true_fc(x) -> float:
     return float(surface.predict(terms, [TRUE[t] for t in terms], x)[0])
 
 
-def fake_run(fresh_bias_fc=0.0, fail_index=None):
-    """run_point stand-in: the true quadratic plus the sum of the non-critical draws in fC (0.028 fC sigma), a bias on fresh points."""
+def fake_run(fresh_bias_fc=0.0, fail_index=None, searched=None, design_offset=None):
+    """run_point stand-in: the true quadratic plus the sum of the non-critical draws in fC (0.028 fC sigma), a bias
+    on the points searched at nominal; SEARCHED {corner: fC} sets the value of a searched corner, DESIGN_OFFSET
+    {corner: fC} moves the design run at that corner."""
     def run(target, x, deviations, predicted_fc, folder, netlist, cache=None):
         q = true_fc(x)
+        key = tuple(float(v) for v in x)
         if deviations is not None:
-            q += float(np.sum(deviations))
+            q += float(np.sum(deviations)) + (design_offset or {}).get(key, 0.0)
+        elif searched and key in searched:
+            q = searched[key]
         else:
             q += fresh_bias_fc
         out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
@@ -59,9 +64,11 @@ def test_fake_quadratic_is_recovered_and_written(fake, tmp_path):
     coef = dict(zip(record["terms"], record["coef_fc"]))
     for term, value in TRUE.items():
         assert coef[term] == pytest.approx(value, abs=0.02)   # about 4 standard errors
-    assert record["accepted"] and record["worst_unseen"]["ratio"] < 1
-    assert len(record["runs"]) == 105 and len(record["fresh"]) == 30
-    assert record["transients"] == 135 * 7
+    assert record["accepted"] and record["worst_unseen"]["ratio"] < 1 and record["worst_corner"]["ratio"] < 1
+    assert len(record["runs"]) == 137 and len(record["fresh"]) == 30 and len(record["corners"]) == 64
+    judged = [c["judged_by"] for c in record["corners"]]
+    assert judged.count("leave-one-out") == 32 and judged.count("search") == 32
+    assert record["transients"] == (137 + 30 + 32) * 7
     assert summary["left_out"] == []
     assert (tmp_path / "surface" / "left_out.txt").read_text() == ""
 
@@ -108,16 +115,79 @@ def test_a_failed_run_leaves_the_surface_out(fake, tmp_path):
     assert "no flip up to 64 fC" in (tmp_path / "surface" / "left_out.txt").read_text()
 
 
+WEAK = (1.0, -1.0, 1.0, 1.0, -1.0, -1.0)
+
+
+def _corner(record, judged_by):
+    """Index and entry of the first corner judged by JUDGED_BY."""
+    return next((i, c) for i, c in enumerate(record["corners"]) if c["judged_by"] == judged_by)
+
+
+@pytest.mark.parametrize("ratio, written", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_searched_corner_at_the_bound(fake, tmp_path, ratio, written, side):
+    """A searched corner set to RATIO of the bound from the surface's prediction, the simulated value below
+    (+1, optimistic) or above (-1) it; the design, and so the fit, is the same in both builds."""
+    fake()
+    first = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
+    index, corner = _corner(first, "search")
+    predicted = corner["predicted_fc"]
+    simulated = predicted / (1 + side * 0.05 * ratio)
+    summary = fake(searched={tuple(corner["x"]): simulated})
+    path = tmp_path / "surface" / CELL / ("s0_n.json" if written else "s0_n.rejected.json")
+    record = json.loads(path.read_text())
+    assert record["corners"][index]["predicted_fc"] == pytest.approx(predicted, rel=1e-9)
+    assert record["worst_corner"]["index"] == index
+    assert record["worst_corner"]["ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert record["accepted"] is written
+    listed = (tmp_path / "surface" / "left_out.txt").read_text()
+    if written:
+        assert summary["left_out"] == [] and listed == ""
+    else:
+        assert f"worst corner error {predicted - simulated:+.4f} fC at {simulated:.4f} fC" in listed
+        assert f"{ratio:.2f} of the bound (search)" in listed
+        assert summary["left_out"][0]["surface"] == f"{CELL}/s0_n"
+
+
+def test_fitted_corner_is_judged_by_its_leave_one_out_error(fake, tmp_path):
+    """The design run at the weak corner moved down until its leave-one-out error is 1.3 times the bound, while
+    its fitted residual stays within it: the surface is left out."""
+    fake()
+    first = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
+    index = [tuple(c["x"]) for c in first["corners"]].index(WEAK)
+    corner = first["corners"][index]
+    assert corner["judged_by"] == "leave-one-out" and 0.2 < corner["leverage"] < 0.8
+    y, loo = corner["simulated_fc"], corner["simulated_fc"] - corner["predicted_fc"]
+    delta = -(0.065 * y + loo) / 1.065
+    summary = fake(design_offset={WEAK: delta})
+    record = json.loads((tmp_path / "surface" / CELL / "s0_n.rejected.json").read_text())
+    moved = record["corners"][index]
+    assert moved["simulated_fc"] == pytest.approx(y + delta, rel=1e-9)
+    assert moved["ratio"] == pytest.approx(1.3, rel=1e-6)
+    residual = moved["simulated_fc"] - moved["fitted_fc"]
+    assert abs(residual) < 0.05 * moved["simulated_fc"]
+    # the leave-one-out error by hand: the same fit without that run
+    run = moved["design_run"]
+    x = np.array([r["x"] for r in record["runs"]])
+    q = np.array([r["qcrit_fc"] for r in record["runs"]])
+    keep = np.arange(len(x)) != run
+    without = surface.fit(x[keep], q[keep], record["terms"])
+    assert moved["predicted_fc"] == pytest.approx(float(surface.predict(record["terms"], without.coef, WEAK)[0]),
+                                                  rel=1e-9)
+    assert record["accepted"] is False and record["worst_corner"]["judged_by"] == "leave-one-out"
+    assert "1.30 of the bound (leave-one-out)" in summary["left_out"][0]["reason"]
+
+
 def test_progress_by_count(monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
     monkeypatch.setattr(experiment, "run_point", fake_run())
     lines = []
     experiment.build([TARGET], tmp_path, 2, None, "nequa surface (test)", lines.append)
     mine = [line for line in lines if line.startswith(f"{TARGET.name}: ") and "stage" not in line]
-    assert mine == [f"{TARGET.name}: {n} of 135 runs done, 0 failed" for n in list(range(10, 131, 10)) + [135]]
+    assert mine == [f"{TARGET.name}: {n} of 199 runs done, 0 failed" for n in list(range(10, 191, 10)) + [199]]
     batch = [line for line in lines if line.startswith("batch: ")]
-    assert "batch: 0 of 1 surfaces done (0 stopped on a failed run), 131 of 135 runs done" in batch
-    assert batch[-1] == "batch: 1 of 1 surfaces done (0 stopped on a failed run), 135 of 135 runs done"
+    assert "batch: 0 of 1 surfaces done (0 stopped on a failed run), 131 of 199 runs done" in batch
+    assert batch[-1] == "batch: 1 of 1 surfaces done (0 stopped on a failed run), 199 of 199 runs done"
     assert sum(line.startswith(f"{TARGET.name}: stage ") for line in lines) == 3
 
 
@@ -132,8 +202,8 @@ def test_progress_counts_a_stopped_surface_as_done(monkeypatch, tmp_path):
     assert [e["surface"] for e in summary["left_out"]] == [other.name]
     # the p-strike surface stopped after its 31 runs of stages 1 and 2
     batch = [line for line in lines if line.startswith("batch: ")]
-    assert batch[-1] == "batch: 2 of 2 surfaces done (1 stopped on a failed run), 166 of 270 runs done"
-    assert f"{other.name}: 30 of 135 runs done, 1 failed" in lines
+    assert batch[-1] == "batch: 2 of 2 surfaces done (1 stopped on a failed run), 230 of 398 runs done"
+    assert f"{other.name}: 30 of 199 runs done, 1 failed" in lines
 
 
 def test_choose_state_takes_the_least_at_2p88(tmp_path):
@@ -285,8 +355,9 @@ def test_surface_report_from_a_build(fake, tmp_path):
     assert f"| {CELL} | s0 (!A) | n | {record['r2']:.5f} | {record['r2_press']:.5f} |" in text
     mean_fc = float(np.mean([f["error_fc"] for f in record["fresh"]]))
     mean_pct = 100 * mean_fc / float(np.mean([f["simulated_fc"] for f in record["fresh"]]))
-    assert f"| {record['worst_unseen']['ratio']:.3f} | {mean_fc:+.4f} | {mean_pct:+.2f} | yes |" in text
-    assert f"| {CELL} | s0 | n | 945 | 7.00 |" in text
+    assert (f"| {record['worst_unseen']['ratio']:.3f} | {record['worst_corner']['ratio']:.3f} | ") in text
+    assert f" | {mean_fc:+.4f} | {mean_pct:+.2f} | yes |" in text
+    assert f"| {CELL} | s0 | n | {199 * 7} | 7.00 |" in text
     assert "| surfaces written | 1 |" in text and "## Sensitivities" in text
     assert "The direct comparison was not run for this build" in text
     assert (tmp_path / "errors.png").stat().st_size > 0

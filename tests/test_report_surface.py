@@ -166,8 +166,10 @@ def test_strongest_process_input_in_both_orders(length_x1, work_x4, process):
 
 def test_settled_starts_count_only_settled_levels():
     rec = {"runs": [{"level": "operating point"}, {"level": "settled (no DC operating point)"}, {}],
-           "fresh": [{"level": "settled (DC level high cannot take a p-strike)"}]}
-    assert report.settled_starts(rec) == 2
+           "fresh": [{"level": "settled (DC level high cannot take a p-strike)"}],
+           "corners": [{"judged_by": "search", "level": "settled (no DC operating point)"},
+                       {"judged_by": "search", "level": "operating point"}, {"judged_by": "leave-one-out"}]}
+    assert report.settled_starts(rec) == 3
 
 
 # REPORT OF THE FAKE BUILD
@@ -183,8 +185,12 @@ def test_rows_in_kind_flavour_strike_order_with_the_mean_fresh_error(out):
     mean_pct = 100 * mean_fc / (sum(f["simulated_fc"] for f in rec["fresh"]) / len(rec["fresh"]))
     # the fresh points lie 0.05 fC above the quadratic the runs were fitted to
     assert mean_fc == pytest.approx(-0.05, abs=0.01)
-    assert f"| {rec['worst_unseen']['ratio']:.3f} | {mean_fc:+.4f} | {mean_pct:+.2f} | yes |" in table[0]
+    corner = "(" + " ".join("+" if v > 0 else "−" for v in rec["worst_corner"]["x"]) + ")"
+    assert (f"| {rec['worst_unseen']['ratio']:.3f} | {rec['worst_corner']['ratio']:.3f} | {corner} | "
+            f"{mean_fc:+.4f} | {mean_pct:+.2f} | yes |") in table[0]
     assert table[3].endswith("| rejected |")
+    assert ("fitted to 137 runs (100 Latin-hypercube runs, 5 centre replicates and 32 corners of the input cube, "
+            "non-critical card parameters drawn with 1 % spread)") in text
     assert "| surfaces written | 3 |\n| surfaces rejected | 1 |\n| surfaces without a fit | 0 |" in text
 
 
@@ -264,8 +270,13 @@ def test_second_simulation_of_another_fit_fails(out):
     (lambda r: r.update(strike="x"), "s0_n.json: .* x-strike"),
     (lambda r: r.pop("passed_over"), "s0_n.json has no passed_over"),
     (lambda r: r.update(passed_over="s1"), "s0_n.json: passed_over missing"),
-    (lambda r: r["runs"][7].pop("supply_a"), "s0_n.json: every run and fresh point needs the supply current"),
-    (lambda r: r["fresh"][2].update(supply_a="1e-9"), "s0_n.json: every run and fresh point needs the supply"),
+    (lambda r: r["runs"][7].pop("supply_a"), "s0_n.json: every run, fresh point and searched corner needs the supply"),
+    (lambda r: r["fresh"][2].update(supply_a="1e-9"), "s0_n.json: every run, fresh point and searched corner needs"),
+    (lambda r: next(c for c in r["corners"] if c["judged_by"] == "search").pop("supply_a"),
+     "s0_n.json: every run, fresh point and searched corner needs"),
+    (lambda r: r["corners"][0].pop("judged_by"), "s0_n.json: corners missing"),
+    (lambda r: r.pop("corners"), "s0_n.json has no corners"),
+    (lambda r: r["worst_corner"].pop("ratio"), "s0_n.json: worst_corner ratio missing"),
 ])
 def test_garbled_surface_fails_naming_the_file(out, edit, match):
     path = out / "surface" / CELL / "s0_n.json"
@@ -315,7 +326,7 @@ def test_left_out_in_kind_flavour_strike_order(out):
 
 def test_cost_has_a_total_over_the_surfaces(out):
     text = section(markdown(out), "Cost")
-    assert "| all 4 surfaces | | | 3780 | 7.00 |" in text
+    assert f"| all 4 surfaces | | | {4 * 199 * 7} | 7.00 |" in text
 
 
 def _set_supply(out, cell, stem, where, index, supply_a):
@@ -387,21 +398,22 @@ def test_opening_brackets_row_by_hand(out):
     for i, run in enumerate(rec["runs"][:30]):
         factor, bracket = (1.02, "predicted") if i < 12 else (0.971, "predicted") if i < 18 else (1.10, "estimate")
         run.update(predicted_start_fc=factor * run["qcrit_fc"], bracket=bracket)
-    # the rest opened at the quadratic: exact, the fresh points 1 % off; the first centre run had no prediction
+    # the rest opened at the quadratic: exact, the fresh points and searched corners 1 % off; the first centre run
+    # had no prediction
     for run in rec["runs"][30:]:
         if run["predicted_start_fc"] is not None:
             run.update(predicted_start_fc=run["qcrit_fc"], bracket="predicted")
-    for point in rec["fresh"]:
+    for point in rec["fresh"] + [c for c in rec["corners"] if c["judged_by"] == "search"]:
         point.update(predicted_start_fc=1.01 * point["qcrit_fc"], bracket="predicted")
     path.write_text(json.dumps(rec))
     rows = report.opening_rows(rec)
     assert rows[0] == {"predictor": "centre value scaled by (Cload + 1 fF)·VDD", "searches": 30,
                        "median_error_pct": pytest.approx(2.9), "within": 18, "fell_back": 12}
-    assert rows[1] == {"predictor": "quadratic of the first 31 runs", "searches": 104,
-                       "median_error_pct": pytest.approx(0.0, abs=1e-12), "within": 104, "fell_back": 0}
+    assert rows[1] == {"predictor": "quadratic of the first 31 runs", "searches": 106 + 30 + 32,
+                       "median_error_pct": pytest.approx(0.0, abs=1e-12), "within": 168, "fell_back": 0}
     text = section(markdown(out), "Opening brackets")
     assert f"| {CELL} | s0 | n | centre value scaled by (Cload + 1 fF)·VDD | 30 | 2.9 % | 18 | 12 |" in text
-    assert f"| {CELL} | s0 | n | quadratic of the first 31 runs | 104 | 0.0 % | 104 | 0 |" in text
+    assert f"| {CELL} | s0 | n | quadratic of the first 31 runs | 168 | 0.0 % | 168 | 0 |" in text
 
 
 def test_command_line(out, capsys):
@@ -412,3 +424,45 @@ def test_command_line(out, capsys):
     write_check(out).write_text("[1, 2")
     assert nequa(args) == 2
     assert "main_effect.json" in capsys.readouterr().err
+
+
+# CORNER STUDY SECTION
+
+def _study(tmp_path):
+    from test_surfacestudy import put, record as study_record, weak_index
+
+    from nequa import surfacestudy
+    put(tmp_path / "s", study_record({weak_index(): -0.3}))
+    target = tmp_path / "study.json"
+    assert surfacestudy.main(["--surfaces", str(tmp_path / "s"), "--build-command", "nequa surface (test)",
+                              "--build-commit", "0000000", "--write", str(target)]) == 0
+    return target
+
+
+def test_study_section(out, tmp_path):
+    study = _study(tmp_path)
+    data = json.loads(study.read_text())
+    text = section(report.write_surface_markdown(out, out / "surface.md", "test", study=study).read_text(),
+                   "Corners: design and fit")
+    assert "from the build `nequa surface (test)` at `0000000`" in text
+    s = data["summary"]["b_minus"]
+    assert (f"| b_minus | {s['about']} | 137 | 0 of 1 | {s['worst_fresh_ratio']:.3f} | "
+            f"{s['worst_corner_ratio']:.3f} |") in text
+    f = data["surfaces"][0]["options"]["b_minus"]
+    assert (f"| INVx1_ASAP7_75t_R/s1_p | {f['r2']:.5f} | {f['r2_press']:.5f} |") in text
+    assert f"| {f['worst_corner_ratio']:.3f} | (+ − + + − −), fitted | {f['worst_corner_error_pct']:+.2f} | no |" in text
+
+
+@pytest.mark.parametrize("edit, said", [
+    (lambda s: s.pop("build_commit"), "has no build_commit"),
+    (lambda s: s["surfaces"][0]["options"].pop("c"), "without a figure set"),
+    (lambda s: s["surfaces"][0]["options"]["a"].pop("r2_press"), "a has no r2_press"),
+    (lambda s: s["summary"].pop("c"), "no summary of c"),
+])
+def test_garbled_study_fails(out, tmp_path, edit, said):
+    study = _study(tmp_path)
+    data = json.loads(study.read_text())
+    edit(data)
+    study.write_text(json.dumps(data))
+    with pytest.raises(report.ReportError, match=said):
+        report.write_surface_markdown(out, out / "surface.md", "test", study=study)

@@ -20,7 +20,7 @@ def record(corner_offsets=None, fresh_offset=0.0):
     """A surface record of a quadratic Qcrit with 0.01 fC noise on the design runs, its corners offset by
     CORNER_OFFSETS {index: fC}."""
     rng = np.random.default_rng(7)
-    design, fresh, corners = doe.design(6), doe.fresh(6), doe.corners(6)
+    design, fresh, corners = doe.design(6, fraction=None), doe.fresh(6), doe.corners(6)
     y = true_fc(design) + 0.01 * rng.standard_normal(len(design))
     corner_y = true_fc(corners)
     for i, dq in (corner_offsets or {}).items():

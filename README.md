@@ -323,17 +323,23 @@ go into a copy of the kit card per run (every n and p model of the cell's flavou
 | x5 | supply | ±10 % of the corner's VDD | supply source |
 | x6 | output load | 0.72 to 5.76 fF | load capacitor |
 
-The design is a 100-run Latin hypercube (levels (2i − 1)/N − 1, seed 20261) and 5 centre runs. In all 105 runs
-the card's `hfin`, `nbody`, `u0` and `rdsw` are drawn with 1 % spread (seed 20263), so that the centre runs
-estimate pure error for the lack-of-fit test. Each run is a Qcrit search to 0.5 % whose value is the bracket's
+The design is a 100-run Latin hypercube (levels (2i − 1)/N − 1, seed 20261), 5 centre runs and the half
+fraction of the 64 corners of the input cube with x1·x2·…·x6 = −1 (2^(6−1), I = −ABCDEF, resolution VI), which
+holds the corner (+1, −1, +1, +1, −1, −1) of weak devices, low supply and least load where Qcrit is least. In all
+137 runs the card's `hfin`, `nbody`, `u0` and `rdsw` are drawn with 1 % spread (seed 20263), so that the centre
+runs estimate pure error for the lack-of-fit test. Without the corners, 20 of the 36 surfaces of the library
+missed the bound at a corner, every p-strike surface at that weak corner; the study behind the choice is in
+`reports/surface.md` under "Corners: design and fit". Each run is a Qcrit search to 0.5 % whose value is the bracket's
 midpoint. The first centre run uses the use-case-1 bracket; the next 30 runs open a ±3 % bracket at the centre
 value scaled by (Cload + 1 fF)·VDD, the rest at the quadratic of those 31 runs. A bracket widens at most four
 times (to ±48 %, never below zero), then falls back on the use-case-1 bracket.
 
 The record holds R², R²_PRESS (leave-one-out), the ANOVA with F1 against the noncentral F (λ = 4M) and F2
 against the central F, and the case of Appendix B.1. Then 30 fresh points from a second hypercube (seed 20262,
-non-critical parameters nominal) decide: the surface is written as `OUT/surface/CELL/STATE_STRIKE.json` only
-when every fresh point is within max(5 % of simulated, 0.02 fC). Otherwise it is written as
+non-critical parameters nominal) and the 64 corners of the input cube decide. A corner that is a design run is
+judged by its leave-one-out error e_i/(1 − h_ii), never by its fitted residual; each of the other 32 is searched
+with nominal non-critical parameters. The surface is written as `OUT/surface/CELL/STATE_STRIKE.json` only
+when every fresh point and every corner is within max(5 % of simulated, 0.02 fC). Otherwise it is written as
 `STATE_STRIKE.rejected.json`, which nothing reads, and is listed in `OUT/surface/left_out.txt`. A rejected
 surface must stand in `signoff/pending` by name with its worst error under `nequa:spec:surface_left_out`, and
 `python3 -m nequa.pending ... --surfaces build/ci/surface` checks that it does.
@@ -342,10 +348,11 @@ A state of the strike that failed in use case 1, or failed before its level was 
 least Qcrit. The surface is then fitted for the least of the other states, and the failed states are named as
 passed over in the surface record (`passed_over`), on the `nequa surface` line and under "Choice of state" in
 the surface report. While it runs, `nequa surface` prints on stderr a line for each surface every 10 finished
-runs (of 135: 105 design runs and 30 fresh points) and a batch line with the surfaces and runs done.
+runs (of 199: 137 design runs, 30 fresh points and 32 corners) and a batch line with the surfaces and runs done.
 
 The `surface` bench of `signoff/nequa.toml` (`nequa/confirm/surface.py`) judges every written surface on 30
-points of its own. It applies x1, x3 and x4 with `altermod` on signoff's own models and x2 with `alter` on
+points of its own and on a fixed set of corners (`--corners all`, the 64 of the cube, or `face`, the 16 with
+x5 = x6 = −1); its `worst_unseen_ratio` is the worst over both, and `worst_corner_ratio` the worst corner. It applies x1, x3 and x4 with `altermod` on signoff's own models and x2 with `alter` on
 every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
 
 Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws leakage
