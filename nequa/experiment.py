@@ -214,7 +214,10 @@ class Plan:
         self.fresh_x = doe.fresh(inputs)
         self.corner_x = doe.corners(inputs)
         self.fitted_corners = fitted_corners(self.design, self.corner_x)
-        self.deviations = params.noncritical_draws(len(self.design), doe.NONCRITICAL_SEED)
+        # non-critical parameters drawn in the hypercube and centre runs; the corner runs at nominal, as the
+        # searched corners and fresh points are, so that a corner's leave-one-out error is its error at nominal
+        drawn = params.noncritical_draws(doe.DESIGN_RUNS + doe.CENTRE_RUNS, doe.NONCRITICAL_SEED)
+        self.deviations = [drawn[i] if i < len(drawn) else None for i in range(len(self.design))]
         self.centre_index = doe.DESIGN_RUNS
         self.runs: dict[int, dict] = {}
         self.fresh: dict[int, dict] = {}
@@ -377,6 +380,14 @@ def worst_of(points: list[dict]) -> dict:
             "simulated_fc": p["simulated_fc"], "judged_by": p.get("judged_by", "search")}
 
 
+def noncritical_of(deviation) -> dict | str:
+    """The relative deviations of a run's non-critical parameters by model and name, or 'nominal'."""
+    if deviation is None:
+        return "nominal"
+    return {f"{pol}_{p}": round(float(deviation[r][c]), 6) for r, pol in enumerate("np")
+            for c, p in enumerate(params.NONCRITICAL)}
+
+
 def finish(plan: Plan) -> dict:
     """The surface record: fit on the design runs, ANOVA, fresh points against the fit, acceptance."""
     t = plan.target
@@ -388,10 +399,7 @@ def finish(plan: Plan) -> dict:
     predicted = surface.predict(terms, fitted.coef, plan.fresh_x)
     ratios = surface.unseen_ratio(simulated, predicted)
     worst, worst_ratio = surface.worst_unseen(simulated, predicted)
-    runs = [dict(plan.runs[i], noncritical={f"{pol}_{p}": round(float(plan.deviations[i][r][c]), 6)
-                                            for r, pol in enumerate("np")
-                                            for c, p in enumerate(params.NONCRITICAL)})
-            for i in range(len(plan.design))]
+    runs = [dict(plan.runs[i], noncritical=noncritical_of(plan.deviations[i])) for i in range(len(plan.design))]
     fresh = [dict(plan.fresh[i], simulated_fc=float(simulated[i]), predicted_fc=float(predicted[i]),
                   error_fc=float(predicted[i] - simulated[i]), ratio=float(ratios[i]))
              for i in range(len(plan.fresh_x))]
@@ -406,7 +414,8 @@ def finish(plan: Plan) -> dict:
         "inputs": physical_summary(),
         "seeds": {"design": doe.DESIGN_SEED, "fresh": doe.FRESH_SEED, "noncritical": doe.NONCRITICAL_SEED},
         "noncritical": {"parameters": list(params.NONCRITICAL), "sigma_rel": params.NONCRITICAL_SIGMA,
-                        "fresh_points": "nominal"},
+                        "drawn_in_runs": doe.DESIGN_RUNS + doe.CENTRE_RUNS, "corner_runs": "nominal",
+                        "fresh_points": "nominal", "searched_corners": "nominal"},
         "search": {"rel_tol": qcrit.REL_TOL, "value": "bracket midpoint (lo + hi) / 2",
                    "predictor_after_stage_2": plan.predictor},
         "terms": terms, "coef_fc": [float(c) for c in fitted.coef],

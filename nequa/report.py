@@ -289,8 +289,8 @@ def design_words(records: list[dict]) -> str:
     if len(counts) != 1:
         raise ReportError(f"the surfaces were fitted on different designs: {sorted(counts)}")
     total, hypercube, centre, corner = counts.pop()
-    return (f"{total} runs ({hypercube} Latin-hypercube runs, {centre} centre replicates and {corner} corners of the "
-            f"input cube, non-critical card parameters drawn with 1 % spread)")
+    return (f"{total} runs ({hypercube} Latin-hypercube runs and {centre} centre replicates with the non-critical "
+            f"card parameters drawn with 1 % spread, and {corner} corners of the input cube with them nominal)")
 
 
 def load_surfaces(out: Path) -> tuple[dict, list[dict], list[dict]]:

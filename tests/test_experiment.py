@@ -25,17 +25,18 @@ def true_fc(x) -> float:
 
 def fake_run(fresh_bias_fc=0.0, fail_index=None, searched=None, design_offset=None):
     """run_point stand-in: the true quadratic plus the sum of the non-critical draws in fC (0.028 fC sigma), a bias
-    on the points searched at nominal; SEARCHED {corner: fC} sets the value of a searched corner, DESIGN_OFFSET
+    on the points at nominal; SEARCHED {corner: fC} sets the value of a searched corner, DESIGN_OFFSET
     {corner: fC} moves the design run at that corner."""
     def run(target, x, deviations, predicted_fc, folder, netlist, cache=None):
         q = true_fc(x)
         key = tuple(float(v) for v in x)
         if deviations is not None:
-            q += float(np.sum(deviations)) + (design_offset or {}).get(key, 0.0)
+            q += float(np.sum(deviations))
         elif searched and key in searched:
             q = searched[key]
         else:
             q += fresh_bias_fc
+        q += (design_offset or {}).get(key, 0.0)
         out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
                "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
                "supply_a": 2e-10,

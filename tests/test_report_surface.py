@@ -31,9 +31,13 @@ def coefficients(**values) -> list[float]:
 
 
 def fake_run(target, x, deviations, predicted_fc, folder, netlist, cache=None, **options):
-    """run_point stand-in: the scaled quadratic plus the sum of the non-critical draws, a bias on fresh points."""
+    """run_point stand-in: the scaled quadratic plus the sum of the non-critical draws, a bias on fresh points
+    (at nominal and not at a corner)."""
     q = SCALE[target.cell] * float(surface.predict(list(TRUE), list(TRUE.values()), np.asarray(x, float))[0])
-    q += float(np.sum(deviations)) if deviations is not None else FRESH_BIAS_FC.get((target.cell, target.strike), 0)
+    if deviations is not None:
+        q += float(np.sum(deviations))
+    elif not np.all(np.abs(np.asarray(x, float)) == 1):
+        q += FRESH_BIAS_FC.get((target.cell, target.strike), 0)
     return {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
             "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
             "supply_a": 2e-10,
@@ -189,8 +193,8 @@ def test_rows_in_kind_flavour_strike_order_with_the_mean_fresh_error(out):
     assert (f"| {rec['worst_unseen']['ratio']:.3f} | {rec['worst_corner']['ratio']:.3f} | {corner} | "
             f"{mean_fc:+.4f} | {mean_pct:+.2f} | yes |") in table[0]
     assert table[3].endswith("| rejected |")
-    assert ("fitted to 137 runs (100 Latin-hypercube runs, 5 centre replicates and 32 corners of the input cube, "
-            "non-critical card parameters drawn with 1 % spread)") in text
+    assert ("fitted to 137 runs (100 Latin-hypercube runs and 5 centre replicates with the non-critical card "
+            "parameters drawn with 1 % spread, and 32 corners of the input cube with them nominal)") in text
     assert "| surfaces written | 3 |\n| surfaces rejected | 1 |\n| surfaces without a fit | 0 |" in text
 
 

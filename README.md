@@ -325,9 +325,12 @@ go into a copy of the kit card per run (every n and p model of the cell's flavou
 
 The design is a 100-run Latin hypercube (levels (2i − 1)/N − 1, seed 20261), 5 centre runs and the half
 fraction of the 64 corners of the input cube with x1·x2·…·x6 = −1 (2^(6−1), I = −ABCDEF, resolution VI), which
-holds the corner (+1, −1, +1, +1, −1, −1) of weak devices, low supply and least load where Qcrit is least. In all
-137 runs the card's `hfin`, `nbody`, `u0` and `rdsw` are drawn with 1 % spread (seed 20263), so that the centre
-runs estimate pure error for the lack-of-fit test. Without the corners, 20 of the 36 surfaces of the library
+holds the corner (+1, −1, +1, +1, −1, −1) of weak devices, low supply and least load where Qcrit is least. In the
+105 runs of the hypercube and the centre the card's `hfin`, `nbody`, `u0` and `rdsw` are drawn with 1 % spread
+(seed 20263), so that the centre runs estimate pure error for the lack-of-fit test. The 32 corner runs keep them
+nominal, as the fresh points and the searched corners do, so that a corner's leave-one-out error is its error at
+nominal; with the draws in the corner runs too, the leave-one-out ratio of CI's surfaces rose from 0.43, 0.43
+and 0.39 to 0.82, 0.52 and 0.87 of the bound (`make ci` on two cores at ef73577). Without the corners, 20 of the 36 surfaces of the library
 missed the bound at a corner, every p-strike surface at that weak corner; the study behind the choice is in
 `reports/surface.md` under "Corners: design and fit". Each run is a Qcrit search to 0.5 % whose value is the bracket's
 midpoint. The first centre run uses the use-case-1 bracket; the next 30 runs open a ±3 % bracket at the centre
