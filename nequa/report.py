@@ -543,7 +543,29 @@ def _corner(x) -> str:
     return "(" + " ".join("+" if v > 0 else "−" for v in x) + ")"
 
 
-def study_section(study: dict, source: str) -> list[str]:
+def adopted_design(records: list[dict]) -> str:
+    """Which corners the records' design runs hold: none, all, or the half fraction of x1...xk = +1 or -1."""
+    found = set()
+    for rec in records:
+        x = np.array([r["x"] for r in rec["runs"]], dtype=float)
+        corner = x[np.all(np.abs(x) == 1, axis=1)]
+        signs = set(np.prod(corner, axis=1).tolist())
+        if len(corner) == 0:
+            found.add("no corner (option a)")
+        elif len(corner) == 2 ** x.shape[1]:
+            found.add(f"all {len(corner)} corners (option b_all)")
+        elif signs == {-1.0} and len(corner) == 2 ** (x.shape[1] - 1):
+            found.add(f"the half fraction I = -ABCDEF, {len(corner)} corners (option b_minus)")
+        elif signs == {1.0} and len(corner) == 2 ** (x.shape[1] - 1):
+            found.add(f"the half fraction I = +ABCDEF, {len(corner)} corners (option b_plus)")
+        else:
+            found.add(f"{len(corner)} corners")
+    if len(found) != 1:
+        raise ReportError(f"the surfaces were fitted on different designs: {sorted(found)}")
+    return found.pop()
+
+
+def study_section(study: dict, source: str, adopted: str, fresh_points: int) -> list[str]:
     lines = ["", "## Corners: design and fit", "",
              f"Generated from `{source}`, written by `{study['generated_by']}` at `{study['commit']}` from the build "
              f"`{study['build_command']}` at `{study['build_commit']}`. That build searched the 105 design runs, the 30 "
@@ -551,12 +573,19 @@ def study_section(study: dict, source: str) -> list[str]:
              "each option below is refitted from those searches. A corner that an option fits is judged by its "
              "leave-one-out error e_i/(1 − h_ii), the others by their own search; the ratios are to max(5 % of "
              "simulated, 0.02 fC) on Qcrit. For the ln Qcrit fit, R², R²_PRESS and the F-tests are on ln Qcrit.", "",
-             "| option | fit | runs | surfaces that hold | worst fresh ratio | worst corner ratio |",
-             "|---|---|---|---|---|---|"]
+             f"The searches a surface are its design runs, its {fresh_points} fresh points and the corners it does not "
+             "fit. The surfaces of this report were fitted with " + adopted + ".", "",
+             "| option | fit | runs | searches a surface | surfaces that hold | worst fresh ratio | worst corner ratio |",
+             "|---|---|---|---|---|---|---|"]
     for option in study["options"]:
         s = study["summary"][option]
-        lines.append(f"| {option} | {s['about']} | {s['runs']} | {s['holds']} of {s['surfaces']} | "
-                     f"{s['worst_fresh_ratio']:.3f} | {s['worst_corner_ratio']:.3f} |")
+        fitted = {row["options"][option]["corners_fitted"] for row in study["surfaces"]}
+        corners = 2 ** len(study["surfaces"][0]["options"][option]["worst_corner_x"])
+        if len(fitted) != 1:
+            raise ReportError(f"option {option} fits different corner counts on different surfaces")
+        lines.append(f"| {option} | {s['about']} | {s['runs']} | {s['runs'] + fresh_points + corners - fitted.pop()} | "
+                     f"{s['holds']} of {s['surfaces']} | {s['worst_fresh_ratio']:.3f} | "
+                     f"{s['worst_corner_ratio']:.3f} |")
     for option in study["options"]:
         lines += ["", f"### Option {option}: {study['summary'][option]['about']}", "",
                   "| surface | R² | R²_PRESS | F1 (critical) | F2 (critical) | case | worst fresh ratio | worst corner "
@@ -661,7 +690,7 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
                       f"`{run['commit']}`."]
 
     if corner_study is not None:
-        lines += study_section(corner_study, str(study))
+        lines += study_section(corner_study, str(study), adopted_design(records), len(records[0]["fresh"]))
     lines += _second_simulation(out, written, run["commit"])
 
     # cost

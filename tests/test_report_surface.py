@@ -450,8 +450,12 @@ def test_study_section(out, tmp_path):
                    "Corners: design and fit")
     assert "from the build `nequa surface (test)` at `0000000`" in text
     s = data["summary"]["b_minus"]
-    assert (f"| b_minus | {s['about']} | 137 | 0 of 1 | {s['worst_fresh_ratio']:.3f} | "
+    assert (f"| b_minus | {s['about']} | 137 | 199 | 0 of 1 | {s['worst_fresh_ratio']:.3f} | "
             f"{s['worst_corner_ratio']:.3f} |") in text
+    assert f"| b_all | {data['summary']['b_all']['about']} | 169 | 199 |" in text
+    assert f"| a | {data['summary']['a']['about']} | 105 | 199 |" in text
+    assert ("The surfaces of this report were fitted with the half fraction I = -ABCDEF, 32 corners "
+            "(option b_minus).") in text
     f = data["surfaces"][0]["options"]["b_minus"]
     assert (f"| INVx1_ASAP7_75t_R/s1_p | {f['r2']:.5f} | {f['r2_press']:.5f} |") in text
     assert f"| {f['worst_corner_ratio']:.3f} | (+ − + + − −), fitted | {f['worst_corner_error_pct']:+.2f} | no |" in text
@@ -470,3 +474,17 @@ def test_garbled_study_fails(out, tmp_path, edit, said):
     study.write_text(json.dumps(data))
     with pytest.raises(report.ReportError, match=said):
         report.write_surface_markdown(out, out / "surface.md", "test", study=study)
+
+
+def test_adopted_design_from_the_runs():
+    from nequa import doe
+    def rec(x):
+        return {"runs": [{"x": list(row)} for row in x]}
+    base = doe.design(6, fraction=None)
+    assert report.adopted_design([rec(doe.design(6))]) == "the half fraction I = -ABCDEF, 32 corners (option b_minus)"
+    assert report.adopted_design([rec(doe.design(6, fraction=1))]) == \
+        "the half fraction I = +ABCDEF, 32 corners (option b_plus)"
+    assert report.adopted_design([rec(base)]) == "no corner (option a)"
+    assert report.adopted_design([rec(np.vstack([base, doe.corners(6)]))]) == "all 64 corners (option b_all)"
+    with pytest.raises(report.ReportError, match="different designs"):
+        report.adopted_design([rec(base), rec(doe.design(6))])
