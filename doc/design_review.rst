@@ -13,7 +13,8 @@ the parts they name. Case 6 corrects the repair of the pending check made with A
 the first NLDM builds of the CI sample, and cases 10 to 13 from the first runs of the adder's paths and of
 the full library's NLDM. P1, H1, H4 and A4 come from the design review of the plan, fourth round (the
 NLDM tables after use case 4), and so do A1, A2, A3 and A5 of that round (marked "fourth round", apart from
-the A1 of the second round), H2, H3 and I2. Severity is judged by what
+the A1 of the second round), H2, H3 and I2. C1 and I1 come from the design review of the plan, fourth round
+(the surfaces' corners). Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -260,6 +261,45 @@ Runs cited
        entry and verdict as in run Z; 48.8, 33.8 and 28.2 ngspice CPU-minutes under the three rules, the
        step rule at 0.71 to 0.82 of the first rule's CPU on the five kinds that take it. One failed run,
        under the window rule, as in run Z. 14.6 min wall on 8 cores.
+
+   * - AG
+     - ``nequa surface`` on the 18 cells, both strikes, ``--out /work/study -j 8 --cache /work/study/cache``,
+       then ``python3 -m nequa.surfacestudy``
+     - ``19115d0``
+     - The study build with every corner searched (105 design runs, 30 fresh points, 64 corners a surface). The
+       build ran the code of ``19115d0``; the tree held uncommitted edits to the bench, the Liberty writer and
+       the report by its end, so it was repeated as run AH. 47349 transients, 1279 s wall on 8 cores.
+   * - AH
+     - ``nequa surface`` as in run AG with ``--out /work/study2``, then ``python3 -m nequa.surfacestudy
+       --surfaces /work/study2/surface ... --write reports/surface_study.json`` at ``ef73577``
+     - ``02dbd6a``
+     - Run AG at a clean commit; every figure as in run AG. Today's fit holds on 16 of 36 surfaces (worst
+       corner 1.936, BUFx4_R p-strike, +9.7 %); the hypercube with the half fraction I = +ABCDEF on 36 (worst
+       0.805), with I = −ABCDEF on 36 (0.735), with all 64 corners on 36 (0.467); the quadratic in ln Qcrit on
+       7 (2.014). Every option searches the same 199 points a surface.
+   * - AI
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone, beside runs AH
+       and AJ's first start on cores 2 to 7
+     - ``ef73577``
+     - 1223 passed and 10 listed misses; SIGNOFF FAIL only on rebuilt (the Liberty samples of the old design)
+       with spec open on the mc rows; faults 10 of 10. The design runs at the corners then drew the non-critical
+       parameters, and CI's fitted corners' leave-one-out ratios were 0.82, 0.52 and 0.87. Bench with all 64
+       corners: 282 points, 224 s of ngspice CPU. 46 min 11 s wall.
+   * - AJ
+     - ``make library JOBS=6`` on cores 2 to 7
+     - ``2021dc5``
+     - 36 surfaces written, none left out; worst corner 0.735 (BUFx4_R p-strike at (+1, −1, +1, +1, −1, −1),
+       leave-one-out), worst fresh point 0.219; every figure of the adopted design as in run AH's option
+       b_minus. 47349 surface transients, 1315 a surface. SIGNOFF OPEN library only on the mc rows: the surface
+       bench judged 3384 points (30 drawn and 64 corners on each surface), worst 0.476 of the bound at a
+       corner of MAJIxp5_R's n-strike surface, in 20370 transients and 9752 s of ngspice CPU; paths 2.77 %
+       to 3.77 %; pending check clean. 86 min 50 s wall.
+   * - AK
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone, beside run AJ
+     - ``6c47d23``
+     - CI's bench on the 16 corners of the face x5 = x6 = −1. 1223 passed and 10 listed misses; SIGNOFF FAIL
+       only on rebuilt (the samples, committed from this run as ``58976ca``), spec open on the mc rows; faults
+       10 of 10 in 413 s. Surfaces 158 s, signoff 646 s, 42 min 52 s wall.
 
 Findings
 ========
@@ -725,6 +765,38 @@ Findings
        ``tests/test_nldm_refine.py::test_results_do_not_depend_on_the_number_of_workers`` and
        ``::test_other_arcs_run_while_the_first_is_refined``, and runs AC, AD and AE (52 min 54 s, 46 min 41 s
        and 35 min 56 s).
+   * - C1
+     - Qcrit surfaces missed at the corners of their range. INVx1_R's p-strike surface, a CI surface,
+       predicted 2.1770 fC at (+1, −1, +1, +1, −1, −1) against 2.0132 fC simulated (+8.14 %, 1.63 times
+       max(5 %, 0.02 fC)); NAND2xp5_L's +8.05 %. Searched at all 64 corners (run AH), 20 of 36 surfaces
+       missed: every p-strike surface at that corner of weak devices, low supply and least load, optimistic by
+       5.3 to 9.7 %, and the n-strike surfaces of AOI22xp33_R and MAJIxp5_R. The 30 fresh points of a hypercube
+       seldom reach a corner of six inputs.
+     - High. The surface promises more charge than the cell withstands where a soft-error engineer reads
+       first, and every check passed it.
+     - Fixed. A surface is accepted only when its 30 fresh points and all 64 corners are within the bound. The
+       design adds the half fraction of the corners I = −ABCDEF (137 runs, the 100 hypercube runs kept), at
+       nominal non-critical parameters; the other 32 corners are searched. Chosen by the study of run AH: the
+       fit in ln Qcrit holds on 7 of 36 surfaces and was not taken; both half fractions and the full set of
+       corners hold on all 36 at the same 199 searches a surface, and the half fraction that holds the weak
+       corner leaves 32 corners judged by searches of their own. The surface bench judges all 64 corners in
+       the library and the 16 of the face x5 = x6 = −1 in CI.
+     - ``tests/test_experiment.py::test_searched_corner_at_the_bound`` (0.99 and 1.01 of the bound, the miss
+       on either side), ``tests/test_doe.py``, ``tests/test_surfacestudy.py``,
+       ``tests/test_bench_surface.py::test_corner_sets``, and runs AH and AJ (worst corner 1.936 before,
+       0.735 after; ``reports/surface.md``).
+   * - I1
+     - A fitted corner judged by its residual is an in-sample check. In the adopted design a corner run's
+       leverage is 0.41 to 0.54 (0.52 at the weak corner), so its fitted residual is about half its
+       leave-one-out error: on INVx1_R's p-strike surface the weak corner's residual is 0.21 of the bound and
+       its leave-one-out error 0.43 (run AJ).
+     - High, with C1.
+     - Fixed. A corner that is a design run is judged by e_i/(1 − h_ii) (thesis B.10). Design runs at the
+       corners keep nominal non-critical parameters: drawn, they added their own spread to that error (run
+       AI: 0.82, 0.52 and 0.87 of the bound on CI's surfaces against 0.43, 0.43 and 0.39 at nominal).
+     - ``tests/test_experiment.py::test_fitted_corner_is_judged_by_its_leave_one_out_error`` (residual within
+       the bound, leave-one-out 1.3 times it, checked against a fit without the run) and
+       ``tests/test_surfacestudy.py::test_leave_one_out_equals_a_refit_without_the_corner``.
    * - H4
      - The path figure's sign was not stated. A Liberty shifted toward smaller loads makes OpenSTA fast, and
        a signed worst would pass it.
