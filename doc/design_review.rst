@@ -300,6 +300,12 @@ Runs cited
      - CI's bench on the 16 corners of the face x5 = x6 = −1. 1223 passed and 10 listed misses; SIGNOFF FAIL
        only on rebuilt (the samples, committed from this run as ``58976ca``), spec open on the mc rows; faults
        10 of 10 in 413 s. Surfaces 158 s, signoff 646 s, 42 min 52 s wall.
+   * - AL
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone of main
+     - ``b801571``
+     - Green. 1224 passed and 10 listed misses; SIGNOFF OPEN nequa only on the mc rows; faults 10 of 10 in
+       407 s; CI's bench judged 138 points (30 drawn and the face's 16 corners on each of three surfaces).
+       Surfaces 157 s, signoff 639 s; 22071 transients, 68.6 ngspice CPU-minutes, 41 min 2 s wall.
 
 Findings
 ========

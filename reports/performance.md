@@ -123,6 +123,30 @@ The changes between the columns are listed below.
   - The NLDM rows of all cell-corners share one queue. Its efficiency, ngspice CPU over wall times workers, stayed at 0.73 against 0.71.
 - **`64a1896`.** The kit netlist's subcircuit ports are read once a process. Every arc, strike and surface run used to read the 7 MB kit netlist again for its port order, about a third of a second of Python each under a profiler. NLDM's efficiency at two workers rose to 0.97, and the Qcrit step's to 0.82 from 0.72.
 
+From `2021dc5` on, each of CI's three surfaces holds the half fraction of the corners in its design (137 runs)
+and searches the other 32 corners, and from `6c47d23` on CI's surface bench judges the 16 corners of the face
+x5 = x6 = −1 beside its 30 drawn points (the library's bench judges all 64). The same command on a clean clone
+of `b801571`, alone on the machine but for a `make cost` of two minutes on cores 2 to 7, passed (SIGNOFF OPEN
+only on the mc rows, faults 10 of 10 in 407 s):
+
+| step | `b801571` wall | transients | operating points | ngspice CPU |
+|---|---|---|---|---|
+| pytest | 137 s | 1846 | 471 | 2.5 min |
+| Qcrit | 300 s | 3902 | 266 | 9.3 min |
+| Liberty (four runs) | 14 s | 0 | 0 | 0 |
+| NLDM | 1184 s | 7742 | 87 | 38.1 min |
+| surfaces | 157 s | 3920 | 597 | 4.4 min |
+| mapping | 9 s | 0 | 0 | 0 |
+| timing | 11 s | 0 | 0 | 0 |
+| signoff | 639 s | 4661 | 512 | 14.4 min |
+| whole run | 2462 s, 41 min 2 s | 22071 | 1933 | 68.6 min |
+
+Against `64a1896` the surfaces took 54 s more and pytest 23 s more (a surface built with its corners and the
+bench tests on the face's corners); the NLDM step did the same 7742 transients in 128 s more, the spread
+between runs on this machine. Two earlier runs of this change, beside `make library` on the other six cores,
+took 46 min 11 s (`ef73577`, the bench on all 64 corners: 282 points, 224 s of ngspice CPU) and 42 min 52 s
+(`6c47d23`).
+
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
 
@@ -229,6 +253,21 @@ brute force. A full brute-force search takes 13.0 transients and a search opened
 6.7 to 8.0, so the ratio cannot reach a fifth while the method needs 235 searches against 289. The surface
 predicts the fraction for another process spread without new searches, while either brute force must draw
 again. The brute force's fraction, 0.208 on its own draws, lies within its ±5 points of 0.25.
+
+From `2021dc5` on, a surface also holds the half fraction of the corners in its design and searches the other
+32 corners for its acceptance. `make cost JOBS=6` (`nequa cost --name INVx1_ASAP7_75t_R:n --qcrit build/library
+--out build/cost -j 6`) at `b801571`, on the `make library` of `2021dc5`:
+
+| part | searches | transients | ngspice CPU (s) | fraction below T |
+|---|---|---|---|---|
+| surface (137 design runs, 30 fresh points, 32 searched corners) | 199 | 1332 | 75.2 | |
+| confirming draws | 100 | 800 | 43.5 | 0.240 simulated |
+| surface and confirming draws | 299 | 2132 | 118.7 | |
+| brute force, full searches | 289 | 3760 | 199.5 | 0.211 |
+| brute force, one strike a draw | 289 | 289 | 21.4 | 0.211 (the same 61 draws) |
+
+The method now costs 0.567 of the brute force with full searches and 7.38 times the one with a strike a draw
+(T = 3.679 fC); the surface itself takes 1332 transients against 911 at `63ceef0`.
 
 ## NLDM tables of the CI sample
 
