@@ -263,15 +263,16 @@ Runs cited
        under the window rule, as in run Z. 14.6 min wall on 8 cores.
 
    * - AG
-     - ``nequa surface`` on the 18 cells, both strikes, ``--out /work/study -j 8 --cache /work/study/cache``,
-       then ``python3 -m nequa.surfacestudy``
+     - ``nequa surface`` on the 18 cells, both strikes, ``--out <study folder> -j 8 --cache <study folder>/cache``
+       (a folder outside the project), then ``python3 -m nequa.surfacestudy``
      - ``19115d0``
      - The study build with every corner searched (105 design runs, 30 fresh points, 64 corners a surface). The
        build ran the code of ``19115d0``; the tree held uncommitted edits to the bench, the Liberty writer and
        the report by its end, so it was repeated as run AH. 47349 transients, 1279 s wall on 8 cores.
    * - AH
-     - ``nequa surface`` as in run AG with ``--out /work/study2``, then ``python3 -m nequa.surfacestudy
-       --surfaces /work/study2/surface ... --write reports/surface_study.json`` at ``ef73577``
+     - ``nequa surface`` as in run AG into a second folder outside the project, then ``python3 -m
+       nequa.surfacestudy --surfaces <that folder>/surface ... --write reports/surface_study.json`` at
+       ``ef73577``
      - ``02dbd6a``
      - Run AG at a clean commit; every figure as in run AG. Today's fit holds on 16 of 36 surfaces (worst
        corner 1.936, BUFx4_R p-strike, +9.7 %); the hypercube with the half fraction I = +ABCDEF on 36 (worst

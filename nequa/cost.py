@@ -115,9 +115,7 @@ def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, co
         "surface": target.name, "file": str(path), "threshold_fc": threshold_fc, "fraction": FRACTION,
         "half_width": HALF_WIDTH, "rel_tol": experiment.DIRECT_REL_TOL,
         "seeds": {"surface_draws": doe.MC_SEED, "brute_force": doe.BRUTE_FORCE_SEED},
-        "surface_runs": {"searches": len(record["runs"]) + len(record["fresh"])
-                                     + sum(c["judged_by"] == "search" for c in record["corners"]),
-                         "transients": surface_transients,
+        "surface_runs": {"searches": report.searches(record), "transients": surface_transients,
                          "ngspice_cpu_s": record["ngspice_cpu_s"]},
         "predicted_fraction_200": float(np.mean(predicted < threshold_fc)),
         "predicted_fraction_100": float(np.mean(predicted[chosen] < threshold_fc)),

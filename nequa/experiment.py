@@ -377,7 +377,7 @@ def worst_of(points: list[dict]) -> dict:
     worst = int(np.argmax([p["ratio"] for p in points]))
     p = points[worst]
     return {"index": worst, "x": p["x"], "ratio": p["ratio"], "error_fc": p["error_fc"],
-            "simulated_fc": p["simulated_fc"], "judged_by": p.get("judged_by", "search")}
+            "simulated_fc": p["simulated_fc"], "judged_by": p["judged_by"]}
 
 
 def noncritical_of(deviation) -> dict | str:

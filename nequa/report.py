@@ -278,19 +278,29 @@ def searches(rec: dict) -> int:
     return len(rec["runs"]) + len(rec["fresh"]) + len(searched(rec))
 
 
-def design_words(records: list[dict]) -> str:
-    """The design of the records' runs: hypercube, centre replicates and corners, from the runs themselves."""
-    counts = set()
+def design_of(records: list[dict]) -> tuple[int, int, int, tuple[float, ...]]:
+    """Runs, centre replicates, corners and the signs of x1...xk over those corners, read from the records' runs,
+    which must be one design with the non-critical parameters drawn off the corners and nominal at them."""
+    found = set()
     for rec in records:
         x = np.array([r["x"] for r in rec["runs"]], dtype=float)
-        centre = int(np.sum(np.all(x == 0, axis=1)))
-        corner = int(np.sum(np.all(np.abs(x) == 1, axis=1)))
-        counts.add((len(x), len(x) - centre - corner, centre, corner))
-    if len(counts) != 1:
-        raise ReportError(f"the surfaces were fitted on different designs: {sorted(counts)}")
-    total, hypercube, centre, corner = counts.pop()
-    return (f"{total} runs ({hypercube} Latin-hypercube runs and {centre} centre replicates with the non-critical "
-            f"card parameters drawn with 1 % spread, and {corner} corners of the input cube with them nominal)")
+        at_corner = np.all(np.abs(x) == 1, axis=1)
+        if not all((r.get("noncritical") == "nominal") if c else isinstance(r.get("noncritical"), dict)
+                   for r, c in zip(rec["runs"], at_corner)):
+            raise ReportError(f"{rec['cell']}/{rec['state']}_{rec['strike']}: a design run off the corners without "
+                              "drawn non-critical parameters, or one at a corner with them drawn")
+        signs = tuple(sorted(set(np.prod(x[at_corner], axis=1).tolist())))
+        found.add((len(x), int(np.sum(np.all(x == 0, axis=1))), int(at_corner.sum()), signs))
+    if len(found) != 1:
+        raise ReportError(f"the surfaces were fitted on different designs: {sorted(found)}")
+    return found.pop()
+
+
+def design_words(records: list[dict]) -> str:
+    total, centre, corner, _ = design_of(records)
+    return (f"{total} runs ({total - centre - corner} Latin-hypercube runs and {centre} centre replicates with the "
+            f"non-critical card parameters drawn with 1 % spread, and {corner} corners of the input cube with them "
+            f"nominal)")
 
 
 def load_surfaces(out: Path) -> tuple[dict, list[dict], list[dict]]:
@@ -545,24 +555,16 @@ def _corner(x) -> str:
 
 def adopted_design(records: list[dict]) -> str:
     """Which corners the records' design runs hold: none, all, or the half fraction of x1...xk = +1 or -1."""
-    found = set()
-    for rec in records:
-        x = np.array([r["x"] for r in rec["runs"]], dtype=float)
-        corner = x[np.all(np.abs(x) == 1, axis=1)]
-        signs = set(np.prod(corner, axis=1).tolist())
-        if len(corner) == 0:
-            found.add("no corner (option a)")
-        elif len(corner) == 2 ** x.shape[1]:
-            found.add(f"all {len(corner)} corners (option b_all)")
-        elif signs == {-1.0} and len(corner) == 2 ** (x.shape[1] - 1):
-            found.add(f"the half fraction I = -ABCDEF, {len(corner)} corners (option b_minus)")
-        elif signs == {1.0} and len(corner) == 2 ** (x.shape[1] - 1):
-            found.add(f"the half fraction I = +ABCDEF, {len(corner)} corners (option b_plus)")
-        else:
-            found.add(f"{len(corner)} corners")
-    if len(found) != 1:
-        raise ReportError(f"the surfaces were fitted on different designs: {sorted(found)}")
-    return found.pop()
+    _, _, corner, signs = design_of(records)
+    cube = 2 ** len(records[0]["runs"][0]["x"])
+    if corner == 0:
+        return "no corner (option a)"
+    if corner == cube:
+        return f"all {corner} corners (option b_all)"
+    if corner == cube // 2 and signs in ((-1.0,), (1.0,)):
+        sign, name = ("-", "b_minus") if signs == (-1.0,) else ("+", "b_plus")
+        return f"the half fraction I = {sign}ABCDEF, {corner} corners (option {name})"
+    return f"{corner} corners"
 
 
 def study_section(study: dict, source: str, adopted: str, fresh_points: int) -> list[str]:

@@ -9,8 +9,8 @@ Options, each the 28-term quadratic of the thesis (Section 3.2, equation 3.14) b
   b_all    the 105 runs and all 64 corners
   c        the 105 runs, fitted to ln Qcrit and judged on Qcrit = exp(fit)
 A fitted corner is judged by its leave-one-out error e_i/(1 - h_ii) (thesis B.10), the others by their search.
-The corner runs of the b options are the acceptance searches, at nominal non-critical parameters; the adopted
-design draws them like every other design run.
+The corner runs of the b options are the acceptance searches, at nominal non-critical parameters, as the corner
+runs of the adopted design are.
 """
 from __future__ import annotations
 

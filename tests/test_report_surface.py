@@ -479,7 +479,9 @@ def test_garbled_study_fails(out, tmp_path, edit, said):
 def test_adopted_design_from_the_runs():
     from nequa import doe
     def rec(x):
-        return {"runs": [{"x": list(row)} for row in x]}
+        return {"cell": CELL, "state": "s1", "strike": "p",
+                "runs": [{"x": list(row), "noncritical": "nominal" if np.all(np.abs(row) == 1) else {"n_u0": 0.01}}
+                         for row in x]}
     base = doe.design(6, fraction=None)
     assert report.adopted_design([rec(doe.design(6))]) == "the half fraction I = -ABCDEF, 32 corners (option b_minus)"
     assert report.adopted_design([rec(doe.design(6, fraction=1))]) == \
@@ -488,3 +490,7 @@ def test_adopted_design_from_the_runs():
     assert report.adopted_design([rec(np.vstack([base, doe.corners(6)]))]) == "all 64 corners (option b_all)"
     with pytest.raises(report.ReportError, match="different designs"):
         report.adopted_design([rec(base), rec(doe.design(6))])
+    drawn = rec(doe.design(6))
+    drawn["runs"][-1]["noncritical"] = {"n_u0": 0.01}
+    with pytest.raises(report.ReportError, match="one at a corner with them drawn"):
+        report.adopted_design([drawn])
