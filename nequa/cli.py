@@ -282,7 +282,8 @@ def cmd_surface(a) -> int:
     for entry in summary["surfaces"]:
         print(f"nequa surface: {entry['surface']}: R2 {entry['r2']:.5f}, R2_PRESS {entry['r2_press']:.5f}, "
               f"F1 {entry['f1']:.4g}, F2 {entry['f2']:.4g}, case {entry['case']}, worst fresh ratio "
-              f"{entry['worst_unseen_ratio']:.3f}, worst corner ratio {entry['worst_corner_ratio']:.3f}, "
+              f"{entry['worst_unseen_ratio']:.3f}, worst corner ratio {entry['worst_corner_ratio']:.3f}, centre bias "
+              f"{entry['centre_bias_pct']:+.3f} %, "
               f"{entry['transients']} transients ({entry['transients_per_run']} "
               f"per run), {entry['ngspice_cpu_s']} s ngspice CPU, "
               f"{'written' if entry['accepted'] else 'rejected'} {entry['file']}")
@@ -308,6 +309,21 @@ def cmd_main_effect(a) -> int:
           f"{high['qcrit_fc']:.4f} - {low['qcrit_fc']:.4f} = {res['direct_fc']:+.4f} fC, ratio {res['ratio']:.3f} "
           f"({'within' if res['agrees'] else 'OUTSIDE'} {100 * res['within']:.0f} %), written {target}")
     return 0 if res["agrees"] else 1
+
+
+def cmd_centre_check(a) -> int:
+    workers = max(1, min(os.cpu_count() or 1, a.jobs))
+    folder = Path(a.surfaces)
+    res = experiment.centre_checks(folder, Path(a.runs).resolve(), workers, " ".join(["nequa"] + sys.argv[1:]))
+    target = Path(a.write)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(res, indent=1) + "\n")
+    for row in res["surfaces"]:
+        print(f"nequa centre-check: {row['surface']}: surface {row['predicted_fc']:.4f} fC, search "
+              f"{row['simulated_fc']:.4f} fC, bias {row['bias_pct']:+.3f} %")
+    print(f"nequa centre-check: {len(res['surfaces'])} surfaces of {res['surfaces_built_by']['commit']}, written "
+          f"{target}")
+    return 0
 
 
 def cmd_cost(a) -> int:
@@ -492,6 +508,16 @@ def main(argv=None) -> int:
     me.add_argument("surface", help="a written surface, OUT/surface/CELL/STATE_STRIKE.json")
     me.add_argument("--input", default="x4", help="input x1 to x6 (default x4, the work function)")
     me.set_defaults(func=cmd_main_effect)
+    cc = sub.add_parser("centre-check", help="surfaces at the centre against direct searches there",
+                        description="For every written surface of --surfaces, a Qcrit search at the centre (every "
+                                    "input 0, non-critical parameters nominal) from the use-case-1 bracket to 0.1 %, "
+                                    "and the surface's bias there in % of the search, as nequa surface records it "
+                                    "in each surface it writes. Writes the JSON of --write.")
+    cc.add_argument("--surfaces", required=True, help="folder of the written surfaces, CELL/STATE_STRIKE.json")
+    cc.add_argument("--write", required=True, help="JSON file to write")
+    cc.add_argument("--runs", default="build/centre_check", help="run folder (default build/centre_check)")
+    cc.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    cc.set_defaults(func=cmd_centre_check)
     co = sub.add_parser("cost", help="transients of a surface against a brute-force Monte Carlo, in one run",
                         description="Builds the surface of --name afresh (its runs, fresh points and corners), searches its "
                                     "100 confirming draws and the draws a brute-force Monte Carlo needs for a 25 % "

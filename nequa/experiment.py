@@ -200,8 +200,9 @@ def flips_at(flips, lo_fc: float, hi_fc: float, threshold_fc: float) -> bool:
 
 def _job(args):
     key, target, x, deviations, predicted_fc, netlist, cache = args
+    rel_tol = DIRECT_REL_TOL if key[1][0] == "centre" else qcrit.REL_TOL
     res = run_point(target, x, deviations, predicted_fc, _WORKER["folder"], Path(netlist),
-                    Path(cache) if cache else None)
+                    Path(cache) if cache else None, rel_tol=rel_tol)
     return key, res
 
 
@@ -216,12 +217,16 @@ class Plan:
         self.fitted_corners = fitted_corners(self.design, self.corner_x)
         # non-critical parameters drawn in the hypercube and centre runs; the corner runs at nominal, as the
         # searched corners and fresh points are, so that a corner's leave-one-out error is its error at nominal
-        drawn = params.noncritical_draws(doe.DESIGN_RUNS + doe.CENTRE_RUNS, doe.NONCRITICAL_SEED)
-        self.deviations = [drawn[i] if i < len(drawn) else None for i in range(len(self.design))]
+        self.drawn = params.noncritical_draws(doe.DESIGN_RUNS + doe.CENTRE_RUNS, doe.NONCRITICAL_SEED)
+        # Every surface is used at nominal non-critical parameters, so the draws' own sample means would go into
+        # the intercept: they are taken off over the hypercube runs and, apart, over the centre runs.
+        used = params.centred(self.drawn, (doe.DESIGN_RUNS, doe.CENTRE_RUNS))
+        self.deviations = [used[i] if i < len(used) else None for i in range(len(self.design))]
         self.centre_index = doe.DESIGN_RUNS
         self.runs: dict[int, dict] = {}
         self.fresh: dict[int, dict] = {}
         self.corners: dict[int, dict] = {}
+        self.centre_check: dict[int, dict] = {}
         self.predictor = "load estimate"
 
     def scaled(self, x) -> float:
@@ -252,6 +257,7 @@ class Plan:
                 for i in range(len(self.design)) if i not in self.runs]
         jobs += [(("fresh", i), self.fresh_x[i], None, predict(self.fresh_x[i])) for i in range(len(self.fresh_x))]
         jobs += [(("corner", i), self.corner_x[i], None, predict(self.corner_x[i])) for i in self.simulated_corners]
+        jobs += [(("centre", 0), np.zeros(self.design.shape[1]), None, None)]
         return jobs
 
     @property
@@ -260,19 +266,21 @@ class Plan:
         return [i for i in range(len(self.corner_x)) if i not in self.fitted_corners]
 
     def take(self, key, res: dict) -> None:
-        {"run": self.runs, "fresh": self.fresh, "corner": self.corners}[key[0]][key[1]] = res
+        {"run": self.runs, "fresh": self.fresh, "corner": self.corners,
+         "centre": self.centre_check}[key[0]][key[1]] = res
 
     @property
     def planned(self) -> int:
-        return len(self.design) + len(self.fresh_x) + len(self.simulated_corners)
+        return len(self.design) + len(self.fresh_x) + len(self.simulated_corners) + 1
 
     @property
     def finished(self) -> int:
-        return len(self.runs) + len(self.fresh) + len(self.corners)
+        return len(self.runs) + len(self.fresh) + len(self.corners) + len(self.centre_check)
 
     def failures(self) -> list[str]:
         return [f"{kind} {i}: {r['failure']}"
-                for kind, store in (("run", self.runs), ("fresh", self.fresh), ("corner", self.corners))
+                for kind, store in (("run", self.runs), ("fresh", self.fresh), ("corner", self.corners),
+                                    ("centre check", self.centre_check))
                 for i, r in sorted(store.items()) if r["failure"]]
 
 
@@ -388,6 +396,23 @@ def noncritical_of(deviation) -> dict | str:
             for c, p in enumerate(params.NONCRITICAL)}
 
 
+def group_means(deviations: np.ndarray) -> dict:
+    """Mean relative deviation of each non-critical parameter over the hypercube runs and over the centre runs."""
+    groups = {"hypercube": deviations[:doe.DESIGN_RUNS], "centre": deviations[doe.DESIGN_RUNS:]}
+    return {name: {f"{pol}_{p}": float(block[:, r, c].mean()) for r, pol in enumerate("np")
+                   for c, p in enumerate(params.NONCRITICAL)} for name, block in groups.items()}
+
+
+def centre_bias(plan: Plan, terms: list[str], coef) -> dict:
+    """The surface at the centre (every x at 0, non-critical parameters nominal) against the direct search there,
+    and the bias in % of the search."""
+    check = plan.centre_check[0]
+    predicted = float(surface.predict(terms, coef, np.zeros(plan.design.shape[1]))[0])
+    simulated = float(check["qcrit_fc"])
+    return dict(check, rel_tol=DIRECT_REL_TOL, noncritical="nominal", simulated_fc=simulated, predicted_fc=predicted,
+                bias_pct=100.0 * (predicted - simulated) / simulated)
+
+
 def finish(plan: Plan) -> dict:
     """The surface record: fit on the design runs, ANOVA, fresh points against the fit, acceptance."""
     t = plan.target
@@ -405,7 +430,8 @@ def finish(plan: Plan) -> dict:
              for i in range(len(plan.fresh_x))]
     corners = judge_corners(plan, fitted, design_y, terms)
     worst_corner = worst_of(corners)
-    searched = runs + fresh + [plan.corners[i] for i in plan.simulated_corners]
+    centre = centre_bias(plan, terms, fitted.coef)
+    searched = runs + fresh + [plan.corners[i] for i in plan.simulated_corners] + [centre]
     transients = sum(r["transients"] for r in searched)
     return {
         "cell": t.cell, "corner": t.corner, "state": t.state, "when": t.when, "strike": t.strike, "pin": t.pin,
@@ -415,7 +441,11 @@ def finish(plan: Plan) -> dict:
         "seeds": {"design": doe.DESIGN_SEED, "fresh": doe.FRESH_SEED, "noncritical": doe.NONCRITICAL_SEED},
         "noncritical": {"parameters": list(params.NONCRITICAL), "sigma_rel": params.NONCRITICAL_SIGMA,
                         "drawn_in_runs": doe.DESIGN_RUNS + doe.CENTRE_RUNS, "corner_runs": "nominal",
-                        "fresh_points": "nominal", "searched_corners": "nominal"},
+                        "fresh_points": "nominal", "searched_corners": "nominal", "centre_check": "nominal",
+                        "centring": "sample mean of each parameter taken off over the hypercube runs and, apart, "
+                                    "over the centre runs",
+                        "mean_drawn": group_means(plan.drawn),
+                        "mean_used": group_means(np.array(plan.deviations[:len(plan.drawn)]))},
         "search": {"rel_tol": qcrit.REL_TOL, "value": "bracket midpoint (lo + hi) / 2",
                    "predictor_after_stage_2": plan.predictor},
         "terms": terms, "coef_fc": [float(c) for c in fitted.coef],
@@ -424,6 +454,7 @@ def finish(plan: Plan) -> dict:
                          "error_fc": float(predicted[worst] - simulated[worst]),
                          "simulated_fc": float(simulated[worst])},
         "worst_corner": worst_corner,
+        "centre_check": centre,
         "acceptance": {"bound": "max(5 % of simulated, 0.02 fC)", "fresh_points": len(fresh),
                        "corners": len(corners), "corners_fitted": len(plan.fitted_corners),
                        "fitted_corners_judged_by": "leave-one-out error e_i/(1 - h_ii)"},
@@ -496,6 +527,7 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
                  "r2_press": record["r2_press"], "f1": record["anova"]["f1"], "f2": record["anova"]["f2"],
                  "case": record["anova"]["case"], "worst_unseen_ratio": worst["ratio"],
                  "worst_corner_ratio": record["worst_corner"]["ratio"],
+                 "centre_bias_pct": record["centre_check"]["bias_pct"],
                  "transients": record["transients"], "transients_per_run": record["transients_per_run"],
                  "ngspice_cpu_s": record["ngspice_cpu_s"]}
         summary["surfaces"].append(entry)
@@ -582,6 +614,50 @@ def direct_main_effect(path: Path, input_name: str, folder: Path, command: str) 
             "direct": direct, "direct_fc": direct_fc, "ratio": ratio, "within": MAIN_EFFECT_TOL,
             "rel_tol": DIRECT_REL_TOL, "agrees": bool(abs(ratio - 1) <= MAIN_EFFECT_TOL),
             "command": command, "commit": report.commit_of_tree()}
+
+
+def _centre_job(args):
+    name, target, netlist = args
+    return name, run_point(target, np.zeros(len(params.INPUTS)), None, None, _WORKER["folder"], Path(netlist),
+                           rel_tol=DIRECT_REL_TOL)
+
+
+def centre_checks(folder: Path, run_folder: Path, workers: int, command: str) -> dict:
+    """The centre check of every written surface under FOLDER (CELL/STATE_STRIKE.json) as nequa surface makes
+    it: a direct search at the centre, non-critical parameters nominal, from the use-case-1 bracket to 0.1 %,
+    against the surface's intercept. For surfaces written before the check was part of the record."""
+    paths = sorted(p for p in folder.glob("*/*.json") if not p.name.endswith(".rejected.json"))
+    if not paths:
+        raise ExperimentError(f"no written surface under {folder}")
+    run_file = folder / "run.json"
+    try:
+        built = json.loads(run_file.read_text())
+        built_by = {"command": built["command"], "commit": built["commit"]}
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise ExperimentError(f"{run_file}: no readable command and commit of the build: {err}") from err
+    records = {path: read_surface(path) for path in paths}
+    netlists = run_folder / "netlists"
+    jobs = []
+    for path, record in records.items():
+        target = target_of(record)
+        jobs.append((str(path), target, str(kit.write_netlist(target.cell, netlists))))
+    with worker_pool(run_folder / "runs", workers) as pool:
+        done = dict(pool.imap_unordered(_centre_job, jobs))
+    rows, failed = [], []
+    for path, record in records.items():
+        res = done[str(path)]
+        name = target_of(record).name
+        if res["failure"]:
+            failed.append(f"{name}: {res['failure']}")
+            continue
+        predicted = float(surface.predict(record["terms"], record["coef_fc"], np.zeros(len(params.INPUTS)))[0])
+        rows.append({"surface": name, "predicted_fc": predicted, "simulated_fc": res["qcrit_fc"],
+                     "lo_fc": res["lo_fc"], "hi_fc": res["hi_fc"], "transients": res["transients"],
+                     "bias_pct": 100.0 * (predicted - res["qcrit_fc"]) / res["qcrit_fc"]})
+    if failed:
+        raise ExperimentError(f"{len(failed)} centre searches failed; first {failed[0]}")
+    return {"generated_by": command, "commit": report.commit_of_tree(), "surfaces_built_by": built_by,
+            "rel_tol": DIRECT_REL_TOL, "noncritical": "nominal", "surfaces": rows}
 
 
 def log_stderr(line: str) -> None:

@@ -76,7 +76,7 @@ SURFACE_ATTRIBUTES = (("when", "string"), ("pin", "string"), ("strike", "string"
                       ("input_units", "string"), ("input_low", "string"), ("input_high", "string"),
                       ("normalisation", "string"), ("terms", "string"), ("coef_fc", "string"), ("r2", "float"),
                       ("r2_press", "float"), ("worst_unseen_ratio", "float"), ("fresh_points", "integer"),
-                      ("worst_corner_ratio", "float"), ("corner_points", "integer"))
+                      ("worst_corner_ratio", "float"), ("corner_points", "integer"), ("centre_bias_pct", "float"))
 SURFACE_DEFINES = "\n".join(["  define_group (nequa_qcrit_surface, cell);"]
                             + [f"  define ({attr}, nequa_qcrit_surface, {kind});"
                                for attr, kind in SURFACE_ATTRIBUTES])
@@ -223,7 +223,8 @@ def surface_lines(record: dict) -> list[str]:
             f"      worst_unseen_ratio : {_exact(record['worst_unseen']['ratio'])};",
             f"      fresh_points : {len(record['fresh'])};",
             f"      worst_corner_ratio : {_exact(record['worst_corner']['ratio'])};",
-            f"      corner_points : {len(record['corners'])};", "    }"]
+            f"      corner_points : {len(record['corners'])};",
+            f"      centre_bias_pct : {_exact(record['centre_check']['bias_pct'])};", "    }"]
 
 
 def _check_surface_record(record: dict, path: Path) -> None:
@@ -257,6 +258,8 @@ def _check_surface_record(record: dict, path: Path) -> None:
         fail("worst_corner has no numeric ratio")
     if not record["corners"]:
         fail("no corners")
+    if not (isinstance(record.get("centre_check"), dict) and _is_number(record["centre_check"].get("bias_pct"))):
+        fail("centre_check has no numeric bias_pct")
 
     # inputs x1..xk in order, one term column each
     inputs = record.get("inputs")
@@ -643,6 +646,7 @@ class SurfaceEntry:
     fresh_points: int
     worst_corner_ratio: float
     corner_points: int
+    centre_bias_pct: float
 
 
 def _texts(value, what: str, where: str) -> tuple[str, ...]:
@@ -666,7 +670,8 @@ def _surface_entry(cell: str, g, where: str) -> SurfaceEntry:
     if normalisation != NORMALISATION:
         raise LibertyError(f"{where}: normalisation \"{normalisation}\" is not \"{NORMALISATION}\"")
     scalars = {}
-    for attr in ("tau_rise_ps", "tau_fall_ps", "r2", "r2_press", "worst_unseen_ratio", "worst_corner_ratio"):
+    for attr in ("tau_rise_ps", "tau_fall_ps", "r2", "r2_press", "worst_unseen_ratio", "worst_corner_ratio",
+                 "centre_bias_pct"):
         if not _is_number(g[attr]):
             raise LibertyError(f"{where}: {attr} {g[attr]} is not a number")
         scalars[attr] = float(g[attr])
@@ -702,7 +707,8 @@ def _surface_entry(cell: str, g, where: str) -> SurfaceEntry:
         raise LibertyError(f"{where}: {err}") from err
     return SurfaceEntry(cell, str(g.args[0]), when, pin, strike, scalars["tau_rise_ps"], scalars["tau_fall_ps"],
                         names, parameters, units, low, high, terms, coef, scalars["r2"], scalars["r2_press"],
-                        scalars["worst_unseen_ratio"], fresh, scalars["worst_corner_ratio"], corners)
+                        scalars["worst_unseen_ratio"], fresh, scalars["worst_corner_ratio"], corners,
+                        scalars["centre_bias_pct"])
 
 
 def read_surfaces(path: Path) -> dict[str, list[SurfaceEntry]]:

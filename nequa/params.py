@@ -101,6 +101,20 @@ def noncritical_draws(runs: int, seed: int) -> np.ndarray:
     return NONCRITICAL_SIGMA * rng.standard_normal((runs, 2, len(NONCRITICAL)))
 
 
+def centred(draws: np.ndarray, groups: tuple[int, ...]) -> np.ndarray:
+    """DRAWS with each parameter's sample mean taken off within each group of consecutive runs (GROUPS: the
+    run count of each group, in order, together every run)."""
+    draws = np.asarray(draws, dtype=float)
+    if any(g < 1 for g in groups) or sum(groups) != len(draws):
+        raise ValueError(f"groups {list(groups)} do not split {len(draws)} runs")
+    out, start = np.empty_like(draws), 0
+    for count in groups:
+        block = draws[start:start + count]
+        out[start:start + count] = block - block.mean(axis=0)
+        start += count
+    return out
+
+
 def _model_blocks(text: str, models: list[str]) -> dict[str, tuple[int, int]]:
     starts = [(m.start(), m.group(1).lower()) for m in re.finditer(r"^\.model\s+(\S+)", text, re.M | re.I)]
     blocks = {}

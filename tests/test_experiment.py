@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from nequa import doe, experiment, kit, params, report, surface
+from nequa import doe, experiment, kit, params, qcrit, report, surface
 from nequa.cli import main as nequa
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -27,7 +27,7 @@ def fake_run(fresh_bias_fc=0.0, fail_index=None, searched=None, design_offset=No
     """run_point stand-in: the true quadratic plus the sum of the non-critical draws in fC (0.028 fC sigma), a bias
     on the points at nominal; SEARCHED {corner: fC} sets the value of a searched corner, DESIGN_OFFSET
     {corner: fC} moves the design run at that corner."""
-    def run(target, x, deviations, predicted_fc, folder, netlist, cache=None):
+    def run(target, x, deviations, predicted_fc, folder, netlist, cache=None, rel_tol=qcrit.REL_TOL):
         q = true_fc(x)
         key = tuple(float(v) for v in x)
         if deviations is not None:
@@ -40,7 +40,7 @@ def fake_run(fresh_bias_fc=0.0, fail_index=None, searched=None, design_offset=No
         out = {"x": list(map(float, x)), "vdd_v": params.vdd_v(x, target.corner), "load_ff": params.load_ff(x),
                "predicted_start_fc": predicted_fc, "transients": 7, "ngspice_cpu_s": 0.1, "failure": None,
                "supply_a": 2e-10,
-               "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted"}
+               "lo_fc": q - 0.01, "hi_fc": q + 0.01, "qcrit_fc": q, "bracket": "predicted", "rel_tol": rel_tol}
         if fail_index is not None and deviations is not None and np.allclose(x, doe.design(6)[fail_index]):
             out["failure"] = "no flip up to 64 fC"
         return out
@@ -69,7 +69,7 @@ def test_fake_quadratic_is_recovered_and_written(fake, tmp_path):
     assert len(record["runs"]) == 137 and len(record["fresh"]) == 30 and len(record["corners"]) == 64
     judged = [c["judged_by"] for c in record["corners"]]
     assert judged.count("leave-one-out") == 32 and judged.count("search") == 32
-    assert record["transients"] == (137 + 30 + 32) * 7
+    assert record["transients"] == (137 + 30 + 32 + 1) * 7
     assert summary["left_out"] == []
     assert (tmp_path / "surface" / "left_out.txt").read_text() == ""
 
@@ -179,16 +179,89 @@ def test_fitted_corner_is_judged_by_its_leave_one_out_error(fake, tmp_path):
     assert "1.30 of the bound (leave-one-out)" in summary["left_out"][0]["reason"]
 
 
+def test_plan_centres_the_non_critical_draws_in_each_group():
+    first, second = experiment.Plan(TARGET), experiment.Plan(TARGET)
+    runs = doe.DESIGN_RUNS + doe.CENTRE_RUNS
+    assert np.array_equal(first.drawn, params.noncritical_draws(runs, doe.NONCRITICAL_SEED))
+    used = np.array(first.deviations[:runs])
+    assert np.array_equal(used, np.array(second.deviations[:runs]))
+    assert np.abs(used[:doe.DESIGN_RUNS].mean(axis=0)).max() < 1e-12
+    assert np.abs(used[doe.DESIGN_RUNS:].mean(axis=0)).max() < 1e-12
+    assert all(d is None for d in first.deviations[runs:]) and len(first.deviations) == 137
+    # the draws as seeded are not centred: the centre runs' n-model nbody mean is -0.70 %
+    assert first.drawn[doe.DESIGN_RUNS:, 0, 1].mean() == pytest.approx(-0.006968616, abs=1e-8)
+
+
+def test_record_gives_the_draw_means_and_the_centre_bias(fake, tmp_path):
+    fake(fresh_bias_fc=0.039)
+    record = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
+    noncritical = record["noncritical"]
+    for group in ("hypercube", "centre"):
+        assert len(noncritical["mean_used"][group]) == 8
+        assert max(abs(v) for v in noncritical["mean_used"][group].values()) < 1e-12
+    assert noncritical["mean_drawn"]["centre"]["n_nbody"] == pytest.approx(-0.006968616, abs=1e-8)
+    assert noncritical["mean_drawn"]["hypercube"]["n_nbody"] == pytest.approx(0.002168285, abs=1e-8)
+    check = record["centre_check"]
+    assert check["x"] == [0.0] * 6 and check["rel_tol"] == 0.001 and check["noncritical"] == "nominal"
+    # the direct search runs at 0.1 %, the design runs at 0.5 %
+    assert check["rel_tol"] == experiment.DIRECT_REL_TOL
+    assert {r["rel_tol"] for r in record["runs"] + record["fresh"]} == {qcrit.REL_TOL}
+    # by hand: the centre is searched 0.039 fC (1 % of 3.9 fC) above the fitted intercept
+    intercept = dict(zip(record["terms"], record["coef_fc"]))["1"]
+    assert check["predicted_fc"] == pytest.approx(intercept, rel=1e-12)
+    assert check["simulated_fc"] == pytest.approx(3.9 + 0.039, rel=1e-12)
+    assert check["bias_pct"] == pytest.approx(100 * (intercept - 3.939) / 3.939, rel=1e-9)
+    assert check["bias_pct"] < -0.5
+
+
+def test_a_failed_centre_check_leaves_the_surface_out(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
+    good = fake_run()
+
+    def run(target, x, deviations, *a, **kw):
+        out = good(target, x, deviations, *a, **kw)
+        if deviations is None and not np.any(x):
+            out["failure"] = "ngspice error at the centre"
+        return out
+    monkeypatch.setattr(experiment, "run_point", run)
+    summary = experiment.build([TARGET], tmp_path, 2, None, "nequa surface (test)", lambda line: None)
+    assert not list((tmp_path / "surface" / CELL).glob("*.json"))
+    assert "centre check 0: ngspice error at the centre" in summary["left_out"][0]["reason"]
+
+
+def test_centre_checks_of_a_folder_equal_the_records_own(fake, tmp_path, monkeypatch):
+    fake(fresh_bias_fc=0.02)
+    record = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
+    res = experiment.centre_checks(tmp_path / "surface", tmp_path / "check", 2, "nequa centre-check (test)")
+    (row,) = res["surfaces"]
+    assert row["surface"] == f"{CELL}/s0_n" and res["rel_tol"] == 0.001
+    assert row["bias_pct"] == pytest.approx(record["centre_check"]["bias_pct"], rel=1e-12)
+    assert res["surfaces_built_by"] == {"command": "nequa surface (test)", "commit": record["commit"]}
+
+
+def test_centre_checks_fail_on_a_failed_search_or_a_missing_build(fake, tmp_path, monkeypatch):
+    with pytest.raises(experiment.ExperimentError, match="no written surface"):
+        experiment.centre_checks(tmp_path / "surface", tmp_path / "check", 1, "test")
+    fake()
+    good = experiment.run_point
+    monkeypatch.setattr(experiment, "run_point", lambda *a, **kw: dict(good(*a, **kw), failure="no flip up to 64 fC"))
+    with pytest.raises(experiment.ExperimentError, match="1 centre searches failed; first .*no flip up to 64 fC"):
+        experiment.centre_checks(tmp_path / "surface", tmp_path / "check", 1, "test")
+    (tmp_path / "surface" / "run.json").write_text("{")
+    with pytest.raises(experiment.ExperimentError, match="run.json: no readable command"):
+        experiment.centre_checks(tmp_path / "surface", tmp_path / "check", 1, "test")
+
+
 def test_progress_by_count(monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "write_netlist", lambda cell, folder: folder / "R" / f"{cell}.sp")
     monkeypatch.setattr(experiment, "run_point", fake_run())
     lines = []
     experiment.build([TARGET], tmp_path, 2, None, "nequa surface (test)", lines.append)
     mine = [line for line in lines if line.startswith(f"{TARGET.name}: ") and "stage" not in line]
-    assert mine == [f"{TARGET.name}: {n} of 199 runs done, 0 failed" for n in list(range(10, 191, 10)) + [199]]
+    assert mine == [f"{TARGET.name}: {n} of 200 runs done, 0 failed" for n in range(10, 201, 10)]
     batch = [line for line in lines if line.startswith("batch: ")]
-    assert "batch: 0 of 1 surfaces done (0 stopped on a failed run), 131 of 199 runs done" in batch
-    assert batch[-1] == "batch: 1 of 1 surfaces done (0 stopped on a failed run), 199 of 199 runs done"
+    assert "batch: 0 of 1 surfaces done (0 stopped on a failed run), 131 of 200 runs done" in batch
+    assert batch[-1] == "batch: 1 of 1 surfaces done (0 stopped on a failed run), 200 of 200 runs done"
     assert sum(line.startswith(f"{TARGET.name}: stage ") for line in lines) == 3
 
 
@@ -203,8 +276,8 @@ def test_progress_counts_a_stopped_surface_as_done(monkeypatch, tmp_path):
     assert [e["surface"] for e in summary["left_out"]] == [other.name]
     # the p-strike surface stopped after its 31 runs of stages 1 and 2
     batch = [line for line in lines if line.startswith("batch: ")]
-    assert batch[-1] == "batch: 2 of 2 surfaces done (1 stopped on a failed run), 230 of 398 runs done"
-    assert f"{other.name}: 30 of 199 runs done, 1 failed" in lines
+    assert batch[-1] == "batch: 2 of 2 surfaces done (1 stopped on a failed run), 231 of 400 runs done"
+    assert f"{other.name}: 30 of 200 runs done, 1 failed" in lines
 
 
 def test_choose_state_takes_the_least_at_2p88(tmp_path):
@@ -345,6 +418,18 @@ def test_surface_load_slope_against_two_direct_searches(tmp_path, netlist):
     assert beta6 == pytest.approx((ends[1]["qcrit_fc"] - ends[0]["qcrit_fc"]) / 2, rel=0.10)
     centre = [r["qcrit_fc"] for r in record["runs"][doe.DESIGN_RUNS:]]
     assert len(set(centre)) > 1
+
+    # second simulation of the centre check: the design runs' own search, opened at a predicted value, to the
+    # same 0.1 % at nominal non-critical parameters
+    check = record["centre_check"]
+    assert check["bracket"] == "estimate" and check["hi_fc"] - check["lo_fc"] <= 0.001 * check["hi_fc"]
+    design = experiment.run_point(TARGET, np.zeros(6), None, 1.01 * check["simulated_fc"], tmp_path / "centre",
+                                  tmp_path / "netlists" / "R" / f"{CELL}.sp", rel_tol=experiment.DIRECT_REL_TOL)
+    assert design["failure"] is None and design["bracket"] != "estimate"
+    assert design["qcrit_fc"] == pytest.approx(check["simulated_fc"], rel=0.001)
+    beta0 = dict(zip(record["terms"], record["coef_fc"]))["1"]
+    assert check["bias_pct"] == pytest.approx(100 * (beta0 - check["simulated_fc"]) / check["simulated_fc"], rel=1e-9)
+    assert abs(beta0 / design["qcrit_fc"] - 1) < 0.01
 
 
 def test_surface_report_from_a_build(fake, tmp_path):

@@ -59,6 +59,7 @@ def test_surface_reads_back_with_the_same_coefficients(entry):
     assert (entry.tau_rise_ps, entry.tau_fall_ps, entry.fresh_points) == (2.0, 20.0, 30)
     assert (entry.r2, entry.r2_press, entry.worst_unseen_ratio) == (record["r2"], record["r2_press"], 0.3276)
     assert (entry.worst_corner_ratio, entry.corner_points) == (0.4182, 64)
+    assert entry.centre_bias_pct == record["centre_check"]["bias_pct"] == -0.079936
 
 
 def test_surface_off_centre_equals_the_json_surface(entry):
@@ -136,6 +137,8 @@ HIGH = '"2.0, 10.0, 5.0, 50.0, 10.0, 5.76"'
     ("      corner_points : 64;\n", "", "no corner_points"),
     ("corner_points : 64;", "corner_points : 0;", "corner_points 0 is not a positive whole number"),
     ("worst_corner_ratio : 0.4182;", "worst_corner_ratio : low;", "worst_corner_ratio low is not a number"),
+    ("      centre_bias_pct : -0.079936;\n", "", "no centre_bias_pct"),
+    ("centre_bias_pct : -0.079936;", "centre_bias_pct : low;", "centre_bias_pct low is not a number"),
     ('coef_fc : "4.25,', 'coef_fc : "4.2.5,', "not a list of numbers"),
     ('coef_fc : "4.25,', 'coef_fc : "', "28 terms and 27 coef_fc"),
     ("x4*x6, x5*x6", "x4*x6, x5*x7", "unknown term"),
@@ -150,7 +153,7 @@ HIGH = '"2.0, 10.0, 5.0, 50.0, 10.0, 5.76"'
     ('when : "!A";\n      pin : "Y";\n      strike : "n";\n      tau_rise_ps : 2.0',
      'when : "!A &";\n      pin : "Y";\n      strike : "n";\n      tau_rise_ps : 2.0', "garbled"),
 ], ids=["no-r2", "no-fresh-points", "r2-press-word", "fresh-half", "fresh-zero", "no-corner-points",
-        "corner-points-zero", "corner-ratio-word", "coef-garbled",
+        "corner-points-zero", "corner-ratio-word", "no-centre-bias", "centre-bias-word", "coef-garbled",
         "coef-short", "term-x7", "term-garbled", "low-is-high", "high-is-low", "unit-empty", "units-short",
         "names-swapped", "normalisation", "strike-x", "when-garbled"])
 def test_garbled_surface_group_raises_naming_the_file(tmp_path, old, new, said):
@@ -237,9 +240,11 @@ def _input(**changes):
     (case_record(worst_unseen={"index": 0}), "ratio"),
     (case_record(corners=[]), "no corners"),
     (case_record(worst_corner={"index": 0}), "worst_corner has no numeric ratio"),
+    (_without("centre_check"), "centre_check has no numeric bias_pct"),
+    (case_record(centre_check={"bias_pct": "low"}), "centre_check has no numeric bias_pct"),
 ], ids=["not-json", "no-coef", "no-pin", "no-tau-fall", "no-inputs", "low-is-high", "input-misnamed",
         "unit-with-comma", "term-x7", "strike-x", "when-garbled", "corner-xx", "no-fresh", "no-ratio", "no-corners",
-        "no-corner-ratio"])
+        "no-corner-ratio", "no-centre-check", "centre-bias-word"])
 def test_garbled_surface_file_stops_nequa_liberty(tmp_path, capsys, record, said):
     write_result(tmp_path, cli_result())
     path = put_surface(tmp_path, record, "s0_n.json")

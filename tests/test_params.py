@@ -129,3 +129,26 @@ def test_noncritical_draws_fixed_by_seed():
     assert np.array_equal(a, params.noncritical_draws(105, 7))
     assert not np.array_equal(a, params.noncritical_draws(105, 8))
     assert 0.008 < a.std() < 0.012
+
+
+def test_centred_draws_have_zero_mean_in_each_group():
+    draws = params.noncritical_draws(105, 20263)
+    used = params.centred(draws, (100, 5))
+    assert np.abs(used[:100].mean(axis=0)).max() < 1e-12
+    assert np.abs(used[100:].mean(axis=0)).max() < 1e-12
+    # each group moved by its own mean only
+    assert np.allclose(used[:100] - draws[:100], -draws[:100].mean(axis=0), atol=1e-15)
+    assert np.allclose(used[100:] - draws[100:], -draws[100:].mean(axis=0), atol=1e-15)
+    # the centre group keeps its spread, so its replicates keep their four degrees of freedom for pure error
+    assert np.allclose(used[100:].std(axis=0, ddof=1), draws[100:].std(axis=0, ddof=1), rtol=1e-12)
+
+
+def test_centred_draws_before_centring_are_the_seeded_normal():
+    rng = np.random.default_rng(20263)
+    assert np.array_equal(params.noncritical_draws(105, 20263), 0.01 * rng.standard_normal((105, 2, 4)))
+
+
+@pytest.mark.parametrize("groups", [(100, 4), (100, 6), (105, 0), (0, 105), ()])
+def test_centred_refuses_groups_that_do_not_split_the_runs(groups):
+    with pytest.raises(ValueError, match="do not split"):
+        params.centred(np.zeros((105, 2, 4)), groups)
