@@ -1,6 +1,7 @@
-"""The surface bench (nequa/confirm/surface.py): its design, surface reading, card and netlist reading, search and
-flip test on fake runs, and on ngspice at tt with signoff-like inputs built here (kit card header, the kit's own
-INVx1 netlist in signoff's form)."""
+"""The surface bench (nequa/confirm/surface.py): its design, surface reading, the record's design runs and the
+refit without a corner's run, card and netlist reading, search and flip test on fake runs, corner judgement on a
+fake search, and on ngspice at tt with signoff-like inputs built here (kit card header, the kit's own INVx1
+netlist in signoff's form)."""
 import json
 import os
 import re
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nequa import kit, spice
+from nequa import doe, kit, spice
 from nequa.confirm import surface as bench
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,9 +25,43 @@ PATCH = ROOT / "tests" / "cases" / "bench_tfin_altermod.patch"
 LINEAR = {"1": 3.937, "x1": -0.088, "x2": 0.033, "x3": -0.055, "x4": -0.285, "x5": 0.669, "x6": 1.272}
 
 
-def _surface(folder, coef=LINEAR, state="s0", when="!A", strike="n", name=None, **changes):
+# NEQUA's design: 100 hypercube runs and 5 centre runs with drawn non-critical parameters, then the 32 corners of
+# x1 x2 ... x6 = -1 at nominal; x as the record writes it, rounded to 6 decimals
+DESIGN = np.round(doe.design(6), 6)
+DRAWN_RUNS = doe.DESIGN_RUNS + doe.CENTRE_RUNS
+DRAWN = {"n_hfin": 0.004, "n_nbody": -0.011, "n_u0": 0.007, "n_rdsw": -0.002,
+         "p_hfin": -0.009, "p_nbody": 0.013, "p_u0": 0.001, "p_rdsw": 0.006}
+WEAK = (1.0, -1.0, 1.0, 1.0, -1.0, -1.0)
+WEAK_RUN = DRAWN_RUNS + next(i for i, c in enumerate(DESIGN[DRAWN_RUNS:].tolist()) if tuple(c) == WEAK)
+QUADRATIC_TERMS = (["1"] + [f"x{i}" for i in range(1, 7)] + [f"x{i}^2" for i in range(1, 7)]
+                   + [f"x{i}*x{j}" for i in range(1, 7) for j in range(i + 1, 7)])
+
+
+def _polynomial(coef, x) -> float:
+    return sum(c * bench.term_value(t, x) for t, c in coef.items())
+
+
+def _runs(coef=None, qcrit_fc=None, design=DESIGN, drawn=DRAWN_RUNS):
+    """Design runs as finish() writes them: Qcrit from COEF's polynomial, or QCRIT_FC given."""
+    if qcrit_fc is None:
+        qcrit_fc = [_polynomial(coef, x) for x in design]
+    return [{"x": [float(v) for v in x], "vdd_v": 0.7, "load_ff": 3.24, "predicted_start_fc": None, "transients": 6,
+             "failure": None, "qcrit_fc": float(q), "noncritical": dict(DRAWN) if i < drawn else "nominal"}
+            for i, (x, q) in enumerate(zip(design, qcrit_fc))]
+
+
+def _fitted(terms, runs) -> dict:
+    """coef_fc of RUNS by plain least squares."""
+    matrix = np.array([[bench.term_value(t, r["x"]) for t in terms] for r in runs])
+    coef = np.linalg.lstsq(matrix, np.array([r["qcrit_fc"] for r in runs]), rcond=None)[0]
+    return dict(zip(terms, coef.tolist()))
+
+
+def _surface(folder, coef=LINEAR, state="s0", when="!A", strike="n", name=None, runs=None, **changes):
+    """A surface record whose runs, unless given, lie on its own polynomial."""
     data = {"cell": CELL, "state": state, "when": when, "strike": strike, "pin": "Y", "tau_rise_ps": 2.0,
-            "tau_fall_ps": 20.0, "terms": list(coef), "coef_fc": list(coef.values())}
+            "tau_fall_ps": 20.0, "terms": list(coef), "coef_fc": list(coef.values()),
+            "runs": _runs(coef) if runs is None else runs}
     data.update(changes)
     path = folder / CELL / (name or f"{state}_{strike}.json")
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -95,7 +130,7 @@ def test_missing_coef_fc_fails_naming_the_file(tmp_path):
 
 
 def test_unknown_term_fails_naming_the_file(tmp_path):
-    path = _surface(tmp_path, {"1": 3.9, "x7": 0.1})
+    path = _surface(tmp_path, {"1": 3.9, "x7": 0.1}, runs=_runs({"1": 3.9}))
     with pytest.raises(bench.BenchError, match=re.escape(f"{path}: unknown term 'x7'")):
         bench.read_surface(path)
 
@@ -142,6 +177,224 @@ def test_rejected_surface_is_never_read(tmp_path):
 def test_missing_surfaces_folder_fails(tmp_path):
     with pytest.raises(bench.BenchError, match=re.escape(f"no surfaces folder {tmp_path / 'absent'}")):
         bench.written_surfaces(tmp_path / "absent")
+
+
+# DESIGN RUNS
+
+# LINEAR's slopes with a chosen curvature
+QUADRATIC = dict(dict.fromkeys(QUADRATIC_TERMS, 0.0), **LINEAR, **{
+    "x1^2": 0.010, "x3^2": 0.008, "x4^2": -0.020, "x5^2": -0.030, "x6^2": -0.080, "x1*x4": 0.010, "x4*x5": -0.020,
+    "x4*x6": -0.030, "x5*x6": 0.120})
+
+
+def _noisy_runs(seed=5):
+    rng = np.random.default_rng(seed)
+    return _runs(qcrit_fc=[_polynomial(QUADRATIC, x) + rng.normal(0.0, 0.01) for x in DESIGN])
+
+
+def _record(folder, runs, terms=QUADRATIC_TERMS):
+    return _surface(folder, _fitted(terms, runs), runs=runs)
+
+
+def _bumped(folder):
+    """The smooth quadratic with the weak corner's run below it, so far that the run's own value lies 1.3 times
+    the bound from the quadratic; every other run on the quadratic. Returns the file, the quadratic and the run
+    at the weak corner."""
+    quadratic_fc = _polynomial(QUADRATIC, WEAK)
+    run_fc = quadratic_fc / (1 + 1.3 * bench.BOUND_REL)
+    qcrit_fc = [_polynomial(QUADRATIC, x) for x in DESIGN]
+    qcrit_fc[WEAK_RUN] = run_fc
+    return _record(folder, _runs(qcrit_fc=qcrit_fc)), quadratic_fc, run_fc
+
+
+def test_design_of_the_tests_is_nequas():
+    assert DESIGN.shape == (137, 6) and WEAK_RUN == 111
+    assert np.all(np.prod(DESIGN[DRAWN_RUNS:], axis=1) == -1) and len(QUADRATIC) == 28
+
+
+def test_runs_reproduce_nequas_own_fit(tmp_path):
+    """coef_fc from NEQUA's pivoted-QR fit on the unrounded design, runs written rounded."""
+    from nequa import surface
+    rng = np.random.default_rng(11)
+    design = doe.design(6)
+    qcrit_fc = np.array([_polynomial(QUADRATIC, x) for x in design]) + rng.normal(0.0, 0.01, len(design))
+    fitted = surface.fit(design, qcrit_fc, QUADRATIC_TERMS)
+    assert surface.quadratic_terms(6) == QUADRATIC_TERMS
+    path = _surface(tmp_path, dict(zip(QUADRATIC_TERMS, fitted.coef.tolist())), runs=_runs(qcrit_fc=qcrit_fc))
+    s = bench.read_surface(path)
+    loo_fc = qcrit_fc[WEAK_RUN] - fitted.residuals[WEAK_RUN] / (1 - fitted.leverage[WEAK_RUN])
+    assert bench.refit_fc(s, [WEAK_RUN], WEAK) == pytest.approx(loo_fc, abs=1e-9)
+    assert fitted.leverage[WEAK_RUN] == pytest.approx(0.516, abs=1e-3)
+
+
+def test_leave_one_out_is_the_refit_without_the_run_and_b10_by_hand(tmp_path):
+    s = bench.read_surface(_record(tmp_path, _noisy_runs()))
+    matrix = np.array([[bench.term_value(t, run.x) for t in s.terms] for run in s.runs])
+    qcrit_fc = np.array([run.qcrit_fc for run in s.runs])
+    hat = matrix @ np.linalg.inv(matrix.T @ matrix) @ matrix.T
+    residual = qcrit_fc - hat @ qcrit_fc
+    matched = 0
+    for corner in bench.cube_corners("all"):
+        runs = bench.design_runs_at(s, corner)
+        if not runs:
+            continue
+        matched += 1
+        (r,) = runs
+        assert np.array_equal(s.runs[r].x, corner) and r >= DRAWN_RUNS
+        rest = np.delete(np.arange(len(s.runs)), r)
+        explicit_fc = matrix[r] @ np.linalg.lstsq(matrix[rest], qcrit_fc[rest], rcond=None)[0]
+        loo_fc = bench.refit_fc(s, runs, corner)
+        assert loo_fc == pytest.approx(explicit_fc, abs=1e-9)
+        assert loo_fc == pytest.approx(qcrit_fc[r] - residual[r] / (1 - hat[r, r]), abs=1e-9)
+        assert abs(loo_fc - s.predict_fc(corner)) > 1e-4
+    assert matched == 32 and hat[WEAK_RUN, WEAK_RUN] == pytest.approx(0.516, abs=1e-3)
+
+
+def test_a_drawn_run_at_a_corner_is_not_its_design_run(tmp_path):
+    runs = _runs(QUADRATIC)
+    drawn = dict(runs[WEAK_RUN], noncritical=dict(DRAWN))
+    beside = bench.read_surface(_record(tmp_path / "beside", runs + [drawn]))
+    assert bench.design_runs_at(beside, WEAK) == [WEAK_RUN]
+    instead = runs[:WEAK_RUN] + [drawn] + runs[WEAK_RUN + 1:]
+    assert bench.design_runs_at(bench.read_surface(_record(tmp_path / "instead", instead)), WEAK) == []
+    assert bench.design_runs_at(beside, (-1.0,) * 6) == []        # product +1, not in the half fraction
+
+
+@pytest.mark.parametrize("off, matches", [(0.9e-9, True), (1.1e-9, False)])
+def test_a_design_run_matches_its_corner_within_1e_9(tmp_path, off, matches):
+    runs = _runs(QUADRATIC)
+    runs[WEAK_RUN]["x"][3] -= off
+    s = bench.read_surface(_surface(tmp_path, QUADRATIC, runs=runs))
+    assert bench.design_runs_at(s, WEAK) == ([WEAK_RUN] if matches else [])
+
+
+def test_two_nominal_runs_at_a_corner_are_both_left_out(tmp_path):
+    runs = _runs(QUADRATIC)
+    runs.append(dict(runs[WEAK_RUN], qcrit_fc=0.9 * runs[WEAK_RUN]["qcrit_fc"]))
+    s = bench.read_surface(_record(tmp_path, runs))
+    assert bench.design_runs_at(s, WEAK) == [WEAK_RUN, 137]
+    matrix = np.array([[bench.term_value(t, run.x) for t in s.terms] for run in s.runs])
+    qcrit_fc = np.array([run.qcrit_fc for run in s.runs])
+    rest = np.delete(np.arange(138), [WEAK_RUN, 137])
+    explicit_fc = bench.design_matrix(s.terms, [WEAK])[0] @ np.linalg.lstsq(matrix[rest], qcrit_fc[rest],
+                                                                               rcond=None)[0]
+    assert bench.refit_fc(s, [WEAK_RUN, 137], WEAK) == pytest.approx(explicit_fc, abs=1e-9)
+    assert explicit_fc == pytest.approx(_polynomial(QUADRATIC, WEAK), abs=1e-9)
+    assert s.predict_fc(WEAK) < explicit_fc - 0.05     # the written surface is pulled down by both
+
+
+def test_refit_without_a_run_that_fixes_a_term_fails(tmp_path):
+    centre = [0.0] * 6
+    runs = _runs(qcrit_fc=[3.9, 3.9, 3.9, 4.0], design=[centre, centre, centre, list(WEAK)], drawn=3)
+    s = bench.read_surface(_surface(tmp_path, {"1": 3.9, "x1": 0.1}, runs=runs))
+    assert bench.design_runs_at(s, WEAK) == [3]
+    with pytest.raises(bench.BenchError, match=re.escape(f"{s.path}: without run 3, the runs have rank 1 for 2 "
+                                                         f"terms")):
+        bench.refit_fc(s, [3], WEAK)
+    runs = _runs(QUADRATIC, design=np.vstack([DESIGN[:27], [WEAK]]), drawn=27)
+    s = bench.read_surface(_surface(tmp_path / "exact", QUADRATIC, runs=runs))
+    with pytest.raises(bench.BenchError, match=re.escape(f"{s.path}: without run 27, 27 runs for 28 terms")):
+        bench.refit_fc(s, [27], WEAK)
+
+
+@pytest.mark.parametrize("share, fails", [(0.9, False), (1.1, True)])
+def test_coefficients_must_be_the_runs_fit_within_1e_6(tmp_path, share, fails):
+    runs = _noisy_runs()
+    coef = _fitted(QUADRATIC_TERMS, runs)
+    tolerance = 1e-6 * max(abs(c) for c in coef.values()) + 1e-9
+    coef["x5*x6"] += share * tolerance
+    path = _surface(tmp_path, coef, runs=runs)
+    if fails:
+        with pytest.raises(bench.BenchError, match=re.escape(f"{path}: the record's runs do not give its coef_fc: "
+                                                             f"x5*x6 fits")):
+            bench.read_surface(path)
+    else:
+        bench.read_surface(path)
+
+
+@pytest.mark.parametrize("share, fails", [(0.9, False), (1.1, True)])
+def test_coefficients_of_a_zero_surface_within_1e_9_fc(tmp_path, share, fails):
+    coef = dict.fromkeys(LINEAR, 0.0)
+    runs = _runs(coef)
+    coef["1"] = share * 1e-9
+    path = _surface(tmp_path, coef, runs=runs)
+    if fails:
+        with pytest.raises(bench.BenchError, match=re.escape(f"{path}: the record's runs do not give its coef_fc: "
+                                                             f"1 fits 0 against")):
+            bench.read_surface(path)
+    else:
+        bench.read_surface(path)
+
+
+def test_runs_of_another_surface_fail_naming_the_file(tmp_path):
+    runs = _noisy_runs()
+    coef = _fitted(QUADRATIC_TERMS, runs)
+    runs[40]["qcrit_fc"] *= 1.0001
+    path = _surface(tmp_path, coef, runs=runs)
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: the record's runs do not give its coef_fc")):
+        bench.read_surface(path)
+    path = _surface(tmp_path / "linear", LINEAR, runs=_runs(QUADRATIC))
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: the record's runs do not give its coef_fc")):
+        bench.read_surface(path)
+
+
+def _set(key, value):
+    def change(run):
+        run[key] = value
+    return change
+
+
+def _drop(key):
+    return lambda run: run.pop(key)
+
+
+@pytest.mark.parametrize("change, says", [
+    (_drop("x"), "run 3 has no x"),
+    (_drop("qcrit_fc"), "run 3 has no qcrit_fc"),
+    (_drop("noncritical"), "run 3 has no noncritical"),
+    (_drop("failure"), "run 3 has no failure"),
+    (_set("qcrit_fc", float("nan")), "run 3 qcrit_fc is not a finite number"),
+    (_set("qcrit_fc", "3.9"), "run 3 qcrit_fc is not a finite number"),
+    (_set("x", [0.1, 0.2, 0.3, 0.4, float("inf"), 0.5]), "run 3 x is not a finite number"),
+    (_set("x", [0.1, 0.2, 0.3, 0.4, 0.5]), "run 3 x is not a list of 6 numbers"),
+    (_set("x", "0 0 0 0 0 0"), "run 3 x is not a list of 6 numbers"),
+    (_set("failure", "no flip up to 64 fC"), "run 3 failed: no flip up to 64 fC"),
+    (_set("noncritical", "drawn"), "run 3 noncritical is neither 'nominal' nor a dict"),
+    (_set("noncritical", {}), "run 3 noncritical is neither 'nominal' nor a dict"),
+    (_set("noncritical", {"n_u0": None}), "run 3 noncritical n_u0 is not a finite number"),
+])
+def test_garbled_run_fails_naming_the_file(tmp_path, change, says):
+    runs = _runs(LINEAR)
+    change(runs[3])
+    path = _surface(tmp_path, runs=runs)
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: {says}")):
+        bench.read_surface(path)
+
+
+@pytest.mark.parametrize("runs, says", [(None, "no runs"), ([], "runs is not a list of design runs"),
+                                        ({"0": {}}, "runs is not a list of design runs"),
+                                        (["run"], "run 0 is not an object")])
+def test_missing_or_garbled_runs_fail_naming_the_file(tmp_path, runs, says):
+    path = _surface(tmp_path)
+    data = json.loads(path.read_text())
+    if runs is None:
+        del data["runs"]
+    else:
+        data["runs"] = runs
+    path.write_text(json.dumps(data))
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: {says}")):
+        bench.read_surface(path)
+
+
+def test_fewer_runs_than_terms_or_too_few_points_fail(tmp_path):
+    path = _surface(tmp_path, QUADRATIC, runs=_runs(QUADRATIC)[:27])
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: 27 runs for 28 terms")):
+        bench.read_surface(path)
+    path = _surface(tmp_path / "corners", QUADRATIC, runs=_runs(QUADRATIC, design=DESIGN[DRAWN_RUNS:], drawn=0))
+    with pytest.raises(bench.BenchError, match=re.escape(f"{path}: the runs have rank 22 for 28 terms")):
+        bench.read_surface(path)
+    s = bench.read_surface(_surface(tmp_path / "exact", QUADRATIC, runs=_runs(QUADRATIC)[:28]))
+    assert len(s.runs) == 28
 
 
 @pytest.mark.parametrize("text", [f"{CELL}", f"{CELL}:q", f"{CELL}:n:p", f"{CELL} n"])
@@ -291,9 +544,9 @@ def test_ratio(predicted, simulated, expected):
     assert bench.ratio(predicted, simulated) == pytest.approx(expected)
 
 
-def _result(ratio, error=None, kind="drawn"):
-    out = {"surface": Path("a.json"), "x": np.zeros(6), "kind": kind, "predicted_fc": 1.0, "transients": 5,
-           "ngspice_cpu_s": 0.5}
+def _result(ratio, error=None, kind="drawn", refitted_without=()):
+    out = {"surface": Path("a.json"), "x": np.zeros(6), "kind": kind, "refitted_without": refitted_without,
+           "predicted_fc": 1.0, "surface_fc": 1.0, "transients": 5, "ngspice_cpu_s": 0.5}
     if error:
         out["error"] = error
     else:
@@ -316,6 +569,22 @@ def test_summarise_takes_the_worst_corner_in_either_order():
     res = bench.summarise([_result(1.2), _result(0.3, kind="corner")])
     assert res["worst_unseen_ratio"] == 1.2 and res["worst_corner_ratio"] == 0.3
     assert bench.summarise([_result(0.3)])["worst_corner_ratio"] is None
+
+
+def test_summarise_takes_the_worst_of_each_kind_of_corner_in_either_order():
+    for refitted, against_surface in (([0.2, 1.3], [0.4, 0.7]), ([1.3, 0.2], [0.7, 0.4])):
+        results = ([_result(r, kind="corner", refitted_without=(111,)) for r in refitted]
+                   + [_result(r, kind="corner") for r in against_surface] + [_result(0.5)])
+        res = bench.summarise(results)
+        assert res["worst_refitted_corner_ratio"] == 1.3 and res["corners_refitted"] == 2
+        assert res["worst_surface_corner_ratio"] == 0.7 and res["corners_against_surface"] == 2
+        assert res["worst_corner_ratio"] == 1.3 and res["corners_judged"] == 4 and res["judged"] == 5
+    res = bench.summarise([_result(0.9, kind="corner"), _result(0.1, kind="corner", refitted_without=(111, 140))])
+    assert res["worst_refitted_corner_ratio"] == 0.1 and res["worst_surface_corner_ratio"] == 0.9
+    res = bench.summarise([_result(0.9, kind="corner"), _result(None, "no flip", kind="corner",
+                                                                 refitted_without=(111,))])
+    assert res["corners_refitted"] == 0 and res["worst_refitted_corner_ratio"] is None
+    assert res["corners_against_surface"] == 1 and len(res["failed"]) == 1
 
 
 def test_corner_sets():
@@ -534,14 +803,118 @@ def two_corners(monkeypatch):
     monkeypatch.setattr(bench, "cube_corners", lambda which: real(which)[[0, 13]])
 
 
+def _fake_search(monkeypatch, simulated):
+    """PointRun.qcrit_fc answers SIMULATED(x) without ngspice."""
+    monkeypatch.setattr(bench.PointRun, "qcrit_fc", lambda run: simulated(tuple(float(v) for v in run.x)))
+
+
+WEAK_LABEL = "x = (+1.0000 -1.0000 +1.0000 +1.0000 -1.0000 -1.0000)"
+
+
+def _weak_line(folder):
+    (line,) = [line for line in (folder / "surface_bench.txt").read_text().splitlines()
+               if line.startswith(f"{CELL}/s0_n.json corner {WEAK_LABEL} ")]
+    return line
+
+
+def _number(line, name):
+    return float(re.search(rf" {name} (\S+)", line).group(1))
+
+
+def test_fitted_corner_within_its_residual_fails_by_its_leave_one_out_error(tmp_path, signoff_inputs, monkeypatch,
+                                                                           capsys):
+    path, quadratic_fc, run_fc = _bumped(tmp_path / "surfaces")
+    surface_fc = bench.read_surface(path).predict_fc(WEAK)
+    assert bench.ratio(surface_fc, run_fc) == pytest.approx(1.3 * (1 - 0.516), abs=0.01)
+    _fake_search(monkeypatch, lambda x: run_fc if x == WEAK else _polynomial(QUADRATIC, x))
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    # the bench exits 0 whenever it judged; signoff fails the row on worst_unseen_ratio above 1
+    assert _main(tmp_path / "surfaces", jobs=1) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["worst_unseen_ratio"] == pytest.approx(1.3, rel=1e-5)
+    assert figures["worst_corner_ratio"] == pytest.approx(1.3, rel=1e-5)
+    assert figures["worst_refitted_corner_ratio"] == pytest.approx(1.3, rel=1e-5)
+    assert figures["worst_surface_corner_ratio"] < 1.0
+    line = _weak_line(tmp_path / "signoff")
+    assert f" against refit without run {WEAK_RUN} predicted_fc " in line
+    assert _number(line, "predicted_fc") == pytest.approx(quadratic_fc, rel=1e-4)
+    assert _number(line, "surface_fc") == pytest.approx(surface_fc, rel=1e-4)
+    assert _number(line, "ratio") == pytest.approx(1.3, rel=1e-3)
+
+
+def test_fitted_corner_off_the_surface_within_its_leave_one_out_error_passes(tmp_path, signoff_inputs, monkeypatch,
+                                                                            capsys):
+    path, quadratic_fc, _ = _bumped(tmp_path / "surfaces")
+    surface_fc = bench.read_surface(path).predict_fc(WEAK)
+    simulated_fc = surface_fc / (1 - 1.3 * bench.BOUND_REL)
+    assert bench.ratio(surface_fc, simulated_fc) == pytest.approx(1.3)
+    assert bench.ratio(quadratic_fc, simulated_fc) == pytest.approx(0.69, abs=0.01)
+    _fake_search(monkeypatch, lambda x: simulated_fc if x == WEAK else _polynomial(QUADRATIC, x))
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    assert _main(tmp_path / "surfaces", jobs=1) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["worst_refitted_corner_ratio"] == pytest.approx(0.69, abs=0.01)
+    assert figures["worst_corner_ratio"] == figures["worst_refitted_corner_ratio"]
+    assert figures["worst_unseen_ratio"] == figures["worst_corner_ratio"]
+    line = _weak_line(tmp_path / "signoff")
+    assert f" against refit without run {WEAK_RUN} " in line
+    assert _number(line, "ratio") == pytest.approx(0.69, abs=0.01)
+
+
+def test_corners_are_counted_by_what_they_were_judged_against(tmp_path, signoff_inputs, monkeypatch, capsys):
+    runs = _runs(QUADRATIC)
+    runs[WEAK_RUN]["noncritical"] = dict(DRAWN)
+    for name, record_runs, refitted in (("nominal", _runs(QUADRATIC), 8), ("drawn", runs, 7)):
+        _surface(tmp_path / name / "surfaces", QUADRATIC, runs=record_runs)
+        _fake_search(monkeypatch, lambda x: _polynomial(QUADRATIC, x))
+        _env(monkeypatch, signoff_inputs, tmp_path / name / "signoff")
+        assert _main(tmp_path / name / "surfaces", points=2, jobs=1) == 0
+        figures = _figures(capsys.readouterr().out)
+        assert figures["corners_judged"] == 16 and figures["judged"] == 18
+        assert figures["corners_refitted"] == refitted and figures["corners_against_surface"] == 16 - refitted
+        lines = (tmp_path / name / "signoff" / "surface_bench.txt").read_text().splitlines()[1:]
+        assert sum(" corner x = " in line and " against refit without run " in line for line in lines) == refitted
+        assert sum(" corner x = " in line and " against surface " in line for line in lines) == 16 - refitted
+        assert sum(" drawn x = " in line and " against surface " in line for line in lines) == 2
+        weak = _weak_line(tmp_path / name / "signoff")
+        assert (" against surface " in weak) == (name == "drawn")
+        assert figures["worst_unseen_ratio"] < 1e-6
+
+
+def test_two_nominal_runs_at_a_corner_are_named_in_its_line(tmp_path, signoff_inputs, monkeypatch, capsys):
+    runs = _runs(QUADRATIC)
+    runs.append(dict(runs[WEAK_RUN], qcrit_fc=0.9 * runs[WEAK_RUN]["qcrit_fc"]))
+    _record(tmp_path / "surfaces", runs)
+    _fake_search(monkeypatch, lambda x: _polynomial(QUADRATIC, x))
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    assert _main(tmp_path / "surfaces", points=1, jobs=1) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["corners_refitted"] == 8
+    line = _weak_line(tmp_path / "signoff")
+    assert f" against refit without runs {WEAK_RUN} 137 " in line and _number(line, "ratio") < 1e-6
+
+
+def test_bench_with_a_surface_without_runs_fails_naming_it(tmp_path, signoff_inputs, monkeypatch, capsys):
+    path = _surface(tmp_path / "surfaces")
+    data = json.loads(path.read_text())
+    del data["runs"]
+    path.write_text(json.dumps(data))
+    _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
+    assert _main(tmp_path / "surfaces") == 1
+    assert f"{path}: no runs" in capsys.readouterr().err
+
+
 def test_bench_on_a_linear_inverter_surface(tmp_path, signoff_inputs, monkeypatch, capsys, two_corners):
     _surface(tmp_path / "surfaces")
     folder = tmp_path / "signoff"
     _env(monkeypatch, signoff_inputs, folder)
     assert _main(tmp_path / "surfaces") == 0
     figures = _figures(capsys.readouterr().out)
-    assert sorted(figures) == ["corners_judged", "judged", "left_out", "worst_corner_ratio", "worst_unseen_ratio"]
+    assert sorted(figures) == ["corners_against_surface", "corners_judged", "corners_refitted", "judged", "left_out",
+                               "worst_corner_ratio", "worst_refitted_corner_ratio", "worst_surface_corner_ratio",
+                               "worst_unseen_ratio"]
     assert figures["judged"] == 5 and figures["corners_judged"] == 2 and figures["left_out"] == 1
+    assert figures["corners_refitted"] == 1 and figures["corners_against_surface"] == 1
     assert 0 < figures["worst_corner_ratio"] <= figures["worst_unseen_ratio"]
     detail = (folder / "surface_bench.txt").read_text().splitlines()
     assert detail[0].startswith("# generated by python3 -m nequa.confirm.surface")
@@ -549,6 +922,10 @@ def test_bench_on_a_linear_inverter_surface(tmp_path, signoff_inputs, monkeypatc
     corners = [line for line in detail if line.startswith(f"{CELL}/s0_n.json corner x = ")]
     assert len(drawn) == 3 and len(corners) == 2
     assert corners[1].startswith(f"{CELL}/s0_n.json corner x = (+1.0000 -1.0000 +1.0000 +1.0000 -1.0000 -1.0000)")
+    assert " against surface " in corners[0] and all(" against surface " in line for line in drawn)
+    # the weak corner is a design run; the runs lie on the surface, so the refit gives its value
+    assert f" against refit without run {WEAK_RUN} " in corners[1]
+    assert _number(corners[1], "predicted_fc") == _number(corners[1], "surface_fc")
     points = drawn + corners
     assert all("simulated_fc" in line and "ratio" in line for line in points)
     ratios = {line: float(re.search(r" ratio (\S+)", line).group(1)) for line in points}
@@ -595,7 +972,8 @@ def test_bench_on_an_empty_folder_judges_nothing_and_fails(tmp_path, signoff_inp
     _env(monkeypatch, signoff_inputs, tmp_path / "signoff")
     assert _main(tmp_path / "surfaces") != 0
     figures = _figures(capsys.readouterr().out)
-    assert figures == {"left_out": 2, "judged": 0, "corners_judged": 0}
+    assert figures == {"left_out": 2, "judged": 0, "corners_judged": 0, "corners_refitted": 0,
+                       "corners_against_surface": 0}
 
 
 def test_bench_with_a_garbled_surface_fails_naming_it(tmp_path, signoff_inputs, monkeypatch, capsys):

@@ -1,5 +1,7 @@
 """Bench `surface` for `signoff run`: each written Qcrit surface against its own ngspice search on fresh points
-and at the corners of the input cube."""
+and at the corners of the input cube. A corner that is one of the record's design runs at nominal non-critical
+parameters is judged against the record's runs refitted without that run, since the written surface is fitted
+there."""
 from __future__ import annotations
 
 import argparse
@@ -52,7 +54,17 @@ READBACK_REL = 1e-6
 BOUND_REL = 0.05
 BOUND_FLOOR_FC = 0.02
 
-SURFACE_KEYS = ("cell", "state", "when", "strike", "pin", "tau_rise_ps", "tau_fall_ps", "terms", "coef_fc")
+# DESIGN RUNS
+# The record rounds x to 6 decimals, exactly for the design's levels (multiples of 0.01, 0 and +-1). On the tests'
+# quadratic (INVx1_R's slopes with a chosen curvature), rounding the levels of 30- to 101-run hypercubes moved the
+# refit by under 1e-7 of its largest coefficient, and any one of the 137 runs 0.01 % off moved it by 1.2e-6 to
+# 1.0e-5 of it.
+COEF_REL = 1e-6
+COEF_FLOOR_FC = 1e-9
+SAME_X = 1e-9
+RUN_KEYS = ("x", "qcrit_fc", "noncritical", "failure")
+
+SURFACE_KEYS = ("cell", "state", "when", "strike", "pin", "tau_rise_ps", "tau_fall_ps", "terms", "coef_fc", "runs")
 _TERM = re.compile(r"x([1-6])(?:(\^2)|\*x([1-6]))?")
 _READBACK = re.compile(r"^\s*(@\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -104,6 +116,13 @@ def term_value(term: str, x) -> float:
 
 
 @dataclass(frozen=True)
+class Run:
+    x: tuple[float, ...]
+    qcrit_fc: float
+    nominal: bool            # non-critical parameters at nominal, not drawn
+
+
+@dataclass(frozen=True)
 class Surface:
     path: Path
     cell: str
@@ -115,6 +134,7 @@ class Surface:
     tau_fall_ps: float
     terms: tuple[str, ...]
     coef_fc: tuple[float, ...]
+    runs: tuple[Run, ...]
 
     def predict_fc(self, x) -> float:
         return sum(c * term_value(t, x) for t, c in zip(self.terms, self.coef_fc))
@@ -159,11 +179,95 @@ def read_surface(path: Path) -> Surface:
         except ValueError as err:
             raise BenchError(f"{path}: {err}") from err
     surface = Surface(path, data["cell"], data["state"], data["when"], data["strike"], data["pin"], tau_rise,
-                      tau_fall, tuple(terms), tuple(_finite(c, "a coef_fc entry", path) for c in coefs))
+                      tau_fall, tuple(terms), tuple(_finite(c, "a coef_fc entry", path) for c in coefs),
+                      read_runs(data["runs"], path))
     if path.parent.name != surface.cell or path.name != f"{surface.state}_{surface.strike}.json":
         raise BenchError(f"{path}: holds {surface.cell} {surface.state} {surface.strike}-strike, which would be "
                          f"written as {surface.cell}/{surface.state}_{surface.strike}.json")
+    check_runs(surface)
     return surface
+
+
+def read_runs(runs, path: Path) -> tuple[Run, ...]:
+    """The design runs of the record, each with its point, Qcrit and non-critical parameters ('nominal' or a
+    dict of drawn deviations); a failed, garbled or missing part fails naming the file."""
+    if not isinstance(runs, list) or not runs:
+        raise BenchError(f"{path}: runs is not a list of design runs")
+    out = []
+    for i, run in enumerate(runs):
+        if not isinstance(run, dict):
+            raise BenchError(f"{path}: run {i} is not an object")
+        missing = [k for k in RUN_KEYS if k not in run]
+        if missing:
+            raise BenchError(f"{path}: run {i} has no {', '.join(missing)}")
+        if run["failure"] is not None:
+            raise BenchError(f"{path}: run {i} failed: {run['failure']}")
+        x = run["x"]
+        if not isinstance(x, list) or len(x) != N_INPUTS:
+            raise BenchError(f"{path}: run {i} x is not a list of {N_INPUTS} numbers: {x!r}")
+        x = tuple(_finite(v, f"run {i} x", path) for v in x)
+        qcrit_fc = _finite(run["qcrit_fc"], f"run {i} qcrit_fc", path)
+        noncritical = run["noncritical"]
+        if isinstance(noncritical, dict) and noncritical:
+            for name, value in noncritical.items():
+                _finite(value, f"run {i} noncritical {name}", path)
+        elif noncritical != "nominal":
+            raise BenchError(f"{path}: run {i} noncritical is neither 'nominal' nor a dict of deviations: "
+                             f"{noncritical!r}")
+        out.append(Run(x, qcrit_fc, noncritical == "nominal"))
+    return tuple(out)
+
+
+def design_matrix(terms, points) -> np.ndarray:
+    return np.array([[term_value(t, x) for t in terms] for x in points], dtype=float).reshape(len(points),
+                                                                                              len(terms))
+
+
+def runs_label(indices) -> str:
+    return ("run " if len(indices) == 1 else "runs ") + " ".join(str(i) for i in indices)
+
+
+def least_squares(surface: Surface, left_out=()) -> np.ndarray:
+    """Coefficients of the surface's terms fitted to the record's runs but those LEFT_OUT (thesis Chapter 3);
+    fewer runs than terms, or runs that cannot tell the terms apart, fail naming the file."""
+    rows = [i for i in range(len(surface.runs)) if i not in left_out]
+    where = f"{surface.path}: " + (f"without {runs_label(left_out)}, " if left_out else "")
+    if len(rows) < len(surface.terms):
+        raise BenchError(f"{where}{len(rows)} runs for {len(surface.terms)} terms")
+    matrix = design_matrix(surface.terms, [surface.runs[r].x for r in rows])
+    rank = np.linalg.matrix_rank(matrix)
+    if rank < len(surface.terms):
+        raise BenchError(f"{where}the runs have rank {rank} for {len(surface.terms)} terms")
+    qcrit_fc = np.array([surface.runs[r].qcrit_fc for r in rows])
+    return np.linalg.lstsq(matrix, qcrit_fc, rcond=None)[0]
+
+
+def check_runs(surface: Surface) -> None:
+    """The record's runs, fitted again, must give its coef_fc."""
+    coef = least_squares(surface)
+    written = np.array(surface.coef_fc)
+    tolerance = COEF_REL * float(np.max(np.abs(written))) + COEF_FLOOR_FC
+    off = np.abs(coef - written)
+    worst = int(np.argmax(off))
+    if off[worst] > tolerance:
+        raise BenchError(f"{surface.path}: the record's runs do not give its coef_fc: {surface.terms[worst]} fits "
+                         f"{coef[worst]:.9g} against {written[worst]:.9g} written")
+
+
+def design_runs_at(surface: Surface, x) -> list[int]:
+    """Indices of the record's runs at the point X with nominal non-critical parameters; a drawn run at X is
+    not one of them."""
+    x = np.asarray(x, dtype=float)
+    return [i for i, run in enumerate(surface.runs)
+            if run.nominal and float(np.max(np.abs(np.array(run.x) - x))) <= SAME_X]
+
+
+def refit_fc(surface: Surface, left_out: list[int], x) -> float:
+    """Qcrit at X of the record's runs refitted without the runs LEFT_OUT. At the point of one such run this is
+    the run's own Qcrit less its leave-one-out error e_i/(1 - h_ii) (thesis Appendix B, B.10). Where two
+    nominal runs share the point both are left out, because the other one would pin the refit to the fitted
+    value again."""
+    return float(design_matrix(surface.terms, [x])[0] @ least_squares(surface, left_out))
 
 
 def written_surfaces(folder: Path) -> list[Path]:
@@ -625,8 +729,9 @@ def _init_worker(folder: Path, osdi: Path, cache: Path | None, queue) -> None:
 
 
 def _point_job(job) -> dict:
-    case, x, kind = job
-    out = {"surface": case.surface.path, "x": x, "kind": kind, "predicted_fc": case.surface.predict_fc(x)}
+    case, x, kind, refitted_without, predicted_fc = job
+    out = {"surface": case.surface.path, "x": x, "kind": kind, "refitted_without": refitted_without,
+           "predicted_fc": predicted_fc, "surface_fc": case.surface.predict_fc(x)}
     before = os.times()
     run = None
     try:
@@ -644,7 +749,8 @@ def _point_job(job) -> dict:
 
 
 def run_points(jobs: list, folder: Path, osdi: Path, workers: int, cache: Path | None = None) -> list[dict]:
-    """Results of the jobs (case, x, kind) in order; one worker runs in this process."""
+    """Results of the jobs (case, x, kind, runs refitted without, prediction judged against) in order; one
+    worker runs in this process."""
     workers = max(1, min(workers, len(jobs)))
     queue = mp.Queue()
     for i in range(workers):
@@ -657,19 +763,31 @@ def run_points(jobs: list, folder: Path, osdi: Path, workers: int, cache: Path |
 
 
 def summarise(results: list[dict]) -> dict:
-    """Worst ratio over the judged points, drawn and corners, and over the corners alone; their counts,
-    transients and ngspice CPU; the failed points."""
+    """Worst ratio over the judged points, drawn and corners, over the corners alone, and over the corners
+    judged against a refit and against the surface; their counts, transients and ngspice CPU; the failed
+    points."""
     judged = [r for r in results if "error" not in r]
     corners = [r for r in judged if r["kind"] == "corner"]
+    refitted = [r for r in corners if r["refitted_without"]]
+    against_surface = [r for r in corners if not r["refitted_without"]]
     return {"worst_unseen_ratio": max((r["ratio"] for r in judged), default=None), "judged": len(judged),
             "worst_corner_ratio": max((r["ratio"] for r in corners), default=None), "corners_judged": len(corners),
+            "worst_refitted_corner_ratio": max((r["ratio"] for r in refitted), default=None),
+            "corners_refitted": len(refitted),
+            "worst_surface_corner_ratio": max((r["ratio"] for r in against_surface), default=None),
+            "corners_against_surface": len(against_surface),
             "failed": [r for r in results if "error" in r], "transients": sum(r["transients"] for r in results),
             "ngspice_cpu_s": sum(r["ngspice_cpu_s"] for r in results)}
 
 
 def detail_line(result: dict, root: Path) -> str:
     name = result["surface"].relative_to(root) if result["surface"].is_relative_to(root) else result["surface"]
-    head = f"{name} {result['kind']} x = {point_label(result['x'])} predicted_fc {result['predicted_fc']:.5g}"
+    head = f"{name} {result['kind']} x = {point_label(result['x'])}"
+    if result["refitted_without"]:
+        head += (f" against refit without {runs_label(result['refitted_without'])} predicted_fc "
+                 f"{result['predicted_fc']:.5g} surface_fc {result['surface_fc']:.5g}")
+    else:
+        head += f" against surface predicted_fc {result['predicted_fc']:.5g}"
     tail = f"transients {result['transients']} ngspice_cpu_s {result['ngspice_cpu_s']:.2f}"
     if result.get("settled"):
         tail += " level settled"
@@ -691,8 +809,12 @@ def judge(surfaces_dir: Path, names: list[tuple[str, str]], seed: int, points: i
     cases = [prepare(s, subs, cards, header, netlist, vdd) for s in surfaces]
     design = hypercube(points, seed)
     corners = cube_corners(corner_set)
-    jobs = [(case, x, "drawn") for case in cases for x in design]
-    jobs += [(case, x, "corner") for case in cases for x in corners]
+    jobs = [(case, x, "drawn", (), case.surface.predict_fc(x)) for case in cases for x in design]
+    for case in cases:
+        for x in corners:
+            matched = design_runs_at(case.surface, x)
+            predicted_fc = refit_fc(case.surface, matched, x) if matched else case.surface.predict_fc(x)
+            jobs.append((case, x, "corner", tuple(matched), predicted_fc))
     results = run_points(jobs, folder, kit.osdi_file(), workers, cache) if jobs else []
     for result in results:
         log(detail_line(result, surfaces_dir))
@@ -714,7 +836,9 @@ def main(argv=None) -> int:
     p.add_argument("--seed", required=True, type=int, help="seed of the Latin hypercube")
     p.add_argument("--points", required=True, type=int, help="points judged on every written surface")
     p.add_argument("--corners", required=True, choices=CORNER_SETS,
-                   help="corners judged beside them: all 64 of the input cube, or the 16 of its face x5 = x6 = -1")
+                   help="corners judged beside them: all 64 of the input cube, or the 16 of its face x5 = x6 = -1; "
+                        "one that is a nominal design run of the record is judged against the runs refitted "
+                        "without it, the others against the surface")
     p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
                    help="worker processes, one ngspice thread each (default: a third of the cores)")
     p.add_argument("--cache", type=Path, help="ngspice result cache (keyed by the deck and its includes)")
@@ -746,7 +870,13 @@ def main(argv=None) -> int:
         print(f"worst_unseen_ratio = {res['worst_unseen_ratio']:.6g}")
     if res["corners_judged"]:
         print(f"worst_corner_ratio = {res['worst_corner_ratio']:.6g}")
+    if res["corners_refitted"]:
+        print(f"worst_refitted_corner_ratio = {res['worst_refitted_corner_ratio']:.6g}")
+    if res["corners_against_surface"]:
+        print(f"worst_surface_corner_ratio = {res['worst_surface_corner_ratio']:.6g}")
     print(f"corners_judged = {res['corners_judged']}")
+    print(f"corners_refitted = {res['corners_refitted']}")
+    print(f"corners_against_surface = {res['corners_against_surface']}")
     print(f"left_out = {res['left_out']}")
     print(f"judged = {res['judged']}")
     return 0 if res["judged"] > 0 else 1
