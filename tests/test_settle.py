@@ -281,7 +281,7 @@ def test_settled_start_of_maji_gives_the_qcrit_of_the_operating_point(tmp_path, 
 
 def test_bench_settled_stacked_nodes_of_xor2_lie_at_its_dc_values(tmp_path):
     """The bench's own settled start on XOR2xp5_R s11 at VDD 0.63 V against its own operating point."""
-    from tests.test_bench_surface import _signoff_netlist
+    from tests.test_bench_surface import _runs, _signoff_netlist
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.include {kit.model_card('tt')}\n.option seed=1 reltol=1e-4\n.temp 25\n"
                       ".param vdd=0.7\n")
@@ -290,7 +290,8 @@ def test_bench_settled_stacked_nodes_of_xor2_lie_at_its_dc_values(tmp_path):
     path = tmp_path / "surfaces" / XOR.cell / "s11_p.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"cell": XOR.cell, "state": "s11", "when": "A & B", "strike": "p", "pin": "Y",
-                                "tau_rise_ps": 2.0, "tau_fall_ps": 20.0, "terms": ["1"], "coef_fc": [2.6]}))
+                                "tau_rise_ps": 2.0, "tau_fall_ps": 20.0, "terms": ["1"], "coef_fc": [2.6],
+                                "runs": _runs({"1": 2.6})}))
     case = bench.prepare(bench.read_surface(path), bench.subckts(netlist.read_text()), bench.header_cards(header),
                          header, netlist, 0.7)
     run = bench.PointRun(case, LOW_CORNER_X, tmp_path / "runs", kit.osdi_file())
