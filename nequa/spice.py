@@ -82,10 +82,15 @@ def parse_output(text: str, wanted: list[str], where: str) -> dict[str, float]:
     return {w: values[w.lower()] for w in wanted}
 
 
+# ngspice 45 takes an include indented by spaces or tabs, in any case, and a name in double or single quotes
+# (which may hold spaces); a continuation line (+) is never one.
+_INCLUDE = re.compile(r"""^[ \t]*\.inc(?:lude)?[ \t]+(?:"([^"\n]*)"|'([^'\n]*)'|(\S+))""", re.M | re.I)
+
+
 def _included(deck: str, folder: Path) -> list[Path]:
     out = []
-    for m in re.finditer(r"^\.inc(?:lude)?\s+(\S+)", deck, re.M | re.I):
-        p = Path(m.group(1).strip('"'))
+    for m in _INCLUDE.finditer(deck):
+        p = Path(next(g for g in m.groups() if g is not None))
         out.append(p if p.is_absolute() else folder / p)
     return out
 

@@ -93,6 +93,36 @@ def test_cache_key_of_decks_differing_only_in_an_included_card(tmp_path):
     assert _key(deck, tmp_path / "a", osdi=osdi) != _key(deck, tmp_path / "b", osdi=osdi)
 
 
+@pytest.mark.parametrize("line", ["   .include card.pm", "\t.inc card.pm", " \t.INCLUDE card.pm", ".Inc 'card.pm'",
+                                  '  .include "card.pm"'],
+                         ids=["spaces", "tab", "upper-case", "single-quotes", "double-quotes"])
+def test_cache_key_follows_an_indented_or_quoted_include(tmp_path, line):
+    (tmp_path / "card.pm").write_text(".model nch nmos level=1 vto=0.3\n")
+    deck = f"* deck\n{line}\nR1 a 0 1k\n.end\n"
+    first = _key(deck, tmp_path)
+    (tmp_path / "card.pm").write_text(".model nch nmos level=1 vto=0.35\n")
+    assert _key(deck, tmp_path) != first
+
+
+def test_cache_key_follows_a_nested_indented_include(tmp_path):
+    (tmp_path / "cards").mkdir()
+    (tmp_path / "cards" / "inner card.pm").write_text(".model nch nmos level=1 vto=0.3\n")
+    (tmp_path / "cards" / "header.sp").write_text('* header\n\t .INC "inner card.pm"\n.temp 25\n')
+    deck = "  .include cards/header.sp\nR1 a 0 1k\n.end\n"
+    first = _key(deck, tmp_path)
+    (tmp_path / "cards" / "inner card.pm").write_text(".model nch nmos level=1 vto=0.35\n")
+    assert _key(deck, tmp_path) != first
+    (tmp_path / "cards" / "inner card.pm").unlink()
+    with pytest.raises(spice.SpiceError, match="inner card.pm"):
+        _key(deck, tmp_path)
+
+
+def test_cache_key_skips_a_continuation_and_a_comment(tmp_path):
+    """Neither line is an include to ngspice, so neither names a file that must exist."""
+    deck = "* deck\nR1 a 0\n+ 1k .include absent.sp\n* .include absent.sp\n.end\n"
+    assert _key(deck, tmp_path) == _key(deck, tmp_path)
+
+
 def test_cache_key_follows_spiceinit_osdi_and_version(tmp_path):
     deck = "R1 a 0 1k\n.end\n"
     osdi = _osdi(tmp_path)
@@ -176,6 +206,20 @@ def test_cached_run_follows_the_included_file(tmp_path, monkeypatch):
     param.write_text(".param rtop=1k\n")
     assert vout() == pytest.approx(0.5, rel=1e-6)
     assert runs() == 2
+
+
+def test_cached_run_follows_an_indented_quoted_include(tmp_path):
+    """ngspice runs the indented include, so the divider moves with it, and the cache must move too."""
+    from nequa import kit
+
+    (tmp_path / "upper part").mkdir()
+    param = tmp_path / "upper part" / "param.sp"
+    deck = DIVIDER.format(param=param).replace(f".include {param}", f' \t.INCLUDE "{param}"')
+    folder, cache, osdi = tmp_path / "run", tmp_path / "cache", kit.osdi_file()
+    param.write_text(".param rtop=1k\n")
+    assert spice.run(deck, folder, "divider", ["v(out)"], osdi, cache)["v(out)"] == pytest.approx(0.5, rel=1e-6)
+    param.write_text(".param rtop=3k\n")
+    assert spice.run(deck, folder, "divider", ["v(out)"], osdi, cache)["v(out)"] == pytest.approx(0.25, rel=1e-6)
 
 
 def test_printed_values_are_read_past_a_failed_measure():
