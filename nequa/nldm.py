@@ -373,8 +373,9 @@ def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: 
     slews in ps, energies of each output edge in fJ. The supply energy of an edge is that of its window; the
     internal energy is that less the leakage over the window (LEAKAGE_A: the supply current of the static state
     after the input rises, and after it falls) and, on a rising output, less the charge the load took over the
-    window times VDD (C VDD^2 once the output has settled)."""
-    t = timeline(slew_ps, window_ps, th)
+    window times VDD (C VDD^2 once the output has settled). STEP is the step the deck ran with, which sets where
+    the second window ends."""
+    t = timeline(slew_ps, window_ps, th, step)
     in_rise = {"delay": values["delay_in_rise"], "q": values["q_vdd_rise"], "leak": leakage_a[0],
                "span": t.t3 - t.t1, "dv": values["v_end_rise"] - values["v_start"]}
     in_fall = {"delay": values["delay_in_fall"], "q": values["q_vdd_fall"], "leak": leakage_a[1],

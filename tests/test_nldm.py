@@ -448,6 +448,40 @@ def test_leakage_over_the_window_is_taken_off():
     assert plain["fall_power"] - out["fall_power"] == pytest.approx(2e-6 * 0.7 * (t.t5 - t.t3) * 1e3)
 
 
+def test_leakage_span_ends_on_the_step_the_deck_ran_with():
+    """Slew 20 ps, windows 100.3 ps: t1 = 20, t3 = 20 + 25 + 100.3 = 145.3 and t4 = 170.3 ps, so the second
+    window ends at 271.0 ps on 0.5 ps steps (the slew's ceiling) and at 272.0 ps on 2 ps steps. With 0.1 and
+    0.2 uA of leakage at 0.7 V, the rising output (input rise, positive arc) loses 0.1 uA x 0.7 V x 125.3 ps =
+    0.008771 fJ and the falling one 0.2 uA x 0.7 V x 126.7 ps = 0.017738 fJ on 2 ps steps."""
+    arc = nldm.Arc("A", (), True)
+    assert nldm.step_ceiling_ps(20.0) == 0.5
+    coarse = nldm.point_values(dict(MEASURED), arc, 0.7, 2.0, 100.3, TH, 20.0, (1e-7, 2e-7), 2.0)
+    assert coarse["rise_power"] == pytest.approx(2.1 - 0.008771 - 2.0 * 0.7 * 0.7, rel=1e-9)
+    assert coarse["fall_power"] == pytest.approx(0.14 - 0.017738, rel=1e-9)
+    fine = nldm.point_values(dict(MEASURED), arc, 0.7, 2.0, 100.3, TH, 20.0, (1e-7, 2e-7))
+    assert fine["rise_power"] == pytest.approx(coarse["rise_power"], rel=1e-12)
+    assert fine["fall_power"] == pytest.approx(0.14 - 2e-7 * 0.7 * 125.7e-12 * 1e15, rel=1e-9)
+
+
+def test_leakage_of_a_point_follows_the_step_of_the_previous_output_slew(tmp_path, monkeypatch):
+    """INVx1 takes its step from the previous load's faster output slew: 80 ps over 40 is 2 ps against 0.5 ps
+    from the 20 ps input slew. The input falls into the second window, so the output's rise ends it, at
+    ceil((t4 + window) / 2) x 2 ps: 416 ps, where 0.5 ps steps would end it at 415 ps."""
+    decks = _fake_runs(monkeypatch, [SETTLED_INV])
+    previous = {"load_ff": 1.44, "rise_transition": 80.0, "fall_transition": 95.0, "cell_rise": 20.0,
+                "cell_fall": 18.0}
+    out = nldm.run_point("INVx1_ASAP7_75t_R", KINDS["INVx1"], nldm.Arc("A", (), False), 20.0, 2.9, 0.7, TH,
+                         tmp_path / "h.sp", tmp_path / "n.sp", "v(y)=0.7", (1e-7, 2e-7), tmp_path, previous=previous)
+    window = nldm.first_window_ps(20.0, 2.9)
+    t4 = 20.0 + 25.0 + window + 25.0
+    t5 = math.ceil((t4 + window) / 2.0) * 2.0
+    assert out["step_ps"] == 2.0 and f".tran 2p {t5 + 2.0:.6g}p 0 2p" in decks[0]
+    assert t5 == 416.0 and f"FROM={t4 - 25.0:.6g}p TO={t5:.6g}p" in decks[0]
+    supply_fj = 0.2e-15 * 0.7 * 1e15
+    assert out["rise_power"] == pytest.approx(supply_fj - 2e-7 * 0.7 * (t5 - t4 + 25.0) * 1e3 - 2.9 * 0.7 * 0.7,
+                                              rel=1e-9)
+
+
 def test_a_negative_delay_is_kept_and_a_transition_that_is_not_positive_fails():
     """NAND2xp5_SL at ff, A rising in 320 ps into 0.72 fF: the output crosses 50 % before the input does."""
     out = nldm.point_values(dict(MEASURED, delay_in_fall=-1e-12), nldm.Arc("A", (), True), 0.7, 2.0, 100.0, TH,
