@@ -13,6 +13,7 @@ from pathlib import Path
 
 from nequa import kit, nldm, qcrit, report
 from nequa.cells import kind_of
+from nequa.workers import worker_count
 
 FLAVOUR = "R"
 KINDS = ("INVx1", "NAND2xp5", "AOI22xp33", "XOR2xp5", "MAJIxp5", "BUFx4")
@@ -259,7 +260,7 @@ def write_markdown(study: dict, path: Path) -> Path:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m nequa.arcstudy", description=__doc__)
     parser.add_argument("--out", default="build/arcstudy")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("-j", "--jobs", type=worker_count, default=os.cpu_count())
     parser.add_argument("--kinds", default=",".join(KINDS))
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--floor-ff", type=float, default=FLOOR_FF)

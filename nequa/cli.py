@@ -13,6 +13,7 @@ import numpy as np
 
 from nequa import experiment, kit, liberty, nldm, params, qcrit, report, spice, sta, surface
 from nequa.cells import kind_of, static_states
+from nequa.workers import worker_count
 
 _WORKER = {}
 
@@ -417,7 +418,7 @@ def cmd_time(a) -> int:
 
 def _run_options(parser, out_help: str, jobs_help: str = "worker processes") -> None:
     """-j, --out, --cache and --no-cache of the commands that run ngspice."""
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help=jobs_help)
+    parser.add_argument("-j", "--jobs", type=worker_count, default=os.cpu_count() or 1, help=jobs_help)
     parser.add_argument("--out", default="build/ci", help=out_help)
     parser.add_argument("--cache", default="build/cache", help="result cache, keyed by the full deck text")
     parser.add_argument("--no-cache", action="store_true", help="simulate every deck afresh")
@@ -500,7 +501,7 @@ def main(argv=None) -> int:
     co.add_argument("--name", required=True, help="CELL:STRIKE")
     co.add_argument("--qcrit", default="build/library", help="folder of the use-case-1 results that choose the state")
     co.add_argument("--out", default="build/cost", help="output folder")
-    co.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    co.add_argument("-j", "--jobs", type=worker_count, default=os.cpu_count() or 1, help="worker processes")
     co.set_defaults(func=cmd_cost)
     pr = sub.add_parser("predict", help="Qcrit of a written surface at one point")
     pr.add_argument("surface", help="surface JSON (OUT/surface/CELL/STATE_STRIKE.json)")

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from nequa import kit, qcrit, report, spice
 from nequa.cells import kind_of, output_high, static_states, strike_for
+from nequa.workers import worker_count
 
 LOAD_FF = 2.88
 REL_TOL = 0.0005
@@ -489,7 +490,8 @@ def write_report(study: dict, path: Path) -> Path:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m nequa.stepstudy", description=__doc__)
     parser.add_argument("--out", default="build/stepstudy", help="folder for run folders and results.json")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help="worker processes, one ngspice each (default 4)")
+    parser.add_argument("-j", "--jobs", type=worker_count, default=4,
+                        help="worker processes, one ngspice each (default 4)")
     parser.add_argument("--write", default="reports/step_ceiling.md", help="Markdown report to write")
     parser.add_argument("--results", default=",".join(RESULTS),
                         help="characterisation folders whose results rank the states of a level "

@@ -32,6 +32,7 @@ from nequa import kit, qcrit, spice
 from nequa.cells import State, evaluate
 from nequa.kit import subckt_ports
 from nequa.liberty import LibertyError, read_library, read_qcrit
+from nequa.workers import worker_count
 
 SETTLE_PS = 20.0
 MAX_WINDOW_DOUBLINGS = 3
@@ -265,7 +266,7 @@ def main(argv=None) -> int:
     p.add_argument("--lib", required=True, help="Liberty glob; {corner} is replaced by $SIGNOFF_CORNER")
     p.add_argument("--cells", required=True, help="comma list of the cells that must carry Qcrit")
     p.add_argument("--pending", default="signoff/pending", help="the pending list (qcrit:CELL/CORNER rows)")
-    p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
+    p.add_argument("-j", "--jobs", type=worker_count, default=max(1, (os.cpu_count() or 1) // 3),
                    help="worker processes for the confirmation runs, one ngspice thread each (default: a third "
                         "of the cores, as signoff runs the three corners side by side)")
     p.add_argument("--cache", type=Path, help="ngspice result cache (keyed by the deck and its includes)")

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from nequa import kit, spice
+from nequa.workers import worker_count
 
 # INPUTS
 N_INPUTS = 6
@@ -715,7 +716,7 @@ def main(argv=None) -> int:
     p.add_argument("--points", required=True, type=int, help="points judged on every written surface")
     p.add_argument("--corners", required=True, choices=CORNER_SETS,
                    help="corners judged beside them: all 64 of the input cube, or the 16 of its face x5 = x6 = -1")
-    p.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 1) // 3),
+    p.add_argument("-j", "--jobs", type=worker_count, default=max(1, (os.cpu_count() or 1) // 3),
                    help="worker processes, one ngspice thread each (default: a third of the cores)")
     p.add_argument("--cache", type=Path, help="ngspice result cache (keyed by the deck and its includes)")
     a = p.parse_args(argv)
