@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import experiment, kit, liberty, nldm, params, qcrit, report, spice, sta, surface
+from nequa import experiment, kit, liberty, nldm, params, qcrit, report, run_records, spice, sta, surface
 from nequa.cells import kind_of, static_states
 from nequa.workers import worker_count
 
@@ -77,6 +77,7 @@ def cmd_qcrit(a) -> int:
     if not 0 < a.tau_rise < a.tau_fall:
         raise SystemExit(f"nequa qcrit: need 0 < --tau-rise < --tau-fall, got {a.tau_rise} and {a.tau_fall} ps")
     out = Path(a.out).resolve()
+    run_records.read_runs(out / "qcrit", "qcrit")
     netlists, headers = out / "netlists", out / "headers"
     for cell in cells:
         kit.write_netlist(cell, netlists)
@@ -114,7 +115,7 @@ def cmd_qcrit(a) -> int:
                     entry["failures"].append(res["failure"])
                 else:
                     entry["pins"][item] = res
-    lines = []
+    lines, covers = [], {}
     for (cell, corner), entry in sorted(results.items()):
         entry["states"].sort(key=lambda s: s["state"])
         entry.update(cell=cell, corner=corner, kit=kit.KIT)
@@ -123,21 +124,18 @@ def cmd_qcrit(a) -> int:
         tmp = path.with_suffix(".json.tmp")
         tmp.write_text(json.dumps(entry, indent=1) + "\n")
         tmp.rename(path)
-        lines += [f"{cell}/{corner} {f}" for f in entry["failures"]]
+        mine = [run_records.one_line(f"{cell}/{corner} {f}") for f in entry["failures"]]
+        covers[f"{cell}/{corner}"] = run_records.qcrit_record(entry["states"], mine)
+        lines += mine
     fail_file = out / "qcrit" / "failures.txt"
-    fail_file.write_text("".join(f"{line}\n" for line in lines))
     wall_s = time.time() - t0
     transients = sum(s["transients"] for e in results.values() for s in e["states"])
     cpu_s = sum(s["ngspice_cpu_s"] for e in results.values() for s in e["states"])
     per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
-    (out / "qcrit" / "run.json").write_text(json.dumps({
-        "command": " ".join(["nequa"] + sys.argv[1:]), "commit": report.commit_of_tree(), "jobs": workers,
-        "wall_s": round(wall_s, 1), "states": n_states, "failures": len(lines),
-        "strike_transients": transients, "qcrit_values": len(per_q),
-        "transients_per_qcrit_mean": round(sum(per_q) / len(per_q), 2) if per_q else None,
-        "transients_per_qcrit_worst": max(per_q) if per_q else None,
-        "state_ngspice_cpu_s": round(cpu_s, 1), "efficiency": round(cpu_s / (wall_s * workers), 2)},
-        indent=1) + "\n")
+    run = {"command": " ".join(["nequa"] + sys.argv[1:]), "commit": report.commit_of_tree(), "jobs": workers,
+           "wall_s": round(wall_s, 1), "state_ngspice_cpu_s": round(cpu_s, 1),
+           "efficiency": round(cpu_s / (wall_s * workers), 2), "covers": covers}
+    run_records.add(out / "qcrit", "qcrit", run)
     if per_q:
         print(f"nequa qcrit: transients per Qcrit (search and confirmation): mean {sum(per_q) / len(per_q):.2f}, "
               f"worst {max(per_q)}, over {len(per_q)} values")
@@ -542,7 +540,7 @@ def main(argv=None) -> int:
     try:
         return a.func(a)
     except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError, experiment.ExperimentError,
-            surface.FitError, params.CardError, nldm.NldmError) as err:
+            surface.FitError, params.CardError, nldm.NldmError, run_records.RecordError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2
 

@@ -461,7 +461,10 @@ def write(record: dict, out: Path) -> Path:
 
 
 def build(targets: list[Target], out: Path, workers: int, cache: Path | None, command: str, log=print) -> dict:
-    """Every target's experiment, fit and file; returns the run summary written to OUT/surface/run.json."""
+    """Every target's experiment, fit and file; returns the run summary, which OUT/surface/run.json and
+    left_out.txt take in beside the other surfaces' records."""
+    from nequa import run_records
+    run_records.read_runs(out / "surface", "surface")
     netlists = out / "netlists"
     for cell in sorted({t.cell for t in targets}):
         kit.write_netlist(cell, netlists)
@@ -503,10 +506,8 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
             why = rejection(record)
             summary["left_out"].append({"surface": t.name, "reason": why})
             lines.append(f"{t.name} ({t.when}, {t.strike}-strike): {why}")
-    folder = out / "surface"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "left_out.txt").write_text("".join(f"{line}\n" for line in lines))
-    (folder / "run.json").write_text(json.dumps(_json_safe(summary), indent=1) + "\n")
+    run = run_records.surface_run(_json_safe(summary), [t.name for t in targets], lines)
+    run_records.add(out / "surface", "surface", run)
     return summary
 
 

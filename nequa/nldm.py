@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import kit, qcrit, report, spice
+from nequa import kit, qcrit, report, run_records, spice
 from nequa.cells import CellKind, State, evaluate, kind_of
 from nequa.qcrit import level
 
@@ -948,7 +948,9 @@ def _progress(job: Job) -> str:
 
 def characterise(cells: list[str], corners: list[str], out: Path, workers: int, cache: Path | None,
                  command: str, log=None) -> dict:
-    """NLDM tables of CELLS at CORNERS into OUT/nldm/CORNER/CELL.json, with OUT/nldm/failures.txt."""
+    """NLDM tables of CELLS at CORNERS into OUT/nldm/CORNER/CELL.json, with OUT/nldm/failures.txt and
+    OUT/nldm/run.json, which keep the other cell-corners' records; returns this run's summary."""
+    run_records.read_runs(out / "nldm", "nldm")
     t0 = time.time()
     netlists, headers = out / "netlists", out / "headers"
     jobs: dict[str, Job] = {}
@@ -985,7 +987,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
             job.refinement = Refinement(table_grid(job.kit_grid, job.floor_ff))
         Queue(pool, workers, jobs, cache, log).run(live)
 
-    lines = []
+    lines, covers = [], {}
     for job in jobs.values():
         record = job_record(job)
         path = out / "nldm" / job.corner / f"{job.cell}.json"
@@ -993,8 +995,9 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
         tmp = path.with_suffix(".json.tmp")
         tmp.write_text(json.dumps(record, indent=1) + "\n")
         tmp.rename(path)
-        lines += [f"{job.key} {f}" for f in job.failures]
-    (out / "nldm" / "failures.txt").write_text("".join(f"{line}\n" for line in lines))
+        mine = [run_records.one_line(f"{job.key} {f}") for f in job.failures]
+        covers[job.key] = {"transients": job.transients, "ngspice_cpu_s": job.cpu_s, "lines": mine}
+        lines += mine
     wall_s = time.time() - t0
     cpu_s = sum(j.cpu_s for j in jobs.values())
     summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers,
@@ -1002,7 +1005,8 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
                "transients": sum(j.transients for j in jobs.values()),
                "ngspice_cpu_s": round(cpu_s, 1), "efficiency": round(cpu_s / (wall_s * workers), 3),
                "failures": lines}
-    (out / "nldm" / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
+    run = {k: summary[k] for k in ("command", "commit", "jobs", "wall_s", "ngspice_cpu_s", "efficiency")}
+    run_records.add(out / "nldm", "nldm", {**run, "covers": covers})
     return summary
 
 

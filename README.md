@@ -110,6 +110,14 @@ after three doublings of its window) is recorded in `build/ci/nldm/failures.txt`
 no value. `nequa liberty` then leaves that cell out of that corner's library and prints the row it needs,
 `nequa:liberty:CELL/CORNER/present` with what was seen, which signoff's liberty check asks for.
 
+A run of `nequa qcrit`, `nequa nldm` or `nequa surface` into a folder that already holds results replaces only
+the cell-corners it runs (for surfaces, the cell and strike). The lines of failures.txt or left_out.txt for
+everything else are kept, and run.json keeps one entry per run, with its command, commit, workers, wall time
+and the figures of what it still covers. The figures at the head of run.json are taken over every kept run,
+with their commands joined by `&&`, so the reports read a folder built in several runs as one. A run.json or
+list that is garbled, that disagrees with the other, or that was written before runs were kept this way stops
+the run before any simulation, and that folder must be removed and built again.
+
 ## Output
 
 `build/ci/lib/CORNER/nequa_asap7sc7p5t_RVT_CORNER.lib` (and, from `make library`, the _LVT and _SLVT libraries
