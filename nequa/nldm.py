@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import kit, qcrit, report, spice
+from nequa import kit, qcrit, report, run_records, spice
 from nequa.cells import CellKind, State, evaluate, kind_of
 from nequa.qcrit import level
 
@@ -373,8 +373,9 @@ def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: 
     slews in ps, energies of each output edge in fJ. The supply energy of an edge is that of its window; the
     internal energy is that less the leakage over the window (LEAKAGE_A: the supply current of the static state
     after the input rises, and after it falls) and, on a rising output, less the charge the load took over the
-    window times VDD (C VDD^2 once the output has settled)."""
-    t = timeline(slew_ps, window_ps, th)
+    window times VDD (C VDD^2 once the output has settled). STEP is the step the deck ran with, which sets where
+    the second window ends."""
+    t = timeline(slew_ps, window_ps, th, step)
     in_rise = {"delay": values["delay_in_rise"], "q": values["q_vdd_rise"], "leak": leakage_a[0],
                "span": t.t3 - t.t1, "dv": values["v_end_rise"] - values["v_start"]}
     in_fall = {"delay": values["delay_in_fall"], "q": values["q_vdd_fall"], "leak": leakage_a[1],
@@ -947,7 +948,9 @@ def _progress(job: Job) -> str:
 
 def characterise(cells: list[str], corners: list[str], out: Path, workers: int, cache: Path | None,
                  command: str, log=None) -> dict:
-    """NLDM tables of CELLS at CORNERS into OUT/nldm/CORNER/CELL.json, with OUT/nldm/failures.txt."""
+    """NLDM tables of CELLS at CORNERS into OUT/nldm/CORNER/CELL.json, with OUT/nldm/failures.txt and
+    OUT/nldm/run.json, which keep the other cell-corners' records; returns this run's summary."""
+    run_records.read_runs(out / "nldm", "nldm")
     t0 = time.time()
     netlists, headers = out / "netlists", out / "headers"
     jobs: dict[str, Job] = {}
@@ -984,7 +987,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
             job.refinement = Refinement(table_grid(job.kit_grid, job.floor_ff))
         Queue(pool, workers, jobs, cache, log).run(live)
 
-    lines = []
+    lines, covers = [], {}
     for job in jobs.values():
         record = job_record(job)
         path = out / "nldm" / job.corner / f"{job.cell}.json"
@@ -992,8 +995,9 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
         tmp = path.with_suffix(".json.tmp")
         tmp.write_text(json.dumps(record, indent=1) + "\n")
         tmp.rename(path)
-        lines += [f"{job.key} {f}" for f in job.failures]
-    (out / "nldm" / "failures.txt").write_text("".join(f"{line}\n" for line in lines))
+        mine = [run_records.one_line(f"{job.key} {f}") for f in job.failures]
+        covers[job.key] = {"transients": job.transients, "ngspice_cpu_s": job.cpu_s, "lines": mine}
+        lines += mine
     wall_s = time.time() - t0
     cpu_s = sum(j.cpu_s for j in jobs.values())
     summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers,
@@ -1001,7 +1005,8 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
                "transients": sum(j.transients for j in jobs.values()),
                "ngspice_cpu_s": round(cpu_s, 1), "efficiency": round(cpu_s / (wall_s * workers), 3),
                "failures": lines}
-    (out / "nldm" / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
+    run = {k: summary[k] for k in ("command", "commit", "jobs", "wall_s", "ngspice_cpu_s", "efficiency")}
+    run_records.add(out / "nldm", "nldm", {**run, "covers": covers})
     return summary
 
 
