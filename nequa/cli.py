@@ -515,7 +515,7 @@ def main(argv=None) -> int:
     cc.add_argument("--surfaces", required=True, help="folder of the written surfaces, CELL/STATE_STRIKE.json")
     cc.add_argument("--write", required=True, help="JSON file to write")
     cc.add_argument("--runs", default="build/centre_check", help="run folder (default build/centre_check)")
-    cc.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    cc.add_argument("-j", "--jobs", type=worker_count, default=os.cpu_count() or 1, help="worker processes")
     cc.set_defaults(func=cmd_centre_check)
     co = sub.add_parser("cost", help="transients of a surface against a brute-force Monte Carlo, in one run",
                         description="Builds the surface of --name afresh (its runs, fresh points and corners), searches its "

@@ -505,7 +505,7 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
     wall_s = time.time() - t0
     summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers, "wall_s": round(wall_s, 1),
                "surfaces": [], "left_out": []}
-    lines = []
+    lines, written = [], {}
     for plan in plans:
         t = plan.target
         failed = plan.failures()
@@ -524,6 +524,7 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
         record["generated_by"] = command
         record["commit"] = summary["commit"]
         path = write(record, out)
+        written[t.name] = path
         worst = record["worst_unseen"]
         entry = {"surface": t.name, "file": str(path), "accepted": record["accepted"],
                  "passed_over": list(t.passed_over), "r2": record["r2"],
@@ -538,9 +539,21 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
             why = rejection(record)
             summary["left_out"].append({"surface": t.name, "reason": why})
             lines.append(f"{t.name} ({t.when}, {t.strike}-strike): {why}")
+    for plan in plans:
+        remove_stale(out, plan.target, written.get(plan.target.name))
     run = run_records.surface_run(_json_safe(summary), [t.name for t in targets], lines)
     run_records.add(out / "surface", "surface", run)
     return summary
+
+
+def remove_stale(out: Path, target: Target, written: Path | None) -> None:
+    """Every file of TARGET's cell and strike but WRITTEN, the one this build wrote (None: left out). A build has
+    one surface per cell and strike, and one left out must not leave an earlier surface for Liberty to read."""
+    folder = out / "surface" / target.cell
+    for pattern in (f"*_{target.strike}.json", f"*_{target.strike}.rejected.json"):
+        for path in folder.glob(pattern):
+            if path != written:
+                path.unlink()
 
 
 def rejection(record: dict) -> str:

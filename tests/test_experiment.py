@@ -116,6 +116,22 @@ def test_a_failed_run_leaves_the_surface_out(fake, tmp_path):
     assert "no flip up to 64 fC" in (tmp_path / "surface" / "left_out.txt").read_text()
 
 
+def test_a_surface_left_out_on_a_rebuild_leaves_no_earlier_file(fake, tmp_path):
+    fake()
+    assert (tmp_path / "surface" / CELL / "s0_n.json").is_file()
+    fake(fail_index=3)
+    assert not list((tmp_path / "surface" / CELL).glob("*.json"))
+
+
+def test_files_of_another_state_of_the_strike_are_removed(fake, tmp_path):
+    folder = tmp_path / "surface" / CELL
+    folder.mkdir(parents=True)
+    for name in ("s5_n.json", "s5_n.rejected.json", "s1_p.json"):
+        (folder / name).write_text("{}")
+    fake()
+    assert sorted(p.name for p in folder.iterdir()) == ["s0_n.json", "s1_p.json"]
+
+
 WEAK = (1.0, -1.0, 1.0, 1.0, -1.0, -1.0)
 
 

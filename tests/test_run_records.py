@@ -244,6 +244,7 @@ def surface_build(monkeypatch, out, targets, failing=()):
 
 INV_N = experiment.Target(INV, "tt", "s0", "!A", "n", "Y", 2.0, 20.0)
 NAND_P = experiment.Target(NAND, "tt", "s11", "A & B", "p", "Y", 2.0, 20.0)
+INV_P = experiment.Target(INV, "tt", "s1", "A", "p", "Y", 2.0, 20.0)
 
 
 def test_narrow_surface_keeps_the_other_left_out_lines_and_run(tmp_path, monkeypatch):
@@ -261,8 +262,14 @@ def test_narrow_surface_keeps_the_other_left_out_lines_and_run(tmp_path, monkeyp
     assert [e["surface"] for e in run["left_out"]] == [f"{INV}/s0_n", f"{NAND}/s11_p"]
     assert run["surfaces"] == [] and run["command"] == "nequa surface (2) && nequa surface (1)"
 
+    # the surface the first build wrote and the second left out is gone with it
+    assert not list(folder.glob(f"{NAND}/*.json"))
+
     # the readers
     assert set(pending.read_surface_left_out(folder / "left_out.txt")) == {f"{INV}/s0_n", f"{NAND}/s11_p"}
+    with pytest.raises(report.ReportError, match="no surface in"):
+        report.load_surfaces(tmp_path)
+    surface_build(monkeypatch, tmp_path, [INV_P])
     assert report.load_surfaces(tmp_path)[0]["left_out"] == run["left_out"]
 
 

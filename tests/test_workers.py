@@ -18,6 +18,8 @@ def entry_points(out):
         "nequa nldm": (cli.main, ["nldm", "--cells", CELL, "--out", str(out)]),
         "nequa surface": (cli.main, ["surface", "--names", f"{CELL}:n", "--out", str(out)]),
         "nequa cost": (cli.main, ["cost", "--name", f"{CELL}:n", "--qcrit", str(out), "--out", str(out)]),
+        "nequa centre-check": (cli.main, ["centre-check", "--surfaces", str(out), "--write", str(out / "c.json"),
+                                          "--runs", str(out / "runs")]),
         "nequa.confirm.qcrit": (qcrit_bench.main, ["--lib", str(out / "*.lib"), "--cells", CELL]),
         "nequa.confirm.surface": (surface_bench.main, ["--surfaces", str(out), "--names", f"{CELL}:n", "--seed", "1",
                                                        "--points", "3", "--corners", "face"]),
