@@ -149,6 +149,9 @@ measured error together:
       r2_press : 0.9989878001851298;
       worst_unseen_ratio : 0.2704925962243716;
       fresh_points : 30;
+      worst_corner_ratio : 0.4259;
+      corner_points : 64;
+      centre_bias_pct : -0.0123;
     }
 
 The output pin carries one `timing` group per input pin and sensitising side state, with `when` and
@@ -335,13 +338,19 @@ The design is a 100-run Latin hypercube (levels (2i − 1)/N − 1, seed 20261),
 fraction of the 64 corners of the input cube with x1·x2·…·x6 = −1 (2^(6−1), I = −ABCDEF, resolution VI), which
 holds the corner (+1, −1, +1, +1, −1, −1) of weak devices, low supply and least load where Qcrit is least. In the
 105 runs of the hypercube and the centre the card's `hfin`, `nbody`, `u0` and `rdsw` are drawn with 1 % spread
-(seed 20263), so that the centre runs estimate pure error for the lack-of-fit test. The 32 corner runs keep them
+(seed 20263), so that the centre runs estimate pure error for the lack-of-fit test. Each parameter's draws are
+then centred: their sample mean is taken off over the 100 hypercube runs and, apart, over the 5 centre runs.
+Every surface is used at nominal non-critical parameters, and raw draws of that seed average +0.17 % `nbody` and
+−0.14 % `u0` on the n model over the 105 runs (−0.70 % and −0.45 % over the centre runs), which the fit would take
+into its intercept. Taking the mean off keeps every draw and the spread of the centre runs about their own mean,
+so the pure error keeps its 4 degrees of freedom. Mirrored pairs would need an even number of centre runs. The
+record gives the means of the draws before and after centring (`noncritical`). The 32 corner runs keep them
 nominal, as the fresh points and the searched corners do, so that a corner's leave-one-out error is its error at
 nominal; with the draws in the corner runs too, the leave-one-out ratio of CI's surfaces rose from 0.43, 0.43
-and 0.39 to 0.82, 0.52 and 0.87 of the bound (`make ci` on two cores at ef73577). Without the corners, 20 of the 36 surfaces of the library
-missed the bound at a corner, every p-strike surface at that weak corner; the study behind the choice is in
-`reports/surface.md` under "Corners: design and fit". Each run is a Qcrit search to 0.5 % whose value is the bracket's
-midpoint. The first centre run uses the use-case-1 bracket; the next 30 runs open a ±3 % bracket at the centre
+and 0.39 to 0.82, 0.52 and 0.87 of the bound (`make ci` on two cores at ef73577). Without the corners, 20 of the
+36 surfaces of the library missed the bound at a corner, every p-strike surface at that weak corner. The study
+behind the choice is kept in the review table (`doc/design_review.rst`, rows C1 and I1 with runs AG and AH).
+Each run is a Qcrit search to 0.5 % whose value is the bracket's midpoint. The first centre run uses the use-case-1 bracket; the next 30 runs open a ±3 % bracket at the centre
 value scaled by (Cload + 1 fF)·VDD, the rest at the quadratic of those 31 runs. A bracket widens at most four
 times (to ±48 %, never below zero), then falls back on the use-case-1 bracket.
 
@@ -353,18 +362,31 @@ with nominal non-critical parameters. The surface is written as `OUT/surface/CEL
 when every fresh point and every corner is within max(5 % of simulated, 0.02 fC). Otherwise it is written as
 `STATE_STRIKE.rejected.json`, which nothing reads, and is listed in `OUT/surface/left_out.txt`. A rejected
 surface must stand in `signoff/pending` by name with its worst error under `nequa:spec:surface_left_out`, and
-`python3 -m nequa.pending ... --surfaces build/ci/surface` checks that it does.
+`python3 -m nequa.pending ... --surfaces build/ci/surface` checks that it does. A rebuild that leaves a surface
+out, or fits it at another state, removes every earlier file of that cell and strike.
+
+Each surface is also checked at its centre (every input 0, non-critical parameters nominal) against a direct
+search there to 0.1 % from the use-case-1 bracket, with the strike deck's own step ceiling. The surface's bias
+there, (surface − search)/search in %, is written in the record (`centre_check`), in the Liberty group
+(`centre_bias_pct`) and in the surface report. It is a figure, not a gate. `nequa centre-check --surfaces
+DIR/surface --write FILE` makes the same check for surfaces built before it was part of the record.
 
 A state of the strike that failed in use case 1, or failed before its level was known, could have had the
 least Qcrit. The surface is then fitted for the least of the other states, and the failed states are named as
 passed over in the surface record (`passed_over`), on the `nequa surface` line and under "Choice of state" in
 the surface report. While it runs, `nequa surface` prints on stderr a line for each surface every 10 finished
-runs (of 199: 137 design runs, 30 fresh points and 32 corners) and a batch line with the surfaces and runs done.
+runs (of 200: 137 design runs, 30 fresh points, 32 corners and the centre check) and a batch line with the
+surfaces and runs done.
 
 The `surface` bench of `signoff/nequa.toml` (`nequa/confirm/surface.py`) judges every written surface on 30
 points of its own and on a fixed set of corners (`--corners all`, the 64 of the cube, or `face`, the 16 with
 x5 = x6 = −1); its `worst_unseen_ratio` is the worst over both, and `worst_corner_ratio` the worst corner. It applies x1, x3 and x4 with `altermod` on signoff's own models and x2 with `alter` on
-every device's `tfin`, reads each value back, and finds Qcrit by its own bisection.
+every device's `tfin`, reads each value back, and finds Qcrit by its own bisection. A corner that is a design
+run of the record (the same x, nominal non-critical parameters) is compared with the record's runs refitted by
+the bench without that run, never with the written surface, whose value there is fitted. The other corners and
+the drawn points are compared with the surface. The bench first refits all the record's runs and fails a record
+whose runs do not give its coefficients. It prints `corners_refitted` and `corners_against_surface`, with the
+worst ratio of each kind.
 
 Where the DC operating point of a run fails, draws more than 10 µA from the supply (a static state draws leakage
 only: each run records the current drawn at its start, and over the 36 surfaces of `make library` at 84484ed the
