@@ -11,8 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import experiment, kit, liberty, nldm, params, qcrit, report, spice, sta, surface
+from nequa import experiment, kit, liberty, nldm, params, qcrit, spice, sta, surface
 from nequa.cells import kind_of, static_states
+from nequa.reports import ReportError, commit_of_tree
+from nequa.reports import qcrit as qcrit_report
+from nequa.reports import surface as surface_report
 
 _WORKER = {}
 
@@ -130,7 +133,7 @@ def cmd_qcrit(a) -> int:
     cpu_s = sum(s["ngspice_cpu_s"] for e in results.values() for s in e["states"])
     per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
     (out / "qcrit" / "run.json").write_text(json.dumps({
-        "command": " ".join(["nequa"] + sys.argv[1:]), "commit": report.commit_of_tree(), "jobs": workers,
+        "command": " ".join(["nequa"] + sys.argv[1:]), "commit": commit_of_tree(), "jobs": workers,
         "wall_s": round(wall_s, 1), "states": n_states, "failures": len(lines),
         "strike_transients": transients, "qcrit_values": len(per_q),
         "transients_per_qcrit_mean": round(sum(per_q) / len(per_q), 2) if per_q else None,
@@ -169,7 +172,7 @@ def cmd_nldm(a) -> int:
 
 
 def cmd_nldm_report(a) -> int:
-    from nequa import nldm_report
+    from nequa.reports import nldm as nldm_report
     path = nldm_report.write_markdown(Path(a.out), Path(a.signoff), Path(a.write),
                                       "nequa nldm-report " + " ".join(sys.argv[2:]), Path(a.png) if a.png else None,
                                       a.scope)
@@ -243,10 +246,10 @@ def cmd_liberty(a) -> int:
 
 
 def cmd_report(a) -> int:
-    path = report.write_markdown(Path(a.out), Path(a.write), "nequa report " + " ".join(sys.argv[2:]))
+    path = qcrit_report.write_markdown(Path(a.out), Path(a.write), "nequa report " + " ".join(sys.argv[2:]))
     print(f"nequa report: wrote {path}")
     if a.png:
-        print(f"nequa report: wrote {report.write_png(Path(a.out), Path(a.png))}")
+        print(f"nequa report: wrote {qcrit_report.write_png(Path(a.out), Path(a.png))}")
     return 0
 
 
@@ -357,10 +360,11 @@ def cmd_predict(a) -> int:
 
 
 def cmd_surface_report(a) -> int:
-    path = report.write_surface_markdown(Path(a.out), Path(a.write), "nequa surface-report " + " ".join(sys.argv[2:]),
-                                         Path(a.png) if a.png else None,
-                                         Path(a.effects_png) if a.effects_png else None,
-                                         Path(a.study) if a.study else None)
+    path = surface_report.write_surface_markdown(Path(a.out), Path(a.write),
+                                                 "nequa surface-report " + " ".join(sys.argv[2:]),
+                                                 Path(a.png) if a.png else None,
+                                                 Path(a.effects_png) if a.effects_png else None,
+                                                 Path(a.study) if a.study else None)
     print(f"nequa surface-report: wrote {path}")
     return 0
 
@@ -540,7 +544,7 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     try:
         return a.func(a)
-    except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError, experiment.ExperimentError,
+    except (kit.KitError, liberty.LibertyError, spice.SpiceError, ReportError, experiment.ExperimentError,
             surface.FitError, params.CardError, nldm.NldmError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2

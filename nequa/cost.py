@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import doe, experiment, kit, params, qcrit, report, surface
+from nequa import doe, experiment, kit, params, qcrit, surface
+from nequa.reports import commit_of_tree
+from nequa.reports.cost import searches
 
 FRACTION = 0.25          # the fraction below the threshold that both estimate
 HALF_WIDTH = 0.05        # its 95 % confidence half-width for the brute force
@@ -111,11 +113,11 @@ def compare(qcrit_out: Path, cell: str, strike: str, out: Path, workers: int, co
     surface_transients = record["transients"]
     method = surface_transients + confirm["transients"]
     return {
-        "command": command, "commit": report.commit_of_tree(), "jobs": workers, "wall_s": round(wall_s, 1),
+        "command": command, "commit": commit_of_tree(), "jobs": workers, "wall_s": round(wall_s, 1),
         "surface": target.name, "file": str(path), "threshold_fc": threshold_fc, "fraction": FRACTION,
         "half_width": HALF_WIDTH, "rel_tol": experiment.DIRECT_REL_TOL,
         "seeds": {"surface_draws": doe.MC_SEED, "brute_force": doe.BRUTE_FORCE_SEED},
-        "surface_runs": {"searches": report.searches(record), "transients": surface_transients,
+        "surface_runs": {"searches": searches(record), "transients": surface_transients,
                          "ngspice_cpu_s": record["ngspice_cpu_s"]},
         "predicted_fraction_200": float(np.mean(predicted < threshold_fc)),
         "predicted_fraction_100": float(np.mean(predicted[chosen] < threshold_fc)),

@@ -11,8 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import doe, kit, params, qcrit, report, spice, surface
+from nequa import doe, kit, params, qcrit, spice, surface
 from nequa.cells import kind_of, static_states
+from nequa.reports import commit_of_tree
+from nequa.reports.surface import main_effect_fc
 
 STATE_LOAD_FF = 2.88     # the load at which the least-Qcrit state of each strike is chosen
 PREDICTOR_RUNS = 30      # design runs opened at the scaled centre value before the quadratic takes over
@@ -469,7 +471,7 @@ def build(targets: list[Target], out: Path, workers: int, cache: Path | None, co
     t0 = time.time()
     run_plans(plans, out / "runs" / "surface", netlists, workers, cache, log)
     wall_s = time.time() - t0
-    summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers, "wall_s": round(wall_s, 1),
+    summary = {"command": command, "commit": commit_of_tree(), "jobs": workers, "wall_s": round(wall_s, 1),
                "surfaces": [], "left_out": []}
     lines = []
     for plan in plans:
@@ -548,7 +550,7 @@ def target_of(record: dict) -> Target:
 
 def main_effect(record: dict, input_name: str) -> float:
     """Fitted change of Qcrit (fC) from x_i = -1 to x_i = +1, every other input at 0."""
-    return report.main_effect_fc(record["terms"], record["coef_fc"], _input_index(input_name))
+    return main_effect_fc(record["terms"], record["coef_fc"], _input_index(input_name))
 
 
 def _input_index(input_name: str) -> int:
@@ -581,7 +583,7 @@ def direct_main_effect(path: Path, input_name: str, folder: Path, command: str) 
     return {"surface": target.name, "file": str(path), "input": input_name, "fit_fc": fit_fc,
             "direct": direct, "direct_fc": direct_fc, "ratio": ratio, "within": MAIN_EFFECT_TOL,
             "rel_tol": DIRECT_REL_TOL, "agrees": bool(abs(ratio - 1) <= MAIN_EFFECT_TOL),
-            "command": command, "commit": report.commit_of_tree()}
+            "command": command, "commit": commit_of_tree()}
 
 
 def log_stderr(line: str) -> None:

@@ -17,9 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import kit, qcrit, report, spice
+from nequa import kit, qcrit, spice
 from nequa.cells import CellKind, State, evaluate, kind_of
 from nequa.qcrit import level
+from nequa.reports import commit_of_tree
 
 PINCAP_RAMP_PS = 25.0     # 0-100 % ramp: 20 ps 10-90 %, the kit's second slew index point
 PINCAP_LOAD_FF = 0.72     # the kit header's first load index point
@@ -996,7 +997,7 @@ def characterise(cells: list[str], corners: list[str], out: Path, workers: int, 
     (out / "nldm" / "failures.txt").write_text("".join(f"{line}\n" for line in lines))
     wall_s = time.time() - t0
     cpu_s = sum(j.cpu_s for j in jobs.values())
-    summary = {"command": command, "commit": report.commit_of_tree(), "jobs": workers,
+    summary = {"command": command, "commit": commit_of_tree(), "jobs": workers,
                "wall_s": round(wall_s, 1), "cell_corners": len(jobs),
                "transients": sum(j.transients for j in jobs.values()),
                "ngspice_cpu_s": round(cpu_s, 1), "efficiency": round(cpu_s / (wall_s * workers), 3),

@@ -7,7 +7,9 @@ import os
 import numpy as np
 import pytest
 
-from nequa import doe, experiment, kit, params, report, surface
+from nequa import doe, experiment, kit, params, surface
+from nequa.reports import ReportError
+from nequa.reports import surface as surface_report
 from nequa.cli import main as nequa
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -253,7 +255,7 @@ def test_passed_over_states_reach_the_surface_record_and_the_report(tmp_path, mo
     record = experiment.read_surface(tmp_path / "surface" / cell / "s01_n.json")
     assert record["passed_over"] == ["s10 (A & !B): 2.88 fF: no flip up to 64 fC",
                                      "s11 (A & B): DC level: no DC operating point in 4 attempts"]
-    text = report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test").read_text()
+    text = surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test").read_text()
     choice = text.split("## Choice of state\n", 1)[1].split("\n## ", 1)[0]
     assert (f"- {cell} n-strike, fitted for s01: passed over s10 (A & !B): 2.88 fF: no flip up to 64 fC; "
             "s11 (A & B): DC level: no DC operating point in 4 attempts") in choice
@@ -261,7 +263,7 @@ def test_passed_over_states_reach_the_surface_record_and_the_report(tmp_path, mo
 
 def test_report_says_when_no_state_was_passed_over(fake, tmp_path):
     fake()
-    text = report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test").read_text()
+    text = surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test").read_text()
     assert "## Choice of state" in text and "No state was passed over." in text
     assert experiment.read_surface(tmp_path / "surface" / CELL / "s0_n.json")["passed_over"] == []
 
@@ -348,9 +350,9 @@ def test_surface_load_slope_against_two_direct_searches(tmp_path, netlist):
 
 
 def test_surface_report_from_a_build(fake, tmp_path):
-    from nequa import report
+    from nequa.reports import surface as surface_report
     fake()
-    target = report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test", tmp_path / "errors.png")
+    target = surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test", tmp_path / "errors.png")
     text = target.read_text()
     record = json.loads((tmp_path / "surface" / CELL / "s0_n.json").read_text())
     assert f"| {CELL} | s0 (!A) | n | {record['r2']:.5f} | {record['r2_press']:.5f} |" in text
@@ -365,21 +367,22 @@ def test_surface_report_from_a_build(fake, tmp_path):
 
 
 def test_surface_report_with_missing_or_garbled_input_fails(fake, tmp_path):
-    from nequa import report
-    with pytest.raises(report.ReportError, match="run.json"):
-        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    from nequa.reports import ReportError
+    from nequa.reports import surface as surface_report
+    with pytest.raises(ReportError, match="run.json"):
+        surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
     fake()
     path = tmp_path / "surface" / CELL / "s0_n.json"
     record = json.loads(path.read_text())
     record.pop("anova")
     path.write_text(json.dumps(record))
-    with pytest.raises(report.ReportError, match="s0_n.json has no anova"):
-        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    with pytest.raises(ReportError, match="s0_n.json has no anova"):
+        surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
     record["anova"] = {}
     record.pop("coef_fc")
     path.write_text(json.dumps(record))
-    with pytest.raises(report.ReportError, match="s0_n.json has no coef_fc"):
-        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    with pytest.raises(ReportError, match="s0_n.json has no coef_fc"):
+        surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
     path.write_text("[")
-    with pytest.raises(report.ReportError, match="garbled .*s0_n.json"):
-        report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")
+    with pytest.raises(ReportError, match="garbled .*s0_n.json"):
+        surface_report.write_surface_markdown(tmp_path, tmp_path / "surface.md", "test")

@@ -4,7 +4,8 @@ import json
 
 import pytest
 
-from nequa import cli, liberty, nldm, nldm_report
+from nequa import cli, liberty, nldm
+from nequa.reports import nldm as nldm_report
 
 from test_liberty_nldm import write_results
 from test_nldm import first_height_at, height_at

@@ -1,12 +1,12 @@
-"""nequa.nldm_report on a small synthetic build and signoff run: kit errors and signoff ratios by hand, the
+"""nequa.reports.nldm on a small synthetic build and signoff run: kit errors and signoff ratios by hand, the
 worst picked in either order, the build identity, garbled and missing inputs."""
 import hashlib
 import json
 
 import pytest
 
-from nequa import nldm_report
-from nequa.report import ReportError
+from nequa.reports import ReportError
+from nequa.reports import nldm as nldm_report
 from nequa.cells import KINDS
 
 from pin_records import uniform_pins

@@ -1,9 +1,10 @@
-"""nequa.report: the summary figures of reports/qcrit.md against hand calculations on a made-up result."""
+"""nequa.reports.qcrit: the summary figures of reports/qcrit.md against hand calculations on a made-up result."""
 import json
 
 import pytest
 
-from nequa import report
+from nequa.reports import ReportError
+from nequa.reports import qcrit as qcrit_report
 
 
 def _state(name, strike, q_fc, failure=None):
@@ -17,7 +18,7 @@ RESULT = {"cell": "NAND2xp5_ASAP7_75t_R", "corner": "tt", "failures": [],
 
 
 def test_least_state_and_ranges():
-    row = report.summary(RESULT)
+    row = qcrit_report.summary(RESULT)
     assert (row["least_state"], row["least_strike"]) == ("s01", "n")
     assert row["least_fc"] == pytest.approx([2.0, 3.1, 6.7])
     assert row["n"] == pytest.approx((2.0, 8.5)) and row["p"] == pytest.approx((2.1, 7.0))
@@ -26,34 +27,34 @@ def test_least_state_and_ranges():
 
 def test_least_state_in_both_orders():
     swapped = dict(RESULT, states=list(reversed(RESULT["states"])))
-    assert report.summary(swapped)["least_state"] == "s01"
+    assert qcrit_report.summary(swapped)["least_state"] == "s01"
 
 
 def test_slope_by_hand():
     # Least squares through (0.72, 2.0), (2.88, 3.1), (11.52, 6.7): x mean 5.04, y mean 3.9333;
     # Sxy = (-4.32)(-1.9333) + (-2.16)(-0.8333) + (6.48)(2.7667) = 8.352 + 1.8 + 17.928 = 28.08
     # Sxx = 18.6624 + 4.6656 + 41.9904 = 65.3184; slope = 0.42990 fC per fF
-    assert report.slope_fc_per_ff([0.72, 2.88, 11.52], [2.0, 3.1, 6.7]) == pytest.approx(0.42990, rel=1e-4)
+    assert qcrit_report.slope_fc_per_ff([0.72, 2.88, 11.52], [2.0, 3.1, 6.7]) == pytest.approx(0.42990, rel=1e-4)
 
 
 def test_failed_states_are_counted_not_summarised():
     res = dict(RESULT, states=RESULT["states"][:2] + [_state("s11", "p", [], failure="no flip up to 64 fC")])
-    row = report.summary(res)
+    row = qcrit_report.summary(res)
     assert (row["confirmed"], row["listed"]) == (2, 1) and row["p"] is None
 
 
 def test_missing_run_record_fails(tmp_path):
     (tmp_path / "qcrit" / "tt").mkdir(parents=True)
     (tmp_path / "qcrit" / "tt" / "x.json").write_text(json.dumps(RESULT))
-    with pytest.raises(report.ReportError, match="run.json"):
-        report.load_results(tmp_path)
+    with pytest.raises(ReportError, match="run.json"):
+        qcrit_report.load_results(tmp_path)
 
 
 def test_no_results_fails(tmp_path):
     (tmp_path / "qcrit").mkdir()
     (tmp_path / "qcrit" / "run.json").write_text("{}")
-    with pytest.raises(report.ReportError, match="no results"):
-        report.load_results(tmp_path)
+    with pytest.raises(ReportError, match="no results"):
+        qcrit_report.load_results(tmp_path)
 
 
 RUN = {"command": "nequa qcrit --cells NAND2xp5_ASAP7_75t_R", "commit": "f645831", "jobs": 2, "wall_s": 12.5,
@@ -71,7 +72,7 @@ def _folder(tmp_path, run=RUN, result=RESULT):
 
 def test_whole_folder_is_written(tmp_path):
     _folder(tmp_path)
-    text = report.write_markdown(tmp_path, tmp_path / "qcrit.md", "pytest").read_text()
+    text = qcrit_report.write_markdown(tmp_path, tmp_path / "qcrit.md", "pytest").read_text()
     assert "| NAND2xp5_ASAP7_75t_R | tt | 2.000, 3.100, 6.700 | s01 | n | 0.430 |" in text
 
 
@@ -81,8 +82,9 @@ def test_whole_folder_is_written(tmp_path):
                          ids=["not-json", "not-an-object", "no-wall-time", "wall-time-text"])
 def test_garbled_run_record_is_named(tmp_path, run):
     run_file, _ = _folder(tmp_path, run=run)
-    for reader in (report.load_results, lambda out: report.write_markdown(out, tmp_path / "qcrit.md", "pytest")):
-        with pytest.raises(report.ReportError) as info:
+    for reader in (qcrit_report.load_results,
+                   lambda out: qcrit_report.write_markdown(out, tmp_path / "qcrit.md", "pytest")):
+        with pytest.raises(ReportError) as info:
             reader(tmp_path)
         assert str(run_file) in str(info.value)
     assert not (tmp_path / "qcrit.md").exists()
@@ -105,7 +107,8 @@ def _without(mapping, key):
         "no-qcrit", "qcrit-text"])
 def test_garbled_cell_result_is_named(tmp_path, result):
     _, result_file = _folder(tmp_path, result=result)
-    for reader in (report.load_results, lambda out: report.write_markdown(out, tmp_path / "qcrit.md", "pytest")):
-        with pytest.raises(report.ReportError) as info:
+    for reader in (qcrit_report.load_results,
+                   lambda out: qcrit_report.write_markdown(out, tmp_path / "qcrit.md", "pytest")):
+        with pytest.raises(ReportError) as info:
             reader(tmp_path)
         assert str(result_file) in str(info.value)

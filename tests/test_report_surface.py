@@ -1,4 +1,4 @@
-"""nequa.report, surface part: sensitivities by hand, the second-simulation section and the figures, on hand
+"""nequa.reports.surface: sensitivities by hand, the second-simulation section and the figures, on hand
 coefficients and on a fake build of four surfaces without ngspice."""
 import json
 import shutil
@@ -6,7 +6,10 @@ import shutil
 import numpy as np
 import pytest
 
-from nequa import experiment, kit, params, report, surface
+from nequa import experiment, kit, params, surface
+from nequa.reports import ReportError
+from nequa.reports import cost as cost_report
+from nequa.reports import surface as surface_report
 from nequa.cli import main as nequa
 
 TERMS = surface.quadratic_terms(6)
@@ -66,7 +69,7 @@ def record(out, cell=CELL, stem="s0_n"):
 def write_check(out, ratio=1.0, fit_scale=1.0, **changes):
     """A consistent main_effect.json of x4 on INVx1_ASAP7_75t_R/s0_n with the ratio RATIO, then CHANGES."""
     rec = record(out)
-    fit_fc = fit_scale * report.main_effect_fc(rec["terms"], rec["coef_fc"], 3)
+    fit_fc = fit_scale * surface_report.main_effect_fc(rec["terms"], rec["coef_fc"], 3)
     low_fc = 4.0
     high_fc = low_fc + fit_fc / ratio
     direct = [{"x": [0, 0, 0, side, 0, 0], "qcrit_fc": q, "lo_fc": q - 0.002, "hi_fc": q + 0.002, "transients": 11,
@@ -82,7 +85,7 @@ def write_check(out, ratio=1.0, fit_scale=1.0, **changes):
 
 
 def markdown(out, **figures) -> str:
-    return report.write_surface_markdown(out, out / "surface.md", "test", **figures).read_text()
+    return surface_report.write_surface_markdown(out, out / "surface.md", "test", **figures).read_text()
 
 
 def section(text: str, title: str) -> str:
@@ -94,23 +97,23 @@ def section(text: str, title: str) -> str:
 def test_main_effect_is_twice_the_linear_coefficient_and_the_square_cancels():
     coef = coefficients(b1=3.9, x4=-0.3, x4_2=0.2, x6=1.2, x6_2=0.5, x4_x6=0.1)
     # x4: (3.9 - 0.3 + 0.2) - (3.9 + 0.3 + 0.2) = -0.6
-    assert report.main_effect_fc(TERMS, coef, 3) == pytest.approx(-0.6, abs=1e-12)
-    assert report.main_effect_fc(TERMS, coef, 5) == pytest.approx(2.4, abs=1e-12)
-    assert report.main_effect_fc(TERMS, coef, 0) == 0
+    assert surface_report.main_effect_fc(TERMS, coef, 3) == pytest.approx(-0.6, abs=1e-12)
+    assert surface_report.main_effect_fc(TERMS, coef, 5) == pytest.approx(2.4, abs=1e-12)
+    assert surface_report.main_effect_fc(TERMS, coef, 0) == 0
 
 
 def test_main_effect_follows_the_term_list():
     # a cubic does not cancel: (0.3 + 0.05) - (-0.3 - 0.05) = 0.7
-    assert report.main_effect_fc(["1", "x2", "x2^3"], [3.0, 0.3, 0.05], 1) == pytest.approx(0.7, abs=1e-12)
-    assert report.main_effect_fc(["x2^2"], [0.4], 1) == 0
+    assert surface_report.main_effect_fc(["1", "x2", "x2^3"], [3.0, 0.3, 0.05], 1) == pytest.approx(0.7, abs=1e-12)
+    assert surface_report.main_effect_fc(["x2^2"], [0.4], 1) == 0
 
 
 def test_interaction_by_hand():
     coef = coefficients(b1=3.9, x4=-0.3, x4_2=0.2, x6=1.2, x6_2=0.5, x4_x6=0.1)
     # Q(+,+) 5.7, Q(-,+) 6.1, Q(+,-) 3.1, Q(-,-) 3.9: ((5.7 - 6.1) - (3.1 - 3.9)) / 2 = 0.2
-    assert report.interaction_fc(TERMS, coef, 3, 5) == pytest.approx(0.2, abs=1e-12)
-    assert report.interaction_fc(TERMS, coef, 5, 3) == pytest.approx(0.2, abs=1e-12)
-    assert report.interaction_fc(TERMS, coef, 0, 1) == 0
+    assert surface_report.interaction_fc(TERMS, coef, 3, 5) == pytest.approx(0.2, abs=1e-12)
+    assert surface_report.interaction_fc(TERMS, coef, 5, 3) == pytest.approx(0.2, abs=1e-12)
+    assert surface_report.interaction_fc(TERMS, coef, 0, 1) == 0
 
 
 @pytest.mark.parametrize("first,second,term,effect", [
@@ -120,14 +123,14 @@ def test_interaction_by_hand():
 ])
 def test_largest_interaction_in_both_orders(first, second, term, effect):
     coef = coefficients(b1=3.9, x1_x2=first, x5_x6=second, x3_x4=0.01, x5_2=0.3)
-    name, value = report.largest_interaction(TERMS, coef)
+    name, value = surface_report.largest_interaction(TERMS, coef)
     assert name == term and value == pytest.approx(effect, abs=1e-12)
 
 
 def test_sensitivities_of_a_record():
     rec = {"cell": "NAND2xp5_ASAP7_75t_SL", "state": "s11", "strike": "p", "terms": TERMS,
            "coef_fc": coefficients(b1=4.0, x4=-0.3, x4_2=0.2, x6=1.2, x4_x6=0.1)}
-    row = report.sensitivities(rec)
+    row = surface_report.sensitivities(rec)
     # the centre value is 4.0 fC, and the squares vanish there
     assert row["centre_fc"] == pytest.approx(4.0)
     assert row["main_fc"] == pytest.approx([0, 0, 0, -0.6, 0, 2.4], abs=1e-12)
@@ -148,7 +151,7 @@ def test_strongest_input_per_kind_in_both_orders(load_x6, work_x4, first):
             _row("INVx1_ASAP7_75t_L", "p", [0, 0, 0, 10, -8, load_x6]),
             _row("NAND2xp5_ASAP7_75t_R", "n", [-9, 0, 0, 0, 0, 0])]
     for order in (rows, rows[::-1]):
-        ranked = report.strongest_inputs(order)
+        ranked = surface_report.strongest_inputs(order)
         assert list(ranked) == ["INVx1", "NAND2xp5"]
         index, pct, top = ranked["INVx1"][0]
         assert index == first
@@ -163,7 +166,7 @@ def test_strongest_process_input_in_both_orders(length_x1, work_x4, process):
     rows = [_row("INVx1_ASAP7_75t_R", "n", [length_x1, 0, 0, 0, 30, 60]),
             _row("INVx1_ASAP7_75t_L", "p", [0, 0, 0, work_x4, -40, 20])]
     for order in (rows, rows[::-1]):
-        index, pct, top = report.strongest_process_input(report.strongest_inputs(order)["INVx1"])
+        index, pct, top = surface_report.strongest_process_input(surface_report.strongest_inputs(order)["INVx1"])
         assert index == process
         assert pct == (length_x1 if process == 0 else work_x4)
 
@@ -173,7 +176,7 @@ def test_settled_starts_count_only_settled_levels():
            "fresh": [{"level": "settled (DC level high cannot take a p-strike)"}],
            "corners": [{"judged_by": "search", "level": "settled (no DC operating point)"},
                        {"judged_by": "search", "level": "operating point"}, {"judged_by": "leave-one-out"}]}
-    assert report.settled_starts(rec) == 3
+    assert cost_report.settled_starts(rec) == 3
 
 
 # REPORT OF THE FAKE BUILD
@@ -202,7 +205,7 @@ def test_sensitivities_section(out):
     text = section(markdown(out), "Sensitivities")
     assert "| x4 | gate work function | phig | -50 to +50 mV |" in text
     assert "| x6 | output load | load_ff | 0.72 to 5.76 fF |" in text
-    row = report.sensitivities(record(out))
+    row = surface_report.sensitivities(record(out))
     assert row["main_fc"][5] == pytest.approx(2 * 1.28, abs=0.04)
     effects = " | ".join(f"{fc:+.3f} ({pct:+.1f} %)" for fc, pct in zip(row["main_fc"], row["main_pct"]))
     assert f"| {CELL} | s0 | n | {row['centre_fc']:.3f} | {effects} | x5*x6 |" in text
@@ -249,16 +252,16 @@ def test_second_simulation_garbled_fails_naming_the_file(out, edit, match):
     data = json.loads(path.read_text())
     edit(data)
     path.write_text(json.dumps(data))
-    with pytest.raises(report.ReportError, match=rf"main_effect\.json.*{match}"):
+    with pytest.raises(ReportError, match=rf"main_effect\.json.*{match}"):
         markdown(out)
     path.write_text("{ not json")
-    with pytest.raises(report.ReportError, match=r"garbled .*main_effect\.json"):
+    with pytest.raises(ReportError, match=r"garbled .*main_effect\.json"):
         markdown(out)
 
 
 def test_second_simulation_of_another_fit_fails(out):
     write_check(out, fit_scale=1.01)
-    with pytest.raises(report.ReportError, match=r"main_effect\.json: fitted main effect"):
+    with pytest.raises(ReportError, match=r"main_effect\.json: fitted main effect"):
         markdown(out)
 
 
@@ -287,7 +290,7 @@ def test_garbled_surface_fails_naming_the_file(out, edit, match):
     rec = json.loads(path.read_text())
     edit(rec)
     path.write_text(json.dumps(rec))
-    with pytest.raises(report.ReportError, match=match):
+    with pytest.raises(ReportError, match=match):
         markdown(out)
 
 
@@ -308,7 +311,7 @@ def test_main_effect_chart_without_a_written_surface_fails(out):
             path.rename(path.with_name(path.name.replace(".json", ".rejected.json")))
     text = markdown(out)
     assert "No surface was written, so there are no sensitivities." in text
-    with pytest.raises(report.ReportError, match="no written surface"):
+    with pytest.raises(ReportError, match="no written surface"):
         markdown(out, effects_png=out / "effects.png")
     assert not (out / "effects.png").exists()
 
@@ -367,7 +370,7 @@ def test_histogram_counts_by_hand():
     records = [_fresh_record(CELL, "p", [5.0] * 10 + [-10.0] * 20),
                _fresh_record("INVx1_ASAP7_75t_SL", "n", [0.1] * 30),
                _fresh_record("NAND2xp5_ASAP7_75t_R", "n", [90.0] * 30)]
-    labels, errors, bins = report.fresh_error_histogram(records, "INVx1")
+    labels, errors, bins = surface_report.fresh_error_histogram(records, "INVx1")
     assert labels == ["R p-strike", "SL n-strike"]
     # reach 1.05 x 10 % over 40 bins of 0.525 %
     assert bins[0] == pytest.approx(-10.5) and bins[-1] == pytest.approx(10.5) and len(bins) == 41
@@ -376,21 +379,21 @@ def test_histogram_counts_by_hand():
     second = np.histogram(errors[1], bins)[0]
     assert second[20] == 30 and second.sum() == 30
     # no error beyond the bound: the axis still shows it
-    _, _, bins = report.fresh_error_histogram(records[1:2], "INVx1")
+    _, _, bins = surface_report.fresh_error_histogram(records[1:2], "INVx1")
     assert bins[-1] == pytest.approx(6.0)
-    with pytest.raises(report.ReportError, match="no surface of XOR2xp5"):
-        report.fresh_error_histogram(records, "XOR2xp5")
+    with pytest.raises(ReportError, match="no surface of XOR2xp5"):
+        surface_report.fresh_error_histogram(records, "XOR2xp5")
 
 
 def test_histogram_of_the_fake_build_shows_its_bias(out):
-    _, written, rejected = report.load_surfaces(out)
-    labels, errors, bins = report.fresh_error_histogram(written + rejected, "NAND2xp5")
+    _, written, rejected = surface_report.load_surfaces(out)
+    labels, errors, bins = surface_report.fresh_error_histogram(written + rejected, "NAND2xp5")
     # 0.5 fC added to every fresh point of NAND2xp5_R p-strike: predicted - simulated near -9 %
     counts = np.histogram(errors[0], bins)[0]
     assert labels == ["R p-strike"] and counts.sum() == 30
     assert counts[(bins[:-1] >= -15.0) & (bins[1:] <= -5.0)].sum() == 30
     # 0.05 fC on INVx1_R n-strike, near -1.4 %
-    labels, errors, bins = report.fresh_error_histogram(written + rejected, "INVx1")
+    labels, errors, bins = surface_report.fresh_error_histogram(written + rejected, "INVx1")
     counts = np.histogram(errors[labels.index("R n-strike")], bins)[0]
     assert counts[(bins[:-1] >= -3.0 - 1e-9) & (bins[1:] <= 1e-9)].sum() == 30
 
@@ -410,7 +413,7 @@ def test_opening_brackets_row_by_hand(out):
     for point in rec["fresh"] + [c for c in rec["corners"] if c["judged_by"] == "search"]:
         point.update(predicted_start_fc=1.01 * point["qcrit_fc"], bracket="predicted")
     path.write_text(json.dumps(rec))
-    rows = report.opening_rows(rec)
+    rows = cost_report.opening_rows(rec)
     assert rows[0] == {"predictor": "centre value scaled by (Cload + 1 fF)·VDD", "searches": 30,
                        "median_error_pct": pytest.approx(2.9), "within": 18, "fell_back": 12}
     assert rows[1] == {"predictor": "quadratic of the first 31 runs", "searches": 106 + 30 + 32,
@@ -435,18 +438,18 @@ def test_command_line(out, capsys):
 def _study(tmp_path):
     from test_surfacestudy import put, record as study_record, weak_index
 
-    from nequa import surfacestudy
+    from nequa.studies import surface_corners
     put(tmp_path / "s", study_record({weak_index(): -0.3}))
     target = tmp_path / "study.json"
-    assert surfacestudy.main(["--surfaces", str(tmp_path / "s"), "--build-command", "nequa surface (test)",
-                              "--build-commit", "0000000", "--write", str(target)]) == 0
+    assert surface_corners.main(["--surfaces", str(tmp_path / "s"), "--build-command", "nequa surface (test)",
+                                 "--build-commit", "0000000", "--write", str(target)]) == 0
     return target
 
 
 def test_study_section(out, tmp_path):
     study = _study(tmp_path)
     data = json.loads(study.read_text())
-    text = section(report.write_surface_markdown(out, out / "surface.md", "test", study=study).read_text(),
+    text = section(surface_report.write_surface_markdown(out, out / "surface.md", "test", study=study).read_text(),
                    "Corners: design and fit")
     assert "from the build `nequa surface (test)` at `0000000`" in text
     s = data["summary"]["b_minus"]
@@ -472,8 +475,8 @@ def test_garbled_study_fails(out, tmp_path, edit, said):
     data = json.loads(study.read_text())
     edit(data)
     study.write_text(json.dumps(data))
-    with pytest.raises(report.ReportError, match=said):
-        report.write_surface_markdown(out, out / "surface.md", "test", study=study)
+    with pytest.raises(ReportError, match=said):
+        surface_report.write_surface_markdown(out, out / "surface.md", "test", study=study)
 
 
 def test_adopted_design_from_the_runs():
@@ -483,14 +486,15 @@ def test_adopted_design_from_the_runs():
                 "runs": [{"x": list(row), "noncritical": "nominal" if np.all(np.abs(row) == 1) else {"n_u0": 0.01}}
                          for row in x]}
     base = doe.design(6, fraction=None)
-    assert report.adopted_design([rec(doe.design(6))]) == "the half fraction I = -ABCDEF, 32 corners (option b_minus)"
-    assert report.adopted_design([rec(doe.design(6, fraction=1))]) == \
+    assert (surface_report.adopted_design([rec(doe.design(6))])
+            == "the half fraction I = -ABCDEF, 32 corners (option b_minus)")
+    assert surface_report.adopted_design([rec(doe.design(6, fraction=1))]) == \
         "the half fraction I = +ABCDEF, 32 corners (option b_plus)"
-    assert report.adopted_design([rec(base)]) == "no corner (option a)"
-    assert report.adopted_design([rec(np.vstack([base, doe.corners(6)]))]) == "all 64 corners (option b_all)"
-    with pytest.raises(report.ReportError, match="different designs"):
-        report.adopted_design([rec(base), rec(doe.design(6))])
+    assert surface_report.adopted_design([rec(base)]) == "no corner (option a)"
+    assert surface_report.adopted_design([rec(np.vstack([base, doe.corners(6)]))]) == "all 64 corners (option b_all)"
+    with pytest.raises(ReportError, match="different designs"):
+        surface_report.adopted_design([rec(base), rec(doe.design(6))])
     drawn = rec(doe.design(6))
     drawn["runs"][-1]["noncritical"] = {"n_u0": 0.01}
-    with pytest.raises(report.ReportError, match="one at a corner with them drawn"):
-        report.adopted_design([drawn])
+    with pytest.raises(ReportError, match="one at a corner with them drawn"):
+        surface_report.adopted_design([drawn])

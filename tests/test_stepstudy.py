@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nequa.stepstudy import largest_ceiling
+from nequa.studies.step_ceiling import largest_ceiling
 
 
 def test_just_inside_the_limit_accepts():

@@ -1,11 +1,12 @@
-"""The corner study (nequa.surfacestudy): which corners each option fits, leave-one-out against a refit without
-the run, the ln Qcrit back-transform, and records it must refuse."""
+"""The corner study (nequa.studies.surface_corners): which corners each option fits, leave-one-out against a refit
+without the run, the ln Qcrit back-transform, and records it must refuse."""
 import json
 
 import numpy as np
 import pytest
 
-from nequa import doe, surface, surfacestudy
+from nequa import doe, surface
+from nequa.studies import surface_corners
 
 WEAK = (1.0, -1.0, 1.0, 1.0, -1.0, -1.0)
 
@@ -45,30 +46,31 @@ def weak_index():
 
 def test_fitted_corners_of_each_option():
     cube = doe.corners(6)
-    assert not surfacestudy.fitted_mask(cube, "a").any() and not surfacestudy.fitted_mask(cube, "c").any()
-    plus, minus = surfacestudy.fitted_mask(cube, "b_plus"), surfacestudy.fitted_mask(cube, "b_minus")
+    assert not surface_corners.fitted_mask(cube, "a").any() and not surface_corners.fitted_mask(cube, "c").any()
+    plus, minus = surface_corners.fitted_mask(cube, "b_plus"), surface_corners.fitted_mask(cube, "b_minus")
     assert plus.sum() == minus.sum() == 32 and not (plus & minus).any()
     assert minus[weak_index()] and not plus[weak_index()]
-    assert surfacestudy.fitted_mask(cube, "b_all").all()
+    assert surface_corners.fitted_mask(cube, "b_all").all()
 
 
 def test_every_option_holds_on_a_quadratic(tmp_path):
-    rec = surfacestudy.read_record(put(tmp_path, record()))
+    rec = surface_corners.read_record(put(tmp_path, record()))
     for option in ("a", "b_plus", "b_minus", "b_all"):
-        f = surfacestudy.evaluate(rec, option)
+        f = surface_corners.evaluate(rec, option)
         assert f["holds"] and f["worst_corner_ratio"] < 0.3 and f["worst_fresh_ratio"] < 0.1
     # a quadratic in ln Qcrit bends away from a quadratic Qcrit at the corners
-    assert surfacestudy.evaluate(rec, "c")["worst_corner_ratio"] > 4 * surfacestudy.evaluate(rec, "a")["worst_corner_ratio"]
-    assert surfacestudy.evaluate(rec, "b_minus")["runs"] == 137
-    assert surfacestudy.evaluate(rec, "b_all")["runs"] == 169
+    assert (surface_corners.evaluate(rec, "c")["worst_corner_ratio"]
+            > 4 * surface_corners.evaluate(rec, "a")["worst_corner_ratio"])
+    assert surface_corners.evaluate(rec, "b_minus")["runs"] == 137
+    assert surface_corners.evaluate(rec, "b_all")["runs"] == 169
 
 
 def test_leave_one_out_equals_a_refit_without_the_corner(tmp_path):
     """A weak corner 0.3 fC below the quadratic: fitted in b_minus and judged by e/(1 - h), which must equal the
     miss of a fit made without it."""
-    rec = surfacestudy.read_record(put(tmp_path, record({weak_index(): -0.3})))
-    f = surfacestudy.evaluate(rec, "b_minus")
-    mask = surfacestudy.fitted_mask(rec["corner_x"], "b_minus")
+    rec = surface_corners.read_record(put(tmp_path, record({weak_index(): -0.3})))
+    f = surface_corners.evaluate(rec, "b_minus")
+    mask = surface_corners.fitted_mask(rec["corner_x"], "b_minus")
     keep = mask.copy()
     keep[weak_index()] = False
     terms = surface.quadratic_terms(6)
@@ -88,8 +90,8 @@ def test_leave_one_out_equals_a_refit_without_the_corner(tmp_path):
 
 
 def test_unfitted_corner_is_judged_by_its_search(tmp_path):
-    rec = surfacestudy.read_record(put(tmp_path, record({weak_index(): -0.3})))
-    f = surfacestudy.evaluate(rec, "b_plus")
+    rec = surface_corners.read_record(put(tmp_path, record({weak_index(): -0.3})))
+    f = surface_corners.evaluate(rec, "b_plus")
     assert f["worst_corner_x"] == list(WEAK) and not f["worst_corner_fitted"]
     simulated = rec["corner_y"][weak_index()]
     assert f["worst_corner_error_pct"] == pytest.approx(100 * 0.3 / simulated, rel=0.05)
@@ -97,13 +99,13 @@ def test_unfitted_corner_is_judged_by_its_search(tmp_path):
 
 @pytest.mark.parametrize("order", [(0, 63), (63, 0)])
 def test_worst_corner_in_either_order(tmp_path, order):
-    rec = surfacestudy.read_record(put(tmp_path, record({order[0]: -0.4, order[1]: 0.1})))
-    assert surfacestudy.evaluate(rec, "a")["worst_corner_x"] == doe.corners(6)[order[0]].tolist()
+    rec = surface_corners.read_record(put(tmp_path, record({order[0]: -0.4, order[1]: 0.1})))
+    assert surface_corners.evaluate(rec, "a")["worst_corner_x"] == doe.corners(6)[order[0]].tolist()
 
 
 def test_ln_fit_is_judged_on_qcrit(tmp_path):
-    rec = surfacestudy.read_record(put(tmp_path, record()))
-    f = surfacestudy.evaluate(rec, "c")
+    rec = surface_corners.read_record(put(tmp_path, record()))
+    f = surface_corners.evaluate(rec, "c")
     assert f["response"] == "ln Qcrit"
     terms = surface.quadratic_terms(6)
     by_hand = surface.fit(rec["design_x"], np.log(rec["design_y"]), terms)
@@ -116,32 +118,32 @@ def test_ln_fit_is_judged_on_qcrit(tmp_path):
 def test_records_the_study_refuses(tmp_path):
     rec = record()
     rec["corners"] = rec["corners"][:63]
-    with pytest.raises(surfacestudy.StudyError, match="not the 64 of the cube"):
-        surfacestudy.read_record(put(tmp_path, rec))
+    with pytest.raises(surface_corners.StudyError, match="not the 64 of the cube"):
+        surface_corners.read_record(put(tmp_path, rec))
     rec = record()
     rec["corners"][5]["judged_by"] = "leave-one-out"
-    with pytest.raises(surfacestudy.StudyError, match="not searched on its own"):
-        surfacestudy.read_record(put(tmp_path, rec))
+    with pytest.raises(surface_corners.StudyError, match="not searched on its own"):
+        surface_corners.read_record(put(tmp_path, rec))
     rec = record()
     del rec["fresh"]
-    with pytest.raises(surfacestudy.StudyError, match="no fresh"):
-        surfacestudy.read_record(put(tmp_path, rec))
+    with pytest.raises(surface_corners.StudyError, match="no fresh"):
+        surface_corners.read_record(put(tmp_path, rec))
     rec = record()
     rec["runs"][3]["qcrit_fc"] = None
-    with pytest.raises(surfacestudy.StudyError, match="runs are not six finite inputs"):
-        surfacestudy.read_record(put(tmp_path, rec))
+    with pytest.raises(surface_corners.StudyError, match="runs are not six finite inputs"):
+        surface_corners.read_record(put(tmp_path, rec))
     path = put(tmp_path, record())
     path.write_text("{")
-    with pytest.raises(surfacestudy.StudyError, match="unreadable"):
-        surfacestudy.read_record(path)
-    with pytest.raises(surfacestudy.StudyError, match="no surface records"):
-        surfacestudy.study(tmp_path / "none")
+    with pytest.raises(surface_corners.StudyError, match="unreadable"):
+        surface_corners.read_record(path)
+    with pytest.raises(surface_corners.StudyError, match="no surface records"):
+        surface_corners.study(tmp_path / "none")
 
 
 def test_main_writes_the_summary(tmp_path, capsys):
     put(tmp_path / "s", record({weak_index(): -0.3}))
     target = tmp_path / "study.json"
-    assert surfacestudy.main(["--surfaces", str(tmp_path / "s"), "--build-command", "nequa surface (test)",
+    assert surface_corners.main(["--surfaces", str(tmp_path / "s"), "--build-command", "nequa surface (test)",
                               "--build-commit", "0000000", "--write", str(target)]) == 0
     study = json.loads(target.read_text())
     assert study["summary"]["a"]["holds"] == 0 and study["summary"]["b_minus"]["holds"] == 0

@@ -1,14 +1,10 @@
-"""reports/qcrit.md from a characterisation folder: per cell, flavour and corner, the least Qcrit over states
-with its state and strike, the n- and p-strike ranges, the load slope, and the counts of states confirmed and
-listed; the run (command, commit, wall time, transient count) that made it. Optionally a PNG of Qcrit against
-load per cell kind (least state of each strike sense, tt).
-"""
+"""reports/surface.md from a surface build: per surface the fit, its ANOVA and its fresh and corner errors, the
+sensitivities, the second simulation, the corner study, the cost and the opening brackets; optionally PNGs of
+the fresh-point errors and the main effects."""
 from __future__ import annotations
 
-import json
 import math
 import os
-import subprocess
 import textwrap
 from pathlib import Path
 
@@ -16,186 +12,10 @@ import numpy as np
 
 from nequa import kit, params, surface
 from nequa.cells import KINDS
+from nequa.reports import ReportError, _numbers, _read_json
+from nequa.reports.cost import (largest_supply_a, opening_rows, searched, searches, settled_starts,
+                                use_case_1_transients)
 
-
-class ReportError(RuntimeError):
-    pass
-
-
-def commit_of_tree() -> str:
-    """The commit a run was made at, with '+changes' when tracked files differ from it."""
-    root = Path(__file__).resolve().parents[1]
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "not a git checkout"
-    return head + ("+changes" if dirty else "")
-
-
-RUN_KEYS = {"command": str, "commit": str, "jobs": int, "wall_s": (int, float), "states": int,
-            "strike_transients": int, "failures": int}
-
-
-def _read_json(path: Path) -> dict:
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise ReportError(f"garbled {path}: {err}") from err
-    if not isinstance(data, dict):
-        raise ReportError(f"garbled {path}: not a JSON object")
-    return data
-
-
-def _numbers(value) -> bool:
-    return isinstance(value, list) and all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in value)
-
-
-def _check_result(res: dict, path: Path) -> None:
-    """Every key of a per-cell result that the summary, the table and the plot read."""
-    missing = [k for k in ("cell", "corner", "states", "failures") if k not in res]
-    if missing:
-        raise ReportError(f"{path} has no {', '.join(missing)}")
-    try:
-        kind, _ = kit.split_cell_name(res["cell"])
-    except (kit.KitError, TypeError) as err:
-        raise ReportError(f"{path}: {err}") from err
-    if kind not in KINDS or res["corner"] not in kit.CORNERS:
-        raise ReportError(f"{path}: {res['cell']} at {res['corner']} is not a NEQUA cell and corner")
-    if not isinstance(res["states"], list) or not isinstance(res["failures"], list):
-        raise ReportError(f"{path}: states and failures must be lists")
-    for s in res["states"]:
-        if not isinstance(s, dict) or "state" not in s or "failure" not in s:
-            raise ReportError(f"{path}: a state without its name or its failure record")
-        if s["failure"]:
-            continue
-        missing = [k for k in ("strike", "qcrit_c", "loads_ff") if k not in s]
-        if missing:
-            raise ReportError(f"{path}: state {s['state']} has no {', '.join(missing)}")
-        if not (_numbers(s["qcrit_c"]) and _numbers(s["loads_ff"]) and s["qcrit_c"]
-                and len(s["qcrit_c"]) == len(s["loads_ff"])):
-            raise ReportError(f"{path}: state {s['state']} needs as many Qcrit values as loads, all numbers")
-
-
-def load_results(out: Path) -> tuple[dict, list[dict]]:
-    """run.json and every per-cell result under OUT/qcrit; a garbled file, or one short of a key, raises naming it."""
-    root = out / "qcrit"
-    run_file = root / "run.json"
-    if not run_file.is_file():
-        raise ReportError(f"missing {run_file}: run nequa qcrit first")
-    results = []
-    for path in sorted(root.glob("*/*.json")):
-        res = _read_json(path)
-        _check_result(res, path)
-        results.append(res)
-    if not results:
-        raise ReportError(f"no results under {root}")
-    run = _read_json(run_file)
-    wrong = [k for k, kind in RUN_KEYS.items() if not isinstance(run.get(k), kind)]
-    if wrong:
-        raise ReportError(f"{run_file} has no readable {', '.join(wrong)}")
-    return run, results
-
-
-def slope_fc_per_ff(loads_ff, qcrit_fc) -> float:
-    """Least-squares slope of Qcrit against load over the written loads (fC per fF)."""
-    return float(np.polyfit(np.asarray(loads_ff, float), np.asarray(qcrit_fc, float), 1)[0])
-
-
-def summary(res: dict) -> dict:
-    """Least Qcrit (at the first load) over the confirmed states, with its state, strike and load slope."""
-    ok = [s for s in res["states"] if not s.get("failure")]
-    row = {"cell": res["cell"], "corner": res["corner"], "confirmed": len(ok),
-           "listed": len(res["states"]) - len(ok), "failures": res["failures"]}
-    if not ok:
-        return row
-    least = min(ok, key=lambda s: (s["qcrit_c"][0], s["state"]))
-    q = [c * 1e15 for c in least["qcrit_c"]]
-    row.update(least_state=least["state"], least_strike=least["strike"], least_fc=q,
-               slope=slope_fc_per_ff(least["loads_ff"], q), loads=least["loads_ff"])
-    for sense in ("n", "p"):
-        vals = [c * 1e15 for s in ok if s["strike"] == sense for c in s["qcrit_c"]]
-        row[sense] = (min(vals), max(vals)) if vals else None
-    return row
-
-
-def _rng(r) -> str:
-    return "-" if r is None else f"{r[0]:.3g}–{r[1]:.3g}"
-
-
-def write_markdown(out: Path, target: Path, generator: str) -> Path:
-    run, results = load_results(out)
-    rows = sorted((summary(r) for r in results),
-                  key=lambda r: (list(KINDS).index(kit.split_cell_name(r["cell"])[0]),
-                                 list(kit.FLAVOURS).index(kit.split_cell_name(r["cell"])[1]),
-                                 list(kit.CORNERS).index(r["corner"])))
-    loads = ", ".join(f"{x:g}" for x in rows[0].get("loads", []))
-    lines = [
-        "# Qcrit of the library", "",
-        f"Generated by `{generator}` from `{out}`; do not edit. Every figure comes from the run below.", "",
-        "| run | value |", "|---|---|",
-        f"| command | `{run['command']}` |", f"| commit | `{run['commit']}` |",
-        f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |",
-        f"| states | {run['states']} |", f"| strike transients (search and confirmation) | {run['strike_transients']} |",
-        f"| state failures | {run['failures']} |", "",
-        f"Least Qcrit: the least over the cell's confirmed states at the first load, in fC at loads {loads} fF; "
-        "slope: least-squares fC per fF of that state over the loads; n and p ranges: every confirmed value of "
-        "that strike over states and loads. A cell with a listed state is written without Qcrit at that corner "
-        "and stands in signoff/pending.", "",
-        "| cell | corner | least Qcrit (fC) | state | strike | slope (fC/fF) | n-strike range (fC) | "
-        "p-strike range (fC) | confirmed | listed |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for r in rows:
-        if "least_fc" in r:
-            least = ", ".join(f"{q:.3f}" for q in r["least_fc"])
-            lines.append(f"| {r['cell']} | {r['corner']} | {least} | {r['least_state']} | {r['least_strike']} | "
-                         f"{r['slope']:.3f} | {_rng(r['n'])} | {_rng(r['p'])} | {r['confirmed']} | {r['listed']} |")
-        else:
-            lines.append(f"| {r['cell']} | {r['corner']} | - | - | - | - | - | - | 0 | {r['listed']} |")
-    failed = [(r["cell"], r["corner"], f) for r in rows for f in r["failures"]]
-    lines += ["", "## Listed", ""]
-    lines += [f"- {c}/{k}: {f}" for c, k, f in failed] or ["None: every state of every cell was confirmed."]
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines) + "\n")
-    return target
-
-
-def write_png(out: Path, target: Path, corner: str = "tt") -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    _, results = load_results(out)
-    kinds = list(KINDS)
-    fig, axes = plt.subplots(2, 3, figsize=(12, 7), sharex=True)
-    for ax, kind in zip(axes.flat, kinds):
-        for res in results:
-            k, flavour = kit.split_cell_name(res["cell"])
-            if k != kind or res["corner"] != corner:
-                continue
-            for sense, style in (("n", "-"), ("p", "--")):
-                ok = [s for s in res["states"] if not s.get("failure") and s["strike"] == sense]
-                if not ok:
-                    continue
-                least = min(ok, key=lambda s: s["qcrit_c"][0])
-                ax.plot(least["loads_ff"], [c * 1e15 for c in least["qcrit_c"]], style, marker="o",
-                        label=f"{flavour} {sense}-strike ({least['state']})")
-        ax.set_title(f"{kind}, {corner}")
-        ax.set_xlabel("load (fF)")
-        ax.set_ylabel("least Qcrit (fC)")
-        ax.grid(True, alpha=0.3)
-        ax.legend(fontsize=7)
-    fig.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(target, dpi=70)
-    plt.close(fig)
-    return target
-
-
-# SURFACES
 
 SURFACE_KEYS = ("cell", "state", "when", "strike", "terms", "coef_fc", "r2", "r2_press", "anova", "worst_unseen",
                 "worst_corner", "fresh", "corners", "runs", "transients", "ngspice_cpu_s", "passed_over")
@@ -269,15 +89,6 @@ def _check_surface(rec: dict, path: Path) -> None:
                           "start (supply_a)")
 
 
-def searched(rec: dict) -> list[dict]:
-    """The corners searched on their own, beside the design runs."""
-    return [c for c in rec["corners"] if c["judged_by"] == "search"]
-
-
-def searches(rec: dict) -> int:
-    return len(rec["runs"]) + len(rec["fresh"]) + len(searched(rec))
-
-
 def design_of(records: list[dict]) -> tuple[int, int, int, tuple[float, ...]]:
     """Runs, centre replicates, corners and the signs of x1...xk over those corners, read from the records' runs,
     which must be one design with the non-critical parameters drawn off the corners and nominal at them."""
@@ -337,26 +148,9 @@ def _left_out_order(entry: dict) -> tuple:
         return 1, str(entry.get("surface", ""))
 
 
-def use_case_1_transients(out: Path) -> float | None:
-    path = out / "qcrit" / "run.json"
-    return _read_json(path).get("transients_per_qcrit_mean") if path.is_file() else None
-
-
 def strongest_process_input(peaks: list[tuple[int, float, dict]]) -> tuple[int, float, dict]:
     """The first of PEAKS (ranked by strongest_inputs) that is a process input, x1 to x4."""
     return next(peak for peak in peaks if peak[0] < PROCESS_INPUTS)
-
-
-def settled_starts(rec: dict) -> int:
-    """Runs, fresh points and searched corners whose strikes started from settled nodes instead of the DC
-    operating point."""
-    return sum(1 for r in rec["runs"] + rec["fresh"] + searched(rec) if str(r.get("level", "")).startswith("settled"))
-
-
-def largest_supply_a(rec: dict) -> float:
-    """Largest |supply current| at the start of a run, fresh point or searched corner: the static current of the
-    state there."""
-    return max(abs(r["supply_a"]) for r in rec["runs"] + rec["fresh"] + searched(rec))
 
 
 def fresh_error(rec: dict) -> tuple[float, float]:
@@ -527,7 +321,8 @@ STUDY_FIGURES = ("runs", "corners_fitted", "response", "r2", "r2_press", "f1", "
 
 
 def load_study(path: Path) -> dict:
-    """The corner study's summary (python3 -m nequa.surfacestudy), checked for every figure the section reads."""
+    """The corner study's summary (python3 -m nequa.studies.surface_corners), checked for every figure the section
+    reads."""
     study = _read_json(path)
     for key in ("generated_by", "commit", "build_command", "build_commit", "options", "summary", "surfaces"):
         if key not in study:
@@ -746,32 +541,6 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
     return target
-
-
-OPEN_REL = 0.03          # half-width of the opening bracket
-
-
-def opening_rows(rec: dict) -> list[dict]:
-    """Per predictor: searches, median |predicted - found| / found in %, searches whose prediction lay within
-    the opening half-width, and searches that fell back on the use-case-1 bracket."""
-    rows = []
-    for label, group in opening_groups(rec):
-        if not group:
-            continue
-        errors = [abs(r["predicted_start_fc"] / r["qcrit_fc"] - 1) for r in group]
-        rows.append({"predictor": label, "searches": len(group), "median_error_pct": 100 * float(np.median(errors)),
-                     "within": sum(e <= OPEN_REL for e in errors),
-                     "fell_back": sum(1 for r in group if r.get("bracket") == "estimate")})
-    return rows
-
-
-def opening_groups(rec: dict) -> list[tuple[str, list[dict]]]:
-    """Searches by the predictor that opened them: the scaled centre value, then the early quadratic."""
-    opened = [r for r in rec["runs"] + rec["fresh"] + searched(rec) if r.get("predicted_start_fc") is not None]
-    scaled = [r for r in rec["runs"][:30] if r.get("predicted_start_fc") is not None]
-    later = [r for r in opened if not any(r is s for s in scaled)]
-    return [("centre value scaled by (Cload + 1 fF)·VDD", scaled),
-            (rec.get("search", {}).get("predictor_after_stage_2", "quadratic of the early runs"), later)]
 
 
 # FIGURES

@@ -14,7 +14,7 @@ import numpy as np
 
 from nequa import kit, nldm
 from nequa.cells import KINDS
-from nequa.report import ReportError, _read_json, commit_of_tree
+from nequa.reports import ReportError, _read_json, commit_of_tree
 
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 

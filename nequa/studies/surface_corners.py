@@ -21,7 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import doe, report, surface
+from nequa import doe, surface
+from nequa.reports import commit_of_tree
 
 OPTIONS = ("a", "b_plus", "b_minus", "b_all", "c")
 ABOUT = {
@@ -153,7 +154,7 @@ def summary(rows: list[dict]) -> dict:
 
 
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m nequa.surfacestudy", description=__doc__,
+    p = argparse.ArgumentParser(prog="python3 -m nequa.studies.surface_corners", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--surfaces", required=True, type=Path,
                    help="folder CELL/STATE_STRIKE[.rejected].json of a build with its corners searched")
@@ -164,11 +165,11 @@ def main(argv=None) -> int:
     try:
         rows = study(a.surfaces)
     except (StudyError, surface.FitError) as err:
-        print(f"surfacestudy: {err}", file=sys.stderr)
+        print(f"surface_corners: {err}", file=sys.stderr)
         return 2
-    result = {"generated_by": "python3 -m nequa.surfacestudy " + " ".join(sys.argv[1:] if argv is None else argv),
-              "commit": report.commit_of_tree(), "build_command": a.build_command, "build_commit": a.build_commit,
-              "options": OPTIONS, "summary": summary(rows), "surfaces": rows}
+    command = "python3 -m nequa.studies.surface_corners " + " ".join(sys.argv[1:] if argv is None else argv)
+    result = {"generated_by": command, "commit": commit_of_tree(), "build_command": a.build_command,
+              "build_commit": a.build_commit, "options": OPTIONS, "summary": summary(rows), "surfaces": rows}
     a.write.parent.mkdir(parents=True, exist_ok=True)
     a.write.write_text(json.dumps(result, indent=1) + "\n")
     for option, s in result["summary"].items():

@@ -158,9 +158,11 @@ build.
 
 ## Layout
 
-`nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`, `report`, `nldm_report`,
+`nequa/` the package (`kit`, `cells`, `decks/` SPICE templates, `spice`, `qcrit`, `nldm`, `liberty`,
 `cli`, `pending`, `sta` (the mapped designs, their Yosys and OpenSTA runs and reports), the surface parts `params`, `doe`, `surface`, `experiment` and
-`cost`, and `confirm/qcrit.py`, `confirm/surface.py` and `confirm/paths.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
+`cost`, the report writers in `reports/` (`qcrit`, `surface`, `cost`, `nldm`), the one-off studies in `studies/` (`step_ceiling`,
+`arc_step`, `surface_corners`, each run as `python3 -m nequa.studies.NAME`), and `confirm/qcrit.py`, `confirm/surface.py` and
+`confirm/paths.py`, the benches that `signoff run` calls); `signoff/` the configurations (`nequa.toml` the CI
 sample, `library.toml` the full library), the locked limits and the pending list; `synth/` and `sta/` the Yosys
 and OpenSTA scripts, with each design's path cases in `sta/cases/`; `tests/` pytest, `tests/cases/` inputs NEQUA writes, `tests/fixtures/thesis/` the thesis's
 Tables 3.2 to 3.7 with their generator, `tests/faults/` the deliberate test bugs; `reports/` short reports
