@@ -11,8 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from nequa import experiment, kit, liberty, nldm, params, qcrit, report, run_records, spice, sta, surface
+from nequa import experiment, kit, liberty, nldm, params, qcrit, run_records, spice, sta, surface
 from nequa.cells import kind_of, static_states
+from nequa.reports import ReportError, commit_of_tree
+from nequa.reports import qcrit as qcrit_report
+from nequa.reports import surface as surface_report
 from nequa.workers import worker_count
 
 _WORKER = {}
@@ -132,7 +135,7 @@ def cmd_qcrit(a) -> int:
     transients = sum(s["transients"] for e in results.values() for s in e["states"])
     cpu_s = sum(s["ngspice_cpu_s"] for e in results.values() for s in e["states"])
     per_q = [r for e in results.values() for s in e["states"] if not s["failure"] for r in s["runs_per_load"]]
-    run = {"command": " ".join(["nequa"] + sys.argv[1:]), "commit": report.commit_of_tree(), "jobs": workers,
+    run = {"command": " ".join(["nequa"] + sys.argv[1:]), "commit": commit_of_tree(), "jobs": workers,
            "wall_s": round(wall_s, 1), "state_ngspice_cpu_s": round(cpu_s, 1),
            "efficiency": round(cpu_s / (wall_s * workers), 2), "covers": covers}
     run_records.add(out / "qcrit", "qcrit", run)
@@ -168,7 +171,7 @@ def cmd_nldm(a) -> int:
 
 
 def cmd_nldm_report(a) -> int:
-    from nequa import nldm_report
+    from nequa.reports import nldm as nldm_report
     path = nldm_report.write_markdown(Path(a.out), Path(a.signoff), Path(a.write),
                                       "nequa nldm-report " + " ".join(sys.argv[2:]), Path(a.png) if a.png else None,
                                       a.scope)
@@ -242,10 +245,10 @@ def cmd_liberty(a) -> int:
 
 
 def cmd_report(a) -> int:
-    path = report.write_markdown(Path(a.out), Path(a.write), "nequa report " + " ".join(sys.argv[2:]))
+    path = qcrit_report.write_markdown(Path(a.out), Path(a.write), "nequa report " + " ".join(sys.argv[2:]))
     print(f"nequa report: wrote {path}")
     if a.png:
-        print(f"nequa report: wrote {report.write_png(Path(a.out), Path(a.png))}")
+        print(f"nequa report: wrote {qcrit_report.write_png(Path(a.out), Path(a.png))}")
     return 0
 
 
@@ -372,10 +375,11 @@ def cmd_predict(a) -> int:
 
 
 def cmd_surface_report(a) -> int:
-    path = report.write_surface_markdown(Path(a.out), Path(a.write), "nequa surface-report " + " ".join(sys.argv[2:]),
-                                         Path(a.png) if a.png else None,
-                                         Path(a.effects_png) if a.effects_png else None,
-                                         Path(a.study) if a.study else None)
+    path = surface_report.write_surface_markdown(Path(a.out), Path(a.write),
+                                                 "nequa surface-report " + " ".join(sys.argv[2:]),
+                                                 Path(a.png) if a.png else None,
+                                                 Path(a.effects_png) if a.effects_png else None,
+                                                 Path(a.study) if a.study else None)
     print(f"nequa surface-report: wrote {path}")
     return 0
 
@@ -565,7 +569,7 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     try:
         return a.func(a)
-    except (kit.KitError, liberty.LibertyError, spice.SpiceError, report.ReportError, experiment.ExperimentError,
+    except (kit.KitError, liberty.LibertyError, spice.SpiceError, ReportError, experiment.ExperimentError,
             surface.FitError, params.CardError, nldm.NldmError, run_records.RecordError) as err:
         print(f"nequa {a.cmd}: {err}", file=sys.stderr)
         return 2

@@ -7,7 +7,11 @@ import sys
 import numpy as np
 import pytest
 
-from nequa import cli, experiment, kit, nldm, nldm_report, params, pending, report, run_records, surface
+from nequa import cli, experiment, kit, nldm, params, pending, run_records, surface
+from nequa.reports import ReportError
+from nequa.reports import nldm as nldm_report
+from nequa.reports import qcrit as qcrit_report
+from nequa.reports import surface as surface_report
 
 INV, NAND = "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"
 LOADS_FF = [0.72, 2.88, 11.52]
@@ -89,7 +93,7 @@ def test_narrow_qcrit_keeps_the_other_cells_lines_and_run(qcrit_build, tmp_path)
     # the readers
     assert pending.read_failures(tmp_path / "qcrit" / "failures.txt") == {
         f"{NAND}/tt": ["state s00 (!A & !B)"], f"{NAND}/ss": ["state s11 (A & B)"]}
-    text = report.write_markdown(tmp_path, tmp_path / "qcrit.md", "nequa report (test)").read_text()
+    text = qcrit_report.write_markdown(tmp_path, tmp_path / "qcrit.md", "nequa report (test)").read_text()
     assert "| states | 10 |" in text and "| state failures | 2 |" in text
     assert f"- {NAND}/tt: state s00 (!A & !B): no flip up to 64 fC" in text
 
@@ -267,10 +271,10 @@ def test_narrow_surface_keeps_the_other_left_out_lines_and_run(tmp_path, monkeyp
 
     # the readers
     assert set(pending.read_surface_left_out(folder / "left_out.txt")) == {f"{INV}/s0_n", f"{NAND}/s11_p"}
-    with pytest.raises(report.ReportError, match="no surface in"):
-        report.load_surfaces(tmp_path)
+    with pytest.raises(ReportError, match="no surface in"):
+        surface_report.load_surfaces(tmp_path)
     surface_build(monkeypatch, tmp_path, [INV_P])
-    assert report.load_surfaces(tmp_path)[0]["left_out"] == run["left_out"]
+    assert surface_report.load_surfaces(tmp_path)[0]["left_out"] == run["left_out"]
 
 
 def test_surface_of_the_same_cell_and_strike_at_another_state_replaces_it(tmp_path, monkeypatch):

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from nequa import arcstudy, cli, stepstudy
+from nequa import cli
 from nequa.confirm import qcrit as qcrit_bench
 from nequa.confirm import surface as surface_bench
+from nequa.studies import arc_step, step_ceiling
 from nequa.workers import worker_count
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -23,8 +24,8 @@ def entry_points(out):
         "nequa.confirm.qcrit": (qcrit_bench.main, ["--lib", str(out / "*.lib"), "--cells", CELL]),
         "nequa.confirm.surface": (surface_bench.main, ["--surfaces", str(out), "--names", f"{CELL}:n", "--seed", "1",
                                                        "--points", "3", "--corners", "face"]),
-        "nequa.arcstudy": (arcstudy.main, ["--out", str(out), "--write", str(out / "arc.md")]),
-        "nequa.stepstudy": (stepstudy.main, ["--out", str(out), "--write", str(out / "step.md")]),
+        "nequa.studies.arc_step": (arc_step.main, ["--out", str(out), "--write", str(out / "arc.md")]),
+        "nequa.studies.step_ceiling": (step_ceiling.main, ["--out", str(out), "--write", str(out / "step.md")]),
     }
 
 
