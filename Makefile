@@ -85,7 +85,7 @@ pending-check:
 # tt, the designs mapped and timed on the _R libraries, the sign-off and the reports. The work-function main
 # effect of INVx1_R's n-strike surface is checked against two direct searches.
 LIB_SURFACE_REPORT := --write reports/surface.md --png reports/surface_errors.png --effects-png reports/surface_effects.png \
-  --study reports/surface_study.json
+  --before reports/centre_bias_before.json
 
 library: $(INSTALLED)
 	rm -rf $(LIB_OUT)/qcrit $(LIB_OUT)/lib $(LIB_OUT)/surface $(LIB_OUT)/nldm $(LIB_OUT)/map $(LIB_OUT)/paths_cache \
@@ -106,6 +106,7 @@ library: $(INSTALLED)
 
 # Surface against brute-force Monte Carlo, INVx1_R n-strike, after `make library` (reports/performance.md)
 cost: $(INSTALLED)
+	rm -rf build/cost
 	$(PYTHON) -m nequa.cli cost --name INVx1_ASAP7_75t_R:n --qcrit $(LIB_OUT) --out build/cost -j $(JOBS)
 
 pytest: $(INSTALLED)

@@ -379,7 +379,8 @@ def cmd_surface_report(a) -> int:
                                                  "nequa surface-report " + " ".join(sys.argv[2:]),
                                                  Path(a.png) if a.png else None,
                                                  Path(a.effects_png) if a.effects_png else None,
-                                                 Path(a.study) if a.study else None)
+                                                 Path(a.study) if a.study else None,
+                                         Path(a.before) if a.before else None)
     print(f"nequa surface-report: wrote {path}")
     return 0
 
@@ -564,7 +565,8 @@ def main(argv=None) -> int:
     sr.add_argument("--write", default="reports/surface.md", help="Markdown file to write")
     sr.add_argument("--png", help="also a PNG histogram of the fresh-point errors, one panel per cell kind")
     sr.add_argument("--effects-png", help="also a PNG bar chart of the main effects, one panel per cell kind")
-    sr.add_argument("--study", help="also the corner study's options from its summary (reports/surface_study.json)")
+    sr.add_argument("--study", help="also the corner study's options from its summary (python3 -m nequa.studies.surface_corners)")
+    sr.add_argument("--before", help="also the centre bias of an earlier build, from nequa centre-check's JSON")
     sr.set_defaults(func=cmd_surface_report)
     a = p.parse_args(argv)
     try:

@@ -156,7 +156,7 @@ def test_cost_counts_every_search_and_forms_the_ratio(qcrit_out, tmp_path):
     res = cost.compare(qcrit_out, CELL, "n", tmp_path / "cost", 2, "nequa cost (test)", lambda line: None)
     assert res["brute_force"]["searches"] == 289 and res["brute_force"]["transients"] == 289 * 12
     assert res["confirming"]["searches"] == 100 and res["confirming"]["transients"] == 100 * 8
-    assert res["surface_runs"]["searches"] == 137 + 30 + 32
+    assert res["surface_runs"]["searches"] == 137 + 30 + 32 + 1
     assert res["method_transients"] == res["surface_runs"]["transients"] + 800
     assert res["ratio"] == pytest.approx(res["method_transients"] / (289 * 12))
     assert res["brute_force_one_transient"]["transients"] == 289

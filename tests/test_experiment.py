@@ -461,7 +461,7 @@ def test_surface_report_from_a_build(fake, tmp_path):
     mean_pct = 100 * mean_fc / float(np.mean([f["simulated_fc"] for f in record["fresh"]]))
     assert (f"| {record['worst_unseen']['ratio']:.3f} | {record['worst_corner']['ratio']:.3f} | ") in text
     assert f" | {mean_fc:+.4f} | {mean_pct:+.2f} | yes |" in text
-    assert f"| {CELL} | s0 | n | {199 * 7} | 7.00 |" in text
+    assert f"| {CELL} | s0 | n | {200 * 7} | 7.00 |" in text
     assert "| surfaces written | 1 |" in text and "## Sensitivities" in text
     assert "The direct comparison was not run for this build" in text
     assert (tmp_path / "errors.png").stat().st_size > 0

@@ -277,13 +277,18 @@ def test_second_simulation_of_another_fit_fails(out):
     (lambda r: r.update(strike="x"), "s0_n.json: .* x-strike"),
     (lambda r: r.pop("passed_over"), "s0_n.json has no passed_over"),
     (lambda r: r.update(passed_over="s1"), "s0_n.json: passed_over missing"),
-    (lambda r: r["runs"][7].pop("supply_a"), "s0_n.json: every run, fresh point and searched corner needs the supply"),
-    (lambda r: r["fresh"][2].update(supply_a="1e-9"), "s0_n.json: every run, fresh point and searched corner needs"),
+    (lambda r: r["runs"][7].pop("supply_a"), "s0_n.json: every run, fresh point, searched corner and the centre search needs the supply"),
+    (lambda r: r["fresh"][2].update(supply_a="1e-9"), "s0_n.json: every run, fresh point, searched corner and the centre search needs"),
     (lambda r: next(c for c in r["corners"] if c["judged_by"] == "search").pop("supply_a"),
-     "s0_n.json: every run, fresh point and searched corner needs"),
+     "s0_n.json: every run, fresh point, searched corner and the centre search needs"),
     (lambda r: r["corners"][0].pop("judged_by"), "s0_n.json: corners missing"),
     (lambda r: r.pop("corners"), "s0_n.json has no corners"),
     (lambda r: r["worst_corner"].pop("ratio"), "s0_n.json: worst_corner ratio missing"),
+    (lambda r: r.pop("centre_check"), "s0_n.json has no centre_check"),
+    (lambda r: r["centre_check"].update(bias_pct="low"), "s0_n.json: centre_check bias_pct missing"),
+    (lambda r: r["centre_check"].pop("simulated_fc"), "s0_n.json: centre_check simulated_fc missing"),
+    (lambda r: r["centre_check"].pop("supply_a"), "s0_n.json: every run, fresh point, searched corner and the centre "
+                                                  "search needs"),
 ])
 def test_garbled_surface_fails_naming_the_file(out, edit, match):
     path = out / "surface" / CELL / "s0_n.json"
@@ -333,7 +338,7 @@ def test_left_out_in_kind_flavour_strike_order(out):
 
 def test_cost_has_a_total_over_the_surfaces(out):
     text = section(markdown(out), "Cost")
-    assert f"| all 4 surfaces | | | {4 * 199 * 7} | 7.00 |" in text
+    assert f"| all 4 surfaces | | | {4 * 200 * 7} | 7.00 |" in text
 
 
 def _set_supply(out, cell, stem, where, index, supply_a):
@@ -498,3 +503,58 @@ def test_adopted_design_from_the_runs():
     drawn["runs"][-1]["noncritical"] = {"n_u0": 0.01}
     with pytest.raises(ReportError, match="one at a corner with them drawn"):
         surface_report.adopted_design([drawn])
+
+
+# CENTRE BIAS
+
+def _before(path, rows, **changes):
+    data = {"generated_by": "nequa centre-check (test)", "commit": "abc1234",
+            "surfaces_built_by": {"command": "nequa surface (old)", "commit": "8e02666"},
+            "rel_tol": 0.001, "noncritical": "nominal",
+            "surfaces": [{"surface": name, "predicted_fc": 1.0, "simulated_fc": 1.0, "bias_pct": bias}
+                         for name, bias in rows]}
+    data.update(changes)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_centre_bias_by_hand(out):
+    rec = record(out)
+    simulated = TRUE["1"] + FRESH_BIAS_FC[(CELL, "n")]
+    fitted = dict(zip(rec["terms"], rec["coef_fc"]))["1"]
+    bias = 100 * (fitted - simulated) / simulated
+    text = section(markdown(out), "Centre bias")
+    assert f"| {CELL} | s0 | n | {simulated:.4f} | {fitted:.4f} | {bias:+.3f} |" in text
+    assert "were centred: sample mean of each parameter taken off over the hypercube runs" in text
+    # range over all four
+    biases = [r["centre_check"]["bias_pct"] for r in (record(out, c, s) for c, s in
+              ((CELL, "s0_n"), (CELL, "s1_p"), ("INVx1_ASAP7_75t_SL", "s0_n"), ("NAND2xp5_ASAP7_75t_R", "s11_p.rejected")))]
+    assert f"between {min(biases):+.3f} and {max(biases):+.3f} %" in text
+    assert "before (%)" not in text
+
+
+def test_centre_bias_beside_an_earlier_build(out, tmp_path):
+    before = _before(tmp_path / "before.json", [(f"{CELL}/s0_n", -0.2), ("NAND2xp5_ASAP7_75t_R/s11_p", 0.15),
+                                                (f"{CELL}/s1_p", -0.18)])
+    text = section(markdown(out, before=before), "Centre bias")
+    bias = record(out)["centre_check"]["bias_pct"]
+    assert f"| {CELL} | s0 | n |" in text and f"| {bias:+.3f} | -0.200 |" in text
+    assert "| INVx1_ASAP7_75t_SL | s0 | n |" in text and "| not in that build |" in text
+    assert "built by `nequa surface (old)` at `8e02666`" in text and "`nequa centre-check (test)` at `abc1234`" in text
+    assert "over the 3 surfaces of that build that this one also holds, it lay between -0.200 and +0.150 %" in text
+
+
+@pytest.mark.parametrize("changes, rows, said", [
+    ({"surfaces_built_by": {"command": "x"}}, [(f"{CELL}/s0_n", -0.2)], "needs generated_by"),
+    ({"commit": None}, [(f"{CELL}/s0_n", -0.2)], "needs generated_by"),
+    ({}, [], "needs generated_by"),
+    ({}, [(f"{CELL}/s0_n", "low")], "without its name"),
+    ({}, [(f"{CELL}/s0_n", -0.2), (f"{CELL}/s0_n", -0.1)], "given twice"),
+], ids=["no-build-commit", "no-commit", "no-surfaces", "bias-word", "twice"])
+def test_garbled_earlier_centre_checks_fail(out, tmp_path, changes, rows, said):
+    before = _before(tmp_path / "before.json", rows, **changes)
+    with pytest.raises(ReportError, match=said):
+        markdown(out, before=before)
+    (tmp_path / "cut.json").write_text(before.read_text()[:40])
+    with pytest.raises(ReportError, match="garbled"):
+        markdown(out, before=tmp_path / "cut.json")

@@ -157,11 +157,12 @@ def test_supply_current_of_a_settled_start_against_the_operating_point(tmp_path,
 
 
 def test_bufx4_p_strike_where_the_operating_point_fails(tmp_path):
-    """BUFx4_R s0 (A low) at the first design run: every DC attempt falls back on a transient, so the run
-    starts from the settled nodes; its Qcrit lies near the use-case-1 value at its load, scaled by VDD."""
+    """BUFx4_R s0 (A low) at the first design point with its non-critical draw as seeded, before centring:
+    every DC attempt fails, so the run starts from the settled nodes; its Qcrit lies near the use-case-1 value
+    at its load, scaled by VDD."""
     netlist = kit.write_netlist(BUF.cell, tmp_path / "netlists")
     plan = experiment.Plan(BUF)
-    res = experiment.run_point(BUF, plan.design[0], plan.deviations[0], None, tmp_path / "w", netlist)
+    res = experiment.run_point(BUF, plan.design[0], plan.drawn[0], None, tmp_path / "w", netlist)
     assert res["failure"] is None, res["failure"]
     assert res["level"].startswith("settled (no DC operating point")
     # use case 1 at 0.7 V: 13.198 fC at 2.88 fF, 18.007 fC at 11.52 fF

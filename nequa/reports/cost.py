@@ -14,8 +14,13 @@ def searched(rec: dict) -> list[dict]:
     return [c for c in rec["corners"] if c["judged_by"] == "search"]
 
 
+def centre_search(rec: dict) -> list[dict]:
+    """The direct search at the centre, where the record has one."""
+    return [rec["centre_check"]] if "centre_check" in rec else []
+
+
 def searches(rec: dict) -> int:
-    return len(rec["runs"]) + len(rec["fresh"]) + len(searched(rec))
+    return len(rec["runs"]) + len(rec["fresh"]) + len(searched(rec)) + len(centre_search(rec))
 
 
 def use_case_1_transients(out: Path) -> float | None:
@@ -24,15 +29,16 @@ def use_case_1_transients(out: Path) -> float | None:
 
 
 def settled_starts(rec: dict) -> int:
-    """Runs, fresh points and searched corners whose strikes started from settled nodes instead of the DC
-    operating point."""
-    return sum(1 for r in rec["runs"] + rec["fresh"] + searched(rec) if str(r.get("level", "")).startswith("settled"))
+    """Runs, fresh points, searched corners and the centre search whose strikes started from settled nodes
+    instead of the DC operating point."""
+    return sum(1 for r in rec["runs"] + rec["fresh"] + searched(rec) + centre_search(rec)
+               if str(r.get("level", "")).startswith("settled"))
 
 
 def largest_supply_a(rec: dict) -> float:
-    """Largest |supply current| at the start of a run, fresh point or searched corner: the static current of the
-    state there."""
-    return max(abs(r["supply_a"]) for r in rec["runs"] + rec["fresh"] + searched(rec))
+    """Largest |supply current| at the start of a run, fresh point, searched corner or the centre search: the
+    static current of the state there."""
+    return max(abs(r["supply_a"]) for r in rec["runs"] + rec["fresh"] + searched(rec) + centre_search(rec))
 
 
 OPEN_REL = 0.03          # half-width of the opening bracket

@@ -13,12 +13,13 @@ import numpy as np
 from nequa import kit, params, surface
 from nequa.cells import KINDS
 from nequa.reports import ReportError, _numbers, _read_json
-from nequa.reports.cost import (largest_supply_a, opening_rows, searched, searches, settled_starts,
+from nequa.reports.cost import (centre_search, largest_supply_a, opening_rows, searched, searches, settled_starts,
                                 use_case_1_transients)
 
 
 SURFACE_KEYS = ("cell", "state", "when", "strike", "terms", "coef_fc", "r2", "r2_press", "anova", "worst_unseen",
-                "worst_corner", "fresh", "corners", "runs", "transients", "ngspice_cpu_s", "passed_over")
+                "worst_corner", "fresh", "corners", "runs", "transients", "ngspice_cpu_s", "passed_over",
+                "centre_check")
 STRIKES = ("n", "p")
 FRESH_BOUND_PCT = 5.0
 PROCESS_INPUTS = 4       # x1 to x4; x5 and x6 are supply and load
@@ -49,6 +50,8 @@ def _check_surface(rec: dict, path: Path) -> None:
         numbers["worst_unseen ratio"] = worst.get("ratio")
     if isinstance(rec["worst_corner"], dict):
         numbers["worst_corner ratio"] = rec["worst_corner"].get("ratio")
+    centre = rec["centre_check"] if isinstance(rec["centre_check"], dict) else {}
+    numbers.update({f"centre_check {k}": centre.get(k) for k in ("simulated_fc", "predicted_fc", "bias_pct")})
     wrong = [k for k, v in numbers.items() if not _number(v)]
     if not isinstance(anova, dict) or not isinstance(anova.get("case"), int):
         wrong.append("anova case")
@@ -84,9 +87,10 @@ def _check_surface(rec: dict, path: Path) -> None:
             isinstance(f, dict) and _number(f.get("simulated_fc")) and f["simulated_fc"] > 0
             and _number(f.get("error_fc")) for f in fresh):
         raise ReportError(f"{path}: every fresh point needs a positive simulated_fc and an error_fc")
-    if not all(isinstance(r, dict) and _number(r.get("supply_a")) for r in rec["runs"] + fresh + searched(rec)):
-        raise ReportError(f"{path}: every run, fresh point and searched corner needs the supply current of its "
-                          "start (supply_a)")
+    if not all(isinstance(r, dict) and _number(r.get("supply_a"))
+               for r in rec["runs"] + fresh + searched(rec) + centre_search(rec)):
+        raise ReportError(f"{path}: every run, fresh point, searched corner and the centre search needs the supply "
+                          "current of its start (supply_a)")
 
 
 def design_of(records: list[dict]) -> tuple[int, int, int, tuple[float, ...]]:
@@ -314,6 +318,68 @@ def _second_simulation(out: Path, written: list[dict], surface_commit: str) -> l
     return lines
 
 
+# CENTRE BIAS
+
+def load_centre_before(path: Path) -> dict:
+    """The centre checks of an earlier build (nequa centre-check), by surface name."""
+    data = _read_json(path)
+    built = data.get("surfaces_built_by")
+    if not (isinstance(data.get("generated_by"), str) and isinstance(data.get("commit"), str)
+            and isinstance(built, dict) and isinstance(built.get("command"), str)
+            and isinstance(built.get("commit"), str) and isinstance(data.get("surfaces"), list) and data["surfaces"]):
+        raise ReportError(f"{path}: needs generated_by, commit, surfaces_built_by (command, commit) and surfaces")
+    rows = {}
+    for row in data["surfaces"]:
+        if not (isinstance(row, dict) and isinstance(row.get("surface"), str)
+                and all(_number(row.get(k)) for k in ("predicted_fc", "simulated_fc", "bias_pct"))):
+            raise ReportError(f"{path}: a surface without its name, predicted_fc, simulated_fc and bias_pct")
+        if row["surface"] in rows:
+            raise ReportError(f"{path}: {row['surface']} is given twice")
+        rows[row["surface"]] = row
+    return dict(data, surfaces=rows)
+
+
+def centre_section(records: list[dict], before: dict | None, source: str | None) -> list[str]:
+    lines = ["", "## Centre bias", "",
+             "Each surface is evaluated at the centre of its inputs (every x at 0, non-critical parameters "
+             "nominal) and compared with a direct Qcrit search there to 0.1 % from the use-case-1 bracket, with the "
+             "strike deck's own step ceiling. The bias is (surface − search) over the search."]
+    centring = [rec.get("noncritical", {}).get("centring") if isinstance(rec.get("noncritical"), dict) else None
+                for rec in records]
+    if all(centring) and len(set(centring)) == 1:
+        lines[-1] += f" The non-critical draws of the design runs were centred: {centring[0]}."
+    else:
+        lines[-1] += (f" The non-critical draws of the design runs of {sum(not c for c in centring)} of these "
+                      f"surfaces were not centred.")
+    if before is not None:
+        built = before["surfaces_built_by"]
+        lines += ["", f"The column before gives the same check of the surfaces built by `{built['command']}` at "
+                      f"`{built['commit']}`, whose draws were not centred, made by `{before['generated_by']}` at "
+                      f"`{before['commit']}` and read from `{source}`."]
+    heads = "| cell | state | strike | search (fC) | surface (fC) | bias (%) |"
+    lines += ["", heads + (" before (%) |" if before is not None else ""),
+              "|---|---|---|---|---|---|" + ("---|" if before is not None else "")]
+    for rec in records:
+        check = rec["centre_check"]
+        row = (f"| {rec['cell']} | {rec['state']} | {rec['strike']} | {check['simulated_fc']:.4f} | "
+               f"{check['predicted_fc']:.4f} | {check['bias_pct']:+.3f} |")
+        if before is not None:
+            old = before["surfaces"].get(f"{rec['cell']}/{rec['state']}_{rec['strike']}")
+            row += f" {old['bias_pct']:+.3f} |" if old else " not in that build |"
+        lines.append(row)
+    bias = [rec["centre_check"]["bias_pct"] for rec in records]
+    lines += ["", f"Over the {len(bias)} surfaces the bias lies between {min(bias):+.3f} and {max(bias):+.3f} %, "
+                  f"with a mean of {np.mean(bias):+.3f} % and a mean magnitude of {np.mean(np.abs(bias)):.3f} %."]
+    if before is not None:
+        old = [before["surfaces"][name]["bias_pct"] for name in
+               (f"{r['cell']}/{r['state']}_{r['strike']}" for r in records) if name in before["surfaces"]]
+        if old:
+            lines.append(f"Before, over the {len(old)} surfaces of that build that this one also holds, it lay "
+                         f"between {min(old):+.3f} and {max(old):+.3f} %, with a mean of {np.mean(old):+.3f} % and a "
+                         f"mean magnitude of {np.mean(np.abs(old)):.3f} %.")
+    return lines
+
+
 # CORNER STUDY
 
 STUDY_FIGURES = ("runs", "corners_fitted", "response", "r2", "r2_press", "f1", "f1_crit", "f2", "f2_crit", "case",
@@ -400,9 +466,11 @@ def study_section(study: dict, source: str, adopted: str, fresh_points: int) -> 
 # MARKDOWN
 
 def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | None = None,
-                           effects_png: Path | None = None, study: Path | None = None) -> Path:
+                           effects_png: Path | None = None, study: Path | None = None,
+                           before: Path | None = None) -> Path:
     run, written, rejected = load_surfaces(out)
     corner_study = load_study(study) if study is not None else None
+    centre_before = load_centre_before(before) if before is not None else None
     if effects_png is not None and not written:
         raise ReportError(f"no written surface in {out / 'surface'}, so there is no main-effect chart for "
                           f"{effects_png}")
@@ -488,6 +556,7 @@ def write_surface_markdown(out: Path, target: Path, generator: str, png: Path | 
 
     if corner_study is not None:
         lines += study_section(corner_study, str(study), adopted_design(records), len(records[0]["fresh"]))
+    lines += centre_section(records, centre_before, str(before) if before is not None else None)
     lines += _second_simulation(out, written, run["commit"])
 
     # cost
