@@ -237,7 +237,7 @@ class StrikeBench:
             n_strike=1 if self.strike == "n" else 0,
             input_sources=spice.input_sources(self.state.as_dict()), ports=" ".join(self.ports),
             load_f=f"{self.load_ff}f", t_strike_s=spice.ps(SETTLE_PS), tstep_s=spice.ps(tmax),
-            tstop_s=spice.ps(tstop), tmax_s=spice.ps(tmax), ic=self.ic)
+            tstop_s=spice.ps(tstop), run_stop_s=spice.ps(tstop + tmax), tmax_s=spice.ps(tmax), ic=self.ic)
         self.runs += 1
         v = spice.run(deck, self.folder, "strike", ["vmin", "vmax", "vend"], self.osdi, self.cache)
         vext = v["vmin"] if self.strike == "n" else v["vmax"]
@@ -285,7 +285,8 @@ def settle(cell: str, ports: list[str], state: State, header: Path, netlist: Pat
                           for t, time in (("early", SETTLE_EARLY_PS), ("stop", SETTLE_STOP_PS)))
     deck = spice.render("settle.sp", cell=cell, state=state.name, when=state.when, header=header, netlist=netlist,
                         input_sources=spice.input_sources(state.as_dict()), ports=" ".join(ports), ic=ic,
-                        measures=measures, step_ps=1, stop_ps=f"{SETTLE_STOP_PS:g}", early_ps=f"{SETTLE_EARLY_PS:g}")
+                        measures=measures, step_ps=1, stop_ps=f"{SETTLE_STOP_PS:g}",
+                        run_stop_ps=f"{SETTLE_STOP_PS + 1:g}", early_ps=f"{SETTLE_EARLY_PS:g}")
     wanted = [f"n{i}_{t}" for i in range(len(names)) for t in ("early", "stop")] + ["supply_a"]
     values = spice.run(deck, folder, "settle", wanted, osdi)
     if not abs(values["supply_a"]) <= FALSE_SOLUTION_A:

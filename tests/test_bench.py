@@ -183,7 +183,9 @@ def test_bench_window_doubles_until_the_node_recovers(monkeypatch, tmp_path):
         factor = float(re.search(r"factor=(\S+)", deck).group(1))
         if factor > 1:      # 1.02 x: high node, n-strike, crosses VDD/2
             return {"vmin": 0.1, "vmax": 0.7, "vend": 0.1}
-        windows.append(float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1)))
+        window_end = float(re.search(r"^\.meas tran vend FIND \S+ AT=(\S+)p", deck, re.M).group(1))
+        assert float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1)) == window_end + 0.4
+        windows.append(window_end)
         recovered = len(windows) > state["k"]
         return {"vmin": 0.5, "vmax": 0.7, "vend": 0.69 if recovered else 0.55}
 

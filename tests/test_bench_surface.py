@@ -686,7 +686,10 @@ def _fake_runs(monkeypatch, outcomes, extra=""):
     windows = []
 
     def fake(deck, folder, name, osdi, cache=None):
-        windows.append(float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1)))
+        window_end = float(re.search(r"^meas tran vend FIND \S+ AT=(\S+)p", deck, re.M).group(1))
+        run_stop = float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1))
+        assert run_stop == window_end + 0.4     # one step ceiling past the window
+        windows.append(window_end)
         vmin, vmax, vend = outcomes[len(windows) - 1]
         lines = [f"{m.group(1)} = {m.group(2)}" for m in
                  re.finditer(r"^alter(?:mod)? (@\S+|\S+ \S+) = (\S+)$", deck, re.M)]

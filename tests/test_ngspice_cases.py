@@ -6,12 +6,18 @@
 - Second review, case 2: BUFx4_R at tt, 0.72 fF, tau_fall 200 ps. The unscaled first estimate
   (1.72 fF x 0.35 V = 0.60 fC) reaches only 38.5 fC in six doublings, below the real Qcrit; the estimate scaled
   by tau_fall / 20 ps finds it.
+- `make library` at 6327b5c: BUFx4_R s0 p-strike at design run 8 of its surface. The bracket, widened from the
+  scaled centre value, struck 13.02 fC, and ngspice ended that 420 ps run a rounding error short of its stop,
+  so that FIND AT the window's end failed the run and the surface was left out. Strike runs now go one step
+  past the window they measure.
 """
 from pathlib import Path
 
 import pytest
 
-from nequa import kit, qcrit
+import numpy as np
+
+from nequa import experiment, kit, qcrit, spice
 from nequa.cells import kind_of, static_states
 
 
@@ -72,3 +78,23 @@ def test_bufx4_state_default_pulse(tmp_path):
         res = qcrit.characterise_state(cell, "tt", _state(cell, name), [2.88], tmp_path / name, netlist, header)
         assert res["failure"] is None and res["strike"] == strike
         assert 1.0 < res["qcrit_c"][0] * 1e15 < 40.0
+
+
+def test_strike_decks_run_one_step_past_their_window():
+    values = dict(cell="c", state="s0", when="!A", strike="n", pin="Y", load_ff=1, q_fc=1, header="h", netlist="n",
+                  q_c=1, tau_rise_s="2p", tau_fall_s="20p", n_strike=1, input_sources="", ports="", load_f="1f",
+                  t_strike_s="20p", tstep_s="1p", tstop_s="420p", run_stop_s="421p", tmax_s="1p", ic="", factor=1)
+    for deck in ("strike.sp", "confirm.sp"):
+        text = spice.render(deck, **values)
+        assert ".tran 1p 421p 0 1p" in text and "AT=420p" in text and "to=420p" in text
+
+
+def test_window_end_inside_the_run_bufx4_p_strike(tmp_path):
+    target = experiment.Target("BUFx4_ASAP7_75t_R", "tt", "s0", "!A", "p", "Y", 2.0, 20.0)
+    plan = experiment.Plan(target)
+    netlist = kit.write_netlist(target.cell, tmp_path / "netlists")
+    # the scaled centre value of that build, whose +48 % widening is 13.02 fC
+    res = experiment.run_point(target, plan.design[8], plan.deviations[8], 8.794548159687498, tmp_path / "w",
+                               netlist)
+    assert res["failure"] is None, res["failure"]
+    assert res["bracket"] == "predicted" and np.isclose(res["hi_fc"] / res["lo_fc"], 1, atol=0.005)

@@ -136,4 +136,4 @@ def test_strike_deck_takes_the_step_ceiling(monkeypatch, tmp_path):
     bench = qcrit.StrikeBench("INVx1_ASAP7_75t_R", ["VSS", "VDD", "A", "Y"], state, "n", 2.88, 0.7,
                               tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, tmp_path / "x.osdi", 2.0, 200.0)
     assert bench.flips(5.0) is True
-    assert "\n.tran 4p 4020p 0 4p\n" in decks[0]
+    assert "\n.tran 4p 4024p 0 4p\n" in decks[0] and "AT=4020p" in decks[0] and "to=4020p" in decks[0]

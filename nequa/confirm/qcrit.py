@@ -128,7 +128,8 @@ class Sim:
                 header=self.deck_header, netlist=self.deck_netlist, q_c=f"{q_fc * 1e-15:.9e}",
                 tau_rise_s=spice.ps(tau_rise_ps), tau_fall_s=spice.ps(tau_fall_ps), n_strike=1 if strike == "n" else 0,
                 input_sources=spice.input_sources(state), ports=" ".join(ports), load_f=f"{load_ff}f",
-                t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop), tstep_s=spice.ps(tau_rise_ps / 5),
+                t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop),
+                run_stop_s=spice.ps(tstop + tau_rise_ps / 5), tstep_s=spice.ps(tau_rise_ps / 5),
                 tmax_s=spice.ps(tau_rise_ps / 5), ic=ic)   # finer than the characterisation's ceiling
             self.transients += 1
             v = spice.run(deck, self.folder, "confirm", ["vmin", "vmax", "vend"], self.osdi, self.cache)

@@ -647,7 +647,7 @@ class PointRun:
         measures = "\n".join(f"meas tran n{i}_{tag} find v({n}) at={t:g}p"
                               for i, n in enumerate(names) for tag, t in samples)
         deck = spice.render("bench_surface_settle.sp", ic=ic, measures=measures, stop_ps=f"{SETTLE_STOP_PS:g}",
-                            **self._values())
+                            run_stop_ps=f"{SETTLE_STOP_PS + 1:g}", **self._values())
         self.transients += 1
         text = spice.run_text(deck, self.folder, "settle", self.osdi, self.cache)
         values = spice.parse_output(text, [f"n{i}_{tag}" for i in range(len(names)) for tag, _ in samples]
@@ -696,6 +696,7 @@ class PointRun:
                 "bench_surface_strike.sp", strike=s.strike, q_fc=f"{q_fc:.6g}", q_c=f"{q_fc * 1e-15:.9e}",
                 tau_rise_s=spice.ps(s.tau_rise_ps), tau_fall_s=spice.ps(s.tau_fall_ps),
                 n_strike=1 if s.strike == "n" else 0, t_strike_s=spice.ps(SETTLE_PS), tstop_s=spice.ps(tstop),
+                run_stop_s=spice.ps(tstop + STEP_PER_TAU_RISE * s.tau_rise_ps),
                 tstep_s=spice.ps(STEP_PER_TAU_RISE * s.tau_rise_ps), tmax_s=spice.ps(STEP_PER_TAU_RISE * s.tau_rise_ps),
                 ic=self.ic, **self._values())
             self.transients += 1

@@ -16,7 +16,7 @@ CLOAD ${pin} 0 ${load_f}
 set numdgt=12
 ${alter}
 ${readback}
-tran 1p ${stop_ps}p
+tran 1p ${run_stop_ps}p
 ${measures}
 meas tran supply_a find i(VVDD) at=${stop_ps}p
 .endc

@@ -13,7 +13,7 @@ XDUT ${ports} ${cell}
 .ic ${ic}
 .options reltol=1e-4
 .control
-tran ${step_ps}p ${stop_ps}p
+tran ${step_ps}p ${run_stop_ps}p
 ${measures}
 meas tran supply_a find i(VVDD) at=${stop_ps}p
 .endc

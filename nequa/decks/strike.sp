@@ -15,7 +15,9 @@ ISTRIKE_N ${pin} 0 EXP(0 {n_strike*q/(tf-tr)} ${t_strike_s} {tr} ${t_strike_s} {
 ISTRIKE_P 0 ${pin} EXP(0 {(1-n_strike)*q/(tf-tr)} ${t_strike_s} {tr} ${t_strike_s} {tf})
 .ic ${ic}
 .options reltol=1e-4
-.tran ${tstep_s} ${tstop_s} 0 ${tmax_s}
+* ngspice can end a run a rounding error short of its stop, where FIND AT fails, so the run goes one
+* step past the window it measures.
+.tran ${tstep_s} ${run_stop_s} 0 ${tmax_s}
 .meas tran vmin MIN v(${pin}) from=${t_strike_s} to=${tstop_s}
 .meas tran vmax MAX v(${pin}) from=${t_strike_s} to=${tstop_s}
 .meas tran vend FIND v(${pin}) AT=${tstop_s}

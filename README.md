@@ -144,15 +144,17 @@ measured error together:
       input_high : "2.0, 10.0, 5.0, 50.0, 10.0, 5.76";
       normalisation : "x = 2 * (value - input_low) / (input_high - input_low) - 1";
       terms : "1, x1, x2, x3, x4, x5, x6, x1^2, ..., x5*x6";
-      coef_fc : "3.926207382687307, -0.08575162648589951, ...";
-      r2 : 0.9995301864564222;
-      r2_press : 0.9989878001851298;
-      worst_unseen_ratio : 0.2704925962243716;
+      coef_fc : "3.9323405943848138, -0.08286652000591596, ...";
+      r2 : 0.9996757042443085;
+      r2_press : 0.999478618750575;
+      worst_unseen_ratio : 0.12142965163753022;
       fresh_points : 30;
-      worst_corner_ratio : 0.4259;
+      worst_corner_ratio : 0.35202678379496116;
       corner_points : 64;
-      centre_bias_pct : -0.0123;
+      centre_bias_pct : 0.015517992386901385;
     }
+
+The group above is INVx1_R's n-strike surface from `make ci` at ae31d76 (`liberty/nequa_asap7sc7p5t_RVT_tt.lib`).
 
 The output pin carries one `timing` group per input pin and sensitising side state, with `when` and
 `sdf_cond` (`"!B"` and `"~B"`), the timing sense from the function and `cell_rise`, `cell_fall`,
@@ -188,7 +190,9 @@ output level and every node voltage; each strike transient (`decks/strike.sp`) s
 The charge is bracketed from (Cload + 1 fF)·VDD/2, scaled by max(1, τf/20 ps), doubled at most six times, then
 bisected until the bracket is within 0.5 % of its upper end; Qcrit is the least charge seen to flip the node
 (cross VDD/2). A run whose node has not come back within 10 % of its rail is run again with the window doubled,
-at most three times. Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip). The transient's step
+at most three times. The transient runs one step past the window it measures, because ngspice can end a run a
+rounding error short of its stop, where a measure at the window's end fails (BUFx4_R at one surface point).
+Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip). The transient's step
 ceiling is the larger of τr/2 and τf/50 (1 ps at the default pulse): in the step-ceiling study
 (`reports/step_ceiling.md`, `python3 -m nequa.stepstudy` at 085f1b5) it kept the Qcrit of every studied state
 within 0.2 % of its value at a 0.1 ps ceiling. The qcrit bench strikes with the finer ceiling τr/5.
