@@ -14,7 +14,8 @@ the first NLDM builds of the CI sample, and cases 10 to 13 from the first runs o
 the full library's NLDM. P1, H1, H4 and A4 come from the design review of the plan, fourth round (the
 NLDM tables after use case 4), and so do A1, A2, A3 and A5 of that round (marked "fourth round", apart from
 the A1 of the second round), H2, H3 and I2. C1 and I1 come from the design review of the plan, fourth round
-(the surfaces' corners). Severity is judged by what
+(the surfaces' corners). K1 to K6 come from the design review of the plan, fifth round (use case 3 and the
+next release); K3 to K6 wait for the parts they name. Severity is judged by what
 a wrong Qcrit or an unseen miss would cost a library user. A
 status of "fixed" stands only where the named test or run shows the fix in full, and a finding that waits
 for a part not built yet names that part.
@@ -277,7 +278,10 @@ Runs cited
      - Run AG at a clean commit; every figure as in run AG. Today's fit holds on 16 of 36 surfaces (worst
        corner 1.936, BUFx4_R p-strike, +9.7 %); the hypercube with the half fraction I = +ABCDEF on 36 (worst
        0.805), with I = −ABCDEF on 36 (0.735), with all 64 corners on 36 (0.467); the quadratic in ln Qcrit on
-       7 (2.014). Every option searches the same 199 points a surface.
+       7 (2.014). Every option searches the same 199 points a surface. The worst fresh-point ratios were 0.477
+       (today's fit), 0.209, 0.219, 0.219 and 0.615. The study's summary, ``reports/surface_study.json``, and
+       its section of ``reports/surface.md`` named the folders of the machine that ran it and were taken out of
+       the reports at ``bea75d5``; its figures stand here.
    * - AI
      - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone, beside runs AH
        and AJ's first start on cores 2 to 7
@@ -307,6 +311,54 @@ Runs cited
      - Green. 1224 passed and 10 listed misses; SIGNOFF OPEN nequa only on the mc rows; faults 10 of 10 in
        407 s; CI's bench judged 138 points (30 drawn and the face's 16 corners on each of three surfaces).
        Surfaces 157 s, signoff 639 s; 22071 transients, 68.6 ngspice CPU-minutes, 41 min 2 s wall.
+   * - AM
+     - ``nequa qcrit --cells <the 18 cells> --corners tt --out build/before -j 5 --no-cache``, then ``nequa
+       surface --cells <the 18 cells> --strikes n,p --out build/before -j 5 --no-cache`` in a clean worktree;
+       then ``nequa centre-check --surfaces build/before/surface --write reports/centre_bias_before.json -j 8``
+     - ``8e02666`` (build), ``bea75d5`` (check)
+     - The surfaces of the design with the non-critical draws as seeded: 36 written, none left out, 1022 s wall
+       on 5 workers. At the centre against a direct search to 0.1 % their bias lay between −0.276 and +0.065 %,
+       mean −0.079 %, mean magnitude 0.086 %; the 18 p-strike surfaces' mean −0.115 %.
+   * - AN
+     - ``make JOBS=8`` (``make ci``, then ``signoff run signoff/nequa.toml`` and the pending check)
+     - ``ae31d76``
+     - SIGNOFF FAIL only on rebuilt: the committed tt sample held the surfaces of the earlier design. CI's
+       three surfaces of the centred design read +0.016, +0.021 and +0.060 % at the centre. The surface bench
+       judged 24 corners against refits without their run (worst 0.508, INVx1_R p-strike) and 24 against the
+       surfaces (worst 0.332); faults 10 of 10. Its Liberty samples were committed at ``6327b5c``.
+   * - AO
+     - ``make library JOBS=8`` in a clean worktree
+     - ``6327b5c``
+     - 35 surfaces written and BUFx4_R's p-strike surface left out: its design run 8, opened at the scaled
+       centre value 8.79 fC and widened to 13.02 fC, failed with ngspice's "measure vend find(AT): out of
+       interval". The transient had ended a rounding error short of its 420 ps stop. Reproduced outside the
+       build with the same point and opening, and stopped during its sign-off. The strike, confirmation and
+       settling decks now run one step past the window they measure (``6de391f``), as the arc decks did.
+   * - AP
+     - ``make JOBS=8``
+     - ``6de391f``
+     - SIGNOFF OPEN nequa only on the mc rows, rebuilt passed, faults 10 of 10, pending check clean. The three
+       Liberty samples came out byte for byte as in run AN, so the extra step moved no written value. The
+       surface bench's figures were those of run AN.
+   * - AQ
+     - ``make library JOBS=8`` in a clean worktree, alone on the machine
+     - ``6de391f``
+     - 36 surfaces written, none left out; worst fresh point 0.246 (MAJIxp5_R n), worst corner 0.814 (XOR2xp5_L
+       p, leave-one-out). Centre bias between −0.113 and +0.124 %, mean +0.012 %, mean magnitude 0.052 %, the
+       p-strike surfaces' mean +0.005 %. 47637 surface transients (1323 a surface with its centre check of 13
+       on average), 1262 s wall. SIGNOFF OPEN library only on the mc rows: the surface bench judged 3384 points,
+       1152 corners against refits without their run (worst 0.763, XOR2xp5_L p), 1152 against the surfaces
+       (worst 0.404, MAJIxp5_R n) and 1080 drawn points (worst 0.186); paths 2.77 %, 2.82 % and 3.77 %; the
+       work-function main effect 0.997 of the direct one; pending check clean. 48 min 34 s wall.
+   * - AR
+     - ``taskset -c 0,1 env HOME=<empty folder> CI=true JOBS=2 bash .ci/run`` on a clean clone of main, alone on
+       the machine
+     - ``6de391f``
+     - Green. 1341 passed and 10 listed misses; SIGNOFF OPEN nequa only on the mc rows; faults 10 of 10 in
+       200 s; paths 2.92 % to 6.40 %; the surface bench as in run AN. pytest 79 s, Qcrit 173 s, NLDM 633 s,
+       surfaces 83 s, signoff 328 s; 22134 transients, 36.7 ngspice CPU-minutes, 22 min 2 s wall. The work is
+       that of run AL (22071 transients) with the three centre checks; the ngspice CPU was about half of run AL's,
+       which ran in an earlier session.
 
 Findings
 ========
@@ -767,7 +819,9 @@ Findings
      - Fixed for now. The qcrit and surface benches keep their ngspice results (each entry holding its key
        and length), fault builds remake only their part, pytest runs in as many processes as workers, the
        NLDM rows share one queue, the kit's subcircuit ports are read once a process, and ``.ci/run`` prints
-       each step's wall time, transients and CPU. The work still to come must fit the 9 minutes left.
+       each step's wall time, transients and CPU. The work still to come must fit the 9 minutes left. Run AR
+       at ``6de391f`` took 22 min 2 s for the same work as run AL plus three centre checks (36.7 ngspice
+       CPU-minutes against 68.6), so the margin depends on the machine as much as on the work.
      - ``tests/test_spice.py`` (cache keys and refused entries), ``tests/test_ci_steps.py``,
        ``tests/test_nldm_refine.py::test_results_do_not_depend_on_the_number_of_workers`` and
        ``::test_other_arcs_run_while_the_first_is_refined``, and runs AC, AD and AE (52 min 54 s, 46 min 41 s
@@ -855,3 +909,80 @@ Findings
        clock edges, with the optran ladder as the fallback for the t = 0 point.
      - None yet. A write-sequence test (each state of each cell settles with the stored node within 10 % of
        its rail and D at its value, at tt and ss), once the sequential cells are built.
+   * - K1
+     - Every surface was biased at nominal by the drawn non-critical parameters. Over the 105 runs of seed
+       20263 the n-model means are +0.17 % ``nbody`` and −0.14 % ``u0``, over the five centre runs −0.70 %
+       and −0.45 %. The fit took that weaker NMOS into its intercept, while the fresh points, the corners and
+       the distribution's draws run at nominal. Built at ``8e02666`` (run AM), the 36 surfaces read between
+       −0.276 and +0.065 % at the centre against a direct search to 0.1 % (mean −0.079 %), with BUFx4_L p at
+       −0.276 %, MAJIxp5_R p at −0.242 % and XOR2xp5_R p at −0.202 %.
+     - High for use case 3. Over the distribution's draws Qcrit spreads only 1.2 to 2.5 % of its mean, so a
+       bias of 0.2 % moves a 25 % fraction by several of its 5 points, every draw on the same side.
+     - Fixed for the surfaces. Each parameter's draws have their sample mean taken off over the 100 hypercube
+       runs and, apart, over the 5 centre runs. Mirrored pairs would need an even number of centre runs;
+       taking the mean off keeps every draw and the spread of the centre runs about their mean, so the pure
+       error keeps its 4 degrees of freedom. The record gives the means before and after. Each surface also
+       carries a centre check, a direct search at the centre to 0.1 % from the use-case-1 bracket with the
+       strike deck's own step ceiling, whose bias is in the record, the Liberty group (``centre_bias_pct``)
+       and ``reports/surface.md`` beside run AM's. After (run AQ) the bias lies between −0.113 and +0.124 %, mean +0.012 %, mean
+       magnitude 0.052 % (before 0.086 %), and the p-strike surfaces' mean moved from −0.115 to +0.005 %. The distribution's draws at the
+       surfaces' step ceiling, in NEQUA and in the bench, are carried by use case 3.
+     - ``tests/test_params.py::test_centred_draws_have_zero_mean_in_each_group`` (to 1e-12, each group) and
+       ``::test_centred_draws_before_centring_are_the_seeded_normal``,
+       ``tests/test_experiment.py::test_plan_centres_the_non_critical_draws_in_each_group`` (the same draws on
+       two calls), ``::test_record_gives_the_draw_means_and_the_centre_bias`` (bias by hand),
+       ``::test_surface_load_slope_against_two_direct_searches`` (the centre check against the design runs'
+       own search at the centre to 0.1 % on ngspice), ``tests/test_report_surface.py::test_centre_bias_by_hand``,
+       and runs AM and AQ.
+   * - K2
+     - The surface bench judged a fitted corner by its fitted value. In CI's face set 8 of 16 corners are
+       design runs, the weak corner (+1, −1, +1, +1, −1, −1) among them (leverage 0.516). With that corner 9 %
+       below a smooth quadratic the bench gives 0.96 of the bound (a pass) and the leave-one-out error 1.98.
+     - High. A fault in NEQUA's own corner judgement would pass sign-off at the corner where the misses were
+       found.
+     - Fixed. The bench reads the record's runs and refits them with its own least squares on the record's
+       terms, and fails a record whose runs do not give its coefficients (within 1e-6 of the largest). A corner
+       that is a design run with nominal non-critical parameters is compared with the runs refitted without
+       it; a drawn run at the same point is no match. The bench prints ``corners_refitted`` and
+       ``corners_against_surface`` with the worst ratio of each. CI's bench (run AP) judged 24 corners against
+       refits (worst 0.508) and 24 against the surfaces (worst 0.332); the library's (run AQ) 1152 against refits (worst 0.763, XOR2xp5_L p) and 1152 against the
+       surfaces (worst 0.404).
+     - ``tests/test_bench_surface.py::test_fitted_corner_within_its_residual_fails_by_its_leave_one_out_error``
+       (residual 0.63, leave-one-out 1.3 of the bound) and
+       ``::test_fitted_corner_off_the_surface_within_its_leave_one_out_error_passes`` (the two the other way
+       round), ``::test_leave_one_out_is_the_refit_without_the_run_and_b10_by_hand`` (to 1e-9 at all 32 fitted
+       corners), ``::test_a_drawn_run_at_a_corner_is_not_its_design_run``,
+       ``::test_coefficients_must_be_the_runs_fit_within_1e_6``,
+       ``::test_corners_are_counted_by_what_they_were_judged_against``, and runs AP and AQ.
+   * - K3
+     - The planned distribution fault may not move ``mc_fraction``. With the x4 coefficient of INVx1_R n
+       flipped, 93 of 200 draws change side of T, but the gap moves only −2.5 points with T kept and −4.0 with
+       T recomputed (x5 terms do nothing, since x5 = 0 in every draw).
+     - Medium. The mc bench's fault would pass and prove nothing.
+     - Not built yet, carried by use case 3. The sign flip fails ``surface_unseen``; ``mc_fraction`` gets its
+       own fault, the intercept of one distribution's surface raised 1 %.
+     - None yet. The faults of use case 3, once its mc bench is built.
+   * - K4
+     - The sequential ``qcrit`` bench would count nets that NEQUA never strikes. On DHLx1_R, Q differs by VDD
+       between the stored values but cannot upset the bit, so it has no entry, and 4 holding states give
+       ``qcrit.unlisted`` ≥ 4 on a correct build.
+     - Medium. A correct sequential cell would fail sign-off.
+     - Not built yet, carried by the sequential cells. The bench finds the holding-loop nets by the same
+       gate-to-drain rule and counts only those.
+     - None yet. The qcrit rows with DHLx1_R in CI, once the sequential cells are built.
+   * - K5
+     - CI passes 45 minutes on two cores once the next release lands: 41.0 + 1.5 (distribution) + 4 (DHLx1_R
+       at three corners) + 4 (sky130) ≈ 50.5 minutes.
+     - Medium, with I2.
+     - Carried by the issues that add to CI. DHLx1_R is to run at tt only in CI, and each issue measures CI on two cores
+       at its end and pulls the next lever (the interpolating search, then NLDM at ss and ff narrowed to the
+       adder's cells). This change, which adds no simulation to CI but the three centre checks, measured
+       22 min 2 s on a clean clone
+       (run AR).
+     - Run AR, and the two-core runs of the issues to come.
+   * - K6
+     - sky130's length and width inputs would act in the opposite sense to ASAP7's: ``lint`` +4.5 nm gives
+       ``nfet_01v8`` 5.3 % more current (a shorter channel), ``wint`` +15 nm 5 % less.
+     - Medium. The two processes' main effects would be compared with opposite signs.
+     - Not built yet, carried by the sky130 release: +x1 lowers ``lint`` and +x2 lowers ``wint``.
+     - None yet. The sky130 read-back test, once that release is built.

@@ -43,10 +43,11 @@ surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strik
 searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
 with its figures, the designs mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
 `reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
-At 7ba5283 it took 87 minutes on 6 cores (`JOBS=6`, beside a two-core CI run), with 77091 transients and 283
-ngspice CPU-minutes, and signed off the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and
-reference passed, no cell left out, paths within 3.77 % over the three designs). The reports it writes name that commit with
-"+changes", which are the reports it had itself just written.
+At 6de391f it took 48 min 34 s on 8 cores (`JOBS=8`, alone on the machine; 291 CPU-minutes of user time by
+`time`), wrote all 36 surfaces with none left out, and signed off the NLDM tables of all 18 cells at three corners
+(liberty, logic, arcs and reference passed, no cell left out, paths within 3.77 % over the three designs), with
+SIGNOFF OPEN only on the distribution rows, which are not built yet. The reports it writes name that commit
+with "+changes", which are the reports it had itself just written.
 
     make cost
 
@@ -71,8 +72,9 @@ The `qcrit`, `surface` and `paths` benches keep every ngspice result under `buil
 contents of everything it includes; each cache entry holds its key and length, and one that is unreadable,
 truncated or of another key fails the run. A planted fault's copy of the project therefore re-simulates only
 the decks its bug changed, and each fault build remakes only the part its bug is in. On two cores (`taskset -c 2,3 env
-HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone) CI took 35 min 56 s at 64a1896, within the
-45 minutes a two-core machine is allowed; `reports/performance.md` gives each step.
+HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone) CI took 22 min 2 s at 6de391f, within the
+45 minutes a two-core machine is allowed; `reports/performance.md` gives each step. At b801571, in an earlier session, the same
+work took 41 min 2 s with about twice the ngspice CPU for the same transients.
 
 ## Commands
 
@@ -91,7 +93,8 @@ HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone) CI took 35 mi
     nequa predict build/ci/surface/INVx1_ASAP7_75t_R/s0_n.json --physical dl_nm=1,vdd_v=0.66,load_ff=2.0
     nequa main-effect build/library/surface/INVx1_ASAP7_75t_R/s0_n.json --input x4
     nequa surface-report --out build/library --write reports/surface.md --png reports/surface_errors.png \
-                         --effects-png reports/surface_effects.png
+                         --effects-png reports/surface_effects.png --before reports/centre_bias_before.json
+    nequa centre-check --surfaces build/before/surface --write reports/centre_bias_before.json -j 8
     nequa cost --name INVx1_ASAP7_75t_R:n --qcrit build/library --out build/cost -j 8
 
 `nequa qcrit --help` documents every option. A state whose search fails is recorded in
@@ -375,7 +378,10 @@ Each surface is also checked at its centre (every input 0, non-critical paramete
 search there to 0.1 % from the use-case-1 bracket, with the strike deck's own step ceiling. The surface's bias
 there, (surface − search)/search in %, is written in the record (`centre_check`), in the Liberty group
 (`centre_bias_pct`) and in the surface report. It is a figure, not a gate. `nequa centre-check --surfaces
-DIR/surface --write FILE` makes the same check for surfaces built before it was part of the record.
+DIR/surface --write FILE` makes the same check for surfaces built before it was part of the record. Over the
+36 surfaces of `make library` at 6de391f the bias lies between −0.113 and +0.124 % (mean +0.012 %). The same
+check of the surfaces built at 8e02666, with the draws as seeded, gave −0.276 to +0.065 % (mean −0.079 %, the
+p-strike surfaces −0.115 %); `reports/surface.md` gives both for every surface.
 
 A state of the strike that failed in use case 1, or failed before its level was known, could have had the
 least Qcrit. The surface is then fitted for the least of the other states, and the failed states are named as

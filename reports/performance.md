@@ -147,6 +147,23 @@ between runs on this machine. Two earlier runs of this change, beside `make libr
 took 46 min 11 s (`ef73577`, the bench on all 64 corners: 282 points, 224 s of ngspice CPU) and 42 min 52 s
 (`6c47d23`).
 
+The same command on a clean clone of `6de391f`, alone on the machine, passed (SIGNOFF OPEN only on the mc
+rows, faults 10 of 10 in 200 s). Against `b801571` it adds only the three surfaces' centre checks; the ngspice
+CPU for the same transients was about half that of the earlier session, so the machine, not the work,
+accounts for the shorter run.
+
+| step | `6de391f` wall | transients | operating points | ngspice CPU |
+|---|---|---|---|---|
+| pytest | 79 s | 1852 | 484 | 1.3 min |
+| Qcrit | 173 s | 3902 | 266 | 5.3 min |
+| Liberty (four runs) | 7 s | 0 | 0 | 0 |
+| NLDM | 633 s | 7742 | 87 | 20.3 min |
+| surfaces | 83 s | 3956 | 600 | 2.2 min |
+| mapping | 5 s | 0 | 0 | 0 |
+| timing | 6 s | 0 | 0 | 0 |
+| signoff | 328 s | 4682 | 513 | 7.5 min |
+| whole run | 1314 s of steps, 22 min 2 s | 22134 | 1950 | 36.7 min |
+
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
 
@@ -219,6 +236,17 @@ of all 18 cells and the adder's paths. Only short pytest runs ran beside it.
 The Qcrit step did the same 12110 transients as at `63ceef0` with 2.4 times the ngspice CPU, which is the
 spread between runs on this machine described above, not more work. BUFx4's nine cell-corners are 1011 of
 the arc transients.
+
+`make library JOBS=8` at `6de391f` in a clean worktree, alone on the machine and without `NEQUA_STATS`, with
+the surfaces' corners, their centred draws and their centre checks. The figures are those the commands print.
+
+| step | wall | figures |
+|---|---|---|
+| `nequa qcrit` | 156 s | 324 states, 12110 strike transients, 970 s of ngspice CPU |
+| `nequa nldm` | 539 s | 54 cell-corners, 23349 arc transients, 4046 s of ngspice CPU, efficiency 0.94 |
+| `nequa surface` | 1262 s | 36 surfaces, 47637 transients (1323 a surface, 6.62 a search; the centre check 13 a surface) |
+| `signoff run signoff/library.toml` | about 20 min | the surface bench judged 3384 points, 2304 of them corners |
+| whole `make library` | 48 min 34 s | 291 CPU-minutes of user time by `time` |
 
 ## Surface against brute force
 
