@@ -380,7 +380,7 @@ def cmd_surface_report(a) -> int:
                                                  Path(a.png) if a.png else None,
                                                  Path(a.effects_png) if a.effects_png else None,
                                                  Path(a.study) if a.study else None,
-                                         Path(a.before) if a.before else None)
+                                                 Path(a.before) if a.before else None)
     print(f"nequa surface-report: wrote {path}")
     return 0
 

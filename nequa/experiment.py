@@ -202,10 +202,10 @@ def flips_at(flips, lo_fc: float, hi_fc: float, threshold_fc: float) -> bool:
 
 def _job(args):
     key, target, x, deviations, predicted_fc, netlist, cache = args
-    rel_tol = DIRECT_REL_TOL if key[1][0] == "centre" else qcrit.REL_TOL
-    res = run_point(target, x, deviations, predicted_fc, _WORKER["folder"], Path(netlist),
-                    Path(cache) if cache else None, rel_tol=rel_tol)
-    return key, res
+    if key[1][0] == "centre":
+        return key, centre_search(target, _WORKER["folder"], Path(netlist), Path(cache) if cache else None)
+    return key, run_point(target, x, deviations, predicted_fc, _WORKER["folder"], Path(netlist),
+                          Path(cache) if cache else None)
 
 
 class Plan:
@@ -405,11 +405,16 @@ def group_means(deviations: np.ndarray) -> dict:
                    for c, p in enumerate(params.NONCRITICAL)} for name, block in groups.items()}
 
 
-def centre_bias(plan: Plan, terms: list[str], coef) -> dict:
-    """The surface at the centre (every x at 0, non-critical parameters nominal) against the direct search there,
-    and the bias in % of the search."""
-    check = plan.centre_check[0]
-    predicted = float(surface.predict(terms, coef, np.zeros(plan.design.shape[1]))[0])
+def centre_search(target: Target, folder: Path, netlist: Path, cache: Path | None = None) -> dict:
+    """The centre check's direct search: every x at 0, non-critical parameters nominal, from the use-case-1
+    bracket to DIRECT_REL_TOL."""
+    return run_point(target, np.zeros(len(params.INPUTS)), None, None, folder, netlist, cache,
+                     rel_tol=DIRECT_REL_TOL)
+
+
+def centre_bias(check: dict, terms: list[str], coef) -> dict:
+    """The centre search CHECK with the surface's value there and its bias in % of the search."""
+    predicted = float(surface.predict(terms, coef, np.zeros(len(params.INPUTS)))[0])
     simulated = float(check["qcrit_fc"])
     return dict(check, rel_tol=DIRECT_REL_TOL, noncritical="nominal", simulated_fc=simulated, predicted_fc=predicted,
                 bias_pct=100.0 * (predicted - simulated) / simulated)
@@ -432,7 +437,7 @@ def finish(plan: Plan) -> dict:
              for i in range(len(plan.fresh_x))]
     corners = judge_corners(plan, fitted, design_y, terms)
     worst_corner = worst_of(corners)
-    centre = centre_bias(plan, terms, fitted.coef)
+    centre = centre_bias(plan.centre_check[0], terms, fitted.coef)
     searched = runs + fresh + [plan.corners[i] for i in plan.simulated_corners] + [centre]
     transients = sum(r["transients"] for r in searched)
     return {
@@ -634,8 +639,7 @@ def direct_main_effect(path: Path, input_name: str, folder: Path, command: str) 
 
 def _centre_job(args):
     name, target, netlist = args
-    return name, run_point(target, np.zeros(len(params.INPUTS)), None, None, _WORKER["folder"], Path(netlist),
-                           rel_tol=DIRECT_REL_TOL)
+    return name, centre_search(target, _WORKER["folder"], Path(netlist))
 
 
 def centre_checks(folder: Path, run_folder: Path, workers: int, command: str) -> dict:
@@ -666,10 +670,9 @@ def centre_checks(folder: Path, run_folder: Path, workers: int, command: str) ->
         if res["failure"]:
             failed.append(f"{name}: {res['failure']}")
             continue
-        predicted = float(surface.predict(record["terms"], record["coef_fc"], np.zeros(len(params.INPUTS)))[0])
-        rows.append({"surface": name, "predicted_fc": predicted, "simulated_fc": res["qcrit_fc"],
-                     "lo_fc": res["lo_fc"], "hi_fc": res["hi_fc"], "transients": res["transients"],
-                     "bias_pct": 100.0 * (predicted - res["qcrit_fc"]) / res["qcrit_fc"]})
+        check = centre_bias(res, record["terms"], record["coef_fc"])
+        rows.append({"surface": name, **{k: check[k] for k in ("predicted_fc", "simulated_fc", "lo_fc", "hi_fc",
+                                                                "transients", "bias_pct")}})
     if failed:
         raise ExperimentError(f"{len(failed)} centre searches failed; first {failed[0]}")
     return {"generated_by": command, "commit": commit_of_tree(), "surfaces_built_by": built_by,
