@@ -194,7 +194,8 @@ The charge is bracketed from (Cload + 1 fF)·VDD/2, scaled by max(1, τf/20 ps),
 bisected until the bracket is within 0.5 % of its upper end; Qcrit is the least charge seen to flip the node
 (cross VDD/2). A run whose node has not come back within 10 % of its rail is run again with the window doubled,
 at most three times. The transient runs one step past the window it measures, because ngspice can end a run a
-rounding error short of its stop, where a measure at the window's end fails (BUFx4_R at one surface point).
+rounding error short of its stop, where a measure at the window's end fails (one design run of BUFx4_R's
+p-strike surface in `make library` at 6327b5c).
 Each value is confirmed at 0.98 x (no flip) and 1.02 x (flip). The transient's step
 ceiling is the larger of τr/2 and τf/50 (1 ps at the default pulse): in the step-ceiling study
 (`reports/step_ceiling.md`, `python3 -m nequa.stepstudy` at 085f1b5) it kept the Qcrit of every studied state
@@ -380,7 +381,7 @@ there, (surface − search)/search in %, is written in the record (`centre_check
 (`centre_bias_pct`) and in the surface report. It is a figure, not a gate. `nequa centre-check --surfaces
 DIR/surface --write FILE` makes the same check for surfaces built before it was part of the record. Over the
 36 surfaces of `make library` at 6de391f the bias lies between −0.113 and +0.124 % (mean +0.012 %). The same
-check of the surfaces built at 8e02666, with the draws as seeded, gave −0.276 to +0.065 % (mean −0.079 %, the
+check of the surfaces built at 8e02666, with the draws as seeded (`nequa centre-check` at bea75d5), gave −0.276 to +0.065 % (mean −0.079 %, the
 p-strike surfaces −0.115 %); `reports/surface.md` gives both for every surface.
 
 A state of the strike that failed in use case 1, or failed before its level was known, could have had the
