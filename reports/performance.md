@@ -294,8 +294,15 @@ From `2021dc5` on, a surface also holds the half fraction of the corners in its 
 | brute force, full searches | 289 | 3760 | 199.5 | 0.211 |
 | brute force, one strike a draw | 289 | 289 | 21.4 | 0.211 (the same 61 draws) |
 
-The method now costs 0.567 of the brute force with full searches and 7.38 times the one with a strike a draw
+At `b801571` the method cost 0.567 of the brute force with full searches and 7.38 times the one with a strike a draw
 (T = 3.679 fC); the surface itself takes 1332 transients against 911 at `63ceef0`.
+
+`make cost JOBS=8` at `75eed31`, on INVx1_R's use-case-1 result from `nequa qcrit --cells INVx1_ASAP7_75t_R
+--corners tt --out build/library -j 8 --no-cache` (at `ac6599a`, with README edits only in the tree), with the
+surface's centred draws and its centre check (200 searches): the surface took 1319 transients and its 100
+confirming draws 801, 2120 in all, against 3758 for the brute force with full searches (ratio 0.564) and 289
+with one strike a draw (7.34 times). The simulated fraction of the confirming draws was 0.250 and the brute
+force's 0.218, at T = 3.683 fC. 28 s wall on 8 workers.
 
 ## NLDM tables of the CI sample
 
