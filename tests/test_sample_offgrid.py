@@ -1,0 +1,65 @@
+"""Points off the grid of the committed Liberty samples (liberty/) against NEQUA's arc deck on ngspice, within
+max(5 %, 2 ps). A default arc is judged against the slowest of its pin's arcs at the point."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nequa import kit, liberty, nldm, qcrit
+from nequa.cells import KINDS
+
+SAMPLES = Path(__file__).parent.parent / "liberty"
+
+# cell, corner, related pin, condition ("" for the default arc), table, slew (ps), load (fF)
+ROWS = [
+    ("XOR2xp5_ASAP7_75t_R", "ss", "B", "!A", "fall_transition", 7.5, 0.27),
+    ("XOR2xp5_ASAP7_75t_R", "ss", "B", "", "fall_transition", 7.5, 0.27),
+]
+
+# LISTED MISSES
+DIP_LED = ("listed miss: the (5 ps, 0.18 fF) entry times a feed-through dip below 90 % ahead of the falling edge "
+           "(30.5 ps where the edge takes 11.4 ps); the table gives 17.2 ps (20.0 ps on the default arc) where the "
+           "direct run gives 12.4 ps (15.9 ps)")
+MISSES = {ROWS[0]: DIP_LED, ROWS[1]: DIP_LED}
+
+
+def written_table(cell, corner, pin, when, table):
+    lib = liberty.read_library(SAMPLES / f"nequa_asap7sc7p5t_RVT_{corner}.lib")
+    group = next(c for c in lib.get_groups("cell") if str(c.args[0]) == cell)
+    out = next(p for p in group.get_groups("pin") if str(p.args[0]) == KINDS[kit.split_cell_name(cell)[0]].output)
+    found = [t for t in out.get_groups("timing") if str(t["related_pin"]).strip('"') == pin
+             and str(t.get("when") or "").strip('"') == when]
+    assert len(found) == 1, f"{cell} at {corner}: {len(found)} timing groups of pin {pin} when '{when}'"
+    values = found[0].get_groups(table)[0]
+    slews = [float(v) for v in values.get_array("index_1")[0]]
+    loads = [float(v) for v in values.get_array("index_2")[0]]
+    return slews, loads, np.array(values.get_array("values"), dtype=float)
+
+
+def direct_value(root, cell, corner, arc, table, slew_ps, load_ff):
+    kind = KINDS[kit.split_cell_name(cell)[0]]
+    header = qcrit.write_header(corner, root / "headers")
+    netlist = kit.write_netlist(cell, root / "netlists")
+    low, high = nldm.edge_states(kind, arc)
+    _, leak_low, ic = qcrit.start_point(cell, corner, low, root / "w", netlist, header)
+    _, leak_high, _ = qcrit.start_point(cell, corner, high, root / "w", netlist, header)
+    th = nldm.thresholds(kit.header("INVx1", kit.split_cell_name(cell)[1], corner))
+    out = nldm.run_point(cell, kind, arc, slew_ps, load_ff, kit.CORNERS[corner]["vdd"], th, header, netlist, ic,
+                         (leak_high, leak_low), root / "w")
+    return out[table]
+
+
+@pytest.mark.parametrize("cell, corner, pin, when, table, slew_ps, load_ff", [
+    pytest.param(*row, marks=[pytest.mark.xfail(strict=True, reason=MISSES[row])] if row in MISSES else [])
+    for row in ROWS])
+def test_written_table_between_grid_points_against_a_direct_run(tmp_path, cell, corner, pin, when, table, slew_ps,
+                                                                 load_ff):
+    slews, loads, values = written_table(cell, corner, pin, when, table)
+    written = nldm.bilinear(slews, loads, values, slew_ps, load_ff)
+    arcs = [a for a in nldm.arcs_of(KINDS[kit.split_cell_name(cell)[0]]) if a.pin == pin
+            and (not when or a.when == when)]
+    assert arcs, f"{cell} has no arc of pin {pin} when '{when}'"
+    simulated = max(direct_value(tmp_path, cell, corner, arc, table, slew_ps, load_ff) for arc in arcs)
+    ratio = nldm.miss_ratio(written, simulated)
+    assert ratio <= 1.0, (f"{cell} {corner} {pin} when '{when}' {table} at {slew_ps:g} ps, {load_ff:g} fF: "
+                          f"table {written:.2f} ps, direct {simulated:.2f} ps, {ratio:.2f} of the bound")
