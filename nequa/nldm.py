@@ -45,7 +45,6 @@ BOUND_PCT, BOUND_PS = 5.0, 2.0
 REFINE_SHARE = 0.5
 REFINE_ROUNDS = 2
 REFINE_ADDED_MAX = 2          # added slews, and added loads, of one cell-corner
-OTHER_ARC_CENTRES = 8         # the first arc's worst centres, run on every other arc
 
 
 class NldmError(RuntimeError):
@@ -346,6 +345,8 @@ def arc_deck(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float
     t = timeline(slew_ps, window_ps, th, step)
     out_after_rise = "RISE" if arc.positive else "FALL"
     out_after_fall = "FALL" if arc.positive else "RISE"
+    first, second = (t.t1, t.t3), (t.t3, t.t5)
+    rise_window, fall_window = (first, second) if arc.positive else (second, first)
     return spice.render(
         "arc.sp", cell=cell, rel_pin=arc.pin, pin=kind.output, side="".join(str(v) for _, v in arc.side) or "-",
         when=arc.when or "1", slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", header=header, netlist=netlist,
@@ -357,7 +358,9 @@ def arc_deck(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float
         out_after_rise_th=th.output_rise if arc.positive else th.output_fall,
         out_after_fall_th=th.output_fall if arc.positive else th.output_rise,
         slew_lower_rise=th.slew_lower_rise, slew_upper_rise=th.slew_upper_rise,
-        slew_lower_fall=th.slew_lower_fall, slew_upper_fall=th.slew_upper_fall)
+        slew_lower_fall=th.slew_lower_fall, slew_upper_fall=th.slew_upper_fall,
+        rise_from_s=spice.ps(rise_window[0]), rise_to_s=spice.ps(rise_window[1]),
+        fall_from_s=spice.ps(fall_window[0]), fall_to_s=spice.ps(fall_window[1]))
 
 
 def settled(values: dict, arc: Arc, vdd: float) -> bool:
@@ -498,7 +501,6 @@ class Refinement:
     worst_after: dict | None = None
     missed: list = field(default_factory=list)
     centre_runs: int = 0
-    found: list = field(default_factory=list)    # the last evaluation, worst first
     refused: str = ""
 
     def _wanted_points(self):
@@ -561,7 +563,6 @@ class Refinement:
             if self.worst_before is None:
                 self.worst_before = found[0]
             self.worst_after = found[0]
-            self.found = found
             self.missed = [(f["slew_ps"], f["load_ff"]) for f in found if f["ratio"] > REFINE_SHARE]
             self.phase = "probes" if self.missed and self.rounds < REFINE_ROUNDS else "done"
         elif self.phase == "probes":
@@ -594,12 +595,6 @@ class Refinement:
         else:
             raise NldmError("refinement already done")
 
-    def worst_centres(self, count: int = OTHER_ARC_CENTRES) -> list[tuple[float, float]]:
-        """The COUNT centres the last evaluation found worst, worst first."""
-        if not self.done:
-            raise NldmError("worst centres asked for before the refinement is done")
-        return [(f["slew_ps"], f["load_ff"]) for f in self.found[:count]]
-
     def record(self) -> dict:
         return {"rounds": self.rounds, "slews_added_ps": self.added_slews, "loads_added_ff": self.added_loads,
                 "worst_centre_before": self.worst_before, "worst_centre_after": self.worst_after,
@@ -619,10 +614,16 @@ def centre_ratios(grid: Grid, values: dict, centres) -> list[dict]:
     return sorted(found, key=lambda f: -f["ratio"])
 
 
+def slowest_of(arc_values: list[dict]) -> dict:
+    """A default arc's entry at every point of ARC_VALUES (one dict of (slew, load) -> {table: value} for each
+    conditional arc of its pin): the slowest of them, as default_arc writes it on the grid."""
+    return {p: {name: max(values[p][name] for values in arc_values) for name in TABLES} for p in arc_values[0]}
+
+
 def judge_centres(first_arc: str, refinement: Refinement, others: dict[str, list[dict]]) -> tuple[dict, str]:
-    """The cell-corner's worst centre over its first arc (every centre) and OTHERS (arc name -> its centre
-    ratios, worst first), with the arc named, and the failure it makes: beyond the bound after the last
-    round, or a refused round."""
+    """The cell-corner's worst centre over its first arc and OTHERS (arc name -> its centre ratios, worst
+    first), with the arc named, and the failure it makes: beyond the bound after the last round, or a refused
+    round."""
     worst = dict(refinement.worst_after, arc=first_arc)
     for name, found in others.items():
         if found and found[0]["ratio"] > worst["ratio"]:
@@ -769,7 +770,7 @@ class Job:
     failures: list = field(default_factory=list)
     refinement: Refinement | None = None
     floor_ff: float = 0.0                          # smallest pin capacitance of the cell's library
-    other_centres: dict = field(default_factory=dict)   # arc name -> its ratios at the first arc's worst centres
+    other_centres: dict = field(default_factory=dict)   # other and default arcs -> their centre ratios
     worst_centre: dict | None = None
     transients: int = 0
     cpu_s: float = 0.0
@@ -821,8 +822,8 @@ def previous_point(job: Job, arc: Arc, slew: float, load: float) -> dict | None:
 
 class Queue:
     """The arc rows of every cell-corner in one queue, at most one a worker in flight. A cell-corner's first arc
-    is refined round by round while the kit grid of its other arcs runs; its remaining points follow once the
-    refinement is done. Rows of the first arc go first, since they hold back the rounds, then the dearest. Rows
+    is refined round by round while the kit grid of its other arcs runs; their remaining points and every
+    centre of the final grid follow once the refinement is done. Rows of the first arc go first, since they hold back the rounds, then the dearest. Rows
     of one arc and slew run one after another, so that each takes its previous load from the ones before."""
 
     def __init__(self, pool, workers: int, jobs: dict, cache, log):
@@ -897,16 +898,22 @@ class Queue:
             job.worst_centre, failure = judge_centres(first.name, ref, {})
             job.failures.append(failure)
             return
-        centres = ref.worst_centres()
         for arc in job.arcs:
-            self.ask(job, arc, ref.grid.points() + (centres if arc is not first else []))
+            self.ask(job, arc, ref.grid.points() + (ref.grid.centres() if arc is not first else []))
 
     def _judge(self, job: Job) -> None:
-        """The cell-corner's worst centre over all arcs, once every point is in."""
-        grid, centres = job.refinement.grid, job.refinement.worst_centres()
+        """The cell-corner's worst centre over every centre of every arc and of each pin's default arc, once
+        every point is in."""
+        grid = job.refinement.grid
+        centres = grid.centres()
+        values = {arc.name: {(s, c): job.points[(arc.name, s, c)] for s, c in grid.points() + centres}
+                  for arc in job.arcs}
         for arc in job.arcs[1:]:
-            values = {(s, c): job.points[(arc.name, s, c)] for s, c in grid.points() + centres}
-            job.other_centres[arc.name] = centre_ratios(grid, values, centres)
+            job.other_centres[arc.name] = centre_ratios(grid, values[arc.name], centres)
+        for pin in job.kind.inputs:
+            arcs = [values[arc.name] for arc in job.arcs if arc.pin == pin]
+            if len(arcs) > 1:
+                job.other_centres[f"{pin}_default"] = centre_ratios(grid, slowest_of(arcs), centres)
         job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, job.other_centres)
         if failure:
             job.failures.append(failure)

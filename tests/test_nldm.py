@@ -322,16 +322,6 @@ def test_two_added_slews_in_one_round_are_allowed():
     assert ref.added_slews == [15.0, 60.0] and not ref.refused
 
 
-def test_worst_centres_need_a_finished_refinement_and_are_worst_first():
-    ref = nldm.Refinement(GRID)
-    with pytest.raises(nldm.NldmError, match="before the refinement is done"):
-        ref.worst_centres()
-    _drive(ref, _tent_in_load)
-    assert len(ref.worst_centres()) == nldm.OTHER_ARC_CENTRES or len(ref.found) < nldm.OTHER_ARC_CENTRES
-    ratios = [f["ratio"] for f in ref.found]
-    assert ratios == sorted(ratios, reverse=True)
-
-
 def _other_arc(values_of, grid, centres):
     values = {p: {name: values_of(*p) for name in nldm.TABLES} for p in grid.points() + centres}
     return nldm.centre_ratios(grid, values, centres)
@@ -342,8 +332,7 @@ def test_other_arc_that_misses_more_is_the_cell_figure_in_both_orders(order):
     grid = nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))
     ref = _drive(nldm.Refinement(grid), _kink_at_16(first_height_at(0.3)))
     assert ref.rounds == 0 and ref.worst_after["ratio"] == pytest.approx(0.3)
-    centres = ref.worst_centres()
-    assert centres[0] == (15.0, 1.5)
+    centres = grid.centres()
     heights = {"B": first_height_at(0.6), "C": first_height_at(0.9)} if order == "C worse" else \
         {"B": first_height_at(0.9), "C": first_height_at(0.6)}
     others = {name: _other_arc(lambda s, c, h=h: 100.0 + h * max(0.0, s - 16.0) / 4.0, grid, centres)
@@ -354,6 +343,32 @@ def test_other_arc_that_misses_more_is_the_cell_figure_in_both_orders(order):
     worst, failure = nldm.judge_centres("A", ref, beyond)
     assert worst["arc"] == "B" and "worst centre 1.01 of max(5 %, 2 ps), arc B " in failure
     assert " at 15 ps, 1.5 fF" in failure
+
+
+@pytest.mark.parametrize("order", ["first slower", "second slower"])
+def test_default_arc_is_the_slowest_of_its_arcs_at_each_point_and_table(order):
+    slow = {(15.0, 1.5): {"cell_rise": 30.0, "cell_fall": 12.0, "rise_transition": 9.0, "fall_transition": 40.0}}
+    fast = {(15.0, 1.5): {"cell_rise": 20.0, "cell_fall": 14.0, "rise_transition": 8.0, "fall_transition": 11.0}}
+    arcs = [slow, fast] if order == "first slower" else [fast, slow]
+    assert nldm.slowest_of(arcs) == {(15.0, 1.5): {"cell_rise": 30.0, "cell_fall": 14.0, "rise_transition": 9.0,
+                                                   "fall_transition": 40.0}}
+
+
+def test_default_arc_that_misses_where_its_arcs_do_not():
+    """Two arcs of one pin cross at 15 ps: each is exact between grid points, their slowest is 100 + 5.05 at
+    10 and 20 ps and 100 at 15 ps, so its interpolation misses that centre by 5.05 of 5 ps."""
+    grid = nldm.Grid((10.0, 20.0, 40.0), (1.0, 2.0))
+    centres = grid.centres()
+
+    def arc(sign):
+        def value(s, c):
+            return 100.0 + sign * 5.05 * max(-1.0, min(1.0, (s - 15.0) / 5.0))
+        return {p: {name: value(*p) for name in nldm.TABLES} for p in grid.points() + centres}
+    rising, falling = arc(1.0), arc(-1.0)
+    assert nldm.centre_ratios(grid, rising, centres)[0]["ratio"] == pytest.approx(0.0, abs=1e-12)
+    assert nldm.centre_ratios(grid, falling, centres)[0]["ratio"] == pytest.approx(0.0, abs=1e-12)
+    worst = nldm.centre_ratios(grid, nldm.slowest_of([rising, falling]), centres)[0]
+    assert (worst["slew_ps"], worst["ratio"]) == (15.0, pytest.approx(1.01))
 
 
 def test_unequal_centre_errors_in_both_orders():
@@ -582,6 +597,28 @@ def test_other_errors_are_not_retried(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="singular") as info:
         _point(tmp_path)
     assert info.value.transients == 1
+
+
+@pytest.mark.parametrize("positive", [True, False])
+def test_each_output_crossing_is_the_last_inside_its_edge_window(monkeypatch, tmp_path, positive):
+    """Slew 20 ps, windows 100 ps: the first window runs from t1 = 20 to t3 = 145 ps, the second to t5 = 270 ps.
+    A positive arc's output rises in the first and falls in the second; a negative arc's the other way round."""
+    monkeypatch.setattr(kit, "cell_ports", lambda cell: ["VSS", "VDD", "A", "Y"])
+    arc = nldm.Arc("A", (), positive)
+    deck = nldm.arc_deck("INVx1_ASAP7_75t_R", KINDS["INVx1"], arc, 20.0, 2.88, 100.0, TH, tmp_path / "h.sp",
+                         tmp_path / "n.sp", "v(y)=0.7")
+    lines = {line.split()[2]: line for line in deck.splitlines() if line.startswith(".meas tran t_")}
+    first, second = "FROM=20p TO=145p", "FROM=145p TO=270p"
+    rise, fall = (first, second) if positive else (second, first)
+    assert lines["t_in_rise"].endswith("v(A)={vdd*0.5} RISE=1")
+    assert lines["t_in_fall"].endswith("v(A)={vdd*0.5} FALL=1")
+    assert lines["t_out_after_rise"].endswith(f"{'RISE' if positive else 'FALL'}=LAST {first}")
+    assert lines["t_out_after_fall"].endswith(f"{'FALL' if positive else 'RISE'}=LAST {second}")
+    assert lines["t_rise_lower"].endswith(f"v(Y)={{vdd*0.1}} RISE=LAST {rise}")
+    assert lines["t_rise_upper"].endswith(f"v(Y)={{vdd*0.9}} RISE=LAST {rise}")
+    assert lines["t_fall_upper"].endswith(f"v(Y)={{vdd*0.9}} FALL=LAST {fall}")
+    assert lines["t_fall_lower"].endswith(f"v(Y)={{vdd*0.1}} FALL=LAST {fall}")
+    assert ".meas tran slew_out_fall PARAM='t_fall_lower - t_fall_upper'" in deck
 
 
 def test_first_window_of_bufx4_is_a_quarter_per_femtofarad():

@@ -1,14 +1,15 @@
 """Hand checks of the arc runs on ngspice at tt, INVx1_ASAP7_75t_R, and an arc run that cannot be measured.
 
-Energy: at the fastest slew the supply delivers the load's charge on a rising output, so two loads differ by
+A falling edge led by a feed-through dip is timed from the waveform that ngspice prints. Energy: at the fastest slew the supply delivers the load's charge on a rising output, so two loads differ by
 (C2 - C1) VDD^2 there and by next to nothing on a falling output. Delay: at the largest load the output falls
 at about the mean current of the driving device, so the delay is near C VDD / (2 I)."""
+import numpy as np
 import pytest
 
 from nequa import kit, nldm, qcrit, spice
 from nequa.cells import KINDS
 
-from arc_setup import prepared_inverter
+from arc_setup import prepared_arc, prepared_inverter
 
 CELL = "INVx1_ASAP7_75t_R"
 VDD = kit.CORNERS["tt"]["vdd"]
@@ -98,3 +99,46 @@ def test_row_takes_its_step_from_the_previous_load_and_moves_no_entry(prepared):
         assert plain["step_ps"] == 0.5
         for name in nldm.TABLES:
             assert abs(point[name] - plain[name]) <= max(0.002 * abs(plain[name]), 0.05), (point["load_ff"], name)
+
+
+def crossings(times, volts, level, sign):
+    """Times where the printed waveform crosses LEVEL rising (SIGN 1) or falling (-1), by linear interpolation
+    between points."""
+    above = sign * (volts - level) > 0
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return times[k] + (level - volts[k]) * (times[k + 1] - times[k]) / (volts[k + 1] - volts[k])
+
+
+def test_fall_led_by_a_feed_through_dip_is_timed_from_its_own_start(tmp_path):
+    """XOR2xp5_R at ss, B falling with A = 0, 5 ps into 0.18 fF: B pulls Y below 90 % and back before Y falls.
+    fall_transition is the 90-10 % time of the fall itself, read here from every printed point of the same deck;
+    from the dip's first 90 % crossing it would be about 30 ps. The dip's way back up crosses 90 % rising, so
+    rise_transition must come from the first window alone."""
+    cell, corner, slew, load = "XOR2xp5_ASAP7_75t_R", "ss", 5.0, 0.18
+    root, header, netlist, arc, ic, leakage, th = prepared_arc(tmp_path, cell, corner, "B", "!A")
+    vdd = kit.CORNERS[corner]["vdd"]
+    kind = KINDS["XOR2xp5"]
+    out = nldm.run_point(cell, kind, arc, slew, load, vdd, th, header, netlist, ic, leakage, root / "w")
+    assert out["transients"] == 1 and out["step_ps"] == 0.5
+
+    window = nldm.first_window_ps(slew, load, "XOR2xp5")
+    deck = nldm.arc_deck(cell, kind, arc, slew, load, window, th, header, netlist, ic, 0.5)
+    text = spice.run_text(deck.replace(".end\n", ".print tran v(Y)\n.end\n"), root / "w", "printed", kit.osdi_file())
+    rows = [line.split() for line in text.splitlines() if line[:1].isdigit()]
+    points = np.array([[float(r[1]), float(r[2])] for r in rows if len(r) == 3])
+    assert len(points) > 100
+    t = nldm.timeline(slew, window, th, 0.5)
+    first = points[points[:, 0] <= t.t3 * 1e-12]
+    second = points[points[:, 0] >= t.t3 * 1e-12]
+    upper = crossings(second[:, 0], second[:, 1], th.slew_upper_fall * vdd, -1) * 1e12
+    lower = crossings(second[:, 0], second[:, 1], th.slew_lower_fall * vdd, -1) * 1e12
+    assert len(upper) == 2 and len(lower) == 1
+    assert lower[0] - upper[0] > 25.0
+    assert out["fall_transition"] == pytest.approx(lower[0] - upper[1], abs=0.01)
+    assert 10.0 < out["fall_transition"] < 13.0
+
+    assert len(crossings(second[:, 0], second[:, 1], th.slew_upper_rise * vdd, 1)) == 1
+    rise_lower = crossings(first[:, 0], first[:, 1], th.slew_lower_rise * vdd, 1) * 1e12
+    rise_upper = crossings(first[:, 0], first[:, 1], th.slew_upper_rise * vdd, 1) * 1e12
+    assert len(rise_lower) == len(rise_upper) == 1
+    assert out["rise_transition"] == pytest.approx(rise_upper[0] - rise_lower[0], abs=0.01)

@@ -1,5 +1,6 @@
 """The refinement's verdict through characterise, with each arc run faked: a last centre just inside and just past
-the bound, a third added slew, and a second arc that misses where the first does not."""
+the bound, a third added slew, a second arc that misses where the first does not, and a default arc that misses
+where its arcs do not."""
 import json
 
 import pytest
@@ -88,6 +89,55 @@ def test_second_arc_beyond_the_bound_fails_naming_it(tmp_path, monkeypatch):
     assert len(record["failures"]) == 1
     assert "worst centre 1.01 of max(5 %, 2 ps), arc B_1 " in record["failures"][0]
     assert " at 15 ps" in record["failures"][0]
+
+
+def test_second_arc_missing_far_from_the_first_arcs_worst_centres_fails(tmp_path, monkeypatch):
+    """The first arc is a plane, so every centre ties at 0 and the slowest ones come last; B_1 bends at 200 ps."""
+    def fake(cell, kind, arc, slew, load, *args, **kwargs):
+        bend = first_height_at(1.01) * max(0.0, slew - 201.0) / 4.0 if arc.name == "B_1" else 0.0
+        values = {name: 100.0 + slew / 10.0 + load + bend for name in nldm.TABLES + nldm.POWER_TABLES}
+        return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
+    monkeypatch.setattr(nldm, "run_point", fake)
+    record = characterise(tmp_path, NAND)
+    assert record["refinement"]["rounds"] == 0
+    assert record["refinement"]["worst_centre_after"]["ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert len(record["failures"]) == 1 and "arc B_1 " in record["failures"][0]
+    assert " at 200 ps" in record["failures"][0]
+
+
+def crossing_arcs(monkeypatch, height):
+    """XOR2xp5's B arcs cross at 200 ps, each exact between grid points (flat below 160 and above 240 ps); their
+    slowest is HEIGHT above the crossing at 160 and 240 ps."""
+    def fake(cell, kind, arc, slew, load, *args, **kwargs):
+        sign = {"B_0": 1.0, "B_1": -1.0}.get(arc.name, 0.0)
+        value = 100.0 + load + sign * height * max(-1.0, min(1.0, (slew - 200.0) / 40.0))
+        values = {name: value for name in nldm.TABLES + nldm.POWER_TABLES}
+        return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
+    monkeypatch.setattr(nldm, "run_point", fake)
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01])
+def test_default_arc_missing_where_its_arcs_do_not_is_judged(tmp_path, monkeypatch, share):
+    """At 200 ps the slowest arc is 100 + load, and the default table gives HEIGHT more: a share of 5 % of it."""
+    xor = "XOR2xp5_ASAP7_75t_R"
+    crossing_arcs(monkeypatch, height_at_load(share))
+    record = characterise(tmp_path, xor)
+    for name in ("A_0", "A_1", "B_0", "B_1"):
+        assert record["other_arc_centres"].get(name, record["refinement"]["worst_centre_after"])["ratio"] \
+            == pytest.approx(0.0, abs=1e-9)
+    worst = record["other_arc_centres"]["B_default"]
+    assert (worst["slew_ps"], worst["load_ff"], worst["ratio"]) == (200.0, 0.54, pytest.approx(share, rel=1e-6))
+    if share < 1.0:
+        assert record["failures"] == [] and record["worst_centre"]["arc"] == "B_default"
+    else:
+        assert len(record["failures"]) == 1 and "arc B_default " in record["failures"][0]
+        assert "arcs" not in record
+
+
+def height_at_load(share, load_ff=0.54):
+    """The crossing height that misses the centre at 200 ps and LOAD_FF (the first load centre of XOR2xp5_R's
+    grid, 0.36 to 0.72 fF) by SHARE of 5 % of 100 + LOAD_FF."""
+    return share * 0.05 * (100.0 + load_ff)
 
 
 def test_results_do_not_depend_on_the_number_of_workers(tmp_path, monkeypatch):

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nequa import kit, liberty, nldm, qcrit
+from nequa import kit, liberty, nldm
 from nequa.cells import KINDS
+
+from arc_setup import prepared_arc
 
 SAMPLES = Path(__file__).parent.parent / "liberty"
 
@@ -37,15 +39,10 @@ def written_table(cell, corner, pin, when, table):
 
 
 def direct_value(root, cell, corner, arc, table, slew_ps, load_ff):
+    _, header, netlist, arc, ic, leakage, th = prepared_arc(root, cell, corner, arc.pin, arc.when)
     kind = KINDS[kit.split_cell_name(cell)[0]]
-    header = qcrit.write_header(corner, root / "headers")
-    netlist = kit.write_netlist(cell, root / "netlists")
-    low, high = nldm.edge_states(kind, arc)
-    _, leak_low, ic = qcrit.start_point(cell, corner, low, root / "w", netlist, header)
-    _, leak_high, _ = qcrit.start_point(cell, corner, high, root / "w", netlist, header)
-    th = nldm.thresholds(kit.header("INVx1", kit.split_cell_name(cell)[1], corner))
     out = nldm.run_point(cell, kind, arc, slew_ps, load_ff, kit.CORNERS[corner]["vdd"], th, header, netlist, ic,
-                         (leak_high, leak_low), root / "w")
+                         leakage, root / "w")
     return out[table]
 
 

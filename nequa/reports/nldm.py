@@ -250,14 +250,17 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
         "Each arc is one input pin with one sensitising side state. Its input is a straight ramp whose 10-90 % time "
         "is the table's slew; it rises, is held until the output has settled within 1 % of VDD, falls and is held "
         "again, so one transient gives both edges. Delay is taken at 50 % and slew at 10-90 %, as the kit header "
-        f"gives them. {_step_sentence()} Each grid is the kit "
+        "gives them, each at the output's last crossing in the edge's direction inside the edge's window, so that "
+        "a dip that the input couples into the output past a threshold ahead of the edge is not timed as part of "
+        f"it. {_step_sentence()} Each grid is the kit "
         "cell's own index with 120 and 240 ps added to the slews, and loads halving down to the library's smallest "
         "pin; the refinement step runs the first arc at the "
         "centre of every interval and adds a slew or load where bilinear interpolation misses a centre by "
         f"more than {nldm.REFINE_SHARE:g} of max({nldm.BOUND_PCT:g} %, {nldm.BOUND_PS:g} ps), in at most "
         f"{nldm.REFINE_ROUNDS} rounds and {nldm.REFINE_ADDED_MAX} added points an axis. Every other arc is then run at "
-        f"the first arc's {nldm.OTHER_ARC_CENTRES} worst centres. A cell-corner whose worst centre over all arcs "
-        "is beyond the bound, or whose refinement would add more points, has failed and is left out.", "",
+        "every centre of the final grid, and each pin's default arc is judged there against the slowest of its "
+        "arcs. A cell-corner whose worst centre over all arcs, default arcs included, is beyond the bound, or "
+        "whose refinement would add more points, has failed and is left out.", "",
         "| run | value |", "|---|---|",
         f"| command | `{run['command']}` |", f"| commit | `{run['commit']}` |",
         f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |",
@@ -267,7 +270,7 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
         "## Grids and refinement", "",
         "Worst centre: the largest miss of bilinear interpolation at an interval centre over the four tables, as a "
         "share of the bound, with its table and point; first arc before refinement, first arc after it, and over "
-        "all arcs (the first arc's centres and the other arcs' at its worst ones) with the arc named.", "",
+        "every centre of every arc and default arc (PIN_default) with the arc named.", "",
         "| cell | corner | slews (ps) | loads (fF) | added | first arc before | after | all arcs | arcs | "
         "transients | CPU (s) |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
