@@ -336,6 +336,9 @@ def timeline(slew_ps: float, window_ps: float, th: Thresholds, step: float | Non
     return Timeline(t1, t2, t3, t4, t5, t5 + step, step)
 
 
+# An output crossing not found inside its window: ngspice's own error, or the delay or slew taken from it
+UNFOUND = re.compile(r"out of interval|^\w+\s*=\s*failed$")
+
 MEASURES = ("delay_in_rise", "delay_in_fall", "slew_out_rise", "slew_out_fall", "v_start", "v_end_rise",
             "v_end_fall", "q_vdd_rise", "q_vdd_fall")
 
@@ -409,7 +412,7 @@ def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: floa
               header: Path, netlist: Path, ic: str, leakage_a: tuple[float, float], folder: Path,
               cache: Path | None = None, previous: dict | None = None, rule: DeckRule | None = None) -> dict:
     """One arc at one slew and load. The windows are doubled, at most MAX_WINDOW_DOUBLINGS times, while the
-    output has not settled at a window's end or an output edge ends past it (a measure out of interval). A run
+    output has not settled at a window's end or an output crossing is not found inside its window. A run
     that fails otherwise, or never settles, raises SpiceError. PREVIOUS is the point of the next smaller load of
     the same slew and arc, which RULE (default: the kind's) may take the step ceiling and first window from."""
     rule = rule_of(kind.kind) if rule is None else rule
@@ -426,10 +429,10 @@ def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: floa
         try:
             values = spice.run(deck, folder, "arc", list(MEASURES), kit.osdi_file(), cache)
         except spice.SpiceError as err:
-            if "out of interval" not in str(err):
+            seen = str(err).split("ngspice says: ")[-1]
+            if not UNFOUND.search(seen):
                 err.transients = runs
                 raise
-            seen = str(err).split("ngspice says: ")[-1]
         else:
             if settled(values, arc, vdd):
                 out = point_values(values, arc, vdd, load_ff, window, th, slew_ps, leakage_a, step)

@@ -572,8 +572,10 @@ def _point(tmp_path):
 SETTLED_INV = dict(MEASURED, v_start=0.7, v_end_rise=0.0, v_end_fall=0.7)
 
 
-def test_edge_past_the_window_doubles_it(tmp_path, monkeypatch):
-    late = spice.SpiceError("arc.sp: ngspice says: Error: measure  slew_out_rise  trig(TARG) : out of interval")
+@pytest.mark.parametrize("said", ["Error: measure  t_rise_upper  when(WHEN) : out of interval",
+                                  "slew_out_rise       =   failed"])
+def test_edge_past_the_window_doubles_it(tmp_path, monkeypatch, said):
+    late = spice.SpiceError(f"arc.sp: ngspice says: {said}")
     decks = _fake_runs(monkeypatch, [late, SETTLED_INV])
     out = _point(tmp_path)
     first = nldm.first_window_ps(20.0, 2.88)
@@ -592,9 +594,11 @@ def test_unsettled_output_doubles_the_window_at_most_three_times(tmp_path, monke
     assert _point(tmp_path)["transients"] == 4
 
 
-def test_other_errors_are_not_retried(tmp_path, monkeypatch):
-    _fake_runs(monkeypatch, [spice.SpiceError("ngspice says: Error: singular matrix"), SETTLED_INV])
-    with pytest.raises(spice.SpiceError, match="singular") as info:
+@pytest.mark.parametrize("said", ["Error: singular matrix", "doAnalyses: TRAN:  Timestep too small; failed",
+                                  "Error: measure  t_rise_upper  when(WHEN) : failed"])
+def test_other_errors_are_not_retried(tmp_path, monkeypatch, said):
+    _fake_runs(monkeypatch, [spice.SpiceError(f"ngspice says: {said}"), SETTLED_INV])
+    with pytest.raises(spice.SpiceError, match=said.split()[-1]) as info:
         _point(tmp_path)
     assert info.value.transients == 1
 
