@@ -324,16 +324,17 @@ class Timeline:
     step: float
 
 
-def timeline(slew_ps: float, window_ps: float, th: Thresholds, step: float | None = None) -> Timeline:
+def timeline(slew_ps: float, window_ps: float, th: Thresholds, step: float | None = None,
+             stop_steps: float = 1.0) -> Timeline:
     """Rise from t1 to t2, fall from t3 to t4, windows end at t3 and t5. The second window ends on a print step
-    and the run one step later. STEP defaults to the step ceiling of the slew."""
+    and the run STOP_STEPS steps later. STEP defaults to the step ceiling of the slew."""
     step = step_ceiling_ps(slew_ps) if step is None else step
     t1 = START_PS
     t2 = t1 + slew_ps / (th.slew_upper_rise - th.slew_lower_rise)
     t3 = t2 + window_ps
     t4 = t3 + slew_ps / (th.slew_upper_fall - th.slew_lower_fall)
     t5 = math.ceil((t4 + window_ps) / step) * step
-    return Timeline(t1, t2, t3, t4, t5, t5 + step, step)
+    return Timeline(t1, t2, t3, t4, t5, t5 + stop_steps * step, step)
 
 
 # An output crossing not found inside its window: ngspice's own error, or the delay or slew taken from it
@@ -488,14 +489,15 @@ def miss_ratio(interpolated: float, simulated: float) -> float:
 
 @dataclass
 class Refinement:
-    """The refinement step of one cell kind, flavour and corner, run on its first arc: the centres of every
-    interval, then for a centre missed by more than REFINE_SHARE of the bound, four probes at the middles of
-    its interval's sides tell which of its slew and load is added (the one the probes miss more, and the other
-    too when it also misses). At most REFINE_ROUNDS rounds add points, and at most REFINE_ADDED_MAX slews and
-    as many loads in all; a round that would add more is refused and ends the refinement. Points are asked for
-    with wanted() and given with give(); step() moves on once every wanted point is given."""
+    """The refinement step of one cell kind, flavour and corner, run on every arc and each pin's default arc:
+    the centres of every interval, then for a centre missed by more than REFINE_SHARE of the bound on any arc,
+    four probes at the middles of its interval's sides tell which of its slew and load is added (the one the
+    probes miss more, and the other too when it also misses). At most REFINE_ROUNDS rounds add points, and at
+    most REFINE_ADDED_MAX slews and as many loads in all; a round that would add more is refused and ends the
+    refinement. Points are asked for with wanted() and given with give(), every arc at once; step() moves on
+    once every wanted point is given."""
     grid: Grid
-    values: dict = field(default_factory=dict)   # (slew, load) -> {table: value}
+    values: dict = field(default_factory=dict)   # (slew, load) -> {arc: {table: value}}
     rounds: int = 0
     phase: str = "centres"
     added_slews: list = field(default_factory=list)
@@ -517,6 +519,10 @@ class Refinement:
         return [p for p in dict.fromkeys(self._wanted_points()) if p not in self.values]
 
     def give(self, point, values: dict) -> None:
+        known = next(iter(self.values.values()), values)
+        if set(values) != set(known):
+            raise NldmError(f"point ({point[0]:g} ps, {point[1]:g} fF) gives arcs {', '.join(sorted(values))} where "
+                            f"the others give {', '.join(sorted(known))}")
         if point not in self.values:
             self.values[point] = values
             if point not in set(self.grid.points()):
@@ -526,8 +532,10 @@ class Refinement:
     def done(self) -> bool:
         return self.phase == "done"
 
-    def _table(self, name):
-        return [[self.values[(s, c)][name] for c in self.grid.loads_ff] for s in self.grid.slews_ps]
+    def _tables(self):
+        arcs = next(iter(self.values.values()))
+        return {(arc, name): [[self.values[(s, c)][arc][name] for c in self.grid.loads_ff]
+                              for s in self.grid.slews_ps] for arc in arcs for name in TABLES}
 
     def _interval(self, centre):
         s, c = centre
@@ -542,20 +550,21 @@ class Refinement:
         return [(sc, c0), (sc, c1), (s0, cc), (s1, cc)]
 
     def _ratio(self, point, tables):
-        worst = (0.0, "")
-        for name in TABLES:
-            r = miss_ratio(bilinear(self.grid.slews_ps, self.grid.loads_ff, tables[name], *point),
-                           self.values[point][name])
-            worst = max(worst, (r, name))
+        """The worst miss at POINT over every arc and table: (ratio, arc, table)."""
+        worst = (0.0, "", "")
+        for (arc, name), table in tables.items():
+            r = miss_ratio(bilinear(self.grid.slews_ps, self.grid.loads_ff, table, *point),
+                           self.values[point][arc][name])
+            worst = max(worst, (r, arc, name))
         return worst
 
     def evaluate(self):
-        """Each centre's worst miss ratio over the four tables, worst first."""
-        tables = {name: self._table(name) for name in TABLES}
+        """Each centre's worst miss ratio over every arc and the four tables, worst first."""
+        tables = self._tables()
         found = []
         for centre in self.grid.centres():
-            ratio, name = self._ratio(centre, tables)
-            found.append({"slew_ps": centre[0], "load_ff": centre[1], "ratio": ratio, "table": name})
+            ratio, arc, name = self._ratio(centre, tables)
+            found.append({"slew_ps": centre[0], "load_ff": centre[1], "ratio": ratio, "table": name, "arc": arc})
         return sorted(found, key=lambda f: -f["ratio"])
 
     def step(self) -> None:
@@ -569,7 +578,7 @@ class Refinement:
             self.missed = [(f["slew_ps"], f["load_ff"]) for f in found if f["ratio"] > REFINE_SHARE]
             self.phase = "probes" if self.missed and self.rounds < REFINE_ROUNDS else "done"
         elif self.phase == "probes":
-            tables = {name: self._table(name) for name in TABLES}
+            tables = self._tables()
             slews, loads = set(), set()
             for centre in self.missed:
                 sc, cc = centre
@@ -605,32 +614,16 @@ class Refinement:
                 "share": REFINE_SHARE, "refused": self.refused}
 
 
-def centre_ratios(grid: Grid, values: dict, centres) -> list[dict]:
-    """Each of CENTRES missed by bilinear interpolation of VALUES ((slew, load) -> {table: value}, every grid
-    point and centre given) as its worst ratio over the four tables, worst first."""
-    tables = {name: [[values[(s, c)][name] for c in grid.loads_ff] for s in grid.slews_ps] for name in TABLES}
-    found = []
-    for centre in centres:
-        worst = max((miss_ratio(bilinear(grid.slews_ps, grid.loads_ff, tables[name], *centre),
-                                values[centre][name]), name) for name in TABLES)
-        found.append({"slew_ps": centre[0], "load_ff": centre[1], "ratio": worst[0], "table": worst[1]})
-    return sorted(found, key=lambda f: -f["ratio"])
+def slowest(entries: list[dict]) -> dict:
+    """A default arc's entry at one point from its pin's conditional arcs' ENTRIES ({table: value} each): the
+    slowest of them in every table, as default_arc writes it on the grid."""
+    return {name: max(entry[name] for entry in entries) for name in TABLES}
 
 
-def slowest_of(arc_values: list[dict]) -> dict:
-    """A default arc's entry at every point of ARC_VALUES (one dict of (slew, load) -> {table: value} for each
-    conditional arc of its pin): the slowest of them, as default_arc writes it on the grid."""
-    return {p: {name: max(values[p][name] for values in arc_values) for name in TABLES} for p in arc_values[0]}
-
-
-def judge_centres(first_arc: str, refinement: Refinement, others: dict[str, list[dict]]) -> tuple[dict, str]:
-    """The cell-corner's worst centre over its first arc and OTHERS (arc name -> its centre ratios, worst
-    first), with the arc named, and the failure it makes: beyond the bound after the last round, or a refused
-    round."""
-    worst = dict(refinement.worst_after, arc=first_arc)
-    for name, found in others.items():
-        if found and found[0]["ratio"] > worst["ratio"]:
-            worst = dict(found[0], arc=name)
+def judge_centres(refinement: Refinement) -> tuple[dict, str]:
+    """The cell-corner's worst centre over every arc after the refinement, with the arc named, and the failure
+    it makes: beyond the bound after the last round, or a refused round."""
+    worst = refinement.worst_after
     seen = (f"worst centre {worst['ratio']:.2f} of max({BOUND_PCT:g} %, {BOUND_PS:g} ps), arc {worst['arc']} "
             f"{worst['table']} at {worst['slew_ps']:g} ps, {worst['load_ff']:g} fF")
     if refinement.refused:
@@ -758,7 +751,7 @@ def _init_worker(ids, run_root: str) -> None:
 
 @dataclass
 class Job:
-    """One cell at one corner: its arcs, their start points, the refinement of its first arc and its points."""
+    """One cell at one corner: its arcs, their start points, its refinement and its points."""
     cell: str
     corner: str
     kind: CellKind
@@ -773,7 +766,6 @@ class Job:
     failures: list = field(default_factory=list)
     refinement: Refinement | None = None
     floor_ff: float = 0.0                          # smallest pin capacitance of the cell's library
-    other_centres: dict = field(default_factory=dict)   # other and default arcs -> their centre ratios
     worst_centre: dict | None = None
     transients: int = 0
     cpu_s: float = 0.0
@@ -815,6 +807,16 @@ def point_cost(job: Job, slew: float, load: float) -> float:
     return POINT_CPU_S.get(job.kind.kind, 1.0) * t.stop / t.step
 
 
+def point_arcs(job: Job, point) -> dict:
+    """Every arc's entries at POINT, and each pin's default arc where the pin has more than one arc."""
+    arcs = {arc.name: job.points[(arc.name, *point)] for arc in job.arcs}
+    for pin in job.kind.inputs:
+        names = [arc.name for arc in job.arcs if arc.pin == pin]
+        if len(names) > 1:
+            arcs[f"{pin}_default"] = slowest([arcs[name] for name in names])
+    return arcs
+
+
 def previous_point(job: Job, arc: Arc, slew: float, load: float) -> dict | None:
     """The point already run of ARC at SLEW with the next smaller load than LOAD, if any."""
     below = [c for (name, s, c) in job.points if name == arc.name and s == slew and c < load]
@@ -824,14 +826,13 @@ def previous_point(job: Job, arc: Arc, slew: float, load: float) -> dict | None:
 
 
 class Queue:
-    """The arc rows of every cell-corner in one queue, at most one a worker in flight. A cell-corner's first arc
-    is refined round by round while the kit grid of its other arcs runs; their remaining points and every
-    centre of the final grid follow once the refinement is done. Rows of the first arc go first, since they hold back the rounds, then the dearest. Rows
-    of one arc and slew run one after another, so that each takes its previous load from the ones before."""
+    """The arc rows of every cell-corner in one queue, at most one a worker in flight. Every arc of a cell-corner
+    runs the points of each refinement round, the dearest rows first. Rows of one arc and slew run one after
+    another, so that each takes its previous load from the ones before."""
 
     def __init__(self, pool, workers: int, jobs: dict, cache, log):
         self.pool, self.workers, self.jobs, self.cache, self.log = pool, workers, jobs, cache, log
-        self.ready: list = []                       # heap of (first arc?, -cost, order, task)
+        self.ready: list = []                       # heap of (-cost, order, task)
         self.waiting: dict = {}                     # (job, arc, slew) -> rows behind the one in flight
         self.busy: set = set()                      # (job, arc, slew) with a row in flight
         self.asked: dict = {}                       # job key -> points asked for
@@ -862,7 +863,7 @@ class Queue:
         cost = sum(point_cost(job, slew, c) for c in loads)
         self.busy.add((key, arc.name, slew))
         self.order += 1
-        heapq.heappush(self.ready, (arc is not job.arcs[0], -cost, self.order, row))
+        heapq.heappush(self.ready, (-cost, self.order, row))
 
     def _submit(self) -> None:
         while self.ready and self.in_flight < self.workers:
@@ -886,46 +887,24 @@ class Queue:
             self.busy.discard((key, arc.name, slew))
 
     def _advance(self, job: Job) -> None:
-        """Move JOB's refinement on once its first arc's points are in, then ask for what follows."""
+        """Move JOB's refinement on once every arc's points of the round are in, ask for the next round, and
+        judge the cell-corner once the refinement is done."""
         ref = job.refinement
-        first = job.arcs[0]
-        while not ref.done and all((first.name, s, c) in job.points for s, c in ref.wanted()):
-            for s, c in ref.wanted():
-                ref.give((s, c), job.points[(first.name, s, c)])
+        while not ref.done and all((arc.name, s, c) in job.points for arc in job.arcs for s, c in ref.wanted()):
+            for point in ref.wanted():
+                ref.give(point, point_arcs(job, point))
             ref.step()
-            if not ref.done:
-                self.ask(job, first, ref.wanted())
-        if not ref.done:
-            return
-        if ref.refused:
-            job.worst_centre, failure = judge_centres(first.name, ref, {})
-            job.failures.append(failure)
-            return
-        for arc in job.arcs:
-            self.ask(job, arc, ref.grid.points() + (ref.grid.centres() if arc is not first else []))
-
-    def _judge(self, job: Job) -> None:
-        """The cell-corner's worst centre over every centre of every arc and of each pin's default arc, once
-        every point is in."""
-        grid = job.refinement.grid
-        centres = grid.centres()
-        values = {arc.name: {(s, c): job.points[(arc.name, s, c)] for s, c in grid.points() + centres}
-                  for arc in job.arcs}
-        for arc in job.arcs[1:]:
-            job.other_centres[arc.name] = centre_ratios(grid, values[arc.name], centres)
-        for pin in job.kind.inputs:
-            arcs = [values[arc.name] for arc in job.arcs if arc.pin == pin]
-            if len(arcs) > 1:
-                job.other_centres[f"{pin}_default"] = centre_ratios(grid, slowest_of(arcs), centres)
-        job.worst_centre, failure = judge_centres(job.arcs[0].name, job.refinement, job.other_centres)
-        if failure:
-            job.failures.append(failure)
+            for arc in job.arcs:
+                self.ask(job, arc, ref.wanted())
+        if ref.done and job.worst_centre is None:
+            job.worst_centre, failure = judge_centres(ref)
+            if failure:
+                job.failures.append(failure)
 
     def run(self, live: list[Job]) -> None:
         for job in live:
-            self.ask(job, job.arcs[0], job.refinement.wanted())
-            for arc in job.arcs[1:]:
-                self.ask(job, arc, job.refinement.grid.points())
+            for arc in job.arcs:
+                self.ask(job, arc, job.refinement.wanted())
         self._submit()
         while self.in_flight:
             back = self.done.get()
@@ -946,8 +925,6 @@ class Queue:
             if not job.failures and not job.refinement.done:
                 self._advance(job)
             if self.left[job.key] == 0:
-                if not job.failures and job.refinement.done and job.worst_centre is None:
-                    self._judge(job)
                 if self.log:
                     self.log(_progress(job))
             self._submit()
@@ -1031,7 +1008,6 @@ def job_record(job: Job) -> dict:
         record["refinement"] = job.refinement.record()
     if job.worst_centre is not None:
         record["worst_centre"] = job.worst_centre
-        record["other_arc_centres"] = {name: found[0] for name, found in job.other_centres.items()}
     if job.failures or job.refinement is None:
         return record
     grid = job.refinement.grid

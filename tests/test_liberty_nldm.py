@@ -335,10 +335,9 @@ def test_plane_is_characterised_without_refinement(tmp_path, monkeypatch):
     assert record["kit_grid"]["loads_ff"][0] == 0.36 and record["smallest_pin_ff"] == 0.30
     # the centres of the added interval 0.18 to 0.36 fF are run too
     assert record["refinement"]["rounds"] == 0 and record["refinement"]["centre_runs"] == 8 * 7
-    # arc B at every centre too
+    # both arcs at every point and centre
     assert record["transients"] == 2 * 9 * 8 + 2 * 8 * 7
     assert record["worst_centre"]["ratio"] == pytest.approx(0.0, abs=1e-9)
-    assert list(record["other_arc_centres"]) == ["B_1"]
 
 
 def _pins_of_library(out, cell, corner, smallest_ff):

@@ -212,11 +212,13 @@ def test_miss_ratio_bound_is_5_pct_or_2_ps():
 
 # REFINEMENT
 
-def _drive(refinement, function):
-    """Run the refinement to its end on a synthetic FUNCTION(slew, load) -> value of every table."""
+def _drive(refinement, function, **others):
+    """Run the refinement to its end on a synthetic FUNCTION(slew, load) -> value of every table of arc A, and
+    of the arcs OTHERS (name=function) beside it."""
+    functions = {"A": function, **others}
     while not refinement.done:
         for point in refinement.wanted():
-            refinement.give(point, {name: function(*point) for name in nldm.TABLES})
+            refinement.give(point, {arc: {name: f(*point) for name in nldm.TABLES} for arc, f in functions.items()})
         refinement.step()
     return refinement
 
@@ -285,7 +287,7 @@ def test_two_rounds_at_most_and_the_last_centre_judged():
     assert ref.worst_after["slew_ps"] == 16.25 and ref.worst_after["ratio"] == pytest.approx(3.0)
     record = ref.record()
     assert record["rounds"] == 2 and record["worst_centre_after"] == ref.worst_after
-    _, failure = nldm.judge_centres("A", ref, {})
+    _, failure = nldm.judge_centres(ref)
     assert failure.startswith("refinement: after 2 rounds the worst centre 3.00 of max(5 %, 2 ps), arc A ")
 
 
@@ -293,7 +295,7 @@ def test_two_rounds_at_most_and_the_last_centre_judged():
 def test_last_round_just_inside_and_just_past_the_bound(share, fails):
     ref = _drive(nldm.Refinement(nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))), _kink_at_16(height_at(share)))
     assert ref.rounds == 2 and ref.worst_after["ratio"] == pytest.approx(share)
-    worst, failure = nldm.judge_centres("A", ref, {})
+    worst, failure = nldm.judge_centres(ref)
     assert worst["arc"] == "A" and bool(failure) is fails
     if fails:
         assert "1.01 of max(5 %, 2 ps), arc A " in failure and " at 16.25 ps, 1.5 fF" in failure
@@ -304,7 +306,7 @@ def test_a_third_added_slew_is_refused():
     assert ref.done and ref.rounds == 1 and len(ref.added_slews) == 2
     assert ref.refused.startswith("round 2 would make ") and "added slews" in ref.refused
     assert ref.grid.slews_ps == tuple(sorted(GRID.slews_ps + tuple(ref.added_slews)))
-    _, failure = nldm.judge_centres("A", ref, {})
+    _, failure = nldm.judge_centres(ref)
     assert failure.startswith("refinement refused: round 2 would make ")
     assert f"worst centre {ref.worst_after['ratio']:.2f}" in failure
 
@@ -322,53 +324,61 @@ def test_two_added_slews_in_one_round_are_allowed():
     assert ref.added_slews == [15.0, 60.0] and not ref.refused
 
 
-def _other_arc(values_of, grid, centres):
-    values = {p: {name: values_of(*p) for name in nldm.TABLES} for p in grid.points() + centres}
-    return nldm.centre_ratios(grid, values, centres)
-
-
 @pytest.mark.parametrize("order", ["B worse", "C worse"])
 def test_other_arc_that_misses_more_is_the_cell_figure_in_both_orders(order):
     grid = nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))
-    ref = _drive(nldm.Refinement(grid), _kink_at_16(first_height_at(0.3)))
-    assert ref.rounds == 0 and ref.worst_after["ratio"] == pytest.approx(0.3)
-    centres = grid.centres()
-    heights = {"B": first_height_at(0.6), "C": first_height_at(0.9)} if order == "C worse" else \
-        {"B": first_height_at(0.9), "C": first_height_at(0.6)}
-    others = {name: _other_arc(lambda s, c, h=h: 100.0 + h * max(0.0, s - 16.0) / 4.0, grid, centres)
-              for name, h in heights.items()}
-    worst, failure = nldm.judge_centres("A", ref, others)
-    assert worst["arc"] == order[0] and worst["ratio"] == pytest.approx(0.9) and failure == ""
-    beyond = {"B": _other_arc(_kink_at_16(first_height_at(1.01)), grid, centres)}
-    worst, failure = nldm.judge_centres("A", ref, beyond)
-    assert worst["arc"] == "B" and "worst centre 1.01 of max(5 %, 2 ps), arc B " in failure
-    assert " at 15 ps, 1.5 fF" in failure
+    heights = {"B": first_height_at(0.3), "C": first_height_at(0.45)} if order == "C worse" else \
+        {"B": first_height_at(0.45), "C": first_height_at(0.3)}
+    ref = _drive(nldm.Refinement(grid), lambda s, c: 100.0, **{arc: _kink_at_16(h) for arc, h in heights.items()})
+    assert ref.rounds == 0
+    worst, failure = nldm.judge_centres(ref)
+    assert worst["arc"] == order[0] and worst["ratio"] == pytest.approx(0.45) and failure == ""
+    assert (worst["slew_ps"], worst["load_ff"]) == (15.0, 1.5)
+
+
+def test_other_arc_that_misses_is_refined_and_judged_by_its_last_centre():
+    """Arc A is flat and B bends at 16 ps: B's misses add 15 and 17.5 ps, and its last centre decides."""
+    for share, fails in ((0.99, False), (1.01, True)):
+        ref = _drive(nldm.Refinement(nldm.Grid((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0))), lambda s, c: 100.0,
+                     B=_kink_at_16(height_at(share)))
+        assert ref.added_slews == [15.0, 17.5]
+        worst, failure = nldm.judge_centres(ref)
+        assert (worst["arc"], worst["slew_ps"], worst["ratio"]) == ("B", 16.25, pytest.approx(share))
+        assert bool(failure) is fails
+
+
+def test_arcs_that_differ_between_points_are_refused():
+    ref = nldm.Refinement(GRID)
+    first, second = ref.wanted()[:2]
+    ref.give(first, {"A": {name: 1.0 for name in nldm.TABLES}, "B": {name: 1.0 for name in nldm.TABLES}})
+    with pytest.raises(nldm.NldmError, match="gives arcs A where the others give A, B"):
+        ref.give(second, {"A": {name: 1.0 for name in nldm.TABLES}})
 
 
 @pytest.mark.parametrize("order", ["first slower", "second slower"])
-def test_default_arc_is_the_slowest_of_its_arcs_at_each_point_and_table(order):
-    slow = {(15.0, 1.5): {"cell_rise": 30.0, "cell_fall": 12.0, "rise_transition": 9.0, "fall_transition": 40.0}}
-    fast = {(15.0, 1.5): {"cell_rise": 20.0, "cell_fall": 14.0, "rise_transition": 8.0, "fall_transition": 11.0}}
-    arcs = [slow, fast] if order == "first slower" else [fast, slow]
-    assert nldm.slowest_of(arcs) == {(15.0, 1.5): {"cell_rise": 30.0, "cell_fall": 14.0, "rise_transition": 9.0,
-                                                   "fall_transition": 40.0}}
+def test_default_arc_is_the_slowest_of_its_arcs_in_each_table(order):
+    slow = {"cell_rise": 30.0, "cell_fall": 12.0, "rise_transition": 9.0, "fall_transition": 40.0}
+    fast = {"cell_rise": 20.0, "cell_fall": 14.0, "rise_transition": 8.0, "fall_transition": 11.0}
+    entries = [slow, fast] if order == "first slower" else [fast, slow]
+    assert nldm.slowest(entries) == {"cell_rise": 30.0, "cell_fall": 14.0, "rise_transition": 9.0,
+                                     "fall_transition": 40.0}
 
 
 def test_default_arc_that_misses_where_its_arcs_do_not():
     """Two arcs of one pin cross at 15 ps: each is exact between grid points, their slowest is 100 + 5.05 at
-    10 and 20 ps and 100 at 15 ps, so its interpolation misses that centre by 5.05 of 5 ps."""
+    10 and 20 ps and 100 at 15 ps, so its interpolation misses that centre by 5.05 of 5 ps and 15 ps is
+    added, after which nothing misses."""
     grid = nldm.Grid((10.0, 20.0, 40.0), (1.0, 2.0))
-    centres = grid.centres()
 
     def arc(sign):
-        def value(s, c):
-            return 100.0 + sign * 5.05 * max(-1.0, min(1.0, (s - 15.0) / 5.0))
-        return {p: {name: value(*p) for name in nldm.TABLES} for p in grid.points() + centres}
-    rising, falling = arc(1.0), arc(-1.0)
-    assert nldm.centre_ratios(grid, rising, centres)[0]["ratio"] == pytest.approx(0.0, abs=1e-12)
-    assert nldm.centre_ratios(grid, falling, centres)[0]["ratio"] == pytest.approx(0.0, abs=1e-12)
-    worst = nldm.centre_ratios(grid, nldm.slowest_of([rising, falling]), centres)[0]
-    assert (worst["slew_ps"], worst["ratio"]) == (15.0, pytest.approx(1.01))
+        return lambda s, c: 100.0 + sign * 5.05 * max(-1.0, min(1.0, (s - 15.0) / 5.0))
+
+    def default(s, c):
+        return nldm.slowest([{name: arc(sign)(s, c) for name in nldm.TABLES} for sign in (1.0, -1.0)])["cell_rise"]
+    ref = _drive(nldm.Refinement(grid), arc(1.0), B=arc(-1.0), A_default=default)
+    assert ref.worst_before["arc"] == "A_default"
+    assert (ref.worst_before["slew_ps"], ref.worst_before["ratio"]) == (15.0, pytest.approx(1.01))
+    assert ref.added_slews == [15.0] and ref.worst_after["ratio"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_unequal_centre_errors_in_both_orders():

@@ -3,6 +3,7 @@ the bound, a third added slew, a second arc that misses where the first does not
 where its arcs do not."""
 import json
 
+import numpy as np
 import pytest
 
 from nequa import cli, liberty, nldm
@@ -71,73 +72,77 @@ def test_a_third_added_slew_fails_the_cell_corner(tmp_path, monkeypatch):
     assert "added slews" in record["failures"][0] and "arcs" not in record
 
 
-def test_second_arc_missing_where_the_first_does_not_is_found_and_named(tmp_path, monkeypatch):
-    fake_arcs(monkeypatch, {"A_1": first_height_at(0.3), "B_1": first_height_at(0.8)})
+def test_second_arc_missing_where_the_first_does_not_is_refined_and_named(tmp_path, monkeypatch):
+    fake_arcs(monkeypatch, {"A_1": first_height_at(0.3), "B_1": height_at(0.8)})
     record = characterise(tmp_path, NAND)
     assert record["failures"] == []
-    assert record["refinement"]["worst_centre_after"]["ratio"] == pytest.approx(0.3, rel=0.02)
-    assert record["worst_centre"]["arc"] == "B_1"
-    assert record["worst_centre"]["ratio"] == pytest.approx(0.8, rel=0.02)
-    assert record["other_arc_centres"]["B_1"]["slew_ps"] == 15.0
+    assert record["refinement"]["slews_added_ps"] == [15.0, 17.5]
+    assert record["refinement"]["worst_centre_before"]["arc"] == "B_1"
+    assert record["worst_centre"]["arc"] == "B_1" and record["worst_centre"]["slew_ps"] == 16.25
+    assert record["worst_centre"]["ratio"] == pytest.approx(0.8, rel=1e-3)
     row = nldm_report.records_table([record])[0]
-    assert "(B_1)" in row and "0.80" in row
+    assert "| 0.80 (B_1 rise_transition, 16.25 ps, 0.54 fF) |" in row
 
 
 def test_second_arc_beyond_the_bound_fails_naming_it(tmp_path, monkeypatch):
-    fake_arcs(monkeypatch, {"A_1": first_height_at(0.3), "B_1": first_height_at(1.01)})
+    fake_arcs(monkeypatch, {"A_1": first_height_at(0.3), "B_1": height_at(1.01)})
     record = characterise(tmp_path, NAND)
     assert len(record["failures"]) == 1
     assert "worst centre 1.01 of max(5 %, 2 ps), arc B_1 " in record["failures"][0]
-    assert " at 15 ps" in record["failures"][0]
+    assert " at 16.25 ps" in record["failures"][0]
 
 
-def test_second_arc_missing_far_from_the_first_arcs_worst_centres_fails(tmp_path, monkeypatch):
-    """The first arc is a plane, so every centre ties at 0 and the slowest ones come last; B_1 bends at 200 ps."""
+def test_second_arc_missing_far_from_the_first_arcs_misses_is_found(tmp_path, monkeypatch):
+    """The first arc is a plane, so every centre of it ties at 0; B_1 bends at 201 ps, which misses the centre
+    at 200 ps by 39/8 of the bend's height, 0.45 of 5 % of 100 + 20 + 0.54 fF there."""
+    height = 0.45 * 0.05 * 120.54 * 8 / 39
+
     def fake(cell, kind, arc, slew, load, *args, **kwargs):
-        bend = first_height_at(1.01) * max(0.0, slew - 201.0) / 4.0 if arc.name == "B_1" else 0.0
+        bend = height * max(0.0, slew - 201.0) / 4.0 if arc.name == "B_1" else 0.0
         values = {name: 100.0 + slew / 10.0 + load + bend for name in nldm.TABLES + nldm.POWER_TABLES}
         return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
     monkeypatch.setattr(nldm, "run_point", fake)
     record = characterise(tmp_path, NAND)
-    assert record["refinement"]["rounds"] == 0
-    assert record["refinement"]["worst_centre_after"]["ratio"] == pytest.approx(0.0, abs=1e-9)
-    assert len(record["failures"]) == 1 and "arc B_1 " in record["failures"][0]
-    assert " at 200 ps" in record["failures"][0]
+    assert record["failures"] == [] and record["refinement"]["rounds"] == 0
+    worst = record["worst_centre"]
+    assert (worst["arc"], worst["slew_ps"], worst["load_ff"]) == ("B_1", 200.0, 0.54)
+    assert worst["ratio"] == pytest.approx(0.45, rel=1e-6)
 
 
-def crossing_arcs(monkeypatch, height):
-    """XOR2xp5's B arcs cross at 200 ps, each exact between grid points (flat below 160 and above 240 ps); their
-    slowest is HEIGHT above the crossing at 160 and 240 ps."""
+XOR = "XOR2xp5_ASAP7_75t_R"
+XOR_SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 120.0, 160.0, 240.0, 320.0]
+
+
+def alternating_arcs(monkeypatch, height, slews):
+    """XOR2xp5's B arcs at 100 + load, plus and minus HEIGHT times a zigzag through +1 and -1 at SLEWS (flat
+    beyond them): each is exact between grid points, they cross at every centre between SLEWS, and there the
+    default table gives HEIGHT more than their slowest."""
+    signs = [(-1.0) ** k for k in range(len(slews))]
+
     def fake(cell, kind, arc, slew, load, *args, **kwargs):
         sign = {"B_0": 1.0, "B_1": -1.0}.get(arc.name, 0.0)
-        value = 100.0 + load + sign * height * max(-1.0, min(1.0, (slew - 200.0) / 40.0))
+        value = 100.0 + load + sign * height * float(np.interp(slew, slews, signs))
         values = {name: value for name in nldm.TABLES + nldm.POWER_TABLES}
         return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
     monkeypatch.setattr(nldm, "run_point", fake)
 
 
-@pytest.mark.parametrize("share", [0.99, 1.01])
-def test_default_arc_missing_where_its_arcs_do_not_is_judged(tmp_path, monkeypatch, share):
-    """At 200 ps the slowest arc is 100 + load, and the default table gives HEIGHT more: a share of 5 % of it."""
-    xor = "XOR2xp5_ASAP7_75t_R"
-    crossing_arcs(monkeypatch, height_at_load(share))
-    record = characterise(tmp_path, xor)
-    for name in ("A_0", "A_1", "B_0", "B_1"):
-        assert record["other_arc_centres"].get(name, record["refinement"]["worst_centre_after"])["ratio"] \
-            == pytest.approx(0.0, abs=1e-9)
-    worst = record["other_arc_centres"]["B_default"]
-    assert (worst["slew_ps"], worst["load_ff"], worst["ratio"]) == (200.0, 0.54, pytest.approx(share, rel=1e-6))
-    if share < 1.0:
-        assert record["failures"] == [] and record["worst_centre"]["arc"] == "B_default"
+@pytest.mark.parametrize("zigzag, fails", [(XOR_SLEWS[-3:], False), (XOR_SLEWS, True)])
+def test_default_arc_missing_where_its_arcs_do_not_is_refined_or_fails(tmp_path, monkeypatch, zigzag, fails):
+    """Crossing at the centres 200 and 280 ps adds those two slews, after which nothing misses; crossing at all
+    eight slew centres would add eight slews, which is refused, naming the default arc. The miss is 3 ps on
+    100.54 ps at the first load centre."""
+    alternating_arcs(monkeypatch, 3.0, zigzag)
+    record = characterise(tmp_path, XOR)
+    before = record["refinement"]["worst_centre_before"]
+    assert before["arc"] == "B_default" and before["ratio"] == pytest.approx(3.0 / (0.05 * 100.54), rel=1e-6)
+    if fails:
+        assert len(record["failures"]) == 1 and record["failures"][0].startswith("refinement refused: round 1 ")
+        assert "arc B_default " in record["failures"][0] and "arcs" not in record
     else:
-        assert len(record["failures"]) == 1 and "arc B_default " in record["failures"][0]
-        assert "arcs" not in record
-
-
-def height_at_load(share, load_ff=0.54):
-    """The crossing height that misses the centre at 200 ps and LOAD_FF (the first load centre of XOR2xp5_R's
-    grid, 0.36 to 0.72 fF) by SHARE of 5 % of 100 + LOAD_FF."""
-    return share * 0.05 * (100.0 + load_ff)
+        assert record["failures"] == []
+        assert record["refinement"]["slews_added_ps"] == [200.0, 280.0]
+        assert record["worst_centre"]["ratio"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_results_do_not_depend_on_the_number_of_workers(tmp_path, monkeypatch):
@@ -160,15 +165,15 @@ def test_results_do_not_depend_on_the_number_of_workers(tmp_path, monkeypatch):
     assert records[0] == records[1]
 
 
-def test_other_arcs_run_while_the_first_is_refined(tmp_path, monkeypatch):
-    """With a bend that takes two rounds and two workers, B's kit-grid rows run while A's rounds wait for their
-    last row, not after the refinement."""
+def test_every_arc_runs_each_rounds_points_once(tmp_path, monkeypatch):
+    """With a bend of A_1 alone that takes two rounds, B_1 runs the second round's slew too, and no point of
+    either arc runs twice."""
     runs = tmp_path / "runs.txt"
 
     def fake(cell, kind, arc, slew, load, *args, **kwargs):
         with open(runs, "a") as fh:
             fh.write(f"{arc.name} {slew:g} {load:g}\n")
-        value = 100.0 + height_at(0.9) * max(0.0, slew - 16.0) / 4.0
+        value = 100.0 + (height_at(0.9) * max(0.0, slew - 16.0) / 4.0 if arc.name == "A_1" else 0.0)
         values = {name: value for name in nldm.TABLES + nldm.POWER_TABLES}
         return {**values, "supply_rise_fj": 1.0, "supply_fall_fj": 0.1, "window_ps": 100.0, "transients": 1}
     monkeypatch.setattr(nldm, "run_point", fake)
@@ -176,7 +181,6 @@ def test_other_arcs_run_while_the_first_is_refined(tmp_path, monkeypatch):
     nldm.characterise([NAND], ["tt"], tmp_path, 2, None, "pytest")
     record = json.loads((tmp_path / "nldm" / "tt" / f"{NAND}.json").read_text())
     assert record["refinement"]["rounds"] == 2 and record["failures"] == []
-    order = [line.split() for line in runs.read_text().splitlines()]
-    first_b = next(i for i, (name, *_) in enumerate(order) if name == "B_1")
-    second_round = [i for i, (name, slew, _) in enumerate(order) if name == "A_1" and slew == "17.5"]
-    assert second_round and first_b < max(second_round)
+    order = runs.read_text().splitlines()
+    assert len(order) == len(set(order)) == record["transients"]
+    assert {line.split()[0] for line in order if line.split()[1] == "17.5"} == {"A_1", "B_1"}

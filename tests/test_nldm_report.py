@@ -90,14 +90,14 @@ def _build(tmp_path):
     (out / "nldm" / "run.json").write_text(json.dumps({
         "command": "nequa nldm --cells INVx1_ASAP7_75t_R", "commit": "abc1234", "jobs": 2, "wall_s": 10.0,
         "transients": 111, "ngspice_cpu_s": 60.0, "failures": []}))
-    centre = {"slew_ps": 200.0, "load_ff": 4.32, "ratio": 0.39, "table": "cell_rise"}
+    centre = {"slew_ps": 200.0, "load_ff": 4.32, "ratio": 0.39, "table": "cell_rise", "arc": "A"}
     (out / "nldm" / "tt" / f"{CELL}.json").write_text(json.dumps({
         "cell": CELL, "corner": "tt", "failures": [], "transients": 111, "ngspice_cpu_s": 13.7,
         "kit_grid": {"slews_ps": [5, 320], "loads_ff": [0.72, 46.08]},
         "grid": {"slews_ps": [5, 120, 240, 320], "loads_ff": [0.72, 46.08]},
         "refinement": {"slews_added_ps": [], "loads_added_ff": [], "worst_centre_before": centre,
                        "worst_centre_after": centre},
-        "worst_centre": dict(centre, arc="A"),
+        "worst_centre": centre,
         "arcs": [{"pin": "A"}]}))
     (out / "qcrit" / "tt").mkdir(parents=True)
     (out / "qcrit" / "tt" / f"{CELL}.json").write_text(json.dumps({
@@ -137,7 +137,8 @@ def test_report_of_a_small_build(tmp_path):
     out, signoff, _ = _build(tmp_path)
     text = nldm_report.write_markdown(out, signoff, tmp_path / "nldm.md", "pytest").read_text()
     assert "| tt | all | 3 | 10.00 (signoff 10.00) | | |" in text
-    assert f"| {CELL} | tt | 4: 5 to 320 | 2: 0.72 to 46.08 | none | 0.39 (cell_rise, 200 ps, 4.32 fF) |" in text
+    assert (f"| {CELL} | tt | 4: 5 to 320 | 2: 0.72 to 46.08 | none | 0.39 (A cell_rise, 200 ps, 4.32 fF) | "
+            "0.39 (A cell_rise, 200 ps, 4.32 fF) | 1 | 111 | 14 |") in text
     assert "0.65 of max(5 %, 2 ps). 0 items failed." in text
     assert f"| {CELL} | tt | A | 0.615 / 0.614 | none | 0.615 / 0.614 |" in text
     assert "| commit | `abc1234` |" in text

@@ -203,18 +203,19 @@ def test_narrow_nldm_keeps_the_other_cells_lines_and_run(tmp_path, monkeypatch):
         _pins_of_library(tmp_path, cell, "tt", 0.30)
     monkeypatch.setattr(nldm, "run_point", fake({INV, NAND}))
     nldm.characterise([INV, NAND], ["tt"], tmp_path, 2, None, "nequa nldm (first)")
-    lines = [f"{cell}/tt arc A at 40 ps, 2.88 fF: measure delay_in_rise failed" for cell in (INV, NAND)]
-    lines[1] = lines[1].replace("arc A ", "arc A_")
+    # both arcs of NAND2xp5 run the failing row at once where two workers are free, so it has one or two lines
     listed = (tmp_path / "nldm" / "failures.txt").read_text().splitlines()
-    assert [line.split(" arc ")[0] for line in listed] == [f"{INV}/tt", f"{NAND}/tt"]
+    assert sorted({line.split(" arc ")[0] for line in listed}) == [f"{INV}/tt", f"{NAND}/tt"]
+    inverter = [line for line in listed if line.startswith(f"{INV}/tt arc A at 40 ps, 2.88 fF: ")]
+    assert len(inverter) == 1
 
     monkeypatch.setattr(nldm, "run_point", fake(set()))
     summary = nldm.characterise([NAND], ["tt"], tmp_path, 2, None, "nequa nldm (narrow)")
     assert summary["failures"] == [] and summary["cell_corners"] == 1
-    assert (tmp_path / "nldm" / "failures.txt").read_text().splitlines() == [listed[0]]
+    assert (tmp_path / "nldm" / "failures.txt").read_text().splitlines() == inverter
     run, records = nldm_report.load_records(tmp_path)
     assert [list(r["covers"]) for r in run["runs"]] == [[f"{INV}/tt"], [f"{NAND}/tt"]]
-    assert run["failures"] == [listed[0]] and run["cell_corners"] == 2
+    assert run["failures"] == inverter and run["cell_corners"] == 2
     assert run["command"] == "nequa nldm (first) && nequa nldm (narrow)"
     assert run["transients"] == sum(r["transients"] for r in records)
 

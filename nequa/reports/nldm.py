@@ -36,7 +36,7 @@ def records_table(records: list[dict]) -> list[str]:
         worst = r.get("worst_centre")
         over_all = f"{worst['ratio']:.2f} ({worst['arc']})" if worst else "-"
         if r["failures"]:
-            rows.append(f"| {r['cell']} | {r['corner']} | - | - | - | - | - | {over_all} | failed: "
+            rows.append(f"| {r['cell']} | {r['corner']} | - | - | - | - | {over_all} | failed: "
                          f"{r['failures'][0]} | {r['transients']} | {r['ngspice_cpu_s']:.0f} |")
             continue
         if not worst:
@@ -45,8 +45,7 @@ def records_table(records: list[dict]) -> list[str]:
         ref = r["refinement"]
         added = ", ".join([f"{s:g} ps" for s in ref["slews_added_ps"]] + [f"{c:g} fF" for c in ref["loads_added_ff"]])
         rows.append(f"| {r['cell']} | {r['corner']} | {_axis(r['grid']['slews_ps'])} | {_axis(r['grid']['loads_ff'])} "
-                     f"| {added or 'none'} | {_centre(ref['worst_centre_before'])} | "
-                     f"{ref['worst_centre_after']['ratio']:.2f} | {_centre(worst)} ({worst['arc']}) | "
+                     f"| {added or 'none'} | {_centre(ref['worst_centre_before'])} | {_centre(worst)} | "
                      f"{len(r['arcs'])} | {r['transients']} | {r['ngspice_cpu_s']:.0f} |")
     return rows
 
@@ -157,7 +156,7 @@ def _axis(values) -> str:
 def _centre(c: dict | None) -> str:
     if not c:
         return "-"
-    return f"{c['ratio']:.2f} ({c['table']}, {c['slew_ps']:g} ps, {c['load_ff']:g} fF)"
+    return f"{c['ratio']:.2f} ({c['arc']} {c['table']}, {c['slew_ps']:g} ps, {c['load_ff']:g} fF)"
 
 
 def read_paths(signoff_dir: Path, corners: list[str]) -> dict[str, dict]:
@@ -254,13 +253,12 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
         "a dip that the input couples into the output past a threshold ahead of the edge is not timed as part of "
         f"it. {_step_sentence()} Each grid is the kit "
         "cell's own index with 120 and 240 ps added to the slews, and loads halving down to the library's smallest "
-        "pin; the refinement step runs the first arc at the "
-        "centre of every interval and adds a slew or load where bilinear interpolation misses a centre by "
-        f"more than {nldm.REFINE_SHARE:g} of max({nldm.BOUND_PCT:g} %, {nldm.BOUND_PS:g} ps), in at most "
-        f"{nldm.REFINE_ROUNDS} rounds and {nldm.REFINE_ADDED_MAX} added points an axis. Every other arc is then run at "
-        "every centre of the final grid, and each pin's default arc is judged there against the slowest of its "
-        "arcs. A cell-corner whose worst centre over all arcs, default arcs included, is beyond the bound, or "
-        "whose refinement would add more points, has failed and is left out.", "",
+        "pin. The refinement step runs every arc at the centre of every interval, judges each pin's default arc "
+        "there against the slowest of its arcs, and adds a slew or load where bilinear interpolation misses a "
+        f"centre of any arc by more than {nldm.REFINE_SHARE:g} of max({nldm.BOUND_PCT:g} %, {nldm.BOUND_PS:g} ps), "
+        f"in at most {nldm.REFINE_ROUNDS} rounds and {nldm.REFINE_ADDED_MAX} added points an axis. A cell-corner "
+        "whose worst centre is still beyond the bound, or whose refinement would add more points, has failed and "
+        "is left out.", "",
         "| run | value |", "|---|---|",
         f"| command | `{run['command']}` |", f"| commit | `{run['commit']}` |",
         f"| workers | {run['jobs']} |", f"| wall time | {run['wall_s']:.0f} s |",
@@ -269,11 +267,10 @@ def write_markdown(out: Path, signoff_dir: Path, target: Path, generator: str, p
         f"| failures | {len(run['failures'])} |", "",
         "## Grids and refinement", "",
         "Worst centre: the largest miss of bilinear interpolation at an interval centre over the four tables, as a "
-        "share of the bound, with its table and point; first arc before refinement, first arc after it, and over "
-        "every centre of every arc and default arc (PIN_default) with the arc named.", "",
-        "| cell | corner | slews (ps) | loads (fF) | added | first arc before | after | all arcs | arcs | "
-        "transients | CPU (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "share of the bound, with its table, point and arc (PIN_default for a default arc), over every centre of "
+        "every arc, before refinement and after it.", "",
+        "| cell | corner | slews (ps) | loads (fF) | added | before | after | arcs | transients | CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += records_table(records)
 
