@@ -345,8 +345,9 @@ MEASURES = ("delay_in_rise", "delay_in_fall", "slew_out_rise", "slew_out_fall", 
 
 
 def arc_deck(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, window_ps: float,
-             th: Thresholds, header: Path, netlist: Path, ic: str, step: float | None = None) -> str:
-    t = timeline(slew_ps, window_ps, th, step)
+             th: Thresholds, header: Path, netlist: Path, ic: str, step: float | None = None,
+             stop_steps: float = 1.0) -> str:
+    t = timeline(slew_ps, window_ps, th, step, stop_steps)
     out_after_rise = "RISE" if arc.positive else "FALL"
     out_after_fall = "FALL" if arc.positive else "RISE"
     first, second = (t.t1, t.t3), (t.t3, t.t5)
@@ -409,6 +410,28 @@ def point_values(values: dict, arc: Arc, vdd: float, load_ff: float, window_ps: 
     return out
 
 
+# ngspice can come to the stop a rounding error short of it and fail the last, tiny step with "timestep too
+# small"; whether it does follows the phase of its time points against the print grid, so the run is repeated
+# once with the stop a quarter step later.
+LATE_STOP_STEPS = 1.25
+
+
+def run_arc(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, window_ps: float, th: Thresholds,
+            header: Path, netlist: Path, ic: str, step: float, folder: Path, cache: Path | None) -> tuple[dict, int]:
+    """One run of the arc deck, and the transients it took: a run that stops with "timestep too small" past the
+    end of its second window is run again with the stop LATE_STOP_STEPS steps past it."""
+    t5 = timeline(slew_ps, window_ps, th, step).t5
+    for runs, stop_steps in ((1, 1.0), (2, LATE_STOP_STEPS)):
+        deck = arc_deck(cell, kind, arc, slew_ps, load_ff, window_ps, th, header, netlist, ic, step, stop_steps)
+        try:
+            return spice.run(deck, folder, "arc", list(MEASURES), kit.osdi_file(), cache), runs
+        except spice.SpiceError as err:
+            stalled = spice.STALLED.search(str(err))
+            if runs == 2 or not stalled or float(stalled.group(1)) * 1e12 < t5:
+                err.transients = runs
+                raise
+
+
 def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: float, vdd: float, th: Thresholds,
               header: Path, netlist: Path, ic: str, leakage_a: tuple[float, float], folder: Path,
               cache: Path | None = None, previous: dict | None = None, rule: DeckRule | None = None) -> dict:
@@ -425,16 +448,17 @@ def run_point(cell: str, kind: CellKind, arc: Arc, slew_ps: float, load_ff: floa
     runs = 0
     seen = ""
     for _ in range(MAX_WINDOW_DOUBLINGS + 1):
-        deck = arc_deck(cell, kind, arc, slew_ps, load_ff, window, th, header, netlist, ic, step)
-        runs += 1
         try:
-            values = spice.run(deck, folder, "arc", list(MEASURES), kit.osdi_file(), cache)
+            values, used = run_arc(cell, kind, arc, slew_ps, load_ff, window, th, header, netlist, ic, step, folder,
+                                   cache)
         except spice.SpiceError as err:
+            runs += err.transients
             seen = str(err).split("ngspice says: ")[-1]
             if not UNFOUND.search(seen):
                 err.transients = runs
                 raise
         else:
+            runs += used
             if settled(values, arc, vdd):
                 out = point_values(values, arc, vdd, load_ff, window, th, slew_ps, leakage_a, step)
                 out.update(window_ps=window, step_ps=step, transients=runs)

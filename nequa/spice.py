@@ -29,6 +29,10 @@ _ERROR = re.compile(r"(error|fatal|failed|abort|singular|too small|no such|not f
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w()\.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
+# ngspice prints this on the progress line, so it is seldom among the last lines of a run that it aborts
+STALLED = re.compile(r"Timestep too small; time = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
 class SpiceError(RuntimeError):
     """An ngspice run that did not give every value it was asked for."""
 
@@ -224,7 +228,9 @@ def run_text(deck: str, folder: Path, name: str, osdi: Path, cache: Path | None 
     (folder / f"{name}.log").write_text(output)
     if proc.returncode != 0:
         tail = " | ".join(output.strip().splitlines()[-3:])
-        raise SpiceError(f"{folder / name}.sp: ngspice exited {proc.returncode}: {tail}")
+        stalled = STALLED.search(output)
+        said = f"{stalled.group(0)} | {tail}" if stalled else tail
+        raise SpiceError(f"{folder / name}.sp: ngspice exited {proc.returncode}: {said}")
     if key is not None:
         target = cache / key[:2] / f"{key}.out"
         target.parent.mkdir(parents=True, exist_ok=True)

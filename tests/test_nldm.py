@@ -594,6 +594,33 @@ def test_edge_past_the_window_doubles_it(tmp_path, monkeypatch, said):
     assert [f"{stop:.6g}p 0" in deck for deck, stop in zip(decks, stops)] == [True, True]
 
 
+def _stall(time_ps):
+    return spice.SpiceError(f"arc.sp: ngspice exited 1: Timestep too small; time = {time_ps * 1e-12:.6g} | | "
+                            "run simulation(s) aborted")
+
+
+def test_stall_past_the_last_window_moves_the_stop_a_quarter_step(tmp_path, monkeypatch):
+    """20 ps into 2.88 fF of INVx1: the second window ends at t5 on 0.5 ps steps and the run half a step later;
+    ngspice stalls there, and the run is repeated with the stop 1.25 steps past t5."""
+    t = nldm.timeline(20.0, nldm.first_window_ps(20.0, 2.88), TH)
+    decks = _fake_runs(monkeypatch, [_stall(t.stop), SETTLED_INV])
+    out = _point(tmp_path)
+    assert (out["transients"], out["window_ps"]) == (2, nldm.first_window_ps(20.0, 2.88))
+    assert f".tran 0.5p {t.stop:.6g}p 0 0.5p" in decks[0]
+    assert f".tran 0.5p {t.t5 + 0.625:.6g}p 0 0.5p" in decks[1]
+    assert decks[0].replace(f"{t.stop:.6g}p 0 0.5p", "") == decks[1].replace(f"{t.t5 + 0.625:.6g}p 0 0.5p", "")
+
+
+@pytest.mark.parametrize("before_ps, runs", [(0.01, 1), (None, 2)])
+def test_stall_inside_the_windows_or_twice_fails(tmp_path, monkeypatch, before_ps, runs):
+    t = nldm.timeline(20.0, nldm.first_window_ps(20.0, 2.88), TH)
+    replies = [_stall(t.t5 - before_ps)] if before_ps else [_stall(t.stop), _stall(t.t5 + 0.625)]
+    _fake_runs(monkeypatch, replies + [SETTLED_INV])
+    with pytest.raises(spice.SpiceError, match="Timestep too small") as info:
+        _point(tmp_path)
+    assert info.value.transients == runs
+
+
 def test_unsettled_output_doubles_the_window_at_most_three_times(tmp_path, monkeypatch):
     unsettled = dict(SETTLED_INV, v_end_fall=0.65)
     _fake_runs(monkeypatch, [unsettled] * 4)

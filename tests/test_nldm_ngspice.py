@@ -142,3 +142,15 @@ def test_fall_led_by_a_feed_through_dip_is_timed_from_its_own_start(tmp_path):
     rise_upper = crossings(first[:, 0], first[:, 1], th.slew_upper_rise * vdd, 1) * 1e12
     assert len(rise_lower) == len(rise_upper) == 1
     assert out["rise_transition"] == pytest.approx(rise_upper[0] - rise_lower[0], abs=0.01)
+
+
+def test_centre_whose_run_stalled_at_its_stop_is_run_again(tmp_path):
+    """AOI22xp33_R at ss, pin A1 with A2 = B2 = 1 and B1 = 0, 7.5 ps into 4.32 fF (an interval centre): after
+    two doublings of the window ngspice came to the stop a rounding error short of it and failed the last step
+    with "timestep too small"; the stop a quarter step later runs through."""
+    cell = "AOI22xp33_ASAP7_75t_R"
+    root, header, netlist, arc, ic, leakage, th = prepared_arc(tmp_path, cell, "ss", "A1", "A2 & !B1 & B2")
+    out = nldm.run_point(cell, KINDS["AOI22xp33"], arc, 7.5, 4.32, kit.CORNERS["ss"]["vdd"], th, header, netlist,
+                         ic, leakage, root / "w")
+    assert out["window_ps"] == 4 * nldm.first_window_ps(7.5, 4.32) and out["transients"] == 4
+    assert 0 < out["cell_fall"] < out["cell_rise"]

@@ -164,6 +164,24 @@ def test_ngspice_version_failure_raises(tmp_path, monkeypatch, script):
         spice.ngspice_version.cache_clear()
 
 
+STALL_LOG = (" Reference value :  1.32500e-09doAnalyses: TRAN:  Timestep too small; time = 1.4535e-09, timestep = "
+             "6.25e-25: trouble with node \"vvss#branch\"\n\n\nrun simulation(s) aborted\n")
+
+
+def test_aborted_run_names_the_time_ngspice_stalled_at(tmp_path, monkeypatch):
+    """ngspice prints the stall on its progress line, well before its last lines."""
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\ncat <<'EOF'\n" + STALL_LOG + "EOF\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
+    with pytest.raises(spice.SpiceError, match=r"exited 1: Timestep too small; time = 1\.4535e-09 \| .*aborted$"):
+        spice.run_text("* deck\n.end\n", tmp_path / "run", "arc", tmp_path / "model.osdi")
+    script.write_text("#!/bin/sh\necho 'run simulation(s) aborted'\nexit 1\n")
+    with pytest.raises(spice.SpiceError, match=r"exited 1: run simulation\(s\) aborted$"):
+        spice.run_text("* deck\n.end\n", tmp_path / "run", "arc", tmp_path / "model.osdi")
+
+
 # --- the cache against a real ngspice run ----------------------------------------------------------
 
 DIVIDER = """* resistor divider, its upper resistor from the included file
