@@ -18,12 +18,6 @@ ROWS = [
     ("XOR2xp5_ASAP7_75t_R", "ss", "B", "", "fall_transition", 7.5, 0.27),
 ]
 
-# LISTED MISSES
-DIP_LED = ("listed miss: the (5 ps, 0.18 fF) entry times a feed-through dip below 90 % ahead of the falling edge "
-           "(30.5 ps where the edge takes 11.4 ps); the table gives 17.2 ps (20.0 ps on the default arc) where the "
-           "direct run gives 12.4 ps (15.9 ps)")
-MISSES = {ROWS[0]: DIP_LED, ROWS[1]: DIP_LED}
-
 
 def written_table(cell, corner, pin, when, table):
     lib = liberty.read_library(SAMPLES / f"nequa_asap7sc7p5t_RVT_{corner}.lib")
@@ -46,9 +40,7 @@ def direct_value(root, cell, corner, arc, table, slew_ps, load_ff):
     return out[table]
 
 
-@pytest.mark.parametrize("cell, corner, pin, when, table, slew_ps, load_ff", [
-    pytest.param(*row, marks=[pytest.mark.xfail(strict=True, reason=MISSES[row])] if row in MISSES else [])
-    for row in ROWS])
+@pytest.mark.parametrize("cell, corner, pin, when, table, slew_ps, load_ff", ROWS)
 def test_written_table_between_grid_points_against_a_direct_run(tmp_path, cell, corner, pin, when, table, slew_ps,
                                                                  load_ff):
     slews, loads, values = written_table(cell, corner, pin, when, table)

@@ -212,7 +212,11 @@ cells whose index starts at 0.36 fF gain 0.18 fF, and BUFx4 gains 1.44 down to 0
 refuses a table that starts above the library's smallest pin. Each arc is one run per point (`decks/arc.sp`): a straight ramp whose
 10–90 % time is the slew rises, is held until the output is within 1 % of VDD of its rail, falls and is held
 again, starting from the DC operating point of the side state. Delay is taken at 50 % and slew at 10–90 %, by
-the kit header's thresholds. The loads of one slew are run in order, and the step ceiling is the larger of the
+the kit header's thresholds, each at the output's last crossing in the edge's direction inside the edge's
+window. The input couples into the output through the gate-drain capacitance and can pull it past a threshold
+and back before the edge starts: on XOR2xp5_R at ss with A = 0, B falling in 5 ps into 0.18 fF pulls Y from
+0.630 V down to 0.564 V, below the 90 % threshold, and back up, and the fall then takes 11.4 ps from its own
+90 % crossing, where the dip's first crossing would give 30.5 ps. The loads of one slew are run in order, and the step ceiling is the larger of the
 input slew and the faster output slew of the next smaller load, over 40, clamped to 0.5–2 ps, with
 `reltol=1e-4` (AOI22xp33 keeps the input slew over 40). In the arc step study (`reports/arc_step.md`,
 `python3 -m nequa.arcstudy --out build/arcstudy -j 8` at 614b041, every table entry of the six _R kinds at three corners) the rule kept every
@@ -220,8 +224,11 @@ delay, slew and energy within its bound (max(0.2 %, 0.05 ps) for a time) on the 
 of their CPU; AOI22xp33 moved 0.15 ps at one point, where the input slew rule had doubled a borderline window. A first
 window sized from the previous load moved delays by up to 6.6 times that bound and is not used. Each edge is
 first held 50 ps, 2.5 ramps and 25 ps per fF of load (6 ps per fF for BUFx4, whose own index runs from 2.88 to
-184.32 fF). A window that is too short (the output not settled, or an edge not ended) is doubled, at most three
-times.
+184.32 fF). A window that is too short (the output not settled, or an output crossing not found inside its
+window) is doubled, at most three times. ngspice can come to a run's stop a rounding error short of it and
+fail the last, tiny step with "timestep too small" (AOI22xp33_R at ss, 7.5 ps and 4.32 fF, after two
+doublings), so a run that stops so past the end of its second window is run once more with the stop a quarter
+step later.
 
 Internal energy of an output edge is the supply energy over its window less the leakage of the state after the
 edge over that window, and on a rising output less the charge the load took times VDD (C·VDD² once settled).
