@@ -711,6 +711,12 @@ Findings
      - ``tests/test_nldm.py::test_a_negative_delay_is_kept_and_a_transition_that_is_not_positive_fails``,
        ``tests/test_liberty_nldm.py::test_record_with_a_negative_delay_reads_back_and_is_written``, and
        run U.
+   * - Case 14
+     - XOR2xp5_R at ss timed a B-coupled dip in Y as its fall (30.5 for 11.4 ps); off-grid the table
+       missed 2.4 times.
+     - High.
+     - Fixed. Last crossings inside each window; every arc and default arc refined.
+     - ``tests/test_sample_offgrid.py``.
    * - P1
      - A path that fans out into held cells misses the 10 % bound. The 8:1 multiplexer's s[0] → y at tt is
        11.55 % slow rising and 10.52 % falling in OpenSTA against ngspice. Its INVx1 drives four NAND2xp5 B
@@ -764,12 +770,11 @@ Findings
        0.26, 0.24 and 0.33 of the bound, and ``reports/nldm.md`` gave 0.19, the first arc's; MAJIxp5_R 0.25
        to 0.36.
      - Medium. The reported figure understated the cell's miss, and an arc beyond the bound would be unseen.
-     - Fixed. Every other arc is run at the first arc's eight worst centres (``OTHER_ARC_CENTRES``), the
-       cell-corner's figure is the worst over all arcs with its arc named in the record and the report, and
-       the failure of A1 applies to it.
+     - Fixed. Every arc is refined at every centre (Case 14), the cell-corner's figure is the worst over all
+       arcs with its arc named in the record and the report, and the failure of A1 applies to it.
      - ``tests/test_nldm.py::test_other_arc_that_misses_more_is_the_cell_figure_in_both_orders``,
-       ``tests/test_nldm_refine.py::test_second_arc_missing_where_the_first_does_not_is_found_and_named``
-       and ``::test_second_arc_beyond_the_bound_fails_naming_it``, and runs AB and AC.
+       ``tests/test_nldm_refine.py::test_second_arc_missing_where_the_first_does_not_is_refined_and_named``
+       and ``::test_second_arc_beyond_the_bound_fails_naming_it``.
    * - A3 (fourth round)
      - A garbled arc record was written. An XOR2xp5 record with its two ``sdf_cond`` swapped and one arc
        repeated was read and written; the SDF round trip cannot see it, since one tool writes and reads the
@@ -823,9 +828,8 @@ Findings
        at ``6de391f`` took 22 min 2 s for the same work as run AL plus three centre checks (36.7 ngspice
        CPU-minutes against 68.6), so the margin depends on the machine as much as on the work.
      - ``tests/test_spice.py`` (cache keys and refused entries), ``tests/test_ci_steps.py``,
-       ``tests/test_nldm_refine.py::test_results_do_not_depend_on_the_number_of_workers`` and
-       ``::test_other_arcs_run_while_the_first_is_refined``, and runs AC, AD and AE (52 min 54 s, 46 min 41 s
-       and 35 min 56 s).
+       ``tests/test_nldm_refine.py::test_results_do_not_depend_on_the_number_of_workers``, and runs AC, AD
+       and AE (52 min 54 s, 46 min 41 s and 35 min 56 s).
    * - C1
      - Qcrit surfaces missed at the corners of their range. INVx1_R's p-strike surface, a CI surface,
        predicted 2.1770 fC at (+1, −1, +1, +1, −1, −1) against 2.0132 fC simulated (+8.14 %, 1.63 times

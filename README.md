@@ -43,11 +43,11 @@ surfaces of every cell at tt, the work-function main effect of INVx1_R's n-strik
 searches (`nequa main-effect`, which fails beyond 10 %), the Liberty, `reports/qcrit.md`, `reports/surface.md`
 with its figures, the designs mapped and timed on the _R libraries, then `signoff run signoff/library.toml`,
 `reports/nldm.md` with `reports/nldm_delay.png` (`make nldm-report`, `nequa nldm-report`) and the pending check.
-At 6de391f it took 48 min 34 s on 8 cores (`JOBS=8`, alone on the machine; 291 CPU-minutes of user time by
-`time`), wrote all 36 surfaces with none left out, and signed off the NLDM tables of all 18 cells at three corners
-(liberty, logic, arcs and reference passed, no cell left out, paths within 3.77 % over the three designs), with
-SIGNOFF OPEN only on the distribution rows, which are not built yet. The reports it writes name that commit
-with "+changes", which are the reports it had itself just written.
+At ba64f8e it took 40 min 24 s on 8 cores (`JOBS=8`, alone on the machine), wrote all 36 surfaces with none
+left out, and signed off the NLDM tables of all 18 cells at three corners (liberty, logic, arcs and reference
+passed, no cell left out, paths within 3.77 % over the three designs), with SIGNOFF OPEN only on the
+distribution rows, which are not built yet. The reports it writes name that commit with "+changes", which are
+the reports it had itself just written.
 
     make cost
 
@@ -71,8 +71,8 @@ step, `python3 -m nequa.steps` prints the table).
 The `qcrit`, `surface` and `paths` benches keep every ngspice result under `build/ci/`, keyed by the deck and the
 contents of everything it includes; each cache entry holds its key and length, and one that is unreadable,
 truncated or of another key fails the run. A planted fault's copy of the project therefore re-simulates only
-the decks its bug changed, and each fault build remakes only the part its bug is in. On two cores (`taskset -c 2,3 env
-HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone) CI took 22 min 2 s at 6de391f, within the
+the decks its bug changed, and each fault build remakes only the part its bug is in. On two cores (`taskset -c 0,1 env
+HOME=<empty folder> CI=true JOBS=2 bash .ci/run` on a clean clone) CI took 22 min 35 s at a1655ba, within the
 45 minutes a two-core machine is allowed; `reports/performance.md` gives each step. At b801571, in an earlier session, the same
 work took 41 min 2 s with about twice the ngspice CPU for the same transients.
 
@@ -247,16 +247,24 @@ Every output pin carries `max_capacitance`, the largest load of its tables, ever
 and the header `default_max_transition`, both the largest slew of the index, so that OpenSTA's
 `report_check_types -max_slew -max_capacitance -violators` tells a net driven past the characterised range.
 
-Before all arcs run, the first arc of each cell and corner is run at the centre of every grid interval. Where
-bilinear interpolation of the grid misses a centre by more than half of max(5 %, 2 ps) in any of the four
-tables, four runs at the middles of that interval's sides tell whether its slew or its load (or both) becomes a
-grid point of every table of the cell, for at most two rounds and two added points an axis. Every other arc is
-then run at the first arc's eight worst centres. A cell-corner whose worst centre over all arcs is still beyond
-the bound, or whose refinement would add a third slew or load, has failed: it is left out of that corner's
-Liberty, and `nequa liberty` names it with its measured miss for the pending list. No point was added and no
-cell-corner failed on the CI sample (worst centre over all arcs 0.41 of the bound, INVx1_R at ff, in `make ci`
-at b990b5a) nor on the full library (0.58, MAJIxp5_L at ss, arc B_01, in `make library` at 7ba5283;
-`reports/nldm.md`).
+Every arc of each cell and corner is also run at the centre of every grid interval, and each pin's default arc
+is judged there against the slowest of its arcs at that point. Where bilinear interpolation of the grid misses a
+centre of any arc by more than half of max(5 %, 2 ps) in any of the four tables, four runs of every arc at the
+middles of that interval's sides tell whether its slew or its load (or both) becomes a grid point of every
+table of the cell, for at most two rounds and two added points an axis. A cell-corner whose worst centre is
+still beyond the bound, or whose refinement would add a third slew or load, has failed: it is left out of that
+corner's Liberty, and `nequa liberty` names it with its measured miss for the pending list. A default arc can
+miss where each of its arcs holds, because the slowest of two arcs that cross inside an interval bends there:
+XOR2xp5_R's B arcs cross in `cell_fall` between 2.88 and 5.76 fF at ss, and on the kit's grid the default
+table misses the slowest of them by 1.12 of the bound at 7.5 ps and 4.32 fF.
+
+On the CI sample, in `make ci` of CI on two cores at a1655ba, XOR2xp5_R gains 4.32 fF at ss and 2.16 and
+4.32 fF at tt and ff for its default arcs, and no cell-corner failed. The
+worst centre over every centre of every arc and default arc of the five cells at three corners is then 0.43 of
+the bound (XOR2xp5_R at ss, A_default `cell_fall` at 280 ps and 1.08 fF). On the full library, in `make
+library` at ba64f8e (`reports/nldm.md`), ten of the 54 cell-corners gain a point (nine of XOR2xp5 for its
+default arcs, and MAJIxp5_L at ss the slew 60 ps), none failed, and the worst centre is 0.47 (XOR2xp5_SL at ff,
+A_default `cell_fall` at 280 ps and 8.64 fF).
 
 ## Paths of the mapped designs
 

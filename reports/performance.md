@@ -164,6 +164,23 @@ accounts for the shorter run.
 | signoff | 328 s | 4682 | 513 | 7.5 min |
 | whole run | 1314 s of steps, 22 min 2 s | 22134 | 1950 | 36.7 min |
 
+From `3c14fe1` on, every arc runs every interval centre and the refinement judges each pin's default arc
+against the slowest of its arcs, so the NLDM step of CI runs 11823 arc transients where it ran 7742. The same
+command on a clean clone of `a1655ba`, alone on the machine, passed (SIGNOFF OPEN only on the mc rows, faults
+10 of 10 in 166 s):
+
+| step | `a1655ba` wall | transients | operating points | ngspice CPU |
+|---|---|---|---|---|
+| pytest | 69 s | 1861 | 507 | 1.1 min |
+| Qcrit | 139 s | 3902 | 266 | 4.3 min |
+| Liberty (four runs) | 5 s | 0 | 0 | 0 |
+| NLDM | 808 s | 11823 | 87 | 26.0 min |
+| surfaces | 54 s | 3956 | 600 | 1.5 min |
+| mapping | 4 s | 0 | 0 | 0 |
+| timing | 4 s | 0 | 0 | 0 |
+| signoff | 266 s | 4682 | 513 | 6.0 min |
+| whole run | 1349 s of steps, 22 min 35 s | 26224 | 1973 | 38.9 min |
+
 signoff's own simulations for its logic and arcs checks are not in the ngspice count: they are not NEQUA's
 runs and `$NEQUA_STATS` does not see them.
 
@@ -247,6 +264,16 @@ the surfaces' corners, their centred draws and their centre checks. The figures 
 | `nequa surface` | 1262 s | 36 surfaces, 47637 transients (1323 a surface, 6.62 a search; the centre check 13 a surface) |
 | `signoff run signoff/library.toml` | about 20 min | the surface bench judged 3384 points, 2304 of them corners |
 | whole `make library` | 48 min 34 s | 291 CPU-minutes of user time by `time` |
+
+`make library JOBS=8` at `ba64f8e`, alone on the machine and without `NEQUA_STATS`, with every arc run at every
+interval centre and refined with the default arcs. The figures are those the commands print.
+
+| step | wall | figures |
+|---|---|---|
+| `nequa qcrit` | 140 s | 324 states, 12110 strike transients |
+| `nequa nldm` | 647 s | 54 cell-corners, 34887 arc transients, 4849 s of ngspice CPU, efficiency 0.94, ten cell-corners with an added point |
+| `nequa surface` | 977 s | 36 surfaces |
+| whole `make library` | 40 min 24 s | from the removal of the earlier results to the pending check |
 
 ## Surface against brute force
 
