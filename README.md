@@ -147,17 +147,18 @@ measured error together:
       input_high : "2.0, 10.0, 5.0, 50.0, 10.0, 5.76";
       normalisation : "x = 2 * (value - input_low) / (input_high - input_low) - 1";
       terms : "1, x1, x2, x3, x4, x5, x6, x1^2, ..., x5*x6";
-      coef_fc : "3.9323405943848138, -0.08286652000591596, ...";
-      r2 : 0.9996757042443085;
+      coef_fc : "3.9323405943848155, -0.08286652000591678, ...";
+      r2 : 0.9996757042443086;
       r2_press : 0.999478618750575;
-      worst_unseen_ratio : 0.12142965163753022;
+      worst_unseen_ratio : 0.12142965163750247;
       fresh_points : 30;
-      worst_corner_ratio : 0.35202678379496116;
+      worst_corner_ratio : 0.352026783795018;
       corner_points : 64;
-      centre_bias_pct : 0.015517992386901385;
+      centre_bias_pct : 0.015517992386946565;
     }
 
-The group above is INVx1_R's n-strike surface from `make ci` at ae31d76 (`liberty/nequa_asap7sc7p5t_RVT_tt.lib`).
+The group above is INVx1_R's n-strike surface in the committed sample `liberty/nequa_asap7sc7p5t_RVT_tt.lib`,
+which `make ci` in CI on two cores at a1655ba built again byte for byte.
 
 The output pin carries one `timing` group per input pin and sensitising side state, with `when` and
 `sdf_cond` (`"!B"` and `"~B"`), the timing sense from the function and `cell_rise`, `cell_fall`,
