@@ -717,6 +717,12 @@ Findings
      - High.
      - Fixed. Last crossings inside each window; every arc and default arc refined.
      - ``tests/test_sample_offgrid.py``.
+   * - Case 15
+     - The README left two gaps: Yosys's default ``abc -liberty`` fails on the bufferless CI sample, and
+       Qcrit at summed fanout pin capacitance reads high.
+     - Medium. Unsafe-side Qcrit.
+     - Documented in the README (mapping script, ``load_ff``).
+     - None, documents only.
    * - P1
      - A path that fans out into held cells misses the 10 % bound. The 8:1 multiplexer's s[0] → y at tt is
        11.55 % slow rising and 10.52 % falling in OpenSTA against ngspice. Its INVx1 drives four NAND2xp5 B

@@ -130,6 +130,10 @@ the kit LEF, pins with direction, function and measured capacitance, `leakage_po
     nequa_qcrit (s01) { when : "!A & B"; pin : "Y"; strike : "n"; tau_rise_ps : 2; tau_fall_ps : 20;
                         load_ff : "0.72, 2.88, 11.52"; qcrit_fc : "1.97531, 3.08733, 6.74417"; }
 
+`load_ff` is a linear capacitor on the output. A gate's Liberty pin capacitance overstates the charge that it
+takes over the half swing that decides a flip, so Qcrit read at a fanout's summed pin capacitance is higher
+than that node's.
+
 An n-strike draws charge out of a high node, a p-strike drives it into a low one. In the tt libraries each
 accepted surface of a cell follows as one group, so that a tool reading the library has the model and its
 measured error together:
@@ -282,7 +286,9 @@ cases in `sta/cases/`:
 OpenSTA (`sta/link_design.tcl`). For `gatesel8` ABC also buffers to a fanout of 4 where the Liberty holds a
 buffer cell. Mapped so onto the kit's own tt tables of the six cells, it gives NAND2xp5, INVx1 and two BUFx4
 ahead of the eight AOI22xp33. On a library without a buffer the step makes ABC fail, so the CI sample maps
-without it.
+without it. Yosys's default `abc -liberty` script fails on a library with no buffer cell too, the CI sample
+among them ("ABC failed with status B"), because its `&nf` mapper needs one. Map with an explicit script, as
+`synth/map_design.tcl` does (`abc -liberty LIB -script +strash;dch,-f;map;topo`).
 
 `sta/time_design.tcl` reads the corner's Liberty and one mapped netlist, gives every input a 20 ps transition
 and every output 1.44 fF (`nequa/sta.py`), and reports each case of the design's case file with both edges. The
