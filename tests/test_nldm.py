@@ -600,7 +600,7 @@ def _stall(time_ps):
 
 
 def test_stall_past_the_last_window_moves_the_stop_a_quarter_step(tmp_path, monkeypatch):
-    """20 ps into 2.88 fF of INVx1: the second window ends at t5 on 0.5 ps steps and the run half a step later;
+    """20 ps into 2.88 fF of INVx1: the second window ends at t5 on 0.5 ps steps and the run one step later;
     ngspice stalls there, and the run is repeated with the stop 1.25 steps past t5."""
     t = nldm.timeline(20.0, nldm.first_window_ps(20.0, 2.88), TH)
     decks = _fake_runs(monkeypatch, [_stall(t.stop), SETTLED_INV])

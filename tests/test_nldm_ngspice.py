@@ -1,6 +1,8 @@
-"""Hand checks of the arc runs on ngspice at tt, INVx1_ASAP7_75t_R, and an arc run that cannot be measured.
+"""Hand checks of the arc runs on ngspice at tt, INVx1_ASAP7_75t_R, an arc run that cannot be measured, and two
+cases at ss: a fall led by a feed-through dip, checked against the printed waveform, and a run that stalls at
+its stop.
 
-A falling edge led by a feed-through dip is timed from the waveform that ngspice prints. Energy: at the fastest slew the supply delivers the load's charge on a rising output, so two loads differ by
+Energy: at the fastest slew the supply delivers the load's charge on a rising output, so two loads differ by
 (C2 - C1) VDD^2 there and by next to nothing on a falling output. Delay: at the largest load the output falls
 at about the mean current of the driving device, so the delay is near C VDD / (2 I)."""
 import numpy as np

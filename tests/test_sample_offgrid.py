@@ -32,11 +32,10 @@ def written_table(cell, corner, pin, when, table):
     return slews, loads, np.array(values.get_array("values"), dtype=float)
 
 
-def direct_value(root, cell, corner, arc, table, slew_ps, load_ff):
-    _, header, netlist, arc, ic, leakage, th = prepared_arc(root, cell, corner, arc.pin, arc.when)
-    kind = KINDS[kit.split_cell_name(cell)[0]]
-    out = nldm.run_point(cell, kind, arc, slew_ps, load_ff, kit.CORNERS[corner]["vdd"], th, header, netlist, ic,
-                         leakage, root / "w")
+def direct_value(root, cell, corner, pin, when, table, slew_ps, load_ff):
+    _, header, netlist, arc, ic, leakage, th = prepared_arc(root, cell, corner, pin, when)
+    out = nldm.run_point(cell, KINDS[kit.split_cell_name(cell)[0]], arc, slew_ps, load_ff,
+                         kit.CORNERS[corner]["vdd"], th, header, netlist, ic, leakage, root / "w")
     return out[table]
 
 
@@ -48,7 +47,7 @@ def test_written_table_between_grid_points_against_a_direct_run(tmp_path, cell, 
     arcs = [a for a in nldm.arcs_of(KINDS[kit.split_cell_name(cell)[0]]) if a.pin == pin
             and (not when or a.when == when)]
     assert arcs, f"{cell} has no arc of pin {pin} when '{when}'"
-    simulated = max(direct_value(tmp_path, cell, corner, arc, table, slew_ps, load_ff) for arc in arcs)
+    simulated = max(direct_value(tmp_path, cell, corner, pin, arc.when, table, slew_ps, load_ff) for arc in arcs)
     ratio = nldm.miss_ratio(written, simulated)
     assert ratio <= 1.0, (f"{cell} {corner} {pin} when '{when}' {table} at {slew_ps:g} ps, {load_ff:g} fF: "
                           f"table {written:.2f} ps, direct {simulated:.2f} ps, {ratio:.2f} of the bound")
